@@ -1,0 +1,437 @@
+#!/usr/bin/env python3
+"""Writes the whole-macro testbenches (pattern, address, sleep, wake, wake_reset, energy)."""
+
+import argparse
+from pathlib import Path
+
+PERIOD_NS = 50.0
+HIGH_NS = 15.0
+RAMP_NS = 1.0
+LAUNCH_NS = 5.0
+FIRST_RISE_NS = 10.0
+WORDS = 16
+BITS = 16
+
+LEVELS = [
+    "read_column", "array", "row_decoder", "control", "periphery", "awaro",
+]
+
+
+def rise(cycle):
+    """Time of the CLK rise of a cycle, at half supply."""
+    return FIRST_RISE_NS + cycle * PERIOD_NS
+
+
+def fall(cycle):
+    return rise(cycle) + HIGH_NS
+
+
+def checkerboard(address, inverse=False):
+    word = 0x5555 if address % 2 == 0 else 0xAAAA
+    return word ^ 0xFFFF if inverse else word
+
+
+def address_word(address):
+    """Address in the low nibble of each byte and its complement in the high one."""
+    nibble = address & 0xF
+    byte = nibble | ((~nibble & 0xF) << 4)
+    return byte | (byte << 8)
+
+
+class Stimulus:
+    """Levels of the macro's input pins, cycle by cycle.
+
+    Every input changes LAUNCH_NS after a CLK rise, so an access at rise k is
+    launched after rise k - 1.
+    """
+
+    def __init__(self, rst_n=0, sleep=0):
+        self.pins = {"rst_n": rst_n, "sleep": sleep, "cen": 1, "wen": 1}
+        self.pins.update({f"a{i}": 0 for i in range(4)})
+        self.pins.update({f"d{i}": 0 for i in range(BITS)})
+        self.initial = dict(self.pins)
+        self.edges = {name: [] for name in self.pins}
+        self.reads = []
+
+    def set(self, cycle, **levels):
+        """Change pins after the rise of `cycle`."""
+        when = rise(cycle) + LAUNCH_NS
+        for name, level in levels.items():
+            if self.pins[name] != level:
+                self.edges[name].append((when, level))
+                self.pins[name] = level
+
+    def access(self, cycle, address, data=None):
+        """A write (data given) or a read at the rise of `cycle`."""
+        levels = {"cen": 0, "wen": 0 if data is not None else 1}
+        levels.update({f"a{i}": (address >> i) & 1 for i in range(4)})
+        if data is not None:
+            levels.update({f"d{i}": (data >> i) & 1 for i in range(BITS)})
+        self.set(cycle - 1, **levels)
+
+    def read(self, cycle, address, expected):
+        self.access(cycle, address)
+        self.reads.append((cycle, address, expected))
+
+    def idle(self, cycle):
+        self.set(cycle - 1, cen=1)
+
+    def sources(self):
+        lines = [
+            "* clock, 15 ns high phase",
+            f"vclk clk_source 0 PULSE(0 {{vdd}} {FIRST_RISE_NS - RAMP_NS / 2:g}n "
+            f"{RAMP_NS:g}n {RAMP_NS:g}n {HIGH_NS - RAMP_NS:g}n {PERIOD_NS:g}n)",
+            "rclk clk_source clk 1k",
+            "",
+            "* inputs through 1 kOhm, 1 ns ramps",
+        ]
+        for name, edges in self.edges.items():
+            level = self.initial[name]
+            points = [f"0 {volts(level)}"]
+            for when, new in edges:
+                start = when - RAMP_NS / 2
+                points.append(f"{start:g}n {volts(level)} {start + RAMP_NS:g}n {volts(new)}")
+                level = new
+            lines.append(f"v{name} {name}_source 0 PWL({' '.join(points)})")
+            lines.append(f"r{name} {name}_source {name} 1k")
+        return lines
+
+
+def volts(level):
+    return "{vdd}" if level else "0"
+
+
+def header(title):
+    lines = [f"* {title}", "* Written by benches/macro_bench.py; edit the generator, not this file.", ""]
+    lines += [f".include $ROOT/spice/{level}.spice" for level in LEVELS]
+    lines += [".include $ROOT/build/spice/awaro_seq.spice", "", "vdd vdd 0 {vdd}", ""]
+    return lines
+
+
+def macro_instance():
+    data = " ".join(f"d{i}" for i in range(BITS))
+    q = " ".join(f"q{i}" for i in range(BITS))
+    lines = [
+        "* macro",
+        "xdut clk rst_n sleep cen wen a0 a1 a2 a3",
+        f"+ {data}",
+        f"+ {q}",
+        "+ ready vdd 0 awaro",
+        "",
+        "* Output loads: 10 fF and a kit inverter on every Q. The inverters have",
+        "* their own supply, so the macro's energy leaves out their crowbar current.",
+        "vload vload 0 {vdd}",
+    ]
+    for bit in range(BITS):
+        lines.append(f"cq{bit} q{bit} 0 10f")
+        lines.append(f"xqload{bit} q{bit} 0 0 vload vload qload{bit} sky130_fd_sc_hd__inv_2")
+    lines += ["cready ready 0 10f", ""]
+    return lines
+
+
+def cell_node(address, bit):
+    return f"xdut.xarray.xcolumn{bit}.xcell{address}.q"
+
+
+def cell_initial_conditions(contents):
+    """.ic lines that store contents[address] in every cell."""
+    lines = []
+    for address, word in enumerate(contents):
+        for bit in range(BITS):
+            stored = (word >> bit) & 1
+            node = cell_node(address, bit)
+            lines.append(f".ic v({node})={volts(stored)} v({node}b)={volts(1 - stored)}")
+    return lines
+
+
+def read_checks(stimulus, name="correct_bits"):
+    """Measures of Q one cycle after each read, summed into a count of correct bits."""
+    lines = ["* Q sampled 5 ns after the rise that follows each read"]
+    terms = []
+    for index, (cycle, _address, expected) in enumerate(stimulus.reads):
+        when = rise(cycle + 1) + LAUNCH_NS
+        for bit in range(BITS):
+            label = f"r{index}_q{bit}"
+            lines.append(f".meas tran {label} FIND v(q{bit}) AT={when:g}n")
+            test = ">" if (expected >> bit) & 1 else "<"
+            terms.append(f"({label} {test} vdd/2 ? 1 : 0)")
+    lines += sum_measure(name, terms)
+    return lines
+
+
+def cell_checks(contents, when, name):
+    """Measures of every cell's stored node at `when`, summed into a count."""
+    lines = [f"* every cell at {when:g} ns"]
+    terms = []
+    for address, word in enumerate(contents):
+        for bit in range(BITS):
+            label = f"{name}_{address}_{bit}"
+            lines.append(f".meas tran {label} FIND v({cell_node(address, bit)}) AT={when:g}n")
+            test = ">" if (word >> bit) & 1 else "<"
+            terms.append(f"({label} {test} vdd/2 ? 1 : 0)")
+    lines += sum_measure(name, terms)
+    return lines
+
+
+def sum_measure(name, terms, chunk=16):
+    """A sum of many terms, in partial sums short enough for the parser."""
+    lines = []
+    partials = []
+    for start in range(0, len(terms), chunk):
+        partial = f"{name}_part{start // chunk}"
+        lines.append(f".meas tran {partial} param='{' + '.join(terms[start:start + chunk])}'")
+        partials.append(partial)
+    lines.append(f".meas tran {name} param='{' + '.join(partials)}'")
+    return lines
+
+
+def save(nodes):
+    return [".save " + " ".join(f"v({node})" for node in nodes)]
+
+
+def wake_from_reset(stimulus):
+    """Reset is released after rise 0; the first access is accepted at rise 2."""
+    stimulus.set(0, rst_n=1)
+    return 2
+
+
+def pattern():
+    stimulus = Stimulus()
+    cycle = wake_from_reset(stimulus)
+    for inverse in (False, True):
+        for address in range(WORDS):
+            stimulus.access(cycle, address, checkerboard(address, inverse))
+            cycle += 1
+        for address in range(WORDS):
+            stimulus.read(cycle, address, checkerboard(address, inverse))
+            cycle += 1
+    stimulus.idle(cycle)
+    stop = rise(cycle) + LAUNCH_NS + 1
+
+    first_read = stimulus.reads[0][0]
+    lines = header("Pattern: checkerboard and its inverse through all 16 words")
+    lines += stimulus.sources() + [""] + macro_instance()
+    nodes = [f"q{bit}" for bit in range(BITS)]
+    nodes += ["xdut.rwl0", "xdut.xperiphery.gsck"]
+    lines += save(nodes)
+    lines += read_checks(stimulus)
+    lines += [
+        "",
+        "* Sample clock against the first read's wordline (RWL0, address 0)",
+        f".meas tran rwl_rise WHEN v(xdut.rwl0)='vdd/2' RISE=1 TD={rise(first_read) - 5:g}n",
+        f".meas tran sample_rise WHEN v(xdut.xperiphery.gsck)='vdd/2' RISE=1 TD={rise(first_read):g}n",
+        ".meas tran sample_delay_ns param='(sample_rise - rwl_rise) * 1e9'",
+        "",
+        f".tran 0.1n {stop:g}n",
+        ".end",
+    ]
+    return lines
+
+
+def address_map():
+    stimulus = Stimulus()
+    cycle = wake_from_reset(stimulus)
+    for address in range(WORDS):
+        stimulus.access(cycle, address, address_word(address))
+        cycle += 1
+    for address in reversed(range(WORDS)):
+        stimulus.read(cycle, address, address_word(address))
+        cycle += 1
+    stimulus.idle(cycle)
+    stop = rise(cycle) + LAUNCH_NS + 1
+
+    lines = header("Address map: a distinct word in every address, written up and read down")
+    lines += stimulus.sources() + [""] + macro_instance()
+    lines += save([f"q{bit}" for bit in range(BITS)])
+    lines += read_checks(stimulus)
+    lines += ["", f".tran 0.1n {stop:g}n", ".end"]
+    return lines
+
+
+def retention_contents():
+    """Checkerboard, except one all-ones word that every wake read uses."""
+    contents = [checkerboard(address) for address in range(WORDS)]
+    contents[WAKE_ADDRESS] = 0xFFFF
+    return contents
+
+
+WAKE_ADDRESS = 5
+
+
+def sleep():
+    contents = retention_contents()
+
+    # Settled sleep first: the operating point is taken in reset with SLEEP
+    # high, so VDDP and the bitlines start at their leakage balance.
+    stimulus = Stimulus(rst_n=0, sleep=1)
+    stimulus.set(0, rst_n=1)
+    current_start, current_stop = rise(4), rise(24)
+
+    # Wake, then a read issued with the sleep request
+    release = 24
+    stimulus.set(release, sleep=0)
+    read_cycle = release + 1
+    stimulus.read(read_cycle, WAKE_ADDRESS, contents[WAKE_ADDRESS])
+    stimulus.set(read_cycle, sleep=1)
+    stimulus.idle(read_cycle + 1)
+    asleep = read_cycle + 3
+    end = asleep + 20
+    stop = rise(end) + 1
+
+    lines = header("Sleep: settled sleep current, then a read at the sleep request and 1 us of retention")
+    lines += stimulus.sources() + [""] + macro_instance()
+    lines += cell_initial_conditions(contents)
+    lines += [""]
+    lines += save([f"q{bit}" for bit in range(BITS)] + ["xdut.vddp", "xdut.wbl0", "xdut.xarray.xcolumn0.rbl"]
+                  + [cell_node(address, bit) for address in range(WORDS) for bit in range(BITS)])
+    lines += [
+        "",
+        "* VDD current in settled sleep, clock running",
+        f".meas tran supply_charge INTEG i(vdd) FROM={current_start:g}n TO={current_stop:g}n",
+        f".meas tran sleep_current_ua param='-supply_charge / {(current_stop - current_start) * 1e-9:g} * 1e6'",
+        "",
+        "* the periphery supply and the bitlines must no longer move",
+        f".meas tran vddp_start FIND v(xdut.vddp) AT={current_start:g}n",
+        f".meas tran vddp_stop FIND v(xdut.vddp) AT={current_stop:g}n",
+        f".meas tran wbl_start FIND v(xdut.wbl0) AT={current_start:g}n",
+        f".meas tran wbl_stop FIND v(xdut.wbl0) AT={current_stop:g}n",
+        f".meas tran rbl_start FIND v(xdut.xarray.xcolumn0.rbl) AT={current_start:g}n",
+        f".meas tran rbl_stop FIND v(xdut.xarray.xcolumn0.rbl) AT={current_stop:g}n",
+        ".meas tran sleep_drift_mv param='max(abs(vddp_stop - vddp_start), "
+        "max(abs(wbl_stop - wbl_start), abs(rbl_stop - rbl_start))) * 1e3'",
+        "",
+    ]
+    lines += read_checks(stimulus, name="request_read_bits")
+    lines += cell_checks(contents, rise(asleep), "sleep_entry_bits")
+    lines += cell_checks(contents, rise(end), "retained_bits")
+    lines += [
+        f".meas tran vddp_end FIND v(xdut.vddp) AT={rise(end):g}n",
+        ".meas tran sleep_vddp_mv param='vddp_end * 1e3'",
+        "",
+        f".tran 0.2n {stop:g}n",
+        ".end",
+    ]
+    return lines
+
+
+def wake():
+    contents = retention_contents()
+    stimulus = Stimulus(rst_n=0, sleep=1)
+    stimulus.set(0, rst_n=1)
+    release = 2
+    stimulus.set(release, sleep=0)
+    read_cycle = release + 1
+    stimulus.read(read_cycle, WAKE_ADDRESS, contents[WAKE_ADDRESS])
+    stimulus.idle(read_cycle + 1)
+    stop = rise(read_cycle + 1) + LAUNCH_NS + 1
+
+    release_time = rise(release) + LAUNCH_NS
+    lines = header("Wake: SLEEP released 5 ns after a rise, a read at the next rise, every cell checked")
+    lines += stimulus.sources() + [""] + macro_instance()
+    lines += cell_initial_conditions(contents)
+    lines += [""]
+    lines += save([f"q{bit}" for bit in range(BITS)] + ["sleep"]
+                  + [cell_node(address, bit) for address in range(WORDS) for bit in range(BITS)])
+    lines += read_checks(stimulus, name="wake_word_bits")
+    lines += cell_checks(contents, stop - 1, "wake_cells")
+    lines += [
+        "",
+        "* every bit of the word read is 1, so each Q has a last rise",
+        f".meas tran release WHEN v(sleep)='vdd/2' FALL=1 TD={release_time - 2:g}n",
+    ]
+    for bit in range(BITS):
+        lines.append(f".meas tran q{bit}_valid WHEN v(q{bit})='vdd/2' RISE=LAST")
+    latest = "q0_valid"
+    for bit in range(1, BITS):
+        latest = f"max({latest}, q{bit}_valid)"
+    lines += [
+        f".meas tran last_q param='{latest}'",
+        "* A wrong word or a lost cell reports 1000 ns, so the row fails.",
+        ".meas tran wake_ns param='(wake_word_bits == 16 && wake_cells == 256) ? (last_q - release) * 1e9 : 1000'",
+        "",
+        f".tran 0.1n {stop:g}n",
+        ".end",
+    ]
+    return lines
+
+
+def wake_reset():
+    contents = retention_contents()
+    stimulus = Stimulus(rst_n=0, sleep=0)
+    first = wake_from_reset(stimulus)
+    stimulus.read(first, WAKE_ADDRESS, contents[WAKE_ADDRESS])
+    stimulus.idle(first + 1)
+    stop = rise(first + 1) + LAUNCH_NS + 1
+
+    lines = header("Wake from reset with SLEEP low: the clamps hold until VDDP has settled")
+    lines += stimulus.sources() + [""] + macro_instance()
+    lines += cell_initial_conditions(contents)
+    lines += [""]
+    lines += save([f"q{bit}" for bit in range(BITS)]
+                  + [cell_node(address, bit) for address in range(WORDS) for bit in range(BITS)])
+    lines += read_checks(stimulus, name="reset_word_bits")
+    lines += cell_checks(contents, stop - 1, "reset_cells")
+    lines += ["", f".tran 0.1n {stop:g}n", ".end"]
+    return lines
+
+
+def energy():
+    contents = [0xFFFF if address % 2 == 0 else 0x0000 for address in range(WORDS)]
+    stimulus = Stimulus()
+    cycle = wake_from_reset(stimulus)
+    reads = 6
+    for index in range(reads):
+        address = index % 2
+        stimulus.read(cycle + index, address, contents[address])
+    last = cycle + reads
+    stimulus.idle(last)
+    stop = rise(last) + 1
+
+    lines = header("Read energy: back-to-back reads of all-ones and all-zeros words")
+    lines += stimulus.sources() + [""] + macro_instance()
+    lines += cell_initial_conditions(contents)
+    lines += [""]
+    lines += save([f"q{bit}" for bit in range(BITS)])
+    lines += read_checks(stimulus, name="energy_read_bits")
+    lines += ["", "* supply energy of each read cycle after the first, rise to rise"]
+    names = []
+    for index in range(1, reads):
+        start, end = rise(cycle + index), rise(cycle + index + 1)
+        lines.append(f".meas tran charge{index} INTEG i(vdd) FROM={start:g}n TO={end:g}n")
+        names.append(f"charge{index}")
+    worst = names[0]
+    for name in names[1:]:
+        worst = f"min({worst}, {name})"
+    mean = " + ".join(names)
+    lines += [
+        f".meas tran read_energy_pj param='-({worst}) * vdd * 1e12'",
+        f".meas tran read_energy_mean_pj param='-({mean}) / {len(names)} * vdd * 1e12'",
+        "",
+        f".tran 0.1n {stop:g}n",
+        ".end",
+    ]
+    return lines
+
+
+BENCHES = {
+    "pattern": pattern,
+    "address": address_map,
+    "sleep": sleep,
+    "wake": wake,
+    "wake_reset": wake_reset,
+    "energy": energy,
+}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default=str(Path(__file__).parent), help="folder for the decks")
+    parser.add_argument("benches", nargs="*", default=sorted(BENCHES))
+    args = parser.parse_args()
+    for name in args.benches:
+        path = Path(args.out) / f"{name}.sp"
+        path.write_text("\n".join(BENCHES[name]()) + "\n")
+
+
+if __name__ == "__main__":
+    main()

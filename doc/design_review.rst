@@ -1,0 +1,144 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading it against the
+specification, and it was reviewed a second time once the first macro was
+planned in detail. Each finding below was worked as a concrete failing case.
+The fix is in the circuit or the sequencer, and the last column names the
+bench or run that covers it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - On wake, periphery latches power up at random during the CLK high
+       phase and a clock-gated row select raises WWL against its clamp while
+       the write drivers force random data, so a retained word is lost.
+     - serious
+     - The periphery clock PCLK comes from an always-on clock gate that is
+       enabled only once the macro is awake. Latches power up transparent
+       with PCLK low, no wordline rises except on a PCLK rise, and every
+       wordline driver takes CLAMP.
+     - ``wake`` and ``wake_reset`` check all 256 cells after the wake at
+       every corner; ``sleep`` row ``sleep_retention``
+   * - R2
+     - With the clock running in sleep, the always-on clock buffer keeps
+       switching the periphery's clock pins, 1.4 to 7.9 uA at ff_hot.
+     - serious
+     - PCLK is held low in sleep by the always-on clock gate.
+     - ``sleep`` measures supply current with CLK running
+   * - R3
+     - Three sequencer flops clocked at 20 MHz cost about 1 uA in sleep.
+     - serious
+     - The sequencer's state flops sit behind a kit clock gate that closes
+       in sleep, so only that gate's latch and the PCLK gate see the clock.
+     - ``sleep`` row ``sleep_current``
+   * - R4
+     - The non-inverting register output through the isolation NOR reads
+       0xAAAA as 0x5555.
+     - serious
+     - The register's QB drives the NOR, so Q equals the stored bit.
+     - ``pattern`` compares every Q bit with the word written
+   * - R5
+     - A read accepted with the sleep request returns zeros because CLAMP
+       forces Q low before the sample.
+     - serious
+     - CLAMP rises one fall after the request and the header turns off one
+       fall after that, so the last Q stays valid for a cycle.
+     - ``sleep`` reads at the request (row ``sleep_request_read``)
+   * - R6
+     - SLEEP launched from a rising-edge flop and sampled at a rise gives a
+       wake-up of about 116 ns.
+     - serious
+     - Inputs change 5 ns after the rise, SLEEP is sampled at CLK fall,
+       HDR_N falls as soon as SLEEP falls, and the access at the next rise
+       is accepted.
+     - ``wake`` releases SLEEP 5 ns after a rise at every corner
+   * - R7
+     - Sampling at CLK fall plus a falling delay does not track RWL, which
+       rises after a slow NOR3 pull-up, so the sample is not 15 ns after RWL
+       at ss_cold.
+     - minor
+     - The sample clock runs from inverted PCLK through a copy of the RWL
+       rising path with the same cells and loads.
+     - ``pattern`` and ``column_read`` print ``sample_delay_ns``
+   * - R8
+     - SLEEP high for one cycle and low the next left the header and READY
+       undefined.
+     - minor
+     - The sequencer is one state machine in which a wake cancels a pending
+       header-off.
+     - sequencer bench (not built yet, listed as pending)
+   * - R9
+     - Six 25-minute pattern runs plus long sleep and wake runs overrun the
+       CI budget.
+     - serious
+     - Sleep and wake data are set by ``.ic``, every bench sets
+       ``minutes``, faults target short benches, and the pattern run's CPU
+       time is recorded in the README.
+     - CI log
+   * - R10
+     - At 25 nA of leakage per cell the high RBL level droops 364 mV and
+       leaves too little room above a 0.65 VDD trip.
+     - minor
+     - Leakage under 15 nA a cell and a trip near 0.6 VDD.
+     - ``column_read`` prints ``sense_margin_mv`` at every corner it runs
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A decoder that ignores A[3:1] passes the checkerboard, because even
+       and odd words hold the same data.
+     - serious
+     - No circuit change. A bench writes a distinct word to every address in
+       ascending order and reads them back in descending order.
+     - ``address`` (row ``address_map``)
+   * - S2
+     - Leaving reset with SLEEP low drops HDR_N and CLAMP together, so the
+       wordline drivers ramp with no clamp while VDDP settles.
+     - serious
+     - After reset the header turns on at the first fall and the clamps
+       drop only at the next fall.
+     - ``wake_reset`` checks every cell and the first read at every corner
+   * - S3
+     - A sleep cancelled after CLAMP rose waits one more fall for READY, so
+       the second-cycle read is dropped and the wake takes over 100 ns.
+     - serious
+     - CLAMP falls and READY and the clock enable rise together at the
+       first fall that samples SLEEP low.
+     - sequencer state table; the sequencer bench is pending
+   * - S4
+     - Precharge turns on through a short path at PCLK fall, before the
+       register samples, so a read 1 loses its RBL level at the latch edge.
+     - serious
+     - Precharge turns on only after the sample clock has risen
+       (PRE_N from the sample clock and inverted PCLK). The column bench
+       drives PRE_N and the sample clock from the macro's own timing block.
+     - ``column_read`` measures RBL at the register's clock edge
+   * - S5
+     - In a 1 us sleep at ff_hot, VDDP and the bitlines are still
+       discharging, so the supply current reads low.
+     - minor
+     - The sleep bench takes its operating point asleep, so VDDP and the
+       bitlines start at their leakage balance, and it reports how far they
+       move over the current window.
+     - ``sleep`` rows ``sleep_current`` and ``sleep_settled``

@@ -1,0 +1,239 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {write_driver: WE high: WBL = D, WBLB = not D; WE low: both high} -260 -200 0 0 0.5 0.5 {}
+T {ports in .subckt order} -260 -110 0 0 0.25 0.25 {layer=8}
+T {DB inv, 2:1 P:N} 174 28 0 0 0.2 0.2 {layer=4}
+T {DB inv, light load} 174 188 0 0 0.2 0.2 {layer=4}
+T {restores WBLB high (16 PG, 10 fF)} 614 28 0 0 0.2 0.2 {layer=4}
+T {series N, wide: pulls WBLB low (16 PG, 10 fF)} 614 188 0 0 0.2 0.2 {layer=4}
+T {series N, wide: pulls WBLB low} 614 348 0 0 0.2 0.2 {layer=4}
+T {restores WBLB high} 1054 28 0 0 0.2 0.2 {layer=4}
+T {restores WBL high (16 PG, 10 fF)} 1494 28 0 0 0.2 0.2 {layer=4}
+T {series N, wide: pulls WBL low (16 PG, 10 fF)} 1494 188 0 0 0.2 0.2 {layer=4}
+T {series N, wide: pulls WBL low} 1494 348 0 0 0.2 0.2 {layer=4}
+T {restores WBL high} 1934 28 0 0 0.2 0.2 {layer=4}
+N 120 0 100 0 {lab=D}
+N 160 0 260 0 {lab=VDDP}
+N 160 -30 160 -50 {lab=VDDP}
+N 160 30 160 80 {lab=DB}
+N 160 80 160 130 {lab=DB}
+N 120 160 100 160 {lab=D}
+N 160 160 260 160 {lab=VSS}
+N 160 190 160 210 {lab=VSS}
+N 560 0 540 0 {lab=WE}
+N 600 0 700 0 {lab=VDDP}
+N 600 -30 600 -50 {lab=VDDP}
+N 600 30 600 80 {lab=WBLB}
+N 600 80 600 130 {lab=WBLB}
+N 560 160 540 160 {lab=WE}
+N 600 160 700 160 {lab=VSS}
+N 600 190 600 240 {lab=WBLB_MID}
+N 600 240 600 290 {lab=WBLB_MID}
+N 560 320 540 320 {lab=D}
+N 600 320 700 320 {lab=VSS}
+N 600 350 600 370 {lab=VSS}
+N 1000 0 980 0 {lab=D}
+N 1040 0 1140 0 {lab=VDDP}
+N 1040 -30 1040 -50 {lab=VDDP}
+N 1040 30 1040 50 {lab=WBLB}
+N 1440 0 1420 0 {lab=WE}
+N 1480 0 1580 0 {lab=VDDP}
+N 1480 -30 1480 -50 {lab=VDDP}
+N 1480 30 1480 80 {lab=WBL}
+N 1480 80 1480 130 {lab=WBL}
+N 1440 160 1420 160 {lab=WE}
+N 1480 160 1580 160 {lab=VSS}
+N 1480 190 1480 240 {lab=WBL_MID}
+N 1480 240 1480 290 {lab=WBL_MID}
+N 1440 320 1420 320 {lab=DB}
+N 1480 320 1580 320 {lab=VSS}
+N 1480 350 1480 370 {lab=VSS}
+N 1880 0 1860 0 {lab=DB}
+N 1920 0 2020 0 {lab=VDDP}
+N 1920 -30 1920 -50 {lab=VDDP}
+N 1920 30 1920 50 {lab=WBL}
+C {devices/ipin.sym} -160 -40 0 0 {name=p1 lab=D}
+C {devices/ipin.sym} -160 0 0 0 {name=p2 lab=WE}
+C {devices/opin.sym} -240 40 0 0 {name=p3 lab=WBL}
+C {devices/opin.sym} -240 80 0 0 {name=p4 lab=WBLB}
+C {devices/iopin.sym} -240 120 0 0 {name=p5 lab=VDDP}
+C {devices/iopin.sym} -240 160 0 0 {name=p6 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 140 0 0 0 {name=MPDB
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 100 0 0 0 {name=l1 sig_type=std_logic lab=D}
+C {devices/lab_pin.sym} 260 0 0 1 {name=l2 sig_type=std_logic lab=VDDP}
+C {devices/lab_pin.sym} 160 -50 0 1 {name=l3 sig_type=std_logic lab=VDDP}
+C {devices/lab_pin.sym} 160 80 0 1 {name=l4 sig_type=std_logic lab=DB}
+C {sky130_fd_pr/nfet_01v8.sym} 140 160 0 0 {name=MNDB
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 100 160 0 0 {name=l5 sig_type=std_logic lab=D}
+C {devices/lab_pin.sym} 260 160 0 1 {name=l6 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 160 210 0 1 {name=l7 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 580 0 0 0 {name=MPTW
+L=0.15
+W=1.26
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 0 0 0 {name=l8 sig_type=std_logic lab=WE}
+C {devices/lab_pin.sym} 700 0 0 1 {name=l9 sig_type=std_logic lab=VDDP}
+C {devices/lab_pin.sym} 600 -50 0 1 {name=l10 sig_type=std_logic lab=VDDP}
+C {devices/lab_pin.sym} 600 80 0 1 {name=l11 sig_type=std_logic lab=WBLB}
+C {sky130_fd_pr/nfet_01v8.sym} 580 160 0 0 {name=MNTW
+L=0.15
+W=1.68
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 160 0 0 {name=l12 sig_type=std_logic lab=WE}
+C {devices/lab_pin.sym} 700 160 0 1 {name=l13 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 600 240 0 1 {name=l14 sig_type=std_logic lab=WBLB_MID}
+C {sky130_fd_pr/nfet_01v8.sym} 580 320 0 0 {name=MNTD
+L=0.15
+W=1.68
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 320 0 0 {name=l15 sig_type=std_logic lab=D}
+C {devices/lab_pin.sym} 700 320 0 1 {name=l16 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 600 370 0 1 {name=l17 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 0 0 0 {name=MPTD
+L=0.15
+W=1.26
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 980 0 0 0 {name=l18 sig_type=std_logic lab=D}
+C {devices/lab_pin.sym} 1140 0 0 1 {name=l19 sig_type=std_logic lab=VDDP}
+C {devices/lab_pin.sym} 1040 -50 0 1 {name=l20 sig_type=std_logic lab=VDDP}
+C {devices/lab_pin.sym} 1040 50 0 1 {name=l21 sig_type=std_logic lab=WBLB}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 0 0 0 {name=MPFW
+L=0.15
+W=1.26
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 0 0 0 {name=l22 sig_type=std_logic lab=WE}
+C {devices/lab_pin.sym} 1580 0 0 1 {name=l23 sig_type=std_logic lab=VDDP}
+C {devices/lab_pin.sym} 1480 -50 0 1 {name=l24 sig_type=std_logic lab=VDDP}
+C {devices/lab_pin.sym} 1480 80 0 1 {name=l25 sig_type=std_logic lab=WBL}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 160 0 0 {name=MNFW
+L=0.15
+W=1.68
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 160 0 0 {name=l26 sig_type=std_logic lab=WE}
+C {devices/lab_pin.sym} 1580 160 0 1 {name=l27 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1480 240 0 1 {name=l28 sig_type=std_logic lab=WBL_MID}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 320 0 0 {name=MNFD
+L=0.15
+W=1.68
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 320 0 0 {name=l29 sig_type=std_logic lab=DB}
+C {devices/lab_pin.sym} 1580 320 0 1 {name=l30 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1480 370 0 1 {name=l31 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 0 0 0 {name=MPFD
+L=0.15
+W=1.26
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1860 0 0 0 {name=l32 sig_type=std_logic lab=DB}
+C {devices/lab_pin.sym} 2020 0 0 1 {name=l33 sig_type=std_logic lab=VDDP}
+C {devices/lab_pin.sym} 1920 -50 0 1 {name=l34 sig_type=std_logic lab=VDDP}
+C {devices/lab_pin.sym} 1920 50 0 1 {name=l35 sig_type=std_logic lab=WBL}
