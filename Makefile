@@ -8,7 +8,9 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 CELL_NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists sequencer sim test clean
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists sequencer decks sim test clean
 
 all: netlists sequencer
 
@@ -22,6 +24,21 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	@test -s $@
 
 include rtl/sequencer.mk
+
+# Whole-macro decks, written by their generator and committed
+decks:
+	python3 benches/macro_bench.py
+
+# Main job: the pattern bench at typical
+sim: all
+	signoff sim signoff/awaro.toml pattern --corner tt
+
+test: all
+	python3 -m pytest -q tests
+	@status=0; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -212,10 +212,14 @@ def pattern():
     lines = header("Pattern: checkerboard and its inverse through all 16 words")
     lines += stimulus.sources() + [""] + macro_instance()
     nodes = [f"q{bit}" for bit in range(BITS)]
-    nodes += ["xdut.rwl0", "xdut.xperiphery.gsck"]
+    nodes += ["xdut.rwl0", "xdut.xperiphery.gsck", "xdut.vddp"]
     lines += save(nodes)
     lines += read_checks(stimulus)
     lines += [
+        "",
+        "* header drop: lowest VDDP over the accesses",
+        f".meas tran vddp_lowest MIN v(xdut.vddp) FROM={rise(2):g}n TO={stop - 1:g}n",
+        ".meas tran header_drop_mv param='(vdd - vddp_lowest) * 1e3'",
         "",
         "* Sample clock against the first read's wordline (RWL0, address 0)",
         f".meas tran rwl_rise WHEN v(xdut.rwl0)='vdd/2' RISE=1 TD={rise(first_read) - 5:g}n",
