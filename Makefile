@@ -10,6 +10,11 @@ CELL_NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# A whole-macro run holds about 3.2 GB, so parallel runs are bounded by memory
+RUN_GB := 3.5
+JOBS ?= $(shell awk -v cores=$$(nproc) -v per=$(RUN_GB) \
+	'/MemAvailable/ { jobs = int($$2 / 1048576 / per); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
+
 .PHONY: all netlists sequencer decks sim test clean
 
 all: netlists sequencer
@@ -36,7 +41,7 @@ sim: all
 test: all
 	python3 -m pytest -q tests
 	@status=0; \
-	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 

@@ -2,10 +2,11 @@
 * Written by benches/macro_bench.py; edit the generator, not this file.
 
 .include $ROOT/spice/read_column.spice
-.include $ROOT/spice/array.spice
+.include $ROOT/spice/array_half.spice
 .include $ROOT/spice/row_decoder.spice
 .include $ROOT/spice/control.spice
 .include $ROOT/spice/periphery.spice
+.include $ROOT/spice/data_path.spice
 .include $ROOT/spice/awaro.spice
 .include $ROOT/build/spice/awaro_seq.spice
 
@@ -384,5 +385,5 @@ cready ready 0 10f
 .meas tran correct_bits_part15 param='(r15_q0 < vdd/2 ? 1 : 0) + (r15_q1 < vdd/2 ? 1 : 0) + (r15_q2 < vdd/2 ? 1 : 0) + (r15_q3 < vdd/2 ? 1 : 0) + (r15_q4 > vdd/2 ? 1 : 0) + (r15_q5 > vdd/2 ? 1 : 0) + (r15_q6 > vdd/2 ? 1 : 0) + (r15_q7 > vdd/2 ? 1 : 0) + (r15_q8 < vdd/2 ? 1 : 0) + (r15_q9 < vdd/2 ? 1 : 0) + (r15_q10 < vdd/2 ? 1 : 0) + (r15_q11 < vdd/2 ? 1 : 0) + (r15_q12 > vdd/2 ? 1 : 0) + (r15_q13 > vdd/2 ? 1 : 0) + (r15_q14 > vdd/2 ? 1 : 0) + (r15_q15 > vdd/2 ? 1 : 0)'
 .meas tran correct_bits param='correct_bits_part0 + correct_bits_part1 + correct_bits_part2 + correct_bits_part3 + correct_bits_part4 + correct_bits_part5 + correct_bits_part6 + correct_bits_part7 + correct_bits_part8 + correct_bits_part9 + correct_bits_part10 + correct_bits_part11 + correct_bits_part12 + correct_bits_part13 + correct_bits_part14 + correct_bits_part15'
 
-.tran 0.1n 1716n
+.tran 1n 1716n
 .end

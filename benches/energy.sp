@@ -2,10 +2,11 @@
 * Written by benches/macro_bench.py; edit the generator, not this file.
 
 .include $ROOT/spice/read_column.spice
-.include $ROOT/spice/array.spice
+.include $ROOT/spice/array_half.spice
 .include $ROOT/spice/row_decoder.spice
 .include $ROOT/spice/control.spice
 .include $ROOT/spice/periphery.spice
+.include $ROOT/spice/data_path.spice
 .include $ROOT/spice/awaro.spice
 .include $ROOT/build/spice/awaro_seq.spice
 
@@ -108,262 +109,262 @@ cq15 q15 0 10f
 xqload15 q15 0 0 vload vload qload15 sky130_fd_sc_hd__inv_2
 cready ready 0 10f
 
-.ic v(xdut.xarray.xcolumn0.xcell0.q)={vdd} v(xdut.xarray.xcolumn0.xcell0.qb)=0
-.ic v(xdut.xarray.xcolumn1.xcell0.q)={vdd} v(xdut.xarray.xcolumn1.xcell0.qb)=0
-.ic v(xdut.xarray.xcolumn2.xcell0.q)={vdd} v(xdut.xarray.xcolumn2.xcell0.qb)=0
-.ic v(xdut.xarray.xcolumn3.xcell0.q)={vdd} v(xdut.xarray.xcolumn3.xcell0.qb)=0
-.ic v(xdut.xarray.xcolumn4.xcell0.q)={vdd} v(xdut.xarray.xcolumn4.xcell0.qb)=0
-.ic v(xdut.xarray.xcolumn5.xcell0.q)={vdd} v(xdut.xarray.xcolumn5.xcell0.qb)=0
-.ic v(xdut.xarray.xcolumn6.xcell0.q)={vdd} v(xdut.xarray.xcolumn6.xcell0.qb)=0
-.ic v(xdut.xarray.xcolumn7.xcell0.q)={vdd} v(xdut.xarray.xcolumn7.xcell0.qb)=0
-.ic v(xdut.xarray.xcolumn8.xcell0.q)={vdd} v(xdut.xarray.xcolumn8.xcell0.qb)=0
-.ic v(xdut.xarray.xcolumn9.xcell0.q)={vdd} v(xdut.xarray.xcolumn9.xcell0.qb)=0
-.ic v(xdut.xarray.xcolumn10.xcell0.q)={vdd} v(xdut.xarray.xcolumn10.xcell0.qb)=0
-.ic v(xdut.xarray.xcolumn11.xcell0.q)={vdd} v(xdut.xarray.xcolumn11.xcell0.qb)=0
-.ic v(xdut.xarray.xcolumn12.xcell0.q)={vdd} v(xdut.xarray.xcolumn12.xcell0.qb)=0
-.ic v(xdut.xarray.xcolumn13.xcell0.q)={vdd} v(xdut.xarray.xcolumn13.xcell0.qb)=0
-.ic v(xdut.xarray.xcolumn14.xcell0.q)={vdd} v(xdut.xarray.xcolumn14.xcell0.qb)=0
-.ic v(xdut.xarray.xcolumn15.xcell0.q)={vdd} v(xdut.xarray.xcolumn15.xcell0.qb)=0
-.ic v(xdut.xarray.xcolumn0.xcell1.q)=0 v(xdut.xarray.xcolumn0.xcell1.qb)={vdd}
-.ic v(xdut.xarray.xcolumn1.xcell1.q)=0 v(xdut.xarray.xcolumn1.xcell1.qb)={vdd}
-.ic v(xdut.xarray.xcolumn2.xcell1.q)=0 v(xdut.xarray.xcolumn2.xcell1.qb)={vdd}
-.ic v(xdut.xarray.xcolumn3.xcell1.q)=0 v(xdut.xarray.xcolumn3.xcell1.qb)={vdd}
-.ic v(xdut.xarray.xcolumn4.xcell1.q)=0 v(xdut.xarray.xcolumn4.xcell1.qb)={vdd}
-.ic v(xdut.xarray.xcolumn5.xcell1.q)=0 v(xdut.xarray.xcolumn5.xcell1.qb)={vdd}
-.ic v(xdut.xarray.xcolumn6.xcell1.q)=0 v(xdut.xarray.xcolumn6.xcell1.qb)={vdd}
-.ic v(xdut.xarray.xcolumn7.xcell1.q)=0 v(xdut.xarray.xcolumn7.xcell1.qb)={vdd}
-.ic v(xdut.xarray.xcolumn8.xcell1.q)=0 v(xdut.xarray.xcolumn8.xcell1.qb)={vdd}
-.ic v(xdut.xarray.xcolumn9.xcell1.q)=0 v(xdut.xarray.xcolumn9.xcell1.qb)={vdd}
-.ic v(xdut.xarray.xcolumn10.xcell1.q)=0 v(xdut.xarray.xcolumn10.xcell1.qb)={vdd}
-.ic v(xdut.xarray.xcolumn11.xcell1.q)=0 v(xdut.xarray.xcolumn11.xcell1.qb)={vdd}
-.ic v(xdut.xarray.xcolumn12.xcell1.q)=0 v(xdut.xarray.xcolumn12.xcell1.qb)={vdd}
-.ic v(xdut.xarray.xcolumn13.xcell1.q)=0 v(xdut.xarray.xcolumn13.xcell1.qb)={vdd}
-.ic v(xdut.xarray.xcolumn14.xcell1.q)=0 v(xdut.xarray.xcolumn14.xcell1.qb)={vdd}
-.ic v(xdut.xarray.xcolumn15.xcell1.q)=0 v(xdut.xarray.xcolumn15.xcell1.qb)={vdd}
-.ic v(xdut.xarray.xcolumn0.xcell2.q)={vdd} v(xdut.xarray.xcolumn0.xcell2.qb)=0
-.ic v(xdut.xarray.xcolumn1.xcell2.q)={vdd} v(xdut.xarray.xcolumn1.xcell2.qb)=0
-.ic v(xdut.xarray.xcolumn2.xcell2.q)={vdd} v(xdut.xarray.xcolumn2.xcell2.qb)=0
-.ic v(xdut.xarray.xcolumn3.xcell2.q)={vdd} v(xdut.xarray.xcolumn3.xcell2.qb)=0
-.ic v(xdut.xarray.xcolumn4.xcell2.q)={vdd} v(xdut.xarray.xcolumn4.xcell2.qb)=0
-.ic v(xdut.xarray.xcolumn5.xcell2.q)={vdd} v(xdut.xarray.xcolumn5.xcell2.qb)=0
-.ic v(xdut.xarray.xcolumn6.xcell2.q)={vdd} v(xdut.xarray.xcolumn6.xcell2.qb)=0
-.ic v(xdut.xarray.xcolumn7.xcell2.q)={vdd} v(xdut.xarray.xcolumn7.xcell2.qb)=0
-.ic v(xdut.xarray.xcolumn8.xcell2.q)={vdd} v(xdut.xarray.xcolumn8.xcell2.qb)=0
-.ic v(xdut.xarray.xcolumn9.xcell2.q)={vdd} v(xdut.xarray.xcolumn9.xcell2.qb)=0
-.ic v(xdut.xarray.xcolumn10.xcell2.q)={vdd} v(xdut.xarray.xcolumn10.xcell2.qb)=0
-.ic v(xdut.xarray.xcolumn11.xcell2.q)={vdd} v(xdut.xarray.xcolumn11.xcell2.qb)=0
-.ic v(xdut.xarray.xcolumn12.xcell2.q)={vdd} v(xdut.xarray.xcolumn12.xcell2.qb)=0
-.ic v(xdut.xarray.xcolumn13.xcell2.q)={vdd} v(xdut.xarray.xcolumn13.xcell2.qb)=0
-.ic v(xdut.xarray.xcolumn14.xcell2.q)={vdd} v(xdut.xarray.xcolumn14.xcell2.qb)=0
-.ic v(xdut.xarray.xcolumn15.xcell2.q)={vdd} v(xdut.xarray.xcolumn15.xcell2.qb)=0
-.ic v(xdut.xarray.xcolumn0.xcell3.q)=0 v(xdut.xarray.xcolumn0.xcell3.qb)={vdd}
-.ic v(xdut.xarray.xcolumn1.xcell3.q)=0 v(xdut.xarray.xcolumn1.xcell3.qb)={vdd}
-.ic v(xdut.xarray.xcolumn2.xcell3.q)=0 v(xdut.xarray.xcolumn2.xcell3.qb)={vdd}
-.ic v(xdut.xarray.xcolumn3.xcell3.q)=0 v(xdut.xarray.xcolumn3.xcell3.qb)={vdd}
-.ic v(xdut.xarray.xcolumn4.xcell3.q)=0 v(xdut.xarray.xcolumn4.xcell3.qb)={vdd}
-.ic v(xdut.xarray.xcolumn5.xcell3.q)=0 v(xdut.xarray.xcolumn5.xcell3.qb)={vdd}
-.ic v(xdut.xarray.xcolumn6.xcell3.q)=0 v(xdut.xarray.xcolumn6.xcell3.qb)={vdd}
-.ic v(xdut.xarray.xcolumn7.xcell3.q)=0 v(xdut.xarray.xcolumn7.xcell3.qb)={vdd}
-.ic v(xdut.xarray.xcolumn8.xcell3.q)=0 v(xdut.xarray.xcolumn8.xcell3.qb)={vdd}
-.ic v(xdut.xarray.xcolumn9.xcell3.q)=0 v(xdut.xarray.xcolumn9.xcell3.qb)={vdd}
-.ic v(xdut.xarray.xcolumn10.xcell3.q)=0 v(xdut.xarray.xcolumn10.xcell3.qb)={vdd}
-.ic v(xdut.xarray.xcolumn11.xcell3.q)=0 v(xdut.xarray.xcolumn11.xcell3.qb)={vdd}
-.ic v(xdut.xarray.xcolumn12.xcell3.q)=0 v(xdut.xarray.xcolumn12.xcell3.qb)={vdd}
-.ic v(xdut.xarray.xcolumn13.xcell3.q)=0 v(xdut.xarray.xcolumn13.xcell3.qb)={vdd}
-.ic v(xdut.xarray.xcolumn14.xcell3.q)=0 v(xdut.xarray.xcolumn14.xcell3.qb)={vdd}
-.ic v(xdut.xarray.xcolumn15.xcell3.q)=0 v(xdut.xarray.xcolumn15.xcell3.qb)={vdd}
-.ic v(xdut.xarray.xcolumn0.xcell4.q)={vdd} v(xdut.xarray.xcolumn0.xcell4.qb)=0
-.ic v(xdut.xarray.xcolumn1.xcell4.q)={vdd} v(xdut.xarray.xcolumn1.xcell4.qb)=0
-.ic v(xdut.xarray.xcolumn2.xcell4.q)={vdd} v(xdut.xarray.xcolumn2.xcell4.qb)=0
-.ic v(xdut.xarray.xcolumn3.xcell4.q)={vdd} v(xdut.xarray.xcolumn3.xcell4.qb)=0
-.ic v(xdut.xarray.xcolumn4.xcell4.q)={vdd} v(xdut.xarray.xcolumn4.xcell4.qb)=0
-.ic v(xdut.xarray.xcolumn5.xcell4.q)={vdd} v(xdut.xarray.xcolumn5.xcell4.qb)=0
-.ic v(xdut.xarray.xcolumn6.xcell4.q)={vdd} v(xdut.xarray.xcolumn6.xcell4.qb)=0
-.ic v(xdut.xarray.xcolumn7.xcell4.q)={vdd} v(xdut.xarray.xcolumn7.xcell4.qb)=0
-.ic v(xdut.xarray.xcolumn8.xcell4.q)={vdd} v(xdut.xarray.xcolumn8.xcell4.qb)=0
-.ic v(xdut.xarray.xcolumn9.xcell4.q)={vdd} v(xdut.xarray.xcolumn9.xcell4.qb)=0
-.ic v(xdut.xarray.xcolumn10.xcell4.q)={vdd} v(xdut.xarray.xcolumn10.xcell4.qb)=0
-.ic v(xdut.xarray.xcolumn11.xcell4.q)={vdd} v(xdut.xarray.xcolumn11.xcell4.qb)=0
-.ic v(xdut.xarray.xcolumn12.xcell4.q)={vdd} v(xdut.xarray.xcolumn12.xcell4.qb)=0
-.ic v(xdut.xarray.xcolumn13.xcell4.q)={vdd} v(xdut.xarray.xcolumn13.xcell4.qb)=0
-.ic v(xdut.xarray.xcolumn14.xcell4.q)={vdd} v(xdut.xarray.xcolumn14.xcell4.qb)=0
-.ic v(xdut.xarray.xcolumn15.xcell4.q)={vdd} v(xdut.xarray.xcolumn15.xcell4.qb)=0
-.ic v(xdut.xarray.xcolumn0.xcell5.q)=0 v(xdut.xarray.xcolumn0.xcell5.qb)={vdd}
-.ic v(xdut.xarray.xcolumn1.xcell5.q)=0 v(xdut.xarray.xcolumn1.xcell5.qb)={vdd}
-.ic v(xdut.xarray.xcolumn2.xcell5.q)=0 v(xdut.xarray.xcolumn2.xcell5.qb)={vdd}
-.ic v(xdut.xarray.xcolumn3.xcell5.q)=0 v(xdut.xarray.xcolumn3.xcell5.qb)={vdd}
-.ic v(xdut.xarray.xcolumn4.xcell5.q)=0 v(xdut.xarray.xcolumn4.xcell5.qb)={vdd}
-.ic v(xdut.xarray.xcolumn5.xcell5.q)=0 v(xdut.xarray.xcolumn5.xcell5.qb)={vdd}
-.ic v(xdut.xarray.xcolumn6.xcell5.q)=0 v(xdut.xarray.xcolumn6.xcell5.qb)={vdd}
-.ic v(xdut.xarray.xcolumn7.xcell5.q)=0 v(xdut.xarray.xcolumn7.xcell5.qb)={vdd}
-.ic v(xdut.xarray.xcolumn8.xcell5.q)=0 v(xdut.xarray.xcolumn8.xcell5.qb)={vdd}
-.ic v(xdut.xarray.xcolumn9.xcell5.q)=0 v(xdut.xarray.xcolumn9.xcell5.qb)={vdd}
-.ic v(xdut.xarray.xcolumn10.xcell5.q)=0 v(xdut.xarray.xcolumn10.xcell5.qb)={vdd}
-.ic v(xdut.xarray.xcolumn11.xcell5.q)=0 v(xdut.xarray.xcolumn11.xcell5.qb)={vdd}
-.ic v(xdut.xarray.xcolumn12.xcell5.q)=0 v(xdut.xarray.xcolumn12.xcell5.qb)={vdd}
-.ic v(xdut.xarray.xcolumn13.xcell5.q)=0 v(xdut.xarray.xcolumn13.xcell5.qb)={vdd}
-.ic v(xdut.xarray.xcolumn14.xcell5.q)=0 v(xdut.xarray.xcolumn14.xcell5.qb)={vdd}
-.ic v(xdut.xarray.xcolumn15.xcell5.q)=0 v(xdut.xarray.xcolumn15.xcell5.qb)={vdd}
-.ic v(xdut.xarray.xcolumn0.xcell6.q)={vdd} v(xdut.xarray.xcolumn0.xcell6.qb)=0
-.ic v(xdut.xarray.xcolumn1.xcell6.q)={vdd} v(xdut.xarray.xcolumn1.xcell6.qb)=0
-.ic v(xdut.xarray.xcolumn2.xcell6.q)={vdd} v(xdut.xarray.xcolumn2.xcell6.qb)=0
-.ic v(xdut.xarray.xcolumn3.xcell6.q)={vdd} v(xdut.xarray.xcolumn3.xcell6.qb)=0
-.ic v(xdut.xarray.xcolumn4.xcell6.q)={vdd} v(xdut.xarray.xcolumn4.xcell6.qb)=0
-.ic v(xdut.xarray.xcolumn5.xcell6.q)={vdd} v(xdut.xarray.xcolumn5.xcell6.qb)=0
-.ic v(xdut.xarray.xcolumn6.xcell6.q)={vdd} v(xdut.xarray.xcolumn6.xcell6.qb)=0
-.ic v(xdut.xarray.xcolumn7.xcell6.q)={vdd} v(xdut.xarray.xcolumn7.xcell6.qb)=0
-.ic v(xdut.xarray.xcolumn8.xcell6.q)={vdd} v(xdut.xarray.xcolumn8.xcell6.qb)=0
-.ic v(xdut.xarray.xcolumn9.xcell6.q)={vdd} v(xdut.xarray.xcolumn9.xcell6.qb)=0
-.ic v(xdut.xarray.xcolumn10.xcell6.q)={vdd} v(xdut.xarray.xcolumn10.xcell6.qb)=0
-.ic v(xdut.xarray.xcolumn11.xcell6.q)={vdd} v(xdut.xarray.xcolumn11.xcell6.qb)=0
-.ic v(xdut.xarray.xcolumn12.xcell6.q)={vdd} v(xdut.xarray.xcolumn12.xcell6.qb)=0
-.ic v(xdut.xarray.xcolumn13.xcell6.q)={vdd} v(xdut.xarray.xcolumn13.xcell6.qb)=0
-.ic v(xdut.xarray.xcolumn14.xcell6.q)={vdd} v(xdut.xarray.xcolumn14.xcell6.qb)=0
-.ic v(xdut.xarray.xcolumn15.xcell6.q)={vdd} v(xdut.xarray.xcolumn15.xcell6.qb)=0
-.ic v(xdut.xarray.xcolumn0.xcell7.q)=0 v(xdut.xarray.xcolumn0.xcell7.qb)={vdd}
-.ic v(xdut.xarray.xcolumn1.xcell7.q)=0 v(xdut.xarray.xcolumn1.xcell7.qb)={vdd}
-.ic v(xdut.xarray.xcolumn2.xcell7.q)=0 v(xdut.xarray.xcolumn2.xcell7.qb)={vdd}
-.ic v(xdut.xarray.xcolumn3.xcell7.q)=0 v(xdut.xarray.xcolumn3.xcell7.qb)={vdd}
-.ic v(xdut.xarray.xcolumn4.xcell7.q)=0 v(xdut.xarray.xcolumn4.xcell7.qb)={vdd}
-.ic v(xdut.xarray.xcolumn5.xcell7.q)=0 v(xdut.xarray.xcolumn5.xcell7.qb)={vdd}
-.ic v(xdut.xarray.xcolumn6.xcell7.q)=0 v(xdut.xarray.xcolumn6.xcell7.qb)={vdd}
-.ic v(xdut.xarray.xcolumn7.xcell7.q)=0 v(xdut.xarray.xcolumn7.xcell7.qb)={vdd}
-.ic v(xdut.xarray.xcolumn8.xcell7.q)=0 v(xdut.xarray.xcolumn8.xcell7.qb)={vdd}
-.ic v(xdut.xarray.xcolumn9.xcell7.q)=0 v(xdut.xarray.xcolumn9.xcell7.qb)={vdd}
-.ic v(xdut.xarray.xcolumn10.xcell7.q)=0 v(xdut.xarray.xcolumn10.xcell7.qb)={vdd}
-.ic v(xdut.xarray.xcolumn11.xcell7.q)=0 v(xdut.xarray.xcolumn11.xcell7.qb)={vdd}
-.ic v(xdut.xarray.xcolumn12.xcell7.q)=0 v(xdut.xarray.xcolumn12.xcell7.qb)={vdd}
-.ic v(xdut.xarray.xcolumn13.xcell7.q)=0 v(xdut.xarray.xcolumn13.xcell7.qb)={vdd}
-.ic v(xdut.xarray.xcolumn14.xcell7.q)=0 v(xdut.xarray.xcolumn14.xcell7.qb)={vdd}
-.ic v(xdut.xarray.xcolumn15.xcell7.q)=0 v(xdut.xarray.xcolumn15.xcell7.qb)={vdd}
-.ic v(xdut.xarray.xcolumn0.xcell8.q)={vdd} v(xdut.xarray.xcolumn0.xcell8.qb)=0
-.ic v(xdut.xarray.xcolumn1.xcell8.q)={vdd} v(xdut.xarray.xcolumn1.xcell8.qb)=0
-.ic v(xdut.xarray.xcolumn2.xcell8.q)={vdd} v(xdut.xarray.xcolumn2.xcell8.qb)=0
-.ic v(xdut.xarray.xcolumn3.xcell8.q)={vdd} v(xdut.xarray.xcolumn3.xcell8.qb)=0
-.ic v(xdut.xarray.xcolumn4.xcell8.q)={vdd} v(xdut.xarray.xcolumn4.xcell8.qb)=0
-.ic v(xdut.xarray.xcolumn5.xcell8.q)={vdd} v(xdut.xarray.xcolumn5.xcell8.qb)=0
-.ic v(xdut.xarray.xcolumn6.xcell8.q)={vdd} v(xdut.xarray.xcolumn6.xcell8.qb)=0
-.ic v(xdut.xarray.xcolumn7.xcell8.q)={vdd} v(xdut.xarray.xcolumn7.xcell8.qb)=0
-.ic v(xdut.xarray.xcolumn8.xcell8.q)={vdd} v(xdut.xarray.xcolumn8.xcell8.qb)=0
-.ic v(xdut.xarray.xcolumn9.xcell8.q)={vdd} v(xdut.xarray.xcolumn9.xcell8.qb)=0
-.ic v(xdut.xarray.xcolumn10.xcell8.q)={vdd} v(xdut.xarray.xcolumn10.xcell8.qb)=0
-.ic v(xdut.xarray.xcolumn11.xcell8.q)={vdd} v(xdut.xarray.xcolumn11.xcell8.qb)=0
-.ic v(xdut.xarray.xcolumn12.xcell8.q)={vdd} v(xdut.xarray.xcolumn12.xcell8.qb)=0
-.ic v(xdut.xarray.xcolumn13.xcell8.q)={vdd} v(xdut.xarray.xcolumn13.xcell8.qb)=0
-.ic v(xdut.xarray.xcolumn14.xcell8.q)={vdd} v(xdut.xarray.xcolumn14.xcell8.qb)=0
-.ic v(xdut.xarray.xcolumn15.xcell8.q)={vdd} v(xdut.xarray.xcolumn15.xcell8.qb)=0
-.ic v(xdut.xarray.xcolumn0.xcell9.q)=0 v(xdut.xarray.xcolumn0.xcell9.qb)={vdd}
-.ic v(xdut.xarray.xcolumn1.xcell9.q)=0 v(xdut.xarray.xcolumn1.xcell9.qb)={vdd}
-.ic v(xdut.xarray.xcolumn2.xcell9.q)=0 v(xdut.xarray.xcolumn2.xcell9.qb)={vdd}
-.ic v(xdut.xarray.xcolumn3.xcell9.q)=0 v(xdut.xarray.xcolumn3.xcell9.qb)={vdd}
-.ic v(xdut.xarray.xcolumn4.xcell9.q)=0 v(xdut.xarray.xcolumn4.xcell9.qb)={vdd}
-.ic v(xdut.xarray.xcolumn5.xcell9.q)=0 v(xdut.xarray.xcolumn5.xcell9.qb)={vdd}
-.ic v(xdut.xarray.xcolumn6.xcell9.q)=0 v(xdut.xarray.xcolumn6.xcell9.qb)={vdd}
-.ic v(xdut.xarray.xcolumn7.xcell9.q)=0 v(xdut.xarray.xcolumn7.xcell9.qb)={vdd}
-.ic v(xdut.xarray.xcolumn8.xcell9.q)=0 v(xdut.xarray.xcolumn8.xcell9.qb)={vdd}
-.ic v(xdut.xarray.xcolumn9.xcell9.q)=0 v(xdut.xarray.xcolumn9.xcell9.qb)={vdd}
-.ic v(xdut.xarray.xcolumn10.xcell9.q)=0 v(xdut.xarray.xcolumn10.xcell9.qb)={vdd}
-.ic v(xdut.xarray.xcolumn11.xcell9.q)=0 v(xdut.xarray.xcolumn11.xcell9.qb)={vdd}
-.ic v(xdut.xarray.xcolumn12.xcell9.q)=0 v(xdut.xarray.xcolumn12.xcell9.qb)={vdd}
-.ic v(xdut.xarray.xcolumn13.xcell9.q)=0 v(xdut.xarray.xcolumn13.xcell9.qb)={vdd}
-.ic v(xdut.xarray.xcolumn14.xcell9.q)=0 v(xdut.xarray.xcolumn14.xcell9.qb)={vdd}
-.ic v(xdut.xarray.xcolumn15.xcell9.q)=0 v(xdut.xarray.xcolumn15.xcell9.qb)={vdd}
-.ic v(xdut.xarray.xcolumn0.xcell10.q)={vdd} v(xdut.xarray.xcolumn0.xcell10.qb)=0
-.ic v(xdut.xarray.xcolumn1.xcell10.q)={vdd} v(xdut.xarray.xcolumn1.xcell10.qb)=0
-.ic v(xdut.xarray.xcolumn2.xcell10.q)={vdd} v(xdut.xarray.xcolumn2.xcell10.qb)=0
-.ic v(xdut.xarray.xcolumn3.xcell10.q)={vdd} v(xdut.xarray.xcolumn3.xcell10.qb)=0
-.ic v(xdut.xarray.xcolumn4.xcell10.q)={vdd} v(xdut.xarray.xcolumn4.xcell10.qb)=0
-.ic v(xdut.xarray.xcolumn5.xcell10.q)={vdd} v(xdut.xarray.xcolumn5.xcell10.qb)=0
-.ic v(xdut.xarray.xcolumn6.xcell10.q)={vdd} v(xdut.xarray.xcolumn6.xcell10.qb)=0
-.ic v(xdut.xarray.xcolumn7.xcell10.q)={vdd} v(xdut.xarray.xcolumn7.xcell10.qb)=0
-.ic v(xdut.xarray.xcolumn8.xcell10.q)={vdd} v(xdut.xarray.xcolumn8.xcell10.qb)=0
-.ic v(xdut.xarray.xcolumn9.xcell10.q)={vdd} v(xdut.xarray.xcolumn9.xcell10.qb)=0
-.ic v(xdut.xarray.xcolumn10.xcell10.q)={vdd} v(xdut.xarray.xcolumn10.xcell10.qb)=0
-.ic v(xdut.xarray.xcolumn11.xcell10.q)={vdd} v(xdut.xarray.xcolumn11.xcell10.qb)=0
-.ic v(xdut.xarray.xcolumn12.xcell10.q)={vdd} v(xdut.xarray.xcolumn12.xcell10.qb)=0
-.ic v(xdut.xarray.xcolumn13.xcell10.q)={vdd} v(xdut.xarray.xcolumn13.xcell10.qb)=0
-.ic v(xdut.xarray.xcolumn14.xcell10.q)={vdd} v(xdut.xarray.xcolumn14.xcell10.qb)=0
-.ic v(xdut.xarray.xcolumn15.xcell10.q)={vdd} v(xdut.xarray.xcolumn15.xcell10.qb)=0
-.ic v(xdut.xarray.xcolumn0.xcell11.q)=0 v(xdut.xarray.xcolumn0.xcell11.qb)={vdd}
-.ic v(xdut.xarray.xcolumn1.xcell11.q)=0 v(xdut.xarray.xcolumn1.xcell11.qb)={vdd}
-.ic v(xdut.xarray.xcolumn2.xcell11.q)=0 v(xdut.xarray.xcolumn2.xcell11.qb)={vdd}
-.ic v(xdut.xarray.xcolumn3.xcell11.q)=0 v(xdut.xarray.xcolumn3.xcell11.qb)={vdd}
-.ic v(xdut.xarray.xcolumn4.xcell11.q)=0 v(xdut.xarray.xcolumn4.xcell11.qb)={vdd}
-.ic v(xdut.xarray.xcolumn5.xcell11.q)=0 v(xdut.xarray.xcolumn5.xcell11.qb)={vdd}
-.ic v(xdut.xarray.xcolumn6.xcell11.q)=0 v(xdut.xarray.xcolumn6.xcell11.qb)={vdd}
-.ic v(xdut.xarray.xcolumn7.xcell11.q)=0 v(xdut.xarray.xcolumn7.xcell11.qb)={vdd}
-.ic v(xdut.xarray.xcolumn8.xcell11.q)=0 v(xdut.xarray.xcolumn8.xcell11.qb)={vdd}
-.ic v(xdut.xarray.xcolumn9.xcell11.q)=0 v(xdut.xarray.xcolumn9.xcell11.qb)={vdd}
-.ic v(xdut.xarray.xcolumn10.xcell11.q)=0 v(xdut.xarray.xcolumn10.xcell11.qb)={vdd}
-.ic v(xdut.xarray.xcolumn11.xcell11.q)=0 v(xdut.xarray.xcolumn11.xcell11.qb)={vdd}
-.ic v(xdut.xarray.xcolumn12.xcell11.q)=0 v(xdut.xarray.xcolumn12.xcell11.qb)={vdd}
-.ic v(xdut.xarray.xcolumn13.xcell11.q)=0 v(xdut.xarray.xcolumn13.xcell11.qb)={vdd}
-.ic v(xdut.xarray.xcolumn14.xcell11.q)=0 v(xdut.xarray.xcolumn14.xcell11.qb)={vdd}
-.ic v(xdut.xarray.xcolumn15.xcell11.q)=0 v(xdut.xarray.xcolumn15.xcell11.qb)={vdd}
-.ic v(xdut.xarray.xcolumn0.xcell12.q)={vdd} v(xdut.xarray.xcolumn0.xcell12.qb)=0
-.ic v(xdut.xarray.xcolumn1.xcell12.q)={vdd} v(xdut.xarray.xcolumn1.xcell12.qb)=0
-.ic v(xdut.xarray.xcolumn2.xcell12.q)={vdd} v(xdut.xarray.xcolumn2.xcell12.qb)=0
-.ic v(xdut.xarray.xcolumn3.xcell12.q)={vdd} v(xdut.xarray.xcolumn3.xcell12.qb)=0
-.ic v(xdut.xarray.xcolumn4.xcell12.q)={vdd} v(xdut.xarray.xcolumn4.xcell12.qb)=0
-.ic v(xdut.xarray.xcolumn5.xcell12.q)={vdd} v(xdut.xarray.xcolumn5.xcell12.qb)=0
-.ic v(xdut.xarray.xcolumn6.xcell12.q)={vdd} v(xdut.xarray.xcolumn6.xcell12.qb)=0
-.ic v(xdut.xarray.xcolumn7.xcell12.q)={vdd} v(xdut.xarray.xcolumn7.xcell12.qb)=0
-.ic v(xdut.xarray.xcolumn8.xcell12.q)={vdd} v(xdut.xarray.xcolumn8.xcell12.qb)=0
-.ic v(xdut.xarray.xcolumn9.xcell12.q)={vdd} v(xdut.xarray.xcolumn9.xcell12.qb)=0
-.ic v(xdut.xarray.xcolumn10.xcell12.q)={vdd} v(xdut.xarray.xcolumn10.xcell12.qb)=0
-.ic v(xdut.xarray.xcolumn11.xcell12.q)={vdd} v(xdut.xarray.xcolumn11.xcell12.qb)=0
-.ic v(xdut.xarray.xcolumn12.xcell12.q)={vdd} v(xdut.xarray.xcolumn12.xcell12.qb)=0
-.ic v(xdut.xarray.xcolumn13.xcell12.q)={vdd} v(xdut.xarray.xcolumn13.xcell12.qb)=0
-.ic v(xdut.xarray.xcolumn14.xcell12.q)={vdd} v(xdut.xarray.xcolumn14.xcell12.qb)=0
-.ic v(xdut.xarray.xcolumn15.xcell12.q)={vdd} v(xdut.xarray.xcolumn15.xcell12.qb)=0
-.ic v(xdut.xarray.xcolumn0.xcell13.q)=0 v(xdut.xarray.xcolumn0.xcell13.qb)={vdd}
-.ic v(xdut.xarray.xcolumn1.xcell13.q)=0 v(xdut.xarray.xcolumn1.xcell13.qb)={vdd}
-.ic v(xdut.xarray.xcolumn2.xcell13.q)=0 v(xdut.xarray.xcolumn2.xcell13.qb)={vdd}
-.ic v(xdut.xarray.xcolumn3.xcell13.q)=0 v(xdut.xarray.xcolumn3.xcell13.qb)={vdd}
-.ic v(xdut.xarray.xcolumn4.xcell13.q)=0 v(xdut.xarray.xcolumn4.xcell13.qb)={vdd}
-.ic v(xdut.xarray.xcolumn5.xcell13.q)=0 v(xdut.xarray.xcolumn5.xcell13.qb)={vdd}
-.ic v(xdut.xarray.xcolumn6.xcell13.q)=0 v(xdut.xarray.xcolumn6.xcell13.qb)={vdd}
-.ic v(xdut.xarray.xcolumn7.xcell13.q)=0 v(xdut.xarray.xcolumn7.xcell13.qb)={vdd}
-.ic v(xdut.xarray.xcolumn8.xcell13.q)=0 v(xdut.xarray.xcolumn8.xcell13.qb)={vdd}
-.ic v(xdut.xarray.xcolumn9.xcell13.q)=0 v(xdut.xarray.xcolumn9.xcell13.qb)={vdd}
-.ic v(xdut.xarray.xcolumn10.xcell13.q)=0 v(xdut.xarray.xcolumn10.xcell13.qb)={vdd}
-.ic v(xdut.xarray.xcolumn11.xcell13.q)=0 v(xdut.xarray.xcolumn11.xcell13.qb)={vdd}
-.ic v(xdut.xarray.xcolumn12.xcell13.q)=0 v(xdut.xarray.xcolumn12.xcell13.qb)={vdd}
-.ic v(xdut.xarray.xcolumn13.xcell13.q)=0 v(xdut.xarray.xcolumn13.xcell13.qb)={vdd}
-.ic v(xdut.xarray.xcolumn14.xcell13.q)=0 v(xdut.xarray.xcolumn14.xcell13.qb)={vdd}
-.ic v(xdut.xarray.xcolumn15.xcell13.q)=0 v(xdut.xarray.xcolumn15.xcell13.qb)={vdd}
-.ic v(xdut.xarray.xcolumn0.xcell14.q)={vdd} v(xdut.xarray.xcolumn0.xcell14.qb)=0
-.ic v(xdut.xarray.xcolumn1.xcell14.q)={vdd} v(xdut.xarray.xcolumn1.xcell14.qb)=0
-.ic v(xdut.xarray.xcolumn2.xcell14.q)={vdd} v(xdut.xarray.xcolumn2.xcell14.qb)=0
-.ic v(xdut.xarray.xcolumn3.xcell14.q)={vdd} v(xdut.xarray.xcolumn3.xcell14.qb)=0
-.ic v(xdut.xarray.xcolumn4.xcell14.q)={vdd} v(xdut.xarray.xcolumn4.xcell14.qb)=0
-.ic v(xdut.xarray.xcolumn5.xcell14.q)={vdd} v(xdut.xarray.xcolumn5.xcell14.qb)=0
-.ic v(xdut.xarray.xcolumn6.xcell14.q)={vdd} v(xdut.xarray.xcolumn6.xcell14.qb)=0
-.ic v(xdut.xarray.xcolumn7.xcell14.q)={vdd} v(xdut.xarray.xcolumn7.xcell14.qb)=0
-.ic v(xdut.xarray.xcolumn8.xcell14.q)={vdd} v(xdut.xarray.xcolumn8.xcell14.qb)=0
-.ic v(xdut.xarray.xcolumn9.xcell14.q)={vdd} v(xdut.xarray.xcolumn9.xcell14.qb)=0
-.ic v(xdut.xarray.xcolumn10.xcell14.q)={vdd} v(xdut.xarray.xcolumn10.xcell14.qb)=0
-.ic v(xdut.xarray.xcolumn11.xcell14.q)={vdd} v(xdut.xarray.xcolumn11.xcell14.qb)=0
-.ic v(xdut.xarray.xcolumn12.xcell14.q)={vdd} v(xdut.xarray.xcolumn12.xcell14.qb)=0
-.ic v(xdut.xarray.xcolumn13.xcell14.q)={vdd} v(xdut.xarray.xcolumn13.xcell14.qb)=0
-.ic v(xdut.xarray.xcolumn14.xcell14.q)={vdd} v(xdut.xarray.xcolumn14.xcell14.qb)=0
-.ic v(xdut.xarray.xcolumn15.xcell14.q)={vdd} v(xdut.xarray.xcolumn15.xcell14.qb)=0
-.ic v(xdut.xarray.xcolumn0.xcell15.q)=0 v(xdut.xarray.xcolumn0.xcell15.qb)={vdd}
-.ic v(xdut.xarray.xcolumn1.xcell15.q)=0 v(xdut.xarray.xcolumn1.xcell15.qb)={vdd}
-.ic v(xdut.xarray.xcolumn2.xcell15.q)=0 v(xdut.xarray.xcolumn2.xcell15.qb)={vdd}
-.ic v(xdut.xarray.xcolumn3.xcell15.q)=0 v(xdut.xarray.xcolumn3.xcell15.qb)={vdd}
-.ic v(xdut.xarray.xcolumn4.xcell15.q)=0 v(xdut.xarray.xcolumn4.xcell15.qb)={vdd}
-.ic v(xdut.xarray.xcolumn5.xcell15.q)=0 v(xdut.xarray.xcolumn5.xcell15.qb)={vdd}
-.ic v(xdut.xarray.xcolumn6.xcell15.q)=0 v(xdut.xarray.xcolumn6.xcell15.qb)={vdd}
-.ic v(xdut.xarray.xcolumn7.xcell15.q)=0 v(xdut.xarray.xcolumn7.xcell15.qb)={vdd}
-.ic v(xdut.xarray.xcolumn8.xcell15.q)=0 v(xdut.xarray.xcolumn8.xcell15.qb)={vdd}
-.ic v(xdut.xarray.xcolumn9.xcell15.q)=0 v(xdut.xarray.xcolumn9.xcell15.qb)={vdd}
-.ic v(xdut.xarray.xcolumn10.xcell15.q)=0 v(xdut.xarray.xcolumn10.xcell15.qb)={vdd}
-.ic v(xdut.xarray.xcolumn11.xcell15.q)=0 v(xdut.xarray.xcolumn11.xcell15.qb)={vdd}
-.ic v(xdut.xarray.xcolumn12.xcell15.q)=0 v(xdut.xarray.xcolumn12.xcell15.qb)={vdd}
-.ic v(xdut.xarray.xcolumn13.xcell15.q)=0 v(xdut.xarray.xcolumn13.xcell15.qb)={vdd}
-.ic v(xdut.xarray.xcolumn14.xcell15.q)=0 v(xdut.xarray.xcolumn14.xcell15.qb)={vdd}
-.ic v(xdut.xarray.xcolumn15.xcell15.q)=0 v(xdut.xarray.xcolumn15.xcell15.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn0.xcell0.q)={vdd} v(xdut.xarray0.xcolumn0.xcell0.qb)=0
+.ic v(xdut.xarray0.xcolumn1.xcell0.q)={vdd} v(xdut.xarray0.xcolumn1.xcell0.qb)=0
+.ic v(xdut.xarray0.xcolumn2.xcell0.q)={vdd} v(xdut.xarray0.xcolumn2.xcell0.qb)=0
+.ic v(xdut.xarray0.xcolumn3.xcell0.q)={vdd} v(xdut.xarray0.xcolumn3.xcell0.qb)=0
+.ic v(xdut.xarray0.xcolumn4.xcell0.q)={vdd} v(xdut.xarray0.xcolumn4.xcell0.qb)=0
+.ic v(xdut.xarray0.xcolumn5.xcell0.q)={vdd} v(xdut.xarray0.xcolumn5.xcell0.qb)=0
+.ic v(xdut.xarray0.xcolumn6.xcell0.q)={vdd} v(xdut.xarray0.xcolumn6.xcell0.qb)=0
+.ic v(xdut.xarray0.xcolumn7.xcell0.q)={vdd} v(xdut.xarray0.xcolumn7.xcell0.qb)=0
+.ic v(xdut.xarray1.xcolumn0.xcell0.q)={vdd} v(xdut.xarray1.xcolumn0.xcell0.qb)=0
+.ic v(xdut.xarray1.xcolumn1.xcell0.q)={vdd} v(xdut.xarray1.xcolumn1.xcell0.qb)=0
+.ic v(xdut.xarray1.xcolumn2.xcell0.q)={vdd} v(xdut.xarray1.xcolumn2.xcell0.qb)=0
+.ic v(xdut.xarray1.xcolumn3.xcell0.q)={vdd} v(xdut.xarray1.xcolumn3.xcell0.qb)=0
+.ic v(xdut.xarray1.xcolumn4.xcell0.q)={vdd} v(xdut.xarray1.xcolumn4.xcell0.qb)=0
+.ic v(xdut.xarray1.xcolumn5.xcell0.q)={vdd} v(xdut.xarray1.xcolumn5.xcell0.qb)=0
+.ic v(xdut.xarray1.xcolumn6.xcell0.q)={vdd} v(xdut.xarray1.xcolumn6.xcell0.qb)=0
+.ic v(xdut.xarray1.xcolumn7.xcell0.q)={vdd} v(xdut.xarray1.xcolumn7.xcell0.qb)=0
+.ic v(xdut.xarray0.xcolumn0.xcell1.q)=0 v(xdut.xarray0.xcolumn0.xcell1.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn1.xcell1.q)=0 v(xdut.xarray0.xcolumn1.xcell1.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn2.xcell1.q)=0 v(xdut.xarray0.xcolumn2.xcell1.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn3.xcell1.q)=0 v(xdut.xarray0.xcolumn3.xcell1.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn4.xcell1.q)=0 v(xdut.xarray0.xcolumn4.xcell1.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn5.xcell1.q)=0 v(xdut.xarray0.xcolumn5.xcell1.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn6.xcell1.q)=0 v(xdut.xarray0.xcolumn6.xcell1.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn7.xcell1.q)=0 v(xdut.xarray0.xcolumn7.xcell1.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn0.xcell1.q)=0 v(xdut.xarray1.xcolumn0.xcell1.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn1.xcell1.q)=0 v(xdut.xarray1.xcolumn1.xcell1.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn2.xcell1.q)=0 v(xdut.xarray1.xcolumn2.xcell1.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn3.xcell1.q)=0 v(xdut.xarray1.xcolumn3.xcell1.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn4.xcell1.q)=0 v(xdut.xarray1.xcolumn4.xcell1.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn5.xcell1.q)=0 v(xdut.xarray1.xcolumn5.xcell1.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn6.xcell1.q)=0 v(xdut.xarray1.xcolumn6.xcell1.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn7.xcell1.q)=0 v(xdut.xarray1.xcolumn7.xcell1.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn0.xcell2.q)={vdd} v(xdut.xarray0.xcolumn0.xcell2.qb)=0
+.ic v(xdut.xarray0.xcolumn1.xcell2.q)={vdd} v(xdut.xarray0.xcolumn1.xcell2.qb)=0
+.ic v(xdut.xarray0.xcolumn2.xcell2.q)={vdd} v(xdut.xarray0.xcolumn2.xcell2.qb)=0
+.ic v(xdut.xarray0.xcolumn3.xcell2.q)={vdd} v(xdut.xarray0.xcolumn3.xcell2.qb)=0
+.ic v(xdut.xarray0.xcolumn4.xcell2.q)={vdd} v(xdut.xarray0.xcolumn4.xcell2.qb)=0
+.ic v(xdut.xarray0.xcolumn5.xcell2.q)={vdd} v(xdut.xarray0.xcolumn5.xcell2.qb)=0
+.ic v(xdut.xarray0.xcolumn6.xcell2.q)={vdd} v(xdut.xarray0.xcolumn6.xcell2.qb)=0
+.ic v(xdut.xarray0.xcolumn7.xcell2.q)={vdd} v(xdut.xarray0.xcolumn7.xcell2.qb)=0
+.ic v(xdut.xarray1.xcolumn0.xcell2.q)={vdd} v(xdut.xarray1.xcolumn0.xcell2.qb)=0
+.ic v(xdut.xarray1.xcolumn1.xcell2.q)={vdd} v(xdut.xarray1.xcolumn1.xcell2.qb)=0
+.ic v(xdut.xarray1.xcolumn2.xcell2.q)={vdd} v(xdut.xarray1.xcolumn2.xcell2.qb)=0
+.ic v(xdut.xarray1.xcolumn3.xcell2.q)={vdd} v(xdut.xarray1.xcolumn3.xcell2.qb)=0
+.ic v(xdut.xarray1.xcolumn4.xcell2.q)={vdd} v(xdut.xarray1.xcolumn4.xcell2.qb)=0
+.ic v(xdut.xarray1.xcolumn5.xcell2.q)={vdd} v(xdut.xarray1.xcolumn5.xcell2.qb)=0
+.ic v(xdut.xarray1.xcolumn6.xcell2.q)={vdd} v(xdut.xarray1.xcolumn6.xcell2.qb)=0
+.ic v(xdut.xarray1.xcolumn7.xcell2.q)={vdd} v(xdut.xarray1.xcolumn7.xcell2.qb)=0
+.ic v(xdut.xarray0.xcolumn0.xcell3.q)=0 v(xdut.xarray0.xcolumn0.xcell3.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn1.xcell3.q)=0 v(xdut.xarray0.xcolumn1.xcell3.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn2.xcell3.q)=0 v(xdut.xarray0.xcolumn2.xcell3.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn3.xcell3.q)=0 v(xdut.xarray0.xcolumn3.xcell3.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn4.xcell3.q)=0 v(xdut.xarray0.xcolumn4.xcell3.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn5.xcell3.q)=0 v(xdut.xarray0.xcolumn5.xcell3.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn6.xcell3.q)=0 v(xdut.xarray0.xcolumn6.xcell3.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn7.xcell3.q)=0 v(xdut.xarray0.xcolumn7.xcell3.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn0.xcell3.q)=0 v(xdut.xarray1.xcolumn0.xcell3.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn1.xcell3.q)=0 v(xdut.xarray1.xcolumn1.xcell3.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn2.xcell3.q)=0 v(xdut.xarray1.xcolumn2.xcell3.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn3.xcell3.q)=0 v(xdut.xarray1.xcolumn3.xcell3.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn4.xcell3.q)=0 v(xdut.xarray1.xcolumn4.xcell3.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn5.xcell3.q)=0 v(xdut.xarray1.xcolumn5.xcell3.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn6.xcell3.q)=0 v(xdut.xarray1.xcolumn6.xcell3.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn7.xcell3.q)=0 v(xdut.xarray1.xcolumn7.xcell3.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn0.xcell4.q)={vdd} v(xdut.xarray0.xcolumn0.xcell4.qb)=0
+.ic v(xdut.xarray0.xcolumn1.xcell4.q)={vdd} v(xdut.xarray0.xcolumn1.xcell4.qb)=0
+.ic v(xdut.xarray0.xcolumn2.xcell4.q)={vdd} v(xdut.xarray0.xcolumn2.xcell4.qb)=0
+.ic v(xdut.xarray0.xcolumn3.xcell4.q)={vdd} v(xdut.xarray0.xcolumn3.xcell4.qb)=0
+.ic v(xdut.xarray0.xcolumn4.xcell4.q)={vdd} v(xdut.xarray0.xcolumn4.xcell4.qb)=0
+.ic v(xdut.xarray0.xcolumn5.xcell4.q)={vdd} v(xdut.xarray0.xcolumn5.xcell4.qb)=0
+.ic v(xdut.xarray0.xcolumn6.xcell4.q)={vdd} v(xdut.xarray0.xcolumn6.xcell4.qb)=0
+.ic v(xdut.xarray0.xcolumn7.xcell4.q)={vdd} v(xdut.xarray0.xcolumn7.xcell4.qb)=0
+.ic v(xdut.xarray1.xcolumn0.xcell4.q)={vdd} v(xdut.xarray1.xcolumn0.xcell4.qb)=0
+.ic v(xdut.xarray1.xcolumn1.xcell4.q)={vdd} v(xdut.xarray1.xcolumn1.xcell4.qb)=0
+.ic v(xdut.xarray1.xcolumn2.xcell4.q)={vdd} v(xdut.xarray1.xcolumn2.xcell4.qb)=0
+.ic v(xdut.xarray1.xcolumn3.xcell4.q)={vdd} v(xdut.xarray1.xcolumn3.xcell4.qb)=0
+.ic v(xdut.xarray1.xcolumn4.xcell4.q)={vdd} v(xdut.xarray1.xcolumn4.xcell4.qb)=0
+.ic v(xdut.xarray1.xcolumn5.xcell4.q)={vdd} v(xdut.xarray1.xcolumn5.xcell4.qb)=0
+.ic v(xdut.xarray1.xcolumn6.xcell4.q)={vdd} v(xdut.xarray1.xcolumn6.xcell4.qb)=0
+.ic v(xdut.xarray1.xcolumn7.xcell4.q)={vdd} v(xdut.xarray1.xcolumn7.xcell4.qb)=0
+.ic v(xdut.xarray0.xcolumn0.xcell5.q)=0 v(xdut.xarray0.xcolumn0.xcell5.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn1.xcell5.q)=0 v(xdut.xarray0.xcolumn1.xcell5.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn2.xcell5.q)=0 v(xdut.xarray0.xcolumn2.xcell5.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn3.xcell5.q)=0 v(xdut.xarray0.xcolumn3.xcell5.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn4.xcell5.q)=0 v(xdut.xarray0.xcolumn4.xcell5.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn5.xcell5.q)=0 v(xdut.xarray0.xcolumn5.xcell5.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn6.xcell5.q)=0 v(xdut.xarray0.xcolumn6.xcell5.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn7.xcell5.q)=0 v(xdut.xarray0.xcolumn7.xcell5.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn0.xcell5.q)=0 v(xdut.xarray1.xcolumn0.xcell5.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn1.xcell5.q)=0 v(xdut.xarray1.xcolumn1.xcell5.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn2.xcell5.q)=0 v(xdut.xarray1.xcolumn2.xcell5.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn3.xcell5.q)=0 v(xdut.xarray1.xcolumn3.xcell5.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn4.xcell5.q)=0 v(xdut.xarray1.xcolumn4.xcell5.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn5.xcell5.q)=0 v(xdut.xarray1.xcolumn5.xcell5.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn6.xcell5.q)=0 v(xdut.xarray1.xcolumn6.xcell5.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn7.xcell5.q)=0 v(xdut.xarray1.xcolumn7.xcell5.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn0.xcell6.q)={vdd} v(xdut.xarray0.xcolumn0.xcell6.qb)=0
+.ic v(xdut.xarray0.xcolumn1.xcell6.q)={vdd} v(xdut.xarray0.xcolumn1.xcell6.qb)=0
+.ic v(xdut.xarray0.xcolumn2.xcell6.q)={vdd} v(xdut.xarray0.xcolumn2.xcell6.qb)=0
+.ic v(xdut.xarray0.xcolumn3.xcell6.q)={vdd} v(xdut.xarray0.xcolumn3.xcell6.qb)=0
+.ic v(xdut.xarray0.xcolumn4.xcell6.q)={vdd} v(xdut.xarray0.xcolumn4.xcell6.qb)=0
+.ic v(xdut.xarray0.xcolumn5.xcell6.q)={vdd} v(xdut.xarray0.xcolumn5.xcell6.qb)=0
+.ic v(xdut.xarray0.xcolumn6.xcell6.q)={vdd} v(xdut.xarray0.xcolumn6.xcell6.qb)=0
+.ic v(xdut.xarray0.xcolumn7.xcell6.q)={vdd} v(xdut.xarray0.xcolumn7.xcell6.qb)=0
+.ic v(xdut.xarray1.xcolumn0.xcell6.q)={vdd} v(xdut.xarray1.xcolumn0.xcell6.qb)=0
+.ic v(xdut.xarray1.xcolumn1.xcell6.q)={vdd} v(xdut.xarray1.xcolumn1.xcell6.qb)=0
+.ic v(xdut.xarray1.xcolumn2.xcell6.q)={vdd} v(xdut.xarray1.xcolumn2.xcell6.qb)=0
+.ic v(xdut.xarray1.xcolumn3.xcell6.q)={vdd} v(xdut.xarray1.xcolumn3.xcell6.qb)=0
+.ic v(xdut.xarray1.xcolumn4.xcell6.q)={vdd} v(xdut.xarray1.xcolumn4.xcell6.qb)=0
+.ic v(xdut.xarray1.xcolumn5.xcell6.q)={vdd} v(xdut.xarray1.xcolumn5.xcell6.qb)=0
+.ic v(xdut.xarray1.xcolumn6.xcell6.q)={vdd} v(xdut.xarray1.xcolumn6.xcell6.qb)=0
+.ic v(xdut.xarray1.xcolumn7.xcell6.q)={vdd} v(xdut.xarray1.xcolumn7.xcell6.qb)=0
+.ic v(xdut.xarray0.xcolumn0.xcell7.q)=0 v(xdut.xarray0.xcolumn0.xcell7.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn1.xcell7.q)=0 v(xdut.xarray0.xcolumn1.xcell7.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn2.xcell7.q)=0 v(xdut.xarray0.xcolumn2.xcell7.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn3.xcell7.q)=0 v(xdut.xarray0.xcolumn3.xcell7.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn4.xcell7.q)=0 v(xdut.xarray0.xcolumn4.xcell7.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn5.xcell7.q)=0 v(xdut.xarray0.xcolumn5.xcell7.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn6.xcell7.q)=0 v(xdut.xarray0.xcolumn6.xcell7.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn7.xcell7.q)=0 v(xdut.xarray0.xcolumn7.xcell7.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn0.xcell7.q)=0 v(xdut.xarray1.xcolumn0.xcell7.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn1.xcell7.q)=0 v(xdut.xarray1.xcolumn1.xcell7.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn2.xcell7.q)=0 v(xdut.xarray1.xcolumn2.xcell7.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn3.xcell7.q)=0 v(xdut.xarray1.xcolumn3.xcell7.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn4.xcell7.q)=0 v(xdut.xarray1.xcolumn4.xcell7.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn5.xcell7.q)=0 v(xdut.xarray1.xcolumn5.xcell7.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn6.xcell7.q)=0 v(xdut.xarray1.xcolumn6.xcell7.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn7.xcell7.q)=0 v(xdut.xarray1.xcolumn7.xcell7.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn0.xcell8.q)={vdd} v(xdut.xarray0.xcolumn0.xcell8.qb)=0
+.ic v(xdut.xarray0.xcolumn1.xcell8.q)={vdd} v(xdut.xarray0.xcolumn1.xcell8.qb)=0
+.ic v(xdut.xarray0.xcolumn2.xcell8.q)={vdd} v(xdut.xarray0.xcolumn2.xcell8.qb)=0
+.ic v(xdut.xarray0.xcolumn3.xcell8.q)={vdd} v(xdut.xarray0.xcolumn3.xcell8.qb)=0
+.ic v(xdut.xarray0.xcolumn4.xcell8.q)={vdd} v(xdut.xarray0.xcolumn4.xcell8.qb)=0
+.ic v(xdut.xarray0.xcolumn5.xcell8.q)={vdd} v(xdut.xarray0.xcolumn5.xcell8.qb)=0
+.ic v(xdut.xarray0.xcolumn6.xcell8.q)={vdd} v(xdut.xarray0.xcolumn6.xcell8.qb)=0
+.ic v(xdut.xarray0.xcolumn7.xcell8.q)={vdd} v(xdut.xarray0.xcolumn7.xcell8.qb)=0
+.ic v(xdut.xarray1.xcolumn0.xcell8.q)={vdd} v(xdut.xarray1.xcolumn0.xcell8.qb)=0
+.ic v(xdut.xarray1.xcolumn1.xcell8.q)={vdd} v(xdut.xarray1.xcolumn1.xcell8.qb)=0
+.ic v(xdut.xarray1.xcolumn2.xcell8.q)={vdd} v(xdut.xarray1.xcolumn2.xcell8.qb)=0
+.ic v(xdut.xarray1.xcolumn3.xcell8.q)={vdd} v(xdut.xarray1.xcolumn3.xcell8.qb)=0
+.ic v(xdut.xarray1.xcolumn4.xcell8.q)={vdd} v(xdut.xarray1.xcolumn4.xcell8.qb)=0
+.ic v(xdut.xarray1.xcolumn5.xcell8.q)={vdd} v(xdut.xarray1.xcolumn5.xcell8.qb)=0
+.ic v(xdut.xarray1.xcolumn6.xcell8.q)={vdd} v(xdut.xarray1.xcolumn6.xcell8.qb)=0
+.ic v(xdut.xarray1.xcolumn7.xcell8.q)={vdd} v(xdut.xarray1.xcolumn7.xcell8.qb)=0
+.ic v(xdut.xarray0.xcolumn0.xcell9.q)=0 v(xdut.xarray0.xcolumn0.xcell9.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn1.xcell9.q)=0 v(xdut.xarray0.xcolumn1.xcell9.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn2.xcell9.q)=0 v(xdut.xarray0.xcolumn2.xcell9.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn3.xcell9.q)=0 v(xdut.xarray0.xcolumn3.xcell9.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn4.xcell9.q)=0 v(xdut.xarray0.xcolumn4.xcell9.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn5.xcell9.q)=0 v(xdut.xarray0.xcolumn5.xcell9.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn6.xcell9.q)=0 v(xdut.xarray0.xcolumn6.xcell9.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn7.xcell9.q)=0 v(xdut.xarray0.xcolumn7.xcell9.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn0.xcell9.q)=0 v(xdut.xarray1.xcolumn0.xcell9.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn1.xcell9.q)=0 v(xdut.xarray1.xcolumn1.xcell9.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn2.xcell9.q)=0 v(xdut.xarray1.xcolumn2.xcell9.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn3.xcell9.q)=0 v(xdut.xarray1.xcolumn3.xcell9.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn4.xcell9.q)=0 v(xdut.xarray1.xcolumn4.xcell9.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn5.xcell9.q)=0 v(xdut.xarray1.xcolumn5.xcell9.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn6.xcell9.q)=0 v(xdut.xarray1.xcolumn6.xcell9.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn7.xcell9.q)=0 v(xdut.xarray1.xcolumn7.xcell9.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn0.xcell10.q)={vdd} v(xdut.xarray0.xcolumn0.xcell10.qb)=0
+.ic v(xdut.xarray0.xcolumn1.xcell10.q)={vdd} v(xdut.xarray0.xcolumn1.xcell10.qb)=0
+.ic v(xdut.xarray0.xcolumn2.xcell10.q)={vdd} v(xdut.xarray0.xcolumn2.xcell10.qb)=0
+.ic v(xdut.xarray0.xcolumn3.xcell10.q)={vdd} v(xdut.xarray0.xcolumn3.xcell10.qb)=0
+.ic v(xdut.xarray0.xcolumn4.xcell10.q)={vdd} v(xdut.xarray0.xcolumn4.xcell10.qb)=0
+.ic v(xdut.xarray0.xcolumn5.xcell10.q)={vdd} v(xdut.xarray0.xcolumn5.xcell10.qb)=0
+.ic v(xdut.xarray0.xcolumn6.xcell10.q)={vdd} v(xdut.xarray0.xcolumn6.xcell10.qb)=0
+.ic v(xdut.xarray0.xcolumn7.xcell10.q)={vdd} v(xdut.xarray0.xcolumn7.xcell10.qb)=0
+.ic v(xdut.xarray1.xcolumn0.xcell10.q)={vdd} v(xdut.xarray1.xcolumn0.xcell10.qb)=0
+.ic v(xdut.xarray1.xcolumn1.xcell10.q)={vdd} v(xdut.xarray1.xcolumn1.xcell10.qb)=0
+.ic v(xdut.xarray1.xcolumn2.xcell10.q)={vdd} v(xdut.xarray1.xcolumn2.xcell10.qb)=0
+.ic v(xdut.xarray1.xcolumn3.xcell10.q)={vdd} v(xdut.xarray1.xcolumn3.xcell10.qb)=0
+.ic v(xdut.xarray1.xcolumn4.xcell10.q)={vdd} v(xdut.xarray1.xcolumn4.xcell10.qb)=0
+.ic v(xdut.xarray1.xcolumn5.xcell10.q)={vdd} v(xdut.xarray1.xcolumn5.xcell10.qb)=0
+.ic v(xdut.xarray1.xcolumn6.xcell10.q)={vdd} v(xdut.xarray1.xcolumn6.xcell10.qb)=0
+.ic v(xdut.xarray1.xcolumn7.xcell10.q)={vdd} v(xdut.xarray1.xcolumn7.xcell10.qb)=0
+.ic v(xdut.xarray0.xcolumn0.xcell11.q)=0 v(xdut.xarray0.xcolumn0.xcell11.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn1.xcell11.q)=0 v(xdut.xarray0.xcolumn1.xcell11.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn2.xcell11.q)=0 v(xdut.xarray0.xcolumn2.xcell11.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn3.xcell11.q)=0 v(xdut.xarray0.xcolumn3.xcell11.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn4.xcell11.q)=0 v(xdut.xarray0.xcolumn4.xcell11.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn5.xcell11.q)=0 v(xdut.xarray0.xcolumn5.xcell11.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn6.xcell11.q)=0 v(xdut.xarray0.xcolumn6.xcell11.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn7.xcell11.q)=0 v(xdut.xarray0.xcolumn7.xcell11.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn0.xcell11.q)=0 v(xdut.xarray1.xcolumn0.xcell11.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn1.xcell11.q)=0 v(xdut.xarray1.xcolumn1.xcell11.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn2.xcell11.q)=0 v(xdut.xarray1.xcolumn2.xcell11.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn3.xcell11.q)=0 v(xdut.xarray1.xcolumn3.xcell11.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn4.xcell11.q)=0 v(xdut.xarray1.xcolumn4.xcell11.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn5.xcell11.q)=0 v(xdut.xarray1.xcolumn5.xcell11.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn6.xcell11.q)=0 v(xdut.xarray1.xcolumn6.xcell11.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn7.xcell11.q)=0 v(xdut.xarray1.xcolumn7.xcell11.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn0.xcell12.q)={vdd} v(xdut.xarray0.xcolumn0.xcell12.qb)=0
+.ic v(xdut.xarray0.xcolumn1.xcell12.q)={vdd} v(xdut.xarray0.xcolumn1.xcell12.qb)=0
+.ic v(xdut.xarray0.xcolumn2.xcell12.q)={vdd} v(xdut.xarray0.xcolumn2.xcell12.qb)=0
+.ic v(xdut.xarray0.xcolumn3.xcell12.q)={vdd} v(xdut.xarray0.xcolumn3.xcell12.qb)=0
+.ic v(xdut.xarray0.xcolumn4.xcell12.q)={vdd} v(xdut.xarray0.xcolumn4.xcell12.qb)=0
+.ic v(xdut.xarray0.xcolumn5.xcell12.q)={vdd} v(xdut.xarray0.xcolumn5.xcell12.qb)=0
+.ic v(xdut.xarray0.xcolumn6.xcell12.q)={vdd} v(xdut.xarray0.xcolumn6.xcell12.qb)=0
+.ic v(xdut.xarray0.xcolumn7.xcell12.q)={vdd} v(xdut.xarray0.xcolumn7.xcell12.qb)=0
+.ic v(xdut.xarray1.xcolumn0.xcell12.q)={vdd} v(xdut.xarray1.xcolumn0.xcell12.qb)=0
+.ic v(xdut.xarray1.xcolumn1.xcell12.q)={vdd} v(xdut.xarray1.xcolumn1.xcell12.qb)=0
+.ic v(xdut.xarray1.xcolumn2.xcell12.q)={vdd} v(xdut.xarray1.xcolumn2.xcell12.qb)=0
+.ic v(xdut.xarray1.xcolumn3.xcell12.q)={vdd} v(xdut.xarray1.xcolumn3.xcell12.qb)=0
+.ic v(xdut.xarray1.xcolumn4.xcell12.q)={vdd} v(xdut.xarray1.xcolumn4.xcell12.qb)=0
+.ic v(xdut.xarray1.xcolumn5.xcell12.q)={vdd} v(xdut.xarray1.xcolumn5.xcell12.qb)=0
+.ic v(xdut.xarray1.xcolumn6.xcell12.q)={vdd} v(xdut.xarray1.xcolumn6.xcell12.qb)=0
+.ic v(xdut.xarray1.xcolumn7.xcell12.q)={vdd} v(xdut.xarray1.xcolumn7.xcell12.qb)=0
+.ic v(xdut.xarray0.xcolumn0.xcell13.q)=0 v(xdut.xarray0.xcolumn0.xcell13.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn1.xcell13.q)=0 v(xdut.xarray0.xcolumn1.xcell13.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn2.xcell13.q)=0 v(xdut.xarray0.xcolumn2.xcell13.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn3.xcell13.q)=0 v(xdut.xarray0.xcolumn3.xcell13.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn4.xcell13.q)=0 v(xdut.xarray0.xcolumn4.xcell13.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn5.xcell13.q)=0 v(xdut.xarray0.xcolumn5.xcell13.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn6.xcell13.q)=0 v(xdut.xarray0.xcolumn6.xcell13.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn7.xcell13.q)=0 v(xdut.xarray0.xcolumn7.xcell13.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn0.xcell13.q)=0 v(xdut.xarray1.xcolumn0.xcell13.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn1.xcell13.q)=0 v(xdut.xarray1.xcolumn1.xcell13.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn2.xcell13.q)=0 v(xdut.xarray1.xcolumn2.xcell13.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn3.xcell13.q)=0 v(xdut.xarray1.xcolumn3.xcell13.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn4.xcell13.q)=0 v(xdut.xarray1.xcolumn4.xcell13.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn5.xcell13.q)=0 v(xdut.xarray1.xcolumn5.xcell13.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn6.xcell13.q)=0 v(xdut.xarray1.xcolumn6.xcell13.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn7.xcell13.q)=0 v(xdut.xarray1.xcolumn7.xcell13.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn0.xcell14.q)={vdd} v(xdut.xarray0.xcolumn0.xcell14.qb)=0
+.ic v(xdut.xarray0.xcolumn1.xcell14.q)={vdd} v(xdut.xarray0.xcolumn1.xcell14.qb)=0
+.ic v(xdut.xarray0.xcolumn2.xcell14.q)={vdd} v(xdut.xarray0.xcolumn2.xcell14.qb)=0
+.ic v(xdut.xarray0.xcolumn3.xcell14.q)={vdd} v(xdut.xarray0.xcolumn3.xcell14.qb)=0
+.ic v(xdut.xarray0.xcolumn4.xcell14.q)={vdd} v(xdut.xarray0.xcolumn4.xcell14.qb)=0
+.ic v(xdut.xarray0.xcolumn5.xcell14.q)={vdd} v(xdut.xarray0.xcolumn5.xcell14.qb)=0
+.ic v(xdut.xarray0.xcolumn6.xcell14.q)={vdd} v(xdut.xarray0.xcolumn6.xcell14.qb)=0
+.ic v(xdut.xarray0.xcolumn7.xcell14.q)={vdd} v(xdut.xarray0.xcolumn7.xcell14.qb)=0
+.ic v(xdut.xarray1.xcolumn0.xcell14.q)={vdd} v(xdut.xarray1.xcolumn0.xcell14.qb)=0
+.ic v(xdut.xarray1.xcolumn1.xcell14.q)={vdd} v(xdut.xarray1.xcolumn1.xcell14.qb)=0
+.ic v(xdut.xarray1.xcolumn2.xcell14.q)={vdd} v(xdut.xarray1.xcolumn2.xcell14.qb)=0
+.ic v(xdut.xarray1.xcolumn3.xcell14.q)={vdd} v(xdut.xarray1.xcolumn3.xcell14.qb)=0
+.ic v(xdut.xarray1.xcolumn4.xcell14.q)={vdd} v(xdut.xarray1.xcolumn4.xcell14.qb)=0
+.ic v(xdut.xarray1.xcolumn5.xcell14.q)={vdd} v(xdut.xarray1.xcolumn5.xcell14.qb)=0
+.ic v(xdut.xarray1.xcolumn6.xcell14.q)={vdd} v(xdut.xarray1.xcolumn6.xcell14.qb)=0
+.ic v(xdut.xarray1.xcolumn7.xcell14.q)={vdd} v(xdut.xarray1.xcolumn7.xcell14.qb)=0
+.ic v(xdut.xarray0.xcolumn0.xcell15.q)=0 v(xdut.xarray0.xcolumn0.xcell15.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn1.xcell15.q)=0 v(xdut.xarray0.xcolumn1.xcell15.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn2.xcell15.q)=0 v(xdut.xarray0.xcolumn2.xcell15.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn3.xcell15.q)=0 v(xdut.xarray0.xcolumn3.xcell15.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn4.xcell15.q)=0 v(xdut.xarray0.xcolumn4.xcell15.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn5.xcell15.q)=0 v(xdut.xarray0.xcolumn5.xcell15.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn6.xcell15.q)=0 v(xdut.xarray0.xcolumn6.xcell15.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn7.xcell15.q)=0 v(xdut.xarray0.xcolumn7.xcell15.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn0.xcell15.q)=0 v(xdut.xarray1.xcolumn0.xcell15.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn1.xcell15.q)=0 v(xdut.xarray1.xcolumn1.xcell15.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn2.xcell15.q)=0 v(xdut.xarray1.xcolumn2.xcell15.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn3.xcell15.q)=0 v(xdut.xarray1.xcolumn3.xcell15.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn4.xcell15.q)=0 v(xdut.xarray1.xcolumn4.xcell15.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn5.xcell15.q)=0 v(xdut.xarray1.xcolumn5.xcell15.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn6.xcell15.q)=0 v(xdut.xarray1.xcolumn6.xcell15.qb)={vdd}
+.ic v(xdut.xarray1.xcolumn7.xcell15.q)=0 v(xdut.xarray1.xcolumn7.xcell15.qb)={vdd}
 
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 * Q sampled 5 ns after the rise that follows each read
@@ -480,5 +481,5 @@ cready ready 0 10f
 .meas tran read_energy_pj param='-(min(min(min(min(charge1, charge2), charge3), charge4), charge5)) * vdd * 1e12'
 .meas tran read_energy_mean_pj param='-(charge1 + charge2 + charge3 + charge4 + charge5) / 5 * vdd * 1e12'
 
-.tran 0.1n 411n
+.tran 1n 416n
 .end

@@ -9,11 +9,16 @@ HIGH_NS = 15.0
 RAMP_NS = 1.0
 LAUNCH_NS = 5.0
 FIRST_RISE_NS = 10.0
+
+# The transient step is also the largest step ngspice takes. At 1 ns it strides
+# through the quiet low phase, and edges are still cut fine by the truncation
+# error control.
+STEP_NS = 1.0
 WORDS = 16
 BITS = 16
 
 LEVELS = [
-    "read_column", "array", "row_decoder", "control", "periphery", "awaro",
+    "read_column", "array_half", "row_decoder", "control", "periphery", "data_path", "awaro",
 ]
 
 
@@ -130,7 +135,7 @@ def macro_instance():
 
 
 def cell_node(address, bit):
-    return f"xdut.xarray.xcolumn{bit}.xcell{address}.q"
+    return f"xdut.xarray{bit // 8}.xcolumn{bit % 8}.xcell{address}.q"
 
 
 def cell_initial_conditions(contents):
@@ -185,6 +190,12 @@ def sum_measure(name, terms, chunk=16):
     return lines
 
 
+def score_expression(word):
+    """Sum of the Q levels that match `word`, in volts (vdd for each matching bit)."""
+    terms = [f"v(q{bit})" if (word >> bit) & 1 else f"({{vdd}} - v(q{bit}))" for bit in range(BITS)]
+    return " + ".join(terms)
+
+
 def save(nodes):
     return [".save " + " ".join(f"v({node})" for node in nodes)]
 
@@ -212,7 +223,7 @@ def pattern():
     lines = header("Pattern: checkerboard and its inverse through all 16 words")
     lines += stimulus.sources() + [""] + macro_instance()
     nodes = [f"q{bit}" for bit in range(BITS)]
-    nodes += ["xdut.rwl0", "xdut.xperiphery.gsck", "xdut.vddp"]
+    nodes += ["xdut.rwl0", "xdut.gsck", "xdut.vddp"]
     lines += save(nodes)
     lines += read_checks(stimulus)
     lines += [
@@ -222,11 +233,12 @@ def pattern():
         ".meas tran header_drop_mv param='(vdd - vddp_lowest) * 1e3'",
         "",
         "* Sample clock against the first read's wordline (RWL0, address 0)",
-        f".meas tran rwl_rise WHEN v(xdut.rwl0)='vdd/2' RISE=1 TD={rise(first_read) - 5:g}n",
-        f".meas tran sample_rise WHEN v(xdut.xperiphery.gsck)='vdd/2' RISE=1 TD={rise(first_read):g}n",
+        "* Both edges must fall in the read cycle, or the measures fail and void the run.",
+        f".meas tran rwl_rise WHEN v(xdut.rwl0)='vdd/2' RISE=1 FROM={rise(first_read) - 5:g}n TO={fall(first_read):g}n",
+        f".meas tran sample_rise WHEN v(xdut.gsck)='vdd/2' RISE=1 FROM={rise(first_read):g}n TO={rise(first_read + 1):g}n",
         ".meas tran sample_delay_ns param='(sample_rise - rwl_rise) * 1e9'",
         "",
-        f".tran 0.1n {stop:g}n",
+        f".tran {STEP_NS:g}n {stop:g}n",
         ".end",
     ]
     return lines
@@ -248,17 +260,16 @@ def address_map():
     lines += stimulus.sources() + [""] + macro_instance()
     lines += save([f"q{bit}" for bit in range(BITS)])
     lines += read_checks(stimulus)
-    lines += ["", f".tran 0.1n {stop:g}n", ".end"]
+    lines += ["", f".tran {STEP_NS:g}n {stop:g}n", ".end"]
     return lines
 
 
 def retention_contents():
-    """Checkerboard, except one all-ones word that every wake read uses."""
-    contents = [checkerboard(address) for address in range(WORDS)]
-    contents[WAKE_ADDRESS] = 0xFFFF
-    return contents
+    return [checkerboard(address) for address in range(WORDS)]
 
 
+# Word 5 holds 0xAAAA. The output registers power up with all bits alike, so at
+# least eight Q bits change when the wake read arrives.
 WAKE_ADDRESS = 5
 
 
@@ -286,7 +297,7 @@ def sleep():
     lines += stimulus.sources() + [""] + macro_instance()
     lines += cell_initial_conditions(contents)
     lines += [""]
-    lines += save([f"q{bit}" for bit in range(BITS)] + ["xdut.vddp", "xdut.wbl0", "xdut.xarray.xcolumn0.rbl"]
+    lines += save([f"q{bit}" for bit in range(BITS)] + ["xdut.vddp", "xdut.wbl0", "xdut.xarray0.xcolumn0.rbl"]
                   + [cell_node(address, bit) for address in range(WORDS) for bit in range(BITS)])
     lines += [
         "",
@@ -299,8 +310,8 @@ def sleep():
         f".meas tran vddp_stop FIND v(xdut.vddp) AT={current_stop:g}n",
         f".meas tran wbl_start FIND v(xdut.wbl0) AT={current_start:g}n",
         f".meas tran wbl_stop FIND v(xdut.wbl0) AT={current_stop:g}n",
-        f".meas tran rbl_start FIND v(xdut.xarray.xcolumn0.rbl) AT={current_start:g}n",
-        f".meas tran rbl_stop FIND v(xdut.xarray.xcolumn0.rbl) AT={current_stop:g}n",
+        f".meas tran rbl_start FIND v(xdut.xarray0.xcolumn0.rbl) AT={current_start:g}n",
+        f".meas tran rbl_stop FIND v(xdut.xarray0.xcolumn0.rbl) AT={current_stop:g}n",
         ".meas tran sleep_drift_mv param='max(abs(vddp_stop - vddp_start), "
         "max(abs(wbl_stop - wbl_start), abs(rbl_stop - rbl_start))) * 1e3'",
         "",
@@ -312,7 +323,7 @@ def sleep():
         f".meas tran vddp_end FIND v(xdut.vddp) AT={rise(end):g}n",
         ".meas tran sleep_vddp_mv param='vddp_end * 1e3'",
         "",
-        f".tran 0.2n {stop:g}n",
+        f".tran {STEP_NS:g}n {stop:g}n",
         ".end",
     ]
     return lines
@@ -334,26 +345,22 @@ def wake():
     lines += stimulus.sources() + [""] + macro_instance()
     lines += cell_initial_conditions(contents)
     lines += [""]
-    lines += save([f"q{bit}" for bit in range(BITS)] + ["sleep"]
+    lines += save([f"q{bit}" for bit in range(BITS)] + ["sleep", "score"]
                   + [cell_node(address, bit) for address in range(WORDS) for bit in range(BITS)])
     lines += read_checks(stimulus, name="wake_word_bits")
     lines += cell_checks(contents, stop - 1, "wake_cells")
     lines += [
         "",
-        "* every bit of the word read is 1, so each Q has a last rise",
+        "* Score: the number of Q bits that match the word read, times vdd. The measure",
+        "* looks only after CLAMP has fallen, so a stale register bit that happens to",
+        "* match is not taken for the read.",
+        "bscore score 0 V=" + score_expression(contents[WAKE_ADDRESS]),
         f".meas tran release WHEN v(sleep)='vdd/2' FALL=1 TD={release_time - 2:g}n",
-    ]
-    for bit in range(BITS):
-        lines.append(f".meas tran q{bit}_valid WHEN v(q{bit})='vdd/2' RISE=LAST")
-    latest = "q0_valid"
-    for bit in range(1, BITS):
-        latest = f"max({latest}, q{bit}_valid)"
-    lines += [
-        f".meas tran last_q param='{latest}'",
+        f".meas tran last_q WHEN v(score)='{BITS - 0.5:g} * vdd' RISE=LAST FROM={fall(release) + 5:g}n",
         "* A wrong word or a lost cell reports 1000 ns, so the row fails.",
         ".meas tran wake_ns param='(wake_word_bits == 16 && wake_cells == 256) ? (last_q - release) * 1e9 : 1000'",
         "",
-        f".tran 0.1n {stop:g}n",
+        f".tran {STEP_NS:g}n {stop:g}n",
         ".end",
     ]
     return lines
@@ -375,7 +382,7 @@ def wake_reset():
                   + [cell_node(address, bit) for address in range(WORDS) for bit in range(BITS)])
     lines += read_checks(stimulus, name="reset_word_bits")
     lines += cell_checks(contents, stop - 1, "reset_cells")
-    lines += ["", f".tran 0.1n {stop:g}n", ".end"]
+    lines += ["", f".tran {STEP_NS:g}n {stop:g}n", ".end"]
     return lines
 
 
@@ -389,7 +396,7 @@ def energy():
         stimulus.read(cycle + index, address, contents[address])
     last = cycle + reads
     stimulus.idle(last)
-    stop = rise(last) + 1
+    stop = rise(last) + LAUNCH_NS + 1
 
     lines = header("Read energy: back-to-back reads of all-ones and all-zeros words")
     lines += stimulus.sources() + [""] + macro_instance()
@@ -411,7 +418,7 @@ def energy():
         f".meas tran read_energy_pj param='-({worst}) * vdd * 1e12'",
         f".meas tran read_energy_mean_pj param='-({mean}) / {len(names)} * vdd * 1e12'",
         "",
-        f".tran 0.1n {stop:g}n",
+        f".tran {STEP_NS:g}n {stop:g}n",
         ".end",
     ]
     return lines

@@ -7,7 +7,7 @@ E {}
 T {bitcell: 9T cell, 6T latch + decoupled 3T read port} -260 -200 0 0 0.5 0.5 {}
 T {ports in .subckt order} -260 -110 0 0 0.25 0.25 {layer=8}
 T {M9 ties X to VSS in unselected cells, so M7 leaks the same current whatever Q is:} 60 -160 0 0 0.25 0.25 {layer=8}
-T {bitline leakage equalization after B. Wang et al., A-SSCC 2012, Section II.} 60 -135 0 0 0.25 0.25 {layer=8}
+T {Leakage equalization as in A 0.2V 16Kb 9T SRAM with Bitline Leakage Equalization and CAM-assisted Write Performance Boosting for Improving Energy Efficiency, Section II} 60 -135 0 0 0.25 0.25 {layer=8}
 T {Read: RWL high, RWLB low; RBL discharges through M7-M8 when Q=1.} 60 -110 0 0 0.25 0.25 {layer=8}
 T {pass gate > pull-up: write margin} 174 28 0 0 0.2 0.2 {layer=4}
 T {min pull-up, weak vs pass gate for write margin} 614 28 0 0 0.2 0.2 {layer=4}
