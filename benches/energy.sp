@@ -481,5 +481,9 @@ cready ready 0 10f
 .meas tran read_energy_pj param='-(min(min(min(min(charge1, charge2), charge3), charge4), charge5)) * vdd * 1e12'
 .meas tran read_energy_mean_pj param='-(charge1 + charge2 + charge3 + charge4 + charge5) / 5 * vdd * 1e12'
 
-.tran 1n 416n
+* asleep in reset: header off, clamps on
+.ic v(xdut.hdr_n_seq)={vdd} v(xdut.hdr_b)=0 v(xdut.hdr_n)={vdd}
+.ic v(xdut.clamp_seq)={vdd} v(xdut.clamp_b)=0 v(xdut.clamp)={vdd}
+
+.tran 1n 416n uic
 .end

@@ -134,6 +134,26 @@ def macro_instance():
     return lines
 
 
+def powered_start():
+    """Initial levels for a run that starts from uic, asleep in reset.
+
+    The operating point of the whole macro takes minutes of gmin stepping, so
+    most testbenches skip it. Every node starts at 0 V except these and the
+    cells set by .ic, so the header and the clamps are held as the reset
+    state of the sequencer has them and VDDP starts fully discharged, which
+    is the slowest wake.
+    """
+    return [
+        "* asleep in reset: header off, clamps on",
+        ".ic v(xdut.hdr_n_seq)={vdd} v(xdut.hdr_b)=0 v(xdut.hdr_n)={vdd}",
+        ".ic v(xdut.clamp_seq)={vdd} v(xdut.clamp_b)=0 v(xdut.clamp)={vdd}",
+    ]
+
+
+def transient(stop):
+    return powered_start() + ["", f".tran {STEP_NS:g}n {stop:g}n uic"]
+
+
 def cell_node(address, bit):
     return f"xdut.xarray{bit // 8}.xcolumn{bit % 8}.xcell{address}.q"
 
@@ -238,7 +258,7 @@ def pattern():
         f".meas tran sample_rise WHEN v(xdut.gsck)='vdd/2' RISE=1 FROM={rise(first_read):g}n TO={rise(first_read + 1):g}n",
         ".meas tran sample_delay_ns param='(sample_rise - rwl_rise) * 1e9'",
         "",
-        f".tran {STEP_NS:g}n {stop:g}n",
+        *transient(stop),
         ".end",
     ]
     return lines
@@ -260,7 +280,7 @@ def address_map():
     lines += stimulus.sources() + [""] + macro_instance()
     lines += save([f"q{bit}" for bit in range(BITS)])
     lines += read_checks(stimulus)
-    lines += ["", f".tran {STEP_NS:g}n {stop:g}n", ".end"]
+    lines += [""] + transient(stop) + [".end"]
     return lines
 
 
@@ -360,7 +380,48 @@ def wake():
         "* A wrong word or a lost cell reports 1000 ns, so the row fails.",
         ".meas tran wake_ns param='(wake_word_bits == 16 && wake_cells == 256) ? (last_q - release) * 1e9 : 1000'",
         "",
-        f".tran {STEP_NS:g}n {stop:g}n",
+        *transient(stop),
+        ".end",
+    ]
+    return lines
+
+
+def wake_cancel():
+    """SLEEP sampled high, then low again before the header turns off."""
+    contents = retention_contents()
+    stimulus = Stimulus()
+    awake = wake_from_reset(stimulus)
+    stimulus.set(awake, sleep=1)
+    release = awake + 2
+    stimulus.set(release, sleep=0)
+    read_cycle = release + 1
+    stimulus.read(read_cycle, WAKE_ADDRESS, contents[WAKE_ADDRESS])
+    stimulus.idle(read_cycle + 1)
+    stop = rise(read_cycle + 1) + LAUNCH_NS + 1
+
+    release_time = rise(release) + LAUNCH_NS
+    lines = header("Cancelled sleep: SLEEP low again after CLAMP rose, a read in the second cycle")
+    lines += stimulus.sources() + [""] + macro_instance()
+    lines += cell_initial_conditions(contents)
+    lines += [""]
+    lines += save([f"q{bit}" for bit in range(BITS)] + ["sleep", "score", "xdut.clamp"]
+                  + [cell_node(address, bit) for address in range(WORDS) for bit in range(BITS)])
+    lines += read_checks(stimulus, name="cancel_word_bits")
+    lines += cell_checks(contents, stop - 1, "cancel_cells")
+    lines += [
+        "",
+        "* CLAMP must have risen, or the case is a plain wake",
+        f".meas tran clamp_high FIND v(xdut.clamp) AT={release_time:g}n",
+        "",
+        "* score of the word read, as in the wake testbench",
+        "bscore score 0 V=" + score_expression(contents[WAKE_ADDRESS]),
+        f".meas tran release WHEN v(sleep)='vdd/2' FALL=1 TD={release_time - 2:g}n",
+        f".meas tran last_q WHEN v(score)='{BITS - 0.5:g} * vdd' RISE=LAST FROM={fall(release) + 5:g}n",
+        "* A wrong word, a lost cell or a missing clamp reports 1000 ns.",
+        ".meas tran cancel_ns param='(cancel_word_bits == 16 && cancel_cells == 256 && clamp_high > vdd/2) "
+        "? (last_q - release) * 1e9 : 1000'",
+        "",
+        *transient(stop),
         ".end",
     ]
     return lines
@@ -382,7 +443,7 @@ def wake_reset():
                   + [cell_node(address, bit) for address in range(WORDS) for bit in range(BITS)])
     lines += read_checks(stimulus, name="reset_word_bits")
     lines += cell_checks(contents, stop - 1, "reset_cells")
-    lines += ["", f".tran {STEP_NS:g}n {stop:g}n", ".end"]
+    lines += [""] + transient(stop) + [".end"]
     return lines
 
 
@@ -418,7 +479,7 @@ def energy():
         f".meas tran read_energy_pj param='-({worst}) * vdd * 1e12'",
         f".meas tran read_energy_mean_pj param='-({mean}) / {len(names)} * vdd * 1e12'",
         "",
-        f".tran {STEP_NS:g}n {stop:g}n",
+        *transient(stop),
         ".end",
     ]
     return lines
@@ -430,6 +491,7 @@ BENCHES = {
     "sleep": sleep,
     "wake": wake,
     "wake_reset": wake_reset,
+    "wake_cancel": wake_cancel,
     "energy": energy,
 }
 

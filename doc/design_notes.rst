@@ -44,12 +44,93 @@ Every run of the macro also holds about 3.2 GB, because each FET instance
 carries its own copy of the binned models. ``make test`` therefore bounds
 the number of parallel runs by the free memory.
 
+The operating point then became the larger part of the short macro
+testbenches. It is taken in reset with the header off, and with 512 cell
+nodes set by ``.ic`` it needs dynamic gmin stepping. A cut ``wake_reset``
+deck of 2 ns still took 491 s at tt, and in the first whole sign-off run
+``wake_reset`` at sf_cold ran out of its 12 minutes. Every macro testbench
+but ``sleep`` now starts from ``uic``: all nodes at 0 V except the cells set
+by ``.ic`` and the header and clamp drivers, which start in the sequencer's
+reset state. VDDP therefore starts fully discharged, the slowest case for a
+wake. ``wake_reset`` at tt gave the same figures (16 bits read, 256 cells
+kept) in 37 s instead of 441 s. ``sleep`` keeps its operating point, because
+its current must be taken with VDDP and the bitlines already settled.
+
+Periphery supply lost on a long instance line
+---------------------------------------------
+
+The first tt run of ``pattern`` with the whole macro read 256 of 512 bits:
+every Q stayed low. The isolation NORs sat on a node called ``{vdd}`` that
+floated at -0.24 V. ngspice 45 takes a token beyond about the 100th of a
+subcircuit instance line as a parameter expression when it matches a
+parameter name, and the periphery had 102 ports with VDD as the 100th, so
+its VDD became the deck parameter's name. Short decks show the limit: 99
+ports connect, 101 do not. The periphery is now split into its control
+block and two 8-bit data paths, and the array into two halves of eight
+columns, so every subcircuit has 76 ports or fewer. ``pattern`` then read
+512 of 512 bits at tt.
+
+Wake-up read from a stale register
+----------------------------------
+
+The first ``wake`` run reported 15.6 ns. Its measure took the last Q edge
+after release, and the word read was 0xFFFF. The output registers power up
+holding 1 when VDDP returns, so every Q rose as CLAMP fell and did not move
+again when the read arrived. The bench now reads 0xAAAA, so at least eight
+bits change at the read, and it measures the read by a score of matching
+bits taken only after CLAMP has fallen. The tt run then gave 68.6 ns.
+
+Header drop over the budget
+---------------------------
+
+``pattern`` records the lowest VDDP over the accesses. At tt it is 131 mV
+below VDD (schematic), against a budget of 50 mV at ss_cold. The header is
+60 um of pfet_01v8_hvt with no decoupling on VDDP, so the periphery's clock
+edges pull VDDP down directly. The reads still pass, and the fix (a wider
+header, decoupling on VDDP, or both, traded against the sleep current) is
+left for the corner work and listed in ``signoff/pending``.
+
+Input latches closed too late at 1.0 V
+--------------------------------------
+
+The first whole sign-off run read 512 of 512 bits at tt and ff_hot, but 272
+at fs_hot, 48 at sf_cold, 32 at ss_cold and 32 at tt and 0.9 V. At 0.9 V
+only the last read of each pass was right, which is what a macro does when
+every access takes the address and data of the next one. The input latches
+closed on PCLK delayed by eight inverters, so that they would reopen only
+after the wordlines had fallen, but at 1.0 V that delay passed the 5 ns input
+hold. The latch clock is now PCLK OR'd with its delayed copy, so it rises
+two gates after PCLK and still falls late. In the next sign-off run
+``pattern`` read 512 bits at fs_hot, 304 at sf_cold and 264 at ss_cold.
+
+Row select too slow at ss_cold
+------------------------------
+
+With the latch clock mended, ``pattern`` at ss_cold still fails, and RWL0
+does not rise within the high phase of the first read. In ``column_read``
+(six columns on the rows) RWL already rises 8.8 ns after CLK at ss_cold,
+against 2.9 ns at tt. The path has the always-on clock buffer, the kit
+clock gate, the PCLK buffer, the read NAND and its drivers, and two NOR3
+stages with three PMOS in series each. The full row of 16 cells and the
+PCLK load of the whole periphery make it slower still in the macro. This is
+left for the corner work, which must shorten that path (wider NOR3 pull-ups,
+fewer stages between CLK and RWL), and ``pattern_corners``, ``wake_up`` and
+``wake_cells`` stay in ``signoff/pending`` until then.
+
+Energy testbench read past its end
+----------------------------------
+
+The last read of ``energy`` was checked 5 ns after a rise that the run
+stopped 4 ns short of, so the measure failed and voided the run. The run now
+ends after that check.
+
 Sample edge later than 15 ns after RWL
 --------------------------------------
 
 The register is meant to sample 15 ns after RWL rises. In ``column_read``
 (schematic) the sample edge came 16.96 ns after RWL at tt, 15.90 ns at
-ff_hot and 22.38 ns at ss_cold. The replica path starts from the early PCLK
+ff_hot and 22.38 ns at ss_cold, and in the whole macro (``pattern`` at tt)
+16.48 ns. The replica path starts from the early PCLK
 and so skips the PCLK buffer, but after its dummy wordline it adds the sample
 clock buffer, the read gate and the inverter that drives all 16 registers,
 three stages more than the RWL path. The column bench also loads each RWL
@@ -65,7 +146,7 @@ ff_hot and 0.50 VDD at ss_cold in ``column_read`` (schematic). The plan's
 0.6 VDD assumed 15 nA of leakage a cell. The equalized read port of the
 cells leaks only a few pA (``cell_read`` at tt, schematic), so the high level
 of RBL stays within 20 mV of VDD, and the sense margin is 480 mV or more at
-ss_cold, tt and ff_hot. The trip was left where it is.
+ss_cold, tt and ff_hot and 366 mV at fs_hot. The trip was left where it is.
 
 Clock gate of the sequencer open for one fall after reset
 ---------------------------------------------------------

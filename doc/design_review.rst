@@ -77,15 +77,17 @@ First review
      - minor
      - The sequencer is one state machine in which a wake cancels a pending
        header-off.
-     - sequencer bench (not built yet, listed as pending)
+     - ``wake_cancel`` at tt; the sequencer testbench is not built yet and
+       is listed as pending
    * - R9
      - Six 25-minute pattern runs plus long sleep and wake runs overrun the
        CI budget.
      - serious
      - Sleep and wake data are set by ``.ic``, every bench sets
        ``minutes``, faults target short benches, and the pattern run's CPU
-       time is recorded in the README.
-     - CI log
+       time is recorded in the README. ngspice skips its model checks and
+       uses KLU, and the macro decks step at 1 ns at most.
+     - CI log; the tt ``pattern`` run time in the README
    * - R10
      - At 25 nA of leakage per cell the high RBL level droops 364 mV and
        leaves too little room above a 0.65 VDD trip.
@@ -125,7 +127,8 @@ Second review
      - serious
      - CLAMP falls and READY and the clock enable rise together at the
        first fall that samples SLEEP low.
-     - sequencer state table; the sequencer bench is pending
+     - ``wake_cancel`` at tt (row ``wake_cancel``); the sequencer's own
+       testbench is not built yet and is listed as pending
    * - S4
      - Precharge turns on through a short path at PCLK fall, before the
        register samples, so a read 1 loses its RBL level at the latch edge.

@@ -6,9 +6,9 @@
 xpclk_in PCLK0 pclk_early VDDP VSS inv_1
 xpclk_buf pclk_early PCLK VDDP VSS inv_4
 
-* Input latch clock: PCLK delayed by eight stages, so the latches reopen only
-* after every wordline has fallen. They close late too, which the 5 ns input
-* hold covers.
+* Input latch clock: PCLK OR'd with a copy delayed by eight stages. The
+* latches close two gates after PCLK rises, inside the 5 ns input hold, and
+* reopen only after every wordline has fallen.
 xlclk1 PCLK lclk1 VDDP VSS inv_1
 xlclk2 lclk1 lclk2 VDDP VSS inv_1
 xlclk3 lclk2 lclk3 VDDP VSS inv_1
@@ -16,7 +16,9 @@ xlclk4 lclk3 lclk4 VDDP VSS inv_1
 xlclk5 lclk4 lclk5 VDDP VSS inv_1
 xlclk6 lclk5 lclk6 VDDP VSS inv_1
 xlclk7 lclk6 lclk7 VDDP VSS inv_1
-xlclk8 lclk7 LCLK VDDP VSS inv_4
+xlclk8 lclk7 pclk_late VDDP VSS inv_1
+xlclk_or PCLK pclk_late lclk_n VDDP VSS nor2
+xlclk_buf lclk_n LCLK VDDP VSS inv_4
 
 * access type
 xcen_latch CEN LCLK cen_l cen_lb VDDP VSS in_latch

@@ -82,3 +82,11 @@ def test_bad_pin_name_fails():
     stimulus = macro_bench.Stimulus()
     with pytest.raises(KeyError):
         stimulus.set(0, no_such_pin=1)
+
+
+def test_score_counts_matching_bits():
+    expression = macro_bench.score_expression(0x0001)
+    terms = expression.split(" + ")
+    assert len(terms) == 16
+    assert terms[0] == "v(q0)"
+    assert terms[1] == "({vdd} - v(q1))"
