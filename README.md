@@ -66,10 +66,11 @@ Own rows of the project, from the same run:
 | Reads of the energy testbench | 96 bits | 96 | tt |
 
 Every figure above comes from one sign-off run of the whole configuration
-(`signoff run signoff/awaro.toml`, 2026-12-23, 20 minutes on 6 cores), on the
-schematic: leaf cells as drawn in xschem, hand-written SPICE levels with
-estimated wire loads, kit cells for the sequencer, and no layout. The run
-ended SIGNOFF OPEN, and the planted circuit fault was caught.
+(`signoff run signoff/awaro.toml`, 2026-12-23, 20 minutes with six runs at
+a time), on the schematic: leaf cells as drawn in xschem, hand-written SPICE
+levels with estimated wire loads, kit cells for the sequencer, and no
+layout. The run ended SIGNOFF OPEN, and the planted circuit fault was
+caught.
 
 The tt run of `pattern` (3.3 us of the whole macro, about 4,300 MOSFETs)
 took 588 s (9.8 minutes) on one thread in that run, by ngspice's own count,
@@ -108,7 +109,10 @@ The project needs `signoff`, the sign-off command of this machine, which runs
 every bench at every corner of `signoff/awaro.toml` and judges the rows of
 the specification. Only a run whose last line says SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`.
-The other tools are ngspice 45, xschem, Yosys and Python 3 with pytest. `.ci/run` installs what it needs and runs `make test`.
+The other tools are ngspice 45, xschem, Yosys and Python 3 with pytest.
+`.ci/run` installs what it needs and runs `make test`. On a clean clone it
+took 20 minutes on 8 cores (2026-12-23), with six simulations at a time,
+which is what 23 GB of memory allows at about 3.2 GB a run.
 
 | Folder | Contents |
 |---|---|
