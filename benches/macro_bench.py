@@ -216,6 +216,22 @@ def score_expression(word):
     return " + ".join(terms)
 
 
+def wake_read_measures(word, release):
+    """SLEEP release edge and the time the read after it has put `word` on Q.
+
+    `release` is the cycle after whose rise SLEEP falls.
+    """
+    release_time = rise(release) + LAUNCH_NS
+    return [
+        "* Score: the number of Q bits that match the word read, times vdd. The measure",
+        "* looks only after CLAMP has fallen, so a stale register bit that happens to",
+        "* match is not taken for the read.",
+        "bscore score 0 V=" + score_expression(word),
+        f".meas tran release WHEN v(sleep)='vdd/2' FALL=1 TD={release_time - 2:g}n",
+        f".meas tran last_q WHEN v(score)='{BITS - 0.5:g} * vdd' RISE=LAST FROM={fall(release) + 5:g}n",
+    ]
+
+
 def save(nodes):
     return [".save " + " ".join(f"v({node})" for node in nodes)]
 
@@ -360,7 +376,6 @@ def wake():
     stimulus.idle(read_cycle + 1)
     stop = rise(read_cycle + 1) + LAUNCH_NS + 1
 
-    release_time = rise(release) + LAUNCH_NS
     lines = header("Wake: SLEEP released 5 ns after a rise, a read at the next rise, every cell checked")
     lines += stimulus.sources() + [""] + macro_instance()
     lines += cell_initial_conditions(contents)
@@ -371,12 +386,7 @@ def wake():
     lines += cell_checks(contents, stop - 1, "wake_cells")
     lines += [
         "",
-        "* Score: the number of Q bits that match the word read, times vdd. The measure",
-        "* looks only after CLAMP has fallen, so a stale register bit that happens to",
-        "* match is not taken for the read.",
-        "bscore score 0 V=" + score_expression(contents[WAKE_ADDRESS]),
-        f".meas tran release WHEN v(sleep)='vdd/2' FALL=1 TD={release_time - 2:g}n",
-        f".meas tran last_q WHEN v(score)='{BITS - 0.5:g} * vdd' RISE=LAST FROM={fall(release) + 5:g}n",
+        *wake_read_measures(contents[WAKE_ADDRESS], release),
         "* A wrong word or a lost cell reports 1000 ns, so the row fails.",
         ".meas tran wake_ns param='(wake_word_bits == 16 && wake_cells == 256) ? (last_q - release) * 1e9 : 1000'",
         "",
@@ -413,10 +423,7 @@ def wake_cancel():
         "* CLAMP must have risen, or the case is a plain wake",
         f".meas tran clamp_high FIND v(xdut.clamp) AT={release_time:g}n",
         "",
-        "* score of the word read, as in the wake testbench",
-        "bscore score 0 V=" + score_expression(contents[WAKE_ADDRESS]),
-        f".meas tran release WHEN v(sleep)='vdd/2' FALL=1 TD={release_time - 2:g}n",
-        f".meas tran last_q WHEN v(score)='{BITS - 0.5:g} * vdd' RISE=LAST FROM={fall(release) + 5:g}n",
+        *wake_read_measures(contents[WAKE_ADDRESS], release),
         "* A wrong word, a lost cell or a missing clamp reports 1000 ns.",
         ".meas tran cancel_ns param='(cancel_word_bits == 16 && cancel_cells == 256 && clamp_high > vdd/2) "
         "? (last_q - release) * 1e9 : 1000'",
