@@ -1,7 +1,6 @@
 * Address map: a distinct word in every address, written up and read down
 * Written by benches/macro_bench.py; edit the generator, not this file.
 
-.include $ROOT/spice/read_column.spice
 .include $ROOT/spice/array_half.spice
 .include $ROOT/spice/row_decoder.spice
 .include $ROOT/spice/control.spice

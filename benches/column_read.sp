@@ -1,6 +1,5 @@
 * Column read: RBL separation, access time and sense margin under the macro's own timing
 
-.include $ROOT/spice/read_column.spice
 .include $ROOT/spice/row_decoder.spice
 .include $ROOT/spice/control.spice
 

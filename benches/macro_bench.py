@@ -18,7 +18,7 @@ WORDS = 16
 BITS = 16
 
 LEVELS = [
-    "read_column", "array_half", "row_decoder", "control", "periphery", "data_path", "awaro",
+    "array_half", "row_decoder", "control", "periphery", "data_path", "awaro",
 ]
 
 
