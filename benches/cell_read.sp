@@ -28,8 +28,8 @@ xleak0 0 0 vdd vdd vdd rbl_leak0 vdd 0 bitcell
 .meas tran i_leak1 AVG i(vrbl_leak1) FROM=2n TO=3n
 .meas tran i_leak0 AVG i(vrbl_leak0) FROM=2n TO=3n
 .meas tran read_current_ua param='-i_read * 1e6'
-.meas tran off_current_na param='-i_off * 1e9'
-.meas tran leak_stored1_na param='-i_leak1 * 1e9'
-.meas tran leak_stored0_na param='-i_leak0 * 1e9'
+.meas tran off_current_pa param='-i_off * 1e12'
+.meas tran leak_stored1_pa param='-i_leak1 * 1e12'
+.meas tran leak_stored0_pa param='-i_leak0 * 1e12'
 
 .end
