@@ -145,3 +145,84 @@ Second review
        bitlines start at their leakage balance, and it reports how far they
        move over the current window.
      - ``sleep`` rows ``sleep_current`` and ``sleep_settled``
+
+Review of the first cut
+-----------------------
+
+The first cut was run at all five corners, and ``column_read`` was run again
+at ss_cold with probes on the clock, row and replica nets. R11 to R15 and R18
+come from those runs and from the netlists; R16 and R17 come from working the
+revised plan's mode changes and orderings by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - At ss_cold RWL rises 8.9 ns after CLK. The NOR3 row gate alone takes
+       2.2 ns, and the NOR3 drivers put three PMOS in series on every
+       wordline.
+     - serious
+     - NAND predecoders with the low pair clocked, a NOR2 per row and
+       inverter drivers, with no more than two devices in series in any
+       driver. Budget 6 ns from CLK to RWL at ss_cold.
+     - ``timing`` prints CLK to RWL at every corner; ``pattern_corners``
+   * - R12
+     - Four stages buffer the replica row to the registers, so the register
+       samples 22.3 ns after RWL at ss_cold and 23.1 ns at sf_cold.
+     - serious
+     - The replica is enabled only in read cycles, ends in a driver sized
+       like the RWL driver, and its line is the registers' clock, loaded
+       like a row.
+     - own rows on the sample delay (15 +- 1 ns) in ``timing``,
+       ``pattern`` and ``column_read`` at every corner
+   * - R13
+     - The write release and the latch reopening follow a fixed chain of
+       eight inverters, which ends before the wordline falls at ss_cold.
+     - serious
+     - Both come from an element set at PCLK rise and cleared by an edge
+       that trails every wordline fall, and forced transparent by CLAMP.
+     - ``timing`` rows on the write release and latch reopen margins at
+       every corner; ``pattern_corners``
+   * - R14
+     - VDDP droops 126 mV at tt and 201 mV at ff_hot over the pattern's
+       accesses, against 50 mV.
+     - serious
+     - A wider pfet_01v8_hvt header and MOS decoupling on VDDP, sized
+       together.
+     - own rows on the lowest VDDP in ``pattern`` and ``energy`` at every
+       corner; ``sleep_current``; ``wake_up``
+   * - R15
+     - ``column_read`` loads each row with 6 cells and pairs each pattern's
+       high and low levels.
+     - serious
+     - Every row of the bench carries 16 cells, and the separation is the
+       lowest high level less the highest low level.
+     - ``read_access``, ``read_separation``
+   * - R16
+     - With inverter drivers RWLB idles high, so the 16 RWLB drivers fight
+       their clamps whenever VDDP is on and CLAMP is high.
+     - serious
+     - The gate in front of each RWLB inverter takes the row select, RWL
+       and CLAMP.
+     - ``timing`` row on the highest wordline while CLAMP is high;
+       ``wake_reset``
+   * - R17
+     - A 0.5 ns margin on the interlocked pairs cannot hold at ff_hot
+       without a row path far over budget at ss_cold.
+     - serious
+     - Interlocked pairs are judged by their RBL disturbance, under 20 mV
+       at every corner.
+     - ``timing`` rows at every corner
+   * - R18
+     - Sleep current is 1.10 uA at ff_hot, most of it the always-on CLK
+       buffer charging its load at 20 MHz.
+     - minor
+     - Only the gates that must see the clock in sleep hang on the
+       always-on clock.
+     - ``sleep_current``; the breakdown in the design notes
