@@ -27,9 +27,4 @@ xcell15 WWL15 RWL15 RWLB15 WBL WBLB RBL VDD VSS bitcell
 xprecharge PRE_N RBL VDDP precharge
 xsense RBL SO VDDP VSS sense
 
-* wire loads, 64 um of column at 0.15 fF/um
-cwire_rbl RBL VSS 9.6f
-cwire_wbl WBL VSS 9.6f
-cwire_wblb WBLB VSS 9.6f
-
 .ends read_column
