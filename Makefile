@@ -3,6 +3,8 @@
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 BUILD := build
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
@@ -15,9 +17,9 @@ RUN_GB := 3.5
 JOBS ?= $(shell awk -v cores=$$(nproc) -v per=$(RUN_GB) \
 	'/MemAvailable/ { jobs = int($$2 / 1048576 / per); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 
-.PHONY: all netlists sequencer decks sim test clean
+.PHONY: all netlists sequencer layout layout-png decks sim test clean
 
-all: netlists sequencer
+all: netlists sequencer layout
 
 # Leaf cells
 netlists: $(CELL_NETLISTS)
@@ -29,6 +31,17 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	@test -s $@
 
 include rtl/sequencer.mk
+
+# Read column layout
+layout: $(BUILD)/layout/read_column.gds
+
+$(BUILD)/layout/read_column.gds: layout/read_column.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s $@
+
+# Picture of the column for the documents, not made in CI
+layout-png: $(BUILD)/layout/read_column.gds
+	$(PYTHON_EXE) layout/plot_column.py $< doc/read_column.png
 
 # Whole-macro decks, written by their generator and committed
 decks:

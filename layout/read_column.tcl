@@ -49,7 +49,9 @@ set tap [expr {$L(0) + 0.05}]
 rect nsd [expr {$b + 0.005}] [expr {$tap - 0.145}] [expr {$b + 0.415}] [expr {$tap + 0.145}]
 # The well strip splits the substrate, so each side gets its own tap
 rect psd 0.16 [expr {$L(0) - 0.205}] 0.47 [expr {$L(0) + 0.205}]
-rect psd [expr {$c + 0.005}] [expr {$L(8) - 0.145}] [expr {$c + 0.415}] [expr {$L(8) + 0.145}]
+# Set right of the read strip so that Magic does not bridge its implant to the pull-up strip
+set ptap [expr {$c + 0.295}]
+rect psd [expr {$ptap - 0.205}] [expr {$L(8) - 0.145}] [expr {$ptap + 0.205}] [expr {$L(8) + 0.145}]
 
 # Latch and write strip: PGR, PDR, PDL and PGL in series
 rect ndiff [expr {$a - 0.22}] [expr {$L(0) - 0.145}] [expr {$a + 0.42}] $L(2)
@@ -103,7 +105,7 @@ rect li [expr {$c - 0.295}] [expr {$L(4) - 0.085}] [expr {$c + 0.375}] [expr {$L
 rect li [expr {$c - 0.295}] $L(0) [expr {$c - 0.125}] $L(4)
 # Pads on contacts
 foreach {x k} [list [expr {$a + 0.1}] 0 [expr {$a + 0.1}] 8 [expr {$a + 0.21}] 4 \
-        [expr {$b + 0.21}] 4 [expr {$c + 0.21}] 6 [expr {$c + 0.21}] 8] {
+        [expr {$b + 0.21}] 4 [expr {$c + 0.21}] 6 $ptap 8] {
     pad $x $L($k)
 }
 pad [expr {$b + 0.21}] $tap
@@ -127,7 +129,7 @@ foreach k {2 4 6} {
 }
 cut ndc [expr {$c + 0.21}] $L(0)
 cut nsc [expr {$b + 0.21}] $tap
-cut psc [expr {$c + 0.21}] $L(8)
+cut psc $ptap $L(8)
 cut psc 0.315 $L(0)
 cut pc $track(WWL) $L(1)
 cut pc $track(WWL) $L(7)
@@ -147,7 +149,7 @@ strap 0.17 [expr {$track(VSS) + 0.16}] $L(0)
 strap [expr {$b + 0.04}] [expr {$b + 0.38}] $L(4)
 strap [expr {$b + 0.04}] [expr {$b + 0.38}] $tap
 strap [expr {$c - 0.44}] [expr {$c + 0.355}] $L(2)
-strap [expr {$c - 0.44}] [expr {$c + 0.355}] $L(8)
+strap [expr {$c - 0.44}] [expr {$ptap + 0.145}] $L(8)
 strap [expr {$c + 0.04}] [expr {$c + 0.38}] $L(6)
 strap [expr {$c + 0.55}] [expr {$c + 0.92}] $L(1)
 strap [expr {$c + 0.55}] [expr {$c + 0.92}] $L(5)
@@ -155,7 +157,7 @@ rect m1 [expr {$track(WWL) - 0.15}] [expr {$L(1) - 0.13}] [expr {$track(WWL) + 0
 cut mcon [expr {$b + 0.21}] $tap
 cut mcon 0.315 $L(0)
 foreach {x k} [list [expr {$a + 0.1}] 0 [expr {$a + 0.1}] 8 [expr {$a + 0.21}] 4 [expr {$b + 0.21}] 4 \
-        [expr {$c + 0.21}] 2 [expr {$c + 0.21}] 6 [expr {$c + 0.21}] 8 \
+        [expr {$c + 0.21}] 2 [expr {$c + 0.21}] 6 $ptap 8 \
         $track(WWL) 1 $track(WWL) 7 [expr {$c + 0.695}] 1 [expr {$c + 0.695}] 5] {
     cut mcon $x $L($k)
 }
@@ -280,3 +282,4 @@ load read_column
 save read_column
 gds write read_column
 cd $top
+quit -noprompt
