@@ -40,54 +40,4 @@ xcolumn7 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + WBL7 WBLB7 PRE_N SO7 VDD VDDP VSS read_column
 
-* wordline wire loads, 32 um of row at 0.15 fF/um
-cwire_rwl0 RWL0 VSS 4.8f
-cwire_rwlb0 RWLB0 VSS 4.8f
-cwire_wwl0 WWL0 VSS 4.8f
-cwire_rwl1 RWL1 VSS 4.8f
-cwire_rwlb1 RWLB1 VSS 4.8f
-cwire_wwl1 WWL1 VSS 4.8f
-cwire_rwl2 RWL2 VSS 4.8f
-cwire_rwlb2 RWLB2 VSS 4.8f
-cwire_wwl2 WWL2 VSS 4.8f
-cwire_rwl3 RWL3 VSS 4.8f
-cwire_rwlb3 RWLB3 VSS 4.8f
-cwire_wwl3 WWL3 VSS 4.8f
-cwire_rwl4 RWL4 VSS 4.8f
-cwire_rwlb4 RWLB4 VSS 4.8f
-cwire_wwl4 WWL4 VSS 4.8f
-cwire_rwl5 RWL5 VSS 4.8f
-cwire_rwlb5 RWLB5 VSS 4.8f
-cwire_wwl5 WWL5 VSS 4.8f
-cwire_rwl6 RWL6 VSS 4.8f
-cwire_rwlb6 RWLB6 VSS 4.8f
-cwire_wwl6 WWL6 VSS 4.8f
-cwire_rwl7 RWL7 VSS 4.8f
-cwire_rwlb7 RWLB7 VSS 4.8f
-cwire_wwl7 WWL7 VSS 4.8f
-cwire_rwl8 RWL8 VSS 4.8f
-cwire_rwlb8 RWLB8 VSS 4.8f
-cwire_wwl8 WWL8 VSS 4.8f
-cwire_rwl9 RWL9 VSS 4.8f
-cwire_rwlb9 RWLB9 VSS 4.8f
-cwire_wwl9 WWL9 VSS 4.8f
-cwire_rwl10 RWL10 VSS 4.8f
-cwire_rwlb10 RWLB10 VSS 4.8f
-cwire_wwl10 WWL10 VSS 4.8f
-cwire_rwl11 RWL11 VSS 4.8f
-cwire_rwlb11 RWLB11 VSS 4.8f
-cwire_wwl11 WWL11 VSS 4.8f
-cwire_rwl12 RWL12 VSS 4.8f
-cwire_rwlb12 RWLB12 VSS 4.8f
-cwire_wwl12 WWL12 VSS 4.8f
-cwire_rwl13 RWL13 VSS 4.8f
-cwire_rwlb13 RWLB13 VSS 4.8f
-cwire_wwl13 WWL13 VSS 4.8f
-cwire_rwl14 RWL14 VSS 4.8f
-cwire_rwlb14 RWLB14 VSS 4.8f
-cwire_wwl14 WWL14 VSS 4.8f
-cwire_rwl15 RWL15 VSS 4.8f
-cwire_rwlb15 RWLB15 VSS 4.8f
-cwire_wwl15 WWL15 VSS 4.8f
-
 .ends array_half
