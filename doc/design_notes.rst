@@ -156,3 +156,25 @@ gate is closed. Once RST_N rises, the first CLK fall must still reach the
 flops so that the macro can leave RESET_ASLEEP, so the gate stays open in
 that state. This costs one clocked fall after each reset and nothing in a
 long sleep.
+
+Read ports out of reach of a substrate tap
+------------------------------------------
+
+The first full Magic DRC of the drawn column (``make layout``, Magic's full
+rules) gave 61 LU.2 errors: the latch strips of cells 3 to 12 were more than
+15 um from a P-tap. Every cell had a P-tap, but only right of its n-well, and
+the n-well of the pull-ups runs unbroken up the column. Magic measures tap
+reach around wells, so the left half of the cells could only reach the tap at
+the foot. Each cell now has a second P-tap on its left edge, tied to the VSS
+track there. The column then showed no Magic DRC errors.
+
+Thin P+ implant between the pull-ups and the cell tap
+-----------------------------------------------------
+
+The first ``signoff run signoff/read_column.toml`` failed the KLayout deck
+with 16 psdm.2 errors (P+ implant under 0.38 um wide), one in each cell at the
+top corner of the pull-up strip. Magic merges the P+ implant of shapes that
+are closer than 0.38 um, and it bridged the implant of the pull-up strip to
+that of the P-tap above the read strip with a 0.04 um sliver. We moved the tap
+0.085 um further right, which leaves the two implants apart. The KLayout deck
+and Magic's full rules then gave no errors.
