@@ -30,15 +30,16 @@ for {set k 0} {$k <= 8} {incr k} {
     set L($k) [expr {0.28 + 0.4 * $k}]
 }
 
-# m2 tracks
+# Metal 2 columns, with READ under the stacks of both read word lines
 set track(WBL) [expr {$a - 0.725}]
 set track(VSS) [expr {$a - 0.325}]
 set track(WBLB) [expr {$a + 0.21}]
 set track(WWL) [expr {$a + 0.745}]
+set middle $track(WWL)
 set track(VDD) [expr {$b + 0.21}]
 set track(VSS2) [expr {$b + 0.7}]
 set track(RBL) [expr {$c + 0.21}]
-set track(RWL) [expr {$c + 0.75}]
+set track(READ) [expr {$c + 0.75}]
 
 load bitcell -silent
 box values 0 0 0 0
@@ -78,7 +79,7 @@ foreach k {1 7} {
 gate [expr {$a - 0.44}] [expr {$c + 0.55}] $L(3)
 gate_pad [expr {$a - 0.275}] $L(3)
 gate [expr {$a - 0.13}] [expr {$b + 0.55}] $L(5)
-gate_pad $track(WWL) $L(5)
+gate_pad $middle $L(5)
 foreach k {1 5} {
     gate [expr {$c - 0.13}] [expr {$c + 0.86}] $L($k)
     gate_pad [expr {$c + 0.695}] $L($k)
@@ -97,8 +98,8 @@ rect li [expr {$a - 0.36}] $L(3) [expr {$a - 0.19}] $L(6)
 rect li [expr {$a - 0.36}] [expr {$L(6) - 0.085}] [expr {$b + 0.375}] [expr {$L(6) + 0.085}]
 # QB
 rect li [expr {$a + 0.045}] [expr {$L(2) - 0.085}] [expr {$b + 0.375}] [expr {$L(2) + 0.085}]
-rect li [expr {$track(WWL) - 0.085}] $L(2) [expr {$track(WWL) + 0.085}] $L(5)
-rect li [expr {$track(WWL) - 0.165}] [expr {$L(5) - 0.085}] [expr {$track(WWL) + 0.165}] [expr {$L(5) + 0.085}]
+rect li [expr {$middle - 0.085}] $L(2) [expr {$middle + 0.085}] $L(5)
+rect li [expr {$middle - 0.165}] [expr {$L(5) - 0.085}] [expr {$middle + 0.165}] [expr {$L(5) + 0.085}]
 # X
 rect li [expr {$c - 0.295}] [expr {$L(0) - 0.085}] [expr {$c + 0.375}] [expr {$L(0) + 0.085}]
 rect li [expr {$c - 0.295}] [expr {$L(4) - 0.085}] [expr {$c + 0.375}] [expr {$L(4) + 0.085}]
@@ -133,7 +134,7 @@ cut psc $ptap $L(8)
 cut psc 0.315 $L(0)
 cut pc $track(WWL) $L(1)
 cut pc $track(WWL) $L(7)
-cut pc $track(WWL) $L(5)
+cut pc $middle $L(5)
 cut pc [expr {$a - 0.275}] $L(3)
 cut pc [expr {$c + 0.695}] $L(1)
 cut pc [expr {$c + 0.695}] $L(5)
@@ -166,12 +167,12 @@ foreach {x k} [list [expr {$a + 0.1}] 0 [expr {$a + 0.1}] 8 [expr {$a + 0.21}] 4
 foreach net {WBL VSS WBLB VDD VSS2 RBL} {
     rect m2 [expr {$track($net) - 0.13}] 0 [expr {$track($net) + 0.13}] $height
 }
-foreach {net k} {WWL 7 RWL 1 RWL 5} {
+foreach {net k} {WWL 7 READ 1 READ 5} {
     rect m2 [expr {$track($net) - 0.14}] [expr {$L($k) - 0.185}] [expr {$track($net) + 0.14}] [expr {$L($k) + 0.185}]
 }
 cut via1 $track(VDD) $tap
 cut via1 $track(VSS) $L(0)
-foreach {net k} {WBL 8 VSS 4 WBLB 0 VDD 4 VSS2 2 VSS2 8 RBL 6 WWL 7 RWL 1 RWL 5} {
+foreach {net k} {WBL 8 VSS 4 WBLB 0 VDD 4 VSS2 2 VSS2 8 RBL 6 WWL 7 READ 1 READ 5} {
     cut via1 $track($net) $L($k)
 }
 
@@ -180,8 +181,8 @@ foreach k {1 5 7} {
     rect m3 0 [expr {$L($k) - 0.17}] $width [expr {$L($k) + 0.17}]
 }
 cut via2 $track(WWL) $L(7)
-cut via2 $track(RWL) $L(1)
-cut via2 $track(RWL) $L(5)
+cut via2 $track(READ) $L(1)
+cut via2 $track(READ) $L(5)
 
 # Column
 load read_column -silent
