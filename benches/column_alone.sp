@@ -17,7 +17,7 @@ xcolumn1 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl
 xload0 0 so0 0 0 vdd vdd q0 sky130_fd_sc_hd__dfxtp_1
 xload1 0 so1 0 0 vdd vdd q1 sky130_fd_sc_hd__dfxtp_1
 
-* Precharge ends at 10 ns, row 7 is read from 11 ns
+* Precharge is released at 9 ns and row 7 rises from 10 ns
 vpre pre_source 0 PWL(0 0 9n 0 10n {vdd})
 rpre pre_source pre_n 1k
 vrwl rwl_source 0 PWL(0 0 10n 0 11n {vdd})
@@ -113,10 +113,10 @@ rwwl15 low wwl15 1k
 
 .save v(rwl7) v(xcolumn0.rbl) v(xcolumn1.rbl) v(so0) v(so1)
 
-* The register samples 15 ns after RWL rise
+* The register samples 15 ns after RWL rise, which is at 10.5 ns
 .meas tran rwl_rise WHEN v(rwl7)='vdd/2' RISE=1
-.meas tran high_rbl FIND v(xcolumn0.rbl) AT=26n
-.meas tran low_rbl FIND v(xcolumn1.rbl) AT=26n
+.meas tran high_rbl FIND v(xcolumn0.rbl) AT=25.5n
+.meas tran low_rbl FIND v(xcolumn1.rbl) AT=25.5n
 .meas tran separation_mv param='(high_rbl - low_rbl) * 1e3'
 
 .tran 0.05n 30n
