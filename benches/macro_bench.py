@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the whole-macro testbenches (pattern, address, sleep, wake, wake_reset, energy)."""
+"""Writes the whole-macro testbenches and the column read testbench."""
 
 import argparse
 from pathlib import Path
@@ -259,7 +259,7 @@ def pattern():
     lines = header("Pattern: checkerboard and its inverse through all 16 words")
     lines += stimulus.sources() + [""] + macro_instance()
     nodes = [f"q{bit}" for bit in range(BITS)]
-    nodes += ["xdut.rwl0", "xdut.gsck", "xdut.vddp"]
+    nodes += ["xdut.rwl0", "xdut.sck", "xdut.vddp"]
     lines += save(nodes)
     lines += read_checks(stimulus)
     lines += [
@@ -271,7 +271,7 @@ def pattern():
         "* Sample clock against the first read's wordline (RWL0, address 0)",
         "* Both edges must fall in the read cycle, or the measures fail and void the run.",
         f".meas tran rwl_rise WHEN v(xdut.rwl0)='vdd/2' RISE=1 FROM={rise(first_read) - 5:g}n TO={fall(first_read):g}n",
-        f".meas tran sample_rise WHEN v(xdut.gsck)='vdd/2' RISE=1 FROM={rise(first_read):g}n TO={rise(first_read + 1):g}n",
+        f".meas tran sample_rise WHEN v(xdut.sck)='vdd/2' RISE=1 FROM={rise(first_read):g}n TO={rise(first_read + 1):g}n",
         ".meas tran sample_delay_ns param='(sample_rise - rwl_rise) * 1e9'",
         "",
         *transient(stop),
@@ -492,6 +492,282 @@ def energy():
     return lines
 
 
+# Column read: eight cases on the read row 7, repeated so that every row
+# carries 16 cells like the macro's. Each case is the stored bit and the
+# pattern of the 15 neighbours.
+COLUMN_ROW = 7
+NEIGHBOURS = {
+    "zeros": lambda row: 0,
+    "ones": lambda row: 1,
+    "checker": lambda row: row % 2,
+    "checker_inverse": lambda row: 1 - row % 2,
+}
+COLUMN_CASES = [(stored, pattern) for stored in (0, 1) for pattern in NEIGHBOURS]
+
+
+def column_case(column):
+    return COLUMN_CASES[column % len(COLUMN_CASES)]
+
+
+def column_contents(column):
+    stored, pattern = column_case(column)
+    return [stored if row == COLUMN_ROW else NEIGHBOURS[pattern](row) for row in range(WORDS)]
+
+
+def worst(function, names):
+    """Nested min() or max() of measure names, for a .meas param."""
+    expression = names[0]
+    for name in names[1:]:
+        expression = f"{function}({expression}, {name})"
+    return expression
+
+
+def column_read():
+    columns = range(BITS)
+    rows = range(WORDS)
+    read = 1
+    read_rise = rise(read)
+
+    def bus(name):
+        return " ".join(f"{name}{row}" for row in rows)
+
+    lines = [
+        "* Column read: RBL separation, access time and sense margin under the macro's own timing",
+        "* Written by benches/macro_bench.py; edit the generator, not this file.",
+        "",
+        ".include $ROOT/spice/row_decoder.spice",
+        ".include $ROOT/spice/control.spice",
+        "",
+        "vdd vdd 0 {vdd}",
+        "",
+        "* periphery clock, 15 ns high phase",
+        f"vclk clk_source 0 PULSE(0 {{vdd}} {FIRST_RISE_NS - RAMP_NS / 2:g}n "
+        f"{RAMP_NS:g}n {RAMP_NS:g}n {HIGH_NS - RAMP_NS:g}n {PERIOD_NS:g}n)",
+        "rclk clk_source pclk0 1k",
+        "",
+        f"* a read of row {COLUMN_ROW} in every cycle",
+    ]
+    levels = {"cen": 0, "wen": 1, "clamp": 0}
+    levels.update({f"a{bit}": (COLUMN_ROW >> bit) & 1 for bit in range(4)})
+    for name, level in levels.items():
+        lines.append(f"v{name} {name}_source 0 {volts(level)}")
+        lines.append(f"r{name} {name}_source {name} 1k")
+    lines += [
+        "",
+        "* timing, address latches and row drivers of the macro",
+        "xcontrol pclk0 cen wen clamp lclk rclk wclk we pre_n sck vdd vdd 0 control",
+    ]
+    lines += [f"xaddress{bit} a{bit} lclk a_l{bit} a_lb{bit} vdd 0 in_latch" for bit in range(4)]
+    lines += [
+        "xdecoder a_l0 a_l1 a_l2 a_l3 a_lb0 a_lb1 a_lb2 a_lb3 rclk wclk clamp",
+        f"+ {bus('rwl')}",
+        f"+ {bus('rwlb')}",
+        f"+ {bus('wwl')}",
+        "+ vdd 0 row_decoder",
+        "",
+        "* row wires, 64 um at 0.15 fF/um",
+    ]
+    for row in rows:
+        lines.append(f"cwire_rwl{row} rwl{row} 0 9.6f")
+        lines.append(f"cwire_rwlb{row} rwlb{row} 0 9.6f")
+        lines.append(f"cwire_wwl{row} wwl{row} 0 9.6f")
+    lines += ["", "* 16 columns with their idle write drivers and output registers"]
+    for column in columns:
+        lines += [
+            f"xcolumn{column} {bus('rwl')}",
+            f"+ {bus('rwlb')}",
+            f"+ {bus('wwl')}",
+            f"+ wbl{column} wblb{column} pre_n so{column} vdd vdd 0 read_column",
+        ]
+    lines += [f"xwrite_driver{column} 0 we wbl{column} wblb{column} vdd 0 write_driver" for column in columns]
+    lines += [f"xout_reg{column} so{column} sck q{column} qb{column} vdd 0 out_reg" for column in columns]
+    lines += [
+        "",
+        "* sense trip point: one more sense stage with its input tied to its output",
+        "xtrip trip trip vdd 0 sense",
+        "",
+        "* Column contents. Columns 0 to 3 read a stored 0 and 4 to 7 a stored 1, with",
+        "* neighbours all 0, all 1, checkerboard and inverse checkerboard; 8 to 15 repeat them.",
+    ]
+    for column in columns:
+        for row, stored in enumerate(column_contents(column)):
+            node = f"xcolumn{column}.xcell{row}"
+            lines.append(f".ic v({node}.q)={volts(stored)} v({node}.qb)={volts(1 - stored)}")
+
+    highs = [column for column in columns if column_case(column)[0] == 0]
+    lows = [column for column in columns if column_case(column)[0] == 1]
+    lines += [
+        "",
+        f".save v(rwl{COLUMN_ROW}) v(sck) v(trip) v(pre_n)",
+        "+ " + " ".join(f"v(so{column}) v(q{column}) v(xcolumn{column}.rbl)" for column in columns),
+        "",
+        f"* the read at the second rise ({read_rise:g} ns)",
+        f".meas tran rwl_rise WHEN v(rwl{COLUMN_ROW})='vdd/2' RISE=1 TD={read_rise - 5:g}n",
+        f".meas tran latch_edge WHEN v(sck)='vdd/2' RISE=1 TD={read_rise:g}n",
+        ".meas tran sample_delay_ns param='(latch_edge - rwl_rise) * 1e9'",
+        "",
+        "* access: RWL at half supply to SO at half supply, slowest of the stored-1 cases",
+    ]
+    lines += [f".meas tran so{column}_rise WHEN v(so{column})='vdd/2' RISE=1 TD={read_rise - 5:g}n" for column in lows]
+    lines += [
+        f".meas tran access_ns param='({worst('max', [f'so{column}_rise' for column in lows])} - rwl_rise) * 1e9'",
+        "",
+        "* RBL at the latch edge: lowest high level less highest low level",
+    ]
+    for column in columns:
+        lines.append(f".meas tran rbl{column} FIND v(xcolumn{column}.rbl) WHEN v(sck)='vdd/2' RISE=1 TD={read_rise:g}n")
+    lines += [
+        f".meas tran high_lowest param='{worst('min', [f'rbl{column}' for column in highs])}'",
+        f".meas tran low_highest param='{worst('max', [f'rbl{column}' for column in lows])}'",
+        ".meas tran separation_mv param='(high_lowest - low_highest) * 1e3'",
+        f".meas tran trip_level FIND v(trip) AT={read_rise:g}n",
+        ".meas tran sense_margin_mv param='(high_lowest - trip_level) * 1e3'",
+        "",
+        "* register outputs after the read",
+    ]
+    check = rise(read + 1) - LAUNCH_NS
+    terms = []
+    for column in columns:
+        lines.append(f".meas tran q{column}_read FIND v(q{column}) AT={check:g}n")
+        test = ">" if column_case(column)[0] else "<"
+        terms.append(f"(q{column}_read {test} vdd/2 ? 1 : 0)")
+    lines += sum_measure("column_read_bits", terms)
+    lines += ["", f".tran 0.05n {check + 5:g}n", ".end"]
+    return lines
+
+
+def edge_time(name, node, edge, start, stop):
+    """Time of the first `edge` (RISE or FALL) of `node` at half supply in a window (ns)."""
+    return f".meas tran {name} WHEN v({node})='vdd/2' {edge}=1 FROM={start:g}n TO={stop:g}n"
+
+
+def edge_margin(name, early, late):
+    """Lines for `name` in ns, from the `early` edge to the `late` one.
+
+    Each edge is (node, RISE or FALL, window start, window stop). The margin is
+    negative when the order is swapped.
+    """
+    return [
+        edge_time(f"{name}_early", *early),
+        edge_time(f"{name}_late", *late),
+        f".meas tran {name} param='({name}_late - {name}_early) * 1e9'",
+    ]
+
+
+def overlap_disturbance(name, condition, rbl, start, stop):
+    """RBL movement in mV while `condition` holds, summed over a window.
+
+    Every change of RBL during the overlap counts, whichever its direction, so
+    the figure is an upper bound on the charge that the overlap costs.
+    """
+    return [
+        f"b{name} {name} 0 V=({condition}) ? abs(ddt(v({rbl}))) : 0",
+        f".meas tran {name}_volts INTEG v({name}) FROM={start:g}n TO={stop:g}n",
+        f".meas tran {name}_mv param='{name}_volts * 1e3'",
+    ]
+
+
+def clamped_maximum(name, clamp, lines_high):
+    """Highest of `lines_high` in mV while `clamp` is above half supply."""
+    highest = worst("max", [f"v({node})" for node in lines_high])
+    return [
+        f"b{name} {name} 0 V=(v({clamp}) > {{vdd}}/2) ? {highest} : 0",
+        f".meas tran {name}_volts MAX v({name})",
+        f".meas tran {name}_mv param='{name}_volts * 1e3'",
+    ]
+
+
+def above(node, share):
+    return f"v({node}) > {share:g} * {{vdd}}"
+
+
+def below(node, share):
+    return f"v({node}) < {share:g} * {{vdd}}"
+
+
+def timing():
+    """Reset release, a write of ones, a read of them and a read of a checkerboard word."""
+    contents = retention_contents()
+    stimulus = Stimulus()
+    write = wake_from_reset(stimulus)
+    ones_address = 3
+    stimulus.access(write, ones_address, 0xFFFF)
+    read_ones = write + 1
+    stimulus.read(read_ones, ones_address, 0xFFFF)
+    read_zero = read_ones + 1
+    stimulus.read(read_zero, 0, contents[0])
+    stimulus.idle(read_zero + 1)
+    stop = rise(read_zero + 1) + LAUNCH_NS + 1
+
+    wordlines = [(write, f"xdut.wwl{ones_address}"), (read_ones, f"xdut.rwl{ones_address}"), (read_zero, "xdut.rwl0")]
+    # pins that change at the launch after each access, and their edge
+    launches = [(write, "wen", "RISE"), (read_ones, "a0", "RISE"), (read_zero, "cen", "RISE")]
+    # word 0 holds 0x5555: bit 0 reads a stored 1 and bit 1 a stored 0
+    rbl_one = "xdut.xarray0.xcolumn0.rbl"
+    rbl_zero = "xdut.xarray0.xcolumn1.rbl"
+    register_clock = "xdut.xdata_low.xout_reg0.cki"
+
+    lines = header("Timing: orderings, interlocks and row delay from reset release, a write and two reads")
+    lines += stimulus.sources() + [""] + macro_instance()
+    lines += cell_initial_conditions(contents)
+    lines += [""]
+    lines += save([f"q{bit}" for bit in range(BITS)] + ["clk", "wen", "a0", "cen"]
+                  + ["xdut.lclk", "xdut.we", "xdut.sck", "xdut.pre_n", "xdut.clamp", "xdut.vddp",
+                     rbl_one, rbl_zero, register_clock]
+                  + [f"xdut.{line}{row}" for line in ("rwl", "rwlb", "wwl") for row in range(WORDS)])
+    lines += read_checks(stimulus, name="timing_read_bits")
+
+    lines += ["", "* input hold: latch clock rise to the input change 5 ns after CLK rise"]
+    holds = []
+    for cycle, pin, edge in launches:
+        name = f"hold{cycle}"
+        lines += edge_margin(name, ("xdut.lclk", "RISE", rise(cycle) - 2, rise(cycle) + LAUNCH_NS),
+                             (pin, edge, rise(cycle), rise(cycle) + 2 * LAUNCH_NS))
+        holds.append(name)
+    lines.append(f".meas tran hold_margin_ns param='{worst('min', holds)}'")
+
+    lines += ["", "* write release: WWL fall to WE fall"]
+    lines += edge_margin("write_release_ns", (wordlines[0][1], "FALL", fall(write), rise(write + 1)),
+                         ("xdut.we", "FALL", fall(write), rise(write + 1)))
+
+    lines += ["", "* latch reopen: wordline fall to latch clock fall, every access"]
+    reopens = []
+    for cycle, line in wordlines:
+        name = f"reopen{cycle}"
+        lines += edge_margin(name, (line, "FALL", fall(cycle), rise(cycle + 1)),
+                             ("xdut.lclk", "FALL", fall(cycle), rise(cycle + 1)))
+        reopens.append(name)
+    lines.append(f".meas tran latch_reopen_ns param='{worst('min', reopens)}'")
+
+    lines += ["", "* CLK to RWL and RWL to the sample edge, both reads"]
+    delays, samples = [], []
+    for cycle, line in wordlines[1:]:
+        lines += edge_margin(f"rwl_delay{cycle}", ("clk", "RISE", rise(cycle) - 2, rise(cycle) + 2),
+                             (line, "RISE", rise(cycle), fall(cycle)))
+        lines += edge_margin(f"sample{cycle}", (line, "RISE", rise(cycle), fall(cycle)),
+                             ("xdut.sck", "RISE", fall(cycle), rise(cycle + 1)))
+        delays.append(f"rwl_delay{cycle}")
+        samples.append(f"sample{cycle}")
+    lines.append(f".meas tran clk_to_rwl_ns param='{worst('max', delays)}'")
+    lines.append(f".meas tran sample_delay_ns param='abs({samples[0]} - 15) > abs({samples[1]} - 15) "
+                 f"? {samples[0]} : {samples[1]}'")
+
+    read_wordlines = " || ".join(above(line, 0.1) for _cycle, line in wordlines[1:])
+    lines += ["", "* RBL disturbance of the interlocked pairs"]
+    lines += overlap_disturbance("rwlb_overlap", f"{above('xdut.rwl0', 0.1)} && {above('xdut.rwlb0', 0.1)}",
+                                 rbl_zero, rise(read_ones), rise(read_zero + 1))
+    lines += overlap_disturbance("precharge_overlap", f"({read_wordlines}) && {below('xdut.pre_n', 0.9)}",
+                                 rbl_one, rise(read_ones), rise(read_zero + 1))
+    lines += overlap_disturbance("sample_overlap", f"{below('xdut.pre_n', 0.9)} && {below(register_clock, 0.5)}",
+                                 rbl_one, fall(read_ones), rise(read_zero + 1))
+
+    lines += ["", "* highest wordline while CLAMP is high"]
+    lines += clamped_maximum("clamp_wordline", "xdut.clamp",
+                             [f"xdut.{line}{row}" for line in ("rwl", "rwlb", "wwl") for row in range(WORDS)])
+    lines += ["", *transient(stop), ".end"]
+    return lines
+
+
 BENCHES = {
     "pattern": pattern,
     "address": address_map,
@@ -500,6 +776,8 @@ BENCHES = {
     "wake_reset": wake_reset,
     "wake_cancel": wake_cancel,
     "energy": energy,
+    "column_read": column_read,
+    "timing": timing,
 }
 
 

@@ -1,109 +1,106 @@
-* Periphery timing: PCLK buffer, latch clock, row clocks, write enable, replica sample clock and precharge
+* Periphery timing: row clocks, latch clock, write enable, sample clock and precharge
 
-.subckt control PCLK0 CEN WEN LCLK RCLK_N WCLK_N WE PRE_N GSCK VDD VDDP VSS
+.subckt control PCLK0 CEN WEN CLAMP LCLK RCLK WCLK WE PRE_N SCK VDD VDDP VSS
 
 * periphery clock
-xpclk_in PCLK0 pclk_early VDDP VSS inv_1
-xpclk_buf pclk_early PCLK VDDP VSS inv_4
-
-* Input latch clock: PCLK OR'd with a copy delayed by eight stages. The
-* latches close two gates after PCLK rises, inside the 5 ns input hold, and
-* reopen only after every wordline has fallen.
-xlclk1 PCLK lclk1 VDDP VSS inv_1
-xlclk2 lclk1 lclk2 VDDP VSS inv_1
-xlclk3 lclk2 lclk3 VDDP VSS inv_1
-xlclk4 lclk3 lclk4 VDDP VSS inv_1
-xlclk5 lclk4 lclk5 VDDP VSS inv_1
-xlclk6 lclk5 lclk6 VDDP VSS inv_1
-xlclk7 lclk6 lclk7 VDDP VSS inv_1
-xlclk8 lclk7 pclk_late VDDP VSS inv_1
-xlclk_or PCLK pclk_late lclk_n VDDP VSS nor2
-xlclk_buf lclk_n LCLK VDDP VSS inv_4
+xpclk_inv PCLK0 pclk_b VDDP VSS inv_4
+xclamp_inv CLAMP clamp_n VDDP VSS inv_1
 
 * access type
 xcen_latch CEN LCLK cen_l cen_lb VDDP VSS in_latch
 xwen_latch WEN LCLK wen_l wen_lb VDDP VSS in_latch
-xread_enable cen_l wen_lb read_en VDDP VSS nor2
-xwrite_enable cen_l wen_l write_en VDDP VSS nor2
+xread_enable cen_lb wen_l clamp_n read_en_b VDDP VSS nand3
+xwrite_enable cen_lb wen_lb clamp_n write_en_b VDDP VSS nand3
+xwrite_enable_inv write_en_b write_en VDDP VSS inv_1
 
-* row clocks
-xrclk_nand PCLK read_en rclk_a VDDP VSS nand2
-xrclk_inv rclk_a rclk_b VDDP VSS inv_1
-xrclk_buf rclk_b RCLK_N VDDP VSS inv_4
-xwclk_nand PCLK write_en wclk_a VDDP VSS nand2
-xwclk_inv wclk_a wclk_b VDDP VSS inv_1
-xwclk_buf wclk_b WCLK_N VDDP VSS inv_4
+* row clocks, held low while CLAMP is high
+xrclk pclk_b read_en_b RCLK VDDP VSS nor2_drv
+xwclk pclk_b write_en_b WCLK VDDP VSS nor2_drv
 
-* Write enable follows the late latch clock, so the drivers let go of the
-* pair only after WWL has fallen.
+* Release row. A dummy write row is fired on every PCLK through the same gates
+* and load as a WWL. The latch clock is held high until two inverters after
+* this row has fallen, so the input latches reopen and the write drivers let
+* go only once the slowest wordline is down, at every corner.
+xdummy_clk pclk_b CLAMP dummy_clk VDDP VSS nor2_drv
+cwire_dummy_clk dummy_clk VSS 9.6f
+xdummy_low dummy_clk VDDP VDDP dummy_low_n VDDP VSS nand3
+xdummy_select dummy_low_n VSS dummy_select VDDP VSS nor2
+xdummy_pre dummy_select dummy_n VDDP VSS inv_1
+xdummy_driver dummy_n dummy_wl VDDP VSS wl_driver
+xdummy_delay1 dummy_wl dummy_d1 VDDP VSS inv_1
+xdummy_delay2 dummy_d1 dummy_late VDDP VSS inv_1
+
+* fanout of a row clock and a predecode line
+xdummy_clk_load0 dummy_clk VDDP VDDP dummy_clk_load0 VDDP VSS nand3
+xdummy_clk_load1 dummy_clk VDDP VDDP dummy_clk_load1 VDDP VSS nand3
+xdummy_clk_load2 dummy_clk VDDP VDDP dummy_clk_load2 VDDP VSS nand3
+xdummy_low_load0 dummy_low_n VSS dummy_low_load0 VDDP VSS nor2
+xdummy_low_load1 dummy_low_n VSS dummy_low_load1 VDDP VSS nor2
+xdummy_low_load2 dummy_low_n VSS dummy_low_load2 VDDP VSS nor2
+
+* WWL load: 16 cells, the clamp and 64 um of wire
+xdummy_cell0 dummy_wl VSS VSS dummy_wbl dummy_wblb dummy_rbl VDD VSS bitcell
+xdummy_cell1 dummy_wl VSS VSS dummy_wbl dummy_wblb dummy_rbl VDD VSS bitcell
+xdummy_cell2 dummy_wl VSS VSS dummy_wbl dummy_wblb dummy_rbl VDD VSS bitcell
+xdummy_cell3 dummy_wl VSS VSS dummy_wbl dummy_wblb dummy_rbl VDD VSS bitcell
+xdummy_cell4 dummy_wl VSS VSS dummy_wbl dummy_wblb dummy_rbl VDD VSS bitcell
+xdummy_cell5 dummy_wl VSS VSS dummy_wbl dummy_wblb dummy_rbl VDD VSS bitcell
+xdummy_cell6 dummy_wl VSS VSS dummy_wbl dummy_wblb dummy_rbl VDD VSS bitcell
+xdummy_cell7 dummy_wl VSS VSS dummy_wbl dummy_wblb dummy_rbl VDD VSS bitcell
+xdummy_cell8 dummy_wl VSS VSS dummy_wbl dummy_wblb dummy_rbl VDD VSS bitcell
+xdummy_cell9 dummy_wl VSS VSS dummy_wbl dummy_wblb dummy_rbl VDD VSS bitcell
+xdummy_cell10 dummy_wl VSS VSS dummy_wbl dummy_wblb dummy_rbl VDD VSS bitcell
+xdummy_cell11 dummy_wl VSS VSS dummy_wbl dummy_wblb dummy_rbl VDD VSS bitcell
+xdummy_cell12 dummy_wl VSS VSS dummy_wbl dummy_wblb dummy_rbl VDD VSS bitcell
+xdummy_cell13 dummy_wl VSS VSS dummy_wbl dummy_wblb dummy_rbl VDD VSS bitcell
+xdummy_cell14 dummy_wl VSS VSS dummy_wbl dummy_wblb dummy_rbl VDD VSS bitcell
+xdummy_cell15 dummy_wl VSS VSS dummy_wbl dummy_wblb dummy_rbl VDD VSS bitcell
+xdummy_clamp dummy_wl CLAMP VSS wl_clamp
+cwire_dummy_wl dummy_wl VSS 9.6f
+
+* latch clock, low while CLAMP is high so that the latches are open at wake
+xlclk_or PCLK0 dummy_late lclk_n VDDP VSS nor2
+xlclk lclk_n CLAMP LCLK VDDP VSS nor2_drv
+cwire_lclk LCLK VSS 9.6f
+
+* write enable
 xwe_nand LCLK write_en we_n VDDP VSS nand2
 xwe_buf we_n WE VDDP VSS inv_4
 
-* Sample clock: a copy of the RWL rising path, started from inverted PCLK,
-* with the same fanout on the row clock and a dummy row as the wordline load.
-xrep_nand pclk_early VDDP rep_a VDDP VSS nand2
-xrep_inv rep_a rep_b VDDP VSS inv_1
-xrep_buf rep_b rep_clk_n VDDP VSS inv_4
-xrep_select VSS VSS rep_clk_n rep_select VDDP VSS nor3
-xrep_select_b rep_select rep_select_b VDDP VSS inv_1
-xrep_rwl rep_select_b rep_rwlb VSS rep_rwl VDDP VSS nor3_drv
-xrep_rwlb rep_select rep_rwl VSS rep_rwlb VDDP VSS nor3_drv
+* read flag, taken while PCLK is high and held until the next PCLK rise
+xread_clock PCLK0 CLAMP read_clock VDDP VSS nor2
+xread_flag read_en_b read_clock read_act_b read_act VDDP VSS in_latch
 
-* row clock fanout of the other 15 rows
-xrep_fanout0 VSS VSS rep_clk_n rep_fanout0 VDDP VSS nor3
-xrep_fanout1 VSS VSS rep_clk_n rep_fanout1 VDDP VSS nor3
-xrep_fanout2 VSS VSS rep_clk_n rep_fanout2 VDDP VSS nor3
-xrep_fanout3 VSS VSS rep_clk_n rep_fanout3 VDDP VSS nor3
-xrep_fanout4 VSS VSS rep_clk_n rep_fanout4 VDDP VSS nor3
-xrep_fanout5 VSS VSS rep_clk_n rep_fanout5 VDDP VSS nor3
-xrep_fanout6 VSS VSS rep_clk_n rep_fanout6 VDDP VSS nor3
-xrep_fanout7 VSS VSS rep_clk_n rep_fanout7 VDDP VSS nor3
-xrep_fanout8 VSS VSS rep_clk_n rep_fanout8 VDDP VSS nor3
-xrep_fanout9 VSS VSS rep_clk_n rep_fanout9 VDDP VSS nor3
-xrep_fanout10 VSS VSS rep_clk_n rep_fanout10 VDDP VSS nor3
-xrep_fanout11 VSS VSS rep_clk_n rep_fanout11 VDDP VSS nor3
-xrep_fanout12 VSS VSS rep_clk_n rep_fanout12 VDDP VSS nor3
-xrep_fanout13 VSS VSS rep_clk_n rep_fanout13 VDDP VSS nor3
-xrep_fanout14 VSS VSS rep_clk_n rep_fanout14 VDDP VSS nor3
+* Sample clock. The RWL rising path is copied gate for gate and load for load,
+* but started from the CLK fall and enabled by the read flag. Its line is the
+* register clock itself, so the sample follows RWL by the high phase.
+xrep_start pclk_b rep_start VDDP VSS inv_4
+xrep_clk rep_start read_act_b rep_clk VDDP VSS nor2_drv
+cwire_rep_clk rep_clk VSS 9.6f
+xrep_low rep_clk VDDP VDDP rep_low_n VDDP VSS nand3
+xrep_select rep_low_n VSS rep_select VDDP VSS nor2
+xrep_pre rep_select rep_n VDDP VSS inv_1
+xrep_driver rep_n SCK VDDP VSS wl_driver
+xrep_clamp SCK CLAMP VSS wl_clamp
+cwire_sck SCK VSS 9.6f
 
-* dummy row; its read bitline floats so the dummy cells draw no current
-xrep_cell0 VSS rep_rwl rep_rwlb VDD VDD rep_rbl VDD VSS bitcell
-xrep_cell1 VSS rep_rwl rep_rwlb VDD VDD rep_rbl VDD VSS bitcell
-xrep_cell2 VSS rep_rwl rep_rwlb VDD VDD rep_rbl VDD VSS bitcell
-xrep_cell3 VSS rep_rwl rep_rwlb VDD VDD rep_rbl VDD VSS bitcell
-xrep_cell4 VSS rep_rwl rep_rwlb VDD VDD rep_rbl VDD VSS bitcell
-xrep_cell5 VSS rep_rwl rep_rwlb VDD VDD rep_rbl VDD VSS bitcell
-xrep_cell6 VSS rep_rwl rep_rwlb VDD VDD rep_rbl VDD VSS bitcell
-xrep_cell7 VSS rep_rwl rep_rwlb VDD VDD rep_rbl VDD VSS bitcell
-xrep_cell8 VSS rep_rwl rep_rwlb VDD VDD rep_rbl VDD VSS bitcell
-xrep_cell9 VSS rep_rwl rep_rwlb VDD VDD rep_rbl VDD VSS bitcell
-xrep_cell10 VSS rep_rwl rep_rwlb VDD VDD rep_rbl VDD VSS bitcell
-xrep_cell11 VSS rep_rwl rep_rwlb VDD VDD rep_rbl VDD VSS bitcell
-xrep_cell12 VSS rep_rwl rep_rwlb VDD VDD rep_rbl VDD VSS bitcell
-xrep_cell13 VSS rep_rwl rep_rwlb VDD VDD rep_rbl VDD VSS bitcell
-xrep_cell14 VSS rep_rwl rep_rwlb VDD VDD rep_rbl VDD VSS bitcell
-xrep_cell15 VSS rep_rwl rep_rwlb VDD VDD rep_rbl VDD VSS bitcell
-cwire_rep_rwl rep_rwl VSS 9.6f
-cwire_rep_rwlb rep_rwlb VSS 9.6f
+* loads of pclk_b, RCLK, a predecode line and rwl_n
+xrep_start_load0 rep_start VSS rep_start_load0 VDDP VSS nor2_drv
+xrep_start_load1 rep_start VSS rep_start_load1 VDDP VSS nor2_drv
+xrep_start_load2 rep_start VSS rep_start_load2 VDDP VSS nor2_drv
+xrep_clk_load0 rep_clk VDDP VDDP rep_clk_load0 VDDP VSS nand3
+xrep_clk_load1 rep_clk VDDP VDDP rep_clk_load1 VDDP VSS nand3
+xrep_clk_load2 rep_clk VDDP VDDP rep_clk_load2 VDDP VSS nand3
+xrep_clk_load3 rep_clk VSS rep_clk_load3 VDDP VSS nor2
+xrep_low_load0 rep_low_n VSS rep_low_load0 VDDP VSS nor2
+xrep_low_load1 rep_low_n VSS rep_low_load1 VDDP VSS nor2
+xrep_low_load2 rep_low_n VSS rep_low_load2 VDDP VSS nor2
+xrep_gate_load rep_n VDDP VDDP rep_gate_load VDDP VSS nand3
 
-* sample clock buffer
-xsck_inv rep_rwl sck_b VDDP VSS inv_1
-xsck_buf sck_b SCK VDDP VSS inv_4
-
-* Precharge turns on two stages after the sample edge and off at the next
-* PCLK rise, so RBL is never pulled up before the register has sampled.
-xpre_delay1 SCK sck_d1 VDDP VSS inv_1
-xpre_delay2 sck_d1 sck_late VDDP VSS inv_1
-xpre_nand sck_late pclk_early pre_a VDDP VSS nand2
-xpre_inv pre_a pre_b VDDP VSS inv_1
-xpre_buf pre_b PRE_N VDDP VSS inv_4
-
-* read flag, held from one PCLK rise to the next
-xread_active read_en pclk_early read_act read_act_b VDDP VSS in_latch
-
-* sample clock gate: registers are clocked only in read cycles
-xsck_latch read_act SCK sample_en sample_en_b VDDP VSS in_latch
-xsck_nand SCK sample_en gsck_n VDDP VSS nand2
-xsck_out gsck_n GSCK VDDP VSS inv_4
+* Precharge is off from RCLK rise until the sample edge of that read, and on in
+* every other cycle, so the registers never sample a precharged RBL.
+xpre_hold read_act_b SCK pre_hold VDDP VSS nor2
+xpre_on RCLK pre_hold pre_on VDDP VSS nor2
+xpre_buf pre_on PRE_N VDDP VSS inv_4
 
 .ends control

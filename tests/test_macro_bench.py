@@ -90,3 +90,115 @@ def test_score_counts_matching_bits():
     assert len(terms) == 16
     assert terms[0] == "v(q0)"
     assert terms[1] == "({vdd} - v(q1))"
+
+
+# Timing measures, run on PWL signals with known edges
+
+def run_measures(tmp_path, sources, lines, stop=40):
+    deck = ["* measure test", ".param vdd=1", *sources, *lines, f".tran 0.01n {stop}n", ".end"]
+    path = tmp_path / "measure.sp"
+    path.write_text("\n".join(deck) + "\n")
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=60)
+    values = {}
+    for match in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.MULTILINE):
+        values[match.group(1).lower()] = float(match.group(2))
+    return values
+
+
+def step(node, start, first=0, second=1):
+    """A 1 ns ramp from `first` to `second` volts starting at `start` ns."""
+    return f"v{node} {node} 0 PWL(0 {first} {start}n {first} {start + 1}n {second})"
+
+
+def test_edge_margin_known_value(tmp_path):
+    lines = macro_bench.edge_margin("margin", ("a", "RISE", 5, 30), ("b", "FALL", 5, 30))
+    values = run_measures(tmp_path, [step("a", 10), step("b", 12.3, 1, 0)], lines)
+    assert values["margin"] == pytest.approx(2.3, abs=0.01)
+
+
+def test_edge_margin_swapped_edges_go_negative(tmp_path):
+    lines = macro_bench.edge_margin("margin", ("a", "RISE", 5, 30), ("b", "FALL", 5, 30))
+    values = run_measures(tmp_path, [step("a", 12.3), step("b", 10, 1, 0)], lines)
+    assert values["margin"] == pytest.approx(-2.3, abs=0.01)
+
+
+def test_edge_margin_missing_node_fails(tmp_path):
+    lines = macro_bench.edge_margin("margin", ("a", "RISE", 5, 30), ("nowhere", "RISE", 5, 30))
+    values = run_measures(tmp_path, [step("a", 10)], lines)
+    assert "margin" not in values
+
+
+def test_edge_margin_outside_its_window_fails(tmp_path):
+    lines = macro_bench.edge_margin("margin", ("a", "RISE", 5, 30), ("b", "RISE", 5, 30))
+    values = run_measures(tmp_path, [step("a", 10), step("b", 32)], lines)
+    assert "margin" not in values
+
+
+def overlap_sources(wordline_rise, complement_fall):
+    # RBL falls 10 mV/ns throughout
+    return [
+        step("rwl", wordline_rise),
+        step("rwlb", complement_fall, 1, 0),
+        "vrbl rbl 0 PWL(0 1 40n 0.6)",
+    ]
+
+
+def test_overlap_disturbance_known_value(tmp_path):
+    condition = f"{macro_bench.above('rwl', 0.1)} && {macro_bench.above('rwlb', 0.1)}"
+    lines = macro_bench.overlap_disturbance("overlap", condition, "rbl", 0, 40)
+    # both above 0.1 V from 10.1 ns to 14.9 ns
+    values = run_measures(tmp_path, overlap_sources(10, 14), lines)
+    assert values["overlap_mv"] == pytest.approx(48, abs=0.5)
+
+
+def test_overlap_disturbance_without_overlap_is_zero(tmp_path):
+    condition = f"{macro_bench.above('rwl', 0.1)} && {macro_bench.above('rwlb', 0.1)}"
+    lines = macro_bench.overlap_disturbance("overlap", condition, "rbl", 0, 40)
+    values = run_measures(tmp_path, overlap_sources(14, 10), lines)
+    assert values["overlap_mv"] == pytest.approx(0, abs=0.5)
+
+
+def test_overlap_disturbance_missing_node_fails(tmp_path):
+    condition = f"{macro_bench.above('rwl', 0.1)} && {macro_bench.above('nowhere', 0.1)}"
+    lines = macro_bench.overlap_disturbance("overlap", condition, "rbl", 0, 40)
+    values = run_measures(tmp_path, overlap_sources(10, 14), lines)
+    assert "overlap_mv" not in values
+
+
+@pytest.mark.parametrize("low, high", [("wl0", "wl1"), ("wl1", "wl0")])
+def test_clamped_maximum_takes_the_highest_line_while_clamped(tmp_path, low, high):
+    sources = [
+        step("clamp", 20, 1, 0),
+        step(low, 5, 0, 0.1),
+        step(high, 8, 0, 0.3),
+        step("late", 25, 0, 0.9),
+    ]
+    lines = macro_bench.clamped_maximum("clamped", "clamp", ["wl0", "wl1", "late"])
+    values = run_measures(tmp_path, sources, lines)
+    assert values["clamped_mv"] == pytest.approx(300, abs=1)
+
+
+def test_clamped_maximum_missing_node_fails(tmp_path):
+    lines = macro_bench.clamped_maximum("clamped", "clamp", ["wl0", "nowhere"])
+    values = run_measures(tmp_path, [step("clamp", 20, 1, 0), step("wl0", 5, 0, 0.3)], lines)
+    assert "clamped_mv" not in values
+
+
+def test_timing_takes_the_worst_of_each_ordering():
+    text = "\n".join(macro_bench.timing())
+    assert ".meas tran hold_margin_ns param='min(min(hold2, hold3), hold4)'" in text
+    assert ".meas tran latch_reopen_ns param='min(min(reopen2, reopen3), reopen4)'" in text
+    assert ".meas tran clk_to_rwl_ns param='max(rwl_delay3, rwl_delay4)'" in text
+    for name in ("rwlb_overlap_mv", "precharge_overlap_mv", "sample_overlap_mv", "clamp_wordline_mv",
+                 "write_release_ns", "sample_delay_ns"):
+        assert f".meas tran {name} " in text
+
+
+def test_column_read_takes_the_worst_levels():
+    text = "\n".join(macro_bench.column_read())
+    high = re.search(r"high_lowest param='(.*)'", text).group(1)
+    low = re.search(r"low_highest param='(.*)'", text).group(1)
+    assert high.startswith("min(") and low.startswith("max(")
+    assert set(re.findall(r"rbl(\d+)", high)) == {"0", "1", "2", "3", "8", "9", "10", "11"}
+    assert set(re.findall(r"rbl(\d+)", low)) == {"4", "5", "6", "7", "12", "13", "14", "15"}
+    assert text.count(" out_reg") == 16 and text.count(" read_column") == 16

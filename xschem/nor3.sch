@@ -1,149 +1,0 @@
-v {xschem version=3.4.7 file_version=1.2}
-G {}
-K {}
-V {}
-S {}
-E {}
-T {nor3: row select gate, Y = not(A or B or C)} -260 -200 0 0 0.5 0.5 {}
-T {ports in .subckt order} -260 -110 0 0 0.25 0.25 {layer=8}
-T {series P, 1.5x inv_1 P (row select)} 174 28 0 0 0.2 0.2 {layer=4}
-T {series P, 1.5x inv_1 P (row select)} 174 188 0 0 0.2 0.2 {layer=4}
-T {series P, 1.5x inv_1 P (row select)} 174 348 0 0 0.2 0.2 {layer=4}
-T {parallel N, min} 174 508 0 0 0.2 0.2 {layer=4}
-T {parallel N, min} 614 28 0 0 0.2 0.2 {layer=4}
-T {parallel N, min} 1054 28 0 0 0.2 0.2 {layer=4}
-N 120 0 100 0 {lab=C}
-N 160 0 260 0 {lab=VDDP}
-N 160 -30 160 -50 {lab=VDDP}
-N 160 30 160 80 {lab=MID2}
-N 160 80 160 130 {lab=MID2}
-N 120 160 100 160 {lab=B}
-N 160 160 260 160 {lab=VDDP}
-N 160 190 160 240 {lab=MID1}
-N 160 240 160 290 {lab=MID1}
-N 120 320 100 320 {lab=A}
-N 160 320 260 320 {lab=VDDP}
-N 160 350 160 400 {lab=Y}
-N 160 400 160 450 {lab=Y}
-N 120 480 100 480 {lab=A}
-N 160 480 260 480 {lab=VSS}
-N 160 510 160 530 {lab=VSS}
-N 560 0 540 0 {lab=B}
-N 600 0 700 0 {lab=VSS}
-N 600 -30 600 -50 {lab=Y}
-N 600 30 600 50 {lab=VSS}
-N 1000 0 980 0 {lab=C}
-N 1040 0 1140 0 {lab=VSS}
-N 1040 -30 1040 -50 {lab=Y}
-N 1040 30 1040 50 {lab=VSS}
-C {devices/ipin.sym} -160 -40 0 0 {name=p1 lab=A}
-C {devices/ipin.sym} -160 0 0 0 {name=p2 lab=B}
-C {devices/ipin.sym} -160 40 0 0 {name=p3 lab=C}
-C {devices/opin.sym} -240 80 0 0 {name=p4 lab=Y}
-C {devices/iopin.sym} -240 120 0 0 {name=p5 lab=VDDP}
-C {devices/iopin.sym} -240 160 0 0 {name=p6 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 140 0 0 0 {name=MPC
-L=0.15
-W=1.26
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 100 0 0 0 {name=l1 sig_type=std_logic lab=C}
-C {devices/lab_pin.sym} 260 0 0 1 {name=l2 sig_type=std_logic lab=VDDP}
-C {devices/lab_pin.sym} 160 -50 0 1 {name=l3 sig_type=std_logic lab=VDDP}
-C {devices/lab_pin.sym} 160 80 0 1 {name=l4 sig_type=std_logic lab=MID2}
-C {sky130_fd_pr/pfet_01v8.sym} 140 160 0 0 {name=MPB
-L=0.15
-W=1.26
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 100 160 0 0 {name=l5 sig_type=std_logic lab=B}
-C {devices/lab_pin.sym} 260 160 0 1 {name=l6 sig_type=std_logic lab=VDDP}
-C {devices/lab_pin.sym} 160 240 0 1 {name=l7 sig_type=std_logic lab=MID1}
-C {sky130_fd_pr/pfet_01v8.sym} 140 320 0 0 {name=MPA
-L=0.15
-W=1.26
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 100 320 0 0 {name=l8 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 260 320 0 1 {name=l9 sig_type=std_logic lab=VDDP}
-C {devices/lab_pin.sym} 160 400 0 1 {name=l10 sig_type=std_logic lab=Y}
-C {sky130_fd_pr/nfet_01v8.sym} 140 480 0 0 {name=MNA
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 100 480 0 0 {name=l11 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 260 480 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 160 530 0 1 {name=l13 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 580 0 0 0 {name=MNB
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 540 0 0 0 {name=l14 sig_type=std_logic lab=B}
-C {devices/lab_pin.sym} 700 0 0 1 {name=l15 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 600 -50 0 1 {name=l16 sig_type=std_logic lab=Y}
-C {devices/lab_pin.sym} 600 50 0 1 {name=l17 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 0 0 0 {name=MNC
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 980 0 0 0 {name=l18 sig_type=std_logic lab=C}
-C {devices/lab_pin.sym} 1140 0 0 1 {name=l19 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1040 -50 0 1 {name=l20 sig_type=std_logic lab=Y}
-C {devices/lab_pin.sym} 1040 50 0 1 {name=l21 sig_type=std_logic lab=VSS}
