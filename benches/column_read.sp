@@ -6,9 +6,12 @@
 
 vdd vdd 0 {vdd}
 
-* periphery clock, 15 ns high phase
+* clock, 15 ns high phase, through the macro's CLK buffer and clock gate
 vclk clk_source 0 PULSE(0 {vdd} 9.5n 1n 1n 14n 50n)
-rclk clk_source pclk0 1k
+rclk clk_source clk 1k
+xclk_in clk clk_b vdd 0 inv_1
+xclk_buf clk_b clk_i vdd 0 inv_4
+xclock_gate clk_i vdd 0 0 vdd vdd pclk0 sky130_fd_sc_hd__dlclkp_4
 
 * a read of row 7 in every cycle
 vcen cen_source 0 0
@@ -27,7 +30,7 @@ va3 a3_source 0 0
 ra3 a3_source a3 1k
 
 * timing, address latches and row drivers of the macro
-xcontrol pclk0 cen wen clamp lclk rclk wclk we pre_n sck vdd vdd 0 control
+xcontrol pclk0 clk_i clk_b vdd cen wen clamp lclk rclk wclk we pre_n sck vdd vdd 0 control
 xaddress0 a0 lclk a_l0 a_lb0 vdd 0 in_latch
 xaddress1 a1 lclk a_l1 a_lb1 vdd 0 in_latch
 xaddress2 a2 lclk a_l2 a_lb2 vdd 0 in_latch
@@ -510,5 +513,5 @@ xtrip trip trip vdd 0 sense
 .meas tran column_read_bits_part0 param='(q0_read < vdd/2 ? 1 : 0) + (q1_read < vdd/2 ? 1 : 0) + (q2_read < vdd/2 ? 1 : 0) + (q3_read < vdd/2 ? 1 : 0) + (q4_read > vdd/2 ? 1 : 0) + (q5_read > vdd/2 ? 1 : 0) + (q6_read > vdd/2 ? 1 : 0) + (q7_read > vdd/2 ? 1 : 0) + (q8_read < vdd/2 ? 1 : 0) + (q9_read < vdd/2 ? 1 : 0) + (q10_read < vdd/2 ? 1 : 0) + (q11_read < vdd/2 ? 1 : 0) + (q12_read > vdd/2 ? 1 : 0) + (q13_read > vdd/2 ? 1 : 0) + (q14_read > vdd/2 ? 1 : 0) + (q15_read > vdd/2 ? 1 : 0)'
 .meas tran column_read_bits param='column_read_bits_part0'
 
-.tran 0.05n 110n
+.tran 0.1n 110n
 .end

@@ -540,10 +540,13 @@ def column_read():
         "",
         "vdd vdd 0 {vdd}",
         "",
-        "* periphery clock, 15 ns high phase",
+        "* clock, 15 ns high phase, through the macro's CLK buffer and clock gate",
         f"vclk clk_source 0 PULSE(0 {{vdd}} {FIRST_RISE_NS - RAMP_NS / 2:g}n "
         f"{RAMP_NS:g}n {RAMP_NS:g}n {HIGH_NS - RAMP_NS:g}n {PERIOD_NS:g}n)",
-        "rclk clk_source pclk0 1k",
+        "rclk clk_source clk 1k",
+        "xclk_in clk clk_b vdd 0 inv_1",
+        "xclk_buf clk_b clk_i vdd 0 inv_4",
+        "xclock_gate clk_i vdd 0 0 vdd vdd pclk0 sky130_fd_sc_hd__dlclkp_4",
         "",
         f"* a read of row {COLUMN_ROW} in every cycle",
     ]
@@ -555,7 +558,7 @@ def column_read():
     lines += [
         "",
         "* timing, address latches and row drivers of the macro",
-        "xcontrol pclk0 cen wen clamp lclk rclk wclk we pre_n sck vdd vdd 0 control",
+        "xcontrol pclk0 clk_i clk_b vdd cen wen clamp lclk rclk wclk we pre_n sck vdd vdd 0 control",
     ]
     lines += [f"xaddress{bit} a{bit} lclk a_l{bit} a_lb{bit} vdd 0 in_latch" for bit in range(4)]
     lines += [
@@ -632,7 +635,7 @@ def column_read():
         test = ">" if column_case(column)[0] else "<"
         terms.append(f"(q{column}_read {test} vdd/2 ? 1 : 0)")
     lines += sum_measure("column_read_bits", terms)
-    lines += ["", f".tran 0.05n {check + 5:g}n", ".end"]
+    lines += ["", f".tran 0.1n {check + 5:g}n", ".end"]
     return lines
 
 
@@ -701,7 +704,7 @@ def timing():
 
     wordlines = [(write, f"xdut.wwl{ones_address}"), (read_ones, f"xdut.rwl{ones_address}"), (read_zero, "xdut.rwl0")]
     # pins that change at the launch after each access, and their edge
-    launches = [(write, "wen", "RISE"), (read_ones, "a0", "RISE"), (read_zero, "cen", "RISE")]
+    launches = [(write, "wen", "RISE"), (read_ones, "a0", "FALL"), (read_zero, "cen", "RISE")]
     # word 0 holds 0x5555: bit 0 reads a stored 1 and bit 1 a stored 0
     rbl_one = "xdut.xarray0.xcolumn0.rbl"
     rbl_zero = "xdut.xarray0.xcolumn1.rbl"

@@ -408,7 +408,7 @@ cready ready 0 10f
 .meas tran hold2_late WHEN v(wen)='vdd/2' RISE=1 FROM=110n TO=120n
 .meas tran hold2 param='(hold2_late - hold2_early) * 1e9'
 .meas tran hold3_early WHEN v(xdut.lclk)='vdd/2' RISE=1 FROM=158n TO=165n
-.meas tran hold3_late WHEN v(a0)='vdd/2' RISE=1 FROM=160n TO=170n
+.meas tran hold3_late WHEN v(a0)='vdd/2' FALL=1 FROM=160n TO=170n
 .meas tran hold3 param='(hold3_late - hold3_early) * 1e9'
 .meas tran hold4_early WHEN v(xdut.lclk)='vdd/2' RISE=1 FROM=208n TO=215n
 .meas tran hold4_late WHEN v(cen)='vdd/2' RISE=1 FROM=210n TO=220n

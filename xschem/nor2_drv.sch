@@ -1,103 +1,0 @@
-v {xschem version=3.4.7 file_version=1.2}
-G {}
-K {}
-V {}
-S {}
-E {}
-T {nor2_drv: write wordline driver (32 pass gates, ~50 fF)} -260 -200 0 0 0.5 0.5 {}
-T {ports in .subckt order} -260 -110 0 0 0.25 0.25 {layer=8}
-T {series P, wide: drives WWL ~50 fF} 174 28 0 0 0.2 0.2 {layer=4}
-T {series P, wide: drives WWL ~50 fF} 174 188 0 0 0.2 0.2 {layer=4}
-T {parallel N, 3x min: WWL fall} 174 348 0 0 0.2 0.2 {layer=4}
-T {parallel N, 3x min: WWL fall} 614 28 0 0 0.2 0.2 {layer=4}
-N 120 0 100 0 {lab=B}
-N 160 0 260 0 {lab=VDDP}
-N 160 -30 160 -50 {lab=VDDP}
-N 160 30 160 80 {lab=MID}
-N 160 80 160 130 {lab=MID}
-N 120 160 100 160 {lab=A}
-N 160 160 260 160 {lab=VDDP}
-N 160 190 160 240 {lab=Y}
-N 160 240 160 290 {lab=Y}
-N 120 320 100 320 {lab=A}
-N 160 320 260 320 {lab=VSS}
-N 160 350 160 370 {lab=VSS}
-N 560 0 540 0 {lab=B}
-N 600 0 700 0 {lab=VSS}
-N 600 -30 600 -50 {lab=Y}
-N 600 30 600 50 {lab=VSS}
-C {devices/ipin.sym} -160 -40 0 0 {name=p1 lab=A}
-C {devices/ipin.sym} -160 0 0 0 {name=p2 lab=B}
-C {devices/opin.sym} -240 40 0 0 {name=p3 lab=Y}
-C {devices/iopin.sym} -240 80 0 0 {name=p4 lab=VDDP}
-C {devices/iopin.sym} -240 120 0 0 {name=p5 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 140 0 0 0 {name=MPB
-L=0.15
-W=2.52
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 100 0 0 0 {name=l1 sig_type=std_logic lab=B}
-C {devices/lab_pin.sym} 260 0 0 1 {name=l2 sig_type=std_logic lab=VDDP}
-C {devices/lab_pin.sym} 160 -50 0 1 {name=l3 sig_type=std_logic lab=VDDP}
-C {devices/lab_pin.sym} 160 80 0 1 {name=l4 sig_type=std_logic lab=MID}
-C {sky130_fd_pr/pfet_01v8.sym} 140 160 0 0 {name=MPA
-L=0.15
-W=2.52
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 100 160 0 0 {name=l5 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 260 160 0 1 {name=l6 sig_type=std_logic lab=VDDP}
-C {devices/lab_pin.sym} 160 240 0 1 {name=l7 sig_type=std_logic lab=Y}
-C {sky130_fd_pr/nfet_01v8.sym} 140 320 0 0 {name=MNA
-L=0.15
-W=1.26
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 100 320 0 0 {name=l8 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 260 320 0 1 {name=l9 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 160 370 0 1 {name=l10 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 580 0 0 0 {name=MNB
-L=0.15
-W=1.26
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 540 0 0 0 {name=l11 sig_type=std_logic lab=B}
-C {devices/lab_pin.sym} 700 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 600 -50 0 1 {name=l13 sig_type=std_logic lab=Y}
-C {devices/lab_pin.sym} 600 50 0 1 {name=l14 sig_type=std_logic lab=VSS}
