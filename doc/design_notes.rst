@@ -156,3 +156,119 @@ gate is closed. Once RST_N rises, the first CLK fall must still reach the
 flops so that the macro can leave RESET_ASLEEP, so the gate stays open in
 that state. This costs one clocked fall after each reset and nothing in a
 long sleep.
+
+Row path too slow at ss_cold
+----------------------------
+
+The first cut raised RWL 8.9 ns after CLK at ss_cold (``column_read``,
+schematic), and 2.2 ns of that was the NOR3 row gate with its three PMOS in
+series. ``pattern`` then read 264 of 512 bits at ss_cold and 304 at sf_cold,
+and ``wake`` returned 8 of 16 bits at both, because RWL rose too late in the
+high phase for RBL to discharge before the sample.
+
+We rebuilt the row path as the plan has it. The high address pair is
+predecoded by unclocked NAND2 gates and the low pair by NAND3 gates that
+also take the read or the write row clock. Each row has a NOR2 for RWL and
+one for WWL, then an inv_1 and an inverter driver (``wl_driver``). No gate
+on the path has more than two devices in series except the NAND3 pull-down.
+A first version built the row clock as a NOR2 with two 2.52 um PMOS in
+series, and that one stage took 2.1 ns at ss_cold. The row clock is now a
+NAND2 of PCLK and the access type followed by an inv_4, and the row path
+from PCLK to RWL at half supply takes 4.57 ns at ss_cold in
+``column_read`` (schematic, 2026-12-23).
+
+In the macro the path is slower, and the 6 ns budget from CLK to RWL is
+missed: ``timing`` at ss_cold (schematic, 2026-12-23) gives 9.78 ns. PCLK
+itself arrives 3.55 ns after CLK (1.40 ns in the always-on CLK buffer and
+2.15 ns in the kit clock gate, which runs far below its 1.8 V
+characterization at 1.0 V), and VDDP sags to 0.97 V during the access with
+the 60 um header. The remaining 6.2 ns are our six stages. Meeting 6 ns
+needs a faster always-on clock path as well as a faster row path, so the
+budget stays open. The late RWL costs no function, because the sample clock
+follows it.
+
+Input latches closed after the inputs changed
+---------------------------------------------
+
+With the latch clock taken from PCLK, ``timing`` at ss_cold (schematic,
+2026-12-23) closed the input latches 7.4 ns after CLK rise, while the inputs
+change 5 ns after it. The CEN of the following idle cycle reached the read
+enable and ended the read row clock 10.3 ns after CLK, so RWL was high for
+only 4 ns. PCLK comes 3.55 ns after CLK, and the NOR2 driver of the latch
+clock, with two PMOS in series on 65 fF, added 1.9 ns.
+
+The latch clock now closes on the always-on CLK (``clk_i``), which arrives
+1.4 ns after CLK at ss_cold. An OAI21 takes ``clk_i``, the release row and
+CLAMP, and two inv_4 in parallel drive the 22 latches. The hold margin is
+now 1.61 ns at ss_cold and 4.22 ns at ff_hot (``timing``, schematic,
+2026-12-23). The one OAI21 input is the only periphery gate on ``clk_i``, so
+it adds little to the clocked load in sleep.
+
+Latch reopen and write release from a fixed delay
+-------------------------------------------------
+
+The first cut reopened the input latches and released the write drivers
+eight inverters after PCLK. At ss_cold RWL fell 6.2 ns after CLK fall, later
+than that chain, so the next address reached a row that was still selected.
+
+Both edges now come from a release row. A dummy WWL, built from the same
+NAND2, inv_4, NAND3, NOR2, inv_1 and driver as a real one and loaded with 16
+cells, a clamp and the row wire, is fired on every PCLK. The latch clock is
+held high until four inverters after that row has fallen, and WE follows the
+latch clock through a NAND2 and an inv_4. CLAMP forces the latch clock low,
+so the latches are transparent at wake.
+
+Sample edge 16.9 to 23.1 ns after RWL
+-------------------------------------
+
+The first cut buffered its replica row through four more stages to the
+registers, and sampled 22.3 ns after RWL at ss_cold and 16.9 ns at tt.
+
+The replica now ends in a ``wl_driver`` whose line is the register clock
+(SCK), with the 16 register clock pins, a clamp and the row wire on it, and
+every stage before it has the fanout of its twin in the real path. Two
+further causes showed up once the replica was started from the fall of
+PCLK. At 1.0 V the kit clock gate is slower to fall than to rise, so PCLK was
+high for 18.1 ns at ss_cold instead of 15 ns, and the sample came late by
+the difference. We gave the replica its own copy of the clock gate, clocked
+by the inverted CLK (``clk_b``) with the same enable. That copy was first
+placed on VDDP and was then 1.5 ns slower than the real gate on VDD (sample
+delay 18.1 ns at ss_cold), so it now sits on VDD as well.
+
+The replica is enabled by a read flag that is taken while PCLK is high and
+held until the next PCLK rise, so SCK rises only at the end of a read.
+
+Interlocks of RWLB and of the precharge
+---------------------------------------
+
+With inverter drivers RWLB idles high. If its gate took the clocked row
+select, RWLB would fall and RWL rise the same number of stages after one
+edge, and a stored 0 would lose RBL charge through M7 and M9 while both are
+on. The RWLB gate is a NAND3 of the unclocked row select (NAND2 of the
+predecodes), the RWL driver input and the inverted CLAMP. RWLB of the
+addressed row therefore falls in the low phase, long before RWL rises, and
+rises only after the latches reopen. The same gate keeps every RWLB low
+while CLAMP is high, so the drivers no longer fight their clamps.
+
+Precharge is off from the read row clock until the sample edge of that read
+and on in every other cycle. A NOR2 holds it off after PCLK falls until SCK
+rises, and a second NOR2 adds the row clock.
+
+The ``timing`` bench prints the RBL movement of a stored 0 while RWL and
+RWLB overlap, of a stored 1 while RWL and the precharge overlap, and of a
+stored 1 between the sample edge and the register closing while the
+precharge is on. All three are 0 mV at ss_cold and ff_hot (schematic,
+2026-12-23), because none of the pairs overlaps above 10% of the supply.
+
+Column bench loaded unlike the macro
+------------------------------------
+
+``column_read`` loaded each row with 6 cells, while every row of the macro
+carries 16 and its wire, and it paired each pattern's high level with its own
+low level. The bench now holds 16 columns (eight cases of stored bit and
+neighbour pattern, each twice), the row wires, 16 output registers on the
+macro's own sample clock and the macro's CLK buffer and clock gate. The
+separation is the lowest high level over all neighbour patterns less the
+highest low level over them. The bench is written by
+``benches/macro_bench.py`` now, and runs with a 0.1 ns step to stay within
+its time limit.
