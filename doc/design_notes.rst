@@ -175,7 +175,8 @@ A first version built the row clock as a NOR2 with two 2.52 um PMOS in
 series, and that one stage took 2.1 ns at ss_cold. The row clock is now a
 NAND2 of PCLK and the access type followed by an inv_4, and the row path
 from PCLK to RWL at half supply takes 4.57 ns at ss_cold in
-``column_read`` (schematic, 2026-12-23).
+``column_read`` with PCLK driven straight from the source (schematic,
+2026-12-23).
 
 In the macro the path is slower, and the 6 ns budget from CLK to RWL is
 missed: ``timing`` at ss_cold (schematic, 2026-12-23) gives 9.78 ns. PCLK

@@ -6,8 +6,8 @@ S {}
 E {}
 T {wl_driver: wordline inverter, Y = not A} -260 -200 0 0 0.5 0.5 {}
 T {ports in .subckt order} -260 -110 0 0 0.25 0.25 {layer=8}
-T {16 cells and 9.6 fF of wire, about 35 fF: rise under 0.2 ns at ss_cold} 174 28 0 0 0.2 0.2 {layer=4}
-T {half the P: WWL and RWL fall as fast as they rise} 614 28 0 0 0.2 0.2 {layer=4}
+T {P for about 25 fF: 16 M7 or M9 gates, or 32 pass gates, and 9.6 fF of row wire} 174 28 0 0 0.2 0.2 {layer=4}
+T {half the P: falls about as fast as it rises} 614 28 0 0 0.2 0.2 {layer=4}
 N 120 0 100 0 {lab=A}
 N 160 0 260 0 {lab=VDDP}
 N 160 -30 160 -50 {lab=VDDP}
