@@ -365,7 +365,7 @@ cready ready 0 10f
 .ic v(xdut.xarray1.xcolumn6.xcell15.q)=0 v(xdut.xarray1.xcolumn6.xcell15.qb)={vdd}
 .ic v(xdut.xarray1.xcolumn7.xcell15.q)=0 v(xdut.xarray1.xcolumn7.xcell15.qb)={vdd}
 
-.save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+.save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.vddp)
 * Q sampled 5 ns after the rise that follows each read
 .meas tran r0_q0 FIND v(q0) AT=165n
 .meas tran r0_q1 FIND v(q1) AT=165n
@@ -470,6 +470,10 @@ cready ready 0 10f
 .meas tran energy_read_bits_part4 param='(r4_q0 > vdd/2 ? 1 : 0) + (r4_q1 > vdd/2 ? 1 : 0) + (r4_q2 > vdd/2 ? 1 : 0) + (r4_q3 > vdd/2 ? 1 : 0) + (r4_q4 > vdd/2 ? 1 : 0) + (r4_q5 > vdd/2 ? 1 : 0) + (r4_q6 > vdd/2 ? 1 : 0) + (r4_q7 > vdd/2 ? 1 : 0) + (r4_q8 > vdd/2 ? 1 : 0) + (r4_q9 > vdd/2 ? 1 : 0) + (r4_q10 > vdd/2 ? 1 : 0) + (r4_q11 > vdd/2 ? 1 : 0) + (r4_q12 > vdd/2 ? 1 : 0) + (r4_q13 > vdd/2 ? 1 : 0) + (r4_q14 > vdd/2 ? 1 : 0) + (r4_q15 > vdd/2 ? 1 : 0)'
 .meas tran energy_read_bits_part5 param='(r5_q0 < vdd/2 ? 1 : 0) + (r5_q1 < vdd/2 ? 1 : 0) + (r5_q2 < vdd/2 ? 1 : 0) + (r5_q3 < vdd/2 ? 1 : 0) + (r5_q4 < vdd/2 ? 1 : 0) + (r5_q5 < vdd/2 ? 1 : 0) + (r5_q6 < vdd/2 ? 1 : 0) + (r5_q7 < vdd/2 ? 1 : 0) + (r5_q8 < vdd/2 ? 1 : 0) + (r5_q9 < vdd/2 ? 1 : 0) + (r5_q10 < vdd/2 ? 1 : 0) + (r5_q11 < vdd/2 ? 1 : 0) + (r5_q12 < vdd/2 ? 1 : 0) + (r5_q13 < vdd/2 ? 1 : 0) + (r5_q14 < vdd/2 ? 1 : 0) + (r5_q15 < vdd/2 ? 1 : 0)'
 .meas tran energy_read_bits param='energy_read_bits_part0 + energy_read_bits_part1 + energy_read_bits_part2 + energy_read_bits_part3 + energy_read_bits_part4 + energy_read_bits_part5'
+
+* header drop: lowest VDDP over the accesses
+.meas tran vddp_lowest MIN v(xdut.vddp) FROM=110n TO=415n
+.meas tran header_drop_mv param='(vdd - vddp_lowest) * 1e3'
 
 * supply energy of each read cycle after the first, rise to rise
 .meas tran charge1 INTEG i(vdd) FROM=160n TO=210n

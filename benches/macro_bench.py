@@ -470,8 +470,14 @@ def energy():
     lines += stimulus.sources() + [""] + macro_instance()
     lines += cell_initial_conditions(contents)
     lines += [""]
-    lines += save([f"q{bit}" for bit in range(BITS)])
+    lines += save([f"q{bit}" for bit in range(BITS)] + ["xdut.vddp"])
     lines += read_checks(stimulus, name="energy_read_bits")
+    lines += [
+        "",
+        "* header drop: lowest VDDP over the accesses",
+        f".meas tran vddp_lowest MIN v(xdut.vddp) FROM={rise(cycle):g}n TO={stop - 1:g}n",
+        ".meas tran header_drop_mv param='(vdd - vddp_lowest) * 1e3'",
+    ]
     lines += ["", "* supply energy of each read cycle after the first, rise to rise"]
     names = []
     for index in range(1, reads):

@@ -6,19 +6,35 @@
 + READY VDD VSS
 
 * always-on clock buffer
+* It drives the sequencer's clock pin alone, which is all that must see the
+* clock in sleep besides the periphery clock gate. Its second stage is an
+* inv_1 because a 4x stage here was most of the sleep current.
 xclk_in CLK clk_b VDD VSS inv_1
-xclk_buf clk_b clk_i VDD VSS inv_4
+xclk_buf clk_b clk_i VDD VSS inv_1
 
 * sleep and wake sequencer, kit cells
 xsequencer clk_i RST_N SLEEP hdr_n_seq clamp_seq clk_en READY VDD VSS awaro_seq
 
 * periphery clock gate, kit cell
-xclock_gate clk_i clk_en VSS VSS VDD VDD PCLK0 sky130_fd_sc_hd__dlclkp_4
+* CLK reaches the gate straight from the pin, two stages earlier than through
+* the buffer. In sleep only the gate's latch clock toggles inside the cell.
+xclock_gate CLK clk_en VSS VSS VDD VDD PCLK0 sky130_fd_sc_hd__dlclkp_4
 
-* header and clamp drivers
-xhdr_inv hdr_n_seq hdr_b VDD VSS inv_1
-xhdr_buf hdr_b HDR_N VDD VSS inv_4
+* header and its driver
+* HDR_N carries about 2 pF of header gate. Four inv_4 copies pull it down
+* within 3 ns at ss_cold, and a wider last stage only loads the first one.
+xhdr_inv hdr_n_seq hdr_b VDD VSS inv_4
+xhdr_buf0 hdr_b HDR_N VDD VSS inv_4
+xhdr_buf1 hdr_b HDR_N VDD VSS inv_4
+xhdr_buf2 hdr_b HDR_N VDD VSS inv_4
+xhdr_buf3 hdr_b HDR_N VDD VSS inv_4
 xheader VDD VDDP HDR_N header
+
+* VDDP decoupling
+xdecap0 VDDP VSS decap
+xdecap1 VDDP VSS decap
+
+* clamp driver
 xclamp_inv clamp_seq clamp_b VDD VSS inv_1
 xclamp_buf clamp_b CLAMP VDD VSS inv_4
 

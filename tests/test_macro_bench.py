@@ -63,6 +63,15 @@ def test_energy_takes_the_largest_draw():
     assert "min(" in energy and "-(" in energy
 
 
+def test_energy_reports_the_header_drop_over_its_reads():
+    lines = macro_bench.energy()
+    lowest = [line for line in lines if line.startswith(".meas tran vddp_lowest")][0]
+    first_read = macro_bench.rise(2)
+    assert f"MIN v(xdut.vddp) FROM={first_read:g}n" in lowest
+    assert ".meas tran header_drop_mv param='(vdd - vddp_lowest) * 1e3'" in lines
+    assert any(line.startswith(".save") and "v(xdut.vddp)" in line for line in lines)
+
+
 def test_unknown_bench_fails(tmp_path):
     result = subprocess.run(
         [sys.executable, str(ROOT / "benches" / "macro_bench.py"), "--out", str(tmp_path), "no_such_bench"],

@@ -6,7 +6,8 @@ S {}
 E {}
 T {header: power switch VDD -> VDDP, on while HDR_N low} -260 -200 0 0 0.5 0.5 {}
 T {ports in .subckt order} -260 -110 0 0 0.25 0.25 {layer=8}
-T {IR drop < 50 mV at peak current (SS, 1.0 V, 0 C); hvt: low off leakage} 174 28 0 0 0.2 0.2 {layer=4}
+T {hvt: 0.5 nA off at ff_hot for the whole 1000 um} 174 28 0 0 0.2 0.2 {layer=4}
+T {1000 um: hvt gives only 1.2 uA/um at ss_cold, and VDDP must recharge within a few ns of a wake} 174 48 0 0 0.2 0.2 {layer=4}
 N 120 0 100 0 {lab=HDR_N}
 N 160 0 260 0 {lab=VDD}
 N 160 -30 160 -50 {lab=VDD}
@@ -16,8 +17,8 @@ C {devices/iopin.sym} -240 0 0 0 {name=p2 lab=VDDP}
 C {devices/ipin.sym} -160 40 0 0 {name=p3 lab=HDR_N}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 140 0 0 0 {name=MHDR
 L=0.15
-W=60
-nf=12
+W=1000
+nf=200
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
