@@ -21,18 +21,25 @@ xsequencer clk_i RST_N SLEEP hdr_n_seq clamp_seq clk_en READY VDD VSS awaro_seq
 xclock_gate CLK clk_en VSS VSS VDD VDD PCLK0 sky130_fd_sc_hd__dlclkp_4
 
 * header and its driver
-* HDR_N carries about 2 pF of header gate. Four inv_4 copies pull it down
-* within 3 ns at ss_cold, and a wider last stage only loads the first one.
-xhdr_inv hdr_n_seq hdr_b VDD VSS inv_4
+* HDR_N carries about 2 pF of header gate, and at ss_cold the hvt header
+* turns on only near the bottom of its fall. Eight inv_4 copies behind two
+* keep that tail short, so VDDP is back within 10 ns of SLEEP falling.
+xhdr_inv0 hdr_n_seq hdr_b VDD VSS inv_4
+xhdr_inv1 hdr_n_seq hdr_b VDD VSS inv_4
 xhdr_buf0 hdr_b HDR_N VDD VSS inv_4
 xhdr_buf1 hdr_b HDR_N VDD VSS inv_4
 xhdr_buf2 hdr_b HDR_N VDD VSS inv_4
 xhdr_buf3 hdr_b HDR_N VDD VSS inv_4
+xhdr_buf4 hdr_b HDR_N VDD VSS inv_4
+xhdr_buf5 hdr_b HDR_N VDD VSS inv_4
+xhdr_buf6 hdr_b HDR_N VDD VSS inv_4
+xhdr_buf7 hdr_b HDR_N VDD VSS inv_4
 xheader VDD VDDP HDR_N header
 
 * VDDP decoupling
+* One copy (about 1.1 pF) takes the first edge of the write-bitline and RBL
+* restores. Each further copy delays the wake at ss_cold by about 0.9 ns.
 xdecap0 VDDP VSS decap
-xdecap1 VDDP VSS decap
 
 * clamp driver
 xclamp_inv clamp_seq clamp_b VDD VSS inv_1
