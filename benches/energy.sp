@@ -108,262 +108,262 @@ cq15 q15 0 10f
 xqload15 q15 0 0 vload vload qload15 sky130_fd_sc_hd__inv_2
 cready ready 0 10f
 
-.ic v(xdut.xarray0.xcolumn0.xcell0.q)={vdd} v(xdut.xarray0.xcolumn0.xcell0.qb)=0
-.ic v(xdut.xarray0.xcolumn1.xcell0.q)={vdd} v(xdut.xarray0.xcolumn1.xcell0.qb)=0
-.ic v(xdut.xarray0.xcolumn2.xcell0.q)={vdd} v(xdut.xarray0.xcolumn2.xcell0.qb)=0
-.ic v(xdut.xarray0.xcolumn3.xcell0.q)={vdd} v(xdut.xarray0.xcolumn3.xcell0.qb)=0
-.ic v(xdut.xarray0.xcolumn4.xcell0.q)={vdd} v(xdut.xarray0.xcolumn4.xcell0.qb)=0
-.ic v(xdut.xarray0.xcolumn5.xcell0.q)={vdd} v(xdut.xarray0.xcolumn5.xcell0.qb)=0
-.ic v(xdut.xarray0.xcolumn6.xcell0.q)={vdd} v(xdut.xarray0.xcolumn6.xcell0.qb)=0
-.ic v(xdut.xarray0.xcolumn7.xcell0.q)={vdd} v(xdut.xarray0.xcolumn7.xcell0.qb)=0
-.ic v(xdut.xarray1.xcolumn0.xcell0.q)={vdd} v(xdut.xarray1.xcolumn0.xcell0.qb)=0
-.ic v(xdut.xarray1.xcolumn1.xcell0.q)={vdd} v(xdut.xarray1.xcolumn1.xcell0.qb)=0
-.ic v(xdut.xarray1.xcolumn2.xcell0.q)={vdd} v(xdut.xarray1.xcolumn2.xcell0.qb)=0
-.ic v(xdut.xarray1.xcolumn3.xcell0.q)={vdd} v(xdut.xarray1.xcolumn3.xcell0.qb)=0
-.ic v(xdut.xarray1.xcolumn4.xcell0.q)={vdd} v(xdut.xarray1.xcolumn4.xcell0.qb)=0
-.ic v(xdut.xarray1.xcolumn5.xcell0.q)={vdd} v(xdut.xarray1.xcolumn5.xcell0.qb)=0
-.ic v(xdut.xarray1.xcolumn6.xcell0.q)={vdd} v(xdut.xarray1.xcolumn6.xcell0.qb)=0
-.ic v(xdut.xarray1.xcolumn7.xcell0.q)={vdd} v(xdut.xarray1.xcolumn7.xcell0.qb)=0
-.ic v(xdut.xarray0.xcolumn0.xcell1.q)=0 v(xdut.xarray0.xcolumn0.xcell1.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn1.xcell1.q)=0 v(xdut.xarray0.xcolumn1.xcell1.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn2.xcell1.q)=0 v(xdut.xarray0.xcolumn2.xcell1.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn3.xcell1.q)=0 v(xdut.xarray0.xcolumn3.xcell1.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn4.xcell1.q)=0 v(xdut.xarray0.xcolumn4.xcell1.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn5.xcell1.q)=0 v(xdut.xarray0.xcolumn5.xcell1.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn6.xcell1.q)=0 v(xdut.xarray0.xcolumn6.xcell1.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn7.xcell1.q)=0 v(xdut.xarray0.xcolumn7.xcell1.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn0.xcell1.q)=0 v(xdut.xarray1.xcolumn0.xcell1.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn1.xcell1.q)=0 v(xdut.xarray1.xcolumn1.xcell1.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn2.xcell1.q)=0 v(xdut.xarray1.xcolumn2.xcell1.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn3.xcell1.q)=0 v(xdut.xarray1.xcolumn3.xcell1.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn4.xcell1.q)=0 v(xdut.xarray1.xcolumn4.xcell1.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn5.xcell1.q)=0 v(xdut.xarray1.xcolumn5.xcell1.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn6.xcell1.q)=0 v(xdut.xarray1.xcolumn6.xcell1.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn7.xcell1.q)=0 v(xdut.xarray1.xcolumn7.xcell1.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn0.xcell2.q)={vdd} v(xdut.xarray0.xcolumn0.xcell2.qb)=0
-.ic v(xdut.xarray0.xcolumn1.xcell2.q)={vdd} v(xdut.xarray0.xcolumn1.xcell2.qb)=0
-.ic v(xdut.xarray0.xcolumn2.xcell2.q)={vdd} v(xdut.xarray0.xcolumn2.xcell2.qb)=0
-.ic v(xdut.xarray0.xcolumn3.xcell2.q)={vdd} v(xdut.xarray0.xcolumn3.xcell2.qb)=0
-.ic v(xdut.xarray0.xcolumn4.xcell2.q)={vdd} v(xdut.xarray0.xcolumn4.xcell2.qb)=0
-.ic v(xdut.xarray0.xcolumn5.xcell2.q)={vdd} v(xdut.xarray0.xcolumn5.xcell2.qb)=0
-.ic v(xdut.xarray0.xcolumn6.xcell2.q)={vdd} v(xdut.xarray0.xcolumn6.xcell2.qb)=0
-.ic v(xdut.xarray0.xcolumn7.xcell2.q)={vdd} v(xdut.xarray0.xcolumn7.xcell2.qb)=0
-.ic v(xdut.xarray1.xcolumn0.xcell2.q)={vdd} v(xdut.xarray1.xcolumn0.xcell2.qb)=0
-.ic v(xdut.xarray1.xcolumn1.xcell2.q)={vdd} v(xdut.xarray1.xcolumn1.xcell2.qb)=0
-.ic v(xdut.xarray1.xcolumn2.xcell2.q)={vdd} v(xdut.xarray1.xcolumn2.xcell2.qb)=0
-.ic v(xdut.xarray1.xcolumn3.xcell2.q)={vdd} v(xdut.xarray1.xcolumn3.xcell2.qb)=0
-.ic v(xdut.xarray1.xcolumn4.xcell2.q)={vdd} v(xdut.xarray1.xcolumn4.xcell2.qb)=0
-.ic v(xdut.xarray1.xcolumn5.xcell2.q)={vdd} v(xdut.xarray1.xcolumn5.xcell2.qb)=0
-.ic v(xdut.xarray1.xcolumn6.xcell2.q)={vdd} v(xdut.xarray1.xcolumn6.xcell2.qb)=0
-.ic v(xdut.xarray1.xcolumn7.xcell2.q)={vdd} v(xdut.xarray1.xcolumn7.xcell2.qb)=0
-.ic v(xdut.xarray0.xcolumn0.xcell3.q)=0 v(xdut.xarray0.xcolumn0.xcell3.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn1.xcell3.q)=0 v(xdut.xarray0.xcolumn1.xcell3.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn2.xcell3.q)=0 v(xdut.xarray0.xcolumn2.xcell3.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn3.xcell3.q)=0 v(xdut.xarray0.xcolumn3.xcell3.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn4.xcell3.q)=0 v(xdut.xarray0.xcolumn4.xcell3.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn5.xcell3.q)=0 v(xdut.xarray0.xcolumn5.xcell3.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn6.xcell3.q)=0 v(xdut.xarray0.xcolumn6.xcell3.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn7.xcell3.q)=0 v(xdut.xarray0.xcolumn7.xcell3.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn0.xcell3.q)=0 v(xdut.xarray1.xcolumn0.xcell3.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn1.xcell3.q)=0 v(xdut.xarray1.xcolumn1.xcell3.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn2.xcell3.q)=0 v(xdut.xarray1.xcolumn2.xcell3.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn3.xcell3.q)=0 v(xdut.xarray1.xcolumn3.xcell3.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn4.xcell3.q)=0 v(xdut.xarray1.xcolumn4.xcell3.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn5.xcell3.q)=0 v(xdut.xarray1.xcolumn5.xcell3.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn6.xcell3.q)=0 v(xdut.xarray1.xcolumn6.xcell3.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn7.xcell3.q)=0 v(xdut.xarray1.xcolumn7.xcell3.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn0.xcell4.q)={vdd} v(xdut.xarray0.xcolumn0.xcell4.qb)=0
-.ic v(xdut.xarray0.xcolumn1.xcell4.q)={vdd} v(xdut.xarray0.xcolumn1.xcell4.qb)=0
-.ic v(xdut.xarray0.xcolumn2.xcell4.q)={vdd} v(xdut.xarray0.xcolumn2.xcell4.qb)=0
-.ic v(xdut.xarray0.xcolumn3.xcell4.q)={vdd} v(xdut.xarray0.xcolumn3.xcell4.qb)=0
-.ic v(xdut.xarray0.xcolumn4.xcell4.q)={vdd} v(xdut.xarray0.xcolumn4.xcell4.qb)=0
-.ic v(xdut.xarray0.xcolumn5.xcell4.q)={vdd} v(xdut.xarray0.xcolumn5.xcell4.qb)=0
-.ic v(xdut.xarray0.xcolumn6.xcell4.q)={vdd} v(xdut.xarray0.xcolumn6.xcell4.qb)=0
-.ic v(xdut.xarray0.xcolumn7.xcell4.q)={vdd} v(xdut.xarray0.xcolumn7.xcell4.qb)=0
-.ic v(xdut.xarray1.xcolumn0.xcell4.q)={vdd} v(xdut.xarray1.xcolumn0.xcell4.qb)=0
-.ic v(xdut.xarray1.xcolumn1.xcell4.q)={vdd} v(xdut.xarray1.xcolumn1.xcell4.qb)=0
-.ic v(xdut.xarray1.xcolumn2.xcell4.q)={vdd} v(xdut.xarray1.xcolumn2.xcell4.qb)=0
-.ic v(xdut.xarray1.xcolumn3.xcell4.q)={vdd} v(xdut.xarray1.xcolumn3.xcell4.qb)=0
-.ic v(xdut.xarray1.xcolumn4.xcell4.q)={vdd} v(xdut.xarray1.xcolumn4.xcell4.qb)=0
-.ic v(xdut.xarray1.xcolumn5.xcell4.q)={vdd} v(xdut.xarray1.xcolumn5.xcell4.qb)=0
-.ic v(xdut.xarray1.xcolumn6.xcell4.q)={vdd} v(xdut.xarray1.xcolumn6.xcell4.qb)=0
-.ic v(xdut.xarray1.xcolumn7.xcell4.q)={vdd} v(xdut.xarray1.xcolumn7.xcell4.qb)=0
-.ic v(xdut.xarray0.xcolumn0.xcell5.q)=0 v(xdut.xarray0.xcolumn0.xcell5.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn1.xcell5.q)=0 v(xdut.xarray0.xcolumn1.xcell5.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn2.xcell5.q)=0 v(xdut.xarray0.xcolumn2.xcell5.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn3.xcell5.q)=0 v(xdut.xarray0.xcolumn3.xcell5.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn4.xcell5.q)=0 v(xdut.xarray0.xcolumn4.xcell5.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn5.xcell5.q)=0 v(xdut.xarray0.xcolumn5.xcell5.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn6.xcell5.q)=0 v(xdut.xarray0.xcolumn6.xcell5.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn7.xcell5.q)=0 v(xdut.xarray0.xcolumn7.xcell5.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn0.xcell5.q)=0 v(xdut.xarray1.xcolumn0.xcell5.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn1.xcell5.q)=0 v(xdut.xarray1.xcolumn1.xcell5.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn2.xcell5.q)=0 v(xdut.xarray1.xcolumn2.xcell5.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn3.xcell5.q)=0 v(xdut.xarray1.xcolumn3.xcell5.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn4.xcell5.q)=0 v(xdut.xarray1.xcolumn4.xcell5.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn5.xcell5.q)=0 v(xdut.xarray1.xcolumn5.xcell5.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn6.xcell5.q)=0 v(xdut.xarray1.xcolumn6.xcell5.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn7.xcell5.q)=0 v(xdut.xarray1.xcolumn7.xcell5.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn0.xcell6.q)={vdd} v(xdut.xarray0.xcolumn0.xcell6.qb)=0
-.ic v(xdut.xarray0.xcolumn1.xcell6.q)={vdd} v(xdut.xarray0.xcolumn1.xcell6.qb)=0
-.ic v(xdut.xarray0.xcolumn2.xcell6.q)={vdd} v(xdut.xarray0.xcolumn2.xcell6.qb)=0
-.ic v(xdut.xarray0.xcolumn3.xcell6.q)={vdd} v(xdut.xarray0.xcolumn3.xcell6.qb)=0
-.ic v(xdut.xarray0.xcolumn4.xcell6.q)={vdd} v(xdut.xarray0.xcolumn4.xcell6.qb)=0
-.ic v(xdut.xarray0.xcolumn5.xcell6.q)={vdd} v(xdut.xarray0.xcolumn5.xcell6.qb)=0
-.ic v(xdut.xarray0.xcolumn6.xcell6.q)={vdd} v(xdut.xarray0.xcolumn6.xcell6.qb)=0
-.ic v(xdut.xarray0.xcolumn7.xcell6.q)={vdd} v(xdut.xarray0.xcolumn7.xcell6.qb)=0
-.ic v(xdut.xarray1.xcolumn0.xcell6.q)={vdd} v(xdut.xarray1.xcolumn0.xcell6.qb)=0
-.ic v(xdut.xarray1.xcolumn1.xcell6.q)={vdd} v(xdut.xarray1.xcolumn1.xcell6.qb)=0
-.ic v(xdut.xarray1.xcolumn2.xcell6.q)={vdd} v(xdut.xarray1.xcolumn2.xcell6.qb)=0
-.ic v(xdut.xarray1.xcolumn3.xcell6.q)={vdd} v(xdut.xarray1.xcolumn3.xcell6.qb)=0
-.ic v(xdut.xarray1.xcolumn4.xcell6.q)={vdd} v(xdut.xarray1.xcolumn4.xcell6.qb)=0
-.ic v(xdut.xarray1.xcolumn5.xcell6.q)={vdd} v(xdut.xarray1.xcolumn5.xcell6.qb)=0
-.ic v(xdut.xarray1.xcolumn6.xcell6.q)={vdd} v(xdut.xarray1.xcolumn6.xcell6.qb)=0
-.ic v(xdut.xarray1.xcolumn7.xcell6.q)={vdd} v(xdut.xarray1.xcolumn7.xcell6.qb)=0
-.ic v(xdut.xarray0.xcolumn0.xcell7.q)=0 v(xdut.xarray0.xcolumn0.xcell7.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn1.xcell7.q)=0 v(xdut.xarray0.xcolumn1.xcell7.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn2.xcell7.q)=0 v(xdut.xarray0.xcolumn2.xcell7.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn3.xcell7.q)=0 v(xdut.xarray0.xcolumn3.xcell7.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn4.xcell7.q)=0 v(xdut.xarray0.xcolumn4.xcell7.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn5.xcell7.q)=0 v(xdut.xarray0.xcolumn5.xcell7.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn6.xcell7.q)=0 v(xdut.xarray0.xcolumn6.xcell7.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn7.xcell7.q)=0 v(xdut.xarray0.xcolumn7.xcell7.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn0.xcell7.q)=0 v(xdut.xarray1.xcolumn0.xcell7.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn1.xcell7.q)=0 v(xdut.xarray1.xcolumn1.xcell7.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn2.xcell7.q)=0 v(xdut.xarray1.xcolumn2.xcell7.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn3.xcell7.q)=0 v(xdut.xarray1.xcolumn3.xcell7.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn4.xcell7.q)=0 v(xdut.xarray1.xcolumn4.xcell7.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn5.xcell7.q)=0 v(xdut.xarray1.xcolumn5.xcell7.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn6.xcell7.q)=0 v(xdut.xarray1.xcolumn6.xcell7.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn7.xcell7.q)=0 v(xdut.xarray1.xcolumn7.xcell7.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn0.xcell8.q)={vdd} v(xdut.xarray0.xcolumn0.xcell8.qb)=0
-.ic v(xdut.xarray0.xcolumn1.xcell8.q)={vdd} v(xdut.xarray0.xcolumn1.xcell8.qb)=0
-.ic v(xdut.xarray0.xcolumn2.xcell8.q)={vdd} v(xdut.xarray0.xcolumn2.xcell8.qb)=0
-.ic v(xdut.xarray0.xcolumn3.xcell8.q)={vdd} v(xdut.xarray0.xcolumn3.xcell8.qb)=0
-.ic v(xdut.xarray0.xcolumn4.xcell8.q)={vdd} v(xdut.xarray0.xcolumn4.xcell8.qb)=0
-.ic v(xdut.xarray0.xcolumn5.xcell8.q)={vdd} v(xdut.xarray0.xcolumn5.xcell8.qb)=0
-.ic v(xdut.xarray0.xcolumn6.xcell8.q)={vdd} v(xdut.xarray0.xcolumn6.xcell8.qb)=0
-.ic v(xdut.xarray0.xcolumn7.xcell8.q)={vdd} v(xdut.xarray0.xcolumn7.xcell8.qb)=0
-.ic v(xdut.xarray1.xcolumn0.xcell8.q)={vdd} v(xdut.xarray1.xcolumn0.xcell8.qb)=0
-.ic v(xdut.xarray1.xcolumn1.xcell8.q)={vdd} v(xdut.xarray1.xcolumn1.xcell8.qb)=0
-.ic v(xdut.xarray1.xcolumn2.xcell8.q)={vdd} v(xdut.xarray1.xcolumn2.xcell8.qb)=0
-.ic v(xdut.xarray1.xcolumn3.xcell8.q)={vdd} v(xdut.xarray1.xcolumn3.xcell8.qb)=0
-.ic v(xdut.xarray1.xcolumn4.xcell8.q)={vdd} v(xdut.xarray1.xcolumn4.xcell8.qb)=0
-.ic v(xdut.xarray1.xcolumn5.xcell8.q)={vdd} v(xdut.xarray1.xcolumn5.xcell8.qb)=0
-.ic v(xdut.xarray1.xcolumn6.xcell8.q)={vdd} v(xdut.xarray1.xcolumn6.xcell8.qb)=0
-.ic v(xdut.xarray1.xcolumn7.xcell8.q)={vdd} v(xdut.xarray1.xcolumn7.xcell8.qb)=0
-.ic v(xdut.xarray0.xcolumn0.xcell9.q)=0 v(xdut.xarray0.xcolumn0.xcell9.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn1.xcell9.q)=0 v(xdut.xarray0.xcolumn1.xcell9.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn2.xcell9.q)=0 v(xdut.xarray0.xcolumn2.xcell9.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn3.xcell9.q)=0 v(xdut.xarray0.xcolumn3.xcell9.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn4.xcell9.q)=0 v(xdut.xarray0.xcolumn4.xcell9.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn5.xcell9.q)=0 v(xdut.xarray0.xcolumn5.xcell9.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn6.xcell9.q)=0 v(xdut.xarray0.xcolumn6.xcell9.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn7.xcell9.q)=0 v(xdut.xarray0.xcolumn7.xcell9.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn0.xcell9.q)=0 v(xdut.xarray1.xcolumn0.xcell9.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn1.xcell9.q)=0 v(xdut.xarray1.xcolumn1.xcell9.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn2.xcell9.q)=0 v(xdut.xarray1.xcolumn2.xcell9.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn3.xcell9.q)=0 v(xdut.xarray1.xcolumn3.xcell9.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn4.xcell9.q)=0 v(xdut.xarray1.xcolumn4.xcell9.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn5.xcell9.q)=0 v(xdut.xarray1.xcolumn5.xcell9.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn6.xcell9.q)=0 v(xdut.xarray1.xcolumn6.xcell9.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn7.xcell9.q)=0 v(xdut.xarray1.xcolumn7.xcell9.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn0.xcell10.q)={vdd} v(xdut.xarray0.xcolumn0.xcell10.qb)=0
-.ic v(xdut.xarray0.xcolumn1.xcell10.q)={vdd} v(xdut.xarray0.xcolumn1.xcell10.qb)=0
-.ic v(xdut.xarray0.xcolumn2.xcell10.q)={vdd} v(xdut.xarray0.xcolumn2.xcell10.qb)=0
-.ic v(xdut.xarray0.xcolumn3.xcell10.q)={vdd} v(xdut.xarray0.xcolumn3.xcell10.qb)=0
-.ic v(xdut.xarray0.xcolumn4.xcell10.q)={vdd} v(xdut.xarray0.xcolumn4.xcell10.qb)=0
-.ic v(xdut.xarray0.xcolumn5.xcell10.q)={vdd} v(xdut.xarray0.xcolumn5.xcell10.qb)=0
-.ic v(xdut.xarray0.xcolumn6.xcell10.q)={vdd} v(xdut.xarray0.xcolumn6.xcell10.qb)=0
-.ic v(xdut.xarray0.xcolumn7.xcell10.q)={vdd} v(xdut.xarray0.xcolumn7.xcell10.qb)=0
-.ic v(xdut.xarray1.xcolumn0.xcell10.q)={vdd} v(xdut.xarray1.xcolumn0.xcell10.qb)=0
-.ic v(xdut.xarray1.xcolumn1.xcell10.q)={vdd} v(xdut.xarray1.xcolumn1.xcell10.qb)=0
-.ic v(xdut.xarray1.xcolumn2.xcell10.q)={vdd} v(xdut.xarray1.xcolumn2.xcell10.qb)=0
-.ic v(xdut.xarray1.xcolumn3.xcell10.q)={vdd} v(xdut.xarray1.xcolumn3.xcell10.qb)=0
-.ic v(xdut.xarray1.xcolumn4.xcell10.q)={vdd} v(xdut.xarray1.xcolumn4.xcell10.qb)=0
-.ic v(xdut.xarray1.xcolumn5.xcell10.q)={vdd} v(xdut.xarray1.xcolumn5.xcell10.qb)=0
-.ic v(xdut.xarray1.xcolumn6.xcell10.q)={vdd} v(xdut.xarray1.xcolumn6.xcell10.qb)=0
-.ic v(xdut.xarray1.xcolumn7.xcell10.q)={vdd} v(xdut.xarray1.xcolumn7.xcell10.qb)=0
-.ic v(xdut.xarray0.xcolumn0.xcell11.q)=0 v(xdut.xarray0.xcolumn0.xcell11.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn1.xcell11.q)=0 v(xdut.xarray0.xcolumn1.xcell11.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn2.xcell11.q)=0 v(xdut.xarray0.xcolumn2.xcell11.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn3.xcell11.q)=0 v(xdut.xarray0.xcolumn3.xcell11.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn4.xcell11.q)=0 v(xdut.xarray0.xcolumn4.xcell11.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn5.xcell11.q)=0 v(xdut.xarray0.xcolumn5.xcell11.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn6.xcell11.q)=0 v(xdut.xarray0.xcolumn6.xcell11.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn7.xcell11.q)=0 v(xdut.xarray0.xcolumn7.xcell11.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn0.xcell11.q)=0 v(xdut.xarray1.xcolumn0.xcell11.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn1.xcell11.q)=0 v(xdut.xarray1.xcolumn1.xcell11.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn2.xcell11.q)=0 v(xdut.xarray1.xcolumn2.xcell11.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn3.xcell11.q)=0 v(xdut.xarray1.xcolumn3.xcell11.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn4.xcell11.q)=0 v(xdut.xarray1.xcolumn4.xcell11.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn5.xcell11.q)=0 v(xdut.xarray1.xcolumn5.xcell11.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn6.xcell11.q)=0 v(xdut.xarray1.xcolumn6.xcell11.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn7.xcell11.q)=0 v(xdut.xarray1.xcolumn7.xcell11.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn0.xcell12.q)={vdd} v(xdut.xarray0.xcolumn0.xcell12.qb)=0
-.ic v(xdut.xarray0.xcolumn1.xcell12.q)={vdd} v(xdut.xarray0.xcolumn1.xcell12.qb)=0
-.ic v(xdut.xarray0.xcolumn2.xcell12.q)={vdd} v(xdut.xarray0.xcolumn2.xcell12.qb)=0
-.ic v(xdut.xarray0.xcolumn3.xcell12.q)={vdd} v(xdut.xarray0.xcolumn3.xcell12.qb)=0
-.ic v(xdut.xarray0.xcolumn4.xcell12.q)={vdd} v(xdut.xarray0.xcolumn4.xcell12.qb)=0
-.ic v(xdut.xarray0.xcolumn5.xcell12.q)={vdd} v(xdut.xarray0.xcolumn5.xcell12.qb)=0
-.ic v(xdut.xarray0.xcolumn6.xcell12.q)={vdd} v(xdut.xarray0.xcolumn6.xcell12.qb)=0
-.ic v(xdut.xarray0.xcolumn7.xcell12.q)={vdd} v(xdut.xarray0.xcolumn7.xcell12.qb)=0
-.ic v(xdut.xarray1.xcolumn0.xcell12.q)={vdd} v(xdut.xarray1.xcolumn0.xcell12.qb)=0
-.ic v(xdut.xarray1.xcolumn1.xcell12.q)={vdd} v(xdut.xarray1.xcolumn1.xcell12.qb)=0
-.ic v(xdut.xarray1.xcolumn2.xcell12.q)={vdd} v(xdut.xarray1.xcolumn2.xcell12.qb)=0
-.ic v(xdut.xarray1.xcolumn3.xcell12.q)={vdd} v(xdut.xarray1.xcolumn3.xcell12.qb)=0
-.ic v(xdut.xarray1.xcolumn4.xcell12.q)={vdd} v(xdut.xarray1.xcolumn4.xcell12.qb)=0
-.ic v(xdut.xarray1.xcolumn5.xcell12.q)={vdd} v(xdut.xarray1.xcolumn5.xcell12.qb)=0
-.ic v(xdut.xarray1.xcolumn6.xcell12.q)={vdd} v(xdut.xarray1.xcolumn6.xcell12.qb)=0
-.ic v(xdut.xarray1.xcolumn7.xcell12.q)={vdd} v(xdut.xarray1.xcolumn7.xcell12.qb)=0
-.ic v(xdut.xarray0.xcolumn0.xcell13.q)=0 v(xdut.xarray0.xcolumn0.xcell13.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn1.xcell13.q)=0 v(xdut.xarray0.xcolumn1.xcell13.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn2.xcell13.q)=0 v(xdut.xarray0.xcolumn2.xcell13.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn3.xcell13.q)=0 v(xdut.xarray0.xcolumn3.xcell13.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn4.xcell13.q)=0 v(xdut.xarray0.xcolumn4.xcell13.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn5.xcell13.q)=0 v(xdut.xarray0.xcolumn5.xcell13.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn6.xcell13.q)=0 v(xdut.xarray0.xcolumn6.xcell13.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn7.xcell13.q)=0 v(xdut.xarray0.xcolumn7.xcell13.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn0.xcell13.q)=0 v(xdut.xarray1.xcolumn0.xcell13.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn1.xcell13.q)=0 v(xdut.xarray1.xcolumn1.xcell13.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn2.xcell13.q)=0 v(xdut.xarray1.xcolumn2.xcell13.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn3.xcell13.q)=0 v(xdut.xarray1.xcolumn3.xcell13.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn4.xcell13.q)=0 v(xdut.xarray1.xcolumn4.xcell13.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn5.xcell13.q)=0 v(xdut.xarray1.xcolumn5.xcell13.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn6.xcell13.q)=0 v(xdut.xarray1.xcolumn6.xcell13.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn7.xcell13.q)=0 v(xdut.xarray1.xcolumn7.xcell13.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn0.xcell14.q)={vdd} v(xdut.xarray0.xcolumn0.xcell14.qb)=0
-.ic v(xdut.xarray0.xcolumn1.xcell14.q)={vdd} v(xdut.xarray0.xcolumn1.xcell14.qb)=0
-.ic v(xdut.xarray0.xcolumn2.xcell14.q)={vdd} v(xdut.xarray0.xcolumn2.xcell14.qb)=0
-.ic v(xdut.xarray0.xcolumn3.xcell14.q)={vdd} v(xdut.xarray0.xcolumn3.xcell14.qb)=0
-.ic v(xdut.xarray0.xcolumn4.xcell14.q)={vdd} v(xdut.xarray0.xcolumn4.xcell14.qb)=0
-.ic v(xdut.xarray0.xcolumn5.xcell14.q)={vdd} v(xdut.xarray0.xcolumn5.xcell14.qb)=0
-.ic v(xdut.xarray0.xcolumn6.xcell14.q)={vdd} v(xdut.xarray0.xcolumn6.xcell14.qb)=0
-.ic v(xdut.xarray0.xcolumn7.xcell14.q)={vdd} v(xdut.xarray0.xcolumn7.xcell14.qb)=0
-.ic v(xdut.xarray1.xcolumn0.xcell14.q)={vdd} v(xdut.xarray1.xcolumn0.xcell14.qb)=0
-.ic v(xdut.xarray1.xcolumn1.xcell14.q)={vdd} v(xdut.xarray1.xcolumn1.xcell14.qb)=0
-.ic v(xdut.xarray1.xcolumn2.xcell14.q)={vdd} v(xdut.xarray1.xcolumn2.xcell14.qb)=0
-.ic v(xdut.xarray1.xcolumn3.xcell14.q)={vdd} v(xdut.xarray1.xcolumn3.xcell14.qb)=0
-.ic v(xdut.xarray1.xcolumn4.xcell14.q)={vdd} v(xdut.xarray1.xcolumn4.xcell14.qb)=0
-.ic v(xdut.xarray1.xcolumn5.xcell14.q)={vdd} v(xdut.xarray1.xcolumn5.xcell14.qb)=0
-.ic v(xdut.xarray1.xcolumn6.xcell14.q)={vdd} v(xdut.xarray1.xcolumn6.xcell14.qb)=0
-.ic v(xdut.xarray1.xcolumn7.xcell14.q)={vdd} v(xdut.xarray1.xcolumn7.xcell14.qb)=0
-.ic v(xdut.xarray0.xcolumn0.xcell15.q)=0 v(xdut.xarray0.xcolumn0.xcell15.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn1.xcell15.q)=0 v(xdut.xarray0.xcolumn1.xcell15.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn2.xcell15.q)=0 v(xdut.xarray0.xcolumn2.xcell15.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn3.xcell15.q)=0 v(xdut.xarray0.xcolumn3.xcell15.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn4.xcell15.q)=0 v(xdut.xarray0.xcolumn4.xcell15.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn5.xcell15.q)=0 v(xdut.xarray0.xcolumn5.xcell15.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn6.xcell15.q)=0 v(xdut.xarray0.xcolumn6.xcell15.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn7.xcell15.q)=0 v(xdut.xarray0.xcolumn7.xcell15.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn0.xcell15.q)=0 v(xdut.xarray1.xcolumn0.xcell15.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn1.xcell15.q)=0 v(xdut.xarray1.xcolumn1.xcell15.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn2.xcell15.q)=0 v(xdut.xarray1.xcolumn2.xcell15.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn3.xcell15.q)=0 v(xdut.xarray1.xcolumn3.xcell15.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn4.xcell15.q)=0 v(xdut.xarray1.xcolumn4.xcell15.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn5.xcell15.q)=0 v(xdut.xarray1.xcolumn5.xcell15.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn6.xcell15.q)=0 v(xdut.xarray1.xcolumn6.xcell15.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn7.xcell15.q)=0 v(xdut.xarray1.xcolumn7.xcell15.qb)={vdd}
+.ic v(xdut.xarray0.xcolumn0.xcell0_q)={vdd} v(xdut.xarray0.xcolumn0.xcell0_qb)=0
+.ic v(xdut.xarray0.xcolumn1.xcell0_q)={vdd} v(xdut.xarray0.xcolumn1.xcell0_qb)=0
+.ic v(xdut.xarray0.xcolumn2.xcell0_q)={vdd} v(xdut.xarray0.xcolumn2.xcell0_qb)=0
+.ic v(xdut.xarray0.xcolumn3.xcell0_q)={vdd} v(xdut.xarray0.xcolumn3.xcell0_qb)=0
+.ic v(xdut.xarray0.xcolumn4.xcell0_q)={vdd} v(xdut.xarray0.xcolumn4.xcell0_qb)=0
+.ic v(xdut.xarray0.xcolumn5.xcell0_q)={vdd} v(xdut.xarray0.xcolumn5.xcell0_qb)=0
+.ic v(xdut.xarray0.xcolumn6.xcell0_q)={vdd} v(xdut.xarray0.xcolumn6.xcell0_qb)=0
+.ic v(xdut.xarray0.xcolumn7.xcell0_q)={vdd} v(xdut.xarray0.xcolumn7.xcell0_qb)=0
+.ic v(xdut.xarray1.xcolumn0.xcell0_q)={vdd} v(xdut.xarray1.xcolumn0.xcell0_qb)=0
+.ic v(xdut.xarray1.xcolumn1.xcell0_q)={vdd} v(xdut.xarray1.xcolumn1.xcell0_qb)=0
+.ic v(xdut.xarray1.xcolumn2.xcell0_q)={vdd} v(xdut.xarray1.xcolumn2.xcell0_qb)=0
+.ic v(xdut.xarray1.xcolumn3.xcell0_q)={vdd} v(xdut.xarray1.xcolumn3.xcell0_qb)=0
+.ic v(xdut.xarray1.xcolumn4.xcell0_q)={vdd} v(xdut.xarray1.xcolumn4.xcell0_qb)=0
+.ic v(xdut.xarray1.xcolumn5.xcell0_q)={vdd} v(xdut.xarray1.xcolumn5.xcell0_qb)=0
+.ic v(xdut.xarray1.xcolumn6.xcell0_q)={vdd} v(xdut.xarray1.xcolumn6.xcell0_qb)=0
+.ic v(xdut.xarray1.xcolumn7.xcell0_q)={vdd} v(xdut.xarray1.xcolumn7.xcell0_qb)=0
+.ic v(xdut.xarray0.xcolumn0.xcell1_q)=0 v(xdut.xarray0.xcolumn0.xcell1_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn1.xcell1_q)=0 v(xdut.xarray0.xcolumn1.xcell1_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn2.xcell1_q)=0 v(xdut.xarray0.xcolumn2.xcell1_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn3.xcell1_q)=0 v(xdut.xarray0.xcolumn3.xcell1_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn4.xcell1_q)=0 v(xdut.xarray0.xcolumn4.xcell1_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn5.xcell1_q)=0 v(xdut.xarray0.xcolumn5.xcell1_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn6.xcell1_q)=0 v(xdut.xarray0.xcolumn6.xcell1_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn7.xcell1_q)=0 v(xdut.xarray0.xcolumn7.xcell1_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn0.xcell1_q)=0 v(xdut.xarray1.xcolumn0.xcell1_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn1.xcell1_q)=0 v(xdut.xarray1.xcolumn1.xcell1_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn2.xcell1_q)=0 v(xdut.xarray1.xcolumn2.xcell1_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn3.xcell1_q)=0 v(xdut.xarray1.xcolumn3.xcell1_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn4.xcell1_q)=0 v(xdut.xarray1.xcolumn4.xcell1_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn5.xcell1_q)=0 v(xdut.xarray1.xcolumn5.xcell1_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn6.xcell1_q)=0 v(xdut.xarray1.xcolumn6.xcell1_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn7.xcell1_q)=0 v(xdut.xarray1.xcolumn7.xcell1_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn0.xcell2_q)={vdd} v(xdut.xarray0.xcolumn0.xcell2_qb)=0
+.ic v(xdut.xarray0.xcolumn1.xcell2_q)={vdd} v(xdut.xarray0.xcolumn1.xcell2_qb)=0
+.ic v(xdut.xarray0.xcolumn2.xcell2_q)={vdd} v(xdut.xarray0.xcolumn2.xcell2_qb)=0
+.ic v(xdut.xarray0.xcolumn3.xcell2_q)={vdd} v(xdut.xarray0.xcolumn3.xcell2_qb)=0
+.ic v(xdut.xarray0.xcolumn4.xcell2_q)={vdd} v(xdut.xarray0.xcolumn4.xcell2_qb)=0
+.ic v(xdut.xarray0.xcolumn5.xcell2_q)={vdd} v(xdut.xarray0.xcolumn5.xcell2_qb)=0
+.ic v(xdut.xarray0.xcolumn6.xcell2_q)={vdd} v(xdut.xarray0.xcolumn6.xcell2_qb)=0
+.ic v(xdut.xarray0.xcolumn7.xcell2_q)={vdd} v(xdut.xarray0.xcolumn7.xcell2_qb)=0
+.ic v(xdut.xarray1.xcolumn0.xcell2_q)={vdd} v(xdut.xarray1.xcolumn0.xcell2_qb)=0
+.ic v(xdut.xarray1.xcolumn1.xcell2_q)={vdd} v(xdut.xarray1.xcolumn1.xcell2_qb)=0
+.ic v(xdut.xarray1.xcolumn2.xcell2_q)={vdd} v(xdut.xarray1.xcolumn2.xcell2_qb)=0
+.ic v(xdut.xarray1.xcolumn3.xcell2_q)={vdd} v(xdut.xarray1.xcolumn3.xcell2_qb)=0
+.ic v(xdut.xarray1.xcolumn4.xcell2_q)={vdd} v(xdut.xarray1.xcolumn4.xcell2_qb)=0
+.ic v(xdut.xarray1.xcolumn5.xcell2_q)={vdd} v(xdut.xarray1.xcolumn5.xcell2_qb)=0
+.ic v(xdut.xarray1.xcolumn6.xcell2_q)={vdd} v(xdut.xarray1.xcolumn6.xcell2_qb)=0
+.ic v(xdut.xarray1.xcolumn7.xcell2_q)={vdd} v(xdut.xarray1.xcolumn7.xcell2_qb)=0
+.ic v(xdut.xarray0.xcolumn0.xcell3_q)=0 v(xdut.xarray0.xcolumn0.xcell3_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn1.xcell3_q)=0 v(xdut.xarray0.xcolumn1.xcell3_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn2.xcell3_q)=0 v(xdut.xarray0.xcolumn2.xcell3_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn3.xcell3_q)=0 v(xdut.xarray0.xcolumn3.xcell3_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn4.xcell3_q)=0 v(xdut.xarray0.xcolumn4.xcell3_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn5.xcell3_q)=0 v(xdut.xarray0.xcolumn5.xcell3_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn6.xcell3_q)=0 v(xdut.xarray0.xcolumn6.xcell3_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn7.xcell3_q)=0 v(xdut.xarray0.xcolumn7.xcell3_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn0.xcell3_q)=0 v(xdut.xarray1.xcolumn0.xcell3_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn1.xcell3_q)=0 v(xdut.xarray1.xcolumn1.xcell3_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn2.xcell3_q)=0 v(xdut.xarray1.xcolumn2.xcell3_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn3.xcell3_q)=0 v(xdut.xarray1.xcolumn3.xcell3_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn4.xcell3_q)=0 v(xdut.xarray1.xcolumn4.xcell3_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn5.xcell3_q)=0 v(xdut.xarray1.xcolumn5.xcell3_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn6.xcell3_q)=0 v(xdut.xarray1.xcolumn6.xcell3_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn7.xcell3_q)=0 v(xdut.xarray1.xcolumn7.xcell3_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn0.xcell4_q)={vdd} v(xdut.xarray0.xcolumn0.xcell4_qb)=0
+.ic v(xdut.xarray0.xcolumn1.xcell4_q)={vdd} v(xdut.xarray0.xcolumn1.xcell4_qb)=0
+.ic v(xdut.xarray0.xcolumn2.xcell4_q)={vdd} v(xdut.xarray0.xcolumn2.xcell4_qb)=0
+.ic v(xdut.xarray0.xcolumn3.xcell4_q)={vdd} v(xdut.xarray0.xcolumn3.xcell4_qb)=0
+.ic v(xdut.xarray0.xcolumn4.xcell4_q)={vdd} v(xdut.xarray0.xcolumn4.xcell4_qb)=0
+.ic v(xdut.xarray0.xcolumn5.xcell4_q)={vdd} v(xdut.xarray0.xcolumn5.xcell4_qb)=0
+.ic v(xdut.xarray0.xcolumn6.xcell4_q)={vdd} v(xdut.xarray0.xcolumn6.xcell4_qb)=0
+.ic v(xdut.xarray0.xcolumn7.xcell4_q)={vdd} v(xdut.xarray0.xcolumn7.xcell4_qb)=0
+.ic v(xdut.xarray1.xcolumn0.xcell4_q)={vdd} v(xdut.xarray1.xcolumn0.xcell4_qb)=0
+.ic v(xdut.xarray1.xcolumn1.xcell4_q)={vdd} v(xdut.xarray1.xcolumn1.xcell4_qb)=0
+.ic v(xdut.xarray1.xcolumn2.xcell4_q)={vdd} v(xdut.xarray1.xcolumn2.xcell4_qb)=0
+.ic v(xdut.xarray1.xcolumn3.xcell4_q)={vdd} v(xdut.xarray1.xcolumn3.xcell4_qb)=0
+.ic v(xdut.xarray1.xcolumn4.xcell4_q)={vdd} v(xdut.xarray1.xcolumn4.xcell4_qb)=0
+.ic v(xdut.xarray1.xcolumn5.xcell4_q)={vdd} v(xdut.xarray1.xcolumn5.xcell4_qb)=0
+.ic v(xdut.xarray1.xcolumn6.xcell4_q)={vdd} v(xdut.xarray1.xcolumn6.xcell4_qb)=0
+.ic v(xdut.xarray1.xcolumn7.xcell4_q)={vdd} v(xdut.xarray1.xcolumn7.xcell4_qb)=0
+.ic v(xdut.xarray0.xcolumn0.xcell5_q)=0 v(xdut.xarray0.xcolumn0.xcell5_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn1.xcell5_q)=0 v(xdut.xarray0.xcolumn1.xcell5_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn2.xcell5_q)=0 v(xdut.xarray0.xcolumn2.xcell5_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn3.xcell5_q)=0 v(xdut.xarray0.xcolumn3.xcell5_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn4.xcell5_q)=0 v(xdut.xarray0.xcolumn4.xcell5_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn5.xcell5_q)=0 v(xdut.xarray0.xcolumn5.xcell5_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn6.xcell5_q)=0 v(xdut.xarray0.xcolumn6.xcell5_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn7.xcell5_q)=0 v(xdut.xarray0.xcolumn7.xcell5_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn0.xcell5_q)=0 v(xdut.xarray1.xcolumn0.xcell5_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn1.xcell5_q)=0 v(xdut.xarray1.xcolumn1.xcell5_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn2.xcell5_q)=0 v(xdut.xarray1.xcolumn2.xcell5_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn3.xcell5_q)=0 v(xdut.xarray1.xcolumn3.xcell5_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn4.xcell5_q)=0 v(xdut.xarray1.xcolumn4.xcell5_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn5.xcell5_q)=0 v(xdut.xarray1.xcolumn5.xcell5_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn6.xcell5_q)=0 v(xdut.xarray1.xcolumn6.xcell5_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn7.xcell5_q)=0 v(xdut.xarray1.xcolumn7.xcell5_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn0.xcell6_q)={vdd} v(xdut.xarray0.xcolumn0.xcell6_qb)=0
+.ic v(xdut.xarray0.xcolumn1.xcell6_q)={vdd} v(xdut.xarray0.xcolumn1.xcell6_qb)=0
+.ic v(xdut.xarray0.xcolumn2.xcell6_q)={vdd} v(xdut.xarray0.xcolumn2.xcell6_qb)=0
+.ic v(xdut.xarray0.xcolumn3.xcell6_q)={vdd} v(xdut.xarray0.xcolumn3.xcell6_qb)=0
+.ic v(xdut.xarray0.xcolumn4.xcell6_q)={vdd} v(xdut.xarray0.xcolumn4.xcell6_qb)=0
+.ic v(xdut.xarray0.xcolumn5.xcell6_q)={vdd} v(xdut.xarray0.xcolumn5.xcell6_qb)=0
+.ic v(xdut.xarray0.xcolumn6.xcell6_q)={vdd} v(xdut.xarray0.xcolumn6.xcell6_qb)=0
+.ic v(xdut.xarray0.xcolumn7.xcell6_q)={vdd} v(xdut.xarray0.xcolumn7.xcell6_qb)=0
+.ic v(xdut.xarray1.xcolumn0.xcell6_q)={vdd} v(xdut.xarray1.xcolumn0.xcell6_qb)=0
+.ic v(xdut.xarray1.xcolumn1.xcell6_q)={vdd} v(xdut.xarray1.xcolumn1.xcell6_qb)=0
+.ic v(xdut.xarray1.xcolumn2.xcell6_q)={vdd} v(xdut.xarray1.xcolumn2.xcell6_qb)=0
+.ic v(xdut.xarray1.xcolumn3.xcell6_q)={vdd} v(xdut.xarray1.xcolumn3.xcell6_qb)=0
+.ic v(xdut.xarray1.xcolumn4.xcell6_q)={vdd} v(xdut.xarray1.xcolumn4.xcell6_qb)=0
+.ic v(xdut.xarray1.xcolumn5.xcell6_q)={vdd} v(xdut.xarray1.xcolumn5.xcell6_qb)=0
+.ic v(xdut.xarray1.xcolumn6.xcell6_q)={vdd} v(xdut.xarray1.xcolumn6.xcell6_qb)=0
+.ic v(xdut.xarray1.xcolumn7.xcell6_q)={vdd} v(xdut.xarray1.xcolumn7.xcell6_qb)=0
+.ic v(xdut.xarray0.xcolumn0.xcell7_q)=0 v(xdut.xarray0.xcolumn0.xcell7_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn1.xcell7_q)=0 v(xdut.xarray0.xcolumn1.xcell7_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn2.xcell7_q)=0 v(xdut.xarray0.xcolumn2.xcell7_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn3.xcell7_q)=0 v(xdut.xarray0.xcolumn3.xcell7_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn4.xcell7_q)=0 v(xdut.xarray0.xcolumn4.xcell7_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn5.xcell7_q)=0 v(xdut.xarray0.xcolumn5.xcell7_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn6.xcell7_q)=0 v(xdut.xarray0.xcolumn6.xcell7_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn7.xcell7_q)=0 v(xdut.xarray0.xcolumn7.xcell7_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn0.xcell7_q)=0 v(xdut.xarray1.xcolumn0.xcell7_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn1.xcell7_q)=0 v(xdut.xarray1.xcolumn1.xcell7_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn2.xcell7_q)=0 v(xdut.xarray1.xcolumn2.xcell7_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn3.xcell7_q)=0 v(xdut.xarray1.xcolumn3.xcell7_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn4.xcell7_q)=0 v(xdut.xarray1.xcolumn4.xcell7_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn5.xcell7_q)=0 v(xdut.xarray1.xcolumn5.xcell7_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn6.xcell7_q)=0 v(xdut.xarray1.xcolumn6.xcell7_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn7.xcell7_q)=0 v(xdut.xarray1.xcolumn7.xcell7_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn0.xcell8_q)={vdd} v(xdut.xarray0.xcolumn0.xcell8_qb)=0
+.ic v(xdut.xarray0.xcolumn1.xcell8_q)={vdd} v(xdut.xarray0.xcolumn1.xcell8_qb)=0
+.ic v(xdut.xarray0.xcolumn2.xcell8_q)={vdd} v(xdut.xarray0.xcolumn2.xcell8_qb)=0
+.ic v(xdut.xarray0.xcolumn3.xcell8_q)={vdd} v(xdut.xarray0.xcolumn3.xcell8_qb)=0
+.ic v(xdut.xarray0.xcolumn4.xcell8_q)={vdd} v(xdut.xarray0.xcolumn4.xcell8_qb)=0
+.ic v(xdut.xarray0.xcolumn5.xcell8_q)={vdd} v(xdut.xarray0.xcolumn5.xcell8_qb)=0
+.ic v(xdut.xarray0.xcolumn6.xcell8_q)={vdd} v(xdut.xarray0.xcolumn6.xcell8_qb)=0
+.ic v(xdut.xarray0.xcolumn7.xcell8_q)={vdd} v(xdut.xarray0.xcolumn7.xcell8_qb)=0
+.ic v(xdut.xarray1.xcolumn0.xcell8_q)={vdd} v(xdut.xarray1.xcolumn0.xcell8_qb)=0
+.ic v(xdut.xarray1.xcolumn1.xcell8_q)={vdd} v(xdut.xarray1.xcolumn1.xcell8_qb)=0
+.ic v(xdut.xarray1.xcolumn2.xcell8_q)={vdd} v(xdut.xarray1.xcolumn2.xcell8_qb)=0
+.ic v(xdut.xarray1.xcolumn3.xcell8_q)={vdd} v(xdut.xarray1.xcolumn3.xcell8_qb)=0
+.ic v(xdut.xarray1.xcolumn4.xcell8_q)={vdd} v(xdut.xarray1.xcolumn4.xcell8_qb)=0
+.ic v(xdut.xarray1.xcolumn5.xcell8_q)={vdd} v(xdut.xarray1.xcolumn5.xcell8_qb)=0
+.ic v(xdut.xarray1.xcolumn6.xcell8_q)={vdd} v(xdut.xarray1.xcolumn6.xcell8_qb)=0
+.ic v(xdut.xarray1.xcolumn7.xcell8_q)={vdd} v(xdut.xarray1.xcolumn7.xcell8_qb)=0
+.ic v(xdut.xarray0.xcolumn0.xcell9_q)=0 v(xdut.xarray0.xcolumn0.xcell9_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn1.xcell9_q)=0 v(xdut.xarray0.xcolumn1.xcell9_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn2.xcell9_q)=0 v(xdut.xarray0.xcolumn2.xcell9_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn3.xcell9_q)=0 v(xdut.xarray0.xcolumn3.xcell9_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn4.xcell9_q)=0 v(xdut.xarray0.xcolumn4.xcell9_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn5.xcell9_q)=0 v(xdut.xarray0.xcolumn5.xcell9_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn6.xcell9_q)=0 v(xdut.xarray0.xcolumn6.xcell9_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn7.xcell9_q)=0 v(xdut.xarray0.xcolumn7.xcell9_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn0.xcell9_q)=0 v(xdut.xarray1.xcolumn0.xcell9_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn1.xcell9_q)=0 v(xdut.xarray1.xcolumn1.xcell9_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn2.xcell9_q)=0 v(xdut.xarray1.xcolumn2.xcell9_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn3.xcell9_q)=0 v(xdut.xarray1.xcolumn3.xcell9_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn4.xcell9_q)=0 v(xdut.xarray1.xcolumn4.xcell9_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn5.xcell9_q)=0 v(xdut.xarray1.xcolumn5.xcell9_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn6.xcell9_q)=0 v(xdut.xarray1.xcolumn6.xcell9_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn7.xcell9_q)=0 v(xdut.xarray1.xcolumn7.xcell9_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn0.xcell10_q)={vdd} v(xdut.xarray0.xcolumn0.xcell10_qb)=0
+.ic v(xdut.xarray0.xcolumn1.xcell10_q)={vdd} v(xdut.xarray0.xcolumn1.xcell10_qb)=0
+.ic v(xdut.xarray0.xcolumn2.xcell10_q)={vdd} v(xdut.xarray0.xcolumn2.xcell10_qb)=0
+.ic v(xdut.xarray0.xcolumn3.xcell10_q)={vdd} v(xdut.xarray0.xcolumn3.xcell10_qb)=0
+.ic v(xdut.xarray0.xcolumn4.xcell10_q)={vdd} v(xdut.xarray0.xcolumn4.xcell10_qb)=0
+.ic v(xdut.xarray0.xcolumn5.xcell10_q)={vdd} v(xdut.xarray0.xcolumn5.xcell10_qb)=0
+.ic v(xdut.xarray0.xcolumn6.xcell10_q)={vdd} v(xdut.xarray0.xcolumn6.xcell10_qb)=0
+.ic v(xdut.xarray0.xcolumn7.xcell10_q)={vdd} v(xdut.xarray0.xcolumn7.xcell10_qb)=0
+.ic v(xdut.xarray1.xcolumn0.xcell10_q)={vdd} v(xdut.xarray1.xcolumn0.xcell10_qb)=0
+.ic v(xdut.xarray1.xcolumn1.xcell10_q)={vdd} v(xdut.xarray1.xcolumn1.xcell10_qb)=0
+.ic v(xdut.xarray1.xcolumn2.xcell10_q)={vdd} v(xdut.xarray1.xcolumn2.xcell10_qb)=0
+.ic v(xdut.xarray1.xcolumn3.xcell10_q)={vdd} v(xdut.xarray1.xcolumn3.xcell10_qb)=0
+.ic v(xdut.xarray1.xcolumn4.xcell10_q)={vdd} v(xdut.xarray1.xcolumn4.xcell10_qb)=0
+.ic v(xdut.xarray1.xcolumn5.xcell10_q)={vdd} v(xdut.xarray1.xcolumn5.xcell10_qb)=0
+.ic v(xdut.xarray1.xcolumn6.xcell10_q)={vdd} v(xdut.xarray1.xcolumn6.xcell10_qb)=0
+.ic v(xdut.xarray1.xcolumn7.xcell10_q)={vdd} v(xdut.xarray1.xcolumn7.xcell10_qb)=0
+.ic v(xdut.xarray0.xcolumn0.xcell11_q)=0 v(xdut.xarray0.xcolumn0.xcell11_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn1.xcell11_q)=0 v(xdut.xarray0.xcolumn1.xcell11_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn2.xcell11_q)=0 v(xdut.xarray0.xcolumn2.xcell11_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn3.xcell11_q)=0 v(xdut.xarray0.xcolumn3.xcell11_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn4.xcell11_q)=0 v(xdut.xarray0.xcolumn4.xcell11_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn5.xcell11_q)=0 v(xdut.xarray0.xcolumn5.xcell11_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn6.xcell11_q)=0 v(xdut.xarray0.xcolumn6.xcell11_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn7.xcell11_q)=0 v(xdut.xarray0.xcolumn7.xcell11_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn0.xcell11_q)=0 v(xdut.xarray1.xcolumn0.xcell11_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn1.xcell11_q)=0 v(xdut.xarray1.xcolumn1.xcell11_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn2.xcell11_q)=0 v(xdut.xarray1.xcolumn2.xcell11_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn3.xcell11_q)=0 v(xdut.xarray1.xcolumn3.xcell11_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn4.xcell11_q)=0 v(xdut.xarray1.xcolumn4.xcell11_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn5.xcell11_q)=0 v(xdut.xarray1.xcolumn5.xcell11_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn6.xcell11_q)=0 v(xdut.xarray1.xcolumn6.xcell11_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn7.xcell11_q)=0 v(xdut.xarray1.xcolumn7.xcell11_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn0.xcell12_q)={vdd} v(xdut.xarray0.xcolumn0.xcell12_qb)=0
+.ic v(xdut.xarray0.xcolumn1.xcell12_q)={vdd} v(xdut.xarray0.xcolumn1.xcell12_qb)=0
+.ic v(xdut.xarray0.xcolumn2.xcell12_q)={vdd} v(xdut.xarray0.xcolumn2.xcell12_qb)=0
+.ic v(xdut.xarray0.xcolumn3.xcell12_q)={vdd} v(xdut.xarray0.xcolumn3.xcell12_qb)=0
+.ic v(xdut.xarray0.xcolumn4.xcell12_q)={vdd} v(xdut.xarray0.xcolumn4.xcell12_qb)=0
+.ic v(xdut.xarray0.xcolumn5.xcell12_q)={vdd} v(xdut.xarray0.xcolumn5.xcell12_qb)=0
+.ic v(xdut.xarray0.xcolumn6.xcell12_q)={vdd} v(xdut.xarray0.xcolumn6.xcell12_qb)=0
+.ic v(xdut.xarray0.xcolumn7.xcell12_q)={vdd} v(xdut.xarray0.xcolumn7.xcell12_qb)=0
+.ic v(xdut.xarray1.xcolumn0.xcell12_q)={vdd} v(xdut.xarray1.xcolumn0.xcell12_qb)=0
+.ic v(xdut.xarray1.xcolumn1.xcell12_q)={vdd} v(xdut.xarray1.xcolumn1.xcell12_qb)=0
+.ic v(xdut.xarray1.xcolumn2.xcell12_q)={vdd} v(xdut.xarray1.xcolumn2.xcell12_qb)=0
+.ic v(xdut.xarray1.xcolumn3.xcell12_q)={vdd} v(xdut.xarray1.xcolumn3.xcell12_qb)=0
+.ic v(xdut.xarray1.xcolumn4.xcell12_q)={vdd} v(xdut.xarray1.xcolumn4.xcell12_qb)=0
+.ic v(xdut.xarray1.xcolumn5.xcell12_q)={vdd} v(xdut.xarray1.xcolumn5.xcell12_qb)=0
+.ic v(xdut.xarray1.xcolumn6.xcell12_q)={vdd} v(xdut.xarray1.xcolumn6.xcell12_qb)=0
+.ic v(xdut.xarray1.xcolumn7.xcell12_q)={vdd} v(xdut.xarray1.xcolumn7.xcell12_qb)=0
+.ic v(xdut.xarray0.xcolumn0.xcell13_q)=0 v(xdut.xarray0.xcolumn0.xcell13_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn1.xcell13_q)=0 v(xdut.xarray0.xcolumn1.xcell13_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn2.xcell13_q)=0 v(xdut.xarray0.xcolumn2.xcell13_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn3.xcell13_q)=0 v(xdut.xarray0.xcolumn3.xcell13_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn4.xcell13_q)=0 v(xdut.xarray0.xcolumn4.xcell13_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn5.xcell13_q)=0 v(xdut.xarray0.xcolumn5.xcell13_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn6.xcell13_q)=0 v(xdut.xarray0.xcolumn6.xcell13_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn7.xcell13_q)=0 v(xdut.xarray0.xcolumn7.xcell13_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn0.xcell13_q)=0 v(xdut.xarray1.xcolumn0.xcell13_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn1.xcell13_q)=0 v(xdut.xarray1.xcolumn1.xcell13_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn2.xcell13_q)=0 v(xdut.xarray1.xcolumn2.xcell13_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn3.xcell13_q)=0 v(xdut.xarray1.xcolumn3.xcell13_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn4.xcell13_q)=0 v(xdut.xarray1.xcolumn4.xcell13_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn5.xcell13_q)=0 v(xdut.xarray1.xcolumn5.xcell13_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn6.xcell13_q)=0 v(xdut.xarray1.xcolumn6.xcell13_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn7.xcell13_q)=0 v(xdut.xarray1.xcolumn7.xcell13_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn0.xcell14_q)={vdd} v(xdut.xarray0.xcolumn0.xcell14_qb)=0
+.ic v(xdut.xarray0.xcolumn1.xcell14_q)={vdd} v(xdut.xarray0.xcolumn1.xcell14_qb)=0
+.ic v(xdut.xarray0.xcolumn2.xcell14_q)={vdd} v(xdut.xarray0.xcolumn2.xcell14_qb)=0
+.ic v(xdut.xarray0.xcolumn3.xcell14_q)={vdd} v(xdut.xarray0.xcolumn3.xcell14_qb)=0
+.ic v(xdut.xarray0.xcolumn4.xcell14_q)={vdd} v(xdut.xarray0.xcolumn4.xcell14_qb)=0
+.ic v(xdut.xarray0.xcolumn5.xcell14_q)={vdd} v(xdut.xarray0.xcolumn5.xcell14_qb)=0
+.ic v(xdut.xarray0.xcolumn6.xcell14_q)={vdd} v(xdut.xarray0.xcolumn6.xcell14_qb)=0
+.ic v(xdut.xarray0.xcolumn7.xcell14_q)={vdd} v(xdut.xarray0.xcolumn7.xcell14_qb)=0
+.ic v(xdut.xarray1.xcolumn0.xcell14_q)={vdd} v(xdut.xarray1.xcolumn0.xcell14_qb)=0
+.ic v(xdut.xarray1.xcolumn1.xcell14_q)={vdd} v(xdut.xarray1.xcolumn1.xcell14_qb)=0
+.ic v(xdut.xarray1.xcolumn2.xcell14_q)={vdd} v(xdut.xarray1.xcolumn2.xcell14_qb)=0
+.ic v(xdut.xarray1.xcolumn3.xcell14_q)={vdd} v(xdut.xarray1.xcolumn3.xcell14_qb)=0
+.ic v(xdut.xarray1.xcolumn4.xcell14_q)={vdd} v(xdut.xarray1.xcolumn4.xcell14_qb)=0
+.ic v(xdut.xarray1.xcolumn5.xcell14_q)={vdd} v(xdut.xarray1.xcolumn5.xcell14_qb)=0
+.ic v(xdut.xarray1.xcolumn6.xcell14_q)={vdd} v(xdut.xarray1.xcolumn6.xcell14_qb)=0
+.ic v(xdut.xarray1.xcolumn7.xcell14_q)={vdd} v(xdut.xarray1.xcolumn7.xcell14_qb)=0
+.ic v(xdut.xarray0.xcolumn0.xcell15_q)=0 v(xdut.xarray0.xcolumn0.xcell15_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn1.xcell15_q)=0 v(xdut.xarray0.xcolumn1.xcell15_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn2.xcell15_q)=0 v(xdut.xarray0.xcolumn2.xcell15_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn3.xcell15_q)=0 v(xdut.xarray0.xcolumn3.xcell15_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn4.xcell15_q)=0 v(xdut.xarray0.xcolumn4.xcell15_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn5.xcell15_q)=0 v(xdut.xarray0.xcolumn5.xcell15_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn6.xcell15_q)=0 v(xdut.xarray0.xcolumn6.xcell15_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn7.xcell15_q)=0 v(xdut.xarray0.xcolumn7.xcell15_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn0.xcell15_q)=0 v(xdut.xarray1.xcolumn0.xcell15_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn1.xcell15_q)=0 v(xdut.xarray1.xcolumn1.xcell15_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn2.xcell15_q)=0 v(xdut.xarray1.xcolumn2.xcell15_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn3.xcell15_q)=0 v(xdut.xarray1.xcolumn3.xcell15_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn4.xcell15_q)=0 v(xdut.xarray1.xcolumn4.xcell15_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn5.xcell15_q)=0 v(xdut.xarray1.xcolumn5.xcell15_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn6.xcell15_q)=0 v(xdut.xarray1.xcolumn6.xcell15_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn7.xcell15_q)=0 v(xdut.xarray1.xcolumn7.xcell15_qb)={vdd}
 
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.vddp)
 * Q sampled 5 ns after the rise that follows each read

@@ -155,7 +155,14 @@ def transient(stop):
 
 
 def cell_node(address, bit):
-    return f"xdut.xarray{bit // 8}.xcolumn{bit % 8}.xcell{address}.q"
+    """Stored node Q of one cell, named as in the extracted column.
+
+    signoff simulates the column from its extraction, where the bitcells are
+    flattened and a cell's Q is the net xcellN_q (QB is xcellN_qb). It renames
+    probes only in a cell that the deck holds itself, and the macro reaches
+    its columns through the array halves, so these decks use the flat names.
+    """
+    return f"xdut.xarray{bit // 8}.xcolumn{bit % 8}.xcell{address}_q"
 
 
 def cell_initial_conditions(contents):

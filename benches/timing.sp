@@ -108,262 +108,262 @@ cq15 q15 0 10f
 xqload15 q15 0 0 vload vload qload15 sky130_fd_sc_hd__inv_2
 cready ready 0 10f
 
-.ic v(xdut.xarray0.xcolumn0.xcell0.q)={vdd} v(xdut.xarray0.xcolumn0.xcell0.qb)=0
-.ic v(xdut.xarray0.xcolumn1.xcell0.q)=0 v(xdut.xarray0.xcolumn1.xcell0.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn2.xcell0.q)={vdd} v(xdut.xarray0.xcolumn2.xcell0.qb)=0
-.ic v(xdut.xarray0.xcolumn3.xcell0.q)=0 v(xdut.xarray0.xcolumn3.xcell0.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn4.xcell0.q)={vdd} v(xdut.xarray0.xcolumn4.xcell0.qb)=0
-.ic v(xdut.xarray0.xcolumn5.xcell0.q)=0 v(xdut.xarray0.xcolumn5.xcell0.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn6.xcell0.q)={vdd} v(xdut.xarray0.xcolumn6.xcell0.qb)=0
-.ic v(xdut.xarray0.xcolumn7.xcell0.q)=0 v(xdut.xarray0.xcolumn7.xcell0.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn0.xcell0.q)={vdd} v(xdut.xarray1.xcolumn0.xcell0.qb)=0
-.ic v(xdut.xarray1.xcolumn1.xcell0.q)=0 v(xdut.xarray1.xcolumn1.xcell0.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn2.xcell0.q)={vdd} v(xdut.xarray1.xcolumn2.xcell0.qb)=0
-.ic v(xdut.xarray1.xcolumn3.xcell0.q)=0 v(xdut.xarray1.xcolumn3.xcell0.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn4.xcell0.q)={vdd} v(xdut.xarray1.xcolumn4.xcell0.qb)=0
-.ic v(xdut.xarray1.xcolumn5.xcell0.q)=0 v(xdut.xarray1.xcolumn5.xcell0.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn6.xcell0.q)={vdd} v(xdut.xarray1.xcolumn6.xcell0.qb)=0
-.ic v(xdut.xarray1.xcolumn7.xcell0.q)=0 v(xdut.xarray1.xcolumn7.xcell0.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn0.xcell1.q)=0 v(xdut.xarray0.xcolumn0.xcell1.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn1.xcell1.q)={vdd} v(xdut.xarray0.xcolumn1.xcell1.qb)=0
-.ic v(xdut.xarray0.xcolumn2.xcell1.q)=0 v(xdut.xarray0.xcolumn2.xcell1.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn3.xcell1.q)={vdd} v(xdut.xarray0.xcolumn3.xcell1.qb)=0
-.ic v(xdut.xarray0.xcolumn4.xcell1.q)=0 v(xdut.xarray0.xcolumn4.xcell1.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn5.xcell1.q)={vdd} v(xdut.xarray0.xcolumn5.xcell1.qb)=0
-.ic v(xdut.xarray0.xcolumn6.xcell1.q)=0 v(xdut.xarray0.xcolumn6.xcell1.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn7.xcell1.q)={vdd} v(xdut.xarray0.xcolumn7.xcell1.qb)=0
-.ic v(xdut.xarray1.xcolumn0.xcell1.q)=0 v(xdut.xarray1.xcolumn0.xcell1.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn1.xcell1.q)={vdd} v(xdut.xarray1.xcolumn1.xcell1.qb)=0
-.ic v(xdut.xarray1.xcolumn2.xcell1.q)=0 v(xdut.xarray1.xcolumn2.xcell1.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn3.xcell1.q)={vdd} v(xdut.xarray1.xcolumn3.xcell1.qb)=0
-.ic v(xdut.xarray1.xcolumn4.xcell1.q)=0 v(xdut.xarray1.xcolumn4.xcell1.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn5.xcell1.q)={vdd} v(xdut.xarray1.xcolumn5.xcell1.qb)=0
-.ic v(xdut.xarray1.xcolumn6.xcell1.q)=0 v(xdut.xarray1.xcolumn6.xcell1.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn7.xcell1.q)={vdd} v(xdut.xarray1.xcolumn7.xcell1.qb)=0
-.ic v(xdut.xarray0.xcolumn0.xcell2.q)={vdd} v(xdut.xarray0.xcolumn0.xcell2.qb)=0
-.ic v(xdut.xarray0.xcolumn1.xcell2.q)=0 v(xdut.xarray0.xcolumn1.xcell2.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn2.xcell2.q)={vdd} v(xdut.xarray0.xcolumn2.xcell2.qb)=0
-.ic v(xdut.xarray0.xcolumn3.xcell2.q)=0 v(xdut.xarray0.xcolumn3.xcell2.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn4.xcell2.q)={vdd} v(xdut.xarray0.xcolumn4.xcell2.qb)=0
-.ic v(xdut.xarray0.xcolumn5.xcell2.q)=0 v(xdut.xarray0.xcolumn5.xcell2.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn6.xcell2.q)={vdd} v(xdut.xarray0.xcolumn6.xcell2.qb)=0
-.ic v(xdut.xarray0.xcolumn7.xcell2.q)=0 v(xdut.xarray0.xcolumn7.xcell2.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn0.xcell2.q)={vdd} v(xdut.xarray1.xcolumn0.xcell2.qb)=0
-.ic v(xdut.xarray1.xcolumn1.xcell2.q)=0 v(xdut.xarray1.xcolumn1.xcell2.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn2.xcell2.q)={vdd} v(xdut.xarray1.xcolumn2.xcell2.qb)=0
-.ic v(xdut.xarray1.xcolumn3.xcell2.q)=0 v(xdut.xarray1.xcolumn3.xcell2.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn4.xcell2.q)={vdd} v(xdut.xarray1.xcolumn4.xcell2.qb)=0
-.ic v(xdut.xarray1.xcolumn5.xcell2.q)=0 v(xdut.xarray1.xcolumn5.xcell2.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn6.xcell2.q)={vdd} v(xdut.xarray1.xcolumn6.xcell2.qb)=0
-.ic v(xdut.xarray1.xcolumn7.xcell2.q)=0 v(xdut.xarray1.xcolumn7.xcell2.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn0.xcell3.q)=0 v(xdut.xarray0.xcolumn0.xcell3.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn1.xcell3.q)={vdd} v(xdut.xarray0.xcolumn1.xcell3.qb)=0
-.ic v(xdut.xarray0.xcolumn2.xcell3.q)=0 v(xdut.xarray0.xcolumn2.xcell3.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn3.xcell3.q)={vdd} v(xdut.xarray0.xcolumn3.xcell3.qb)=0
-.ic v(xdut.xarray0.xcolumn4.xcell3.q)=0 v(xdut.xarray0.xcolumn4.xcell3.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn5.xcell3.q)={vdd} v(xdut.xarray0.xcolumn5.xcell3.qb)=0
-.ic v(xdut.xarray0.xcolumn6.xcell3.q)=0 v(xdut.xarray0.xcolumn6.xcell3.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn7.xcell3.q)={vdd} v(xdut.xarray0.xcolumn7.xcell3.qb)=0
-.ic v(xdut.xarray1.xcolumn0.xcell3.q)=0 v(xdut.xarray1.xcolumn0.xcell3.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn1.xcell3.q)={vdd} v(xdut.xarray1.xcolumn1.xcell3.qb)=0
-.ic v(xdut.xarray1.xcolumn2.xcell3.q)=0 v(xdut.xarray1.xcolumn2.xcell3.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn3.xcell3.q)={vdd} v(xdut.xarray1.xcolumn3.xcell3.qb)=0
-.ic v(xdut.xarray1.xcolumn4.xcell3.q)=0 v(xdut.xarray1.xcolumn4.xcell3.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn5.xcell3.q)={vdd} v(xdut.xarray1.xcolumn5.xcell3.qb)=0
-.ic v(xdut.xarray1.xcolumn6.xcell3.q)=0 v(xdut.xarray1.xcolumn6.xcell3.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn7.xcell3.q)={vdd} v(xdut.xarray1.xcolumn7.xcell3.qb)=0
-.ic v(xdut.xarray0.xcolumn0.xcell4.q)={vdd} v(xdut.xarray0.xcolumn0.xcell4.qb)=0
-.ic v(xdut.xarray0.xcolumn1.xcell4.q)=0 v(xdut.xarray0.xcolumn1.xcell4.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn2.xcell4.q)={vdd} v(xdut.xarray0.xcolumn2.xcell4.qb)=0
-.ic v(xdut.xarray0.xcolumn3.xcell4.q)=0 v(xdut.xarray0.xcolumn3.xcell4.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn4.xcell4.q)={vdd} v(xdut.xarray0.xcolumn4.xcell4.qb)=0
-.ic v(xdut.xarray0.xcolumn5.xcell4.q)=0 v(xdut.xarray0.xcolumn5.xcell4.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn6.xcell4.q)={vdd} v(xdut.xarray0.xcolumn6.xcell4.qb)=0
-.ic v(xdut.xarray0.xcolumn7.xcell4.q)=0 v(xdut.xarray0.xcolumn7.xcell4.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn0.xcell4.q)={vdd} v(xdut.xarray1.xcolumn0.xcell4.qb)=0
-.ic v(xdut.xarray1.xcolumn1.xcell4.q)=0 v(xdut.xarray1.xcolumn1.xcell4.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn2.xcell4.q)={vdd} v(xdut.xarray1.xcolumn2.xcell4.qb)=0
-.ic v(xdut.xarray1.xcolumn3.xcell4.q)=0 v(xdut.xarray1.xcolumn3.xcell4.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn4.xcell4.q)={vdd} v(xdut.xarray1.xcolumn4.xcell4.qb)=0
-.ic v(xdut.xarray1.xcolumn5.xcell4.q)=0 v(xdut.xarray1.xcolumn5.xcell4.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn6.xcell4.q)={vdd} v(xdut.xarray1.xcolumn6.xcell4.qb)=0
-.ic v(xdut.xarray1.xcolumn7.xcell4.q)=0 v(xdut.xarray1.xcolumn7.xcell4.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn0.xcell5.q)=0 v(xdut.xarray0.xcolumn0.xcell5.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn1.xcell5.q)={vdd} v(xdut.xarray0.xcolumn1.xcell5.qb)=0
-.ic v(xdut.xarray0.xcolumn2.xcell5.q)=0 v(xdut.xarray0.xcolumn2.xcell5.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn3.xcell5.q)={vdd} v(xdut.xarray0.xcolumn3.xcell5.qb)=0
-.ic v(xdut.xarray0.xcolumn4.xcell5.q)=0 v(xdut.xarray0.xcolumn4.xcell5.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn5.xcell5.q)={vdd} v(xdut.xarray0.xcolumn5.xcell5.qb)=0
-.ic v(xdut.xarray0.xcolumn6.xcell5.q)=0 v(xdut.xarray0.xcolumn6.xcell5.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn7.xcell5.q)={vdd} v(xdut.xarray0.xcolumn7.xcell5.qb)=0
-.ic v(xdut.xarray1.xcolumn0.xcell5.q)=0 v(xdut.xarray1.xcolumn0.xcell5.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn1.xcell5.q)={vdd} v(xdut.xarray1.xcolumn1.xcell5.qb)=0
-.ic v(xdut.xarray1.xcolumn2.xcell5.q)=0 v(xdut.xarray1.xcolumn2.xcell5.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn3.xcell5.q)={vdd} v(xdut.xarray1.xcolumn3.xcell5.qb)=0
-.ic v(xdut.xarray1.xcolumn4.xcell5.q)=0 v(xdut.xarray1.xcolumn4.xcell5.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn5.xcell5.q)={vdd} v(xdut.xarray1.xcolumn5.xcell5.qb)=0
-.ic v(xdut.xarray1.xcolumn6.xcell5.q)=0 v(xdut.xarray1.xcolumn6.xcell5.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn7.xcell5.q)={vdd} v(xdut.xarray1.xcolumn7.xcell5.qb)=0
-.ic v(xdut.xarray0.xcolumn0.xcell6.q)={vdd} v(xdut.xarray0.xcolumn0.xcell6.qb)=0
-.ic v(xdut.xarray0.xcolumn1.xcell6.q)=0 v(xdut.xarray0.xcolumn1.xcell6.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn2.xcell6.q)={vdd} v(xdut.xarray0.xcolumn2.xcell6.qb)=0
-.ic v(xdut.xarray0.xcolumn3.xcell6.q)=0 v(xdut.xarray0.xcolumn3.xcell6.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn4.xcell6.q)={vdd} v(xdut.xarray0.xcolumn4.xcell6.qb)=0
-.ic v(xdut.xarray0.xcolumn5.xcell6.q)=0 v(xdut.xarray0.xcolumn5.xcell6.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn6.xcell6.q)={vdd} v(xdut.xarray0.xcolumn6.xcell6.qb)=0
-.ic v(xdut.xarray0.xcolumn7.xcell6.q)=0 v(xdut.xarray0.xcolumn7.xcell6.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn0.xcell6.q)={vdd} v(xdut.xarray1.xcolumn0.xcell6.qb)=0
-.ic v(xdut.xarray1.xcolumn1.xcell6.q)=0 v(xdut.xarray1.xcolumn1.xcell6.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn2.xcell6.q)={vdd} v(xdut.xarray1.xcolumn2.xcell6.qb)=0
-.ic v(xdut.xarray1.xcolumn3.xcell6.q)=0 v(xdut.xarray1.xcolumn3.xcell6.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn4.xcell6.q)={vdd} v(xdut.xarray1.xcolumn4.xcell6.qb)=0
-.ic v(xdut.xarray1.xcolumn5.xcell6.q)=0 v(xdut.xarray1.xcolumn5.xcell6.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn6.xcell6.q)={vdd} v(xdut.xarray1.xcolumn6.xcell6.qb)=0
-.ic v(xdut.xarray1.xcolumn7.xcell6.q)=0 v(xdut.xarray1.xcolumn7.xcell6.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn0.xcell7.q)=0 v(xdut.xarray0.xcolumn0.xcell7.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn1.xcell7.q)={vdd} v(xdut.xarray0.xcolumn1.xcell7.qb)=0
-.ic v(xdut.xarray0.xcolumn2.xcell7.q)=0 v(xdut.xarray0.xcolumn2.xcell7.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn3.xcell7.q)={vdd} v(xdut.xarray0.xcolumn3.xcell7.qb)=0
-.ic v(xdut.xarray0.xcolumn4.xcell7.q)=0 v(xdut.xarray0.xcolumn4.xcell7.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn5.xcell7.q)={vdd} v(xdut.xarray0.xcolumn5.xcell7.qb)=0
-.ic v(xdut.xarray0.xcolumn6.xcell7.q)=0 v(xdut.xarray0.xcolumn6.xcell7.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn7.xcell7.q)={vdd} v(xdut.xarray0.xcolumn7.xcell7.qb)=0
-.ic v(xdut.xarray1.xcolumn0.xcell7.q)=0 v(xdut.xarray1.xcolumn0.xcell7.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn1.xcell7.q)={vdd} v(xdut.xarray1.xcolumn1.xcell7.qb)=0
-.ic v(xdut.xarray1.xcolumn2.xcell7.q)=0 v(xdut.xarray1.xcolumn2.xcell7.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn3.xcell7.q)={vdd} v(xdut.xarray1.xcolumn3.xcell7.qb)=0
-.ic v(xdut.xarray1.xcolumn4.xcell7.q)=0 v(xdut.xarray1.xcolumn4.xcell7.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn5.xcell7.q)={vdd} v(xdut.xarray1.xcolumn5.xcell7.qb)=0
-.ic v(xdut.xarray1.xcolumn6.xcell7.q)=0 v(xdut.xarray1.xcolumn6.xcell7.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn7.xcell7.q)={vdd} v(xdut.xarray1.xcolumn7.xcell7.qb)=0
-.ic v(xdut.xarray0.xcolumn0.xcell8.q)={vdd} v(xdut.xarray0.xcolumn0.xcell8.qb)=0
-.ic v(xdut.xarray0.xcolumn1.xcell8.q)=0 v(xdut.xarray0.xcolumn1.xcell8.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn2.xcell8.q)={vdd} v(xdut.xarray0.xcolumn2.xcell8.qb)=0
-.ic v(xdut.xarray0.xcolumn3.xcell8.q)=0 v(xdut.xarray0.xcolumn3.xcell8.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn4.xcell8.q)={vdd} v(xdut.xarray0.xcolumn4.xcell8.qb)=0
-.ic v(xdut.xarray0.xcolumn5.xcell8.q)=0 v(xdut.xarray0.xcolumn5.xcell8.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn6.xcell8.q)={vdd} v(xdut.xarray0.xcolumn6.xcell8.qb)=0
-.ic v(xdut.xarray0.xcolumn7.xcell8.q)=0 v(xdut.xarray0.xcolumn7.xcell8.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn0.xcell8.q)={vdd} v(xdut.xarray1.xcolumn0.xcell8.qb)=0
-.ic v(xdut.xarray1.xcolumn1.xcell8.q)=0 v(xdut.xarray1.xcolumn1.xcell8.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn2.xcell8.q)={vdd} v(xdut.xarray1.xcolumn2.xcell8.qb)=0
-.ic v(xdut.xarray1.xcolumn3.xcell8.q)=0 v(xdut.xarray1.xcolumn3.xcell8.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn4.xcell8.q)={vdd} v(xdut.xarray1.xcolumn4.xcell8.qb)=0
-.ic v(xdut.xarray1.xcolumn5.xcell8.q)=0 v(xdut.xarray1.xcolumn5.xcell8.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn6.xcell8.q)={vdd} v(xdut.xarray1.xcolumn6.xcell8.qb)=0
-.ic v(xdut.xarray1.xcolumn7.xcell8.q)=0 v(xdut.xarray1.xcolumn7.xcell8.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn0.xcell9.q)=0 v(xdut.xarray0.xcolumn0.xcell9.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn1.xcell9.q)={vdd} v(xdut.xarray0.xcolumn1.xcell9.qb)=0
-.ic v(xdut.xarray0.xcolumn2.xcell9.q)=0 v(xdut.xarray0.xcolumn2.xcell9.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn3.xcell9.q)={vdd} v(xdut.xarray0.xcolumn3.xcell9.qb)=0
-.ic v(xdut.xarray0.xcolumn4.xcell9.q)=0 v(xdut.xarray0.xcolumn4.xcell9.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn5.xcell9.q)={vdd} v(xdut.xarray0.xcolumn5.xcell9.qb)=0
-.ic v(xdut.xarray0.xcolumn6.xcell9.q)=0 v(xdut.xarray0.xcolumn6.xcell9.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn7.xcell9.q)={vdd} v(xdut.xarray0.xcolumn7.xcell9.qb)=0
-.ic v(xdut.xarray1.xcolumn0.xcell9.q)=0 v(xdut.xarray1.xcolumn0.xcell9.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn1.xcell9.q)={vdd} v(xdut.xarray1.xcolumn1.xcell9.qb)=0
-.ic v(xdut.xarray1.xcolumn2.xcell9.q)=0 v(xdut.xarray1.xcolumn2.xcell9.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn3.xcell9.q)={vdd} v(xdut.xarray1.xcolumn3.xcell9.qb)=0
-.ic v(xdut.xarray1.xcolumn4.xcell9.q)=0 v(xdut.xarray1.xcolumn4.xcell9.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn5.xcell9.q)={vdd} v(xdut.xarray1.xcolumn5.xcell9.qb)=0
-.ic v(xdut.xarray1.xcolumn6.xcell9.q)=0 v(xdut.xarray1.xcolumn6.xcell9.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn7.xcell9.q)={vdd} v(xdut.xarray1.xcolumn7.xcell9.qb)=0
-.ic v(xdut.xarray0.xcolumn0.xcell10.q)={vdd} v(xdut.xarray0.xcolumn0.xcell10.qb)=0
-.ic v(xdut.xarray0.xcolumn1.xcell10.q)=0 v(xdut.xarray0.xcolumn1.xcell10.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn2.xcell10.q)={vdd} v(xdut.xarray0.xcolumn2.xcell10.qb)=0
-.ic v(xdut.xarray0.xcolumn3.xcell10.q)=0 v(xdut.xarray0.xcolumn3.xcell10.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn4.xcell10.q)={vdd} v(xdut.xarray0.xcolumn4.xcell10.qb)=0
-.ic v(xdut.xarray0.xcolumn5.xcell10.q)=0 v(xdut.xarray0.xcolumn5.xcell10.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn6.xcell10.q)={vdd} v(xdut.xarray0.xcolumn6.xcell10.qb)=0
-.ic v(xdut.xarray0.xcolumn7.xcell10.q)=0 v(xdut.xarray0.xcolumn7.xcell10.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn0.xcell10.q)={vdd} v(xdut.xarray1.xcolumn0.xcell10.qb)=0
-.ic v(xdut.xarray1.xcolumn1.xcell10.q)=0 v(xdut.xarray1.xcolumn1.xcell10.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn2.xcell10.q)={vdd} v(xdut.xarray1.xcolumn2.xcell10.qb)=0
-.ic v(xdut.xarray1.xcolumn3.xcell10.q)=0 v(xdut.xarray1.xcolumn3.xcell10.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn4.xcell10.q)={vdd} v(xdut.xarray1.xcolumn4.xcell10.qb)=0
-.ic v(xdut.xarray1.xcolumn5.xcell10.q)=0 v(xdut.xarray1.xcolumn5.xcell10.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn6.xcell10.q)={vdd} v(xdut.xarray1.xcolumn6.xcell10.qb)=0
-.ic v(xdut.xarray1.xcolumn7.xcell10.q)=0 v(xdut.xarray1.xcolumn7.xcell10.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn0.xcell11.q)=0 v(xdut.xarray0.xcolumn0.xcell11.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn1.xcell11.q)={vdd} v(xdut.xarray0.xcolumn1.xcell11.qb)=0
-.ic v(xdut.xarray0.xcolumn2.xcell11.q)=0 v(xdut.xarray0.xcolumn2.xcell11.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn3.xcell11.q)={vdd} v(xdut.xarray0.xcolumn3.xcell11.qb)=0
-.ic v(xdut.xarray0.xcolumn4.xcell11.q)=0 v(xdut.xarray0.xcolumn4.xcell11.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn5.xcell11.q)={vdd} v(xdut.xarray0.xcolumn5.xcell11.qb)=0
-.ic v(xdut.xarray0.xcolumn6.xcell11.q)=0 v(xdut.xarray0.xcolumn6.xcell11.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn7.xcell11.q)={vdd} v(xdut.xarray0.xcolumn7.xcell11.qb)=0
-.ic v(xdut.xarray1.xcolumn0.xcell11.q)=0 v(xdut.xarray1.xcolumn0.xcell11.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn1.xcell11.q)={vdd} v(xdut.xarray1.xcolumn1.xcell11.qb)=0
-.ic v(xdut.xarray1.xcolumn2.xcell11.q)=0 v(xdut.xarray1.xcolumn2.xcell11.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn3.xcell11.q)={vdd} v(xdut.xarray1.xcolumn3.xcell11.qb)=0
-.ic v(xdut.xarray1.xcolumn4.xcell11.q)=0 v(xdut.xarray1.xcolumn4.xcell11.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn5.xcell11.q)={vdd} v(xdut.xarray1.xcolumn5.xcell11.qb)=0
-.ic v(xdut.xarray1.xcolumn6.xcell11.q)=0 v(xdut.xarray1.xcolumn6.xcell11.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn7.xcell11.q)={vdd} v(xdut.xarray1.xcolumn7.xcell11.qb)=0
-.ic v(xdut.xarray0.xcolumn0.xcell12.q)={vdd} v(xdut.xarray0.xcolumn0.xcell12.qb)=0
-.ic v(xdut.xarray0.xcolumn1.xcell12.q)=0 v(xdut.xarray0.xcolumn1.xcell12.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn2.xcell12.q)={vdd} v(xdut.xarray0.xcolumn2.xcell12.qb)=0
-.ic v(xdut.xarray0.xcolumn3.xcell12.q)=0 v(xdut.xarray0.xcolumn3.xcell12.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn4.xcell12.q)={vdd} v(xdut.xarray0.xcolumn4.xcell12.qb)=0
-.ic v(xdut.xarray0.xcolumn5.xcell12.q)=0 v(xdut.xarray0.xcolumn5.xcell12.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn6.xcell12.q)={vdd} v(xdut.xarray0.xcolumn6.xcell12.qb)=0
-.ic v(xdut.xarray0.xcolumn7.xcell12.q)=0 v(xdut.xarray0.xcolumn7.xcell12.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn0.xcell12.q)={vdd} v(xdut.xarray1.xcolumn0.xcell12.qb)=0
-.ic v(xdut.xarray1.xcolumn1.xcell12.q)=0 v(xdut.xarray1.xcolumn1.xcell12.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn2.xcell12.q)={vdd} v(xdut.xarray1.xcolumn2.xcell12.qb)=0
-.ic v(xdut.xarray1.xcolumn3.xcell12.q)=0 v(xdut.xarray1.xcolumn3.xcell12.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn4.xcell12.q)={vdd} v(xdut.xarray1.xcolumn4.xcell12.qb)=0
-.ic v(xdut.xarray1.xcolumn5.xcell12.q)=0 v(xdut.xarray1.xcolumn5.xcell12.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn6.xcell12.q)={vdd} v(xdut.xarray1.xcolumn6.xcell12.qb)=0
-.ic v(xdut.xarray1.xcolumn7.xcell12.q)=0 v(xdut.xarray1.xcolumn7.xcell12.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn0.xcell13.q)=0 v(xdut.xarray0.xcolumn0.xcell13.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn1.xcell13.q)={vdd} v(xdut.xarray0.xcolumn1.xcell13.qb)=0
-.ic v(xdut.xarray0.xcolumn2.xcell13.q)=0 v(xdut.xarray0.xcolumn2.xcell13.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn3.xcell13.q)={vdd} v(xdut.xarray0.xcolumn3.xcell13.qb)=0
-.ic v(xdut.xarray0.xcolumn4.xcell13.q)=0 v(xdut.xarray0.xcolumn4.xcell13.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn5.xcell13.q)={vdd} v(xdut.xarray0.xcolumn5.xcell13.qb)=0
-.ic v(xdut.xarray0.xcolumn6.xcell13.q)=0 v(xdut.xarray0.xcolumn6.xcell13.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn7.xcell13.q)={vdd} v(xdut.xarray0.xcolumn7.xcell13.qb)=0
-.ic v(xdut.xarray1.xcolumn0.xcell13.q)=0 v(xdut.xarray1.xcolumn0.xcell13.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn1.xcell13.q)={vdd} v(xdut.xarray1.xcolumn1.xcell13.qb)=0
-.ic v(xdut.xarray1.xcolumn2.xcell13.q)=0 v(xdut.xarray1.xcolumn2.xcell13.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn3.xcell13.q)={vdd} v(xdut.xarray1.xcolumn3.xcell13.qb)=0
-.ic v(xdut.xarray1.xcolumn4.xcell13.q)=0 v(xdut.xarray1.xcolumn4.xcell13.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn5.xcell13.q)={vdd} v(xdut.xarray1.xcolumn5.xcell13.qb)=0
-.ic v(xdut.xarray1.xcolumn6.xcell13.q)=0 v(xdut.xarray1.xcolumn6.xcell13.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn7.xcell13.q)={vdd} v(xdut.xarray1.xcolumn7.xcell13.qb)=0
-.ic v(xdut.xarray0.xcolumn0.xcell14.q)={vdd} v(xdut.xarray0.xcolumn0.xcell14.qb)=0
-.ic v(xdut.xarray0.xcolumn1.xcell14.q)=0 v(xdut.xarray0.xcolumn1.xcell14.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn2.xcell14.q)={vdd} v(xdut.xarray0.xcolumn2.xcell14.qb)=0
-.ic v(xdut.xarray0.xcolumn3.xcell14.q)=0 v(xdut.xarray0.xcolumn3.xcell14.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn4.xcell14.q)={vdd} v(xdut.xarray0.xcolumn4.xcell14.qb)=0
-.ic v(xdut.xarray0.xcolumn5.xcell14.q)=0 v(xdut.xarray0.xcolumn5.xcell14.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn6.xcell14.q)={vdd} v(xdut.xarray0.xcolumn6.xcell14.qb)=0
-.ic v(xdut.xarray0.xcolumn7.xcell14.q)=0 v(xdut.xarray0.xcolumn7.xcell14.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn0.xcell14.q)={vdd} v(xdut.xarray1.xcolumn0.xcell14.qb)=0
-.ic v(xdut.xarray1.xcolumn1.xcell14.q)=0 v(xdut.xarray1.xcolumn1.xcell14.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn2.xcell14.q)={vdd} v(xdut.xarray1.xcolumn2.xcell14.qb)=0
-.ic v(xdut.xarray1.xcolumn3.xcell14.q)=0 v(xdut.xarray1.xcolumn3.xcell14.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn4.xcell14.q)={vdd} v(xdut.xarray1.xcolumn4.xcell14.qb)=0
-.ic v(xdut.xarray1.xcolumn5.xcell14.q)=0 v(xdut.xarray1.xcolumn5.xcell14.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn6.xcell14.q)={vdd} v(xdut.xarray1.xcolumn6.xcell14.qb)=0
-.ic v(xdut.xarray1.xcolumn7.xcell14.q)=0 v(xdut.xarray1.xcolumn7.xcell14.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn0.xcell15.q)=0 v(xdut.xarray0.xcolumn0.xcell15.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn1.xcell15.q)={vdd} v(xdut.xarray0.xcolumn1.xcell15.qb)=0
-.ic v(xdut.xarray0.xcolumn2.xcell15.q)=0 v(xdut.xarray0.xcolumn2.xcell15.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn3.xcell15.q)={vdd} v(xdut.xarray0.xcolumn3.xcell15.qb)=0
-.ic v(xdut.xarray0.xcolumn4.xcell15.q)=0 v(xdut.xarray0.xcolumn4.xcell15.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn5.xcell15.q)={vdd} v(xdut.xarray0.xcolumn5.xcell15.qb)=0
-.ic v(xdut.xarray0.xcolumn6.xcell15.q)=0 v(xdut.xarray0.xcolumn6.xcell15.qb)={vdd}
-.ic v(xdut.xarray0.xcolumn7.xcell15.q)={vdd} v(xdut.xarray0.xcolumn7.xcell15.qb)=0
-.ic v(xdut.xarray1.xcolumn0.xcell15.q)=0 v(xdut.xarray1.xcolumn0.xcell15.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn1.xcell15.q)={vdd} v(xdut.xarray1.xcolumn1.xcell15.qb)=0
-.ic v(xdut.xarray1.xcolumn2.xcell15.q)=0 v(xdut.xarray1.xcolumn2.xcell15.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn3.xcell15.q)={vdd} v(xdut.xarray1.xcolumn3.xcell15.qb)=0
-.ic v(xdut.xarray1.xcolumn4.xcell15.q)=0 v(xdut.xarray1.xcolumn4.xcell15.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn5.xcell15.q)={vdd} v(xdut.xarray1.xcolumn5.xcell15.qb)=0
-.ic v(xdut.xarray1.xcolumn6.xcell15.q)=0 v(xdut.xarray1.xcolumn6.xcell15.qb)={vdd}
-.ic v(xdut.xarray1.xcolumn7.xcell15.q)={vdd} v(xdut.xarray1.xcolumn7.xcell15.qb)=0
+.ic v(xdut.xarray0.xcolumn0.xcell0_q)={vdd} v(xdut.xarray0.xcolumn0.xcell0_qb)=0
+.ic v(xdut.xarray0.xcolumn1.xcell0_q)=0 v(xdut.xarray0.xcolumn1.xcell0_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn2.xcell0_q)={vdd} v(xdut.xarray0.xcolumn2.xcell0_qb)=0
+.ic v(xdut.xarray0.xcolumn3.xcell0_q)=0 v(xdut.xarray0.xcolumn3.xcell0_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn4.xcell0_q)={vdd} v(xdut.xarray0.xcolumn4.xcell0_qb)=0
+.ic v(xdut.xarray0.xcolumn5.xcell0_q)=0 v(xdut.xarray0.xcolumn5.xcell0_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn6.xcell0_q)={vdd} v(xdut.xarray0.xcolumn6.xcell0_qb)=0
+.ic v(xdut.xarray0.xcolumn7.xcell0_q)=0 v(xdut.xarray0.xcolumn7.xcell0_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn0.xcell0_q)={vdd} v(xdut.xarray1.xcolumn0.xcell0_qb)=0
+.ic v(xdut.xarray1.xcolumn1.xcell0_q)=0 v(xdut.xarray1.xcolumn1.xcell0_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn2.xcell0_q)={vdd} v(xdut.xarray1.xcolumn2.xcell0_qb)=0
+.ic v(xdut.xarray1.xcolumn3.xcell0_q)=0 v(xdut.xarray1.xcolumn3.xcell0_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn4.xcell0_q)={vdd} v(xdut.xarray1.xcolumn4.xcell0_qb)=0
+.ic v(xdut.xarray1.xcolumn5.xcell0_q)=0 v(xdut.xarray1.xcolumn5.xcell0_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn6.xcell0_q)={vdd} v(xdut.xarray1.xcolumn6.xcell0_qb)=0
+.ic v(xdut.xarray1.xcolumn7.xcell0_q)=0 v(xdut.xarray1.xcolumn7.xcell0_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn0.xcell1_q)=0 v(xdut.xarray0.xcolumn0.xcell1_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn1.xcell1_q)={vdd} v(xdut.xarray0.xcolumn1.xcell1_qb)=0
+.ic v(xdut.xarray0.xcolumn2.xcell1_q)=0 v(xdut.xarray0.xcolumn2.xcell1_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn3.xcell1_q)={vdd} v(xdut.xarray0.xcolumn3.xcell1_qb)=0
+.ic v(xdut.xarray0.xcolumn4.xcell1_q)=0 v(xdut.xarray0.xcolumn4.xcell1_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn5.xcell1_q)={vdd} v(xdut.xarray0.xcolumn5.xcell1_qb)=0
+.ic v(xdut.xarray0.xcolumn6.xcell1_q)=0 v(xdut.xarray0.xcolumn6.xcell1_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn7.xcell1_q)={vdd} v(xdut.xarray0.xcolumn7.xcell1_qb)=0
+.ic v(xdut.xarray1.xcolumn0.xcell1_q)=0 v(xdut.xarray1.xcolumn0.xcell1_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn1.xcell1_q)={vdd} v(xdut.xarray1.xcolumn1.xcell1_qb)=0
+.ic v(xdut.xarray1.xcolumn2.xcell1_q)=0 v(xdut.xarray1.xcolumn2.xcell1_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn3.xcell1_q)={vdd} v(xdut.xarray1.xcolumn3.xcell1_qb)=0
+.ic v(xdut.xarray1.xcolumn4.xcell1_q)=0 v(xdut.xarray1.xcolumn4.xcell1_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn5.xcell1_q)={vdd} v(xdut.xarray1.xcolumn5.xcell1_qb)=0
+.ic v(xdut.xarray1.xcolumn6.xcell1_q)=0 v(xdut.xarray1.xcolumn6.xcell1_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn7.xcell1_q)={vdd} v(xdut.xarray1.xcolumn7.xcell1_qb)=0
+.ic v(xdut.xarray0.xcolumn0.xcell2_q)={vdd} v(xdut.xarray0.xcolumn0.xcell2_qb)=0
+.ic v(xdut.xarray0.xcolumn1.xcell2_q)=0 v(xdut.xarray0.xcolumn1.xcell2_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn2.xcell2_q)={vdd} v(xdut.xarray0.xcolumn2.xcell2_qb)=0
+.ic v(xdut.xarray0.xcolumn3.xcell2_q)=0 v(xdut.xarray0.xcolumn3.xcell2_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn4.xcell2_q)={vdd} v(xdut.xarray0.xcolumn4.xcell2_qb)=0
+.ic v(xdut.xarray0.xcolumn5.xcell2_q)=0 v(xdut.xarray0.xcolumn5.xcell2_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn6.xcell2_q)={vdd} v(xdut.xarray0.xcolumn6.xcell2_qb)=0
+.ic v(xdut.xarray0.xcolumn7.xcell2_q)=0 v(xdut.xarray0.xcolumn7.xcell2_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn0.xcell2_q)={vdd} v(xdut.xarray1.xcolumn0.xcell2_qb)=0
+.ic v(xdut.xarray1.xcolumn1.xcell2_q)=0 v(xdut.xarray1.xcolumn1.xcell2_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn2.xcell2_q)={vdd} v(xdut.xarray1.xcolumn2.xcell2_qb)=0
+.ic v(xdut.xarray1.xcolumn3.xcell2_q)=0 v(xdut.xarray1.xcolumn3.xcell2_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn4.xcell2_q)={vdd} v(xdut.xarray1.xcolumn4.xcell2_qb)=0
+.ic v(xdut.xarray1.xcolumn5.xcell2_q)=0 v(xdut.xarray1.xcolumn5.xcell2_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn6.xcell2_q)={vdd} v(xdut.xarray1.xcolumn6.xcell2_qb)=0
+.ic v(xdut.xarray1.xcolumn7.xcell2_q)=0 v(xdut.xarray1.xcolumn7.xcell2_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn0.xcell3_q)=0 v(xdut.xarray0.xcolumn0.xcell3_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn1.xcell3_q)={vdd} v(xdut.xarray0.xcolumn1.xcell3_qb)=0
+.ic v(xdut.xarray0.xcolumn2.xcell3_q)=0 v(xdut.xarray0.xcolumn2.xcell3_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn3.xcell3_q)={vdd} v(xdut.xarray0.xcolumn3.xcell3_qb)=0
+.ic v(xdut.xarray0.xcolumn4.xcell3_q)=0 v(xdut.xarray0.xcolumn4.xcell3_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn5.xcell3_q)={vdd} v(xdut.xarray0.xcolumn5.xcell3_qb)=0
+.ic v(xdut.xarray0.xcolumn6.xcell3_q)=0 v(xdut.xarray0.xcolumn6.xcell3_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn7.xcell3_q)={vdd} v(xdut.xarray0.xcolumn7.xcell3_qb)=0
+.ic v(xdut.xarray1.xcolumn0.xcell3_q)=0 v(xdut.xarray1.xcolumn0.xcell3_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn1.xcell3_q)={vdd} v(xdut.xarray1.xcolumn1.xcell3_qb)=0
+.ic v(xdut.xarray1.xcolumn2.xcell3_q)=0 v(xdut.xarray1.xcolumn2.xcell3_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn3.xcell3_q)={vdd} v(xdut.xarray1.xcolumn3.xcell3_qb)=0
+.ic v(xdut.xarray1.xcolumn4.xcell3_q)=0 v(xdut.xarray1.xcolumn4.xcell3_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn5.xcell3_q)={vdd} v(xdut.xarray1.xcolumn5.xcell3_qb)=0
+.ic v(xdut.xarray1.xcolumn6.xcell3_q)=0 v(xdut.xarray1.xcolumn6.xcell3_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn7.xcell3_q)={vdd} v(xdut.xarray1.xcolumn7.xcell3_qb)=0
+.ic v(xdut.xarray0.xcolumn0.xcell4_q)={vdd} v(xdut.xarray0.xcolumn0.xcell4_qb)=0
+.ic v(xdut.xarray0.xcolumn1.xcell4_q)=0 v(xdut.xarray0.xcolumn1.xcell4_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn2.xcell4_q)={vdd} v(xdut.xarray0.xcolumn2.xcell4_qb)=0
+.ic v(xdut.xarray0.xcolumn3.xcell4_q)=0 v(xdut.xarray0.xcolumn3.xcell4_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn4.xcell4_q)={vdd} v(xdut.xarray0.xcolumn4.xcell4_qb)=0
+.ic v(xdut.xarray0.xcolumn5.xcell4_q)=0 v(xdut.xarray0.xcolumn5.xcell4_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn6.xcell4_q)={vdd} v(xdut.xarray0.xcolumn6.xcell4_qb)=0
+.ic v(xdut.xarray0.xcolumn7.xcell4_q)=0 v(xdut.xarray0.xcolumn7.xcell4_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn0.xcell4_q)={vdd} v(xdut.xarray1.xcolumn0.xcell4_qb)=0
+.ic v(xdut.xarray1.xcolumn1.xcell4_q)=0 v(xdut.xarray1.xcolumn1.xcell4_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn2.xcell4_q)={vdd} v(xdut.xarray1.xcolumn2.xcell4_qb)=0
+.ic v(xdut.xarray1.xcolumn3.xcell4_q)=0 v(xdut.xarray1.xcolumn3.xcell4_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn4.xcell4_q)={vdd} v(xdut.xarray1.xcolumn4.xcell4_qb)=0
+.ic v(xdut.xarray1.xcolumn5.xcell4_q)=0 v(xdut.xarray1.xcolumn5.xcell4_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn6.xcell4_q)={vdd} v(xdut.xarray1.xcolumn6.xcell4_qb)=0
+.ic v(xdut.xarray1.xcolumn7.xcell4_q)=0 v(xdut.xarray1.xcolumn7.xcell4_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn0.xcell5_q)=0 v(xdut.xarray0.xcolumn0.xcell5_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn1.xcell5_q)={vdd} v(xdut.xarray0.xcolumn1.xcell5_qb)=0
+.ic v(xdut.xarray0.xcolumn2.xcell5_q)=0 v(xdut.xarray0.xcolumn2.xcell5_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn3.xcell5_q)={vdd} v(xdut.xarray0.xcolumn3.xcell5_qb)=0
+.ic v(xdut.xarray0.xcolumn4.xcell5_q)=0 v(xdut.xarray0.xcolumn4.xcell5_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn5.xcell5_q)={vdd} v(xdut.xarray0.xcolumn5.xcell5_qb)=0
+.ic v(xdut.xarray0.xcolumn6.xcell5_q)=0 v(xdut.xarray0.xcolumn6.xcell5_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn7.xcell5_q)={vdd} v(xdut.xarray0.xcolumn7.xcell5_qb)=0
+.ic v(xdut.xarray1.xcolumn0.xcell5_q)=0 v(xdut.xarray1.xcolumn0.xcell5_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn1.xcell5_q)={vdd} v(xdut.xarray1.xcolumn1.xcell5_qb)=0
+.ic v(xdut.xarray1.xcolumn2.xcell5_q)=0 v(xdut.xarray1.xcolumn2.xcell5_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn3.xcell5_q)={vdd} v(xdut.xarray1.xcolumn3.xcell5_qb)=0
+.ic v(xdut.xarray1.xcolumn4.xcell5_q)=0 v(xdut.xarray1.xcolumn4.xcell5_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn5.xcell5_q)={vdd} v(xdut.xarray1.xcolumn5.xcell5_qb)=0
+.ic v(xdut.xarray1.xcolumn6.xcell5_q)=0 v(xdut.xarray1.xcolumn6.xcell5_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn7.xcell5_q)={vdd} v(xdut.xarray1.xcolumn7.xcell5_qb)=0
+.ic v(xdut.xarray0.xcolumn0.xcell6_q)={vdd} v(xdut.xarray0.xcolumn0.xcell6_qb)=0
+.ic v(xdut.xarray0.xcolumn1.xcell6_q)=0 v(xdut.xarray0.xcolumn1.xcell6_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn2.xcell6_q)={vdd} v(xdut.xarray0.xcolumn2.xcell6_qb)=0
+.ic v(xdut.xarray0.xcolumn3.xcell6_q)=0 v(xdut.xarray0.xcolumn3.xcell6_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn4.xcell6_q)={vdd} v(xdut.xarray0.xcolumn4.xcell6_qb)=0
+.ic v(xdut.xarray0.xcolumn5.xcell6_q)=0 v(xdut.xarray0.xcolumn5.xcell6_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn6.xcell6_q)={vdd} v(xdut.xarray0.xcolumn6.xcell6_qb)=0
+.ic v(xdut.xarray0.xcolumn7.xcell6_q)=0 v(xdut.xarray0.xcolumn7.xcell6_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn0.xcell6_q)={vdd} v(xdut.xarray1.xcolumn0.xcell6_qb)=0
+.ic v(xdut.xarray1.xcolumn1.xcell6_q)=0 v(xdut.xarray1.xcolumn1.xcell6_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn2.xcell6_q)={vdd} v(xdut.xarray1.xcolumn2.xcell6_qb)=0
+.ic v(xdut.xarray1.xcolumn3.xcell6_q)=0 v(xdut.xarray1.xcolumn3.xcell6_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn4.xcell6_q)={vdd} v(xdut.xarray1.xcolumn4.xcell6_qb)=0
+.ic v(xdut.xarray1.xcolumn5.xcell6_q)=0 v(xdut.xarray1.xcolumn5.xcell6_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn6.xcell6_q)={vdd} v(xdut.xarray1.xcolumn6.xcell6_qb)=0
+.ic v(xdut.xarray1.xcolumn7.xcell6_q)=0 v(xdut.xarray1.xcolumn7.xcell6_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn0.xcell7_q)=0 v(xdut.xarray0.xcolumn0.xcell7_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn1.xcell7_q)={vdd} v(xdut.xarray0.xcolumn1.xcell7_qb)=0
+.ic v(xdut.xarray0.xcolumn2.xcell7_q)=0 v(xdut.xarray0.xcolumn2.xcell7_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn3.xcell7_q)={vdd} v(xdut.xarray0.xcolumn3.xcell7_qb)=0
+.ic v(xdut.xarray0.xcolumn4.xcell7_q)=0 v(xdut.xarray0.xcolumn4.xcell7_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn5.xcell7_q)={vdd} v(xdut.xarray0.xcolumn5.xcell7_qb)=0
+.ic v(xdut.xarray0.xcolumn6.xcell7_q)=0 v(xdut.xarray0.xcolumn6.xcell7_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn7.xcell7_q)={vdd} v(xdut.xarray0.xcolumn7.xcell7_qb)=0
+.ic v(xdut.xarray1.xcolumn0.xcell7_q)=0 v(xdut.xarray1.xcolumn0.xcell7_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn1.xcell7_q)={vdd} v(xdut.xarray1.xcolumn1.xcell7_qb)=0
+.ic v(xdut.xarray1.xcolumn2.xcell7_q)=0 v(xdut.xarray1.xcolumn2.xcell7_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn3.xcell7_q)={vdd} v(xdut.xarray1.xcolumn3.xcell7_qb)=0
+.ic v(xdut.xarray1.xcolumn4.xcell7_q)=0 v(xdut.xarray1.xcolumn4.xcell7_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn5.xcell7_q)={vdd} v(xdut.xarray1.xcolumn5.xcell7_qb)=0
+.ic v(xdut.xarray1.xcolumn6.xcell7_q)=0 v(xdut.xarray1.xcolumn6.xcell7_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn7.xcell7_q)={vdd} v(xdut.xarray1.xcolumn7.xcell7_qb)=0
+.ic v(xdut.xarray0.xcolumn0.xcell8_q)={vdd} v(xdut.xarray0.xcolumn0.xcell8_qb)=0
+.ic v(xdut.xarray0.xcolumn1.xcell8_q)=0 v(xdut.xarray0.xcolumn1.xcell8_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn2.xcell8_q)={vdd} v(xdut.xarray0.xcolumn2.xcell8_qb)=0
+.ic v(xdut.xarray0.xcolumn3.xcell8_q)=0 v(xdut.xarray0.xcolumn3.xcell8_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn4.xcell8_q)={vdd} v(xdut.xarray0.xcolumn4.xcell8_qb)=0
+.ic v(xdut.xarray0.xcolumn5.xcell8_q)=0 v(xdut.xarray0.xcolumn5.xcell8_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn6.xcell8_q)={vdd} v(xdut.xarray0.xcolumn6.xcell8_qb)=0
+.ic v(xdut.xarray0.xcolumn7.xcell8_q)=0 v(xdut.xarray0.xcolumn7.xcell8_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn0.xcell8_q)={vdd} v(xdut.xarray1.xcolumn0.xcell8_qb)=0
+.ic v(xdut.xarray1.xcolumn1.xcell8_q)=0 v(xdut.xarray1.xcolumn1.xcell8_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn2.xcell8_q)={vdd} v(xdut.xarray1.xcolumn2.xcell8_qb)=0
+.ic v(xdut.xarray1.xcolumn3.xcell8_q)=0 v(xdut.xarray1.xcolumn3.xcell8_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn4.xcell8_q)={vdd} v(xdut.xarray1.xcolumn4.xcell8_qb)=0
+.ic v(xdut.xarray1.xcolumn5.xcell8_q)=0 v(xdut.xarray1.xcolumn5.xcell8_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn6.xcell8_q)={vdd} v(xdut.xarray1.xcolumn6.xcell8_qb)=0
+.ic v(xdut.xarray1.xcolumn7.xcell8_q)=0 v(xdut.xarray1.xcolumn7.xcell8_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn0.xcell9_q)=0 v(xdut.xarray0.xcolumn0.xcell9_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn1.xcell9_q)={vdd} v(xdut.xarray0.xcolumn1.xcell9_qb)=0
+.ic v(xdut.xarray0.xcolumn2.xcell9_q)=0 v(xdut.xarray0.xcolumn2.xcell9_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn3.xcell9_q)={vdd} v(xdut.xarray0.xcolumn3.xcell9_qb)=0
+.ic v(xdut.xarray0.xcolumn4.xcell9_q)=0 v(xdut.xarray0.xcolumn4.xcell9_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn5.xcell9_q)={vdd} v(xdut.xarray0.xcolumn5.xcell9_qb)=0
+.ic v(xdut.xarray0.xcolumn6.xcell9_q)=0 v(xdut.xarray0.xcolumn6.xcell9_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn7.xcell9_q)={vdd} v(xdut.xarray0.xcolumn7.xcell9_qb)=0
+.ic v(xdut.xarray1.xcolumn0.xcell9_q)=0 v(xdut.xarray1.xcolumn0.xcell9_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn1.xcell9_q)={vdd} v(xdut.xarray1.xcolumn1.xcell9_qb)=0
+.ic v(xdut.xarray1.xcolumn2.xcell9_q)=0 v(xdut.xarray1.xcolumn2.xcell9_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn3.xcell9_q)={vdd} v(xdut.xarray1.xcolumn3.xcell9_qb)=0
+.ic v(xdut.xarray1.xcolumn4.xcell9_q)=0 v(xdut.xarray1.xcolumn4.xcell9_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn5.xcell9_q)={vdd} v(xdut.xarray1.xcolumn5.xcell9_qb)=0
+.ic v(xdut.xarray1.xcolumn6.xcell9_q)=0 v(xdut.xarray1.xcolumn6.xcell9_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn7.xcell9_q)={vdd} v(xdut.xarray1.xcolumn7.xcell9_qb)=0
+.ic v(xdut.xarray0.xcolumn0.xcell10_q)={vdd} v(xdut.xarray0.xcolumn0.xcell10_qb)=0
+.ic v(xdut.xarray0.xcolumn1.xcell10_q)=0 v(xdut.xarray0.xcolumn1.xcell10_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn2.xcell10_q)={vdd} v(xdut.xarray0.xcolumn2.xcell10_qb)=0
+.ic v(xdut.xarray0.xcolumn3.xcell10_q)=0 v(xdut.xarray0.xcolumn3.xcell10_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn4.xcell10_q)={vdd} v(xdut.xarray0.xcolumn4.xcell10_qb)=0
+.ic v(xdut.xarray0.xcolumn5.xcell10_q)=0 v(xdut.xarray0.xcolumn5.xcell10_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn6.xcell10_q)={vdd} v(xdut.xarray0.xcolumn6.xcell10_qb)=0
+.ic v(xdut.xarray0.xcolumn7.xcell10_q)=0 v(xdut.xarray0.xcolumn7.xcell10_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn0.xcell10_q)={vdd} v(xdut.xarray1.xcolumn0.xcell10_qb)=0
+.ic v(xdut.xarray1.xcolumn1.xcell10_q)=0 v(xdut.xarray1.xcolumn1.xcell10_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn2.xcell10_q)={vdd} v(xdut.xarray1.xcolumn2.xcell10_qb)=0
+.ic v(xdut.xarray1.xcolumn3.xcell10_q)=0 v(xdut.xarray1.xcolumn3.xcell10_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn4.xcell10_q)={vdd} v(xdut.xarray1.xcolumn4.xcell10_qb)=0
+.ic v(xdut.xarray1.xcolumn5.xcell10_q)=0 v(xdut.xarray1.xcolumn5.xcell10_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn6.xcell10_q)={vdd} v(xdut.xarray1.xcolumn6.xcell10_qb)=0
+.ic v(xdut.xarray1.xcolumn7.xcell10_q)=0 v(xdut.xarray1.xcolumn7.xcell10_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn0.xcell11_q)=0 v(xdut.xarray0.xcolumn0.xcell11_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn1.xcell11_q)={vdd} v(xdut.xarray0.xcolumn1.xcell11_qb)=0
+.ic v(xdut.xarray0.xcolumn2.xcell11_q)=0 v(xdut.xarray0.xcolumn2.xcell11_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn3.xcell11_q)={vdd} v(xdut.xarray0.xcolumn3.xcell11_qb)=0
+.ic v(xdut.xarray0.xcolumn4.xcell11_q)=0 v(xdut.xarray0.xcolumn4.xcell11_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn5.xcell11_q)={vdd} v(xdut.xarray0.xcolumn5.xcell11_qb)=0
+.ic v(xdut.xarray0.xcolumn6.xcell11_q)=0 v(xdut.xarray0.xcolumn6.xcell11_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn7.xcell11_q)={vdd} v(xdut.xarray0.xcolumn7.xcell11_qb)=0
+.ic v(xdut.xarray1.xcolumn0.xcell11_q)=0 v(xdut.xarray1.xcolumn0.xcell11_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn1.xcell11_q)={vdd} v(xdut.xarray1.xcolumn1.xcell11_qb)=0
+.ic v(xdut.xarray1.xcolumn2.xcell11_q)=0 v(xdut.xarray1.xcolumn2.xcell11_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn3.xcell11_q)={vdd} v(xdut.xarray1.xcolumn3.xcell11_qb)=0
+.ic v(xdut.xarray1.xcolumn4.xcell11_q)=0 v(xdut.xarray1.xcolumn4.xcell11_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn5.xcell11_q)={vdd} v(xdut.xarray1.xcolumn5.xcell11_qb)=0
+.ic v(xdut.xarray1.xcolumn6.xcell11_q)=0 v(xdut.xarray1.xcolumn6.xcell11_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn7.xcell11_q)={vdd} v(xdut.xarray1.xcolumn7.xcell11_qb)=0
+.ic v(xdut.xarray0.xcolumn0.xcell12_q)={vdd} v(xdut.xarray0.xcolumn0.xcell12_qb)=0
+.ic v(xdut.xarray0.xcolumn1.xcell12_q)=0 v(xdut.xarray0.xcolumn1.xcell12_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn2.xcell12_q)={vdd} v(xdut.xarray0.xcolumn2.xcell12_qb)=0
+.ic v(xdut.xarray0.xcolumn3.xcell12_q)=0 v(xdut.xarray0.xcolumn3.xcell12_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn4.xcell12_q)={vdd} v(xdut.xarray0.xcolumn4.xcell12_qb)=0
+.ic v(xdut.xarray0.xcolumn5.xcell12_q)=0 v(xdut.xarray0.xcolumn5.xcell12_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn6.xcell12_q)={vdd} v(xdut.xarray0.xcolumn6.xcell12_qb)=0
+.ic v(xdut.xarray0.xcolumn7.xcell12_q)=0 v(xdut.xarray0.xcolumn7.xcell12_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn0.xcell12_q)={vdd} v(xdut.xarray1.xcolumn0.xcell12_qb)=0
+.ic v(xdut.xarray1.xcolumn1.xcell12_q)=0 v(xdut.xarray1.xcolumn1.xcell12_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn2.xcell12_q)={vdd} v(xdut.xarray1.xcolumn2.xcell12_qb)=0
+.ic v(xdut.xarray1.xcolumn3.xcell12_q)=0 v(xdut.xarray1.xcolumn3.xcell12_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn4.xcell12_q)={vdd} v(xdut.xarray1.xcolumn4.xcell12_qb)=0
+.ic v(xdut.xarray1.xcolumn5.xcell12_q)=0 v(xdut.xarray1.xcolumn5.xcell12_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn6.xcell12_q)={vdd} v(xdut.xarray1.xcolumn6.xcell12_qb)=0
+.ic v(xdut.xarray1.xcolumn7.xcell12_q)=0 v(xdut.xarray1.xcolumn7.xcell12_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn0.xcell13_q)=0 v(xdut.xarray0.xcolumn0.xcell13_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn1.xcell13_q)={vdd} v(xdut.xarray0.xcolumn1.xcell13_qb)=0
+.ic v(xdut.xarray0.xcolumn2.xcell13_q)=0 v(xdut.xarray0.xcolumn2.xcell13_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn3.xcell13_q)={vdd} v(xdut.xarray0.xcolumn3.xcell13_qb)=0
+.ic v(xdut.xarray0.xcolumn4.xcell13_q)=0 v(xdut.xarray0.xcolumn4.xcell13_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn5.xcell13_q)={vdd} v(xdut.xarray0.xcolumn5.xcell13_qb)=0
+.ic v(xdut.xarray0.xcolumn6.xcell13_q)=0 v(xdut.xarray0.xcolumn6.xcell13_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn7.xcell13_q)={vdd} v(xdut.xarray0.xcolumn7.xcell13_qb)=0
+.ic v(xdut.xarray1.xcolumn0.xcell13_q)=0 v(xdut.xarray1.xcolumn0.xcell13_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn1.xcell13_q)={vdd} v(xdut.xarray1.xcolumn1.xcell13_qb)=0
+.ic v(xdut.xarray1.xcolumn2.xcell13_q)=0 v(xdut.xarray1.xcolumn2.xcell13_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn3.xcell13_q)={vdd} v(xdut.xarray1.xcolumn3.xcell13_qb)=0
+.ic v(xdut.xarray1.xcolumn4.xcell13_q)=0 v(xdut.xarray1.xcolumn4.xcell13_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn5.xcell13_q)={vdd} v(xdut.xarray1.xcolumn5.xcell13_qb)=0
+.ic v(xdut.xarray1.xcolumn6.xcell13_q)=0 v(xdut.xarray1.xcolumn6.xcell13_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn7.xcell13_q)={vdd} v(xdut.xarray1.xcolumn7.xcell13_qb)=0
+.ic v(xdut.xarray0.xcolumn0.xcell14_q)={vdd} v(xdut.xarray0.xcolumn0.xcell14_qb)=0
+.ic v(xdut.xarray0.xcolumn1.xcell14_q)=0 v(xdut.xarray0.xcolumn1.xcell14_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn2.xcell14_q)={vdd} v(xdut.xarray0.xcolumn2.xcell14_qb)=0
+.ic v(xdut.xarray0.xcolumn3.xcell14_q)=0 v(xdut.xarray0.xcolumn3.xcell14_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn4.xcell14_q)={vdd} v(xdut.xarray0.xcolumn4.xcell14_qb)=0
+.ic v(xdut.xarray0.xcolumn5.xcell14_q)=0 v(xdut.xarray0.xcolumn5.xcell14_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn6.xcell14_q)={vdd} v(xdut.xarray0.xcolumn6.xcell14_qb)=0
+.ic v(xdut.xarray0.xcolumn7.xcell14_q)=0 v(xdut.xarray0.xcolumn7.xcell14_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn0.xcell14_q)={vdd} v(xdut.xarray1.xcolumn0.xcell14_qb)=0
+.ic v(xdut.xarray1.xcolumn1.xcell14_q)=0 v(xdut.xarray1.xcolumn1.xcell14_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn2.xcell14_q)={vdd} v(xdut.xarray1.xcolumn2.xcell14_qb)=0
+.ic v(xdut.xarray1.xcolumn3.xcell14_q)=0 v(xdut.xarray1.xcolumn3.xcell14_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn4.xcell14_q)={vdd} v(xdut.xarray1.xcolumn4.xcell14_qb)=0
+.ic v(xdut.xarray1.xcolumn5.xcell14_q)=0 v(xdut.xarray1.xcolumn5.xcell14_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn6.xcell14_q)={vdd} v(xdut.xarray1.xcolumn6.xcell14_qb)=0
+.ic v(xdut.xarray1.xcolumn7.xcell14_q)=0 v(xdut.xarray1.xcolumn7.xcell14_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn0.xcell15_q)=0 v(xdut.xarray0.xcolumn0.xcell15_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn1.xcell15_q)={vdd} v(xdut.xarray0.xcolumn1.xcell15_qb)=0
+.ic v(xdut.xarray0.xcolumn2.xcell15_q)=0 v(xdut.xarray0.xcolumn2.xcell15_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn3.xcell15_q)={vdd} v(xdut.xarray0.xcolumn3.xcell15_qb)=0
+.ic v(xdut.xarray0.xcolumn4.xcell15_q)=0 v(xdut.xarray0.xcolumn4.xcell15_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn5.xcell15_q)={vdd} v(xdut.xarray0.xcolumn5.xcell15_qb)=0
+.ic v(xdut.xarray0.xcolumn6.xcell15_q)=0 v(xdut.xarray0.xcolumn6.xcell15_qb)={vdd}
+.ic v(xdut.xarray0.xcolumn7.xcell15_q)={vdd} v(xdut.xarray0.xcolumn7.xcell15_qb)=0
+.ic v(xdut.xarray1.xcolumn0.xcell15_q)=0 v(xdut.xarray1.xcolumn0.xcell15_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn1.xcell15_q)={vdd} v(xdut.xarray1.xcolumn1.xcell15_qb)=0
+.ic v(xdut.xarray1.xcolumn2.xcell15_q)=0 v(xdut.xarray1.xcolumn2.xcell15_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn3.xcell15_q)={vdd} v(xdut.xarray1.xcolumn3.xcell15_qb)=0
+.ic v(xdut.xarray1.xcolumn4.xcell15_q)=0 v(xdut.xarray1.xcolumn4.xcell15_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn5.xcell15_q)={vdd} v(xdut.xarray1.xcolumn5.xcell15_qb)=0
+.ic v(xdut.xarray1.xcolumn6.xcell15_q)=0 v(xdut.xarray1.xcolumn6.xcell15_qb)={vdd}
+.ic v(xdut.xarray1.xcolumn7.xcell15_q)={vdd} v(xdut.xarray1.xcolumn7.xcell15_qb)=0
 
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(clk) v(wen) v(a0) v(cen) v(xdut.lclk) v(xdut.we) v(xdut.sck) v(xdut.pre_n) v(xdut.clamp) v(xdut.vddp) v(xdut.xarray0.xcolumn0.rbl) v(xdut.xarray0.xcolumn1.rbl) v(xdut.xdata_low.xout_reg0.cki) v(xdut.rwl0) v(xdut.rwl1) v(xdut.rwl2) v(xdut.rwl3) v(xdut.rwl4) v(xdut.rwl5) v(xdut.rwl6) v(xdut.rwl7) v(xdut.rwl8) v(xdut.rwl9) v(xdut.rwl10) v(xdut.rwl11) v(xdut.rwl12) v(xdut.rwl13) v(xdut.rwl14) v(xdut.rwl15) v(xdut.rwlb0) v(xdut.rwlb1) v(xdut.rwlb2) v(xdut.rwlb3) v(xdut.rwlb4) v(xdut.rwlb5) v(xdut.rwlb6) v(xdut.rwlb7) v(xdut.rwlb8) v(xdut.rwlb9) v(xdut.rwlb10) v(xdut.rwlb11) v(xdut.rwlb12) v(xdut.rwlb13) v(xdut.rwlb14) v(xdut.rwlb15) v(xdut.wwl0) v(xdut.wwl1) v(xdut.wwl2) v(xdut.wwl3) v(xdut.wwl4) v(xdut.wwl5) v(xdut.wwl6) v(xdut.wwl7) v(xdut.wwl8) v(xdut.wwl9) v(xdut.wwl10) v(xdut.wwl11) v(xdut.wwl12) v(xdut.wwl13) v(xdut.wwl14) v(xdut.wwl15)
 * Q sampled 5 ns after the rise that follows each read
