@@ -1,6 +1,7 @@
 * Column read: RBL separation, access time and sense margin under the macro's own timing
 * Written by benches/macro_bench.py; edit the generator, not this file.
 
+.include $ROOT/spice/clock_gate.spice
 .include $ROOT/spice/row_decoder.spice
 .include $ROOT/spice/control.spice
 
@@ -9,9 +10,10 @@ vdd vdd 0 {vdd}
 * clock, 15 ns high phase, through the macro's CLK buffer and clock gate
 vclk clk_source 0 PULSE(0 {vdd} 9.5n 1n 1n 14n 50n)
 rclk clk_source clk 1k
-xclk_in clk clk_b vdd 0 inv_1
-xclk_buf clk_b clk_i vdd 0 inv_4
-xclock_gate clk_i vdd 0 0 vdd vdd pclk0 sky130_fd_sc_hd__dlclkp_4
+xclk_in clk clk_b vdd 0 inv_4
+xclk_buf clk_b clk_i vdd 0 inv_1
+xclock_gate clk vdd pclk0 vdd 0 clock_gate
+xclock_gate_read clk vdd pclk_read vdd 0 clock_gate
 
 * a read of row 7 in every cycle
 vcen cen_source 0 0
@@ -30,12 +32,12 @@ va3 a3_source 0 0
 ra3 a3_source a3 1k
 
 * timing, address latches and row drivers of the macro
-xcontrol pclk0 clk_i clk_b vdd cen wen clamp lclk rclk wclk we pre_n sck vdd vdd 0 control
+xcontrol pclk0 clk_i clk_b vdd cen wen clamp lclk read_en write_en we pre_n sck vdd vdd 0 control
 xaddress0 a0 lclk a_l0 a_lb0 vdd 0 in_latch
 xaddress1 a1 lclk a_l1 a_lb1 vdd 0 in_latch
 xaddress2 a2 lclk a_l2 a_lb2 vdd 0 in_latch
 xaddress3 a3 lclk a_l3 a_lb3 vdd 0 in_latch
-xdecoder a_l0 a_l1 a_l2 a_l3 a_lb0 a_lb1 a_lb2 a_lb3 rclk wclk clamp
+xdecoder a_l0 a_l1 a_l2 a_l3 a_lb0 a_lb1 a_lb2 a_lb3 pclk_read pclk0 read_en write_en clamp
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15

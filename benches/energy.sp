@@ -2,6 +2,7 @@
 * Written by benches/macro_bench.py; edit the generator, not this file.
 
 .include $ROOT/spice/array_half.spice
+.include $ROOT/spice/clock_gate.spice
 .include $ROOT/spice/row_decoder.spice
 .include $ROOT/spice/control.spice
 .include $ROOT/spice/periphery.spice

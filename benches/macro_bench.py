@@ -18,7 +18,8 @@ WORDS = 16
 BITS = 16
 
 LEVELS = [
-    "array_half", "row_decoder", "control", "periphery", "data_path", "awaro",
+    "array_half", "clock_gate", "row_decoder", "control", "periphery", "data_path",
+    "awaro",
 ]
 
 
@@ -548,6 +549,7 @@ def column_read():
         "* Column read: RBL separation, access time and sense margin under the macro's own timing",
         "* Written by benches/macro_bench.py; edit the generator, not this file.",
         "",
+        ".include $ROOT/spice/clock_gate.spice",
         ".include $ROOT/spice/row_decoder.spice",
         ".include $ROOT/spice/control.spice",
         "",
@@ -557,9 +559,10 @@ def column_read():
         f"vclk clk_source 0 PULSE(0 {{vdd}} {FIRST_RISE_NS - RAMP_NS / 2:g}n "
         f"{RAMP_NS:g}n {RAMP_NS:g}n {HIGH_NS - RAMP_NS:g}n {PERIOD_NS:g}n)",
         "rclk clk_source clk 1k",
-        "xclk_in clk clk_b vdd 0 inv_1",
-        "xclk_buf clk_b clk_i vdd 0 inv_4",
-        "xclock_gate clk_i vdd 0 0 vdd vdd pclk0 sky130_fd_sc_hd__dlclkp_4",
+        "xclk_in clk clk_b vdd 0 inv_4",
+        "xclk_buf clk_b clk_i vdd 0 inv_1",
+        "xclock_gate clk vdd pclk0 vdd 0 clock_gate",
+        "xclock_gate_read clk vdd pclk_read vdd 0 clock_gate",
         "",
         f"* a read of row {COLUMN_ROW} in every cycle",
     ]
@@ -571,11 +574,11 @@ def column_read():
     lines += [
         "",
         "* timing, address latches and row drivers of the macro",
-        "xcontrol pclk0 clk_i clk_b vdd cen wen clamp lclk rclk wclk we pre_n sck vdd vdd 0 control",
+        "xcontrol pclk0 clk_i clk_b vdd cen wen clamp lclk read_en write_en we pre_n sck vdd vdd 0 control",
     ]
     lines += [f"xaddress{bit} a{bit} lclk a_l{bit} a_lb{bit} vdd 0 in_latch" for bit in range(4)]
     lines += [
-        "xdecoder a_l0 a_l1 a_l2 a_l3 a_lb0 a_lb1 a_lb2 a_lb3 rclk wclk clamp",
+        "xdecoder a_l0 a_l1 a_l2 a_l3 a_lb0 a_lb1 a_lb2 a_lb3 pclk_read pclk0 read_en write_en clamp",
         f"+ {bus('rwl')}",
         f"+ {bus('rwlb')}",
         f"+ {bus('wwl')}",
@@ -683,12 +686,12 @@ def overlap_disturbance(name, condition, rbl, start, stop):
     ]
 
 
-def clamped_maximum(name, clamp, lines_high):
-    """Highest of `lines_high` in mV while `clamp` is above half supply."""
+def clamped_maximum(name, clamp, lines_high, start_ns=0):
+    """Highest of `lines_high` in mV while `clamp` is above half supply, from `start_ns` on."""
     highest = worst("max", [f"v({node})" for node in lines_high])
     return [
         f"b{name} {name} 0 V=(v({clamp}) > {{vdd}}/2) ? {highest} : 0",
-        f".meas tran {name}_volts MAX v({name})",
+        f".meas tran {name}_volts MAX v({name}) FROM={start_ns:g}n",
         f".meas tran {name}_mv param='{name}_volts * 1e3'",
     ]
 
@@ -777,9 +780,13 @@ def timing():
     lines += overlap_disturbance("sample_overlap", f"{below('xdut.pre_n', 0.9)} && {below(register_clock, 0.5)}",
                                  rbl_one, fall(read_ones), rise(read_zero + 1))
 
-    lines += ["", "* highest wordline while CLAMP is high"]
+    # The deck starts from uic with every node at 0 V under the full supply, and
+    # that first step couples up to 170 mV into the lines before any gate has
+    # settled, so the maximum is taken from 2 ns on.
+    lines += ["", "* highest wordline while CLAMP is high, after the start-up step"]
     lines += clamped_maximum("clamp_wordline", "xdut.clamp",
-                             [f"xdut.{line}{row}" for line in ("rwl", "rwlb", "wwl") for row in range(WORDS)])
+                             [f"xdut.{line}{row}" for line in ("rwl", "rwlb", "wwl") for row in range(WORDS)],
+                             start_ns=2)
     lines += ["", *transient(stop), ".end"]
     return lines
 

@@ -2,6 +2,7 @@
 * Written by benches/macro_bench.py; edit the generator, not this file.
 
 .include $ROOT/spice/array_half.spice
+.include $ROOT/spice/clock_gate.spice
 .include $ROOT/spice/row_decoder.spice
 .include $ROOT/spice/control.spice
 .include $ROOT/spice/periphery.spice
@@ -459,9 +460,9 @@ bsample_overlap sample_overlap 0 V=(v(xdut.pre_n) < 0.9 * {vdd} && v(xdut.xdata_
 .meas tran sample_overlap_volts INTEG v(sample_overlap) FROM=175n TO=260n
 .meas tran sample_overlap_mv param='sample_overlap_volts * 1e3'
 
-* highest wordline while CLAMP is high
+* highest wordline while CLAMP is high, after the start-up step
 bclamp_wordline clamp_wordline 0 V=(v(xdut.clamp) > {vdd}/2) ? max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(v(xdut.rwl0), v(xdut.rwl1)), v(xdut.rwl2)), v(xdut.rwl3)), v(xdut.rwl4)), v(xdut.rwl5)), v(xdut.rwl6)), v(xdut.rwl7)), v(xdut.rwl8)), v(xdut.rwl9)), v(xdut.rwl10)), v(xdut.rwl11)), v(xdut.rwl12)), v(xdut.rwl13)), v(xdut.rwl14)), v(xdut.rwl15)), v(xdut.rwlb0)), v(xdut.rwlb1)), v(xdut.rwlb2)), v(xdut.rwlb3)), v(xdut.rwlb4)), v(xdut.rwlb5)), v(xdut.rwlb6)), v(xdut.rwlb7)), v(xdut.rwlb8)), v(xdut.rwlb9)), v(xdut.rwlb10)), v(xdut.rwlb11)), v(xdut.rwlb12)), v(xdut.rwlb13)), v(xdut.rwlb14)), v(xdut.rwlb15)), v(xdut.wwl0)), v(xdut.wwl1)), v(xdut.wwl2)), v(xdut.wwl3)), v(xdut.wwl4)), v(xdut.wwl5)), v(xdut.wwl6)), v(xdut.wwl7)), v(xdut.wwl8)), v(xdut.wwl9)), v(xdut.wwl10)), v(xdut.wwl11)), v(xdut.wwl12)), v(xdut.wwl13)), v(xdut.wwl14)), v(xdut.wwl15)) : 0
-.meas tran clamp_wordline_volts MAX v(clamp_wordline)
+.meas tran clamp_wordline_volts MAX v(clamp_wordline) FROM=2n
 .meas tran clamp_wordline_mv param='clamp_wordline_volts * 1e3'
 
 * asleep in reset: header off, clamps on

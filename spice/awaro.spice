@@ -5,20 +5,22 @@
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
 + READY VDD VSS
 
-* always-on clock buffer
-* It drives the sequencer's clock pin alone, which is all that must see the
-* clock in sleep besides the periphery clock gate. Its second stage is an
-* inv_1 because a 4x stage here was most of the sleep current.
-xclk_in CLK clk_b VDD VSS inv_1
+* Always-on clock buffer. clk_b also clocks the replica of the sample clock,
+* so the first stage is an inv_4 for a sharp edge there. The second stage
+* drives the sequencer's clock pin alone and is an inv_1, because a 4x stage
+* there was most of the sleep current.
+xclk_in CLK clk_b VDD VSS inv_4
 xclk_buf clk_b clk_i VDD VSS inv_1
 
 * sleep and wake sequencer, kit cells
 xsequencer clk_i RST_N SLEEP hdr_n_seq clamp_seq clk_en READY VDD VSS awaro_seq
 
-* periphery clock gate, kit cell
-* CLK reaches the gate straight from the pin, two stages earlier than through
-* the buffer. In sleep only the gate's latch clock toggles inside the cell.
-xclock_gate CLK clk_en VSS VSS VDD VDD PCLK0 sky130_fd_sc_hd__dlclkp_4
+* Periphery clock gates, one for the read rows and one for the write rows and
+* the rest of the periphery. CLK reaches them straight from the pin, two
+* stages earlier than through the buffer. In sleep only their latch clocks
+* toggle.
+xclock_gate CLK clk_en PCLK0 VDD VSS clock_gate
+xclock_gate_read CLK clk_en PCLK_READ VDD VSS clock_gate
 
 * header and its driver
 * HDR_N carries about 2 pF of header gate, and at ss_cold the hvt header
@@ -51,7 +53,7 @@ xclamp_buf clamp_b CLAMP VDD VSS inv_4
 * periphery
 xperiphery A0 A1 A2 A3 CEN WEN
 + A_L0 A_L1 A_L2 A_L3 A_LB0 A_LB1 A_LB2 A_LB3
-+ RCLK WCLK PRE_N LCLK WE SCK PCLK0 clk_i clk_b clk_en CLAMP VDD VDDP VSS periphery
++ READ_EN WRITE_EN PRE_N LCLK WE SCK PCLK0 clk_i clk_b clk_en CLAMP VDD VDDP VSS periphery
 
 * data path, low and high byte
 xdata_low D0 D1 D2 D3 D4 D5 D6 D7 SO0 SO1 SO2 SO3 SO4 SO5 SO6 SO7
@@ -62,7 +64,7 @@ xdata_high D8 D9 D10 D11 D12 D13 D14 D15 SO8 SO9 SO10 SO11 SO12 SO13 SO14 SO15
 + WBLB8 WBLB9 WBLB10 WBLB11 WBLB12 WBLB13 WBLB14 WBLB15 LCLK WE SCK CLAMP VDD VDDP VSS data_path
 
 * decoder
-xdecoder A_L0 A_L1 A_L2 A_L3 A_LB0 A_LB1 A_LB2 A_LB3 RCLK WCLK CLAMP RWL0 RWL1 RWL2 RWL3 RWL4
+xdecoder A_L0 A_L1 A_L2 A_L3 A_LB0 A_LB1 A_LB2 A_LB3 PCLK_READ PCLK0 READ_EN WRITE_EN CLAMP RWL0 RWL1 RWL2 RWL3 RWL4
 + RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 RWLB0 RWLB1 RWLB2 RWLB3 RWLB4
 + RWLB5 RWLB6 RWLB7 RWLB8 RWLB9 RWLB10 RWLB11 RWLB12 RWLB13 RWLB14 RWLB15 WWL0 WWL1 WWL2 WWL3 WWL4
 + WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 VDDP VSS row_decoder

@@ -1,6 +1,6 @@
 * Row decoder: NAND predecoders, a NOR2 per row and inverter wordline drivers
 
-.subckt row_decoder A_L0 A_L1 A_L2 A_L3 A_LB0 A_LB1 A_LB2 A_LB3 RCLK WCLK CLAMP
+.subckt row_decoder A_L0 A_L1 A_L2 A_L3 A_LB0 A_LB1 A_LB2 A_LB3 PCLK_READ PCLK_WRITE READ_EN WRITE_EN CLAMP
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + RWLB0 RWLB1 RWLB2 RWLB3 RWLB4 RWLB5 RWLB6 RWLB7 RWLB8 RWLB9 RWLB10 RWLB11 RWLB12 RWLB13 RWLB14 RWLB15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
@@ -8,26 +8,55 @@
 
 xclamp_inv CLAMP clamp_n VDDP VSS inv_1
 
-* row clock wires, 64 um
-cwire_rclk RCLK VSS 9.6f
-cwire_wclk WCLK VSS 9.6f
-
 * high predecoders, unclocked
 xpredecode_high0 A_LB3 A_LB2 high0_n VDDP VSS nand2
 xpredecode_high1 A_LB3 A_L2 high1_n VDDP VSS nand2
 xpredecode_high2 A_L3 A_LB2 high2_n VDDP VSS nand2
 xpredecode_high3 A_L3 A_L2 high3_n VDDP VSS nand2
 
-* Low predecoders, clocked, one set for reads and one for writes. The row
-* clock goes to input A, nearest the output, since it always arrives last.
-xread_low0 RCLK A_LB1 A_LB0 read_low0_n VDDP VSS nand3
-xread_low1 RCLK A_LB1 A_L0 read_low1_n VDDP VSS nand3
-xread_low2 RCLK A_L1 A_LB0 read_low2_n VDDP VSS nand3
-xread_low3 RCLK A_L1 A_L0 read_low3_n VDDP VSS nand3
-xwrite_low0 WCLK A_LB1 A_LB0 write_low0_n VDDP VSS nand3
-xwrite_low1 WCLK A_LB1 A_L0 write_low1_n VDDP VSS nand3
-xwrite_low2 WCLK A_L1 A_LB0 write_low2_n VDDP VSS nand3
-xwrite_low3 WCLK A_L1 A_L0 write_low3_n VDDP VSS nand3
+* Low predecode with the access type, settled in the low phase so that only
+* the clocked NAND2 below sits between PCLK0 and the row select
+xread_pre0 READ_EN A_LB1 A_LB0 read_pre0_n VDDP VSS nand3
+xread_pre_inv0 read_pre0_n read_pre0 VDDP VSS inv_1
+xread_pre1 READ_EN A_LB1 A_L0 read_pre1_n VDDP VSS nand3
+xread_pre_inv1 read_pre1_n read_pre1 VDDP VSS inv_1
+xread_pre2 READ_EN A_L1 A_LB0 read_pre2_n VDDP VSS nand3
+xread_pre_inv2 read_pre2_n read_pre2 VDDP VSS inv_1
+xread_pre3 READ_EN A_L1 A_L0 read_pre3_n VDDP VSS nand3
+xread_pre_inv3 read_pre3_n read_pre3 VDDP VSS inv_1
+xwrite_pre0 WRITE_EN A_LB1 A_LB0 write_pre0_n VDDP VSS nand3
+xwrite_pre_inv0 write_pre0_n write_pre0 VDDP VSS inv_1
+xwrite_pre1 WRITE_EN A_LB1 A_L0 write_pre1_n VDDP VSS nand3
+xwrite_pre_inv1 write_pre1_n write_pre1 VDDP VSS inv_1
+xwrite_pre2 WRITE_EN A_L1 A_LB0 write_pre2_n VDDP VSS nand3
+xwrite_pre_inv2 write_pre2_n write_pre2 VDDP VSS inv_1
+xwrite_pre3 WRITE_EN A_L1 A_L0 write_pre3_n VDDP VSS nand3
+xwrite_pre_inv3 write_pre3_n write_pre3 VDDP VSS inv_1
+
+* Clocked low predecoders. The clock goes to input A, nearest the output, since
+* it always arrives last. Reads have a clock gate of their own with only these
+* four gates on it, because at ss_cold its edge under any more load slows the
+* whole row path. The write lines take two nand2 copies each.
+xread_low0_0 PCLK_READ read_pre0 read_low0_n VDDP VSS nand2
+cwire_read_low0 read_low0_n VSS 9.6f
+xread_low1_0 PCLK_READ read_pre1 read_low1_n VDDP VSS nand2
+cwire_read_low1 read_low1_n VSS 9.6f
+xread_low2_0 PCLK_READ read_pre2 read_low2_n VDDP VSS nand2
+cwire_read_low2 read_low2_n VSS 9.6f
+xread_low3_0 PCLK_READ read_pre3 read_low3_n VDDP VSS nand2
+cwire_read_low3 read_low3_n VSS 9.6f
+xwrite_low0_0 PCLK_WRITE write_pre0 write_low0_n VDDP VSS nand2
+xwrite_low0_1 PCLK_WRITE write_pre0 write_low0_n VDDP VSS nand2
+cwire_write_low0 write_low0_n VSS 9.6f
+xwrite_low1_0 PCLK_WRITE write_pre1 write_low1_n VDDP VSS nand2
+xwrite_low1_1 PCLK_WRITE write_pre1 write_low1_n VDDP VSS nand2
+cwire_write_low1 write_low1_n VSS 9.6f
+xwrite_low2_0 PCLK_WRITE write_pre2 write_low2_n VDDP VSS nand2
+xwrite_low2_1 PCLK_WRITE write_pre2 write_low2_n VDDP VSS nand2
+cwire_write_low2 write_low2_n VSS 9.6f
+xwrite_low3_0 PCLK_WRITE write_pre3 write_low3_n VDDP VSS nand2
+xwrite_low3_1 PCLK_WRITE write_pre3 write_low3_n VDDP VSS nand2
+cwire_write_low3 write_low3_n VSS 9.6f
 
 * unclocked predecode for the RWLB gates
 xpredecode_low0 A_LB1 A_LB0 low0_n VDDP VSS nand2

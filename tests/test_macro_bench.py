@@ -187,6 +187,13 @@ def test_clamped_maximum_takes_the_highest_line_while_clamped(tmp_path, low, hig
     assert values["clamped_mv"] == pytest.approx(300, abs=1)
 
 
+def test_clamped_maximum_leaves_out_the_start(tmp_path):
+    sources = [step("clamp", 20, 1, 0), step("wl0", 1, 0.5, 0.05)]
+    lines = macro_bench.clamped_maximum("clamped", "clamp", ["wl0"], start_ns=3)
+    values = run_measures(tmp_path, sources, lines)
+    assert values["clamped_mv"] == pytest.approx(50, abs=1)
+
+
 def test_clamped_maximum_missing_node_fails(tmp_path):
     lines = macro_bench.clamped_maximum("clamped", "clamp", ["wl0", "nowhere"])
     values = run_measures(tmp_path, [step("clamp", 20, 1, 0), step("wl0", 5, 0, 0.3)], lines)
