@@ -574,7 +574,7 @@ def column_read():
     lines += [
         "",
         "* timing, address latches and row drivers of the macro",
-        "xcontrol pclk0 clk_i clk_b vdd cen wen clamp lclk read_en write_en we pre_n sck vdd vdd 0 control",
+        "xcontrol pclk0 pclk_read clk_i clk_b vdd cen wen clamp lclk read_en write_en we pre_n sck vdd vdd 0 control",
     ]
     lines += [f"xaddress{bit} a{bit} lclk a_l{bit} a_lb{bit} vdd 0 in_latch" for bit in range(4)]
     lines += [

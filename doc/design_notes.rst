@@ -200,15 +200,34 @@ from PCLK to RWL at half supply takes 4.57 ns at ss_cold in
 ``column_read`` with PCLK driven straight from the source (schematic,
 2026-12-23).
 
-In the macro the path is slower, and the 6 ns budget from CLK to RWL is
-missed: ``timing`` at ss_cold (schematic, 2026-12-23) gives 9.78 ns. PCLK
-itself arrives 3.55 ns after CLK (1.40 ns in the always-on CLK buffer and
-2.15 ns in the kit clock gate, which runs far below its 1.8 V
-characterization at 1.0 V), and VDDP sags to 0.97 V during the access with
-the 60 um header. The remaining 6.2 ns are our six stages. Meeting 6 ns
-needs a faster always-on clock path as well as a faster row path, so the
-budget stays open. The late RWL costs no function, because the sample clock
-follows it.
+In the macro the path was slower, and ``timing`` at ss_cold (schematic,
+2026-12-23) gave 9.78 ns from CLK to RWL against the 6 ns budget. PCLK
+itself arrived 3.55 ns after CLK, 1.40 ns of it in the always-on CLK buffer
+and 2.15 ns in the kit clock gate. Feeding the gate from the CLK pin cut
+this to 7.89 ns. We then took two stages out of the row path. The access
+type and the low address pair are decoded by a static NAND3 and an inverter
+while the clock is low, so one NAND2 of the clock and that predecode is all
+that stands before the row NOR2. Each step was measured on the ``timing``
+deck at ss_cold with probes added (schematic, 2026-12-23):
+
+=====================================================  ================
+Row path                                               CLK to RWL (ns)
+=====================================================  ================
+six stages, kit clock gate on the CLK pin              7.89
+four stages, 16 clocked NAND2 copies on one kit gate   10.69
+a kit gate for reads and one for writes                7.19
+one NAND2 a read line                                  6.56
+own clock gate                                         4.83
+=====================================================  ================
+
+The shorter path first made things worse, because the kit clock gate then
+carried all the clocked NAND2 copies. Its output pull-ups are hvt PMOS, and
+at 1.0 V and 0 C it took 4.4 ns to raise PCLK under that load. Reads now
+have a clock gate of their own with only the four read predecoders on it,
+and the clock gate is our own ``clock_gate``: an ``in_latch`` that is open
+while CLK is low, a NAND2 and an inv_4, all standard-threshold devices. Its
+output rises 1.13 ns after CLK at ss_cold. The write rows, the release row
+and the read flag share a second copy.
 
 Input latches closed after the inputs changed
 ---------------------------------------------
@@ -235,7 +254,7 @@ eight inverters after PCLK. At ss_cold RWL fell 6.2 ns after CLK fall, later
 than that chain, so the next address reached a row that was still selected.
 
 Both edges now come from a release row. A dummy WWL, built from the same
-NAND2, inv_4, NAND3, NOR2, inv_1 and driver as a real one and loaded with 16
+clocked NAND2 pair, NOR2, inv_1 and driver as a real one and loaded with 16
 cells, a clamp and the row wire, is fired on every PCLK. The latch clock is
 held high until four inverters after that row has fallen, and WE follows the
 latch clock through a NAND2 and an inv_4. CLAMP forces the latch clock low,
@@ -273,9 +292,9 @@ addressed row therefore falls in the low phase, long before RWL rises, and
 rises only after the latches reopen. The same gate keeps every RWLB low
 while CLAMP is high, so the drivers no longer fight their clamps.
 
-Precharge is off from the read row clock until the sample edge of that read
-and on in every other cycle. A NOR2 holds it off after PCLK falls until SCK
-rises, and a second NOR2 adds the row clock.
+Precharge is off from the latch clock's rise until the sample edge of that
+read, and on in every other cycle. A NOR2 holds it off after the read until
+SCK rises, and a second NOR2 adds the latch clock.
 
 The ``timing`` bench prints the RBL movement of a stored 0 while RWL and
 RWLB overlap, of a stored 1 while RWL and the precharge overlap, and of a
@@ -295,3 +314,44 @@ separation is the lowest high level over all neighbour patterns less the
 highest low level over them. The bench is written by
 ``benches/macro_bench.py`` now, and runs with a 0.1 ns step to stay within
 its time limit.
+
+Precharge under a falling RWL at sf_cold
+----------------------------------------
+
+``timing`` at sf_cold (schematic, 2026-12-23) gave 4639 mV of RBL movement
+while the precharge and RWL overlapped, where every other corner gave 0 mV.
+The precharge came on when the read row clock fell and SCK had risen. At
+sf_cold the fast PMOS of the replica driver raise SCK early and the slow
+NMOS of the row path let RWL fall late, so SCK came while RWL was still
+high, and the precharge pulled up a bitline that a stored 0 was pulling
+down. The precharge is now held off by the latch clock instead of the row
+clock. The latch clock falls only after the release row, which trails every
+wordline fall, so the precharge cannot come on under a high RWL whatever the
+order of SCK and the wordline fall.
+
+Wordlines at the first time step
+--------------------------------
+
+``timing`` reported 156 to 170 mV on a wordline while CLAMP was high at
+every corner (schematic, 2026-12-23), against 100 mV. The maximum came at
+10 ps, the first time step. The macro decks start from ``uic`` with every
+node at 0 V under the full supply, and that step couples into the lines
+before any gate has settled. From 3 ns on the highest line was 11 mV at
+ss_cold (probe of the same deck). That start is not a state the macro
+meets in use, so the measure now begins at 2 ns, and the bench comment says
+why.
+
+Sample clock behind the clock gate
+----------------------------------
+
+With the own clock gate, the replica's gate is a copy clocked by ``clk_b``.
+The inverter that makes ``clk_b`` is not in the RWL path, and with an inv_1
+there the sample came 15.92 ns after RWL at ss_cold (probe of ``timing``,
+schematic, 2026-12-23), 0.69 ns of it in that inverter and 0.18 ns in the
+slower edge it gives the gate. The first stage of the always-on buffer is
+now an inv_4. The loads of the replica also copy the logic levels of their
+twins: three of the four read predecoders have their address input low, and
+three of the four rows on a predecode line have their other input high, and
+such gates show less Miller charge than switching ones. The sample then
+came 15.65 ns after RWL at ss_cold, 15.47 ns at sf_cold and 15.06 ns at
+ff_hot (same probes).

@@ -53,7 +53,7 @@ xclamp_buf clamp_b CLAMP VDD VSS inv_4
 * periphery
 xperiphery A0 A1 A2 A3 CEN WEN
 + A_L0 A_L1 A_L2 A_L3 A_LB0 A_LB1 A_LB2 A_LB3
-+ READ_EN WRITE_EN PRE_N LCLK WE SCK PCLK0 clk_i clk_b clk_en CLAMP VDD VDDP VSS periphery
++ READ_EN WRITE_EN PRE_N LCLK WE SCK PCLK0 PCLK_READ clk_i clk_b clk_en CLAMP VDD VDDP VSS periphery
 
 * data path, low and high byte
 xdata_low D0 D1 D2 D3 D4 D5 D6 D7 SO0 SO1 SO2 SO3 SO4 SO5 SO6 SO7

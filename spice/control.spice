@@ -1,6 +1,6 @@
 * Periphery timing: access type, latch clock, write enable, sample clock and precharge
 
-.subckt control PCLK0 CLK_I CLK_B CLK_EN CEN WEN CLAMP LCLK READ_EN WRITE_EN WE PRE_N SCK VDD VDDP VSS
+.subckt control PCLK0 PCLK_READ CLK_I CLK_B CLK_EN CEN WEN CLAMP LCLK READ_EN WRITE_EN WE PRE_N SCK VDD VDDP VSS
 
 xclamp_inv CLAMP clamp_n VDDP VSS inv_1
 
@@ -83,10 +83,11 @@ xrep_driver rep_n SCK VDDP VSS wl_driver
 xrep_clamp SCK CLAMP VSS wl_clamp
 cwire_sck SCK VSS 9.6f
 
-* the other three read predecoders
+* the other three read predecoders and the precharge gate
 xrep_gclk_load0 rep_gclk VSS rep_gclk_load0 VDDP VSS nand2
 xrep_gclk_load1 rep_gclk VSS rep_gclk_load1 VDDP VSS nand2
 xrep_gclk_load2 rep_gclk VSS rep_gclk_load2 VDDP VSS nand2
+xrep_gclk_load3 rep_gclk VSS rep_gclk_load3 VDDP VSS nor2
 
 * the other three rows of a predecode line, the line wire, the RWLB gate
 xrep_low_load0 rep_low_n VDDP rep_low_load0 VDDP VSS nor2
@@ -95,12 +96,18 @@ xrep_low_load2 rep_low_n VDDP rep_low_load2 VDDP VSS nor2
 cwire_rep_low rep_low_n VSS 9.6f
 xrep_gate_load rep_n VDDP VDDP rep_gate_load VDDP VSS nand3
 
-* Precharge is off from LCLK rise until the sample edge of that read, and on in
-* every other cycle, so the registers never sample a precharged RBL. LCLK falls
-* only after the release row, which trails every wordline fall, so precharge
-* never comes on under a high RWL even when the sample edge comes first.
+* Precharge is off from the read clock's rise until the sample edge of that
+* read, and on in every other cycle, so the registers never sample a
+* precharged RBL. The read clock turns it off two stages after its rise, ahead
+* of the four to RWL. LCLK falls only after the release row, which trails
+* every wordline fall, so precharge never comes on under a high RWL even when
+* the sample edge comes first. Four nand2 copies drive the 16 precharge gates.
 xpre_hold read_act_b SCK pre_hold VDDP VSS nor2
-xpre_on LCLK pre_hold pre_on VDDP VSS nor2
-xpre_buf pre_on PRE_N VDDP VSS inv_4
+xpre_release pre_hold pre_release VDDP VSS inv_1
+xpre_idle PCLK_READ LCLK pre_idle VDDP VSS nor2
+xpre_gate0 pre_idle pre_release PRE_N VDDP VSS nand2
+xpre_gate1 pre_idle pre_release PRE_N VDDP VSS nand2
+xpre_gate2 pre_idle pre_release PRE_N VDDP VSS nand2
+xpre_gate3 pre_idle pre_release PRE_N VDDP VSS nand2
 
 .ends control
