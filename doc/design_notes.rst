@@ -324,10 +324,20 @@ The precharge came on when the read row clock fell and SCK had risen. At
 sf_cold the fast PMOS of the replica driver raise SCK early and the slow
 NMOS of the row path let RWL fall late, so SCK came while RWL was still
 high, and the precharge pulled up a bitline that a stored 0 was pulling
-down. The precharge is now held off by the latch clock instead of the row
+down. The precharge is now held on by the latch clock instead of the row
 clock. The latch clock falls only after the release row, which trails every
 wordline fall, so the precharge cannot come on under a high RWL whatever the
 order of SCK and the wordline fall.
+
+The latch clock alone was then too late to turn the precharge off. With the
+four-stage row path RWL rose before PRE_N at every corner, and ``timing``
+gave up to 48725 mV of RBL movement at ss_cold (sign-off run, schematic,
+2026-12-23). The turn-off now comes from the read clock gate, through a NOR2
+with the latch clock and four NAND2 copies on PRE_N, two stages after the
+clock where RWL is four. PRE_N reaches 90% of VDD 0.56 ns before RWL
+reaches 10% at ss_cold and about together with it at sf_cold and ff_hot, and
+the RBL movement is 0 mV at ss_cold, sf_cold, tt and ff_hot (probes of
+``timing``, schematic, 2026-12-23).
 
 Wordlines at the first time step
 --------------------------------

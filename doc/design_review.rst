@@ -171,7 +171,8 @@ revised plan's mode changes and orderings by hand.
      - NAND predecoders with the low pair clocked, a NOR2 per row and
        inverter drivers, with no more than two devices in series in any
        driver. Budget 6 ns from CLK to RWL at ss_cold.
-     - ``timing`` prints CLK to RWL at every corner; ``pattern_corners``
+     - ``timing`` row ``timing_clk_to_rwl`` (at most 6 ns) at every
+       corner; ``pattern_corners``
    * - R12
      - Four stages buffer the replica row to the registers, so the register
        samples 22.3 ns after RWL at ss_cold and 23.1 ns at sf_cold.
@@ -210,8 +211,8 @@ revised plan's mode changes and orderings by hand.
      - serious
      - The gate in front of each RWLB inverter takes the row select, RWL
        and CLAMP.
-     - ``timing`` row on the highest wordline while CLAMP is high;
-       ``wake_reset``
+     - ``timing`` row on the highest wordline while CLAMP is high, taken
+       from 2 ns after the start of the deck; ``wake_reset``
    * - R17
      - A 0.5 ns margin on the interlocked pairs cannot hold at ff_hot
        without a row path far over budget at ss_cold.

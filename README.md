@@ -30,52 +30,37 @@ isolation) brings the macro back within a stated wake-up time.
 
 ## Results
 
-The macro is at its first cut: every block is drawn at transistor level and
-works at typical, and every row has been run at its corners. It fails at
-the slow 1.0 V corners, where the row select is too slow for the 15 ns high
-phase, and the read column is not drawn yet. `signoff/pending` lists every
-row that is not met yet, with its reason.
+The macro reads and writes correctly at all five corners of the
+specification, at 0.9 V as well, wakes from sleep within 76 ns and draws
+about 1.0 uA asleep. The read column is drawn in Magic, passes DRC and LVS,
+and every bench that holds it simulates its extraction. What is not built
+yet (the separation model, the sequencer's own testbench and flow, and the
+datasheet) is listed in `signoff/pending`.
 
-| Row | Limit | Figure | Corner | Status |
-|---|---|---|---|---|
-| Checkerboard and inverse at 20 MHz, typical | 512 bits | 512 | tt | met |
-| Checkerboard and inverse, every corner | 512 bits | 512 at tt, ff_hot, fs_hot; 304 at sf_cold; 264 at ss_cold | all | open |
-| Read access, RWL rise to sense output | at most 12 ns | 2.91 ns | ss_cold | met on the schematic; specified on the extracted column |
-| RBL separation at the latch edge, worst neighbours | at least 200 mV | 1199 mV | ff_hot | met on the schematic; specified on the extracted column |
-| Wordline write margin, 40 mismatch samples | at least 100 mV | 308 mV (least of 40) | sf_cold | met |
-| Sleep current, clock running | at most 2 uA | 1.10 uA | ff_hot | met |
-| Bits kept through 1 us of sleep | 256 | 256 | ff_hot | met |
-| Wake-up, release to valid Q of the second-cycle read | at most 100 ns | 64.3 ns ff_hot, 68.7 ns tt, 70.5 ns fs_hot; no valid read at ss_cold and sf_cold | all | open |
-| Read energy of a 16-bit word | at most 2 pJ | 1.66 pJ (worst cycle; mean 1.27 pJ) | tt | met |
-| Read current, sigma over mean of 40 samples | stretch, no limit | 0.046 (mean about 30 uA) | tt | recorded |
-| Checkerboard at 0.9 V | stretch, 512 bits | 288 | tt, 0.9 V | missed |
-| Read access, stretch | at most 8 ns | 2.91 ns | ss_cold | met on the schematic |
+The table gives every row at every corner where it runs, from one sign-off
+run of the whole configuration (`signoff run signoff/awaro.toml`,
+2026-12-23, commit @COMMIT@, @MINUTES@ minutes with five runs at a time).
+It was made by `scripts/results_table.py` from that run's `values.csv`.
+Rows with a sample statistic give the statistic, and the write margin
+gives the least of its 40 samples. In the Netlist column, signoff says
+`schematic` when any cell of the bench has no layout. In every bench that
+holds the read column (`column_read` and all whole-macro benches) the column
+is its Magic extraction, and the other cells are the xschem schematics and
+the hand-written SPICE levels with estimated wire loads.
 
-Own rows of the project, from the same run:
+@TABLE@
 
-| Row | Limit | Figure | Corner |
-|---|---|---|---|
-| Address map: distinct word in every address, written up and read down | 256 bits | 256 | tt |
-| Output registers of the six column cases | 6 bits | 6 | every corner |
-| Read issued with the sleep request | 16 bits | 16 | ff_hot |
-| Cells kept when the header turns off | 256 bits | 256 | ff_hot |
-| Drift of VDDP and the bitlines in settled sleep | at most 20 mV | 0.16 mV | ff_hot |
-| Cells kept through a wake from sleep | 256 bits | 256 at every corner (no figure at ss_cold and sf_cold, where the run is voided by the failed read) | all |
-| Wake from reset with SLEEP low: cells kept, first read | 256 bits, 16 bits | 256, 16 | every corner |
-| Cancelled sleep: release to valid Q of the second-cycle read | at most 100 ns | 68.8 ns | tt |
-| Reads of the energy testbench | 96 bits | 96 | tt |
+The read column alone (`signoff run signoff/read_column.toml`, 2026-12-23)
+ended SIGNOFF PASS with no DRC errors, an LVS match and its extraction
+(260.5 um²). Its own row, the RBL separation of a read 0 and a read 1
+15 ns after RWL rise with opposite neighbours, gave 1078 mV at tt, 984 mV
+at ss_cold and 1163 mV at ff_hot on the extracted column (limit 200 mV).
+The planted layout slip (the RBL via at the foot of the column left out)
+was caught by LVS, and the planted circuit slip of the main configuration
+(M9's gate on RWL) by `read_separation`.
 
-Every figure above comes from one sign-off run of the whole configuration
-(`signoff run signoff/awaro.toml`, 2026-12-23, 20 minutes with six runs at
-a time), on the schematic: leaf cells as drawn in xschem, hand-written SPICE
-levels with estimated wire loads, kit cells for the sequencer, and no
-layout. The run ended SIGNOFF OPEN, and the planted circuit fault was
-caught.
-
-The tt run of `pattern` (3.3 us of the whole macro, about 4,300 MOSFETs)
-took 588 s (9.8 minutes) on one thread in that run, by ngspice's own count,
-and held about 3.2 GB. The other macro testbenches take one to five minutes,
-except `sleep`, which needs its operating point and took 542 s.
+The tt run of `pattern` (3.3 us of the whole macro) took @PATTERN_S@ s on
+one thread in that run, by ngspice's own count, and held about 3.2 GB.
 
 ## Ports
 
@@ -106,10 +91,12 @@ written by `benches/macro_bench.py` (`make decks`); `column_read`,
 `write_margin` and `cell_read` are written by hand.
 
 The project needs `signoff`, the sign-off command of this machine, which runs
-every bench at every corner of `signoff/awaro.toml` and judges the rows of
-the specification. Only a run whose last line says SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`.
-The other tools are ngspice 45, xschem, Yosys and Python 3 with pytest.
+every bench at every corner of `signoff/awaro.toml` and `signoff/read_column.toml`
+and judges the rows of the specification. Only a run whose last line says
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed
+in `signoff/pending`. The other tools are ngspice 45, xschem, Yosys, Magic
+(the column layout, `make layout`), Netgen, KLayout's Python module (the
+picture of the column, `make layout-png`) and Python 3 with pytest.
 `.ci/run` installs what it needs and runs `make test`. On a clean clone it
 took 20 minutes on 8 cores (2026-12-23), with six simulations at a time,
 which is what 23 GB of memory allows at about 3.2 GB a run.
