@@ -17,7 +17,7 @@ RUN_GB := 3.5
 JOBS ?= $(shell awk -v cores=$$(nproc) -v per=$(RUN_GB) \
 	'/MemAvailable/ { jobs = int($$2 / 1048576 / per); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 
-.PHONY: all netlists sequencer layout layout-png decks sim test clean
+.PHONY: all netlists sequencer layout layout-png decks sim test clean sleep-breakdown
 
 all: netlists sequencer layout
 
@@ -46,6 +46,10 @@ layout-png: $(BUILD)/layout/read_column.gds
 # Whole-macro decks, written by their generator and committed
 decks:
 	python3 benches/macro_bench.py
+
+# Sleep current by supply domain, at the corner of the sleep rows
+sleep-breakdown: all
+	$(PYTHON_EXE) scripts/sleep_breakdown.py --corner ff_hot
 
 # Main job: the pattern bench at typical
 sim: all

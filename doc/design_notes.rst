@@ -295,3 +295,44 @@ separation is the lowest high level over all neighbour patterns less the
 highest low level over them. The bench is written by
 ``benches/macro_bench.py`` now, and runs with a 0.1 ns step to stay within
 its time limit.
+
+Sleep current by domain
+-----------------------
+
+``make sleep-breakdown`` runs the ``sleep`` testbench up to the end of its
+current window, with every VDD user of the top level, and the two inside the
+control block, fed through its own 0 V source. Each domain's current is
+integrated over the same 1 us as ``sleep_current_ua``, and the domains add
+up to the total. The figures below come from ``sleep_breakdown`` at ff_hot
+(commit e217222, 2026-12-23), on the schematic macro with the extracted read
+column.
+
+=================================  ============  =====
+Domain                             Current (nA)  Share
+=================================  ============  =====
+Array, 256 cells                         233.6    23%
+Always-on clock buffer, two inv_1        283.7    28%
+Sequencer, kit cells                     198.8    19%
+Sample clock gate, dlclkp_4              112.8    11%
+Periphery clock gate, dlclkp_4            89.5     9%
+Q isolation, 16 NOR2                      60.8     6%
+Header driver, ten inv_4                  29.6     3%
+Release row, 16 cells                     14.6     1%
+Clamp driver, inv_1 and inv_4              4.9   0.5%
+Header, off                               -0.3     0%
+Total (``sleep_current_ua``)            1028.0   100%
+=================================  ============  =====
+
+The running clock costs more than the leakage. The always-on buffer, the two
+clock gates and the sequencer draw 685 nA, two thirds of the total, while the
+cells leak 0.9 nA each. VDDP settles at 0.81 V, and the off header then
+carries less than 1 nA either way.
+
+The sample clock gate is a copy of the periphery clock gate that exists only
+to time the sample edge, and its output stays low in sleep, yet its CLK pin
+toggles on ``clk_b``. A second run with that pin tied to VSS drew 839.8 nA,
+188 nA less, because the gate's latch and the ``clk_b`` net both stop
+toggling. Gating that clock in sleep would therefore save about a fifth of
+the sleep current. A gate placed in front of the copy shifts the sample
+edge, though, so it would have to be matched in the RWL path and checked on
+the sample delay rows.

@@ -1,0 +1,236 @@
+#!/usr/bin/env python3
+"""Settled sleep current of the macro, split by supply domain."""
+
+import argparse
+import fnmatch
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import macro_bench  # noqa: E402
+
+BENCH = "sleep_breakdown"
+
+# Every top-level instance with a VDD pin must fall in one of these, so that a
+# block added later cannot drop out of the sum unnoticed.
+TOP_DOMAINS = [
+    ("array", "Array, 256 cells", ["xarray*"]),
+    ("header", "Header, off", ["xheader"]),
+    ("header_driver", "Header driver, ten inv_4", ["xhdr_*"]),
+    ("clock_buffer", "Always-on clock buffer, two inv_1", ["xclk_*"]),
+    ("sequencer", "Sequencer, kit cells", ["xsequencer"]),
+    ("clock_gate", "Periphery clock gate, dlclkp_4", ["xclock_gate"]),
+    ("clamp_driver", "Clamp driver, inv_1 and inv_4", ["xclamp_*"]),
+    ("q_isolation", "Q isolation, 16 NOR2", ["xdata_*"]),
+    ("periphery", "Periphery VDD pins", ["xperiphery"]),
+]
+
+# VDD users inside the control block; the rest of the periphery's VDD current
+# is reported on its own row
+CONTROL_DOMAINS = [
+    ("sample_gate", "Sample clock gate, dlclkp_4", ["xrep_gate"]),
+    ("release_cells", "Release row, 16 cells", ["xdummy_cell*"]),
+]
+
+CONTROL_PATH = "xdut.xperiphery.xcontrol"
+
+
+def logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def split_supply(text, subckt, domains, require_all):
+    """One subcircuit with each domain's VDD pins fed through its own 0 V source."""
+    out = []
+    inside = False
+    used = set()
+    for line in logical_lines(text):
+        words = line.split()
+        if words[:2] == [".subckt", subckt]:
+            inside = True
+            out.append(line)
+            out += [f"v{name} VDD vdd_{name} 0" for name, _label, _patterns in domains]
+            continue
+        if inside and words[:1] == [".ends"]:
+            inside = False
+        if inside and words and words[0][0] in "xX" and "VDD" in words[1:]:
+            domain = next((name for name, _label, patterns in domains
+                           if any(fnmatch.fnmatch(words[0], p) for p in patterns)), None)
+            if domain is None and require_all:
+                raise SystemExit(f"{subckt}: no domain for {words[0]}")
+            if domain is not None:
+                words = [words[0]] + [f"vdd_{domain}" if w == "VDD" else w for w in words[1:]]
+                line = " ".join(words)
+                used.add(domain)
+        out.append(line)
+    missing = {name for name, _label, _patterns in domains} - used
+    if missing:
+        raise SystemExit(f"{subckt}: no instance found for {', '.join(sorted(missing))}")
+    return "\n".join(out) + "\n"
+
+
+def sample_gate_unclocked(text):
+    pattern = re.compile(r"^(xrep_gate\s+)CLK_B(\s)", re.MULTILINE)
+    text, count = pattern.subn(r"\1VSS\2", text)
+    if count != 1:
+        raise SystemExit("control: xrep_gate is not clocked by CLK_B")
+    return text
+
+
+def window(lines):
+    """Start and end of the sleep current window, in ns."""
+    for line in lines:
+        found = re.match(r"\.meas tran supply_charge INTEG i\(vdd\) FROM=([\d.]+)n TO=([\d.]+)n", line)
+        if found:
+            return float(found.group(1)), float(found.group(2))
+    raise SystemExit("the sleep deck has no supply_charge measure")
+
+
+def deck(folder):
+    """The sleep deck up to the end of its current window, with a measure for each domain."""
+    lines = macro_bench.sleep()
+    start, stop = window(lines)
+    seconds = (stop - start) * 1e-9
+    lines[:2] = [
+        "* Sleep current by domain",
+        "* Written by scripts/sleep_breakdown.py from the sleep deck of benches/macro_bench.py.",
+    ]
+    for level in ("awaro", "control"):
+        old = f".include $ROOT/spice/{level}.spice"
+        if old not in lines:
+            raise SystemExit(f"the sleep deck has no line '{old}'")
+        lines[lines.index(old)] = f".include $ROOT/{folder}/{level}.spice"
+
+    # The wake and the read after the window do not bear on the current, so
+    # the run stops at the window's end and keeps only the measures before it.
+    last = next((index for index, line in enumerate(lines)
+                 if line.startswith(".meas tran sleep_drift_mv")), None)
+    if last is None:
+        raise SystemExit("the sleep deck has no sleep_drift_mv measure")
+    lines = lines[:last + 1]
+
+    sources = [(name, f"v.xdut.v{name}") for name, _label, _patterns in TOP_DOMAINS]
+    sources += [(name, f"v.{CONTROL_PATH}.v{name}") for name, _label, _patterns in CONTROL_DOMAINS]
+    lines += ["", "* current of each domain over the same window, in nA"]
+    lines.append(".save i(vdd) " + " ".join(f"i({source})" for _name, source in sources))
+    for name, source in sources:
+        lines.append(f".meas tran {name}_charge INTEG i({source}) FROM={start:g}n TO={stop:g}n")
+        lines.append(f".meas tran {name}_na param='{name}_charge / {seconds:g} * 1e9'")
+    total = " + ".join(f"{name}_na" for name, _label, _patterns in TOP_DOMAINS)
+    lines.append(f".meas tran domains_na param='{total}'")
+    lines.append(".meas tran unassigned_na param='sleep_current_ua * 1e3 - domains_na'")
+    lines += ["", f".tran {macro_bench.STEP_NS:g}n {stop + 1:g}n", ".end"]
+    return lines
+
+
+def write_case(out, case, clocked):
+    folder = out / case
+    folder.mkdir(parents=True, exist_ok=True)
+    relative = folder.relative_to(ROOT)
+
+    awaro = (ROOT / "spice/awaro.spice").read_text()
+    control = (ROOT / "spice/control.spice").read_text()
+    if not clocked:
+        control = sample_gate_unclocked(control)
+    (folder / "awaro.spice").write_text(split_supply(awaro, "awaro", TOP_DOMAINS, True))
+    (folder / "control.spice").write_text(split_supply(control, "control", CONTROL_DOMAINS, False))
+    (folder / f"{BENCH}.sp").write_text("\n".join(deck(relative)) + "\n")
+
+    # The sign-off configuration is included whole, so the run sees the same
+    # corners, models and extracted column as the sleep bench does.
+    (folder / "awaro.toml").write_text(
+        'include = "signoff/awaro.toml"\n\n'
+        f'[[bench]]\nname = "{BENCH}"\ndeck = "{relative}/{BENCH}.sp"\nminutes = 20\n'
+    )
+    return folder
+
+
+def run(folder, corner):
+    log = folder / "signoff_sim.log"
+    command = ["signoff", "sim", str(folder.relative_to(ROOT) / "awaro.toml"), BENCH,
+               "--corner", corner, "--out", str(folder.relative_to(ROOT) / "sim"), "-j", "1"]
+    with open(log, "w") as stream:
+        status = subprocess.run(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT).returncode
+    if status != 0:
+        raise SystemExit(f"signoff sim failed with {status}; see {log}")
+    return figures(folder / "sim" / "spec" / BENCH / corner / "run.log")
+
+
+def figures(run_log):
+    values = {}
+    for line in run_log.read_text(errors="replace").splitlines():
+        found = re.match(r"^(\w+)\s+=\s+([-+\d.eE]+)", line)
+        if found:
+            values[found.group(1)] = float(found.group(2))
+    needed = [f"{name}_na" for name, _label, _patterns in TOP_DOMAINS + CONTROL_DOMAINS]
+    missing = [name for name in needed + ["sleep_current_ua", "unassigned_na"] if name not in values]
+    if missing:
+        raise SystemExit(f"{run_log}: no value for {', '.join(missing)}")
+    return values
+
+
+def summary(values, unclocked, corner, commit):
+    total = values["sleep_current_ua"] * 1e3
+    rows = [(label, values[f"{name}_na"]) for name, label, _patterns in TOP_DOMAINS if name != "periphery"]
+    inner = [(label, values[f"{name}_na"]) for name, label, _patterns in CONTROL_DOMAINS]
+    rest = values["periphery_na"] - sum(current for _label, current in inner)
+    rows += inner + [("Other periphery VDD pins", rest)]
+    rows.append(("Not assigned", values["unassigned_na"]))
+    rows.append(("Total (sleep_current_ua)", total))
+
+    width = max(len(label) for label, _current in rows + [("Domain", 0)])
+    rule = f"{'=' * width}  {'=' * 9}  {'=' * 6}"
+    lines = [f"Sleep current by domain, {BENCH} at {corner}, commit {commit} (schematic)", "",
+             rule, f"{'Domain':<{width}}  {'Current':>9}  {'Share':>6}", rule]
+    for label, current in rows:
+        lines.append(f"{label:<{width}}  {current:6.1f} nA  {current / total:6.1%}")
+    lines.append(rule)
+    if unclocked is not None:
+        quiet = unclocked["sleep_current_ua"] * 1e3
+        lines += ["", f"With the sample clock gate's CLK pin on VSS the total is {quiet:.1f} nA "
+                      f"({total - quiet:.1f} nA less)."]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="ff_hot")
+    parser.add_argument("--out", default="build/sleep_breakdown")
+    parser.add_argument("--write-only", action="store_true", help="write the decks and stop")
+    parser.add_argument("--no-variant", action="store_true",
+                        help="skip the second run with the sample clock gate unclocked")
+    args = parser.parse_args()
+
+    out = (ROOT / args.out).resolve()
+    cases = {"clocked": write_case(out, "clocked", True)}
+    if not args.no_variant:
+        cases["unclocked"] = write_case(out, "unclocked", False)
+    if args.write_only:
+        return
+
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                            capture_output=True, text=True).stdout.strip()
+
+    # Two runs at most, one thread each, since each holds about 3.2 GB
+    with ThreadPoolExecutor(2) as pool:
+        jobs = {case: pool.submit(run, folder, args.corner) for case, folder in cases.items()}
+        results = {case: job.result() for case, job in jobs.items()}
+
+    text = summary(results["clocked"], results.get("unclocked"), args.corner, commit)
+    (out / "summary.rst").write_text(text)
+    print(text, end="")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,104 @@
+"""Tests of the sleep current breakdown."""
+
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import sleep_breakdown  # noqa: E402
+
+DOMAINS = [("cells", "Cells", ["xcell*"]), ("buffer", "Buffer", ["xbuf"])]
+
+NETLIST = """* top
+.subckt top A Y VDD VSS
+xcell0 A n1 VDD VSS bitcell
+xcell1 A n2
++ VDD VSS bitcell
+xbuf A Y VDD VSS inv_1
+xgate A Y VDDP VSS inv_1
+.ends top
+"""
+
+
+def test_split_supply_moves_each_domain_to_its_own_source():
+    text = sleep_breakdown.split_supply(NETLIST, "top", DOMAINS, False)
+    lines = text.splitlines()
+    assert "vcells VDD vdd_cells 0" in lines
+    assert "vbuffer VDD vdd_buffer 0" in lines
+    assert "xcell0 A n1 vdd_cells VSS bitcell" in lines
+    assert "xcell1 A n2 vdd_cells VSS bitcell" in lines
+    assert "xbuf A Y vdd_buffer VSS inv_1" in lines
+    assert "xgate A Y VDDP VSS inv_1" in lines
+    assert lines[1] == ".subckt top A Y VDD VSS"
+
+
+def test_split_supply_fails_on_an_instance_without_a_domain():
+    with pytest.raises(SystemExit):
+        sleep_breakdown.split_supply(NETLIST, "top", DOMAINS[:1], True)
+
+
+def test_split_supply_fails_on_a_domain_without_an_instance():
+    domains = DOMAINS + [("clamp", "Clamp", ["xclamp_*"])]
+    with pytest.raises(SystemExit):
+        sleep_breakdown.split_supply(NETLIST, "top", domains, False)
+
+
+def test_sample_gate_unclocked():
+    line = "xrep_gate CLK_B CLK_EN VSS VSS VDD VDD rep_gclk sky130_fd_sc_hd__dlclkp_4\n"
+    assert sleep_breakdown.sample_gate_unclocked(line).split()[1] == "VSS"
+    with pytest.raises(SystemExit):
+        sleep_breakdown.sample_gate_unclocked(line.replace("CLK_B", "CLK_I"))
+
+
+def test_macro_netlists_keep_no_instance_on_vdd():
+    awaro = (ROOT / "spice/awaro.spice").read_text()
+    control = (ROOT / "spice/control.spice").read_text()
+    top = sleep_breakdown.split_supply(awaro, "awaro", sleep_breakdown.TOP_DOMAINS, True)
+    inner = sleep_breakdown.split_supply(control, "control", sleep_breakdown.CONTROL_DOMAINS, False)
+    for text in (top, inner):
+        instances = [line.split() for line in text.splitlines() if line[:1] in "xX"]
+        assert instances
+        assert not [words[0] for words in instances if "VDD" in words[1:]]
+
+
+def test_deck_stops_at_the_end_of_the_window():
+    lines = sleep_breakdown.deck(Path("build/case"))
+    assert ".include $ROOT/build/case/awaro.spice" in lines
+    assert ".include $ROOT/build/case/control.spice" in lines
+    assert ".include $ROOT/spice/awaro.spice" not in lines
+    assert lines[-2:] == [".tran 1n 1211n", ".end"]
+    assert ".meas tran array_charge INTEG i(v.xdut.varray) FROM=210n TO=1210n" in lines
+    assert (".meas tran sample_gate_charge INTEG i(v.xdut.xperiphery.xcontrol.vsample_gate) "
+            "FROM=210n TO=1210n") in lines
+    assert ".meas tran array_na param='array_charge / 1e-06 * 1e9'" in lines
+    assert not any(line.startswith(".meas tran retained_bits") for line in lines)
+
+
+def test_figures_read_and_missing(tmp_path):
+    names = [name for name, _label, _patterns in sleep_breakdown.TOP_DOMAINS + sleep_breakdown.CONTROL_DOMAINS]
+    text = "".join(f"{name}_na = {index + 1}.5e+01\n" for index, name in enumerate(names))
+    text += "sleep_current_ua    =  1.02805e+00\nunassigned_na = 0\n"
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    values = sleep_breakdown.figures(log)
+    assert values["array_na"] == 15.0
+    assert values["sleep_current_ua"] == pytest.approx(1.02805)
+
+    log.write_text(text.replace("array_na", "array_n"))
+    with pytest.raises(SystemExit):
+        sleep_breakdown.figures(log)
+
+
+def test_summary_takes_the_control_domains_out_of_the_periphery():
+    values = {f"{name}_na": 0.0 for name, _label, _patterns in sleep_breakdown.TOP_DOMAINS}
+    values.update(array_na=300.0, periphery_na=150.0, sample_gate_na=100.0, release_cells_na=20.0,
+                  unassigned_na=0.0, sleep_current_ua=0.6)
+    text = sleep_breakdown.summary(values, None, "ff_hot", "abc")
+    rows = {cells[0]: cells[1:] for cells in (re.split(r"\s{2,}", line.strip()) for line in text.splitlines())}
+    assert rows["Array, 256 cells"] == ["300.0 nA", "50.0%"]
+    assert rows["Other periphery VDD pins"] == ["30.0 nA", "5.0%"]
+    assert rows["Sample clock gate, dlclkp_4"] == ["100.0 nA", "16.7%"]
