@@ -90,6 +90,27 @@ edges pull VDDP down directly. The reads still pass, and the fix (a wider
 header, decoupling on VDDP, or both, traded against the sleep current) is
 left for the corner work and listed in ``signoff/pending``.
 
+The header is now 1000 um of pfet_01v8_hvt (200 fingers) behind a driver of
+ten inv_4, and one ``decap`` cell (40 um by 4 um of nfet_01v8, about 1.1 pF)
+sits on VDDP. The drop then stays far inside 50 mV at every corner that was
+run (commit 303e7f8, 2026-12-23, schematic macro with the extracted read
+column):
+
+===========  =========  ===========
+Bench        Corner     Drop (mV)
+===========  =========  ===========
+``energy``   tt                 6.9
+``energy``   ss_cold            7.8
+``energy``   ff_hot            15.9
+``energy``   fs_hot             5.5
+``energy``   sf_cold            7.7
+``pattern``  ff_hot            28.7
+===========  =========  ===========
+
+``pattern`` was run at ff_hot only, where the first cut drooped most, and it
+read 512 of 512 bits there. The wake still meets its row with the larger
+header, since ``wake`` at ss_cold gave 73.7 ns and kept all 256 cells.
+
 Input latches closed too late at 1.0 V
 --------------------------------------
 
