@@ -357,3 +357,50 @@ toggling. Gating that clock in sleep would therefore save about a fifth of
 the sleep current. A gate placed in front of the copy shifts the sample
 edge, though, so it would have to be matched in the RWL path and checked on
 the sample delay rows.
+
+Corner crossings
+----------------
+
+``make crossings`` runs the shortest bench of each block once, without
+mismatch, at the two crossings of the ranges that the corners leave out:
+ss_cold at 1.2 V and ff_hot at 1.0 V. It writes its table to
+``build/crossings/summary.rst``. The run at commit fb62d23 (2026-12-23) gave
+the figures below, from the schematic bitcell and sense testbenches and from
+the column and macro testbenches with the extracted read column. The row
+path is still being reworked, so the ``timing`` figures are provisional.
+
+============  =====================  ==============  =============
+Bench         Figure                 ss_cold, 1.2 V  ff_hot, 1.0 V
+============  =====================  ==============  =============
+write_margin  ``wl_margin_mv``              346 mV         237 mV
+cell_read     ``read_current_ua``          29.3 uA        28.2 uA
+cell_read     ``leak_stored0_pa``           1.2 pA        30.2 pA
+sense_trip    ``sense_trip_mv``             585 mV         553 mV
+column_read   ``access_ns``                1.18 ns        0.82 ns
+column_read   ``separation_mv``            1222 mV        1023 mV
+column_read   ``sample_delay_ns``         15.04 ns       15.00 ns
+wake          ``wake_ns``                  64.7 ns        63.8 ns
+energy        ``read_energy_pj``          2.23 pJ        1.61 pJ
+energy        ``header_drop_mv``            5.8 mV        14.5 mV
+timing        ``clk_to_rwl_ns``            2.54 ns        2.34 ns
+timing        ``sample_delay_ns``         15.35 ns       15.13 ns
+timing        ``hold_margin_ns``           3.65 ns        3.78 ns
+timing        ``clamp_wordline_mv``         179 mV         148 mV
+============  =====================  ==============  =============
+
+Every block keeps working at both crossings. The reads, the wake, the
+registers and the orderings meet their rows, and two rows are missed.
+
+``read_energy`` gives 2.23 pJ at ss_cold and 1.2 V. The row holds at tt and
+1.1 V only, and the energy grows with the square of the supply, since
+1.91 pJ at tt scaled to 1.2 V is 2.27 pJ. ff_hot at its own 1.2 V gives
+2.38 pJ as well.
+
+``timing_clamped_wordlines`` gives 179 mV and 148 mV against 100 mV. The
+same row is missed at the standard corners too (156 mV at ss_cold and 170 mV
+at ff_hot, ``timing`` at commit ae99198), and in every run the maximum falls
+on the first time point, 10 ps into the run. The deck starts from ``uic``
+with VDD at its full value and the wordlines at 0 V, so this is most likely
+the supply step coupling onto the lines before the clamps can pull them
+back, and not a driven wordline. The measure has to start once the supply
+has settled, and until then the row stays missed.
