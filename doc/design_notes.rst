@@ -396,38 +396,39 @@ current window, with every VDD user of the top level, and the two inside the
 control block, fed through its own 0 V source. Each domain's current is
 integrated over the same 1 us as ``sleep_current_ua``, and the domains add
 up to the total. The figures below come from ``sleep_breakdown`` at ff_hot
-(commit e217222, 2026-12-23), on the schematic macro with the extracted read
+(commit f08dd12, 2026-12-23), on the schematic macro with the extracted read
 column.
 
-=================================  ============  =====
-Domain                             Current (nA)  Share
-=================================  ============  =====
-Array, 256 cells                         233.6    23%
-Always-on clock buffer, two inv_1        283.7    28%
-Sequencer, kit cells                     198.8    19%
-Sample clock gate, dlclkp_4              112.8    11%
-Periphery clock gate, dlclkp_4            89.5     9%
-Q isolation, 16 NOR2                      60.8     6%
-Header driver, ten inv_4                  29.6     3%
-Release row, 16 cells                     14.6     1%
-Clamp driver, inv_1 and inv_4              4.9   0.5%
-Header, off                               -0.3     0%
-Total (``sleep_current_ua``)            1028.0   100%
-=================================  ============  =====
+=======================================  ============  =====
+Domain                                   Current (nA)  Share
+=======================================  ============  =====
+Always-on clock buffer, inv_4 and inv_1         336.0    32%
+Array, 256 cells                                233.7    22%
+Sequencer, kit cells                            203.1    19%
+Periphery clock gates, two                      103.7    10%
+Q isolation, 16 NOR2                             60.8     6%
+Sample clock gate                                58.1     6%
+Header driver, ten inv_4                         29.7     3%
+Release row, 16 cells                            14.6     1%
+Clamp driver, inv_1 and inv_4                     4.9   0.5%
+Header, off                                       0.2     0%
+Total (``sleep_current_ua``)                   1044.7   100%
+=======================================  ============  =====
 
-The running clock costs more than the leakage. The always-on buffer, the two
-clock gates and the sequencer draw 685 nA, two thirds of the total, while the
-cells leak 0.9 nA each. VDDP settles at 0.81 V, and the off header then
-carries less than 1 nA either way.
+The running clock costs more than the leakage. The always-on buffer, the
+three clock gates and the sequencer draw 701 nA, two thirds of the total,
+while the cells leak 0.9 nA each. VDDP settles at 0.81 V, and the off header
+then carries less than 1 nA either way. The clock gates see the clock in
+sleep only through their enable latches, whose outputs are held. The first
+buffer stage became an inv_4 for the sample clock's edge, and it costs about
+50 nA more than the inv_1 it replaced (283.7 nA for the two stages at commit
+e217222).
 
-The sample clock gate is a copy of the periphery clock gate that exists only
-to time the sample edge, and its output stays low in sleep, yet its CLK pin
-toggles on ``clk_b``. A second run with that pin tied to VSS drew 839.8 nA,
-188 nA less, because the gate's latch and the ``clk_b`` net both stop
-toggling. Gating that clock in sleep would therefore save about a fifth of
-the sleep current. A gate placed in front of the copy shifts the sample
-edge, though, so it would have to be matched in the RWL path and checked on
-the sample delay rows.
+The sample clock gate exists only to time the sample edge, yet its latch
+toggles on ``clk_b`` in sleep. A second run with its CLK pin tied to VSS
+drew 909.3 nA, 135 nA less. Gating that clock would need a gate in front of
+the copy, which shifts the sample edge and would have to be matched in the
+RWL path. The sleep row is met with half its limit to spare, so we left it.
 
 Corner crossings
 ----------------
@@ -435,43 +436,32 @@ Corner crossings
 ``make crossings`` runs the shortest bench of each block once, without
 mismatch, at the two crossings of the ranges that the corners leave out:
 ss_cold at 1.2 V and ff_hot at 1.0 V. It writes its table to
-``build/crossings/summary.rst``. The run at commit fb62d23 (2026-12-23) gave
+``build/crossings/summary.rst``. The run at commit f08dd12 (2026-12-23) gave
 the figures below, from the schematic bitcell and sense testbenches and from
-the column and macro testbenches with the extracted read column. The row
-path is still being reworked, so the ``timing`` figures are provisional.
+the column and macro testbenches with the extracted read column.
 
 ============  =====================  ==============  =============
 Bench         Figure                 ss_cold, 1.2 V  ff_hot, 1.0 V
 ============  =====================  ==============  =============
-write_margin  ``wl_margin_mv``              346 mV         237 mV
+write_margin  ``wl_margin_mv``              346 mV         238 mV
 cell_read     ``read_current_ua``          29.3 uA        28.2 uA
 cell_read     ``leak_stored0_pa``           1.2 pA        30.2 pA
 sense_trip    ``sense_trip_mv``             585 mV         553 mV
-column_read   ``access_ns``                1.18 ns        0.82 ns
-column_read   ``separation_mv``            1222 mV        1023 mV
-column_read   ``sample_delay_ns``         15.04 ns       15.00 ns
-wake          ``wake_ns``                  64.7 ns        63.8 ns
-energy        ``read_energy_pj``          2.23 pJ        1.61 pJ
-energy        ``header_drop_mv``            5.8 mV        14.5 mV
-timing        ``clk_to_rwl_ns``            2.54 ns        2.34 ns
-timing        ``sample_delay_ns``         15.35 ns       15.13 ns
-timing        ``hold_margin_ns``           3.65 ns        3.78 ns
-timing        ``clamp_wordline_mv``         179 mV         148 mV
+column_read   ``access_ns``                1.18 ns        0.80 ns
+column_read   ``separation_mv``            1193 mV        1023 mV
+column_read   ``sample_delay_ns``         15.10 ns       15.02 ns
+wake          ``wake_ns``                  63.8 ns        63.5 ns
+energy        ``read_energy_pj``          2.16 pJ        1.57 pJ
+energy        ``header_drop_mv``            5.4 mV        13.6 mV
+timing        ``clk_to_rwl_ns``            1.89 ns        1.78 ns
+timing        ``sample_delay_ns``         15.17 ns       15.16 ns
+timing        ``hold_margin_ns``           3.78 ns        3.82 ns
+timing        ``latch_reopen_ns``          1.49 ns        1.32 ns
+timing        ``clamp_wordline_mv``        12.3 mV        15.7 mV
 ============  =====================  ==============  =============
 
-Every block keeps working at both crossings. The reads, the wake, the
-registers and the orderings meet their rows, and two rows are missed.
-
-``read_energy`` gives 2.23 pJ at ss_cold and 1.2 V. The row holds at tt and
-1.1 V only, and the energy grows with the square of the supply, since
-1.91 pJ at tt scaled to 1.2 V is 2.27 pJ. ff_hot at its own 1.2 V gives
-2.38 pJ as well.
-
-``timing_clamped_wordlines`` gives 179 mV and 148 mV against 100 mV. The
-same row is missed at the standard corners too (156 mV at ss_cold and 170 mV
-at ff_hot, ``timing`` at commit ae99198), and in every run the maximum falls
-on the first time point, 10 ps into the run. The deck starts from ``uic``
-with VDD at its full value and the wordlines at 0 V, so this is most likely
-the supply step coupling onto the lines before the clamps can pull them
-back, and not a driven wordline. The measure has to start once the supply
-has settled, and until then the row stays missed.
+Every block keeps working at both crossings, and every row but one is met.
+``read_energy`` gives 2.16 pJ at ss_cold and 1.2 V, against the 2 pJ that
+the specification states at tt and 1.1 V. The energy of a read grows with
+the square of the supply, and 1.79 pJ at tt scaled to 1.2 V is 2.13 pJ, so
+the case is listed in ``signoff/pending`` rather than mended.

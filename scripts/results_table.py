@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Results table for the README, one column a corner, from a sign-off run's values.csv."""
+"""Results table for the README, one column a corner, from a sign-off run's values.csv.
+
+Where a row has several samples at a corner, the worst sample is given.
+"""
 
 import argparse
 import csv
@@ -34,8 +37,7 @@ def limit(row):
     return text
 
 
-def figure(value):
-    number = float(value)
+def figure(number):
     return f"{number:.3g}" if abs(number) < 1000 else f"{number:.0f}"
 
 
@@ -45,27 +47,30 @@ def main():
     parser.add_argument("--config", type=Path, default=ROOT / "signoff/awaro.toml")
     args = parser.parse_args()
 
-    values = defaultdict(dict)
+    values = defaultdict(lambda: defaultdict(list))
     netlists = defaultdict(set)
     with args.values.open() as handle:
         for record in csv.DictReader(handle):
-            corner = record["where"].split()[0]
-            values[record["row"]][corner] = record["value"]
-            netlists[record["row"]].add(record["netlist"])
+            if record["value"] == "":
+                continue
+            where = record["where"].replace(",", " ").split()
+            corner = " ".join(part for part in where if "=" in part or part == where[0])
+            values[record["row"]][corner].append(float(record["value"]))
+            if record["netlist"]:
+                netlists[record["row"]].add(record["netlist"])
 
     print("| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Netlist |")
     print("|---|---|---|" + "---|" * len(CORNERS) + "---|")
     for row in rows(args.config):
         name = row["name"]
-        cells = []
-        for corner in CORNERS:
-            found = [value for where, value in values[name].items() if where == corner]
-            cells.append(figure(found[0]) if found and found[0] != "" else "")
-        extra = [f"{where}: {figure(value)}" for where, value in values[name].items()
-                 if where not in CORNERS and value != ""]
+        pick = min if "min" in row else max
+
+        cells = [figure(pick(values[name][corner])) if values[name][corner] else "" for corner in CORNERS]
+        extra = [f"{where}: {figure(pick(found))}" for where, found in values[name].items()
+                 if where not in CORNERS]
         if extra:
             cells[0] = "; ".join(filter(None, [cells[0], *extra]))
-        netlist = ", ".join(sorted(netlists[name])) or "not run"
+        netlist = ", ".join(sorted(netlists[name])) or ("" if values[name] else "not run")
         print(f"| `{name}` | {limit(row)} | {row.get('unit', '')} | " + " | ".join(cells) + f" | {netlist} |")
 
 

@@ -22,9 +22,9 @@ TOP_DOMAINS = [
     ("array", "Array, 256 cells", ["xarray*"]),
     ("header", "Header, off", ["xheader"]),
     ("header_driver", "Header driver, ten inv_4", ["xhdr_*"]),
-    ("clock_buffer", "Always-on clock buffer, two inv_1", ["xclk_*"]),
+    ("clock_buffer", "Always-on clock buffer, inv_4 and inv_1", ["xclk_*"]),
     ("sequencer", "Sequencer, kit cells", ["xsequencer"]),
-    ("clock_gate", "Periphery clock gate, dlclkp_4", ["xclock_gate"]),
+    ("clock_gate", "Periphery clock gates, two", ["xclock_gate*"]),
     ("clamp_driver", "Clamp driver, inv_1 and inv_4", ["xclamp_*"]),
     ("q_isolation", "Q isolation, 16 NOR2", ["xdata_*"]),
     ("periphery", "Periphery VDD pins", ["xperiphery"]),
@@ -33,7 +33,7 @@ TOP_DOMAINS = [
 # VDD users inside the control block; the rest of the periphery's VDD current
 # is reported on its own row
 CONTROL_DOMAINS = [
-    ("sample_gate", "Sample clock gate, dlclkp_4", ["xrep_gate"]),
+    ("sample_gate", "Sample clock gate", ["xrep_gate"]),
     ("release_cells", "Release row, 16 cells", ["xdummy_cell*"]),
 ]
 

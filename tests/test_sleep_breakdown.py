@@ -48,7 +48,7 @@ def test_split_supply_fails_on_a_domain_without_an_instance():
 
 
 def test_sample_gate_unclocked():
-    line = "xrep_gate CLK_B CLK_EN VSS VSS VDD VDD rep_gclk sky130_fd_sc_hd__dlclkp_4\n"
+    line = "xrep_gate CLK_B CLK_EN rep_gclk VDD VSS clock_gate\n"
     assert sleep_breakdown.sample_gate_unclocked(line).split()[1] == "VSS"
     with pytest.raises(SystemExit):
         sleep_breakdown.sample_gate_unclocked(line.replace("CLK_B", "CLK_I"))
@@ -101,4 +101,4 @@ def test_summary_takes_the_control_domains_out_of_the_periphery():
     rows = {cells[0]: cells[1:] for cells in (re.split(r"\s{2,}", line.strip()) for line in text.splitlines())}
     assert rows["Array, 256 cells"] == ["300.0 nA", "50.0%"]
     assert rows["Other periphery VDD pins"] == ["30.0 nA", "5.0%"]
-    assert rows["Sample clock gate, dlclkp_4"] == ["100.0 nA", "16.7%"]
+    assert rows["Sample clock gate"] == ["100.0 nA", "16.7%"]

@@ -13,8 +13,8 @@ isolation) brings the macro back within a stated wake-up time.
               |    |   |     |                    |    |    |
         +-----v----v---v-----v------+     +-------v----v----v--------+
         | input latches, control    |     | always-on: CLK buffer,   |
-        | (transparent while PCLK   |<----| sleep/wake sequencer,    |--> READY
-        |  low, closed at its rise) | PCLK| clock gate, header and   |
+        | (closed from CLK rise to  |<----| sleep/wake sequencer,    |--> READY
+        |  the last wordline fall)  | PCLK| clock gates, header and  |
         +---+-----------+-----------+     | clamp drivers            |
             |           |  VDDP (gated)   +---+-------------+--------+
   +---------v---+   +---v---------------+   +-v------+      | CLAMP
@@ -38,8 +38,9 @@ yet (the separation model, the sequencer's own testbench and flow, and the
 datasheet) is listed in `signoff/pending`.
 
 The table gives every row at every corner where it runs, from one sign-off
-run of the whole configuration (`signoff run signoff/awaro.toml`,
-2026-12-23, commit @COMMIT@, @MINUTES@ minutes with five runs at a time).
+run of the whole configuration, which ended SIGNOFF OPEN with only the rows of
+the model and the sequencer's bench and flow open (`signoff run signoff/awaro.toml`,
+2026-12-23, commit 01a21c7, 31 minutes with five runs at a time).
 It was made by `scripts/results_table.py` from that run's `values.csv`.
 Rows with a sample statistic give the statistic, and the write margin
 gives the least of its 40 samples. In the Netlist column, signoff says
@@ -48,7 +49,66 @@ holds the read column (`column_read` and all whole-macro benches) the column
 is its Magic extraction, and the other cells are the xschem schematics and
 the hand-written SPICE levels with estimated wire loads.
 
-@TABLE@
+| Row | Limit | Unit | tt | ss_cold | ff_hot | fs_hot | sf_cold | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| `pattern_typical` | at least 512 | bits | 512 |  |  |  |  | schematic |
+| `pattern_corners` | at least 512 | bits | 512 | 512 | 512 | 512 | 512 | schematic |
+| `read_access` | at most 12 | ns |  | 3.43 |  |  |  | schematic |
+| `read_separation` | at least 200 | mV |  |  | 1228 |  |  | schematic |
+| `write_margin` | at least 100 | mV |  |  |  |  | 308 | schematic |
+| `sleep_current` | at most 2 | uA |  |  | 1.04 |  |  | schematic |
+| `sleep_retention` | at least 256 | bits |  |  | 256 |  |  | schematic |
+| `wake_up` | at most 100 | ns | 63.6 | 71 | 61.9 | 65.4 | 75.8 | schematic |
+| `read_energy` | at most 2 | pJ | 1.79 |  |  |  |  | schematic |
+| `model_agreement` | at most 15 | % |  |  |  |  |  |  |
+| `sequencer_bench` | at most 0 |  |  |  |  |  |  |  |
+| `sequencer_reset` | at most 0 |  |  |  |  |  |  |  |
+| `sequencer_route` | at most 0 |  |  |  |  |  |  |  |
+| `sequencer_setup_slow` | at least 0 | ns |  |  |  |  |  |  |
+| `sequencer_hold_slow` | at least 0 | ns |  |  |  |  |  |  |
+| `sequencer_setup_fast` | at least 0 | ns |  |  |  |  |  |  |
+| `sequencer_hold_fast` | at least 0 | ns |  |  |  |  |  |  |
+| `read_access_stretch` | at most 8 (stretch) | ns |  | 3.43 |  |  |  | schematic |
+| `pattern_low_supply` | at least 512 (stretch) | bits | tt vdd=0.9: 512 |  |  |  |  | schematic |
+| `read_current_spread` | sigma/mean of 40; recorded (stretch) |  | 0.0464 |  |  |  |  | schematic |
+| `address_map` | at least 256 | bits | 256 |  |  |  |  | schematic |
+| `column_register` | at least 16 | bits | 16 | 16 | 16 | 16 | 16 | schematic |
+| `timing_sample_delay` | at least 14, at most 16 | ns | 15.1 | 15.6 | 15.1 | 15.1 | 15.5 | schematic |
+| `pattern_sample_delay` | at least 14, at most 16 | ns | 15.2 | 15.6 | 15.1 | 15.1 | 15.5 | schematic |
+| `column_sample_delay` | at least 14, at most 16 | ns | 15.1 | 15.2 | 15 | 15 | 15.2 | schematic |
+| `timing_clk_to_rwl` | at most 6 | ns | 1.85 | 4.99 | 1.04 | 2.97 | 4 | schematic |
+| `timing_input_hold` | at least 1 | ns | 3.79 | 2.23 | 4.31 | 3.37 | 2.41 | schematic |
+| `timing_write_release` | at least 0.5 | ns | 2.54 | 7.98 | 1.28 | 3.06 | 8.44 | schematic |
+| `timing_latch_reopen` | at least 0.5 | ns | 1.45 | 4.36 | 0.752 | 1.83 | 4.99 | schematic |
+| `timing_rwlb_overlap` | at most 20 | mV | 0 | 0 | 0 | 0 | 0 | schematic |
+| `timing_precharge_overlap` | at most 20 | mV | 0 | 0 | 0 | 0 | 0 | schematic |
+| `timing_sample_overlap` | at most 20 | mV | 0 | 0 | 0 | 0 | 0 | schematic |
+| `timing_clamped_wordlines` | at most 100 | mV | 14 | 12.6 | 18.9 | 19 | 7.69 | schematic |
+| `sleep_request_read` | at least 16 | bits |  |  | 16 |  |  | schematic |
+| `sleep_entry` | at least 256 | bits |  |  | 256 |  |  | schematic |
+| `sleep_settled` | at most 20 | mV |  |  | 0.0816 |  |  | schematic |
+| `wake_cells` | at least 256 | bits | 256 | 256 | 256 | 256 | 256 | schematic |
+| `wake_reset_cells` | at least 256 | bits | 256 | 256 | 256 | 256 | 256 | schematic |
+| `wake_reset_read` | at least 16 | bits | 16 | 16 | 16 | 16 | 16 | schematic |
+| `wake_cancel` | at most 100 | ns | 63.6 |  |  |  |  | schematic |
+| `energy_reads` | at least 96 | bits | 96 |  |  |  |  | schematic |
+| `rbl_leakage_spread` | sigma/mean of 40; recorded (stretch) |  | 0.231 |  | 0.499 |  |  | schematic |
+| `sense_trip_spread` | sigma of 40; recorded (stretch) | mV | 16.5 |  |  |  |  | schematic |
+| `header_drop_pattern` | at most 50 | mV | 13.7 | 22.1 | 30.5 | 12.1 | 22.4 | schematic |
+| `header_drop_energy` | at most 50 | mV | 5.65 | 8.15 | 14.1 | 5.48 | 8.26 | schematic |
+
+The `timing` rows show why the macro works at every corner. The input
+latches close at least 2.23 ns before the inputs change (ss_cold), the
+write drivers let go at least 1.28 ns after WWL falls and the latches reopen
+at least 0.75 ns after the last wordline falls (both at ff_hot, where the
+release row is closest to the real rows), and no interlocked pair moves RBL
+at all. RWL rises 4.99 ns after CLK at ss_cold, against a budget of 6 ns.
+
+At 0.9 V (`pattern_low_supply`, tt) the macro still reads all 512 bits. The
+figure that moves most with the supply is the sample delay, 15.15 ns at
+1.1 V and 15.49 ns at 0.9 V, because the inverter in front of the replica's
+clock gate is not in the RWL path and slows as the supply falls. It is the
+first row that a lower supply would take out of its window.
 
 The read column alone (`signoff run signoff/read_column.toml`, 2026-12-23)
 ended SIGNOFF PASS with no DRC errors, an LVS match and its extraction
@@ -59,7 +119,7 @@ The planted layout slip (the RBL via at the foot of the column left out)
 was caught by LVS, and the planted circuit slip of the main configuration
 (M9's gate on RWL) by `read_separation`.
 
-The tt run of `pattern` (3.3 us of the whole macro) took @PATTERN_S@ s on
+The tt run of `pattern` (3.3 us of the whole macro) took 812 s on
 one thread in that run, by ngspice's own count, and held about 3.2 GB.
 
 ## Ports
@@ -108,5 +168,7 @@ which is what 23 GB of memory allows at about 3.2 GB a run.
 | `rtl/` | sleep and wake sequencer and its synthesis script |
 | `benches/` | ngspice testbenches |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `tests/` | Python tests and the planted circuit fault |
-| `doc/` | design review and design notes |
+| `layout/` | Magic script of the read column and the script of its picture |
+| `scripts/` | sleep current by domain, corner crossings, results table, sequencer netlist to SPICE |
+| `tests/` | Python tests and the planted circuit and layout faults |
+| `doc/` | design review, design notes and the picture of the column |
