@@ -15,7 +15,7 @@ xpredecode_high2 A_L3 A_LB2 high2_n VDDP VSS nand2
 xpredecode_high3 A_L3 A_L2 high3_n VDDP VSS nand2
 
 * Low predecode with the access type, settled in the low phase so that only
-* the clocked NAND2 below sits between PCLK0 and the row select
+* the clocked NAND2 below sits between the clock and the row select
 xread_pre0 READ_EN A_LB1 A_LB0 read_pre0_n VDDP VSS nand3
 xread_pre_inv0 read_pre0_n read_pre0 VDDP VSS inv_1
 xread_pre1 READ_EN A_LB1 A_L0 read_pre1_n VDDP VSS nand3
@@ -35,15 +35,16 @@ xwrite_pre_inv3 write_pre3_n write_pre3 VDDP VSS inv_1
 
 * Clocked low predecoders. The clock goes to input A, nearest the output, since
 * it always arrives last. Reads have a clock gate of their own with only these
-* four gates on it, because at ss_cold its edge under any more load slows the
-* whole row path. The write lines take two nand2 copies each.
-xread_low0_0 PCLK_READ read_pre0 read_low0_n VDDP VSS nand2
+* four gates and the precharge gate on it, because at ss_cold its edge under
+* any more load slows the whole row path. The write lines take two nand2
+* copies each.
+xread_low0 PCLK_READ read_pre0 read_low0_n VDDP VSS nand2
 cwire_read_low0 read_low0_n VSS 9.6f
-xread_low1_0 PCLK_READ read_pre1 read_low1_n VDDP VSS nand2
+xread_low1 PCLK_READ read_pre1 read_low1_n VDDP VSS nand2
 cwire_read_low1 read_low1_n VSS 9.6f
-xread_low2_0 PCLK_READ read_pre2 read_low2_n VDDP VSS nand2
+xread_low2 PCLK_READ read_pre2 read_low2_n VDDP VSS nand2
 cwire_read_low2 read_low2_n VSS 9.6f
-xread_low3_0 PCLK_READ read_pre3 read_low3_n VDDP VSS nand2
+xread_low3 PCLK_READ read_pre3 read_low3_n VDDP VSS nand2
 cwire_read_low3 read_low3_n VSS 9.6f
 xwrite_low0_0 PCLK_WRITE write_pre0 write_low0_n VDDP VSS nand2
 xwrite_low0_1 PCLK_WRITE write_pre0 write_low0_n VDDP VSS nand2
