@@ -100,15 +100,14 @@ the hand-written SPICE levels with estimated wire loads.
 The `timing` rows show why the macro works at every corner. The input
 latches close at least 2.23 ns before the inputs change (ss_cold), the
 write drivers let go at least 1.28 ns after WWL falls and the latches reopen
-at least 0.75 ns after the last wordline falls (both at ff_hot, where the
-release row is closest to the real rows), and no interlocked pair moves RBL
-at all. RWL rises 4.99 ns after CLK at ss_cold, against a budget of 6 ns.
+at least 0.75 ns after the last wordline falls (both at ff_hot), and no
+interlocked pair moves RBL at all. RWL rises 4.99 ns after CLK at ss_cold, against a budget of 6 ns.
 
-At 0.9 V (`pattern_low_supply`, tt) the macro still reads all 512 bits. The
-figure that moves most with the supply is the sample delay, 15.15 ns at
-1.1 V and 15.49 ns at 0.9 V, because the inverter in front of the replica's
-clock gate is not in the RWL path and slows as the supply falls. It is the
-first row that a lower supply would take out of its window.
+At 0.9 V (`pattern_low_supply`, tt) the macro still reads all 512 bits. Of
+the figures that `pattern` prints, the sample delay moves most with the
+supply, 15.15 ns at 1.1 V and 15.49 ns at 0.9 V against at most 16 ns,
+most likely because the inverter in front of the replica's clock gate is not in the
+RWL path and slows as the supply falls.
 
 The read column alone (`signoff run signoff/read_column.toml`, 2026-12-23)
 ended SIGNOFF PASS with no DRC errors, an LVS match and its extraction
