@@ -229,7 +229,7 @@ this to 7.89 ns. We then took two stages out of the row path. The access
 type and the low address pair are decoded by a static NAND3 and an inverter
 while the clock is low, so one NAND2 of the clock and that predecode is all
 that stands before the row NOR2. Each step was measured on the ``timing``
-deck at ss_cold with probes added (schematic, 2026-12-23):
+deck at ss_cold, the later ones with probes added (schematic, 2026-12-23):
 
 =====================================================  ================
 Row path                                               CLK to RWL (ns)
@@ -248,7 +248,9 @@ have a clock gate of their own with only the four read predecoders on it,
 and the clock gate is our own ``clock_gate``: an ``in_latch`` that is open
 while CLK is low, a NAND2 and an inv_4, all standard-threshold devices. Its
 output rises 1.13 ns after CLK at ss_cold. The write rows, the release row
-and the read flag share a second copy.
+and the read flag share a second copy. The precharge gate was later added
+to the read clock (see the precharge entries below), and the sign-off run
+at commit 01a21c7 gave 4.99 ns from CLK to RWL at ss_cold.
 
 Input latches closed after the inputs changed
 ---------------------------------------------
@@ -342,9 +344,8 @@ Precharge under a falling RWL at sf_cold
 ``timing`` at sf_cold (schematic, 2026-12-23) gave 4639 mV of RBL movement
 while the precharge and RWL overlapped, where every other corner gave 0 mV.
 The precharge came on when the read row clock fell and SCK had risen. At
-sf_cold the fast PMOS of the replica driver raise SCK early and the slow
-NMOS of the row path let RWL fall late, so SCK came while RWL was still
-high, and the precharge pulled up a bitline that a stored 0 was pulling
+sf_cold, where the RWL driver pulls down through slow NMOS and the replica
+driver pulls up through fast PMOS, SCK came while RWL was still high, and the precharge pulled up a bitline that a stored 0 was pulling
 down. The precharge is now held on by the latch clock instead of the row
 clock. The latch clock falls only after the release row, which trails every
 wordline fall, so the precharge cannot come on under a high RWL whatever the
@@ -358,7 +359,8 @@ with the latch clock and four NAND2 copies on PRE_N, two stages after the
 clock where RWL is four. PRE_N reaches 90% of VDD 0.56 ns before RWL
 reaches 10% at ss_cold and about together with it at sf_cold and ff_hot, and
 the RBL movement is 0 mV at ss_cold, sf_cold, tt and ff_hot (probes of
-``timing``, schematic, 2026-12-23).
+``timing``, schematic, 2026-12-23), and at all five corners in the sign-off
+run at commit 01a21c7.
 
 Wordlines at the first time step
 --------------------------------
@@ -386,7 +388,6 @@ three of the four rows on a predecode line have their other input high, and
 such gates show less Miller charge than switching ones. The sample then
 came 15.65 ns after RWL at ss_cold, 15.47 ns at sf_cold and 15.06 ns at
 ff_hot (same probes).
-
 
 Sleep current by domain
 -----------------------
