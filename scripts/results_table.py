@@ -6,35 +6,20 @@ Where a row has several samples at a corner, the worst sample is given.
 
 import argparse
 import csv
-import tomllib
+import sys
 from collections import defaultdict
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from crossings import limit_text, rows  # noqa: E402
 CORNERS = ["tt", "ss_cold", "ff_hot", "fs_hot", "sf_cold"]
 
 
-def rows(config):
-    """Spec rows of a configuration and the files it includes, in order."""
-    data = tomllib.loads(config.read_text())
-    found = []
-    for include in [data["include"]] if isinstance(data.get("include"), str) else data.get("include", []):
-        found += rows(ROOT / include)
-    return found + data.get("spec", [])
-
-
 def limit(row):
-    parts = []
-    if "min" in row:
-        parts.append(f"at least {row['min']:g}")
-    if "max" in row:
-        parts.append(f"at most {row['max']:g}")
-    text = ", ".join(parts) or "recorded"
-    if row.get("statistic"):
-        text = f"{row['statistic']} of {row['samples']}; {text}"
-    if row.get("stretch"):
-        text += " (stretch)"
-    return text
+    text = limit_text(row)
+    return text + " (stretch)" if row.get("stretch") else text
 
 
 def figure(number):

@@ -70,7 +70,7 @@ the hand-written SPICE levels with estimated wire loads.
 | `sequencer_hold_fast` | at least 0 | ns |  |  |  |  |  |  |
 | `read_access_stretch` | at most 8 (stretch) | ns |  | 3.43 |  |  |  | schematic |
 | `pattern_low_supply` | at least 512 (stretch) | bits | tt vdd=0.9: 512 |  |  |  |  | schematic |
-| `read_current_spread` | sigma/mean of 40; recorded (stretch) |  | 0.0464 |  |  |  |  | schematic |
+| `read_current_spread` | sigma/mean of 40 samples (stretch) |  | 0.0464 |  |  |  |  | schematic |
 | `address_map` | at least 256 | bits | 256 |  |  |  |  | schematic |
 | `column_register` | at least 16 | bits | 16 | 16 | 16 | 16 | 16 | schematic |
 | `timing_sample_delay` | at least 14, at most 16 | ns | 15.1 | 15.6 | 15.1 | 15.1 | 15.5 | schematic |
@@ -92,8 +92,8 @@ the hand-written SPICE levels with estimated wire loads.
 | `wake_reset_read` | at least 16 | bits | 16 | 16 | 16 | 16 | 16 | schematic |
 | `wake_cancel` | at most 100 | ns | 63.6 |  |  |  |  | schematic |
 | `energy_reads` | at least 96 | bits | 96 |  |  |  |  | schematic |
-| `rbl_leakage_spread` | sigma/mean of 40; recorded (stretch) |  | 0.231 |  | 0.499 |  |  | schematic |
-| `sense_trip_spread` | sigma of 40; recorded (stretch) | mV | 16.5 |  |  |  |  | schematic |
+| `rbl_leakage_spread` | sigma/mean of 40 samples (stretch) |  | 0.231 |  | 0.499 |  |  | schematic |
+| `sense_trip_spread` | sigma of 40 samples (stretch) | mV | 16.5 |  |  |  |  | schematic |
 | `header_drop_pattern` | at most 50 | mV | 13.7 | 22.1 | 30.5 | 12.1 | 22.4 | schematic |
 | `header_drop_energy` | at most 50 | mV | 5.65 | 8.15 | 14.1 | 5.48 | 8.26 | schematic |
 
