@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
 from crossings import limit_text, rows  # noqa: E402
+
 CORNERS = ["tt", "ss_cold", "ff_hot", "fs_hot", "sf_cold"]
 
 

@@ -156,9 +156,10 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed
 in `signoff/pending`. The other tools are ngspice 45, xschem, Yosys, Magic
 (the column layout, `make layout`), Netgen, KLayout's Python module (the
 picture of the column, `make layout-png`) and Python 3 with pytest.
-`.ci/run` installs what it needs and runs `make test`. On a clean clone it
-took 20 minutes on 8 cores (2026-12-23), with six simulations at a time,
-which is what 23 GB of memory allows at about 3.2 GB a run.
+`.ci/run` installs what it needs and runs `make test`. On a clean clone with
+an empty HOME it took 27 minutes on 8 cores (2026-12-23, commit 05e05af),
+with six simulations at a time, which is what 23 GB of memory allows at
+about 3.2 GB a run.
 
 | Folder | Contents |
 |---|---|
