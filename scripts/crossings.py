@@ -43,14 +43,26 @@ def run(out, bench, corner, vdd):
     (out / f"{folder.name}.exit").write_text(f"{status}\n")
 
 
+def log_figures(log):
+    """Figures that one ngspice log printed, by name."""
+    values = {}
+    for line in log.read_text(errors="replace").splitlines():
+        found = re.match(r"^(\w+)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)", line)
+        if found:
+            values[found.group(1)] = float(found.group(2))
+    return values
+
+
+def head_commit():
+    return subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                          capture_output=True, text=True).stdout.strip()
+
+
 def printed(folder, bench):
     """Figures that the bench printed, by name; empty when the run left no log."""
     values = {}
     for log in sorted((folder / "spec" / bench).glob("*/run.log")):
-        for line in log.read_text(errors="replace").splitlines():
-            found = re.match(r"^(\w+)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)", line)
-            if found:
-                values[found.group(1)] = float(found.group(2))
+        values.update(log_figures(log))
     return values
 
 
@@ -181,9 +193,7 @@ def main():
             for job in [pool.submit(run, out, *job) for job in jobs]:
                 job.result()
 
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                            capture_output=True, text=True).stdout.strip()
-    text = summary(out, commit)
+    text = summary(out, head_commit())
     (out / "summary.rst").write_text(text)
     print(text, end="")
 

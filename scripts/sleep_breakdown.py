@@ -11,8 +11,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "scripts"))
 
 import macro_bench  # noqa: E402
+from crossings import head_commit, log_figures  # noqa: E402
 
 BENCH = "sleep_breakdown"
 
@@ -168,11 +170,7 @@ def run(folder, corner):
 
 
 def figures(run_log):
-    values = {}
-    for line in run_log.read_text(errors="replace").splitlines():
-        found = re.match(r"^(\w+)\s+=\s+([-+\d.eE]+)", line)
-        if found:
-            values[found.group(1)] = float(found.group(2))
+    values = log_figures(run_log)
     needed = [f"{name}_na" for name, _label, _patterns in TOP_DOMAINS + CONTROL_DOMAINS]
     missing = [name for name in needed + ["sleep_current_ua", "unassigned_na"] if name not in values]
     if missing:
@@ -219,8 +217,7 @@ def main():
     if args.write_only:
         return
 
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                            capture_output=True, text=True).stdout.strip()
+    commit = head_commit()
 
     # Two runs at most, one thread each, since each holds about 3.2 GB
     with ThreadPoolExecutor(2) as pool:
