@@ -7,9 +7,17 @@ SEQ_CELLS := $(SEQ_KIT)/spice/sky130_fd_sc_hd.spice
 # read_slang does not keep the declared port order, so the converter is given it
 SEQ_PORTS := CLK RST_N SLEEP HDR_N CLAMP CLK_EN READY
 
-.PHONY: sequencer
+.PHONY: sequencer sequencer-bench sequencer-flow
 
 sequencer: $(BUILD)/spice/awaro_seq.spice
+
+# Icarus testbench on the RTL and on the Yosys netlist
+sequencer-bench: $(BUILD)/rtl/awaro_seq.v
+	$(PYTHON_EXE) scripts/sequencer_bench.py
+
+# Stock OpenROAD flow, then route and timing figures of the routed block
+sequencer-flow:
+	$(PYTHON_EXE) scripts/sequencer_flow.py
 
 $(BUILD)/rtl/awaro_seq.v: rtl/awaro_seq.sv rtl/synth.tcl
 	@mkdir -p $(@D)

@@ -1,0 +1,35 @@
+# Sleep and wake sequencer through the stock ORFS flow on sky130hd
+
+SEQ_FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+SEQ_ROOT := $(abspath $(SEQ_FLOW_DIR)/..)
+SEQ_KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME = awaro_seq
+export DESIGN_NICKNAME = awaro_seq
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(SEQ_ROOT)/rtl/awaro_seq.sv
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(SEQ_FLOW_DIR)/constraint.sdc
+export SEQ_SDC_FILE = $(SEQ_FLOW_DIR)/constraint.sdc
+export POST_GLOBAL_ROUTE_TCL = $(SEQ_FLOW_DIR)/restore_clock.tcl
+
+# Timing corners
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(SEQ_KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(SEQ_KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.2
+export SETUP_SLACK_MARGIN = 0.2
+
+# Floorplan
+# Set the die by hand, because at any sensible utilisation the 19 cells
+# give a core narrower than the 27 um pitch of the met4 and met5 straps.
+export DIE_AREA = 0 0 60 60
+export CORE_AREA = 5.52 5.44 54.74 54.4
+export PLACE_DENSITY = 0.40
+
+# Port buffers
+# The resizer's default port buffer is a clkdlybuf4s15, a delay cell that
+# would slow SLEEP to HDR_N for no gain, so the ports get buf_2 as in the
+# Yosys netlist.
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2

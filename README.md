@@ -34,8 +34,7 @@ The macro reads and writes correctly at all five corners of the
 specification, at 0.9 V as well, wakes from sleep within 76 ns and draws
 about 1.0 uA asleep. The read column is drawn in Magic, passes DRC and LVS,
 and every bench that holds it simulates its extraction. What is not built
-yet (the separation model, the sequencer's own testbench and flow, and the
-datasheet) is listed in `signoff/pending`.
+yet (the separation model and the datasheet) is listed in `signoff/pending`.
 
 The table gives every row at every corner where it runs, from one sign-off
 run of the whole configuration, which ended SIGNOFF OPEN with only the rows of
@@ -140,8 +139,10 @@ was low, or with CEN high, leaves the array unchanged.
 ## Using the project
 
 ```
-make sim     # the pattern testbench at typical, through signoff sim
-make test    # Python tests, signoff run on each configuration, then signoff/pending
+make sim             # the pattern testbench at typical, through signoff sim
+make test            # Python tests, signoff run on each configuration, then signoff/pending
+make sequencer-bench # the sequencer's Icarus testbench, RTL and Yosys netlist
+make sequencer-flow  # the sequencer through the stock OpenROAD flow, with route and slack figures
 ```
 
 `make` netlists the leaf cells from `xschem/` and synthesizes the sequencer
@@ -155,7 +156,9 @@ and judges the rows of the specification. Only a run whose last line says
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed
 in `signoff/pending`. The other tools are ngspice 45, xschem, Yosys, Magic
 (the column layout, `make layout`), Netgen, KLayout's Python module (the
-picture of the column, `make layout-png`) and Python 3 with pytest.
+picture of the column, `make layout-png`), Icarus Verilog and the
+OpenROAD flow scripts under `$FLOW_HOME` (the sequencer) and Python 3 with
+pytest.
 `.ci/run` installs what it needs and runs `make test`. On a clean clone with
 an empty HOME it took 27 minutes on 8 cores (2026-12-23, commit 05e05af),
 with six simulations at a time, which is what 23 GB of memory allows at
@@ -166,9 +169,11 @@ about 3.2 GB a run.
 | `xschem/` | leaf cells (bitcell, precharge, sense, registers, latches, gates, header, clamp) |
 | `spice/` | read column, array half, row decoder, control, periphery, data path, top |
 | `rtl/` | sleep and wake sequencer and its synthesis script |
+| `tb/` | testbench of the sequencer and its reference model |
+| `flow/` | OpenROAD flow configuration, constraints and timing script of the sequencer |
 | `benches/` | ngspice testbenches |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `layout/` | Magic script of the read column and the script of its picture |
-| `scripts/` | sleep current by domain, corner crossings, results table, sequencer netlist to SPICE |
-| `tests/` | Python tests and the planted circuit and layout faults |
+| `scripts/` | sleep current by domain, corner crossings, results table, sequencer netlist to SPICE, sequencer bench and flow |
+| `tests/` | Python tests and the planted circuit, layout and logic faults |
 | `doc/` | design review, design notes and the picture of the column |
