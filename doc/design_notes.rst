@@ -466,3 +466,21 @@ Every block keeps working at both crossings, and every row but one is met.
 the specification states at tt and 1.1 V. The energy of a read grows with
 the square of the supply, and 1.79 pJ at tt scaled to 1.2 V is 2.13 pJ, so
 the case is listed in ``signoff/pending`` rather than mended.
+
+The stock flow moved the sequencer's clock fall to 25 ns
+--------------------------------------------------------
+
+The sequencer's state flops capture at CLK fall, 15 ns after the rise, and
+``flow/constraint.sdc`` gives the clock that waveform. The first timing
+report of the routed block captured every state flop at 25 ns. The stock
+global route step writes a reference SDC by redefining the clock with its
+period alone, and every later step, ``6_final.sdc`` included, kept the
+default half-period fall. The flow now reads our constraints again in a
+``POST_GLOBAL_ROUTE_TCL`` hook, and ``flow/timing.tcl`` times the routed
+block against ``flow/constraint.sdc`` rather than the flow's own copy.
+
+The same run also buffered every port with ``clkdlybuf4s15_1``, a delay
+cell, which is what the resizer picks by default. SLEEP reaches HDR_N
+through an input and an output buffer, and that path has the least setup
+slack, because VDDP must settle within 10 ns of SLEEP falling. The ports
+are now buffered with ``buf_2``.

@@ -77,8 +77,8 @@ First review
      - minor
      - The sequencer is one state machine in which a wake cancels a pending
        header-off.
-     - ``wake_cancel`` at tt; the sequencer testbench is not built yet and
-       is listed as pending
+     - ``wake_cancel`` at tt, and the cancelled sleeps of the sequencer's
+       Icarus testbench (row ``sequencer_bench``)
    * - R9
      - Six 25-minute pattern runs plus long sleep and wake runs overrun the
        CI budget.
@@ -127,8 +127,9 @@ Second review
      - serious
      - CLAMP falls and READY and the clock enable rise together at the
        first fall that samples SLEEP low.
-     - ``wake_cancel`` at tt (row ``wake_cancel``); the sequencer's own
-       testbench is not built yet and is listed as pending
+     - ``wake_cancel`` at tt (row ``wake_cancel``), and the sleep cancelled
+       after CLAMP rose in the sequencer's Icarus testbench (row
+       ``sequencer_bench``)
    * - S4
      - Precharge turns on through a short path at PCLK fall, before the
        register samples, so a read 1 loses its RBL level at the latch edge.

@@ -1,30 +1,35 @@
-# Sleep and wake sequencer: RTL to a SPICE subcircuit of sky130_fd_sc_hd cells
+# Sleep and wake sequencer: RTL through the stock OpenROAD flow to a SPICE
+# subcircuit of sky130_fd_sc_hd cells
 
-SEQ_KIT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
-SEQ_LIBERTY := $(SEQ_KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-SEQ_CELLS := $(SEQ_KIT)/spice/sky130_fd_sc_hd.spice
+export FLOW_HOME ?= /opt/orfs/flow
 
-# read_slang does not keep the declared port order, so the converter is given it
-SEQ_PORTS := CLK RST_N SLEEP HDR_N CLAMP CLK_EN READY
+SEQ_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+SEQ_ROUTED := $(BUILD)/flow/results/sky130hd/awaro_seq/base
+SEQ_PORTS := CLK RST_N SLEEP HDR_N CLAMP CLK_EN READY VDD VSS
 
 .PHONY: sequencer sequencer-bench sequencer-flow
 
 sequencer: $(BUILD)/spice/awaro_seq.spice
 
-# Icarus testbench on the RTL and on the Yosys netlist
-sequencer-bench: $(BUILD)/rtl/awaro_seq.v
+# Routed block
+# The lock keeps two benches that both find the block out of date from
+# running the flow in the same folder at once.
+$(SEQ_ROUTED)/6_final.odb: rtl/awaro_seq.sv flow/config.mk flow/constraint.sdc \
+		flow/restore_clock.tcl scripts/sequencer_flow.py
+	@mkdir -p $(BUILD)
+	flock $(BUILD)/.sequencer_flow.lock $(PYTHON_EXE) scripts/sequencer_flow.py --flow-only
+
+$(BUILD)/spice/awaro_seq.spice: $(SEQ_ROUTED)/6_final.odb flow/write_spice.tcl
+	@mkdir -p $(@D)
+	SEQ_ODB=$< SEQ_CELLS=$(SEQ_CELLS) SEQ_PORTS="$(SEQ_PORTS)" SEQ_SPICE=$@ \
+		openroad -no_init -no_splash -exit flow/write_spice.tcl > $(BUILD)/spice/awaro_seq.log 2>&1 \
+		|| { cat $(BUILD)/spice/awaro_seq.log; rm -f $@; exit 1; }
+	@test -s $@
+
+# Icarus testbench on the RTL and on the routed netlist
+sequencer-bench: $(SEQ_ROUTED)/6_final.odb
 	$(PYTHON_EXE) scripts/sequencer_bench.py
 
-# Stock OpenROAD flow, then route and timing figures of the routed block
-sequencer-flow:
-	$(PYTHON_EXE) scripts/sequencer_flow.py
-
-$(BUILD)/rtl/awaro_seq.v: rtl/awaro_seq.sv rtl/synth.tcl
-	@mkdir -p $(@D)
-	TMPDIR=/tmp SEQ_LIBERTY=$(SEQ_LIBERTY) SEQ_RTL=$< SEQ_NETLIST=$@ \
-		yosys -q -l $(BUILD)/rtl/awaro_seq.log -c rtl/synth.tcl
-
-$(BUILD)/spice/awaro_seq.spice: $(BUILD)/rtl/awaro_seq.v scripts/verilog_to_spice.py
-	@mkdir -p $(@D)
-	python3 scripts/verilog_to_spice.py --cells $(SEQ_CELLS) --liberty $(SEQ_LIBERTY) \
-		--ports "$(SEQ_PORTS)" -o $@ $<
+# Route and timing figures of the routed block
+sequencer-flow: $(SEQ_ROUTED)/6_final.odb
+	$(PYTHON_EXE) scripts/sequencer_flow.py --report-only

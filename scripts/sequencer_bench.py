@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Run the sequencer's Icarus testbench on the RTL and on a gate-level netlist."""
+"""Run the sequencer's Icarus testbench on the RTL and on the routed netlist."""
 
 import argparse
 import os
@@ -63,7 +63,7 @@ def run_bench(design, work, label, cycles=None):
     work.mkdir(parents=True, exist_ok=True)
     image = work / f"{label}.vvp"
 
-    # The kit models are read as libraries, so only the cells in use are parsed
+    # Compile against the kit cell models
     command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#0.1",
                "-s", "awaro_seq_tb", "-o", str(image)]
     command += [str(path) for path in BENCH_FILES] + [str(design)]
@@ -94,8 +94,9 @@ def print_figures(figures, prefix=""):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--rtl", default=str(ROOT / "rtl" / "awaro_seq.sv"))
-    parser.add_argument("--netlist", default=str(ROOT / "build" / "rtl" / "awaro_seq.v"),
-                        help="gate-level netlist run as well, figures prefixed netlist_")
+    parser.add_argument("--netlist", default=str(ROOT / "build" / "flow" / "results" / "sky130hd" /
+                                                 "awaro_seq" / "base" / "6_final.v"),
+                        help="gate-level netlist run as well, figures prefixed routed_")
     parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR",
                                                          str(ROOT / "build" / "sequencer_bench")))
     parser.add_argument("--cycles", type=int, help="random cycles, the bench's own count if unset")
@@ -103,14 +104,14 @@ def main():
 
     try:
         rtl = run_bench(args.rtl, args.work, "rtl", args.cycles)
-        netlist = run_bench(args.netlist, args.work, "netlist", args.cycles)
+        routed = run_bench(args.netlist, args.work, "routed", args.cycles)
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
     print(f"checks = {rtl['checks']}")
     print_figures(rtl)
-    print_figures(netlist, "netlist_")
+    print_figures(routed, "routed_")
     return 0
 
 

@@ -10,9 +10,6 @@ import sys
 import time
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from sequencer_bench import BenchError, print_figures, run_bench  # noqa: E402
-
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
 TIMING_SCRIPT = ROOT / "flow" / "timing.tcl"
@@ -134,6 +131,7 @@ def main():
     parser.add_argument("--cores", type=int, default=min(2, os.cpu_count() or 1))
     parser.add_argument("--report-only", action="store_true",
                         help="report on the last flow run without running it again")
+    parser.add_argument("--flow-only", action="store_true", help="run the flow and report nothing")
     args = parser.parse_args()
     work = Path(args.work).resolve()
     kit_lib = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / \
@@ -143,11 +141,12 @@ def main():
         if not args.report_only:
             seconds = run_flow(work, args.cores)
             print(f"flow time: {seconds:.0f} s on {args.cores} cores", file=sys.stderr)
+        if args.flow_only:
+            return 0
         violations = route_violations(work)
         slack = {corner: corner_slack(work, corner, kit_lib / library)
                  for corner, library in CORNERS.items()}
-        final = run_bench(work / "results" / STAGE / "6_final.v", work / "bench", "final")
-    except (FlowError, BenchError) as error:
+    except FlowError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
@@ -155,7 +154,6 @@ def main():
     for corner in CORNERS:
         print(f"setup_slack_{corner}_ns = {slack[corner]['setup']:.3f}")
         print(f"hold_slack_{corner}_ns = {slack[corner]['hold']:.3f}")
-    print_figures(final, "final_netlist_")
     return 0
 
 

@@ -141,12 +141,13 @@ was low, or with CEN high, leaves the array unchanged.
 ```
 make sim             # the pattern testbench at typical, through signoff sim
 make test            # Python tests, signoff run on each configuration, then signoff/pending
-make sequencer-bench # the sequencer's Icarus testbench, RTL and Yosys netlist
+make sequencer-bench # the sequencer's Icarus testbench, RTL and routed netlist
 make sequencer-flow  # the sequencer through the stock OpenROAD flow, with route and slack figures
 ```
 
-`make` netlists the leaf cells from `xschem/` and synthesizes the sequencer
-from `rtl/` to kit cells. The whole-macro testbenches in `benches/` are
+`make` netlists the leaf cells from `xschem/`, takes the sequencer from
+`rtl/` through the stock OpenROAD flow, and writes the routed block as a SPICE
+subcircuit of kit cells for the macro. The whole-macro testbenches in `benches/` are
 written by `benches/macro_bench.py` (`make decks`); `column_read`,
 `write_margin` and `cell_read` are written by hand.
 
@@ -168,12 +169,12 @@ about 3.2 GB a run.
 |---|---|
 | `xschem/` | leaf cells (bitcell, precharge, sense, registers, latches, gates, header, clamp) |
 | `spice/` | read column, array half, row decoder, control, periphery, data path, top |
-| `rtl/` | sleep and wake sequencer and its synthesis script |
+| `rtl/` | sleep and wake sequencer and its make rules |
 | `tb/` | testbench of the sequencer and its reference model |
-| `flow/` | OpenROAD flow configuration, constraints and timing script of the sequencer |
+| `flow/` | OpenROAD flow configuration, constraints, timing and SPICE scripts of the sequencer |
 | `benches/` | ngspice testbenches |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `layout/` | Magic script of the read column and the script of its picture |
-| `scripts/` | sleep current by domain, corner crossings, results table, sequencer netlist to SPICE, sequencer bench and flow |
+| `scripts/` | sleep current by domain, corner crossings, results table, sequencer bench and flow |
 | `tests/` | Python tests and the planted circuit, layout and logic faults |
 | `doc/` | design review, design notes and the picture of the column |
