@@ -484,3 +484,42 @@ cell, which is what the resizer picks by default. SLEEP reaches HDR_N
 through an input and an output buffer, and that path has the least setup
 slack, because VDDP must settle within 10 ns of SLEEP falling. The ports
 are now buffered with ``buf_2``.
+
+The routed sequencer's ports came out sorted by name
+----------------------------------------------------
+
+The macro now simulates the sequencer as routed by the stock flow, written
+by OpenROAD's ``write_cdl`` with the kit's SPICE library as masters, so every
+cell instance has the kit's port order. ``write_cdl`` lists the block's own
+ports by name (CLAMP, CLK, CLK_EN and so on, then VSS and VDD), while the
+macro instantiates the sequencer as ``CLK RST_N SLEEP HDR_N CLAMP CLK_EN READY
+VDD VSS``. ``flow/write_spice.tcl`` checks that the two sets of ports are the
+same and writes the header in the macro's order. The 30 tap cells stay in the
+netlist and the fill cells are left out, as ``write_cdl`` does by default.
+Neither holds a device in the kit's SPICE, so both change nothing in
+simulation, and the flow places no decap cells.
+
+The routed block has 27 kit cells against the 17 of the earlier Yosys
+netlist: buf_2 on every port, a clock tree of three clkbuf_8 and a clkbuf_1
+load after the clock gate, and three dlygate4sd3 hold buffers. The macro
+figures moved very little. The routed column comes from ``signoff sim
+signoff/awaro.toml BENCH --corner C`` (2026-12-23, commit 3d61178), the Yosys
+column from the sign-off run of the README's results table (2026-12-23,
+commit 01a21c7), both on the schematic macro with the extracted read column.
+
+=============  ======  =====================  ==================  =========
+Bench          Corner  Figure                 Yosys netlist       Routed
+=============  ======  =====================  ==================  =========
+wake           tt      ``wake_ns``            63.6 ns             63.56 ns
+wake_cancel    tt      ``cancel_ns``          63.6 ns             63.56 ns
+wake_reset     tt      ``reset_word_bits``    16 bits             16 bits
+sleep          ff_hot  ``sleep_current_ua``   1.04 uA             1.035 uA
+=============  ======  =====================  ==================  =========
+
+The routed block's own figures come from ``make sequencer-flow`` on the same
+commit: no route or antenna violation, and with a 5% derate a worst setup
+slack of 0.816 ns and hold slack of 1.405 ns at ss_100C_1v60, and 1.475 ns
+and 0.330 ns at ff_n40C_1v95. The flow takes about 70 s on two cores. These
+Liberty corners run the cells at 1.6 V and above, faster than the macro's
+1.0 to 1.2 V, so the transistor benches remain the check of the sequencer at
+the macro's supply.
