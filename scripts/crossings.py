@@ -20,14 +20,18 @@ CROSSINGS = [("ss_cold", "1.2"), ("ff_hot", "1.0")]
 UNITS = {"ns": "ns", "mv": "mV", "ua": "uA", "pa": "pA", "pj": "pJ"}
 
 
-def rows(config):
-    """Every [[spec]] row of a configuration and of the files that it includes."""
+def entries(config, key):
+    """Every table of one kind ([[spec]], [[corner]]) in a configuration and the files that it includes."""
     data = tomllib.loads((ROOT / config).read_text())
     found = []
     includes = data.get("include", [])
     for path in [includes] if isinstance(includes, str) else includes:
-        found += rows(path)
-    return found + data.get("spec", [])
+        found += entries(path, key)
+    return found + data.get(key, [])
+
+
+def rows(config):
+    return entries(config, "spec")
 
 
 def folder_name(bench, corner, vdd):

@@ -27,15 +27,11 @@ def figure(number):
     return f"{number:.3g}" if abs(number) < 1000 else f"{number:.0f}"
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("values", type=Path, help="values.csv of a signoff run")
-    parser.add_argument("--config", type=Path, default=ROOT / "signoff/awaro.toml")
-    args = parser.parse_args()
-
+def read_values(path):
+    """Figures of every row by corner, samples gathered in one list, and the netlists each row ran on."""
     values = defaultdict(lambda: defaultdict(list))
     netlists = defaultdict(set)
-    with args.values.open() as handle:
+    with path.open() as handle:
         for record in csv.DictReader(handle):
             if record["value"] == "":
                 continue
@@ -44,6 +40,16 @@ def main():
             values[record["row"]][corner].append(float(record["value"]))
             if record["netlist"]:
                 netlists[record["row"]].add(record["netlist"])
+    return values, netlists
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("values", type=Path, help="values.csv of a signoff run")
+    parser.add_argument("--config", type=Path, default=ROOT / "signoff/awaro.toml")
+    args = parser.parse_args()
+
+    values, netlists = read_values(args.values)
 
     print("| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Netlist |")
     print("|---|---|---|" + "---|" * len(CORNERS) + "---|")

@@ -1,0 +1,326 @@
+#!/usr/bin/env python3
+"""Timing and characteristics tables of the datasheet, from one sign-off run."""
+
+import argparse
+import re
+import statistics
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from crossings import entries, limit_text, log_figures, rows  # noqa: E402
+from results_table import figure, read_values  # noqa: E402
+
+CONFIG = "signoff/awaro.toml"
+DATASHEET = ROOT / "doc/datasheet.md"
+SWEEP = ROOT / "model/results/sweep.csv"
+
+SWEEP_COLUMNS = ["process", "vdd", "temp", "separation_mv", "separation_noeq_mv", "column_separation_mv",
+                 "v_high_mv", "v_low_mv", "trip_mv", "trip_sigma_mv", "sense_error", "ber_log10"]
+
+# Figure of the model bench that carries the bit-error rate, as log10
+BER_FIGURE = "ber_log10"
+
+# Inputs change this long after CLK rise in every bench
+INPUT_CHANGE_NS = 5.0
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def run_folder(path):
+    """The run folder, given either itself or its spec/values.csv."""
+    path = Path(path)
+    folder = path.parent.parent if path.name == "values.csv" else path
+    if not (folder / "spec" / "values.csv").is_file():
+        raise DatasheetError(f"{path}: no spec/values.csv of a sign-off run there")
+    return folder
+
+
+def corners(config=CONFIG):
+    return {corner["name"]: corner for corner in entries(config, "corner")}
+
+
+def corner_text(corner):
+    return f"{corner['process'].upper()}, {corner['vdd']:g} V, {corner['temp']:g} C"
+
+
+def bench_figures(folder, bench, name, corner_names):
+    """One printed figure of a bench at every corner where the bench ran without mismatch."""
+    found = {}
+    for corner in corner_names:
+        log = folder / "spec" / bench / corner / "run.log"
+        if not log.exists():
+            continue
+        values = log_figures(log)
+        if name not in values:
+            raise DatasheetError(f"{log}: no figure {name}")
+        found[corner] = values[name]
+    return found
+
+
+def extracted(folder, bench):
+    """True when the bench simulated the read column's extraction."""
+    cells = sorted((folder / "spec" / bench).glob("*/cells.spice"))
+    if not cells:
+        raise DatasheetError(f"{folder}/spec/{bench}: no cells.spice")
+    return "read_column, extracted" in cells[0].read_text(errors="replace")[:2000]
+
+
+def source(folder, bench, column_bench=False):
+    if column_bench:
+        return "extracted column" if extracted(folder, bench) else "schematic"
+    return "schematic, read columns extracted" if extracted(folder, bench) else "schematic"
+
+
+def spread(values, typical="tt"):
+    """Least, typical and greatest figure over the corners."""
+    if not values:
+        raise DatasheetError("no figures to spread")
+    return min(values.values()), values.get(typical), max(values.values())
+
+
+def spice_number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    found = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?\w*", text.strip().lower())
+    if not found:
+        raise DatasheetError(f"not a number: {text!r}")
+    return float(found.group(1)) * scale.get(found.group(2), 1.0)
+
+
+def clock_rises(deck):
+    """Mid-swing times of the CLK source's rising edges: first one and period, from its PULSE."""
+    for line in deck.read_text(errors="replace").splitlines():
+        found = re.match(r"^vclk\s+\S+\s+\S+\s+pulse\s*\(([^)]*)\)", line, re.IGNORECASE)
+        if found:
+            fields = found.group(1).split()
+            if len(fields) < 7:
+                break
+            delay, rise, period = (spice_number(fields[index]) for index in (2, 3, 6))
+            return delay + rise / 2, period
+    raise DatasheetError(f"{deck}: no PULSE source vclk")
+
+
+def clock_to_q(folder, corner):
+    """CLK rise to the last Q edge of the read that follows a wake, in ns."""
+    directory = folder / "spec" / "wake" / corner
+    values = log_figures(directory / "run.log")
+    for name in ("release", "last_q"):
+        if name not in values:
+            raise DatasheetError(f"{directory}/run.log: no figure {name}")
+    first, period = clock_rises(directory / "run.sp")
+
+    # The read is issued at the first rise after the rise that the release follows
+    release_edge = first + period * ((values["release"] - first) // period)
+    return (values["last_q"] - release_edge - period) * 1e9
+
+
+def cells(low, typical, high):
+    return ["" if value is None else figure(value) for value in (low, typical, high)]
+
+
+def corner_note(values, all_corners):
+    if len(values) == 1:
+        return f"{next(iter(values))} only"
+    where = "every corner" if set(values) == set(all_corners) else ", ".join(values)
+    least = min(values, key=values.get)
+    greatest = max(values, key=values.get)
+    return f"{where} (min at {least}, max at {greatest})"
+
+
+def row_limit(config, name):
+    for row in rows(config):
+        if row["name"] == name:
+            where = row.get("corners")
+            text = f"{limit_text(row)} {row.get('unit', '')}".rstrip()
+            return f"{text} at {', '.join(where)}" if where else f"{text} at every corner"
+    raise DatasheetError(f"no row {name} in {config}")
+
+
+def model_figures(folder, corner_names):
+    """Separation, agreement and bit-error rate of the model bench by corner."""
+    figures = {}
+    for name in ("separation_mv", "column_separation_mv", "separation_error_pct", BER_FIGURE):
+        figures[name] = bench_figures(folder, "model", name, corner_names)
+        if not figures[name]:
+            raise DatasheetError(f"{folder}/spec/model: the model bench did not run")
+    return figures
+
+
+def characteristics(folder, config=CONFIG, model=True):
+    corner_names = list(corners(config))
+    values, _ = read_values(folder / "spec" / "values.csv")
+    table = [
+        "| Characteristic | Min | Typ | Max | Unit | Corners | Specification | Source |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+
+    def add(label, found, unit, limit, origin, note=None, bounded="max"):
+        if not found:
+            raise DatasheetError(f"no figures for {label}")
+        if len(found) == 1:
+            # One corner only: the figure goes under the bound that the row sets
+            value = figure(next(iter(found.values())))
+            shown = ["", "", value] if bounded == "max" else [value, "", ""]
+        else:
+            shown = cells(*spread(found))
+        table.append(f"| {label} | " + " | ".join(shown)
+                     + f" | {unit} | {note or corner_note(found, corner_names)} | {limit} | {origin} |")
+
+    column = source(folder, "column_read", column_bench=True)
+    add("Read access, RWL rise to sense output", bench_figures(folder, "column_read", "access_ns", corner_names),
+        "ns", row_limit(config, "read_access"), column)
+    add("RBL separation, read 0 less read 1, worst neighbours",
+        bench_figures(folder, "column_read", "separation_mv", corner_names),
+        "mV", row_limit(config, "read_separation"), column, bounded="min")
+
+    margins = values["write_margin"]
+    if len(margins) != 1:
+        raise DatasheetError(f"write margin at {len(margins)} corners, expected one")
+    corner, samples = next(iter(margins.items()))
+    if not samples:
+        raise DatasheetError("write margin has no samples")
+    table.append(f"| Wordline write margin | {figure(min(samples))} | {figure(statistics.mean(samples))} "
+                 f"| {figure(max(samples))} | mV | {corner} only, {len(samples)} mismatch samples (typ is their mean) "
+                 f"| {row_limit(config, 'write_margin')} | schematic |")
+
+    add("Sleep current, clock running", bench_figures(folder, "sleep", "sleep_current_ua", corner_names),
+        "uA", row_limit(config, "sleep_current"), source(folder, "sleep"))
+    add("Wake-up, SLEEP release to valid Q", bench_figures(folder, "wake", "wake_ns", corner_names),
+        "ns", row_limit(config, "wake_up"), source(folder, "wake"))
+    add("Read energy, worst read of a 16-bit word", bench_figures(folder, "energy", "read_energy_pj", corner_names),
+        "pJ", row_limit(config, "read_energy"), source(folder, "energy"))
+
+    if model:
+        figures = model_figures(folder, corner_names)
+        add("RBL separation, model", figures["separation_mv"], "mV", "none", "model", bounded="min")
+        add("Model against extracted column, relative error", figures["separation_error_pct"], "%",
+            row_limit(config, "model_agreement"), "model and extracted column")
+        ber = figures[BER_FIGURE]
+        low, typical, high = spread(ber)
+        shown = [f"1e{value:.1f}" if value is not None else "" for value in (low, typical, high)]
+        table.append(f"| Bit-error rate, log10 shown as a power of ten | " + " | ".join(shown)
+                     + f" | | {corner_note(ber, corner_names)} | none | model |")
+    else:
+        for label in ("RBL separation, model", "Model against extracted column, relative error", "Bit-error rate"):
+            table.append(f"| {label} | | | | | not in this run | | model |")
+    return table
+
+
+def timing(folder, config=CONFIG):
+    corner_names = list(corners(config))
+    table = [
+        "| Parameter | Min | Typ | Max | Unit | Corners | Source |",
+        "|---|---|---|---|---|---|---|",
+    ]
+
+    def add(label, found, origin):
+        if not found:
+            raise DatasheetError(f"no figures for {label}")
+        table.append(f"| {label} | " + " | ".join(cells(*spread(found)))
+                     + f" | ns | {corner_note(found, corner_names)} | {origin} |")
+
+    holds = bench_figures(folder, "timing", "hold_margin_ns", corner_names)
+    add("Input latches closed after CLK rise, so the least hold of CEN, WEN, A and D",
+        {corner: INPUT_CHANGE_NS - margin for corner, margin in holds.items()}, source(folder, "timing"))
+    add("CLK rise to RWL rise", bench_figures(folder, "timing", "clk_to_rwl_ns", corner_names),
+        source(folder, "timing"))
+    add("RWL rise to sense output (read access)", bench_figures(folder, "column_read", "access_ns", corner_names),
+        source(folder, "column_read", column_bench=True))
+    add("RWL rise to the output register's sample edge",
+        bench_figures(folder, "timing", "sample_delay_ns", corner_names), source(folder, "timing"))
+    add("CLK rise to valid Q of a read", {corner: clock_to_q(folder, corner) for corner in corner_names
+                                          if (folder / "spec" / "wake" / corner / "run.log").exists()},
+        source(folder, "wake"))
+    add("WWL fall to the write drivers' release", bench_figures(folder, "timing", "write_release_ns", corner_names),
+        source(folder, "timing"))
+    add("SLEEP release to valid Q of the first read (wake-up)",
+        bench_figures(folder, "wake", "wake_ns", corner_names), source(folder, "wake"))
+    return table
+
+
+def read_sweep(path):
+    """The model sweep: the text of its first comment line and its records, numbers as floats."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no model sweep there (run the model's sweep, or leave the model out)")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3 or not lines[0].startswith("#"):
+        raise DatasheetError(f"{path}: the first line must be a comment naming the sweep's run")
+    header = [name.strip() for name in lines[1].split(",")]
+    if header != SWEEP_COLUMNS:
+        raise DatasheetError(f"{path}: columns {header}, expected {SWEEP_COLUMNS}")
+    records = []
+    for number, line in enumerate(lines[2:], start=3):
+        fields = [field.strip() for field in line.split(",")]
+        if len(fields) != len(header):
+            raise DatasheetError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
+        record = {"process": fields[0]}
+        for name, field in zip(header[1:], fields[1:]):
+            try:
+                record[name] = float(field)
+            except ValueError:
+                raise DatasheetError(f"{path}:{number}: {name} is not a number: {field!r}") from None
+        records.append(record)
+    return lines[0].lstrip("#").strip(), records
+
+
+def block(name, lines, run_text, generator):
+    return [f"<!-- generated: {name} -->",
+            f"Generated by `{generator}` from {run_text}.", ""] + lines + [f"<!-- end generated: {name} -->"]
+
+
+def splice(text, name, lines):
+    begin, end = f"<!-- generated: {name} -->", f"<!-- end generated: {name} -->"
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise DatasheetError(f"the datasheet needs exactly one pair of markers for {name}")
+    head, rest = text.split(begin)
+    return head + "\n".join(lines) + rest.split(end, 1)[1]
+
+
+def corner_table(config=CONFIG):
+    table = ["| Corner | Process | Supply | Temperature |", "|---|---|---|---|"]
+    for name, corner in corners(config).items():
+        table.append(f"| {name} | {corner['process'].upper()} | {corner['vdd']:g} V | {corner['temp']:g} C |")
+    return table
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", help="a sign-off run's folder, or its spec/values.csv")
+    parser.add_argument("--run-text", required=True, help="the run's command, date and commit")
+    parser.add_argument("--datasheet", type=Path, default=DATASHEET)
+    parser.add_argument("--no-model", action="store_true", help="leave the model's figures out")
+    parser.add_argument("--print", action="store_true", help="print the tables and leave the datasheet alone")
+    args = parser.parse_args()
+
+    try:
+        folder = run_folder(args.run)
+        generator = "scripts/datasheet_tables.py"
+        blocks = {
+            "corners": block("corners", corner_table(), f"the corners of {CONFIG}", generator),
+            "timing": block("timing", timing(folder), args.run_text, generator),
+            "characteristics": block("characteristics", characteristics(folder, model=not args.no_model),
+                                     args.run_text, generator),
+        }
+        if args.no_model:
+            print("skipped: the model's separation, agreement and bit-error rate (--no-model)", file=sys.stderr)
+        if args.print:
+            for lines in blocks.values():
+                print("\n".join(lines) + "\n")
+            return
+        if not args.datasheet.is_file():
+            raise DatasheetError(f"{args.datasheet}: no such file")
+        text = args.datasheet.read_text()
+        for name, lines in blocks.items():
+            text = splice(text, name, lines)
+        args.datasheet.write_text(text)
+    except (DatasheetError, OSError, ValueError, KeyError) as error:
+        sys.exit(f"datasheet_tables: {error}")
+
+
+if __name__ == "__main__":
+    main()
