@@ -17,7 +17,8 @@ RUN_GB := 3.5
 JOBS ?= $(shell awk -v cores=$$(nproc) -v per=$(RUN_GB) \
 	'/MemAvailable/ { jobs = int($$2 / 1048576 / per); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 
-.PHONY: all netlists sequencer layout layout-png decks sim test clean sleep-breakdown crossings
+.PHONY: all netlists sequencer layout layout-png decks sim test clean sleep-breakdown crossings \
+	datasheet-tables datasheet-plots
 
 all: netlists sequencer layout
 
@@ -58,6 +59,22 @@ crossings: all
 # Main job: the pattern bench at typical
 sim: all
 	signoff sim signoff/awaro.toml pattern --corner tt
+
+# Datasheet tables and plots from a sign-off run, outside CI. RUN_TEXT names
+# the run (command, date, commit); DATASHEET_FLAGS=--no-model leaves the model out.
+# RUN_TEXT reaches the scripts through the environment, so backquotes in it
+# are never run by the shell.
+RUN ?= build/signoff/awaro
+DATASHEET_FLAGS ?=
+export RUN_TEXT
+
+datasheet-tables:
+	@test -n "$$RUN_TEXT" || { echo "RUN_TEXT must name the run: command, date and commit"; exit 1; }
+	python3 scripts/datasheet_tables.py $(RUN) --run-text "$$RUN_TEXT" $(DATASHEET_FLAGS)
+
+datasheet-plots: all
+	@test -n "$$RUN_TEXT" || { echo "RUN_TEXT must name the run: command, date and commit"; exit 1; }
+	python3 scripts/datasheet_plots.py $(RUN) --run-text "$$RUN_TEXT" $(DATASHEET_FLAGS)
 
 test: all
 	python3 -m pytest -q tests

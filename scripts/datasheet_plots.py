@@ -14,6 +14,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.lines import Line2D  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -111,8 +112,9 @@ def crossing(time_s, signal, level, rising=True, after=0.0):
     raise DatasheetError(f"no crossing of {level:.3g} V after {after * 1e9:.3g} ns")
 
 
-def save(figure, path):
-    figure.tight_layout()
+def save(figure, path, layout=True):
+    if layout:
+        figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
     size = path.stat().st_size
@@ -134,25 +136,30 @@ def wake_run(work):
     return waveforms(out, deck, WAKE_NODES), log_figures(deck / "run.log"), command
 
 
-def plot_column(runs, out):
+def plot_column(runs, folder, run_text, out):
+    """RBL of both reads, with the static trip of the sense stage that column_read printed at that corner."""
     supplies = {corner["name"]: corner["vdd"] for corner in entries(COLUMN_CONFIG, "corner")}
-    figure, axes = plt.subplots(1, len(runs), figsize=(7.5, 3.2), sharey=True)
+    figure, axes = plt.subplots(1, len(runs), figsize=(7.5, 3.8), sharey=True)
     for axis, (corner, (waves, _)) in zip(np.atleast_1d(axes), runs.items()):
         vdd = supplies[corner]
         time_ns = waves["time"] * 1e9
         rwl_rise = crossing(waves["time"], waves["v(rwl7)"], vdd / 2)
         sample = rwl_rise * 1e9 + SAMPLE_NS
-        trip_time = crossing(waves["time"], waves["v(so1)"], vdd / 2)
-        trip = np.interp(trip_time, waves["time"], waves["v(xcolumn1.rbl)"])
+        log = folder / "spec" / "column_read" / corner / "run.log"
+        trip = log_figures(log).get("trip_level") if log.exists() else None
+        if trip is None:
+            raise DatasheetError(f"{log}: no trip_level")
 
         axis.plot(time_ns, waves["v(rwl7)"], color="0.6", linewidth=0.8, label="RWL")
         axis.plot(time_ns, waves["v(xcolumn0.rbl)"], color="tab:blue", label="RBL, read 0 (neighbours 1)")
         axis.plot(time_ns, waves["v(xcolumn1.rbl)"], color="tab:red", label="RBL, read 1 (neighbours 0)")
+        axis.plot(time_ns, waves["v(so1)"], color="tab:red", linestyle="--", linewidth=0.8,
+                  label="sense output, read 1")
         axis.axvline(sample, color="k", linestyle="--", linewidth=0.8)
         axis.axhline(trip, color="tab:green", linestyle=":", linewidth=1)
-        axis.annotate(f"sample, RWL + {SAMPLE_NS:g} ns", (sample, 0.75 * vdd), rotation=90, ha="right",
+        axis.annotate(f"sample, RWL + {SAMPLE_NS:g} ns", (sample, 0.45 * vdd), rotation=90, ha="right",
                       va="center", fontsize=7)
-        axis.annotate(f"sense trip {trip:.2f} V", (5, trip), xytext=(3, 3), textcoords="offset points",
+        axis.annotate(f"sense trip {trip:.2f} V (column_read)", (5, trip), xytext=(3, 3), textcoords="offset points",
                       color="tab:green", fontsize=7)
         high = np.interp(sample * 1e-9, waves["time"], waves["v(xcolumn0.rbl)"])
         low = np.interp(sample * 1e-9, waves["time"], waves["v(xcolumn1.rbl)"])
@@ -161,10 +168,13 @@ def plot_column(runs, out):
         axis.set_xlim(5, time_ns[-1])
         axis.grid(alpha=0.3)
     np.atleast_1d(axes)[0].set_ylabel("voltage (V)")
-    np.atleast_1d(axes)[0].legend(loc="center left", fontsize=6)
+    handles, labels = np.atleast_1d(axes)[0].get_legend_handles_labels()
+    figure.legend(handles, labels, loc="lower center", ncol=4, fontsize=7)
     command = f"signoff sim {COLUMN_CONFIG} column_alone --corner " + " and ".join(runs)
-    figure.suptitle("Read bitline, extracted column:\n" + own_run_text(command), fontsize=7)
-    save(figure, out / "rbl_read.png")
+    figure.suptitle("Read bitline, extracted column:\n" + own_run_text(command)
+                    + f"\nsense trip from column_read in {run_text}", fontsize=7)
+    figure.tight_layout(rect=(0, 0.08, 1, 1))
+    save(figure, out / "rbl_read.png", layout=False)
 
 
 def plot_wake(waves, figures, command, out):
@@ -226,18 +236,21 @@ def plot_separation(sweep_text, records, out):
                             key=lambda record: record["vdd"])
             supply = [point["vdd"] for point in points]
             colour = colours[temperature]
-            axis.plot(supply, [point["separation_mv"] for point in points], color=colour,
-                      label=f"model, {temperature:g} C")
-            axis.plot(supply, [point["separation_noeq_mv"] for point in points], color=colour, linestyle=":",
-                      label=f"model without M9, {temperature:g} C")
+            axis.plot(supply, [point["separation_mv"] for point in points], color=colour)
+            axis.plot(supply, [point["separation_noeq_mv"] for point in points], color=colour, linestyle=":")
             axis.plot(supply, [point["column_separation_mv"] for point in points], "o", color=colour,
-                      markersize=4, label=f"extracted column, {temperature:g} C")
+                      markersize=4)
         axis.axhline(200, color="k", linestyle="--", linewidth=0.8)
         axis.set_title(f"{process.upper()} process")
         axis.set_xlabel("supply (V)")
         axis.grid(alpha=0.3)
     np.atleast_1d(axes)[0].set_ylabel("RBL separation at the sample (mV)")
-    np.atleast_1d(axes)[-1].legend(fontsize=5.5, loc="lower right")
+    handles = [Line2D([], [], color=colours[temperature], label=f"{temperature:g} C") for temperature in temperatures]
+    handles += [Line2D([], [], color="k", label="model"),
+                Line2D([], [], color="k", linestyle=":", label="model without M9"),
+                Line2D([], [], color="k", marker="o", linestyle="", markersize=4, label="extracted column"),
+                Line2D([], [], color="k", linestyle="--", linewidth=0.8, label="specification, 200 mV")]
+    np.atleast_1d(axes)[-1].legend(handles=handles, fontsize=6, loc="lower right")
     figure.suptitle(f"Separation, model and extracted column:\n{sweep_text}", fontsize=7)
     save(figure, out / "separation_model.png")
 
@@ -287,7 +300,7 @@ def main():
             if sweep:
                 plot_separation(*sweep, args.out)
                 plot_bit_errors(*sweep, args.out)
-            plot_column(columns.result(), args.out)
+            plot_column(columns.result(), folder, args.run_text, args.out)
             plot_wake(*wake.result(), args.out)
         if args.no_model:
             print("skipped: separation against supply and temperature, bit-error rate (model plots, --no-model)")

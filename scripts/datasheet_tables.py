@@ -232,7 +232,7 @@ def timing(folder, config=CONFIG):
         source(folder, "column_read", column_bench=True))
     add("RWL rise to the output register's sample edge",
         bench_figures(folder, "timing", "sample_delay_ns", corner_names), source(folder, "timing"))
-    add("CLK rise to valid Q of a read", {corner: clock_to_q(folder, corner) for corner in corner_names
+    add("CLK rise to valid Q, first read after a wake", {corner: clock_to_q(folder, corner) for corner in corner_names
                                           if (folder / "spec" / "wake" / corner / "run.log").exists()},
         source(folder, "wake"))
     add("WWL fall to the write drivers' release", bench_figures(folder, "timing", "write_release_ns", corner_names),

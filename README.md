@@ -144,6 +144,20 @@ make sim     # the pattern testbench at typical, through signoff sim
 make test    # Python tests, signoff run on each configuration, then signoff/pending
 ```
 
+The datasheet (`doc/datasheet.md`) takes its timing and characteristics
+tables from a sign-off run, and its plots from that run and from short runs
+of its own (`column_alone` at ff_hot and ss_cold, `wake` at tt), outside CI.
+`RUN` is the run's folder and `RUN_TEXT` names it:
+
+```
+make datasheet-tables RUN=build/signoff/awaro RUN_TEXT='signoff run signoff/awaro.toml, DATE, commit HASH'
+make datasheet-plots RUN=build/signoff/awaro RUN_TEXT='signoff run signoff/awaro.toml, DATE, commit HASH'
+```
+
+Both need `model/results/sweep.csv` and the model bench in the run, or
+`DATASHEET_FLAGS=--no-model`, which leaves the model's rows and plots out and
+says so.
+
 `make` netlists the leaf cells from `xschem/` and synthesizes the sequencer
 from `rtl/` to kit cells. The whole-macro testbenches in `benches/` are
 written by `benches/macro_bench.py` (`make decks`); `column_read`,
@@ -169,6 +183,6 @@ about 3.2 GB a run.
 | `benches/` | ngspice testbenches |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `layout/` | Magic script of the read column and the script of its picture |
-| `scripts/` | sleep current by domain, corner crossings, results table, sequencer netlist to SPICE |
+| `scripts/` | sleep current by domain, corner crossings, results table, datasheet tables and plots, sequencer netlist to SPICE |
 | `tests/` | Python tests and the planted circuit and layout faults |
-| `doc/` | design review, design notes and the picture of the column |
+| `doc/` | datasheet and its plots, design review, design notes and the picture of the column |
