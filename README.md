@@ -145,6 +145,20 @@ make sequencer-bench # the sequencer's Icarus testbench, RTL and routed netlist
 make sequencer-flow  # the sequencer through the stock OpenROAD flow, with route and slack figures
 ```
 
+The datasheet (`doc/datasheet.md`) takes its timing and characteristics
+tables from a sign-off run, and its plots from that run and from short runs
+of its own (`column_alone` at ff_hot and ss_cold, `wake` at tt), outside CI.
+`RUN` is the run's folder and `RUN_TEXT` names it:
+
+```
+make datasheet-tables RUN=build/signoff/awaro RUN_TEXT='signoff run signoff/awaro.toml, DATE, commit HASH'
+make datasheet-plots RUN=build/signoff/awaro RUN_TEXT='signoff run signoff/awaro.toml, DATE, commit HASH'
+```
+
+Both need `model/results/sweep.csv` and the model bench in the run, or
+`DATASHEET_FLAGS=--no-model`, which leaves the model's rows and plots out and
+says so.
+
 `make` netlists the leaf cells from `xschem/`, takes the sequencer from
 `rtl/` through the stock OpenROAD flow, and writes the routed block as a SPICE
 subcircuit of kit cells for the macro. The whole-macro testbenches in `benches/` are
@@ -175,6 +189,6 @@ about 3.2 GB a run.
 | `benches/` | ngspice testbenches |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `layout/` | Magic script of the read column and the script of its picture |
-| `scripts/` | sleep current by domain, corner crossings, results table, sequencer bench and flow |
+| `scripts/` | sleep current by domain, corner crossings, results table, datasheet tables and plots, sequencer bench and flow |
 | `tests/` | Python tests and the planted circuit, layout and logic faults |
-| `doc/` | design review, design notes and the picture of the column |
+| `doc/` | datasheet and its plots, design review, design notes and the picture of the column |
