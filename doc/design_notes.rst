@@ -523,3 +523,20 @@ and 0.330 ns at ff_n40C_1v95. The flow takes about 70 s on two cores. These
 Liberty corners run the cells at 1.6 V and above, faster than the macro's
 1.0 to 1.2 V, so the transistor benches remain the check of the sequencer at
 the macro's supply.
+
+Sequencer timed at a Liberty corner far above the supply
+--------------------------------------------------------
+
+The first flow timed the sequencer at ss_100C_1v60, which runs the cells
+60% above the macro's lowest supply. At the kit's lowest-supply slow corner,
+ss_n40C_1v28, the same routed block missed setup by 1.36 ns on SLEEP to
+HDR_N, whose output delay left the logic only 2 ns after SLEEP and gave
+8 ns to the header. The wake testbench at tt shows that VDDP goes from
+0.50 V to 1.08 V within 1 ns of HDR_N falling, so the constraint now splits
+the 10 ns between SLEEP and the next fall evenly, 5 ns for the logic and
+5 ns for the header, and the flow repairs and times at ss_n40C_1v28 and
+ff_n40C_1v95. ``make sequencer-flow`` (2026-12-23, on the routed block of
+this change) then gave no route or antenna violation, setup and hold slack
+of 1.640 ns and 3.883 ns at ss_n40C_1v28 and 4.475 ns and 0.330 ns at
+ff_n40C_1v95, all with a 5% derate. The kit has no Liberty at 1.0 to 1.2 V,
+so the transistor benches at 1.0 V remain the timing check below 1.28 V.

@@ -15,8 +15,11 @@ export SEQ_SDC_FILE = $(SEQ_FLOW_DIR)/constraint.sdc
 export POST_GLOBAL_ROUTE_TCL = $(SEQ_FLOW_DIR)/restore_clock.tcl
 
 # Timing corners
+# The kit has no Liberty at the macro's 1.0 to 1.2 V. The slow corner is its
+# lowest supply (ss, 1.28 V, -40 C), and the fast one its fastest for hold.
+# Below 1.28 V the transistor benches at 1.0 V are the timing check.
 export CORNERS = slow fast
-export SLOW_LIB_FILES = $(SEQ_KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export SLOW_LIB_FILES = $(SEQ_KIT_LIB)/sky130_fd_sc_hd__ss_n40C_1v28.lib
 export FAST_LIB_FILES = $(SEQ_KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.2
 export SETUP_SLACK_MARGIN = 0.2

@@ -16,7 +16,7 @@ TIMING_SCRIPT = ROOT / "flow" / "timing.tcl"
 CONSTRAINTS = ROOT / "flow" / "constraint.sdc"
 STAGE = Path("sky130hd") / "awaro_seq" / "base"
 CORNERS = {
-    "slow": "sky130_fd_sc_hd__ss_100C_1v60.lib",
+    "slow": "sky130_fd_sc_hd__ss_n40C_1v28.lib",
     "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib",
 }
 
