@@ -17,7 +17,7 @@ RUN_GB := 3.5
 JOBS ?= $(shell awk -v cores=$$(nproc) -v per=$(RUN_GB) \
 	'/MemAvailable/ { jobs = int($$2 / 1048576 / per); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 
-.PHONY: all netlists sequencer layout layout-png decks sim test clean sleep-breakdown crossings
+.PHONY: all netlists sequencer layout layout-png decks sim test clean sleep-breakdown crossings model-sweep
 
 all: netlists sequencer layout
 
@@ -54,6 +54,10 @@ sleep-breakdown: all
 # Shortest bench of each block at the crossings of the ranges, outside CI
 crossings: all
 	$(PYTHON_EXE) scripts/crossings.py
+
+# Separation model over supply and temperature at tt and ff, outside CI
+model-sweep: all
+	python3 model/sweep.py
 
 # Main job: the pattern bench at typical
 sim: all
