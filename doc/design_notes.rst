@@ -466,3 +466,82 @@ Every block keeps working at both crossings, and every row but one is met.
 the specification states at tt and 1.1 V. The energy of a read grows with
 the square of the supply, and 1.79 pJ at tt scaled to 1.2 V is 2.13 pJ, so
 the case is listed in ``signoff/pending`` rather than mended.
+
+Separation model against the extracted column
+---------------------------------------------
+
+The model in ``model/`` predicts the RBL levels 15 ns after RWL from block
+runs at the same corner: the read current, the off current of M8 and the
+leakage of an unselected cell storing 0 and 1 (40 mismatch samples of the
+bitcell schematic), the sense trip (40 samples of the sense schematic), the
+lowest RBL level that the read stack reaches against the off precharge
+device, and the RBL and X capacitance of the extracted column from a small
+signal probe. The bench then reads the extracted column under the three
+neighbour patterns and compares. The figures below come from
+``signoff sim signoff/awaro.toml model --corner C`` at commit 9258a5b
+(2026-12-23). Separations are the model's and the extracted column's, and
+the error rates are the model's.
+
+=========  ==========  ===========  =====  ==========  ============  ==========
+Corner     Model (mV)  Column (mV)  Error  No M9 (mV)  Sense error   Bit errors
+=========  ==========  ===========  =====  ==========  ============  ==========
+tt             1035.4       1077.6  3.9 %      1037.6  1e-169        1e-90
+ss_cold         938.9        984.4  4.6 %       939.0  1e-129        1e-27
+ff_hot         1132.4       1163.2  2.6 %      1135.1  1e-218        1e-216
+fs_hot          936.8        983.3  4.7 %       938.7  1e-78         1e-27
+sf_cold         946.0        977.9  3.3 %       948.2  1e-125        1e-92
+=========  ==========  ===========  =====  ==========  ============  ==========
+
+The model is low at every corner because the term C_X VDD overstates the
+charge that X takes from RBL. A probe of the ff_hot column run shows X at
+0.85 V at the sample, a threshold below RWL, which accounts for about
+20 mV of the 31 mV. The rest is most likely RWL's coupling into RBL, which
+the model leaves out. The bit-error rate at ss_cold and fs_hot comes from
+the linear discharge of a read current some 11 sigma low, which is where the
+read current is smallest (11 uA).
+
+Without M9 the model gives 1 to 3 mV more separation at every point of
+``model/results/sweep.csv``. An unselected cell storing 0 then leaks less
+(9.9 pA against 33 pA at ff_hot), but the worst pattern for the high level
+is all 1, which leaks as much as the equalized cell. X of a cell storing 0
+also floats up, to between 2 mV (ss_cold) and 49 mV (ff_hot), so it takes a
+little less charge when it is read. The leakage of 15 cells moves RBL by well under 1 mV in 15 ns on
+23 fF, so in SKY130 at 0.9 to 1.2 V the equalizer buys no separation. Its
+gain needs leakage comparable to the read current, which this range does not
+reach.
+
+Leakage samples printed alike at ss_cold
+----------------------------------------
+
+The first model run at ss_cold stopped with two of its 40 leakage samples
+equal, because the bench checks that mismatch is really on. At tt, ss_cold,
+fs_hot and sf_cold the RBL leakage of an unselected cell (1.0 to 2.2 pA) is
+mostly ngspice's gmin, 1e-12 S across each junction: the first four samples of
+the tt run gave 0.3 to 1.0 pA with gmin at 1e-16 S in place of 1.4 to
+2.1 pA. The samples then
+differ only in their fourth digit, and ``.meas`` prints seven. The decks now
+print ten digits, and two repeats are allowed. The column runs carry the
+same gmin, and it moves RBL by microvolts, so the separation is unchanged.
+
+Model probes lost under a schematic slip
+----------------------------------------
+
+The planted M8 slip changes the bitcell's schematic only. The extracted
+column then no longer matches its schematic, and signoff hands it over with
+nets named by position (``net_1_9_n3_58``) in place of ``rbl`` and
+``xcell7_x``, so the first fault run stopped at a ``.nodeset`` on a net that
+did not exist. The bench now finds RBL and each row's X, Q and QB from the
+devices themselves: RBL is the net that every M7 shares, X the other side of
+M7, Q the gate of the read device from X to VSS, and QB the drain of the
+pull-down that Q drives. With the slip the model then gives -34.6 V of
+separation at ff_hot against 1132 mV without it, and the column still reads
+1163 mV.
+
+Sense error above one with crossed levels
+-----------------------------------------
+
+In the same fault run the sense error came out as 2. It was the sum of the
+chances that the trip lies above the high level and below the low one, and
+with the levels crossed both are near 1. A read with crossed levels now
+counts as a certain error, and the bit-error rate of a read of 1 is capped
+at 1 as well.

@@ -34,8 +34,8 @@ The macro reads and writes correctly at all five corners of the
 specification, at 0.9 V as well, wakes from sleep within 76 ns and draws
 about 1.0 uA asleep. The read column is drawn in Magic, passes DRC and LVS,
 and every bench that holds it simulates its extraction. What is not built
-yet (the separation model, the sequencer's own testbench and flow, and the
-datasheet) is listed in `signoff/pending`.
+yet (the sequencer's own testbench and flow, and the datasheet) is listed in
+`signoff/pending`.
 
 The table gives every row at every corner where it runs, from one sign-off
 run of the whole configuration, which ended SIGNOFF OPEN with only the rows of
@@ -140,14 +140,23 @@ was low, or with CEN high, leaves the array unchanged.
 ## Using the project
 
 ```
-make sim     # the pattern testbench at typical, through signoff sim
-make test    # Python tests, signoff run on each configuration, then signoff/pending
+make sim          # the pattern testbench at typical, through signoff sim
+make test         # Python tests, signoff run on each configuration, then signoff/pending
+make model-sweep  # separation model over supply and temperature, outside CI
 ```
 
 `make` netlists the leaf cells from `xschem/` and synthesizes the sequencer
 from `rtl/` to kit cells. The whole-macro testbenches in `benches/` are
 written by `benches/macro_bench.py` (`make decks`); `column_read`,
 `write_margin` and `cell_read` are written by hand.
+
+The separation model in `model/` is the command bench `model`. At each
+corner it simulates the bitcell, the sense stage and the precharge cell with
+40 mismatch samples, probes the RBL and X capacitance of the extracted
+column, predicts the separation, sense error and bit-error rate, and then
+reads the extracted column again to compare. `make model-sweep` runs it over
+0.9 to 1.2 V and 0, 27 and 70 C at tt and ff, about ten minutes with three
+runs at a time, and writes `model/results/sweep.csv`.
 
 The project needs `signoff`, the sign-off command of this machine, which runs
 every bench at every corner of `signoff/awaro.toml` and `signoff/read_column.toml`
@@ -169,6 +178,7 @@ about 3.2 GB a run.
 | `benches/` | ngspice testbenches |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `layout/` | Magic script of the read column and the script of its picture |
+| `model/` | separation model of the read column, its command bench and its sweep; `results/sweep.csv` from `make model-sweep` |
 | `scripts/` | sleep current by domain, corner crossings, results table, sequencer netlist to SPICE |
 | `tests/` | Python tests and the planted circuit and layout faults |
 | `doc/` | design review, design notes and the picture of the column |
