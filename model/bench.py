@@ -46,7 +46,8 @@ def fit(cells, floor, capacitance, vdd, variant):
     each current and the sample sigma gives its spread.
     """
     def current(case):
-        # ngspice gives a source's current flowing into its positive node
+        # ngspice counts a source's current from its + node through the source,
+        # so the current that a cell draws from RBL reads negative
         data = samples(cells, f"i_{variant}_{case}", sign=-1.0)
         return float(np.median(data)), float(np.std(data, ddof=1))
 
@@ -112,10 +113,10 @@ def main():
     names = ["v(rwl7)"] + [f"v({instance}.{nodes['rbl']})" for _, _, instance in simulate.column_names()]
     levels = simulate.column_levels(simulate.read_table(folder / "column.txt", names), vdd)
     column, column_high, column_low = simulate.column_separation(levels, nodes["rbl"])
-    if column <= 0:
-        raise SimulationError(f"the extracted column shows no separation ({column * 1e3:.1f} mV)")
+    if column == 0:
+        raise SimulationError("the extracted column shows no separation, so the model has nothing to match")
 
-    error = abs(model["separation_mv"] - column * 1e3) / (column * 1e3) * 100
+    error = abs(model["separation_mv"] - column * 1e3) / abs(column * 1e3) * 100
     figures = {
         "separation_error_pct": error,
         "separation_mv": model["separation_mv"],

@@ -20,8 +20,10 @@ set ngbehavior=hsa
 option klu
 """
 
-# ngspice reports these and still exits 0
-FAILURES = re.compile(r"^\s*(error|.*\bfailed\b|.*timestep too small|.*singular matrix)", re.IGNORECASE)
+# ngspice reports these and still exits 0. A warning that one operating-point
+# method failed is followed by the next method, and by an error if all fail.
+FAILURES = re.compile(r"^\s*(error|(?!warning).*\bfailed\b|.*timestep too small|.*singular matrix)",
+                      re.IGNORECASE)
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -166,7 +168,12 @@ def cells_deck(header, netlist_path, noeq_cell):
 
 
 def floor_deck(header, netlist_path):
-    """A selected cell storing 1 on RBL with the precharge off and the sense input."""
+    """A selected cell storing 1 on RBL with the precharge off and the sense input.
+
+    RBL settles where the read stack's current meets the off precharge
+    device's, and 15 ns is many time constants of the stack on RBL, so this
+    level is the floor of the low level.
+    """
     lines = ["* Lowest RBL level: the read stack against the precharge device's off current",
              header, f".include {netlist_path}",
              "vdd vdd 0 {vdd}", "vrwl rwl 0 {vdd}",
@@ -185,6 +192,8 @@ def capacitance_deck(header, netlist_path, nodes):
     RBL is probed at the supply with every cell unselected and the precharge
     off. X is probed with its cell's three read devices off and RBL held by the
     precharge, at five biases from 0 to the supply, since X swings that far.
+    The probe takes in the device junctions and overlaps at the read's bias,
+    which the extracted capacitors alone leave out.
     """
     high = ["vdd"] * 16
     low = ["0"] * 16

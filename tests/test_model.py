@@ -197,6 +197,12 @@ def test_failed_measure_fails_even_with_a_value():
         simulate.check_log((CASES / "model_cells_failed_measure.log").read_text(), "cells")
 
 
+def test_operating_point_fallback_is_not_a_failure():
+    simulate.check_log("Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\n", "cells")
+    with pytest.raises(SimulationError):
+        simulate.check_log("Warning: Dynamic gmin stepping failed\nError: op failed\n", "cells")
+
+
 def test_capacitance_that_is_not_a_number_fails():
     with pytest.raises(SimulationError):
         simulate.read_values((CASES / "model_capacitance_nan.log").read_text(),
