@@ -478,7 +478,7 @@ lowest RBL level that the read stack reaches against the off precharge
 device, and the RBL and X capacitance of the extracted column from a small
 signal probe. The bench then reads the extracted column under the three
 neighbour patterns and compares. The figures below come from
-``signoff sim signoff/awaro.toml model --corner C`` at commit 9258a5b
+``signoff sim signoff/awaro.toml model --corner C`` at commit 0b8d261
 (2026-12-23). Separations are the model's and the extracted column's, and
 the error rates are the model's.
 
@@ -497,18 +497,18 @@ charge that X takes from RBL. A probe of the ff_hot column run shows X at
 0.85 V at the sample, a threshold below RWL, which accounts for about
 20 mV of the 31 mV. The rest is most likely RWL's coupling into RBL, which
 the model leaves out. The bit-error rate at ss_cold and fs_hot comes from
-the linear discharge of a read current some 11 sigma low, which is where the
-read current is smallest (11 uA).
+the linear discharge of a read current some 11 sigma low. These are the two
+corners where the read current is smallest (11 uA).
 
-Without M9 the model gives 1 to 3 mV more separation at every point of
+Without M9 the model gives 0.9 to 3.0 mV more separation at every point of
 ``model/results/sweep.csv``. An unselected cell storing 0 then leaks less
 (9.9 pA against 33 pA at ff_hot), but the worst pattern for the high level
 is all 1, which leaks as much as the equalized cell. X of a cell storing 0
 also floats up, to between 2 mV (ss_cold) and 49 mV (ff_hot), so it takes a
-little less charge when it is read. The leakage of 15 cells moves RBL by well under 1 mV in 15 ns on
-23 fF, so in SKY130 at 0.9 to 1.2 V the equalizer buys no separation. Its
-gain needs leakage comparable to the read current, which this range does not
-reach.
+little less charge when it is read. The leakage of 15 cells moves RBL by
+well under 1 mV in 15 ns on 23 fF, so in SKY130 at 0.9 to 1.2 V the
+equalizer buys no separation. Its gain needs leakage comparable to the read
+current, which this range does not reach.
 
 Leakage samples printed alike at ss_cold
 ----------------------------------------
@@ -516,9 +516,9 @@ Leakage samples printed alike at ss_cold
 The first model run at ss_cold stopped with two of its 40 leakage samples
 equal, because the bench checks that mismatch is really on. At tt, ss_cold,
 fs_hot and sf_cold the RBL leakage of an unselected cell (1.0 to 2.2 pA) is
-mostly ngspice's gmin, 1e-12 S across each junction: the first four samples of
-the tt run gave 0.3 to 1.0 pA with gmin at 1e-16 S in place of 1.4 to
-2.1 pA. The samples then
+mostly ngspice's gmin, 1e-12 S across each junction. The first four
+samples of the tt run gave 0.3 to 1.0 pA with gmin at 1e-16 S, in place of
+1.4 to 2.1 pA. The samples then
 differ only in their fourth digit, and ``.meas`` prints seven. The decks now
 print ten digits, and two repeats are allowed. The column runs carry the
 same gmin, and it moves RBL by microvolts, so the separation is unchanged.
