@@ -619,3 +619,36 @@ chances that the trip lies above the high level and below the low one, and
 with the levels crossed both are near 1. A read with crossed levels now
 counts as a certain error, and the bit-error rate of a read of 1 is capped
 at 1 as well.
+
+Write margin missed at fs, 1.0 V, 0 C
+-------------------------------------
+
+The locked write-margin row runs at sf_cold, taken as slow NMOS and fast
+PMOS. The kit's parameter files say the opposite: sf lowers the NMOS
+threshold by 27 mV and raises the PMOS threshold magnitude by 37 mV, and the
+model's cell runs saw 31.4 uA of read current at sf_cold against 10.9 uA at
+fs_hot. The worst process for writing, slow pass gates against fast
+pull-ups, is therefore fs. ``signoff sim signoff/awaro.toml write_margin
+--corner fs_hot --at temp=0 --samples 40`` (2026-12-23, commit 5d6a866,
+schematic) gave a least margin of 51 mV, with 22 of 40 samples under the
+specification's 100 mV, while sf_cold gave 308 mV.
+
+The pull-ups were minimum devices, 0.42/0.15. Longer pull-ups raised the
+least fs, 0 C margin as follows, on the same bench:
+
+==============  =====================  ======================
+Pull-up L (um)  fs, 0 C, least (mV)    sf_cold, least (mV)
+==============  =====================  ======================
+0.15            51                     308
+0.25            120                    345
+0.35            146                    357
+0.45            161                    not run
+==============  =====================  ======================
+
+The pull-ups are now 0.42/0.35. The drawn cell keeps its pitch: the two
+gates are 0.35 um long over the pull-up strip only, and the column passes
+DRC and LVS with the extracted pull-ups at L = 0.35
+(``signoff run signoff/read_column.toml``, SIGNOFF PASS). A new own row,
+``write_margin_fs_cold``, holds the specification's limit at fs, 1.0 V,
+0 C over 40 samples. The locked row keeps its corner, and the mismatch of
+its label is listed in ``signoff/pending``.

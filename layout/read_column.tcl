@@ -80,6 +80,10 @@ gate [expr {$a - 0.44}] [expr {$c + 0.55}] $L(3)
 gate_pad [expr {$a - 0.275}] $L(3)
 gate [expr {$a - 0.13}] [expr {$b + 0.55}] $L(5)
 gate_pad $middle $L(5)
+# Pull-up gates are 0.35 um long over the pull-up strip, for write margin.
+# The one on level 5 starts at its contact pad, to leave no notch in the poly.
+rect poly [expr {$b - 0.13}] [expr {$L(3) - 0.175}] [expr {$b + 0.55}] [expr {$L(3) + 0.175}]
+rect poly [expr {$middle - 0.165}] [expr {$L(5) - 0.175}] [expr {$b + 0.55}] [expr {$L(5) + 0.175}]
 foreach k {1 5} {
     gate [expr {$c - 0.13}] [expr {$c + 0.86}] $L($k)
     gate_pad [expr {$c + 0.695}] $L($k)

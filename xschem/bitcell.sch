@@ -10,9 +10,9 @@ T {M9 ties X to VSS in unselected cells, so M7 leaks the same current whatever Q
 T {Leakage equalization as in A 0.2V 16Kb 9T SRAM with Bitline Leakage Equalization and CAM-assisted Write Performance Boosting for Improving Energy Efficiency, Section II} 60 -135 0 0 0.25 0.25 {layer=8}
 T {Read: RWL high, RWLB low; RBL discharges through M7-M8 when Q=1.} 60 -110 0 0 0.25 0.25 {layer=8}
 T {pass gate > pull-up: write margin} 174 28 0 0 0.2 0.2 {layer=4}
-T {min pull-up, weak vs pass gate for write margin} 614 28 0 0 0.2 0.2 {layer=4}
+T {long pull-up, weak vs pass gate for write margin at fs, 0 C} 614 28 0 0 0.2 0.2 {layer=4}
 T {min pull-down: read decoupled from latch} 614 188 0 0 0.2 0.2 {layer=4}
-T {min pull-up, weak vs pass gate for write margin} 1054 28 0 0 0.2 0.2 {layer=4}
+T {long pull-up, weak vs pass gate for write margin at fs, 0 C} 1054 28 0 0 0.2 0.2 {layer=4}
 T {min pull-down: read decoupled from latch} 1054 188 0 0 0.2 0.2 {layer=4}
 T {pass gate > pull-up: write margin} 1494 28 0 0 0.2 0.2 {layer=4}
 T {read access, lvt for read current} 174 468 0 0 0.2 0.2 {layer=4}
@@ -81,7 +81,7 @@ C {devices/lab_pin.sym} 260 0 0 1 {name=l2 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 160 -50 0 1 {name=l3 sig_type=std_logic lab=WBL}
 C {devices/lab_pin.sym} 160 50 0 1 {name=l4 sig_type=std_logic lab=Q}
 C {sky130_fd_pr/pfet_01v8.sym} 580 0 0 0 {name=PUL
-L=0.15
+L=0.35
 W=0.42
 nf=1
 mult=1
@@ -116,7 +116,7 @@ C {devices/lab_pin.sym} 540 160 0 0 {name=l9 sig_type=std_logic lab=QB}
 C {devices/lab_pin.sym} 700 160 0 1 {name=l10 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 600 210 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1020 0 0 0 {name=PUR
-L=0.15
+L=0.35
 W=0.42
 nf=1
 mult=1
