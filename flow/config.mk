@@ -21,8 +21,15 @@ export POST_GLOBAL_ROUTE_TCL = $(SEQ_FLOW_DIR)/restore_clock.tcl
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(SEQ_KIT_LIB)/sky130_fd_sc_hd__ss_n40C_1v28.lib
 export FAST_LIB_FILES = $(SEQ_KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
-export HOLD_SLACK_MARGIN = 0.2
+export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.2
+
+# No delay cells
+# Hold repair with a 0.2 ns margin put three dlygate4sd3 in the state
+# feedback. Their hvt devices are so slow at sf, 1.0 V, 0 C that the first
+# state step after reset slipped by a cycle in the macro. The flops sit on
+# one clock tree and need little hold repair, and buffers serve for that.
+export DONT_USE_CELLS += sky130_fd_sc_hd__dlygate* sky130_fd_sc_hd__clkdlybuf* sky130_fd_sc_hd__dlymetal*
 
 # Floorplan
 # Set the die by hand, because at any sensible utilisation the 19 cells

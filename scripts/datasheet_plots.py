@@ -205,21 +205,29 @@ def plot_wake(waves, figures, command, out):
 
 def plot_write_margin(folder, run_text, out):
     values, _ = read_values(folder / "spec" / "values.csv")
-    margins = values["write_margin"]
-    if len(margins) != 1:
-        raise DatasheetError(f"write margin at {len(margins)} corners, expected one")
-    corner, samples = next(iter(margins.items()))
+    figure, axis = plt.subplots(figsize=(6.4, 3.0))
+    least = {}
+    for row, colour in (("write_margin", "tab:blue"), ("write_margin_fs_cold", "tab:orange")):
+        margins = values[row]
+        if len(margins) != 1:
+            raise DatasheetError(f"{row} at {len(margins)} corners, expected one")
+        corner, samples = next(iter(margins.items()))
+        if not samples:
+            raise DatasheetError(f"{row} has no samples")
+        where = corner.replace(" temp=", ", ").replace(".0", "") + (" C" if "temp=" in corner else "")
+        least[where] = min(samples)
+        axis.hist(samples, bins=np.arange(0, max(samples) + 20, 10), color=colour, alpha=0.7,
+                  edgecolor="white", label=f"{where}, {len(samples)} samples")
     limit = next(row["min"] for row in rows(MACRO_CONFIG) if row["name"] == "write_margin")
 
-    figure, axis = plt.subplots(figsize=(6.4, 3.0))
-    axis.hist(samples, bins=np.arange(0, max(samples) + 20, 10), color="tab:blue", edgecolor="white")
     axis.axvline(limit, color="tab:red", linestyle="--")
     axis.annotate(f"limit {limit:g} mV", (limit, axis.get_ylim()[1] * 0.9), xytext=(3, 0),
                   textcoords="offset points", color="tab:red")
     axis.set_xlabel("wordline write margin (mV)")
     axis.set_ylabel("mismatch samples")
-    axis.set_title(f"Write margin, {len(samples)} samples at {corner}, least {min(samples):.0f} mV, schematic:\n"
-                   f"{run_text}")
+    axis.legend(loc="upper right", fontsize=8)
+    axis.set_title("Write margin, least " + ", ".join(f"{value:.0f} mV at {where}" for where, value in least.items())
+                   + f", schematic:\n{run_text}", fontsize=9)
     axis.grid(alpha=0.3)
     save(figure, out / "write_margin.png")
 

@@ -136,7 +136,8 @@ def row_limit(config, name):
         if row["name"] == name:
             where = row.get("corners")
             text = f"{limit_text(row)} {row.get('unit', '')}".rstrip()
-            return f"{text} at {', '.join(where)}" if where else f"{text} at every corner"
+            moved = "".join(f", {key} {value}" for key, value in row.get("at", {}).items())
+            return (f"{text} at {', '.join(where)}" if where else f"{text} at every corner") + moved
     raise DatasheetError(f"no row {name} in {config}")
 
 
@@ -177,15 +178,18 @@ def characteristics(folder, config=CONFIG, model=True):
         bench_figures(folder, "column_read", "separation_mv", corner_names),
         "mV", row_limit(config, "read_separation"), column, bounded="min")
 
-    margins = values["write_margin"]
-    if len(margins) != 1:
-        raise DatasheetError(f"write margin at {len(margins)} corners, expected one")
-    corner, samples = next(iter(margins.items()))
-    if not samples:
-        raise DatasheetError("write margin has no samples")
-    table.append(f"| Wordline write margin | {figure(min(samples))} | {figure(statistics.mean(samples))} "
-                 f"| {figure(max(samples))} | mV | {corner} only, {len(samples)} mismatch samples (typ is their mean) "
-                 f"| {row_limit(config, 'write_margin')} | schematic |")
+    # The locked row runs at sf_cold, and the own row at fs, 1.0 V, 0 C
+    for row, process in (("write_margin", "sf"), ("write_margin_fs_cold", "fs")):
+        margins = values[row]
+        if len(margins) != 1:
+            raise DatasheetError(f"{row} at {len(margins)} corners, expected one")
+        corner, samples = next(iter(margins.items()))
+        if not samples:
+            raise DatasheetError(f"{row} has no samples")
+        where = corner.replace("temp=", "at ").replace(".0", "") + (" C" if "temp=" in corner else "")
+        table.append(f"| Wordline write margin, {process} | {figure(min(samples))} | {figure(statistics.mean(samples))} "
+                     f"| {figure(max(samples))} | mV | {where} only, {len(samples)} mismatch samples "
+                     f"(typ is their mean) | {row_limit(config, row)} | schematic |")
 
     add("Sleep current, clock running", bench_figures(folder, "sleep", "sleep_current_ua", corner_names),
         "uA", row_limit(config, "sleep_current"), source(folder, "sleep"))

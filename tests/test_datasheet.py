@@ -61,10 +61,13 @@ def test_characteristics_known_answer(tmp_path):
     assert table_row(table, "Read access")[7] == "extracted column"
 
     # Three samples: least, mean, greatest
-    margin = table_row(table, "Wordline write margin")
+    margin = table_row(table, "Wordline write margin, sf")
     assert margin[1:4] == ["120", "150", "180"]
     assert margin[5].startswith("sf_cold only, 3 mismatch samples")
     assert margin[6] == "at least 100 mV at sf_cold"
+    margin = table_row(table, "Wordline write margin, fs")
+    assert margin[1:4] == ["140", "175", "210"]
+    assert margin[5].startswith("fs_hot at 0 C only, 2 mismatch samples")
 
     # One corner only: the figure stands under its bound, nothing is made up
     sleep = table_row(table, "Sleep current")
