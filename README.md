@@ -182,7 +182,7 @@ in `signoff/pending`. The other tools are ngspice 45, xschem, Yosys, Magic
 (the column layout, `make layout`), Netgen, KLayout's Python module (the
 picture of the column, `make layout-png`), Icarus Verilog and the
 OpenROAD flow scripts under `$FLOW_HOME` (the sequencer) and Python 3 with
-pytest.
+pytest, numpy and scipy (and matplotlib for the datasheet's plots).
 `.ci/run` installs what it needs and runs `make test`. On a clean clone with
 an empty HOME it took 27 minutes on 8 cores (2026-12-23, commit 05e05af),
 with six simulations at a time, which is what 23 GB of memory allows at
