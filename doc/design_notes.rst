@@ -652,3 +652,31 @@ DRC and LVS with the extracted pull-ups at L = 0.35
 ``write_margin_fs_cold``, holds the specification's limit at fs, 1.0 V,
 0 C over 40 samples. The locked row keeps its corner, and the mismatch of
 its label is listed in ``signoff/pending``.
+
+First access after reset lost at sf_cold
+----------------------------------------
+
+The first sign-off run with the routed sequencer (``signoff run
+signoff/awaro.toml``, 2026-12-23, commit 4819197) failed only at sf_cold:
+``pattern`` read 504 of 512 bits, ``wake_reset`` returned 8 of 16 bits of
+its first read, and ``timing`` found no latch edge in its first access
+cycle. The sequencer alone, simulated at sf, 1.0 V, 0 C with the reset
+release of the testbenches, showed why. With the Yosys netlist READY rose
+19 ns after the second CLK fall, in time for the next rise. The routed
+netlist took one more cycle to leave reset, and READY rose only after the
+third fall. Hold repair at the fast corner had put three dlygate4sd3 cells
+into the state feedback, and their high-threshold devices are very slow at
+1.0 V with the slow PMOS of sf, so the first state step missed its fall.
+
+The flow now leaves delay cells out of its choice and repairs hold to a
+0.05 ns margin. The routed block then has no hold buffer at all, and the
+fast corner's hold slack is 0.103 ns. On the same stand-alone deck READY
+rose 22 ns after the second fall, as it should. ``signoff sim`` at sf_cold
+(2026-12-23, commit 19b13c5) then gave ``timing`` every row met (CLK to RWL
+4.00 ns, input hold 2.44 ns), ``wake_reset`` 16 of 16 bits and ``wake``
+75.8 ns.
+
+The kit's cells are slow at this corner for the same reason. Their pull-ups
+are high-threshold PMOS, so a state step of the sequencer takes about 15 to
+25 ns at sf, 1.0 V, 0 C, against the 35 ns low phase. That is the least
+margin of the always-on logic in the macro.

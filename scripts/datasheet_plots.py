@@ -21,7 +21,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
 from crossings import entries, head_commit, log_figures, rows  # noqa: E402
-from datasheet_tables import SWEEP, DatasheetError, read_sweep, run_folder  # noqa: E402
+from datasheet_tables import SWEEP, DatasheetError, read_sweep, run_folder, write_margins  # noqa: E402
 from results_table import read_values  # noqa: E402
 
 COLUMN_CONFIG = "signoff/read_column.toml"
@@ -207,16 +207,10 @@ def plot_write_margin(folder, run_text, out):
     values, _ = read_values(folder / "spec" / "values.csv")
     figure, axis = plt.subplots(figsize=(6.4, 3.0))
     least = {}
-    for row, colour in (("write_margin", "tab:blue"), ("write_margin_fs_cold", "tab:orange")):
-        margins = values[row]
-        if len(margins) != 1:
-            raise DatasheetError(f"{row} at {len(margins)} corners, expected one")
-        corner, samples = next(iter(margins.items()))
-        if not samples:
-            raise DatasheetError(f"{row} has no samples")
-        where = corner.replace(" temp=", ", ").replace(".0", "") + (" C" if "temp=" in corner else "")
+    colours = {"sf": "tab:blue", "fs": "tab:orange"}
+    for _, process, where, samples in write_margins(values):
         least[where] = min(samples)
-        axis.hist(samples, bins=np.arange(0, max(samples) + 20, 10), color=colour, alpha=0.7,
+        axis.hist(samples, bins=np.arange(0, max(samples) + 20, 10), color=colours[process], alpha=0.7,
                   edgecolor="white", label=f"{where}, {len(samples)} samples")
     limit = next(row["min"] for row in rows(MACRO_CONFIG) if row["name"] == "write_margin")
 

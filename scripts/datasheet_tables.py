@@ -151,6 +151,24 @@ def model_figures(folder, corner_names):
     return figures
 
 
+def write_margins(values):
+    """Samples of each write-margin row with the corner that it ran at, in words.
+
+    The locked row runs at sf_cold, and the own row at fs, 1.0 V, 0 C.
+    """
+    found = []
+    for row, process in (("write_margin", "sf"), ("write_margin_fs_cold", "fs")):
+        margins = values[row]
+        if len(margins) != 1:
+            raise DatasheetError(f"{row} at {len(margins)} corners, expected one")
+        corner, samples = next(iter(margins.items()))
+        if not samples:
+            raise DatasheetError(f"{row} has no samples")
+        where = corner.replace(" temp=", " at ").replace(".0", "") + (" C" if "temp=" in corner else "")
+        found.append((row, process, where, samples))
+    return found
+
+
 def characteristics(folder, config=CONFIG, model=True):
     corner_names = list(corners(config))
     values, _ = read_values(folder / "spec" / "values.csv")
@@ -178,15 +196,7 @@ def characteristics(folder, config=CONFIG, model=True):
         bench_figures(folder, "column_read", "separation_mv", corner_names),
         "mV", row_limit(config, "read_separation"), column, bounded="min")
 
-    # The locked row runs at sf_cold, and the own row at fs, 1.0 V, 0 C
-    for row, process in (("write_margin", "sf"), ("write_margin_fs_cold", "fs")):
-        margins = values[row]
-        if len(margins) != 1:
-            raise DatasheetError(f"{row} at {len(margins)} corners, expected one")
-        corner, samples = next(iter(margins.items()))
-        if not samples:
-            raise DatasheetError(f"{row} has no samples")
-        where = corner.replace("temp=", "at ").replace(".0", "") + (" C" if "temp=" in corner else "")
+    for row, process, where, samples in write_margins(values):
         table.append(f"| Wordline write margin, {process} | {figure(min(samples))} | {figure(statistics.mean(samples))} "
                      f"| {figure(max(samples))} | mV | {where} only, {len(samples)} mismatch samples "
                      f"(typ is their mean) | {row_limit(config, row)} | schematic |")

@@ -82,8 +82,7 @@ note as "read columns extracted". "Model" means the Python model of
 separation, sense error and bit-error rate.
 
 The timing and characteristics tables come from the sign-off run that they
-name, which was made before the model and the sequencer's flow were built.
-They will be regenerated from the final sign-off run.
+name, and the plots say which run made them.
 
 ## Operation
 
