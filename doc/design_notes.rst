@@ -680,3 +680,18 @@ The kit's cells are slow at this corner for the same reason. Their pull-ups
 are high-threshold PMOS, so a state step of the sequencer takes about 15 to
 25 ns at sf, 1.0 V, 0 C, against the 35 ns low phase. That is the least
 margin of the always-on logic in the macro.
+
+Read energy of the routed sequencer
+-----------------------------------
+
+The sign-off run at commit 66b6a0c gave 1.90 pJ for the worst read at tt,
+against 1.79 pJ in the earlier run with the Yosys netlist of the sequencer.
+The same energy testbench at tt with the Yosys netlist put back in a scratch
+copy (``signoff sim signoff/awaro.toml energy --corner tt``, 2026-12-23)
+gave 1.789 pJ, so the routed block costs about 0.11 pJ a cycle. It adds a
+clock tree of three clkbuf_8 after the clock gate and a buf_2 on every port,
+and these switch in every awake cycle. The split between them was not
+measured. The row is met with 0.10 pJ to spare. At ss_cold and 1.2 V the
+read takes 2.26 pJ (``signoff sim ... energy --corner ss_cold --at
+vdd=1.2``), which stays on the list of crossings. A smaller clock buffer for
+four flops is the obvious saving for a later step.

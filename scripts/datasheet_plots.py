@@ -5,6 +5,7 @@ import argparse
 import os
 import subprocess
 import sys
+import textwrap
 import time
 from concurrent.futures import ThreadPoolExecutor
 from datetime import date
@@ -253,7 +254,7 @@ def plot_separation(sweep_text, records, out):
                 Line2D([], [], color="k", marker="o", linestyle="", markersize=4, label="extracted column"),
                 Line2D([], [], color="k", linestyle="--", linewidth=0.8, label="specification, 200 mV")]
     np.atleast_1d(axes)[-1].legend(handles=handles, fontsize=6, loc="lower right")
-    figure.suptitle(f"Separation, model and extracted column:\n{sweep_text}", fontsize=7)
+    figure.suptitle("Separation, model and extracted column:\n" + "\n".join(textwrap.wrap(sweep_text, 110)), fontsize=7)
     save(figure, out / "separation_model.png")
 
 
@@ -270,7 +271,7 @@ def plot_bit_errors(sweep_text, records, out):
                       linestyle=style, marker="o", markersize=3, label=f"{process.upper()}, {temperature:g} C")
     axis.set_xlabel("supply (V)")
     axis.set_ylabel("bit-error rate (log10)")
-    axis.set_title(f"Bit-error rate, model:\n{sweep_text}")
+    axis.set_title("Bit-error rate, model:\n" + "\n".join(textwrap.wrap(sweep_text, 90)), fontsize=7)
     axis.legend(fontsize=6)
     axis.grid(alpha=0.3)
     save(figure, out / "bit_error_rate.png")

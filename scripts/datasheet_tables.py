@@ -52,9 +52,12 @@ def bench_figures(folder, bench, name, corner_names):
     """One printed figure of a bench at every corner where the bench ran without mismatch."""
     found = {}
     for corner in corner_names:
-        log = folder / "spec" / bench / corner / "run.log"
-        if not log.exists():
+        # A deck's figures are in run.log, a command bench's in command.log
+        logs = [folder / "spec" / bench / corner / name for name in ("run.log", "command.log")]
+        logs = [log for log in logs if log.exists()]
+        if not logs:
             continue
+        log = logs[0]
         values = log_figures(log)
         if name not in values:
             raise DatasheetError(f"{log}: no figure {name}")

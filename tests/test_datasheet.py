@@ -40,7 +40,12 @@ def make_run(folder, logs=LOGS, values=VALUES):
         directory.mkdir(parents=True)
         text = "Doing analysis at TEMP = 27.000000\n" + "".join(
             f"{name:<20}=  {value:.6e}\n" for name, value in figures.items())
-        (directory / "run.log").write_text(text)
+        if bench == "model":
+            # A command bench: signoff keeps what the command printed in command.log
+            text = "".join(f"{name} = {value:.6g}\n" for name, value in figures.items())
+            (directory / "command.log").write_text(text)
+        else:
+            (directory / "run.log").write_text(text)
         (directory / "cells.spice").write_text(f"* The cells of bench {bench}\n* read_column, extracted by Magic\n")
         if bench == "wake":
             (directory / "run.sp").write_text(WAKE_DECK)

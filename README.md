@@ -32,21 +32,26 @@ isolation) brings the macro back within a stated wake-up time.
 
 The macro reads and writes correctly at all five corners of the
 specification, at 0.9 V as well, wakes from sleep within 76 ns and draws
-about 1.0 uA asleep. The read column is drawn in Magic, passes DRC and LVS,
-and every bench that holds it simulates its extraction. What is not built
-yet is listed in `signoff/pending`.
+0.79 uA asleep. The read column is drawn in Magic, passes DRC and LVS, and
+every bench that holds it simulates its extraction. The separation model
+agrees with the extracted column within 4.7% at every corner, the sequencer
+passes its Icarus testbench on the RTL and on the routed netlist, and the
+stock OpenROAD flow routes it with no violation and positive slack at both
+Liberty corners. The datasheet is `doc/datasheet.md`.
 
 The table gives every row at every corner where it runs, from one sign-off
-run of the whole configuration, which ended SIGNOFF OPEN with only the rows of
-the model and the sequencer's bench and flow open (`signoff run signoff/awaro.toml`,
-2026-12-23, commit 01a21c7, 31 minutes with five runs at a time).
-It was made by `scripts/results_table.py` from that run's `values.csv`.
-Rows with a sample statistic give the statistic, and the write margin
-gives the least of its 40 samples. In the Netlist column, signoff says
-`schematic` when any cell of the bench has no layout. In every bench that
-holds the read column (`column_read` and all whole-macro benches) the column
-is its Magic extraction, and the other cells are the xschem schematics and
-the hand-written SPICE levels with estimated wire loads.
+run of the whole configuration, which ended SIGNOFF PASS
+(`signoff run signoff/awaro.toml`, 2026-12-23, commit 66b6a0c, 28 minutes with
+five runs at a time). It was made by `scripts/results_table.py` from that
+run's `values.csv`. Rows with a sample statistic give the statistic, and the
+write margins give the least of their 40 samples. In the Netlist column,
+signoff says `schematic` when any cell of the bench has no layout, and
+`configured` for the sequencer's bench and flow, which run no transistors.
+In every bench that holds the read column (`column_read`, `model` and all
+whole-macro benches) the column is its Magic extraction, and the other cells
+are the xschem schematics and the hand-written SPICE levels with estimated
+wire loads. The model's rows compare the model, fitted to schematic cell
+runs, with the extracted column.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | fs_hot | sf_cold | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -54,53 +59,61 @@ the hand-written SPICE levels with estimated wire loads.
 | `pattern_corners` | at least 512 | bits | 512 | 512 | 512 | 512 | 512 | schematic |
 | `read_access` | at most 12 | ns |  | 3.43 |  |  |  | schematic |
 | `read_separation` | at least 200 | mV |  |  | 1228 |  |  | schematic |
-| `write_margin` | at least 100 | mV |  |  |  |  | 308 | schematic |
-| `sleep_current` | at most 2 | uA |  |  | 1.04 |  |  | schematic |
+| `write_margin` | at least 100 | mV |  |  |  |  | 357 | schematic |
+| `sleep_current` | at most 2 | uA |  |  | 0.789 |  |  | schematic |
 | `sleep_retention` | at least 256 | bits |  |  | 256 |  |  | schematic |
-| `wake_up` | at most 100 | ns | 63.6 | 71 | 61.9 | 65.4 | 75.8 | schematic |
-| `read_energy` | at most 2 | pJ | 1.79 |  |  |  |  | schematic |
-| `model_agreement` | at most 15 | % |  |  |  |  |  |  |
-| `sequencer_bench` | at most 0 |  |  |  |  |  |  |  |
-| `sequencer_reset` | at most 0 |  |  |  |  |  |  |  |
-| `sequencer_route` | at most 0 |  |  |  |  |  |  |  |
-| `sequencer_setup_slow` | at least 0 | ns |  |  |  |  |  |  |
-| `sequencer_hold_slow` | at least 0 | ns |  |  |  |  |  |  |
-| `sequencer_setup_fast` | at least 0 | ns |  |  |  |  |  |  |
-| `sequencer_hold_fast` | at least 0 | ns |  |  |  |  |  |  |
+| `wake_up` | at most 100 | ns | 63.6 | 70.9 | 61.9 | 65.4 | 75.8 | schematic |
+| `read_energy` | at most 2 | pJ | 1.9 |  |  |  |  | schematic |
+| `model_agreement` | at most 15 | % | 3.92 | 4.63 | 2.65 | 4.73 | 3.26 | schematic |
+| `sequencer_bench` | at most 0 |  | 0 |  |  |  |  | configured |
+| `sequencer_reset` | at most 0 |  | 0 |  |  |  |  | configured |
+| `sequencer_route` | at most 0 |  | 0 |  |  |  |  | configured |
+| `sequencer_setup_slow` | at least 0 | ns | 1.64 |  |  |  |  | configured |
+| `sequencer_hold_slow` | at least 0 | ns | 2.29 |  |  |  |  | configured |
+| `sequencer_setup_fast` | at least 0 | ns | 4.47 |  |  |  |  | configured |
+| `sequencer_hold_fast` | at least 0 | ns | 0.103 |  |  |  |  | configured |
 | `read_access_stretch` | at most 8 (stretch) | ns |  | 3.43 |  |  |  | schematic |
 | `pattern_low_supply` | at least 512 (stretch) | bits | tt vdd=0.9: 512 |  |  |  |  | schematic |
 | `read_current_spread` | sigma/mean of 40 samples (stretch) |  | 0.0464 |  |  |  |  | schematic |
 | `address_map` | at least 256 | bits | 256 |  |  |  |  | schematic |
 | `column_register` | at least 16 | bits | 16 | 16 | 16 | 16 | 16 | schematic |
 | `timing_sample_delay` | at least 14, at most 16 | ns | 15.1 | 15.6 | 15.1 | 15.1 | 15.5 | schematic |
-| `pattern_sample_delay` | at least 14, at most 16 | ns | 15.2 | 15.6 | 15.1 | 15.1 | 15.5 | schematic |
+| `pattern_sample_delay` | at least 14, at most 16 | ns | 15.1 | 15.6 | 15.1 | 15.1 | 15.5 | schematic |
 | `column_sample_delay` | at least 14, at most 16 | ns | 15.1 | 15.2 | 15 | 15 | 15.2 | schematic |
-| `timing_clk_to_rwl` | at most 6 | ns | 1.85 | 4.99 | 1.04 | 2.97 | 4 | schematic |
-| `timing_input_hold` | at least 1 | ns | 3.79 | 2.23 | 4.31 | 3.37 | 2.41 | schematic |
-| `timing_write_release` | at least 0.5 | ns | 2.54 | 7.98 | 1.28 | 3.06 | 8.44 | schematic |
-| `timing_latch_reopen` | at least 0.5 | ns | 1.45 | 4.36 | 0.752 | 1.83 | 4.99 | schematic |
+| `timing_clk_to_rwl` | at most 6 | ns | 1.85 | 4.9 | 1.04 | 2.98 | 4 | schematic |
+| `timing_input_hold` | at least 1 | ns | 3.8 | 2.26 | 4.31 | 3.38 | 2.44 | schematic |
+| `timing_write_release` | at least 0.5 | ns | 2.54 | 7.93 | 1.28 | 3.06 | 8.43 | schematic |
+| `timing_latch_reopen` | at least 0.5 | ns | 1.45 | 4.33 | 0.752 | 1.87 | 5 | schematic |
 | `timing_rwlb_overlap` | at most 20 | mV | 0 | 0 | 0 | 0 | 0 | schematic |
 | `timing_precharge_overlap` | at most 20 | mV | 0 | 0 | 0 | 0 | 0 | schematic |
 | `timing_sample_overlap` | at most 20 | mV | 0 | 0 | 0 | 0 | 0 | schematic |
-| `timing_clamped_wordlines` | at most 100 | mV | 14 | 12.6 | 18.9 | 19 | 7.69 | schematic |
+| `timing_clamped_wordlines` | at most 100 | mV | 12.7 | 11.7 | 17.8 | 18.7 | 4.72 | schematic |
 | `sleep_request_read` | at least 16 | bits |  |  | 16 |  |  | schematic |
 | `sleep_entry` | at least 256 | bits |  |  | 256 |  |  | schematic |
-| `sleep_settled` | at most 20 | mV |  |  | 0.0816 |  |  | schematic |
+| `sleep_settled` | at most 20 | mV |  |  | 0.0815 |  |  | schematic |
 | `wake_cells` | at least 256 | bits | 256 | 256 | 256 | 256 | 256 | schematic |
 | `wake_reset_cells` | at least 256 | bits | 256 | 256 | 256 | 256 | 256 | schematic |
 | `wake_reset_read` | at least 16 | bits | 16 | 16 | 16 | 16 | 16 | schematic |
 | `wake_cancel` | at most 100 | ns | 63.6 |  |  |  |  | schematic |
 | `energy_reads` | at least 96 | bits | 96 |  |  |  |  | schematic |
+| `model_separation` | at least 200 | mV |  |  | 1132 |  |  | schematic |
+| `write_margin_fs_cold` | at least 100 | mV | fs_hot temp=0: 146 |  |  |  |  | schematic |
 | `rbl_leakage_spread` | sigma/mean of 40 samples (stretch) |  | 0.231 |  | 0.499 |  |  | schematic |
 | `sense_trip_spread` | sigma of 40 samples (stretch) | mV | 16.5 |  |  |  |  | schematic |
-| `header_drop_pattern` | at most 50 | mV | 13.7 | 22.1 | 30.5 | 12.1 | 22.4 | schematic |
-| `header_drop_energy` | at most 50 | mV | 5.65 | 8.15 | 14.1 | 5.48 | 8.26 | schematic |
+| `header_drop_pattern` | at most 50 | mV | 13.8 | 22 | 30.5 | 12.2 | 22.4 | schematic |
+| `header_drop_energy` | at most 50 | mV | 5.65 | 8.23 | 14.1 | 5.47 | 8.24 | schematic |
+
+The locked `write_margin` row runs at sf_cold, taken there as slow NMOS and
+fast PMOS, but in the kit's models sf has the fast NMOS. The own row
+`write_margin_fs_cold` holds the same limit at fs, 1.0 V, 0 C, the worst
+corner for writing, and the mismatch is listed in `signoff/pending`.
 
 The `timing` rows show why the macro works at every corner. The input
-latches close at least 2.23 ns before the inputs change (ss_cold), the
+latches close at least 2.26 ns before the inputs change (ss_cold), the
 write drivers let go at least 1.28 ns after WWL falls and the latches reopen
 at least 0.75 ns after the last wordline falls (both at ff_hot), and no
-interlocked pair moves RBL at all. RWL rises 4.99 ns after CLK at ss_cold, against a budget of 6 ns.
+interlocked pair moves RBL at all. RWL rises 4.90 ns after CLK at ss_cold,
+against a budget of 6 ns.
 
 At 0.9 V (`pattern_low_supply`, tt) the macro still reads all 512 bits. Of
 the figures that `pattern` prints, the sample delay moves most with the
@@ -114,10 +127,12 @@ ended SIGNOFF PASS with no DRC errors, an LVS match and its extraction
 15 ns after RWL rise with opposite neighbours, gave 1078 mV at tt, 984 mV
 at ss_cold and 1163 mV at ff_hot on the extracted column (limit 200 mV).
 The planted layout slip (the RBL via at the foot of the column left out)
-was caught by LVS, and the planted circuit slip of the main configuration
-(M9's gate on RWL) by `read_separation`.
+was caught by LVS. The main configuration's three planted faults were
+caught too: M9's gate on RWL by `read_separation`, M8's gate on QB in the
+bitcell's schematic by the model's own row `model_separation`, and HDR_N
+without its SLEEP term by the sequencer's testbench.
 
-The tt run of `pattern` (3.3 us of the whole macro) took 812 s on
+The tt run of `pattern` (3.3 us of the whole macro) took 659 s on
 one thread in that run, by ngspice's own count, and held about 3.2 GB.
 
 ## Ports
