@@ -199,7 +199,8 @@ picture of the column, `make layout-png`), Icarus Verilog and the
 OpenROAD flow scripts under `$FLOW_HOME` (the sequencer) and Python 3 with
 pytest, numpy and scipy (and matplotlib for the datasheet's plots).
 `.ci/run` installs what it needs and runs `make test`. On a clean clone with
-an empty HOME it took 27 minutes on 8 cores (2026-12-23, commit 05e05af),
+an empty HOME it took 26 minutes on 8 cores and ended with both
+configurations at SIGNOFF PASS (2026-12-23, commit 53f6887),
 with six simulations at a time, which is what 23 GB of memory allows at
 about 3.2 GB a run.
 
