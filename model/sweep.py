@@ -3,12 +3,13 @@
 
 import csv
 import itertools
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from datetime import date
 from pathlib import Path
+
+from simulate import SimulationError, read_values
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/awaro.toml"
@@ -25,18 +26,6 @@ TEMPERATURES = ["0", "27", "70"]
 COLUMNS = ["process", "vdd", "temp", "separation_mv", "separation_noeq_mv", "column_separation_mv",
            "v_high_mv", "v_low_mv", "trip_mv", "trip_sigma_mv", "sense_error", "ber_log10"]
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
-def printed(text):
-    """Figures printed as 'name = number' lines."""
-    values = {}
-    for line in text.splitlines():
-        found = re.fullmatch(rf"\s*(\w+)\s*=\s*({NUMBER})\s*", line)
-        if found:
-            values[found.group(1)] = float(found.group(2))
-    return values
-
 
 def run(point):
     process, vdd, temp = point
@@ -49,10 +38,10 @@ def run(point):
     logs = sorted((folder / "spec" / "model").glob("*/command.log"))
     if result.returncode != 0 or len(logs) != 1:
         return point, None
-    values = printed(logs[0].read_text(errors="replace"))
-    if any(name not in values for name in COLUMNS[3:]):
+    try:
+        return point, read_values(logs[0].read_text(errors="replace"), COLUMNS[3:])
+    except SimulationError:
         return point, None
-    return point, values
 
 
 def head_commit():
