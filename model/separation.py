@@ -14,23 +14,31 @@ LN10 = np.log(10.0)
 
 @dataclass
 class Column:
-    """Parameters of one column at one corner, in volts, amperes and farads."""
+    """Parameters of one column at one corner, in volts, amperes, coulombs and farads.
+
+    select_charge is what the read row's own cell takes from RBL by the latch
+    edge when it stores 0: the charge that fills X through M7, plus M8's off
+    current, less what the RWL edge couples back through M7's overlap.
+    precharge_charge is what the precharge device puts back on RBL as it
+    turns off, and coupling_charge what the drawn wires from PRE_N, RWL and
+    RWLB of the read row couple into RBL on their edges.
+    """
 
     vdd: float
     rbl_capacitance: float
-    read_node_capacitance: float
+    select_charge: float
+    select_charge_sigma: float
+    precharge_charge: float
+    coupling_charge: float
     read_current: float
     read_current_sigma: float
     leakage_stored0: float
     leakage_stored0_sigma: float
     leakage_stored1: float
     leakage_stored1_sigma: float
-    off_current: float
-    off_current_sigma: float
     floor: float
     trip: float
     trip_sigma: float
-    read_node_start: float = 0.0
 
 
 def neighbour_patterns():
@@ -62,12 +70,24 @@ def worst_high_pattern(column):
 
 
 def high_level(column, leakage=None):
-    """RBL reading a stored 0: charge sharing with X, then 15 neighbours and M8 leak for t_s."""
+    """RBL reading a stored 0 at the latch edge.
+
+    RBL starts at VDD. The precharge release and the wire coupling lift it,
+    and the read row's cell and the 15 neighbours' leakage draw from it. X
+    stays below RBL, so the charge that X takes comes from RBL alone and is
+    divided by the bitline's capacitance, not by the sum with X.
+    """
     if leakage is None:
         leakage = neighbour_leakage(column, neighbour_patterns()[worst_high_pattern(column)])[0]
-    shared = column.read_node_capacitance * (column.vdd - column.read_node_start)
-    leaked = (leakage + column.off_current) * SAMPLE_TIME
-    return column.vdd - (shared + leaked) / column.rbl_capacitance
+    lifted = column.precharge_charge + column.coupling_charge
+    drawn = column.select_charge + leakage * SAMPLE_TIME
+    return column.vdd + (lifted - drawn) / column.rbl_capacitance
+
+
+def pattern_high_levels(column):
+    """The high level under each neighbour pattern."""
+    return {name: high_level(column, neighbour_leakage(column, pattern)[0])
+            for name, pattern in neighbour_patterns().items()}
 
 
 def linear_low_level(column, read_current=None):
@@ -90,14 +110,14 @@ def separation(column):
 
 
 def high_level_sigma(column):
-    """Spread of the high level from the neighbours' and M8's leakage.
+    """Spread of the high level from the neighbours' leakage and the read row's own charge.
 
-    The level is linear in every current, and the 15 neighbours and M8 draw
-    their mismatch independently, so their variances add.
+    The level is linear in every charge, and the 15 neighbours and the read
+    row's cell draw their mismatch independently, so their variances add.
     """
     pattern = neighbour_patterns()[worst_high_pattern(column)]
     leakage_sigma = neighbour_leakage(column, pattern)[1]
-    return np.hypot(leakage_sigma, column.off_current_sigma) * SAMPLE_TIME / column.rbl_capacitance
+    return np.hypot(leakage_sigma * SAMPLE_TIME, column.select_charge_sigma) / column.rbl_capacitance
 
 
 def linear_low_level_sigma(column):

@@ -49,18 +49,6 @@ def subckt_text(netlist, name):
     return found.group(0)
 
 
-def without_equalizer(netlist):
-    """The bitcell with M9 left out, as the subcircuit bitcell_noeq."""
-    cell = subckt_text(netlist, "bitcell")
-    lines = cell.splitlines()
-    kept = [line for line in lines if not re.match(r"(?i)^x?m9\s", line)]
-    if len(kept) != len(lines) - 1:
-        raise SimulationError("the bitcell has no single M9 to leave out")
-    kept[0] = re.sub(r"(?i)^\.subckt\s+bitcell\b", ".subckt bitcell_noeq", kept[0])
-    kept[-1] = ".ends bitcell_noeq"
-    return "\n".join(kept) + "\n"
-
-
 def logical_lines(text):
     """Lines of a SPICE text with '+' continuations joined."""
     lines = []
@@ -131,28 +119,32 @@ def column_ports(rwl, rwlb, pre_n, so):
 
 # Decks
 
-def cells_deck(header, netlist_path, noeq_cell):
-    """Read current, off current and leakage of both bitcells, and the sense trip, one sample an instance."""
+def cells_deck(header, netlist_path):
+    """Read current, off current and leakage with the equalizer and with RWLB held low, and the sense trip.
+
+    Every instance is its own mismatch sample.
+    """
     lines = ["* Bitcell currents and sense trip, every instance its own mismatch sample",
-             mismatch_header(header), f".include {netlist_path}", noeq_cell,
+             mismatch_header(header), f".include {netlist_path}",
              "vdd vdd 0 {vdd}", "vrwl rwl 0 {vdd}"]
     saves, measures, initial = [], [], []
 
-    # RWL, RWLB and stored value of each case; RBL held at the supply
-    cases = {"read": ("rwl", "0", 1), "off": ("rwl", "0", 0),
-             "leak1": ("0", "vdd", 1), "leak0": ("0", "vdd", 0)}
-    for variant, cell in (("eq", "bitcell"), ("noeq", "bitcell_noeq")):
+    # RWL, RWLB and stored value of each case; RBL held at the supply. An
+    # unselected cell has RWLB high under the equalizer and low without it.
+    for variant, idle_rwlb in (("eq", "vdd"), ("noeq", "0")):
+        cases = {"read": ("rwl", "0", 1), "off": ("rwl", "0", 0),
+                 "leak1": ("0", idle_rwlb, 1), "leak0": ("0", idle_rwlb, 0)}
         for case, (rwl, rwlb, stored) in cases.items():
             for k in range(SAMPLES):
                 name = f"{variant}_{case}_{k}"
                 lines.append(f"v{name} rbl_{name} 0 {{vdd}}")
-                lines.append(f"x{name} 0 {rwl} {rwlb} vdd vdd rbl_{name} vdd 0 {cell}")
+                lines.append(f"x{name} 0 {rwl} {rwlb} vdd vdd rbl_{name} vdd 0 bitcell")
                 q, qb = ("{vdd}", "0") if stored else ("0", "{vdd}")
                 initial.append(f".ic v(x{name}.q)={q} v(x{name}.qb)={qb}")
                 saves.append(f"i(v{name})")
                 measures.append(f".meas tran i_{name} AVG i(v{name}) FROM=1n TO=2n")
 
-    # X of an unselected noeq cell storing 0 floats to where M7 and M8 leak alike
+    # X of an unselected cell storing 0 with RWLB low floats to where M7 and M8 leak alike
     for k in range(SAMPLES):
         saves.append(f"v(xnoeq_leak0_{k}.x)")
         measures.append(f".meas tran x_noeq_{k} AVG v(xnoeq_leak0_{k}.x) FROM=1n TO=2n")
@@ -191,9 +183,10 @@ def capacitance_deck(header, netlist_path, nodes):
 
     RBL is probed at the supply with every cell unselected and the precharge
     off. X is probed with its cell's three read devices off and RBL held by the
-    precharge, at five biases from 0 to the supply, since X swings that far.
-    The probe takes in the device junctions and overlaps at the read's bias,
-    which the extracted capacitors alone leave out.
+    precharge, at five biases from 0 to the supply, since X swings that far,
+    and so is X of a lone schematic bitcell. The probe takes in the device
+    junctions and overlaps at the read's bias, which the extracted capacitors
+    alone leave out.
     """
     high = ["vdd"] * 16
     low = ["0"] * 16
@@ -209,12 +202,20 @@ def capacitance_deck(header, netlist_path, nodes):
         lines.append(f"vprobe_node{k} xnode{k}.{nodes['rows'][READ_ROW]['x']} 0 "
                      f"DC {{vdd*{k}/{READ_NODE_BIASES - 1}}} AC 1")
         nodesets += stored_zero(nodes, f"xnode{k}")
+
+    # the schematic cell's X at the same biases, so the drawn wiring on X is known
+    for k in range(READ_NODE_BIASES):
+        lines.append(f"xcell_node{k} 0 0 0 vdd vdd vdd vdd 0 bitcell")
+        lines.append(f"vprobe_cell_node{k} xcell_node{k}.x 0 DC {{vdd*{k}/{READ_NODE_BIASES - 1}}} AC 1")
+        nodesets.append(f".nodeset v(xcell_node{k}.q)=0 v(xcell_node{k}.qb)={{vdd}}")
+
     omega = f"{2 * np.pi * PROBE_FREQUENCY:.9e}"
     prints = ["let rbl_capacitance = -imag(i(vprobe_rbl)) / " + omega]
     names = ["rbl_capacitance"]
     for k in range(READ_NODE_BIASES):
         prints.append(f"let node_capacitance_{k} = -imag(i(vprobe_node{k})) / {omega}")
-        names.append(f"node_capacitance_{k}")
+        prints.append(f"let cell_node_capacitance_{k} = -imag(i(vprobe_cell_node{k})) / {omega}")
+        names += [f"node_capacitance_{k}", f"cell_node_capacitance_{k}"]
     lines += nodesets + [".control", f"ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}"] + prints
     lines += [f"print {name}" for name in names] + [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -232,13 +233,61 @@ def column_names():
             for pattern in neighbour_patterns() for read in (0, 1)]
 
 
-def column_deck(header, netlist_path, nodes, stop):
-    """The extracted column read as column_alone does, under every neighbour pattern."""
+def read_edges(equalized=True):
+    """Precharge released at 9 ns, RWL of the read row from 10 ns, through 1 kOhm with 1 ns ramps.
+
+    With the equalizer the read row's RWLB falls with RWL; without it every
+    RWLB stays low.
+    """
+    rwlb = "PWL(0 {vdd} 10n {vdd} 11n 0)" if equalized else "0"
+    return ["vpre pre_source 0 PWL(0 0 9n 0 10n {vdd})", "rpre pre_source pre_n 1k",
+            "vrwl rwl_source 0 PWL(0 0 10n 0 11n {vdd})", f"rrwl{READ_ROW} rwl_source rwl{READ_ROW} 1k",
+            f"vrwlb rwlb_source 0 {rwlb}", f"rrwlb{READ_ROW} rwlb_source rwlb{READ_ROW} 1k"]
+
+
+def select_deck(header, netlist_path, vdd, read_node_extra, rbl_capacitance, stop):
+    """The read row's own charge and the precharge release, one mismatch sample an instance.
+
+    Each selected cell stores 0 and reads under the column's edges with RBL
+    held at the supply by its own source, whose charge is what the cell takes
+    from RBL. X carries the drawn column's wiring beyond the schematic cell.
+    Each precharge device releases an RBL of the extracted capacitance.
+    """
+    lines = ["* Read row's charge from RBL and the precharge release, every instance its own sample",
+             mismatch_header(header), f".include {netlist_path}",
+             "vdd vdd 0 {vdd}", "vrwlb_low rwlb_low 0 0"] + read_edges()
+    initial, measures = [], []
+    for variant, rwlb in (("eq", f"rwlb{READ_ROW}"), ("noeq", "rwlb_low")):
+        for k in range(SAMPLES):
+            name = f"{variant}_{k}"
+            lines += [f"vselect_{name} rbl_select_{name} 0 {{vdd}}",
+                      f"xselect_{name} 0 rwl{READ_ROW} {rwlb} vdd vdd rbl_select_{name} vdd 0 bitcell",
+                      f"cwire_select_{name} xselect_{name}.x 0 {read_node_extra:.6e}"]
+            initial.append(f".ic v(xselect_{name}.q)=0 v(xselect_{name}.qb)={{vdd}}")
+            measures += [f"meas tran q_select_{name} INTEG i(vselect_{name}) FROM=9n TO=$&sample_time",
+                         f"meas tran x_select_{name} FIND v(xselect_{name}.x) AT=$&sample_time"]
+    for k in range(SAMPLES):
+        lines += [f"xprecharge_{k} pre_n rbl_precharge_{k} vdd precharge",
+                  f"crbl_precharge_{k} rbl_precharge_{k} 0 {rbl_capacitance:.6e}"]
+        measures += [f"let lift_{k} = v(rbl_precharge_{k}) - v(vdd)",
+                     f"meas tran release_lift_{k} FIND lift_{k} AT=$&sample_time"]
+    lines += initial + [".control", f"tran 0.05n {stop * 1e9:.3f}n",
+                        f"meas tran rwl_rise WHEN v(rwl{READ_ROW})={vdd / 2:.6g} RISE=1",
+                        f"let sample_time = rwl_rise + {SAMPLE_TIME:g}"] + measures + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def column_deck(header, netlist_path, nodes, stop, equalized=True):
+    """The extracted column read as column_alone does, under every neighbour pattern.
+
+    Without the equalizer every RWLB is held low, so M9 never clamps X.
+    """
+    table = "column.txt" if equalized else "column_noeq.txt"
     lines = ["* Extracted read column: a stored 0 and a stored 1 read under each neighbour pattern",
              header, f".include {netlist_path}", "vdd vdd 0 {vdd}"]
     rwl = [f"rwl{row}" for row in range(16)]
     rwlb = [f"rwlb{row}" for row in range(16)]
-    initial, saves = [], ["v(rwl7)"]
+    initial, saves = [], [f"v(rwl{READ_ROW})"]
     for pattern, read, instance in column_names():
         so = f"so_{instance[1:]}"
         lines.append(f"{instance} {column_ports(rwl, rwlb, 'pre_n', so)} read_column")
@@ -251,20 +300,50 @@ def column_deck(header, netlist_path, nodes, stop):
             initial.append(f".ic v({instance}.{cell['q']})={q} v({instance}.{cell['qb']})={qb}")
         saves.append(f"v({instance}.{nodes['rbl']})")
 
-    # Precharge released at 9 ns, row 7 from 10 ns, through 1 kOhm with 1 ns ramps
-    lines += ["vpre pre_source 0 PWL(0 0 9n 0 10n {vdd})", "rpre pre_source pre_n 1k",
-              "vrwl rwl_source 0 PWL(0 0 10n 0 11n {vdd})", f"rrwl{READ_ROW} rwl_source rwl{READ_ROW} 1k",
-              "vrwlb rwlb_source 0 PWL(0 {vdd} 10n {vdd} 11n 0)", f"rrwlb{READ_ROW} rwlb_source rwlb{READ_ROW} 1k",
-              "vhigh high 0 {vdd}", "vlow low 0 0"]
+    lines += read_edges(equalized) + ["vhigh high 0 {vdd}", "vlow low 0 0"]
+    unselected_rwlb = "high" if equalized else "low"
     for row in range(16):
         if row != READ_ROW:
             lines.append(f"rrwl{row} low rwl{row} 1k")
-            lines.append(f"rrwlb{row} high rwlb{row} 1k")
+            lines.append(f"rrwlb{row} {unselected_rwlb} rwlb{row} 1k")
 
     lines += initial + [".save " + " ".join(saves), f".tran 0.05n {stop * 1e9:.3f}n",
                         ".control", "run", "set wr_singlescale", "set wr_vecnames",
-                        "wrdata column.txt " + " ".join(saves), ".endc", ".end"]
+                        f"wrdata {table} " + " ".join(saves), ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def coupling_capacitances(netlist, rbl):
+    """Drawn capacitors from RBL to the read row's PRE_N, RWL and RWLB, in farads.
+
+    A schematic column has none, so it gives zeros.
+    """
+    wanted = {"pre_n": "pre_n", f"rwl{READ_ROW}": "rwl", f"rwlb{READ_ROW}": "rwlb"}
+    found = {"pre_n": 0.0, "rwl": 0.0, "rwlb": 0.0}
+    for line in logical_lines(subckt_text(netlist, "read_column"))[1:-1]:
+        fields = line.split()
+        if not fields[0].lower().startswith("c"):
+            continue
+        if len(fields) < 4:
+            raise SimulationError(f"read_column: a capacitor without nodes and value: {line}")
+        ends = {fields[1].lower(), fields[2].lower()}
+        if rbl.lower() not in ends:
+            continue
+        other = (ends - {rbl.lower()}).pop() if len(ends) == 2 else None
+        if other in wanted:
+            found[wanted[other]] += spice_number(fields[3])
+    return found
+
+
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    """A SPICE value with an optional scale letter (4.2e-17, 42f, 1.5meg); anything else raises."""
+    found = re.fullmatch(rf"({NUMBER})(meg|[fpnumkg])?[a-z]*", text.lower())
+    if not found:
+        raise SimulationError(f"not a SPICE number: {text}")
+    return float(found.group(1)) * SCALES.get(found.group(2), 1.0)
 
 
 # Running and reading
@@ -358,6 +437,11 @@ def column_levels(table, vdd, wordline="v(rwl7)"):
     sample = rising_crossing(table["time"], table[wordline], vdd / 2) + SAMPLE_TIME
     return {name: value_at(table["time"], values, sample)
             for name, values in table.items() if name not in ("time", wordline)}
+
+
+def pattern_highs(levels, rbl="rbl"):
+    """High level of RBL (a stored 0 read) under each neighbour pattern."""
+    return {pattern: levels[f"v({instance}.{rbl})"] for pattern, read, instance in column_names() if read == 0}
 
 
 def column_separation(levels, rbl="rbl"):

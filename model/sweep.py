@@ -24,7 +24,8 @@ SUPPLIES = ["0.9", "1.0", "1.1", "1.2"]
 TEMPERATURES = ["0", "27", "70"]
 
 COLUMNS = ["process", "vdd", "temp", "separation_mv", "separation_noeq_mv", "column_separation_mv",
-           "v_high_mv", "v_low_mv", "trip_mv", "trip_sigma_mv", "sense_error", "ber_log10"]
+           "v_high_mv", "v_low_mv", "trip_mv", "trip_sigma_mv", "sense_error", "ber_log10",
+           "column_high_mv", "high_level_error_mv", "column_separation_noeq_mv"]
 
 
 def run(point):

@@ -18,7 +18,8 @@ DATASHEET = ROOT / "doc/datasheet.md"
 SWEEP = ROOT / "model/results/sweep.csv"
 
 SWEEP_COLUMNS = ["process", "vdd", "temp", "separation_mv", "separation_noeq_mv", "column_separation_mv",
-                 "v_high_mv", "v_low_mv", "trip_mv", "trip_sigma_mv", "sense_error", "ber_log10"]
+                 "v_high_mv", "v_low_mv", "trip_mv", "trip_sigma_mv", "sense_error", "ber_log10",
+                 "column_high_mv", "high_level_error_mv", "column_separation_noeq_mv"]
 
 # Figure of the model bench that carries the bit-error rate, as log10
 BER_FIGURE = "ber_log10"
@@ -157,10 +158,10 @@ def model_figures(folder, corner_names):
 def write_margins(values):
     """Samples of each write-margin row with the corner that it ran at, in words.
 
-    The locked row runs at sf_cold, and the own row at fs, 1.0 V, 0 C.
+    The row runs at fs, 1.0 V, 0 C, the worst corner for writing.
     """
     found = []
-    for row, process in (("write_margin", "sf"), ("write_margin_fs_cold", "fs")):
+    for row, process in (("write_margin", "fs"),):
         margins = values[row]
         if len(margins) != 1:
             raise DatasheetError(f"{row} at {len(margins)} corners, expected one")

@@ -65,14 +65,11 @@ def test_characteristics_known_answer(tmp_path):
     assert "min at ff_hot, max at ss_cold" in table_row(table, "Read access")[5]
     assert table_row(table, "Read access")[7] == "extracted column"
 
-    # Three samples: least, mean, greatest
-    margin = table_row(table, "Wordline write margin, sf")
-    assert margin[1:4] == ["120", "150", "180"]
-    assert margin[5].startswith("sf_cold only, 3 mismatch samples")
-    assert margin[6] == "at least 100 mV at sf_cold"
+    # Two samples: least, mean, greatest
     margin = table_row(table, "Wordline write margin, fs")
     assert margin[1:4] == ["140", "175", "210"]
     assert margin[5].startswith("fs_hot at 0 C only, 2 mismatch samples")
+    assert margin[6] == "at least 100 mV at fs_hot, temp 0"
 
     # One corner only: the figure stands under its bound, nothing is made up
     sleep = table_row(table, "Sleep current")
@@ -136,7 +133,7 @@ def test_missing_model_run_fails(tmp_path):
 
 def test_garbled_value_fails(tmp_path):
     garbled = tmp_path / "values.csv"
-    garbled.write_text(VALUES.read_text().replace("120.0", "12O.0"))
+    garbled.write_text(VALUES.read_text().replace("140.0", "14O.0"))
     with pytest.raises(ValueError):
         tables.characteristics(make_run(tmp_path / "run", values=garbled), model=False)
 
@@ -157,15 +154,15 @@ def test_missing_run_fails(tmp_path):
 def test_sweep_reader(tmp_path):
     sweep = tmp_path / "sweep.csv"
     header = ",".join(tables.SWEEP_COLUMNS)
-    sweep.write_text(f"# model sweep\n{header}\ntt,1.1,27,900,700,920,1090,10,600,16,1e-15,-14.5\n")
+    sweep.write_text(f"# model sweep\n{header}\ntt,1.1,27,900,700,920,1090,10,600,16,1e-15,-14.5,1092,2,915\n")
     text, records = tables.read_sweep(sweep)
     assert text == "model sweep"
     assert records[0]["process"] == "tt" and records[0]["ber_log10"] == -14.5
 
-    sweep.write_text(f"# model sweep\n{header}\ntt,1.1,27,nan mV,700,920,1090,10,600,16,1e-15,-14.5\n")
+    sweep.write_text(f"# model sweep\n{header}\ntt,1.1,27,nan mV,700,920,1090,10,600,16,1e-15,-14.5,1092,2,915\n")
     with pytest.raises(tables.DatasheetError, match="separation_mv"):
         tables.read_sweep(sweep)
-    sweep.write_text(f"{header}\ntt,1.1,27,900,700,920,1090,10,600,16,1e-15,-14.5\n")
+    sweep.write_text(f"{header}\ntt,1.1,27,900,700,920,1090,10,600,16,1e-15,-14.5,1092,2,915\n")
     with pytest.raises(tables.DatasheetError, match="comment"):
         tables.read_sweep(sweep)
     with pytest.raises(tables.DatasheetError, match="no model sweep"):

@@ -17,13 +17,15 @@ import separation  # noqa: E402
 import simulate  # noqa: E402
 from simulate import SimulationError  # noqa: E402
 
-# 20 fF of RBL, 1 fF of X, 1 nA a neighbour and 0.5 nA through M8 at 1.2 V
+# 20 fF of RBL, 1 nA a neighbour at 1.2 V; the read row's cell takes 1 fC, the
+# precharge release gives back 0.2 fC and the wires 0.05 fC
 COLUMN = separation.Column(
-    vdd=1.2, rbl_capacitance=20e-15, read_node_capacitance=1e-15,
+    vdd=1.2, rbl_capacitance=20e-15,
+    select_charge=1e-15, select_charge_sigma=0.0,
+    precharge_charge=0.2e-15, coupling_charge=0.05e-15,
     read_current=1e-6, read_current_sigma=0.0,
     leakage_stored0=1e-9, leakage_stored0_sigma=0.0,
     leakage_stored1=1e-9, leakage_stored1_sigma=0.0,
-    off_current=0.5e-9, off_current_sigma=0.0,
     floor=0.05, trip=0.7, trip_sigma=0.02,
 )
 
@@ -31,15 +33,15 @@ COLUMN = separation.Column(
 # Levels
 
 def test_high_level_known_answer():
-    # 1.2 fC shared with X, 15.5 nA for 15 ns, on 20 fF
-    assert separation.high_level(COLUMN) == pytest.approx(1.2 - (1.2e-15 + 15.5e-9 * 15e-9) / 20e-15, abs=1e-9)
-    assert separation.high_level(COLUMN) == pytest.approx(1.128375, abs=1e-9)
+    # 15 nA for 15 ns is 0.225 fC, so 1.225 fC drawn and 0.25 fC given back on 20 fF
+    assert separation.high_level(COLUMN) == pytest.approx(1.2 + (0.25e-15 - 1.225e-15) / 20e-15, abs=1e-9)
+    assert separation.high_level(COLUMN) == pytest.approx(1.15125, abs=1e-9)
 
 
 def test_low_level_known_answer():
     # 1 uA for 15 ns on 20 fF is 0.75 V of discharge
     assert separation.low_level(COLUMN) == pytest.approx(0.45, abs=1e-12)
-    assert separation.separation(COLUMN) == pytest.approx(1.128375 - 0.45, abs=1e-9)
+    assert separation.separation(COLUMN) == pytest.approx(1.15125 - 0.45, abs=1e-9)
 
 
 def test_factor_of_two_in_capacitance_is_caught():
@@ -55,9 +57,21 @@ def test_leakage_lowers_the_high_level():
     assert COLUMN.vdd - separation.high_level(leakier) == pytest.approx(droop + 15e-9 * 15e-9 / 20e-15)
 
 
-def test_precharged_read_node_shares_less_charge():
-    start = replace(COLUMN, read_node_start=0.6)
-    assert separation.high_level(start) - separation.high_level(COLUMN) == pytest.approx(0.6e-15 / 20e-15)
+def test_lift_and_drawn_charge_move_the_high_level_in_opposite_directions():
+    lifted = replace(COLUMN, precharge_charge=0.6e-15)
+    assert separation.high_level(lifted) - separation.high_level(COLUMN) == pytest.approx(0.4e-15 / 20e-15)
+    coupled = replace(COLUMN, coupling_charge=-0.05e-15)
+    assert separation.high_level(coupled) - separation.high_level(COLUMN) == pytest.approx(-0.1e-15 / 20e-15)
+    drawn = replace(COLUMN, select_charge=2e-15)
+    assert separation.high_level(drawn) - separation.high_level(COLUMN) == pytest.approx(-1e-15 / 20e-15)
+
+
+def test_each_pattern_gets_its_own_leakage():
+    column = replace(COLUMN, leakage_stored0=1e-9, leakage_stored1=3e-9)
+    levels = separation.pattern_high_levels(column)
+    assert levels["all0"] - levels["all1"] == pytest.approx(15 * 2e-9 * 15e-9 / 20e-15)
+    assert levels["all1"] < levels["checkerboard"] < levels["all0"]
+    assert separation.high_level(column) == pytest.approx(levels["all1"])
 
 
 def test_low_level_stops_at_the_floor_in_both_orders():
@@ -114,7 +128,7 @@ def test_sense_error_grows_as_the_trip_nears_either_level():
 
 
 def test_crossed_levels_give_certain_errors():
-    crossed = replace(COLUMN, read_current=1e-12, off_current=10e-6)
+    crossed = replace(COLUMN, read_current=1e-12, select_charge=30e-15)
     assert separation.separation(crossed) < 0
     assert separation.log_sense_error(crossed) == 0.0
     assert 0.0 >= separation.log_bit_error_rate(crossed) > np.log(0.9)
@@ -131,9 +145,9 @@ def test_tiny_error_rates_keep_their_exponent():
         abs=1e-6)
 
 
-def test_level_spread_follows_the_independent_currents():
-    column = replace(COLUMN, leakage_stored1_sigma=0.4e-9, leakage_stored0_sigma=0.4e-9, off_current_sigma=0.3e-9)
-    expected = np.sqrt(15 * 0.4e-9**2 + 0.3e-9**2) * 15e-9 / 20e-15
+def test_level_spread_follows_the_independent_charges():
+    column = replace(COLUMN, leakage_stored1_sigma=0.4e-9, leakage_stored0_sigma=0.4e-9, select_charge_sigma=0.03e-15)
+    expected = np.hypot(np.sqrt(15) * 0.4e-9 * 15e-9, 0.03e-15) / 20e-15
     assert separation.high_level_sigma(column) == pytest.approx(expected)
 
 
@@ -232,7 +246,8 @@ def test_identical_samples_fail():
         bench.samples(values, "i_eq_read")
 
 
-def test_read_current_of_the_wrong_sign_fails():
+def block_runs():
+    """Cell, select and capacitance figures as the block decks print them."""
     cells = {}
     for variant in ("eq", "noeq"):
         for case, value in (("read", 5e-5), ("off", -1e-11), ("leak0", -1e-11), ("leak1", -1e-11)):
@@ -241,12 +256,54 @@ def test_read_current_of_the_wrong_sign_fails():
     for k in range(simulate.SAMPLES):
         cells[f"trip_{k}"] = 0.7 + 0.001 * k
         cells[f"x_noeq_{k}"] = 0.05 + 0.001 * k
+    select = {}
+    for k in range(simulate.SAMPLES):
+        select[f"q_select_eq_{k}"] = -1e-15 * (1 + 0.01 * k)
+        select[f"q_select_noeq_{k}"] = -0.8e-15 * (1 + 0.01 * k)
+        select[f"release_lift_{k}"] = 0.01 + 0.0001 * k
     capacitance = {"rbl_capacitance": 2e-14} | {f"node_capacitance_{k}": 1e-15
                                                 for k in range(simulate.READ_NODE_BIASES)}
+    coupling = {"pre_n": 0.04e-15, "rwl": 0.08e-15, "rwlb": 0.08e-15}
+    return cells, select, capacitance, coupling
+
+
+def test_read_current_of_the_wrong_sign_fails():
+    cells, select, capacitance, coupling = block_runs()
     with pytest.raises(SimulationError, match="read current"):
-        bench.fit(cells, 0.0, capacitance, 1.2, "eq")
+        bench.fit(cells, select, 0.0, capacitance, coupling, 1.2, "eq")
     flipped = {name: -value if name.startswith("i_") else value for name, value in cells.items()}
-    assert bench.fit(flipped, 0.0, capacitance, 1.2, "eq").read_current == pytest.approx(5e-5 * 1.195, rel=0.01)
+    column = bench.fit(flipped, select, 0.0, capacitance, coupling, 1.2, "eq")
+    assert column.read_current == pytest.approx(5e-5 * 1.195, rel=0.01)
+    # medians of the 40 samples: 1.195 fC drawn, a 13.95 mV release on 20 fF
+    assert column.select_charge == pytest.approx(1e-15 * 1.195, rel=1e-6)
+    assert column.precharge_charge == pytest.approx(0.01395 * 2e-14, rel=1e-6)
+    assert column.coupling_charge == pytest.approx(0.04e-15 * 1.2, rel=1e-9)
+
+
+def test_select_charge_of_the_wrong_sign_fails():
+    cells, select, capacitance, coupling = block_runs()
+    flipped = {name: -value if name.startswith("i_") else value for name, value in cells.items()}
+    given = {name: -value if name.startswith("q_select") else value for name, value in select.items()}
+    with pytest.raises(SimulationError, match="gives charge"):
+        bench.fit(flipped, given, 0.0, capacitance, coupling, 1.2, "eq")
+
+
+def test_coupling_follows_the_edges_of_each_variant():
+    coupling = {"pre_n": 0.04e-15, "rwl": 0.08e-15, "rwlb": 0.03e-15}
+    # PRE_N and RWL rise with the supply; RWLB falls with them only under the equalizer
+    assert bench.coupling_charge(coupling, 1.0, equalized=True) == pytest.approx(0.09e-15)
+    assert bench.coupling_charge(coupling, 1.0, equalized=False) == pytest.approx(0.12e-15)
+
+
+def test_read_node_wiring_is_the_drawn_excess():
+    capacitance = {"rbl_capacitance": 2e-14}
+    for k in range(simulate.READ_NODE_BIASES):
+        capacitance[f"node_capacitance_{k}"] = (1.5 - 0.05 * k) * 1e-15
+        capacitance[f"cell_node_capacitance_{k}"] = (1.0 - 0.05 * k) * 1e-15
+    assert bench.read_node_wiring(capacitance) == pytest.approx(0.5e-15)
+    capacitance["cell_node_capacitance_2"] = -1e-15
+    with pytest.raises(SimulationError):
+        bench.read_node_wiring(capacitance)
 
 
 # Netlist handling
@@ -276,16 +333,34 @@ def extracted_column(rbl="rbl", prefix="xcell"):
     return "\n".join(lines) + "\n"
 
 
-def test_noeq_cell_drops_m9_only():
-    text = simulate.without_equalizer(NETLIST)
-    assert text.startswith(".subckt bitcell_noeq ")
-    assert "XM9" not in text and "XM8" in text and "XM7" in text
-    assert text.rstrip().endswith(".ends bitcell_noeq")
+def test_drawn_coupling_to_the_read_row_is_summed():
+    column = extracted_column().replace(".ends read_column",
+                                        "Cw1 PRE_N rbl 4.2e-17\nCw2 RWL7 rbl 8e-17\nCw3 rbl RWLB7 0.08f\n"
+                                        "Cw4 RWL7 rbl 2e-18\nCw5 RWL6 rbl 8e-17\nCw6 RWL7 xcell7_x 7e-18\n"
+                                        ".ends read_column")
+    found = simulate.coupling_capacitances(column, "rbl")
+    assert found == pytest.approx({"pre_n": 4.2e-17, "rwl": 8.2e-17, "rwlb": 8e-17})
 
 
-def test_cell_without_m9_fails():
+def test_schematic_column_has_no_drawn_coupling():
+    column = (".subckt read_column RWL7 RBL VDD VSS\n"
+              "xcell7 WWL7 RWL7 RWLB7 WBL WBLB RBL VDD VSS bitcell\n.ends read_column\n")
+    assert simulate.coupling_capacitances(column, "rbl") == {"pre_n": 0.0, "rwl": 0.0, "rwlb": 0.0}
+
+
+def test_garbled_capacitor_value_fails():
+    column = extracted_column().replace(".ends read_column", "Cw1 PRE_N rbl 4.2x-17\n.ends read_column")
     with pytest.raises(SimulationError):
-        simulate.without_equalizer(NETLIST.replace("XM9", "XM10"))
+        simulate.coupling_capacitances(column, "rbl")
+
+
+def test_spice_numbers_with_scale_letters():
+    assert simulate.spice_number("4.251e-17") == pytest.approx(4.251e-17)
+    assert simulate.spice_number("42f") == pytest.approx(4.2e-14)
+    assert simulate.spice_number("1.5MEG") == pytest.approx(1.5e6)
+    assert simulate.spice_number("2m") == pytest.approx(2e-3)
+    with pytest.raises(SimulationError):
+        simulate.spice_number("abc")
 
 
 def test_header_without_mismatch_switch_fails():
