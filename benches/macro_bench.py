@@ -240,6 +240,73 @@ def wake_read_measures(word, release):
     ]
 
 
+# Supply network of the wake testbenches, which the datasheet states as the
+# condition of the wake figures
+SUPPLY_OHMS = 1.0
+SUPPLY_NH = 1.0
+DECOUPLING_PF = 100.0
+
+
+def supply_network():
+    """VDD from the ideal source through the board's resistance and inductance."""
+    return [
+        "* VDD through 1 Ohm and 1 nH, with 100 pF of board decoupling at the pin",
+        "vsupply supply 0 {vdd}",
+        f"rsupply supply supply_series {SUPPLY_OHMS:g}",
+        f"lsupply supply_series vdd {SUPPLY_NH:g}n",
+        f"cdecouple vdd 0 {DECOUPLING_PF:g}p ic={{vdd}}",
+        ".ic v(vdd)={vdd} v(supply_series)={vdd}",
+    ]
+
+
+def supplied_header(title):
+    """header() with the macro's VDD pin fed through the supply network."""
+    lines = header(title)
+    ideal = lines.index("vdd vdd 0 {vdd}")
+    lines[ideal:ideal + 1] = supply_network()
+    return lines
+
+
+def ramp_measures(start_node, start_edge, start_ns, pin="vdd", vddp="xdut.vddp", clamp="xdut.clamp",
+                  source="vsupply"):
+    """Supply figures over the VDDP ramp, from the `start_node` edge at `start_ns` to the CLAMP fall.
+
+    Prints the peak current drawn from `source` (mA), the lowest `pin` level as
+    a dip below vdd (mV) and VDDP at the CLAMP fall as a share of the pin (%).
+    """
+    sense = "<" if start_edge == "FALL" else ">"
+    window = f"v({start_node}) {sense} {{vdd}}/2 && v({clamp}) > {{vdd}}/2"
+    opens = start_ns - RAMP_NS
+    clamp_fall = f"WHEN v({clamp})='vdd/2' FALL=1 FROM={opens:g}n"
+    return [
+        f"* VDDP ramp: {start_node} {start_edge.lower()} to the CLAMP fall",
+        f".meas tran ramp_start WHEN v({start_node})='vdd/2' {start_edge}=1 FROM={opens:g}n",
+        f".meas tran ramp_end {clamp_fall}",
+        f"bramp_current ramp_current 0 V=({window}) ? -i({source}) : 0",
+        f"bramp_pin ramp_pin 0 V=({window}) ? v({pin}) : {{vdd}}",
+        f".meas tran ramp_current_max MAX v(ramp_current) FROM={opens:g}n",
+        f".meas tran ramp_pin_min MIN v(ramp_pin) FROM={opens:g}n",
+        f".meas tran vddp_at_release FIND v({vddp}) {clamp_fall}",
+        f".meas tran pin_at_release FIND v({pin}) {clamp_fall}",
+        "",
+        "* VDD at the pin before the ramp, to show the start-up step has died out",
+        f"bpin_error pin_error 0 V=abs(v({pin}) - {{vdd}})",
+        f".meas tran pin_error_max MAX v(pin_error) FROM={opens - 20:g}n TO={opens:g}n",
+        ".meas tran vdd_settle_mv param='pin_error_max * 1e3'",
+        "",
+        "* Both window edges enter every figure, so a missing edge voids the run",
+        "* and a swapped pair reports an impossible value.",
+        ".meas tran ramp_ns param='(ramp_end - ramp_start) * 1e9'",
+        ".meas tran peak_supply_ma param='ramp_ns > 0 ? ramp_current_max * 1e3 : 1e6'",
+        ".meas tran vdd_dip_mv param='ramp_ns > 0 ? (vdd - ramp_pin_min) * 1e3 : 1e6'",
+        ".meas tran vddp_release_pct param='ramp_ns > 0 ? vddp_at_release / pin_at_release * 100 : 0'",
+    ]
+
+
+def supply_saves(start_node, pin="vdd", vddp="xdut.vddp", clamp="xdut.clamp"):
+    return save([start_node, pin, vddp, clamp, "ramp_current", "ramp_pin", "pin_error"])
+
+
 def save(nodes):
     return [".save " + " ".join(f"v({node})" for node in nodes)]
 
@@ -384,14 +451,16 @@ def wake():
     stimulus.idle(read_cycle + 1)
     stop = rise(read_cycle + 1) + LAUNCH_NS + 1
 
-    lines = header("Wake: SLEEP released 5 ns after a rise, a read at the next rise, every cell checked")
+    lines = supplied_header("Wake: SLEEP released 5 ns after a rise, a read at the next rise, every cell checked")
     lines += stimulus.sources() + [""] + macro_instance()
     lines += cell_initial_conditions(contents)
     lines += [""]
     lines += save([f"q{bit}" for bit in range(BITS)] + ["sleep", "score"]
                   + [cell_node(address, bit) for address in range(WORDS) for bit in range(BITS)])
+    lines += supply_saves("sleep")
     lines += read_checks(stimulus, name="wake_word_bits")
     lines += cell_checks(contents, stop - 1, "wake_cells")
+    lines += [""] + ramp_measures("sleep", "FALL", rise(release) + LAUNCH_NS)
     lines += [
         "",
         *wake_read_measures(contents[WAKE_ADDRESS], release),
@@ -418,14 +487,16 @@ def wake_cancel():
     stop = rise(read_cycle + 1) + LAUNCH_NS + 1
 
     release_time = rise(release) + LAUNCH_NS
-    lines = header("Cancelled sleep: SLEEP low again after CLAMP rose, a read in the second cycle")
+    lines = supplied_header("Cancelled sleep: SLEEP low again after CLAMP rose, a read in the second cycle")
     lines += stimulus.sources() + [""] + macro_instance()
     lines += cell_initial_conditions(contents)
     lines += [""]
     lines += save([f"q{bit}" for bit in range(BITS)] + ["sleep", "score", "xdut.clamp"]
                   + [cell_node(address, bit) for address in range(WORDS) for bit in range(BITS)])
+    lines += supply_saves("sleep")
     lines += read_checks(stimulus, name="cancel_word_bits")
     lines += cell_checks(contents, stop - 1, "cancel_cells")
+    lines += [""] + ramp_measures("sleep", "FALL", release_time)
     lines += [
         "",
         "* CLAMP must have risen, or the case is a plain wake",
@@ -445,19 +516,26 @@ def wake_cancel():
 def wake_reset():
     contents = retention_contents()
     stimulus = Stimulus(rst_n=0, sleep=0)
-    first = wake_from_reset(stimulus)
+
+    # Reset is held one cycle longer than in the other benches, so the supply
+    # network has long settled from the start-up step when the header turns on.
+    release = 1
+    stimulus.set(release, rst_n=1)
+    first = release + 2
     stimulus.read(first, WAKE_ADDRESS, contents[WAKE_ADDRESS])
     stimulus.idle(first + 1)
     stop = rise(first + 1) + LAUNCH_NS + 1
 
-    lines = header("Wake from reset with SLEEP low: the clamps hold until VDDP has settled")
+    lines = supplied_header("Wake from reset with SLEEP low: the clamps hold until VDDP has settled")
     lines += stimulus.sources() + [""] + macro_instance()
     lines += cell_initial_conditions(contents)
     lines += [""]
     lines += save([f"q{bit}" for bit in range(BITS)]
                   + [cell_node(address, bit) for address in range(WORDS) for bit in range(BITS)])
+    lines += supply_saves("rst_n")
     lines += read_checks(stimulus, name="reset_word_bits")
     lines += cell_checks(contents, stop - 1, "reset_cells")
+    lines += [""] + ramp_measures("rst_n", "RISE", rise(release) + LAUNCH_NS)
     lines += [""] + transient(stop) + [".end"]
     return lines
 
