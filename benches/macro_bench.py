@@ -254,8 +254,9 @@ def supply_network():
         "vsupply supply 0 {vdd}",
         f"rsupply supply supply_series {SUPPLY_OHMS:g}",
         f"lsupply supply_series vdd {SUPPLY_NH:g}n",
-        f"cdecouple vdd 0 {DECOUPLING_PF:g}p ic={{vdd}}",
-        ".ic v(vdd)={vdd} v(supply_series)={vdd}",
+        f"cdecouple decouple 0 {DECOUPLING_PF:g}p ic={{vdd}}",
+        "vdecouple vdd decouple 0",
+        ".ic v(vdd)={vdd} v(supply_series)={vdd} v(decouple)={vdd}",
     ]
 
 
@@ -268,11 +269,12 @@ def supplied_header(title):
 
 
 def ramp_measures(start_node, start_edge, start_ns, pin="vdd", vddp="xdut.vddp", clamp="xdut.clamp",
-                  source="vsupply"):
+                  source="vsupply", decoupling="vdecouple"):
     """Supply figures over the VDDP ramp, from the `start_node` edge at `start_ns` to the CLAMP fall.
 
-    Prints the peak current drawn from `source` (mA), the lowest `pin` level as
-    a dip below vdd (mV) and VDDP at the CLAMP fall as a share of the pin (%).
+    Prints the peak current drawn from `source` and the peak into the macro's
+    pin, which the decoupling helps to supply (mA), the lowest `pin` level as a
+    dip below vdd (mV) and VDDP at the CLAMP fall as a share of the pin (%).
     """
     sense = "<" if start_edge == "FALL" else ">"
     window = f"v({start_node}) {sense} {{vdd}}/2 && v({clamp}) > {{vdd}}/2"
@@ -283,8 +285,10 @@ def ramp_measures(start_node, start_edge, start_ns, pin="vdd", vddp="xdut.vddp",
         f".meas tran ramp_start WHEN v({start_node})='vdd/2' {start_edge}=1 FROM={opens:g}n",
         f".meas tran ramp_end {clamp_fall}",
         f"bramp_current ramp_current 0 V=({window}) ? -i({source}) : 0",
+        f"bramp_pin_current ramp_pin_current 0 V=({window}) ? -i({source}) - i({decoupling}) : 0",
         f"bramp_pin ramp_pin 0 V=({window}) ? v({pin}) : {{vdd}}",
         f".meas tran ramp_current_max MAX v(ramp_current) FROM={opens:g}n",
+        f".meas tran ramp_pin_current_max MAX v(ramp_pin_current) FROM={opens:g}n",
         f".meas tran ramp_pin_min MIN v(ramp_pin) FROM={opens:g}n",
         f".meas tran vddp_at_release FIND v({vddp}) {clamp_fall}",
         f".meas tran pin_at_release FIND v({pin}) {clamp_fall}",
@@ -298,13 +302,14 @@ def ramp_measures(start_node, start_edge, start_ns, pin="vdd", vddp="xdut.vddp",
         "* and a swapped pair reports an impossible value.",
         ".meas tran ramp_ns param='(ramp_end - ramp_start) * 1e9'",
         ".meas tran peak_supply_ma param='ramp_ns > 0 ? ramp_current_max * 1e3 : 1e6'",
+        ".meas tran peak_pin_ma param='ramp_ns > 0 ? ramp_pin_current_max * 1e3 : 1e6'",
         ".meas tran vdd_dip_mv param='ramp_ns > 0 ? (vdd - ramp_pin_min) * 1e3 : 1e6'",
         ".meas tran vddp_release_pct param='ramp_ns > 0 ? vddp_at_release / pin_at_release * 100 : 0'",
     ]
 
 
 def supply_saves(start_node, pin="vdd", vddp="xdut.vddp", clamp="xdut.clamp"):
-    return save([start_node, pin, vddp, clamp, "ramp_current", "ramp_pin", "pin_error"])
+    return save([start_node, pin, vddp, clamp, "ramp_current", "ramp_pin_current", "ramp_pin", "pin_error"])
 
 
 def save(nodes):

@@ -38,6 +38,7 @@ def ideal_fixture(sleep_fall=10, clamp_fall=20, pin=None, loads=()):
     pin = pin or "vpin vdd 0 1"
     return [
         "vsupply supply 0 1",
+        "vdecouple spare 0 0",
         *loads,
         pin,
         edge("sleep", sleep_fall, 1, 0),
@@ -80,6 +81,7 @@ def test_vddp_is_a_share_of_the_pin_at_the_clamp_fall(tmp_path):
 def test_reset_release_opens_on_a_rise(tmp_path):
     lines = [
         "vsupply supply 0 1",
+        "vdecouple spare 0 0",
         pulse("before", "supply", 5, 0.02),
         pulse("inside", "supply", 12, 0.004),
         "vpin vdd 0 1",
@@ -149,6 +151,11 @@ def test_network_source_current_rings_past_the_load(tmp_path):
     assert 9 < values["peak_supply_ma"] < 15
 
 
+def test_network_pin_current_is_the_load(tmp_path):
+    values = network_run(tmp_path, 4.8, 0.2)
+    assert values["peak_pin_ma"] == pytest.approx(24, abs=0.3)
+
+
 def test_network_settles_from_a_start_up_step(tmp_path):
     lines = macro_bench.supply_network() + [pulse("start", "vdd", 0, 0.05, width=0.5)]
     lines += [edge("sleep", 39, 1, 0), edge("clamp", 45, 1, 0), "vvddp vddp 0 1"]
@@ -169,8 +176,9 @@ def test_only_the_macro_pin_goes_through_the_network(bench):
     assert "vsupply supply 0 {vdd}" in lines
     assert "rsupply supply supply_series 1" in lines
     assert "lsupply supply_series vdd 1n" in lines
-    assert "cdecouple vdd 0 100p ic={vdd}" in lines
-    assert ".ic v(vdd)={vdd} v(supply_series)={vdd}" in lines
+    assert "cdecouple decouple 0 100p ic={vdd}" in lines
+    assert "vdecouple vdd decouple 0" in lines
+    assert ".ic v(vdd)={vdd} v(supply_series)={vdd} v(decouple)={vdd}" in lines
     assert "+ ready vdd 0 awaro" in lines
     assert "vload vload 0 {vdd}" in lines
     assert any(line.startswith("vclk clk_source 0 PULSE(0 {vdd}") for line in lines)
