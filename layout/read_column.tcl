@@ -26,6 +26,9 @@ set height 3.76
 set a 0.96
 set b [expr {$a + 1.07}]
 set c [expr {$b + 0.98}]
+# Pass gates are widened to the left, away from the pull-up well
+set pass 1.00
+set left [expr {$a + 0.42 - $pass}]
 for {set k 0} {$k <= 8} {incr k} {
     set L($k) [expr {0.28 + 0.4 * $k}]
 }
@@ -48,16 +51,19 @@ box values 0 0 0 0
 rect nwell [expr {$b - 0.21}] 0 [expr {$b + 0.63}] $height
 set tap [expr {$L(0) + 0.05}]
 rect nsd [expr {$b + 0.005}] [expr {$tap - 0.145}] [expr {$b + 0.415}] [expr {$tap + 0.145}]
-# The well strip splits the substrate, so each side gets its own tap
-rect psd 0.16 [expr {$L(0) - 0.205}] 0.47 [expr {$L(0) + 0.205}]
+# The well strip splits the substrate, so each side gets its own tap. The
+# left one sits beside the pull-downs, clear of the wide pass gates above and
+# below, and raised off level 4 to clear the poly contact of the Q gate.
+set ptap_left [expr {$L(4) + 0.08}]
+rect psd 0.13 [expr {$ptap_left - 0.145}] 0.54 [expr {$ptap_left + 0.145}]
 # Set right of the read strip so that Magic does not bridge its implant to the pull-up strip
 set ptap [expr {$c + 0.295}]
 rect psd [expr {$ptap - 0.205}] [expr {$L(8) - 0.145}] [expr {$ptap + 0.205}] [expr {$L(8) + 0.145}]
 
 # Latch and write strip: PGR, PDR, PDL and PGL in series
-rect ndiff [expr {$a - 0.22}] [expr {$L(0) - 0.145}] [expr {$a + 0.42}] $L(2)
+rect ndiff $left [expr {$L(0) - 0.145}] [expr {$a + 0.42}] $L(2)
 rect ndiff $a $L(2) [expr {$a + 0.42}] $L(6)
-rect ndiff [expr {$a - 0.22}] $L(6) [expr {$a + 0.42}] [expr {$L(8) + 0.145}]
+rect ndiff $left $L(6) [expr {$a + 0.42}] [expr {$L(8) + 0.145}]
 
 # Pull-up strip
 rect pdiff $b [expr {$L(2) - 0.145}] [expr {$b + 0.42}] [expr {$L(6) + 0.145}]
@@ -73,7 +79,7 @@ proc gate_pad {x y} {
     rect poly [expr {$x - 0.165}] [expr {$y - 0.135}] [expr {$x + 0.165}] [expr {$y + 0.135}]
 }
 foreach k {1 7} {
-    gate [expr {$a - 0.35}] [expr {$a + 0.91}] $L($k)
+    gate [expr {$left - 0.13}] [expr {$a + 0.91}] $L($k)
     gate_pad $track(WWL) $L($k)
 }
 gate [expr {$a - 0.44}] [expr {$c + 0.55}] $L(3)
@@ -114,7 +120,7 @@ foreach {x k} [list [expr {$a + 0.1}] 0 [expr {$a + 0.1}] 8 [expr {$a + 0.21}] 4
     pad $x $L($k)
 }
 pad [expr {$b + 0.21}] $tap
-rect li 0.23 [expr {$L(0) - 0.165}] 0.40 [expr {$L(0) + 0.165}]
+rect li 0.25 [expr {$ptap_left - 0.165}] 0.42 [expr {$ptap_left + 0.165}]
 # Kept narrow to clear the X wire beside it
 rect li [expr {$c + 0.125}] [expr {$L(2) - 0.17}] [expr {$c + 0.295}] [expr {$L(2) + 0.17}]
 foreach k {1 7} {
@@ -135,7 +141,7 @@ foreach k {2 4 6} {
 cut ndc [expr {$c + 0.21}] $L(0)
 cut nsc [expr {$b + 0.21}] $tap
 cut psc $ptap $L(8)
-cut psc 0.315 $L(0)
+cut psc 0.335 $ptap_left
 cut pc $track(WWL) $L(1)
 cut pc $track(WWL) $L(7)
 cut pc $middle $L(5)
@@ -148,9 +154,8 @@ proc strap {x1 x2 y} {
     rect m1 $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}]
 }
 strap [expr {$a - 0.885}] [expr {$a + 0.245}] $L(8)
-strap [expr {$a - 0.485}] [expr {$a + 0.355}] $L(4)
+strap 0.17 [expr {$a + 0.355}] $L(4)
 rect m1 [expr {$a - 0.015}] [expr {$L(0) - 0.145}] [expr {$a + 0.37}] [expr {$L(0) + 0.145}]
-strap 0.17 [expr {$track(VSS) + 0.16}] $L(0)
 strap [expr {$b + 0.04}] [expr {$b + 0.38}] $L(4)
 strap [expr {$b + 0.04}] [expr {$b + 0.38}] $tap
 strap [expr {$c - 0.44}] [expr {$c + 0.355}] $L(2)
@@ -160,7 +165,7 @@ strap [expr {$c + 0.55}] [expr {$c + 0.92}] $L(1)
 strap [expr {$c + 0.55}] [expr {$c + 0.92}] $L(5)
 rect m1 [expr {$track(WWL) - 0.15}] [expr {$L(1) - 0.13}] [expr {$track(WWL) + 0.15}] [expr {$L(7) + 0.16}]
 cut mcon [expr {$b + 0.21}] $tap
-cut mcon 0.315 $L(0)
+cut mcon 0.335 $L(4)
 foreach {x k} [list [expr {$a + 0.1}] 0 [expr {$a + 0.1}] 8 [expr {$a + 0.21}] 4 [expr {$b + 0.21}] 4 \
         [expr {$c + 0.21}] 2 [expr {$c + 0.21}] 6 $ptap 8 \
         $track(WWL) 1 $track(WWL) 7 [expr {$c + 0.695}] 1 [expr {$c + 0.695}] 5] {
@@ -175,7 +180,6 @@ foreach {net k} {WWL 7 READ 1 READ 5} {
     rect m2 [expr {$track($net) - 0.14}] [expr {$L($k) - 0.185}] [expr {$track($net) + 0.14}] [expr {$L($k) + 0.185}]
 }
 cut via1 $track(VDD) $tap
-cut via1 $track(VSS) $L(0)
 foreach {net k} {WBL 8 VSS 4 WBLB 0 VDD 4 VSS2 2 VSS2 8 RBL 6 WWL 7 READ 1 READ 5} {
     cut via1 $track($net) $L($k)
 }

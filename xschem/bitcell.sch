@@ -9,12 +9,12 @@ T {ports in .subckt order} -260 -110 0 0 0.25 0.25 {layer=8}
 T {M9 ties X to VSS in unselected cells, so M7 leaks the same current whatever Q is:} 60 -160 0 0 0.25 0.25 {layer=8}
 T {Leakage equalization as in A 0.2V 16Kb 9T SRAM with Bitline Leakage Equalization and CAM-assisted Write Performance Boosting for Improving Energy Efficiency, Section II} 60 -135 0 0 0.25 0.25 {layer=8}
 T {Read: RWL high, RWLB low; RBL discharges through M7-M8 when Q=1.} 60 -110 0 0 0.25 0.25 {layer=8}
-T {pass gate > pull-up: write margin} 174 28 0 0 0.2 0.2 {layer=4}
+T {1.00 um pass gate: write margin from VDDP at fs, 0 C} 174 28 0 0 0.2 0.2 {layer=4}
 T {long pull-up, weak vs pass gate for write margin at fs, 0 C} 614 28 0 0 0.2 0.2 {layer=4}
 T {min pull-down: read decoupled from latch} 614 188 0 0 0.2 0.2 {layer=4}
 T {long pull-up, weak vs pass gate for write margin at fs, 0 C} 1054 28 0 0 0.2 0.2 {layer=4}
 T {min pull-down: read decoupled from latch} 1054 188 0 0 0.2 0.2 {layer=4}
-T {pass gate > pull-up: write margin} 1494 28 0 0 0.2 0.2 {layer=4}
+T {1.00 um pass gate: write margin from VDDP at fs, 0 C} 1494 28 0 0 0.2 0.2 {layer=4}
 T {read access, lvt for read current} 174 468 0 0 0.2 0.2 {layer=4}
 T {read driver gated by Q, lvt} 174 628 0 0 0.2 0.2 {layer=4}
 T {holds X at VSS when unselected: RBL leak equalized} 614 468 0 0 0.2 0.2 {layer=4}
@@ -64,7 +64,7 @@ C {devices/iopin.sym} -240 200 0 0 {name=p7 lab=VDD}
 C {devices/iopin.sym} -240 240 0 0 {name=p8 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 140 0 0 0 {name=PGL
 L=0.15
-W=0.64
+W=1.00
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -152,7 +152,7 @@ C {devices/lab_pin.sym} 1140 160 0 1 {name=l17 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1040 210 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 0 0 0 {name=PGR
 L=0.15
-W=0.64
+W=1.00
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
