@@ -80,7 +80,7 @@ rrwlb13 vddp rwlb13 1k
 rrwlb14 vddp rwlb14 1k
 rrwlb15 vddp rwlb15 1k
 
-* Row 15 starts against the data written to it
+* Row 15 starts against the data written to it, and the other rows already hold that data
 .ic v(xcolumn0.xcell0.q)=0 v(xcolumn0.xcell0.qb)={vdd}
 .ic v(xcolumn0.xcell1.q)=0 v(xcolumn0.xcell1.qb)={vdd}
 .ic v(xcolumn0.xcell2.q)=0 v(xcolumn0.xcell2.qb)={vdd}
