@@ -540,7 +540,7 @@ this change) then gave no route or antenna violation, setup and hold slack
 of 1.640 ns and 3.883 ns at ss_n40C_1v28 and 4.475 ns and 0.330 ns at
 ff_n40C_1v95, all with a 5% derate. The kit has no Liberty at 1.0 to 1.2 V,
 so the transistor benches at 1.0 V remain the timing check below 1.28 V.
-=======
+
 Separation model against the extracted column
 ---------------------------------------------
 
@@ -653,6 +653,9 @@ DRC and LVS with the extracted pull-ups at L = 0.35
 0 C over 40 samples. The locked row keeps its corner, and the mismatch of
 its label is listed in ``signoff/pending``.
 
+The lock now runs ``write_margin`` itself at fs, 1.0 V, 0 C, so the own row
+and the pending entry are gone.
+
 First access after reset lost at sf_cold
 ----------------------------------------
 
@@ -695,3 +698,121 @@ measured. The row is met with 0.10 pJ to spare. At ss_cold and 1.2 V the
 read takes 2.26 pJ (``signoff sim ... energy --corner ss_cold --at
 vdd=1.2``), which stays on the list of crossings. A smaller clock buffer for
 four flops is the obvious saving for a later step.
+
+Model's high level drooped three times the column's
+---------------------------------------------------
+
+The first model took the charge that the read node X takes from RBL as
+C_X VDD, with C_X the probed capacitance of X, and left out every coupling.
+Over the sweep its high level drooped 1.8 to 3.7 times as far as the
+extracted column's (53 mV against 14 mV at tt, 0.9 V, 0 C), and
+``model_agreement`` still read under 5 % because the separation is close to
+VDD. Probes of the extracted column at tt showed what sets the level. X
+rises only to about 0.64 V, a threshold below RWL, and the precharge device
+lifts RBL by 13 mV as it turns off, 2 mV of it through the drawn wire from
+PRE_N. That lift is as large as half the charge that X takes.
+
+The model now takes each term from a block run at the same corner:
+
+- the read row's own charge, from a bitcell storing 0 that reads under the
+  column's edges with RBL held at the supply by a source, 40 mismatch
+  samples. The source's charge is what fills X, plus M8's off current, less
+  what the RWL edge couples back through M7. X carries the wiring that the
+  drawn column adds to it (0.48 to 0.52 fF), found as the difference between
+  the probed X of the extracted column and that of a lone schematic cell;
+- the precharge release, from the precharge cell turning off onto an RBL of
+  the extracted capacitance;
+- the drawn coupling from PRE_N, RWL and RWLB of the read row into RBL,
+  read from the extracted netlist's capacitors and multiplied by their
+  swings.
+
+X stays below RBL, so its charge comes from RBL alone and is divided by the
+bitline's capacitance. ``signoff sim signoff/awaro.toml model`` at each corner
+(2026-12-23, commit 4a6baaf, cell with 0.64 um pass gates) then gave:
+
+=========  ===============  ==============  =======  ============  ============
+Corner     Column (mV)      Model (mV)      Error    RWLB low,     RWLB low,
+                                                     column (mV)   model (mV)
+=========  ===============  ==============  =======  ============  ============
+tt         1077.6           1077.0          0.53     1090.7        1089.4
+ss_cold    984.3            983.9           0.41     994.0         992.8
+ff_hot     1163.1           1162.7          0.41     1185.1        1183.4
+fs_hot     983.3            983.1           0.26     994.5         993.7
+sf_cold    977.8            977.1           0.76     990.8         989.4
+=========  ===============  ==============  =======  ============  ============
+
+The own row ``model_high_level`` holds the model within 5 mV of the column's
+high level at every corner.
+
+The last two columns are the equalizer's effect. With every RWLB held low,
+M9 never clamps X, and the column's high level is 10 to 22 mV higher than
+with the equalizer. The difference is the equalizer's own cost. When the
+read row's RWLB falls, M9 turns off and part of its channel charge lands on
+X, which then takes that much more from RBL, and the falling RWLB wire
+couples into RBL as well. What the equalizer buys is a high level that does
+not depend on the neighbours: at ff_hot the three patterns spread the
+column's level by 0.19 mV with RWLB low and by less than 1 uV with the
+equalizer. At the other corners the leakage is mostly gmin, and both spreads
+are under 10 uV. The first model's reading, that the cell without M9 gives 1
+to 3 mV more separation, came from leaving M9 out of the cell, which also
+removes its junction from X. The model now holds M9 off as the column does.
+
+Wake inrush through the board supply
+------------------------------------
+
+Every bench used to take VDD from an ideal source, so the header's inrush at
+wake never showed. ``wake``, ``wake_reset`` and ``wake_cancel`` now feed VDD
+through 1 Ohm and 1 nH from the source to the pin, with 100 pF of board
+decoupling at the pin, and the datasheet states this network as the
+condition of the wake figures. At ff_hot the header brings VDDP up within
+about 0.5 ns of HDR_N falling. The pin draws at most 6.0 mA, the source
+supplies at most 5.7 mA, and VDD at the pin dips by 14 mV (``signoff sim``
+of ``wake`` and ``wake_reset``, 2026-12-23, commit 40c6c7e). The 100 pF
+supplies the fast edge and the inductor carries the rest over about one
+period of the network (2 ns). At the cold corners the hvt header turns on
+slowly, and the dip is about 1 mV.
+
+We did not stage the header, since the worst dip is under a third of the
+50 mV budget. On a copy of the ff_hot deck with VDDP held at 0 V until the
+release the dip grew only to 14.9 mV. The 1 ns maximum step reads the peak
+and the dip about 2 % low against a 0.05 ns step.
+
+At ss_cold HDR_N crosses half supply 18 ns after the SLEEP edge, which is
+after F0, the fall that releases CLAMP. CLAMP itself falls 20.6 ns after F0,
+so VDDP is settled at the CLAMP fall (99.75 %, and 99.01 % at sf_cold) only
+because the clock-to-CLAMP path is slow at that corner too, with about 10 ns
+to spare. VDDP settles within 10 ns of the SLEEP edge at ff_hot, not at the
+cold corners. The own rows ``wake_vddp_settled`` and
+``wake_reset_vddp_settled`` guard this race at every corner.
+
+Write margin at the macro's own levels
+--------------------------------------
+
+The locked write-margin bench ramps WWL to VDD and drives the bitlines from
+VDD. In the macro the row drivers and the write drivers run on VDDP, which
+may sit up to 50 mV lower. With both 50 mV low and the bitlines loaded by the
+drawn column (``write_margin_macro``), the 0.64 um pass gates gave a mean
+less 3 sigma of 55 mV at fs, 1.0 V, 0 C over 40 samples (mean 132.6 mV,
+sigma 25.8 mV). The lower wordline costs margin twice, because the pass
+gate gets less gate drive and the full level it is judged against is lower
+too. Longer pull-ups had already run out, so the pass gates were widened. A
+sweep on the schematic gave 63.7, 112.6 and 134.5 mV at 0.64, 0.84 and
+1.00 um. At 0.84 um the row would clear by less than a 40-sample sigma can
+move, so the pass gates are 1.00/0.15.
+
+On the redrawn column the row gives 137.2 mV (mean 177.1 mV, sigma 13.3 mV),
+and the locked row's least sample rose from 146 mV to 207 mV
+(``signoff sim`` at fs_hot, temp 0, 40 samples, 2026-12-23, commit
+e840cea). The left P tap sat where the wider pass gate and the pass gate of
+the cell above needed room, so it moved beside the pull-downs. There it
+first failed Magic's licon.14 and licon.9 with psdm.5a checks, because the
+poly contact of the Q gate was 0.188 um away where 0.19 and 0.235 um are
+needed, and raising the tap by 0.08 um cleared both. The pitch stays
+4.00 um by 3.76 um.
+
+A negative bitline was considered and not built. A boost capacitor holds
+the bitline below ground only while little current flows, and in the
+quasi-static sweep the cell being written passes about 30 fC through its
+pass gate before it flips. Holding the bitline within 50 mV of its boosted
+level would take about 0.6 pF per bitline, far more than fits under a 4 um
+column.
