@@ -58,6 +58,7 @@ class Stimulus:
         self.initial = dict(self.pins)
         self.edges = {name: [] for name in self.pins}
         self.reads = []
+        self.clock_holds = []
 
     def set(self, cycle, **levels):
         """Change pins after the rise of `cycle`."""
@@ -82,25 +83,61 @@ class Stimulus:
     def idle(self, cycle):
         self.set(cycle - 1, cen=1)
 
-    def sources(self):
+    def hold_clock(self, cycle, cycles, level):
+        """Stop the clock at `level` for `cycles` cycles from `cycle` on.
+
+        Held low, the rises of those cycles are left out. Held high, CLK rises
+        at the rise of `cycle` and falls again at the fall of `cycle + cycles`.
+        """
+        self.clock_holds.append((cycle, cycle + cycles, level))
+
+    def clock_levels(self, stop):
+        """CLK edges up to `stop` ns as (time, level), each edge centred on its time."""
+        def held(cycle, level):
+            return any(first <= cycle < last and held == level for first, last, held in self.clock_holds)
+
+        edges = []
+        level = 0
+        cycle = 0
+        while rise(cycle) < stop:
+            for when, new in ((rise(cycle), 0 if held(cycle, 0) else 1),
+                              (fall(cycle), 1 if held(cycle, 1) else 0)):
+                if new != level and when < stop:
+                    edges.append((when, new))
+                    level = new
+            cycle += 1
+        return edges
+
+    def clock_source(self, stop):
+        if not self.clock_holds:
+            return (f"vclk clk_source 0 PULSE(0 {{vdd}} {FIRST_RISE_NS - RAMP_NS / 2:g}n "
+                    f"{RAMP_NS:g}n {RAMP_NS:g}n {HIGH_NS - RAMP_NS:g}n {PERIOD_NS:g}n)")
+        if stop is None:
+            raise ValueError("a clock with held cycles needs the stop time")
+        return f"vclk clk_source 0 {pwl(0, self.clock_levels(stop))}"
+
+    def sources(self, stop=None):
         lines = [
             "* clock, 15 ns high phase",
-            f"vclk clk_source 0 PULSE(0 {{vdd}} {FIRST_RISE_NS - RAMP_NS / 2:g}n "
-            f"{RAMP_NS:g}n {RAMP_NS:g}n {HIGH_NS - RAMP_NS:g}n {PERIOD_NS:g}n)",
+            self.clock_source(stop),
             "rclk clk_source clk 1k",
             "",
             "* inputs through 1 kOhm, 1 ns ramps",
         ]
         for name, edges in self.edges.items():
-            level = self.initial[name]
-            points = [f"0 {volts(level)}"]
-            for when, new in edges:
-                start = when - RAMP_NS / 2
-                points.append(f"{start:g}n {volts(level)} {start + RAMP_NS:g}n {volts(new)}")
-                level = new
-            lines.append(f"v{name} {name}_source 0 PWL({' '.join(points)})")
+            lines.append(f"v{name} {name}_source 0 {pwl(self.initial[name], edges)}")
             lines.append(f"r{name} {name}_source {name} 1k")
         return lines
+
+
+def pwl(level, edges):
+    """PWL source from a start level and (time, level) edges with 1 ns ramps."""
+    points = [f"0 {volts(level)}"]
+    for when, new in edges:
+        start = when - RAMP_NS / 2
+        points.append(f"{start:g}n {volts(level)} {start + RAMP_NS:g}n {volts(new)}")
+        level = new
+    return f"PWL({' '.join(points)})"
 
 
 def volts(level):
@@ -317,17 +354,75 @@ def retention_contents():
 WAKE_ADDRESS = 5
 
 
+# Sleep current cases: name, first and last cycle of the window, and what
+# the window shows
+SLEEP_CASES = [
+    ("low", 4, 24, "inputs low, clock running"),
+    ("high", 26, 36, "inputs high, clock running"),
+    ("stopped_low", 38, 48, "inputs high, clock stopped low"),
+    ("stopped_high", 50, 60, "inputs high, clock stopped high"),
+]
+SLEEP_RUNNING = ["low", "high"]
+SLEEP_STOPPED = ["stopped_low", "stopped_high"]
+
+
+def input_pins(stimulus):
+    return ["clk"] + list(stimulus.pins)
+
+
+def sleep_current_measures(case, start, stop, pins):
+    """Charge of VDD and of every input pin's source over one window.
+
+    The macro's current is VDD's plus the pins', each pin by its magnitude,
+    so a pin that sinks current cannot hide one that sources it.
+    """
+    seconds = (stop - start) * 1e-9
+    lines = [f".meas tran vdd_charge_{case} INTEG i(vdd) FROM={start:g}n TO={stop:g}n"]
+    for pin in pins:
+        lines.append(f".meas tran {pin}_charge_{case} INTEG i(v{pin}) FROM={start:g}n TO={stop:g}n")
+    lines += sum_measure(f"pin_charge_{case}", [f"abs({pin}_charge_{case})" for pin in pins])
+    lines += [
+        f".meas tran vdd_{case}_na param='-vdd_charge_{case} / {seconds:g} * 1e9'",
+        f".meas tran pins_{case}_na param='pin_charge_{case} / {seconds:g} * 1e9'",
+        f".meas tran current_{case}_ua param='(vdd_{case}_na + pins_{case}_na) * 1e-3'",
+    ]
+    return lines
+
+
+def drift_measures(case, start, stop):
+    """Largest move of VDDP and the bitlines over one window, and VDDP at its end."""
+    lines = []
+    for name, node in (("vddp", "xdut.vddp"), ("wbl", "xdut.wbl0"), ("rbl", "xdut.xarray0.xcolumn0.rbl")):
+        lines.append(f".meas tran {name}_start_{case} FIND v({node}) AT={start:g}n")
+        lines.append(f".meas tran {name}_stop_{case} FIND v({node}) AT={stop:g}n")
+    lines += [
+        f".meas tran drift_{case}_mv param='max(abs(vddp_stop_{case} - vddp_start_{case}), "
+        f"max(abs(wbl_stop_{case} - wbl_start_{case}), abs(rbl_stop_{case} - rbl_start_{case}))) * 1e3'",
+        f".meas tran vddp_{case}_mv param='vddp_stop_{case} * 1e3'",
+    ]
+    return lines
+
+
 def sleep():
     contents = retention_contents()
 
     # Settled sleep first: the operating point is taken in reset with SLEEP
-    # high, so VDDP and the bitlines start at their leakage balance.
+    # high and every input low, so VDDP and the bitlines start at their
+    # leakage balance.
     stimulus = Stimulus(rst_n=0, sleep=1)
+    for name in ("cen", "wen"):
+        stimulus.pins[name] = stimulus.initial[name] = 0
     stimulus.set(0, rst_n=1)
-    current_start, current_stop = rise(4), rise(24)
+    windows = {case: (rise(first), rise(last)) for case, first, last, _label in SLEEP_CASES}
+
+    # every input high, then the clock held low and held high
+    high = SLEEP_CASES[1][1] - 2
+    stimulus.set(high, **{name: 1 for name in stimulus.pins if name not in ("rst_n", "sleep")})
+    stimulus.hold_clock(SLEEP_CASES[2][1] - 1, SLEEP_CASES[2][2] - SLEEP_CASES[2][1] + 2, 0)
+    stimulus.hold_clock(SLEEP_CASES[3][1] - 1, SLEEP_CASES[3][2] - SLEEP_CASES[3][1] + 1, 1)
 
     # Wake, then a read issued with the sleep request
-    release = 24
+    release = SLEEP_CASES[3][2] + 1
     stimulus.set(release, sleep=0)
     read_cycle = release + 1
     stimulus.read(read_cycle, WAKE_ADDRESS, contents[WAKE_ADDRESS])
@@ -337,27 +432,35 @@ def sleep():
     end = asleep + 20
     stop = rise(end) + 1
 
-    lines = header("Sleep: settled sleep current, then a read at the sleep request and 1 us of retention")
-    lines += stimulus.sources() + [""] + macro_instance()
+    pins = input_pins(stimulus)
+    lines = header("Sleep: sleep current with the inputs low and high and the clock running and "
+                   "stopped, then a read at the sleep request and 1 us of retention")
+    lines += stimulus.sources(stop) + [""] + macro_instance()
     lines += cell_initial_conditions(contents)
     lines += [""]
     lines += save([f"q{bit}" for bit in range(BITS)] + ["xdut.vddp", "xdut.wbl0", "xdut.xarray0.xcolumn0.rbl"]
                   + [cell_node(address, bit) for address in range(WORDS) for bit in range(BITS)])
+    lines.append(".save i(vdd) " + " ".join(f"i(v{pin})" for pin in pins))
+
+    for case, _first, _last, label in SLEEP_CASES:
+        start, finish = windows[case]
+        lines += ["", f"* settled sleep, {label}"]
+        lines += drift_measures(case, start, finish)
+        lines += sleep_current_measures(case, start, finish, pins)
+
+    lines += ["", "* every cell after each stopped-clock window"]
+    for case in SLEEP_STOPPED:
+        lines += cell_checks(contents, windows[case][1], f"{case}_bits")
+    drifts = worst("max", [f"drift_{case}_mv" for case, *_rest in SLEEP_CASES])
     lines += [
         "",
-        "* VDD current in settled sleep, clock running",
-        f".meas tran supply_charge INTEG i(vdd) FROM={current_start:g}n TO={current_stop:g}n",
-        f".meas tran sleep_current_ua param='-supply_charge / {(current_stop - current_start) * 1e-9:g} * 1e6'",
-        "",
-        "* the periphery supply and the bitlines must no longer move",
-        f".meas tran vddp_start FIND v(xdut.vddp) AT={current_start:g}n",
-        f".meas tran vddp_stop FIND v(xdut.vddp) AT={current_stop:g}n",
-        f".meas tran wbl_start FIND v(xdut.wbl0) AT={current_start:g}n",
-        f".meas tran wbl_stop FIND v(xdut.wbl0) AT={current_stop:g}n",
-        f".meas tran rbl_start FIND v(xdut.xarray0.xcolumn0.rbl) AT={current_start:g}n",
-        f".meas tran rbl_stop FIND v(xdut.xarray0.xcolumn0.rbl) AT={current_stop:g}n",
-        ".meas tran sleep_drift_mv param='max(abs(vddp_stop - vddp_start), "
-        "max(abs(wbl_stop - wbl_start), abs(rbl_stop - rbl_start))) * 1e3'",
+        "* Worst parking with the clock running. A stopped-clock case that lost a cell",
+        "* reports 1000 uA, so its row fails.",
+        f".meas tran sleep_current_ua param='max(current_low_ua, current_high_ua)'",
+        f".meas tran sleep_pin_current_na param='max(pins_low_na, pins_high_na)'",
+        *[f".meas tran {case}_current_ua param='{case}_bits == {WORDS * BITS} ? current_{case}_ua : 1000'"
+          for case in SLEEP_STOPPED],
+        f".meas tran sleep_drift_mv param='{drifts}'",
         "",
     ]
     lines += read_checks(stimulus, name="request_read_bits")

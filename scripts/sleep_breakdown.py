@@ -41,6 +41,10 @@ CONTROL_DOMAINS = [
 
 CONTROL_PATH = "xdut.xperiphery.xcontrol"
 
+# Windows of the sleep deck with the clock running, by the level of the inputs
+CASES = macro_bench.SLEEP_RUNNING
+CASE_LABELS = {"low": "Inputs low", "high": "Inputs high"}
+
 
 def logical_lines(text):
     lines = []
@@ -90,20 +94,21 @@ def sample_gate_unclocked(text):
     return text
 
 
-def window(lines):
-    """Start and end of the sleep current window, in ns."""
+def window(lines, case):
+    """Start and end of one sleep current window, in ns."""
+    pattern = rf"\.meas tran vdd_charge_{case} INTEG i\(vdd\) FROM=([\d.]+)n TO=([\d.]+)n"
     for line in lines:
-        found = re.match(r"\.meas tran supply_charge INTEG i\(vdd\) FROM=([\d.]+)n TO=([\d.]+)n", line)
+        found = re.match(pattern, line)
         if found:
             return float(found.group(1)), float(found.group(2))
-    raise SystemExit("the sleep deck has no supply_charge measure")
+    raise SystemExit(f"the sleep deck has no vdd_charge_{case} measure")
 
 
 def deck(folder):
-    """The sleep deck up to the end of its current window, with a measure for each domain."""
+    """The sleep deck up to the end of its windows with the clock running, with
+    a measure for each domain in each window."""
     lines = macro_bench.sleep()
-    start, stop = window(lines)
-    seconds = (stop - start) * 1e-9
+    windows = {case: window(lines, case) for case in CASES}
     lines[:2] = [
         "* Sleep current by domain",
         "* Written by scripts/sleep_breakdown.py from the sleep deck of benches/macro_bench.py.",
@@ -114,24 +119,29 @@ def deck(folder):
             raise SystemExit(f"the sleep deck has no line '{old}'")
         lines[lines.index(old)] = f".include $ROOT/{folder}/{level}.spice"
 
-    # The wake and the read after the window do not bear on the current, so
-    # the run stops at the window's end and keeps only the measures before it.
-    last = next((index for index, line in enumerate(lines)
-                 if line.startswith(".meas tran sleep_drift_mv")), None)
-    if last is None:
-        raise SystemExit("the sleep deck has no sleep_drift_mv measure")
-    lines = lines[:last + 1]
+    # The stopped clock, the wake and the read come after these windows and do
+    # not bear on them, so the run stops at the last one's end.
+    last = f".meas tran current_{CASES[-1]}_ua"
+    index = next((index for index, line in enumerate(lines) if line.startswith(last)), None)
+    if index is None:
+        raise SystemExit(f"the sleep deck has no current_{CASES[-1]}_ua measure")
+    lines = lines[:index + 1]
 
     sources = [(name, f"v.xdut.v{name}") for name, _label, _patterns in TOP_DOMAINS]
     sources += [(name, f"v.{CONTROL_PATH}.v{name}") for name, _label, _patterns in CONTROL_DOMAINS]
-    lines += ["", "* current of each domain over the same window, in nA"]
+    lines += ["", "* current of each domain over the same windows, in nA"]
     lines.append(".save i(vdd) " + " ".join(f"i({source})" for _name, source in sources))
-    for name, source in sources:
-        lines.append(f".meas tran {name}_charge INTEG i({source}) FROM={start:g}n TO={stop:g}n")
-        lines.append(f".meas tran {name}_na param='{name}_charge / {seconds:g} * 1e9'")
-    total = " + ".join(f"{name}_na" for name, _label, _patterns in TOP_DOMAINS)
-    lines.append(f".meas tran domains_na param='{total}'")
-    lines.append(".meas tran unassigned_na param='sleep_current_ua * 1e3 - domains_na'")
+    for case in CASES:
+        start, stop = windows[case]
+        seconds = (stop - start) * 1e-9
+        for name, source in sources:
+            lines.append(f".meas tran {name}_charge_{case} INTEG i({source}) FROM={start:g}n TO={stop:g}n")
+            lines.append(f".meas tran {name}_{case}_na param='{name}_charge_{case} / {seconds:g} * 1e9'")
+        total = " + ".join(f"{name}_{case}_na" for name, _label, _patterns in TOP_DOMAINS)
+        lines.append(f".meas tran domains_{case}_na param='{total}'")
+        lines.append(f".meas tran unassigned_{case}_na param='current_{case}_ua * 1e3 "
+                     f"- domains_{case}_na - pins_{case}_na'")
+    stop = max(finish for _start, finish in windows.values())
     lines += ["", f".tran {macro_bench.STEP_NS:g}n {stop + 1:g}n", ".end"]
     return lines
 
@@ -171,33 +181,51 @@ def run(folder, corner):
 
 def figures(run_log):
     values = log_figures(run_log)
-    needed = [f"{name}_na" for name, _label, _patterns in TOP_DOMAINS + CONTROL_DOMAINS]
-    missing = [name for name in needed + ["sleep_current_ua", "unassigned_na"] if name not in values]
+    names = [name for name, _label, _patterns in TOP_DOMAINS + CONTROL_DOMAINS]
+    needed = []
+    for case in CASES:
+        needed += [f"{name}_{case}_na" for name in names]
+        needed += [f"current_{case}_ua", f"pins_{case}_na", f"unassigned_{case}_na"]
+    missing = [name for name in needed if name not in values]
     if missing:
         raise SystemExit(f"{run_log}: no value for {', '.join(missing)}")
     return values
 
 
 def summary(values, unclocked, corner, commit):
-    total = values["sleep_current_ua"] * 1e3
-    rows = [(label, values[f"{name}_na"]) for name, label, _patterns in TOP_DOMAINS if name != "periphery"]
-    inner = [(label, values[f"{name}_na"]) for name, label, _patterns in CONTROL_DOMAINS]
-    rest = values["periphery_na"] - sum(current for _label, current in inner)
-    rows += inner + [("Other periphery VDD pins", rest)]
-    rows.append(("Not assigned", values["unassigned_na"]))
-    rows.append(("Total (sleep_current_ua)", total))
+    """Table of the domains with one column for each parking of the inputs."""
+    def column(case):
+        total = values[f"current_{case}_ua"] * 1e3
+        rows = [values[f"{name}_{case}_na"] for name, _label, _patterns in TOP_DOMAINS if name != "periphery"]
+        inner = [values[f"{name}_{case}_na"] for name, _label, _patterns in CONTROL_DOMAINS]
+        rows += inner + [values[f"periphery_{case}_na"] - sum(inner)]
+        rows += [values[f"pins_{case}_na"], values[f"unassigned_{case}_na"], total]
+        return rows, total
 
-    width = max(len(label) for label, _current in rows + [("Domain", 0)])
-    rule = f"{'=' * width}  {'=' * 9}  {'=' * 6}"
+    labels = [label for name, label, _patterns in TOP_DOMAINS if name != "periphery"]
+    labels += [label for _name, label, _patterns in CONTROL_DOMAINS]
+    labels += ["Other periphery VDD pins", "Input pins, by magnitude", "Not assigned",
+               "Total (sleep current)"]
+    columns = {case: column(case) for case in CASES}
+
+    width = max(len(label) for label in labels + ["Domain"])
+    cell = 19
+    rule = f"{'=' * width}" + "".join(f"  {'=' * cell}" for _case in CASES)
     lines = [f"Sleep current by domain, {BENCH} at {corner}, commit {commit} (schematic)", "",
-             rule, f"{'Domain':<{width}}  {'Current':>9}  {'Share':>6}", rule]
-    for label, current in rows:
-        lines.append(f"{label:<{width}}  {current:6.1f} nA  {current / total:6.1%}")
+             rule, f"{'Domain':<{width}}" + "".join(f"  {CASE_LABELS[case]:>{cell}}" for case in CASES), rule]
+    for index, label in enumerate(labels):
+        text = f"{label:<{width}}"
+        for case in CASES:
+            rows, total = columns[case]
+            text += f"  {rows[index]:8.1f} nA  {rows[index] / total:6.1%}"
+        lines.append(text)
     lines.append(rule)
     if unclocked is not None:
-        quiet = unclocked["sleep_current_ua"] * 1e3
-        lines += ["", f"With the sample clock gate's CLK pin on VSS the total is {quiet:.1f} nA "
-                      f"({total - quiet:.1f} nA less)."]
+        for case in CASES:
+            total = columns[case][1]
+            quiet = unclocked[f"current_{case}_ua"] * 1e3
+            lines += ["", f"With the sample clock gate's CLK pin on VSS and the {CASE_LABELS[case].lower()}, "
+                          f"the total is {quiet:.1f} nA ({total - quiet:.1f} nA less)."]
     return "\n".join(lines) + "\n"
 
 

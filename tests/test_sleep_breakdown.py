@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import sleep_breakdown  # noqa: E402
+from sleep_breakdown import macro_bench  # noqa: E402
 
 DOMAINS = [("cells", "Cells", ["xcell*"]), ("buffer", "Buffer", ["xbuf"])]
 
@@ -65,40 +66,70 @@ def test_macro_netlists_keep_no_instance_on_vdd():
         assert not [words[0] for words in instances if "VDD" in words[1:]]
 
 
-def test_deck_stops_at_the_end_of_the_window():
+def test_deck_stops_at_the_end_of_the_running_windows():
     lines = sleep_breakdown.deck(Path("build/case"))
     assert ".include $ROOT/build/case/awaro.spice" in lines
     assert ".include $ROOT/build/case/control.spice" in lines
     assert ".include $ROOT/spice/awaro.spice" not in lines
-    assert lines[-2:] == [".tran 1n 1211n", ".end"]
-    assert ".meas tran array_charge INTEG i(v.xdut.varray) FROM=210n TO=1210n" in lines
-    assert (".meas tran sample_gate_charge INTEG i(v.xdut.xperiphery.xcontrol.vsample_gate) "
-            "FROM=210n TO=1210n") in lines
-    assert ".meas tran array_na param='array_charge / 1e-06 * 1e9'" in lines
+    assert lines[-2:] == [".tran 1n 1811n", ".end"]
+    assert ".meas tran array_charge_low INTEG i(v.xdut.varray) FROM=210n TO=1210n" in lines
+    assert ".meas tran array_charge_high INTEG i(v.xdut.varray) FROM=1310n TO=1810n" in lines
+    assert (".meas tran sample_gate_charge_high INTEG i(v.xdut.xperiphery.xcontrol.vsample_gate) "
+            "FROM=1310n TO=1810n") in lines
+    assert ".meas tran array_low_na param='array_charge_low / 1e-06 * 1e9'" in lines
+    assert ".meas tran array_high_na param='array_charge_high / 5e-07 * 1e9'" in lines
+    assert (".meas tran unassigned_high_na param='current_high_ua * 1e3 - domains_high_na - pins_high_na'"
+            in lines)
     assert not any(line.startswith(".meas tran retained_bits") for line in lines)
+    assert not any("stopped" in line for line in lines if line.startswith(".meas"))
+
+
+def test_window_of_a_missing_case_fails():
+    with pytest.raises(SystemExit):
+        sleep_breakdown.window(macro_bench.sleep(), "sideways")
+
+
+def log_text(skip=None):
+    names = [name for name, _label, _patterns in sleep_breakdown.TOP_DOMAINS + sleep_breakdown.CONTROL_DOMAINS]
+    text = ""
+    for case in sleep_breakdown.CASES:
+        text += "".join(f"{name}_{case}_na = {index + 1}.5e+01\n" for index, name in enumerate(names))
+        text += f"current_{case}_ua    =  1.02805e+00\npins_{case}_na = 2.0\nunassigned_{case}_na = 0\n"
+    if skip:
+        text = "".join(line + "\n" for line in text.splitlines() if not line.startswith(skip))
+    return text
 
 
 def test_figures_read_and_missing(tmp_path):
-    names = [name for name, _label, _patterns in sleep_breakdown.TOP_DOMAINS + sleep_breakdown.CONTROL_DOMAINS]
-    text = "".join(f"{name}_na = {index + 1}.5e+01\n" for index, name in enumerate(names))
-    text += "sleep_current_ua    =  1.02805e+00\nunassigned_na = 0\n"
     log = tmp_path / "run.log"
-    log.write_text(text)
+    log.write_text(log_text())
     values = sleep_breakdown.figures(log)
-    assert values["array_na"] == 15.0
-    assert values["sleep_current_ua"] == pytest.approx(1.02805)
+    assert values["array_low_na"] == 15.0
+    assert values["current_high_ua"] == pytest.approx(1.02805)
 
-    log.write_text(text.replace("array_na", "array_n"))
-    with pytest.raises(SystemExit):
-        sleep_breakdown.figures(log)
+    for skip in ("array_high_na", "pins_low_na"):
+        log.write_text(log_text(skip))
+        with pytest.raises(SystemExit):
+            sleep_breakdown.figures(log)
+
+
+def summary_values():
+    values = {}
+    for case, scale in (("low", 1.0), ("high", 2.0)):
+        values.update({f"{name}_{case}_na": 0.0 for name, _label, _patterns in sleep_breakdown.TOP_DOMAINS})
+        values.update({f"array_{case}_na": 300.0 * scale, f"periphery_{case}_na": 150.0 * scale,
+                       f"sample_gate_{case}_na": 100.0 * scale, f"release_cells_{case}_na": 20.0 * scale,
+                       f"pins_{case}_na": 30.0 * scale, f"unassigned_{case}_na": 0.0,
+                       f"current_{case}_ua": 0.6 * scale})
+    return values
 
 
 def test_summary_takes_the_control_domains_out_of_the_periphery():
-    values = {f"{name}_na": 0.0 for name, _label, _patterns in sleep_breakdown.TOP_DOMAINS}
-    values.update(array_na=300.0, periphery_na=150.0, sample_gate_na=100.0, release_cells_na=20.0,
-                  unassigned_na=0.0, sleep_current_ua=0.6)
-    text = sleep_breakdown.summary(values, None, "ff_hot", "abc")
+    text = sleep_breakdown.summary(summary_values(), None, "ff_hot", "abc")
     rows = {cells[0]: cells[1:] for cells in (re.split(r"\s{2,}", line.strip()) for line in text.splitlines())}
-    assert rows["Array, 256 cells"] == ["300.0 nA", "50.0%"]
-    assert rows["Other periphery VDD pins"] == ["30.0 nA", "5.0%"]
-    assert rows["Sample clock gate"] == ["100.0 nA", "16.7%"]
+    assert rows["Array, 256 cells"] == ["300.0 nA", "50.0%", "600.0 nA", "50.0%"]
+    assert rows["Other periphery VDD pins"] == ["30.0 nA", "5.0%", "60.0 nA", "5.0%"]
+    assert rows["Sample clock gate"] == ["100.0 nA", "16.7%", "200.0 nA", "16.7%"]
+    assert rows["Input pins, by magnitude"] == ["30.0 nA", "5.0%", "60.0 nA", "5.0%"]
+    assert rows["Total (sleep current)"] == ["600.0 nA", "100.0%", "1200.0 nA", "100.0%"]
+    assert rows["Domain"] == ["Inputs low", "Inputs high"]
