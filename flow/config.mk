@@ -38,8 +38,8 @@ export DIE_AREA = 0 0 60 60
 export CORE_AREA = 5.52 5.44 54.74 54.4
 export PLACE_DENSITY = 0.40
 
-# Port buffers
-# The resizer's default port buffer is a clkdlybuf4s15, a delay cell that
-# would slow SLEEP to HDR_N for no gain, so the ports get buf_2 as in the
-# Yosys netlist.
-export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
+# No port buffers and no clock tree
+# The block drives a few gates inside the macro and takes two static pins,
+# so the ports go straight to the logic. The tree is taken out after CTS.
+export DONT_BUFFER_PORTS = 1
+export POST_CTS_TCL = $(SEQ_FLOW_DIR)/remove_clock_tree.tcl

@@ -15,7 +15,7 @@ sequencer: $(BUILD)/spice/awaro_seq.spice
 # The lock keeps two benches that both find the block out of date from
 # running the flow in the same folder at once.
 $(SEQ_ROUTED)/6_final.odb: rtl/awaro_seq.sv flow/config.mk flow/constraint.sdc \
-		flow/restore_clock.tcl scripts/sequencer_flow.py
+		flow/restore_clock.tcl flow/remove_clock_tree.tcl scripts/sequencer_flow.py
 	@mkdir -p $(BUILD)
 	flock $(BUILD)/.sequencer_flow.lock $(PYTHON_EXE) scripts/sequencer_flow.py --flow-only
 
