@@ -1,4 +1,4 @@
-* Read energy: back-to-back reads of all-ones and all-zeros words
+* Read energy: back-to-back reads of all-ones and all-zeros words at addresses 0 and 15
 * Written by benches/macro_bench.py; edit the generator, not this file.
 
 .include $ROOT/spice/array_half.spice
@@ -27,11 +27,11 @@ vwen wen_source 0 PWL(0 {vdd})
 rwen wen_source wen 1k
 va0 a0_source 0 PWL(0 0 114.5n 0 115.5n {vdd} 164.5n {vdd} 165.5n 0 214.5n 0 215.5n {vdd} 264.5n {vdd} 265.5n 0 314.5n 0 315.5n {vdd})
 ra0 a0_source a0 1k
-va1 a1_source 0 PWL(0 0)
+va1 a1_source 0 PWL(0 0 114.5n 0 115.5n {vdd} 164.5n {vdd} 165.5n 0 214.5n 0 215.5n {vdd} 264.5n {vdd} 265.5n 0 314.5n 0 315.5n {vdd})
 ra1 a1_source a1 1k
-va2 a2_source 0 PWL(0 0)
+va2 a2_source 0 PWL(0 0 114.5n 0 115.5n {vdd} 164.5n {vdd} 165.5n 0 214.5n 0 215.5n {vdd} 264.5n {vdd} 265.5n 0 314.5n 0 315.5n {vdd})
 ra2 a2_source a2 1k
-va3 a3_source 0 PWL(0 0)
+va3 a3_source 0 PWL(0 0 114.5n 0 115.5n {vdd} 164.5n {vdd} 165.5n 0 214.5n 0 215.5n {vdd} 264.5n {vdd} 265.5n 0 314.5n 0 315.5n {vdd})
 ra3 a3_source a3 1k
 vd0 d0_source 0 PWL(0 0)
 rd0 d0_source d0 1k

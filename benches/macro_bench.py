@@ -565,19 +565,25 @@ def wake_reset():
     return lines
 
 
+# Reads alternate between two addresses that differ in every bit, one holding
+# ones (every RBL discharged) and one zeros, so every address line and every
+# Q toggles in each read.
+ENERGY_ADDRESSES = (0, WORDS - 1)
+
+
 def energy():
     contents = [0xFFFF if address % 2 == 0 else 0x0000 for address in range(WORDS)]
     stimulus = Stimulus()
     cycle = wake_from_reset(stimulus)
     reads = 6
     for index in range(reads):
-        address = index % 2
+        address = ENERGY_ADDRESSES[index % 2]
         stimulus.read(cycle + index, address, contents[address])
     last = cycle + reads
     stimulus.idle(last)
     stop = rise(last) + LAUNCH_NS + 1
 
-    lines = header("Read energy: back-to-back reads of all-ones and all-zeros words")
+    lines = header("Read energy: back-to-back reads of all-ones and all-zeros words at addresses 0 and 15")
     lines += stimulus.sources() + [""] + macro_instance()
     lines += cell_initial_conditions(contents)
     lines += [""]
