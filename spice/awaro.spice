@@ -1,5 +1,9 @@
 * Awaro: 16 x 16 9T SRAM macro with power-down
 
+* Wire loads: 64 um for a 16-cell span at 0.15 fF/um, times 1.9, since the
+* drawn column's lines came out 1.6 to 1.9 times their estimates. CLAMP
+* crosses the decoder and the data path, so it takes two spans.
+
 .subckt awaro CLK RST_N SLEEP CEN WEN A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
@@ -11,6 +15,9 @@
 * there was most of the sleep current.
 xclk_in CLK clk_b VDD VSS inv_4
 xclk_buf clk_b clk_i VDD VSS inv_1
+cwire_clk CLK VSS 18.2f
+cwire_clk_b clk_b VSS 18.2f
+cwire_clk_i clk_i VSS 18.2f
 
 * sleep and wake sequencer, kit cells
 xsequencer clk_i RST_N SLEEP hdr_n_seq clamp_seq clk_en READY VDD VSS awaro_seq
@@ -21,6 +28,9 @@ xsequencer clk_i RST_N SLEEP hdr_n_seq clamp_seq clk_en READY VDD VSS awaro_seq
 * toggle.
 xclock_gate CLK clk_en PCLK0 VDD VSS clock_gate
 xclock_gate_read CLK clk_en PCLK_READ VDD VSS clock_gate
+cwire_clk_en clk_en VSS 18.2f
+cwire_pclk PCLK0 VSS 18.2f
+cwire_pclk_read PCLK_READ VSS 18.2f
 
 * header and its driver
 * HDR_N carries about 2 pF of header gate, and at ss_cold the hvt header
@@ -37,6 +47,8 @@ xhdr_buf5 hdr_b HDR_N VDD VSS inv_4
 xhdr_buf6 hdr_b HDR_N VDD VSS inv_4
 xhdr_buf7 hdr_b HDR_N VDD VSS inv_4
 xheader VDD VDDP HDR_N header
+cwire_hdr_b hdr_b VSS 18.2f
+cwire_hdr_n HDR_N VSS 18.2f
 
 * VDDP decoupling
 * One copy (about 1.1 pF) takes the first edge of the write-bitline and RBL
@@ -46,6 +58,7 @@ xdecap0 VDDP VSS decap
 * clamp driver
 xclamp_inv clamp_seq clamp_b VDD VSS inv_1
 xclamp_buf clamp_b CLAMP VDD VSS inv_4
+cwire_clamp CLAMP VSS 36.5f
 
 * Subcircuits are kept under 96 ports: ngspice 45 turns a node named like a
 * parameter (VDD) into that parameter on a longer instance line.

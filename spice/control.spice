@@ -1,5 +1,8 @@
 * Periphery timing: access type, latch clock, write enable, sample clock and precharge
 
+* Wire loads: 64 um for a 16-cell span at 0.15 fF/um, times 1.9, since the
+* drawn column's lines came out 1.6 to 1.9 times their estimates.
+
 .subckt control PCLK0 PCLK_READ CLK_I CLK_B CLK_EN CEN WEN CLAMP LCLK READ_EN WRITE_EN WE PRE_N SCK VDD VDDP VSS
 
 xclamp_inv CLAMP clamp_n VDDP VSS inv_1
@@ -9,10 +12,10 @@ xcen_latch CEN LCLK cen_l cen_lb VDDP VSS in_latch
 xwen_latch WEN LCLK wen_l wen_lb VDDP VSS in_latch
 xread_enable cen_lb wen_l clamp_n read_en_b VDDP VSS nand3
 xread_enable_buf read_en_b READ_EN VDDP VSS inv_4
-cwire_read_en READ_EN VSS 9.6f
+cwire_read_en READ_EN VSS 18.2f
 xwrite_enable cen_lb wen_lb clamp_n write_en_b VDDP VSS nand3
 xwrite_enable_buf write_en_b WRITE_EN VDDP VSS inv_4
-cwire_write_en WRITE_EN VSS 9.6f
+cwire_write_en WRITE_EN VSS 18.2f
 
 * Release row. A dummy write row is fired on every PCLK through the same gates
 * and load as a WWL. The latch clock is held high until four inverters after
@@ -20,7 +23,7 @@ cwire_write_en WRITE_EN VSS 9.6f
 * go only once the slowest wordline is down, at every corner.
 xdummy_low0 PCLK0 clamp_n dummy_low_n VDDP VSS nand2
 xdummy_low1 PCLK0 clamp_n dummy_low_n VDDP VSS nand2
-cwire_dummy_low dummy_low_n VSS 9.6f
+cwire_dummy_low dummy_low_n VSS 18.2f
 xdummy_select dummy_low_n VSS dummy_select VDDP VSS nor2
 xdummy_pre dummy_select dummy_n VDDP VSS inv_1
 xdummy_driver dummy_n dummy_wl VDDP VSS wl_driver
@@ -52,7 +55,7 @@ xdummy_cell13 dummy_wl VSS VSS dummy_wbl dummy_wblb dummy_rbl VDD VSS bitcell
 xdummy_cell14 dummy_wl VSS VSS dummy_wbl dummy_wblb dummy_rbl VDD VSS bitcell
 xdummy_cell15 dummy_wl VSS VSS dummy_wbl dummy_wblb dummy_rbl VDD VSS bitcell
 xdummy_clamp dummy_wl CLAMP VSS wl_clamp
-cwire_dummy_wl dummy_wl VSS 9.6f
+cwire_dummy_wl dummy_wl VSS 18.2f
 
 * Latch clock, low while CLAMP is high so that the latches are open at wake.
 * It closes on the always-on CLK, not on PCLK, so that it does not wait for a
@@ -60,11 +63,12 @@ cwire_dummy_wl dummy_wl VSS 9.6f
 xlclk_gate CLK_I dummy_late clamp_n lclk_b VDDP VSS oai21
 xlclk_buf0 lclk_b LCLK VDDP VSS inv_4
 xlclk_buf1 lclk_b LCLK VDDP VSS inv_4
-cwire_lclk LCLK VSS 9.6f
+cwire_lclk LCLK VSS 18.2f
 
 * write enable
 xwe_nand LCLK WRITE_EN we_n VDDP VSS nand2
 xwe_buf we_n WE VDDP VSS inv_4
+cwire_we WE VSS 18.2f
 
 * read flag, taken while PCLK is high and held until the next PCLK rise
 xread_clock PCLK0 CLAMP read_clock VDDP VSS nor2
@@ -81,7 +85,7 @@ xrep_select rep_low_n VSS rep_select VDDP VSS nor2
 xrep_pre rep_select rep_n VDDP VSS inv_1
 xrep_driver rep_n SCK VDDP VSS wl_driver
 xrep_clamp SCK CLAMP VSS wl_clamp
-cwire_sck SCK VSS 9.6f
+cwire_sck SCK VSS 18.2f
 
 * the other three read predecoders and the precharge gate
 xrep_gclk_load0 rep_gclk VSS rep_gclk_load0 VDDP VSS nand2
@@ -93,7 +97,7 @@ xrep_gclk_load3 rep_gclk VSS rep_gclk_load3 VDDP VSS nor2
 xrep_low_load0 rep_low_n VDDP rep_low_load0 VDDP VSS nor2
 xrep_low_load1 rep_low_n VDDP rep_low_load1 VDDP VSS nor2
 xrep_low_load2 rep_low_n VDDP rep_low_load2 VDDP VSS nor2
-cwire_rep_low rep_low_n VSS 9.6f
+cwire_rep_low rep_low_n VSS 18.2f
 xrep_gate_load rep_n VDDP VDDP rep_gate_load VDDP VSS nand3
 
 * Precharge is off from the read clock's rise until the sample edge of that
@@ -109,5 +113,6 @@ xpre_gate0 pre_idle pre_release PRE_N VDDP VSS nand2
 xpre_gate1 pre_idle pre_release PRE_N VDDP VSS nand2
 xpre_gate2 pre_idle pre_release PRE_N VDDP VSS nand2
 xpre_gate3 pre_idle pre_release PRE_N VDDP VSS nand2
+cwire_pre_n PRE_N VSS 18.2f
 
 .ends control

@@ -12,4 +12,14 @@ xaddress_latch1 A1 LCLK A_L1 A_LB1 VDDP VSS in_latch
 xaddress_latch2 A2 LCLK A_L2 A_LB2 VDDP VSS in_latch
 xaddress_latch3 A3 LCLK A_L3 A_LB3 VDDP VSS in_latch
 
+* address lines across the decoder, 64 um at 0.15 fF/um, times 1.9 as drawn
+cwire_address0 A_L0 VSS 18.2f
+cwire_address_b0 A_LB0 VSS 18.2f
+cwire_address1 A_L1 VSS 18.2f
+cwire_address_b1 A_LB1 VSS 18.2f
+cwire_address2 A_L2 VSS 18.2f
+cwire_address_b2 A_LB2 VSS 18.2f
+cwire_address3 A_L3 VSS 18.2f
+cwire_address_b3 A_LB3 VSS 18.2f
+
 .ends periphery

@@ -1,5 +1,8 @@
 * Row decoder: NAND predecoders, a NOR2 per row and inverter wordline drivers
 
+* Wire loads: 64 um for a 16-cell span at 0.15 fF/um, times 1.9, since the
+* drawn column's lines came out 1.6 to 1.9 times their estimates.
+
 .subckt row_decoder A_L0 A_L1 A_L2 A_L3 A_LB0 A_LB1 A_LB2 A_LB3 PCLK_READ PCLK_WRITE READ_EN WRITE_EN CLAMP
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + RWLB0 RWLB1 RWLB2 RWLB3 RWLB4 RWLB5 RWLB6 RWLB7 RWLB8 RWLB9 RWLB10 RWLB11 RWLB12 RWLB13 RWLB14 RWLB15
@@ -7,12 +10,17 @@
 + VDDP VSS
 
 xclamp_inv CLAMP clamp_n VDDP VSS inv_1
+cwire_clamp_n clamp_n VSS 18.2f
 
 * high predecoders, unclocked
 xpredecode_high0 A_LB3 A_LB2 high0_n VDDP VSS nand2
 xpredecode_high1 A_LB3 A_L2 high1_n VDDP VSS nand2
 xpredecode_high2 A_L3 A_LB2 high2_n VDDP VSS nand2
 xpredecode_high3 A_L3 A_L2 high3_n VDDP VSS nand2
+cwire_high0_n high0_n VSS 18.2f
+cwire_high1_n high1_n VSS 18.2f
+cwire_high2_n high2_n VSS 18.2f
+cwire_high3_n high3_n VSS 18.2f
 
 * Low predecode with the access type, settled in the low phase so that only
 * the clocked NAND2 below sits between the clock and the row select
@@ -39,25 +47,25 @@ xwrite_pre_inv3 write_pre3_n write_pre3 VDDP VSS inv_1
 * any more load slows the whole row path. The write lines take two nand2
 * copies each.
 xread_low0 PCLK_READ read_pre0 read_low0_n VDDP VSS nand2
-cwire_read_low0 read_low0_n VSS 9.6f
+cwire_read_low0 read_low0_n VSS 18.2f
 xread_low1 PCLK_READ read_pre1 read_low1_n VDDP VSS nand2
-cwire_read_low1 read_low1_n VSS 9.6f
+cwire_read_low1 read_low1_n VSS 18.2f
 xread_low2 PCLK_READ read_pre2 read_low2_n VDDP VSS nand2
-cwire_read_low2 read_low2_n VSS 9.6f
+cwire_read_low2 read_low2_n VSS 18.2f
 xread_low3 PCLK_READ read_pre3 read_low3_n VDDP VSS nand2
-cwire_read_low3 read_low3_n VSS 9.6f
+cwire_read_low3 read_low3_n VSS 18.2f
 xwrite_low0_0 PCLK_WRITE write_pre0 write_low0_n VDDP VSS nand2
 xwrite_low0_1 PCLK_WRITE write_pre0 write_low0_n VDDP VSS nand2
-cwire_write_low0 write_low0_n VSS 9.6f
+cwire_write_low0 write_low0_n VSS 18.2f
 xwrite_low1_0 PCLK_WRITE write_pre1 write_low1_n VDDP VSS nand2
 xwrite_low1_1 PCLK_WRITE write_pre1 write_low1_n VDDP VSS nand2
-cwire_write_low1 write_low1_n VSS 9.6f
+cwire_write_low1 write_low1_n VSS 18.2f
 xwrite_low2_0 PCLK_WRITE write_pre2 write_low2_n VDDP VSS nand2
 xwrite_low2_1 PCLK_WRITE write_pre2 write_low2_n VDDP VSS nand2
-cwire_write_low2 write_low2_n VSS 9.6f
+cwire_write_low2 write_low2_n VSS 18.2f
 xwrite_low3_0 PCLK_WRITE write_pre3 write_low3_n VDDP VSS nand2
 xwrite_low3_1 PCLK_WRITE write_pre3 write_low3_n VDDP VSS nand2
-cwire_write_low3 write_low3_n VSS 9.6f
+cwire_write_low3 write_low3_n VSS 18.2f
 
 * unclocked predecode for the RWLB gates
 xpredecode_low0 A_LB1 A_LB0 low0_n VDDP VSS nand2
@@ -72,6 +80,14 @@ xhigh0 high0_n high0 VDDP VSS inv_1
 xhigh1 high1_n high1 VDDP VSS inv_1
 xhigh2 high2_n high2 VDDP VSS inv_1
 xhigh3 high3_n high3 VDDP VSS inv_1
+cwire_low0 low0 VSS 18.2f
+cwire_low1 low1 VSS 18.2f
+cwire_low2 low2 VSS 18.2f
+cwire_low3 low3 VSS 18.2f
+cwire_high0 high0 VSS 18.2f
+cwire_high1 high1 VSS 18.2f
+cwire_high2 high2 VSS 18.2f
+cwire_high3 high3 VSS 18.2f
 
 * RWLB is low while the row is addressed, while RWL is high (rwl_n, the driver
 * input) and while CLAMP is high. The address is taken unclocked, so RWLB of
