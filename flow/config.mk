@@ -38,8 +38,13 @@ export DIE_AREA = 0 0 60 60
 export CORE_AREA = 5.52 5.44 54.74 54.4
 export PLACE_DENSITY = 0.40
 
-# No port buffers and no clock tree
-# The block drives a few gates inside the macro and takes two static pins,
-# so the ports go straight to the logic. The tree is taken out after CTS.
-export DONT_BUFFER_PORTS = 1
+# Port buffers
+# The resizer's default port buffer is a clkdlybuf4s15, a delay cell that
+# would slow SLEEP to HDR_N for no gain, so the ports get buf_2 as in the
+# Yosys netlist. They stay, because CLK_EN and READY are one net in the
+# logic, and without buffers the SPICE netlist keeps only one of the two
+# ports on it. None of them switches in a read.
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
+
+# No clock tree, taken out after CTS
 export POST_CTS_TCL = $(SEQ_FLOW_DIR)/remove_clock_tree.tcl
