@@ -17,10 +17,19 @@ from sleep_breakdown import CONTROL_DOMAINS, CONTROL_PATH, TOP_DOMAINS, split_su
 
 BENCH = "energy_breakdown"
 
-# Table rows: the header carries every VDDP user (decoder, control, data path,
-# precharge and sense), the rest of VDD is the array and the always-on domain.
+# VDDP users below the header; the header's VDD current is their sum
+VDDP_DOMAINS = [
+    ("decoder", "Row decoder", ["xdecoder"]),
+    ("columns", "Precharge and sense, 16 columns", ["xarray*"]),
+    ("data_path", "Data latches, write drivers, output registers", ["xdata_*"]),
+    ("control_block", "Control and address latches", ["xperiphery"]),
+    ("decap", "VDDP decap", ["xdecap*"]),
+]
+
+# Table rows: the header carries every VDDP user, the rest of VDD is the
+# array and the always-on domain.
 GROUPS = [
-    ("Periphery through the header (VDDP)", ["header"]),
+    ("VDD into the header (VDDP), of which:", ["header"]),
     ("Array cells (VDD)", ["array"]),
     ("Sequencer, kit cells", ["sequencer"]),
     ("Always-on clock buffer", ["clock_buffer"]),
@@ -70,7 +79,7 @@ def deck(folder):
         lines[lines.index(old)] = f".include $ROOT/{folder}/{level}.spice"
     end = lines.index(".end")
 
-    sources = [(name, f"v.xdut.v{name}") for name, _label, _patterns in TOP_DOMAINS]
+    sources = [(name, f"v.xdut.v{name}") for name, _label, _patterns in TOP_DOMAINS + VDDP_DOMAINS]
     sources += [(name, f"v.{CONTROL_PATH}.v{name}") for name, _label, _patterns in CONTROL_DOMAINS]
     added = ["", f"* energy of each domain and pin per read, mean of {reads} reads, in pJ"]
     added.append(".save i(vdd) " + " ".join(f"i({source})" for _name, source in sources))
@@ -79,12 +88,18 @@ def deck(folder):
     for name, source in sources:
         added.append(f".meas tran {name}_charge INTEG i({source}) FROM={start:g}n TO={stop:g}n")
         added.append(f".meas tran {name}_pj param='{name}_charge / {reads} * vdd * 1e12'")
+
+    # each domain in the worst read, the one the bench's figure takes
+    worst = macro_bench.worst("min", [f"charge{index + 1}" for index in range(reads)])
+    for name, source in sources:
+        for index, (first, last) in enumerate(cycles):
+            added.append(f".meas tran {name}_charge{index + 1} INTEG i({source}) FROM={first:g}n TO={last:g}n")
+        terms = [f"({worst} == charge{index + 1} ? {name}_charge{index + 1} : 0)" for index in range(reads)]
+        added.append(f".meas tran {name}_worst_pj param='({' + '.join(terms)}) * vdd * 1e12'")
     for pin in pins(lines):
         added.append(f".meas tran pin_{pin}_energy INTEG par('-v({pin}_source) * i(v{pin})') "
                      f"FROM={start:g}n TO={stop:g}n")
         added.append(f".meas tran pin_{pin}_pj param='pin_{pin}_energy / {reads} * 1e12'")
-    domains = " + ".join(f"{name}_pj" for name, _label, _patterns in TOP_DOMAINS)
-    added.append(f".meas tran unassigned_pj param='total_pj - ({domains})'")
     return lines[:end] + added + lines[end:]
 
 
@@ -94,7 +109,8 @@ def write_case(out):
     relative = folder.relative_to(ROOT)
     awaro = (ROOT / "spice/awaro.spice").read_text()
     control = (ROOT / "spice/control.spice").read_text()
-    (folder / "awaro.spice").write_text(split_supply(awaro, "awaro", TOP_DOMAINS, True))
+    awaro = split_supply(awaro, "awaro", TOP_DOMAINS, True)
+    (folder / "awaro.spice").write_text(split_supply(awaro, "awaro", VDDP_DOMAINS, False, supply="VDDP"))
     (folder / "control.spice").write_text(split_supply(control, "control", CONTROL_DOMAINS, False))
     (folder / f"{BENCH}.sp").write_text("\n".join(deck(relative)) + "\n")
 
@@ -121,8 +137,9 @@ def run(folder, corner):
 
 def figures(run_log):
     values = log_figures(run_log)
-    needed = [f"{name}_pj" for name, _label, _patterns in TOP_DOMAINS + CONTROL_DOMAINS]
-    needed += ["total_pj", "unassigned_pj", "read_energy_pj", "energy_read_bits"]
+    domains = [name for name, _label, _patterns in TOP_DOMAINS + VDDP_DOMAINS + CONTROL_DOMAINS]
+    needed = [f"{name}_pj" for name in domains] + [f"{name}_worst_pj" for name in domains]
+    needed += ["total_pj", "read_energy_pj", "energy_read_bits"]
     missing = [name for name in needed if name not in values]
     if not any(name.startswith("pin_") and name.endswith("_pj") for name in values):
         missing.append("pin_*_pj")
@@ -131,30 +148,41 @@ def figures(run_log):
     return values
 
 
-def rows(values):
-    """(label, pJ per read) for each group, the pins, the rest and the total."""
+def rows(values, suffix="pj"):
+    """(label, pJ per read) for each group, the pins, the rest and the total.
+
+    `suffix` picks the mean read ("pj") or the worst read ("worst_pj").
+    """
     table = []
     for label, names in GROUPS:
-        table.append((label, sum(values[f"{name}_pj"] for name in names)))
+        table.append((label, sum(values[f"{name}_{suffix}"] for name in names)))
+        if names == ["header"]:
+            users = [(f"    {label}", values[f"{name}_{suffix}"]) for name, label, _patterns in VDDP_DOMAINS]
+            table += users
     # The periphery's VDD pins are the sample clock gate and the release row
-    periphery = values["periphery_pj"] - values["sample_gate_pj"] - values["release_cells_pj"]
+    periphery = values[f"periphery_{suffix}"] - values[f"sample_gate_{suffix}"] - values[f"release_cells_{suffix}"]
     table.append(("Other periphery VDD pins", periphery))
-    table.append(("Not assigned", values["unassigned_pj"]))
-    table.append(("Total from VDD (mean read)", values["total_pj"]))
-    pins = sum(value for name, value in values.items() if name.startswith("pin_") and name.endswith("_pj"))
-    table.append(("Input pins' sources", pins))
+    domains = sum(values[f"{name}_{suffix}"] for name, _label, _patterns in TOP_DOMAINS)
+    total = values["total_pj"] if suffix == "pj" else values["read_energy_pj"]
+    table.append(("Not assigned", total - domains))
+    table.append(("Total from VDD", total))
+    if suffix == "pj":
+        pins = sum(value for name, value in values.items()
+                   if name.startswith("pin_") and name.endswith("_pj"))
+        table.append(("Input pins' sources", pins))
     return table
 
 
 def summary(values, corner, commit):
-    table = rows(values)
-    width = max(len(label) for label, _energy in table + [("Domain", 0)])
-    total = values["total_pj"]
-    rule = f"{'=' * width}  {'=' * 9}  {'=' * 6}"
+    mean = rows(values)
+    worst = dict(rows(values, "worst_pj"))
+    width = max(len(label) for label, _energy in mean + [("Domain", 0)])
+    rule = f"{'=' * width}  {'=' * 9}  {'=' * 10}"
     lines = [f"Read energy by domain, {BENCH} at {corner}, commit {commit} (schematic, read columns extracted)",
-             "", rule, f"{'Domain':<{width}}  {'Energy':>9}  {'Share':>6}", rule]
-    for label, energy in table:
-        lines.append(f"{label:<{width}}  {energy:6.3f} pJ  {energy / total:6.1%}")
+             "", rule, f"{'Domain':<{width}}  {'Mean read':>9}  {'Worst read':>10}", rule]
+    for label, energy in mean:
+        other = f"{worst[label]:7.3f} pJ" if label in worst else ""
+        lines.append(f"{label:<{width}}  {energy:6.3f} pJ  {other:>10}")
     lines.append(rule)
     lines += ["", f"Worst read from VDD (read_energy_pj): {values['read_energy_pj']:.3f} pJ; "
                   f"words read correctly: {values['energy_read_bits']:.0f} bits."]

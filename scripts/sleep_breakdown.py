@@ -56,8 +56,8 @@ def logical_lines(text):
     return lines
 
 
-def split_supply(text, subckt, domains, require_all):
-    """One subcircuit with each domain's VDD pins fed through its own 0 V source."""
+def split_supply(text, subckt, domains, require_all, supply="VDD"):
+    """One subcircuit with each domain's supply pins fed through its own 0 V source."""
     out = []
     inside = False
     used = set()
@@ -66,17 +66,17 @@ def split_supply(text, subckt, domains, require_all):
         if words[:2] == [".subckt", subckt]:
             inside = True
             out.append(line)
-            out += [f"v{name} VDD vdd_{name} 0" for name, _label, _patterns in domains]
+            out += [f"v{name} {supply} {supply.lower()}_{name} 0" for name, _label, _patterns in domains]
             continue
         if inside and words[:1] == [".ends"]:
             inside = False
-        if inside and words and words[0][0] in "xX" and "VDD" in words[1:]:
+        if inside and words and words[0][0] in "xX" and supply in words[1:]:
             domain = next((name for name, _label, patterns in domains
                            if any(fnmatch.fnmatch(words[0], p) for p in patterns)), None)
             if domain is None and require_all:
                 raise SystemExit(f"{subckt}: no domain for {words[0]}")
             if domain is not None:
-                words = [words[0]] + [f"vdd_{domain}" if w == "VDD" else w for w in words[1:]]
+                words = [words[0]] + [f"{supply.lower()}_{domain}" if w == supply else w for w in words[1:]]
                 line = " ".join(words)
                 used.add(domain)
         out.append(line)

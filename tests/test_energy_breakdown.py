@@ -50,29 +50,54 @@ def test_groups_cover_every_domain_once():
     assert sorted(grouped + ["periphery"]) == sorted(domains)
 
 
+def test_vddp_users_are_split_below_the_header():
+    text = (ROOT / "spice/awaro.spice").read_text()
+    top = energy_breakdown.split_supply(text, "awaro", energy_breakdown.TOP_DOMAINS, True)
+    both = energy_breakdown.split_supply(top, "awaro", energy_breakdown.VDDP_DOMAINS, False, supply="VDDP")
+    lines = both.splitlines()
+    assert "xheader vdd_header VDDP HDR_N header" in lines
+    assert "xdecap0 vddp_decap VSS decap" in lines
+    users = [line.split()[0] for line in lines if line[:1] == "x" and " VDDP " in f"{line} "]
+    assert users == ["xheader"]
+
+
 def known_values():
-    values = {f"{name}_pj": 0.0 for name, _label, _patterns in
-              energy_breakdown.TOP_DOMAINS + energy_breakdown.CONTROL_DOMAINS}
+    names = [name for name, _label, _patterns in energy_breakdown.TOP_DOMAINS + energy_breakdown.VDDP_DOMAINS
+             + energy_breakdown.CONTROL_DOMAINS]
+    values = {f"{name}_pj": 0.0 for name in names}
+    values.update({f"{name}_worst_pj": 0.0 for name in names})
     values.update(header_pj=1.2, array_pj=0.1, sequencer_pj=0.2, periphery_pj=0.3, sample_gate_pj=0.1,
-                  release_cells_pj=0.05, header_driver_pj=0.01, clamp_driver_pj=0.02, unassigned_pj=0.0,
-                  total_pj=1.83, read_energy_pj=1.9, energy_read_bits=96, pin_a0_pj=0.02, pin_clk_pj=0.03)
+                  release_cells_pj=0.05, header_driver_pj=0.01, clamp_driver_pj=0.02, decoder_pj=0.4,
+                  columns_pj=0.8, total_pj=1.83, read_energy_pj=2.5, energy_read_bits=96, pin_a0_pj=0.02,
+                  pin_clk_pj=0.03, header_worst_pj=1.7, columns_worst_pj=1.3, sequencer_worst_pj=0.2)
     return values
 
 
 def test_rows_known_answer():
     table = dict(energy_breakdown.rows(known_values()))
-    assert table["Periphery through the header (VDDP)"] == pytest.approx(1.2)
+    assert table["VDD into the header (VDDP), of which:"] == pytest.approx(1.2)
+    assert table["    Row decoder"] == pytest.approx(0.4)
     assert table["Other periphery VDD pins"] == pytest.approx(0.15)
     assert table["Header and clamp drivers"] == pytest.approx(0.03)
     assert table["Input pins' sources"] == pytest.approx(0.05)
-    assert table["Total from VDD (mean read)"] == pytest.approx(1.83)
+    assert table["Total from VDD"] == pytest.approx(1.83)
+    assert table["Not assigned"] == pytest.approx(1.83 - 1.2 - 0.1 - 0.2 - 0.3 - 0.03)
 
 
-def test_summary_shares():
+def test_worst_rows_take_the_worst_read():
+    table = dict(energy_breakdown.rows(known_values(), "worst_pj"))
+    assert table["    Precharge and sense, 16 columns"] == pytest.approx(1.3)
+    assert table["Total from VDD"] == pytest.approx(2.5)
+    assert table["Not assigned"] == pytest.approx(2.5 - 1.7 - 0.2)
+    assert "Input pins' sources" not in table
+
+
+def test_summary_columns():
     text = energy_breakdown.summary(known_values(), "tt", "abc")
     rows = {cells[0]: cells[1:] for cells in (re.split(r"\s{2,}", line.strip()) for line in text.splitlines())}
-    assert rows["Periphery through the header (VDDP)"] == ["1.200 pJ", "65.6%"]
-    assert "1.900 pJ" in text and "96 bits" in text
+    assert rows["VDD into the header (VDDP), of which:"] == ["1.200 pJ", "1.700 pJ"]
+    assert rows["Input pins' sources"] == ["0.050 pJ"]
+    assert "2.500 pJ" in text and "96 bits" in text
 
 
 def test_figures_missing_fail(tmp_path):
@@ -80,9 +105,10 @@ def test_figures_missing_fail(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
     assert energy_breakdown.figures(log)["header_pj"] == 1.2
-    log.write_text("".join(f"{name} = {value}\n" for name, value in values.items() if name != "total_pj"))
-    with pytest.raises(SystemExit):
-        energy_breakdown.figures(log)
+    for missing in ("total_pj", "columns_worst_pj"):
+        log.write_text("".join(f"{name} = {value}\n" for name, value in values.items() if name != missing))
+        with pytest.raises(SystemExit):
+            energy_breakdown.figures(log)
     log.write_text("".join(f"{name} = {value}\n" for name, value in values.items() if not name.startswith("pin_")))
     with pytest.raises(SystemExit):
         energy_breakdown.figures(log)
