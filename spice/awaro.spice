@@ -13,8 +13,16 @@
 * so the first stage is an inv_4 for a sharp edge there. The second stage
 * drives the sequencer's clock pin alone and is an inv_1, because a 4x stage
 * there was most of the sleep current.
-xclk_in CLK clk_b VDD VSS inv_4
+* clk_b takes two inv_4 copies, since with one its rise across 64 um to the
+* sample clock gate took 1.1 ns at ss_cold and put the sample 16.2 ns after RWL.
+xclk_in0 CLK clk_b VDD VSS inv_4
+xclk_in1 CLK clk_b VDD VSS inv_4
 xclk_buf clk_b clk_i VDD VSS inv_1
+
+* The latch clock gate takes its own inv_1 at the far end of clk_b, beside
+* the control block. Through the 64 um of clk_i to the sequencer, the input
+* latches closed 3 ns later at ss_cold and lost their hold.
+xclk_lclk clk_b clk_lclk VDD VSS inv_1
 cwire_clk CLK VSS 18.2f
 cwire_clk_b clk_b VSS 18.2f
 cwire_clk_i clk_i VSS 18.2f
@@ -66,7 +74,7 @@ cwire_clamp CLAMP VSS 36.5f
 * periphery
 xperiphery A0 A1 A2 A3 CEN WEN
 + A_L0 A_L1 A_L2 A_L3 A_LB0 A_LB1 A_LB2 A_LB3
-+ READ_EN WRITE_EN PRE_N LCLK WE SCK PCLK0 PCLK_READ clk_i clk_b clk_en CLAMP VDD VDDP VSS periphery
++ READ_EN WRITE_EN PRE_N LCLK WE SCK PCLK0 PCLK_READ clk_lclk clk_b clk_en CLAMP VDD VDDP VSS periphery
 
 * data path, low and high byte
 xdata_low D0 D1 D2 D3 D4 D5 D6 D7 SO0 SO1 SO2 SO3 SO4 SO5 SO6 SO7

@@ -80,18 +80,27 @@ xread_flag read_en_b read_clock read_act_b read_act VDDP VSS in_latch
 * (three unselected predecoders, three unselected rows), because a gate whose
 * other input is off shows less Miller charge.
 xrep_gate CLK_B CLK_EN rep_gclk VDD VSS clock_gate
-xrep_low rep_gclk read_act rep_low_n VDDP VSS nand2
+xrep_low0 rep_gclk read_act rep_low_n VDDP VSS nand2
+xrep_low1 rep_gclk read_act rep_low_n VDDP VSS nand2
 xrep_select rep_low_n VSS rep_select VDDP VSS nor2
 xrep_pre rep_select rep_n VDDP VSS inv_1
-xrep_driver rep_n SCK VDDP VSS wl_driver
+* Two drivers where RWL has one: SCK carries the 16 register clocks and its
+* 64 um wire at the drawn ratio, while RWL's wire is in the extracted column,
+* and with one driver the sample came 16.3 ns after RWL at ss_cold.
+xrep_driver0 rep_n SCK VDDP VSS wl_driver
+xrep_driver1 rep_n SCK VDDP VSS wl_driver
 xrep_clamp SCK CLAMP VSS wl_clamp
 cwire_sck SCK VSS 18.2f
 
-* the other three read predecoders and the precharge gate
+* the other three read predecoders, two nand2 each, and the two precharge nor2
 xrep_gclk_load0 rep_gclk VSS rep_gclk_load0 VDDP VSS nand2
 xrep_gclk_load1 rep_gclk VSS rep_gclk_load1 VDDP VSS nand2
 xrep_gclk_load2 rep_gclk VSS rep_gclk_load2 VDDP VSS nand2
+xrep_gclk_load4 rep_gclk VSS rep_gclk_load4 VDDP VSS nand2
+xrep_gclk_load5 rep_gclk VSS rep_gclk_load5 VDDP VSS nand2
+xrep_gclk_load6 rep_gclk VSS rep_gclk_load6 VDDP VSS nand2
 xrep_gclk_load3 rep_gclk VSS rep_gclk_load3 VDDP VSS nor2
+xrep_gclk_load7 rep_gclk VSS rep_gclk_load7 VDDP VSS nor2
 
 * the other three rows of a predecode line, the line wire, the RWLB gate
 xrep_low_load0 rep_low_n VDDP rep_low_load0 VDDP VSS nor2
@@ -105,14 +114,22 @@ xrep_gate_load rep_n VDDP VDDP rep_gate_load VDDP VSS nand3
 * precharged RBL. The read clock turns it off two stages after its rise, ahead
 * of the four to RWL. LCLK falls only after the release row, which trails
 * every wordline fall, so precharge never comes on under a high RWL even when
-* the sample edge comes first. Four nand2 copies drive the 16 precharge gates.
+* the sample edge comes first. Eight nand2 copies drive the 16 precharge
+* gates and the line's wire, behind two nor2 copies. With four and one, PRE_N
+* reached 90 % only 0.4 ns after RWL passed 10 % at ss_cold once the wire was
+* at the drawn ratio.
 xpre_hold read_act_b SCK pre_hold VDDP VSS nor2
 xpre_release pre_hold pre_release VDDP VSS inv_1
-xpre_idle PCLK_READ LCLK pre_idle VDDP VSS nor2
+xpre_idle0 PCLK_READ LCLK pre_idle VDDP VSS nor2
+xpre_idle1 PCLK_READ LCLK pre_idle VDDP VSS nor2
 xpre_gate0 pre_idle pre_release PRE_N VDDP VSS nand2
 xpre_gate1 pre_idle pre_release PRE_N VDDP VSS nand2
 xpre_gate2 pre_idle pre_release PRE_N VDDP VSS nand2
 xpre_gate3 pre_idle pre_release PRE_N VDDP VSS nand2
+xpre_gate4 pre_idle pre_release PRE_N VDDP VSS nand2
+xpre_gate5 pre_idle pre_release PRE_N VDDP VSS nand2
+xpre_gate6 pre_idle pre_release PRE_N VDDP VSS nand2
+xpre_gate7 pre_idle pre_release PRE_N VDDP VSS nand2
 cwire_pre_n PRE_N VSS 18.2f
 
 .ends control

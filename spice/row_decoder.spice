@@ -43,16 +43,21 @@ xwrite_pre_inv3 write_pre3_n write_pre3 VDDP VSS inv_1
 
 * Clocked low predecoders. The clock goes to input A, nearest the output, since
 * it always arrives last. Reads have a clock gate of their own with only these
-* four gates and the precharge gate on it, because at ss_cold its edge under
-* any more load slows the whole row path. The write lines take two nand2
-* copies each.
-xread_low0 PCLK_READ read_pre0 read_low0_n VDDP VSS nand2
+* gates and the precharge gate on it, because at ss_cold its edge under any
+* more load slows the whole row path. Every line takes two nand2 copies: with
+* its wire at the drawn ratio, one nand2 took 1.7 ns to pull a read line down
+* at ss_cold, and CLK to RWL came to 6.5 ns.
+xread_low0_0 PCLK_READ read_pre0 read_low0_n VDDP VSS nand2
+xread_low0_1 PCLK_READ read_pre0 read_low0_n VDDP VSS nand2
 cwire_read_low0 read_low0_n VSS 18.2f
-xread_low1 PCLK_READ read_pre1 read_low1_n VDDP VSS nand2
+xread_low1_0 PCLK_READ read_pre1 read_low1_n VDDP VSS nand2
+xread_low1_1 PCLK_READ read_pre1 read_low1_n VDDP VSS nand2
 cwire_read_low1 read_low1_n VSS 18.2f
-xread_low2 PCLK_READ read_pre2 read_low2_n VDDP VSS nand2
+xread_low2_0 PCLK_READ read_pre2 read_low2_n VDDP VSS nand2
+xread_low2_1 PCLK_READ read_pre2 read_low2_n VDDP VSS nand2
 cwire_read_low2 read_low2_n VSS 18.2f
-xread_low3 PCLK_READ read_pre3 read_low3_n VDDP VSS nand2
+xread_low3_0 PCLK_READ read_pre3 read_low3_n VDDP VSS nand2
+xread_low3_1 PCLK_READ read_pre3 read_low3_n VDDP VSS nand2
 cwire_read_low3 read_low3_n VSS 18.2f
 xwrite_low0_0 PCLK_WRITE write_pre0 write_low0_n VDDP VSS nand2
 xwrite_low0_1 PCLK_WRITE write_pre0 write_low0_n VDDP VSS nand2
