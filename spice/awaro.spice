@@ -1,5 +1,9 @@
 * Awaro: 16 x 16 9T SRAM macro with power-down
 
+* Wire loads: 64 um for a 16-cell span at 0.15 fF/um, times 1.9, since the
+* drawn column's lines came out 1.6 to 1.9 times their estimates. CLAMP
+* crosses the decoder and the data path, so it takes two spans.
+
 .subckt awaro CLK RST_N SLEEP CEN WEN A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
@@ -9,8 +13,19 @@
 * so the first stage is an inv_4 for a sharp edge there. The second stage
 * drives the sequencer's clock pin alone and is an inv_1, because a 4x stage
 * there was most of the sleep current.
-xclk_in CLK clk_b VDD VSS inv_4
+* clk_b takes two inv_4 copies, since with one its rise across 64 um to the
+* sample clock gate took 1.1 ns at ss_cold and put the sample 16.2 ns after RWL.
+xclk_in0 CLK clk_b VDD VSS inv_4
+xclk_in1 CLK clk_b VDD VSS inv_4
 xclk_buf clk_b clk_i VDD VSS inv_1
+
+* The latch clock gate takes its own inv_1 at the far end of clk_b, beside
+* the control block. Through the 64 um of clk_i to the sequencer, the input
+* latches closed 3 ns later at ss_cold and lost their hold.
+xclk_lclk clk_b clk_lclk VDD VSS inv_1
+cwire_clk CLK VSS 18.2f
+cwire_clk_b clk_b VSS 18.2f
+cwire_clk_i clk_i VSS 18.2f
 
 * sleep and wake sequencer, kit cells
 xsequencer clk_i RST_N SLEEP hdr_n_seq clamp_seq clk_en READY VDD VSS awaro_seq
@@ -21,6 +36,9 @@ xsequencer clk_i RST_N SLEEP hdr_n_seq clamp_seq clk_en READY VDD VSS awaro_seq
 * toggle.
 xclock_gate CLK clk_en PCLK0 VDD VSS clock_gate
 xclock_gate_read CLK clk_en PCLK_READ VDD VSS clock_gate
+cwire_clk_en clk_en VSS 18.2f
+cwire_pclk PCLK0 VSS 18.2f
+cwire_pclk_read PCLK_READ VSS 18.2f
 
 * header and its driver
 * HDR_N carries about 2 pF of header gate, and at ss_cold the hvt header
@@ -37,6 +55,8 @@ xhdr_buf5 hdr_b HDR_N VDD VSS inv_4
 xhdr_buf6 hdr_b HDR_N VDD VSS inv_4
 xhdr_buf7 hdr_b HDR_N VDD VSS inv_4
 xheader VDD VDDP HDR_N header
+cwire_hdr_b hdr_b VSS 18.2f
+cwire_hdr_n HDR_N VSS 18.2f
 
 * VDDP decoupling
 * One copy (about 1.1 pF) takes the first edge of the write-bitline and RBL
@@ -46,6 +66,7 @@ xdecap0 VDDP VSS decap
 * clamp driver
 xclamp_inv clamp_seq clamp_b VDD VSS inv_1
 xclamp_buf clamp_b CLAMP VDD VSS inv_4
+cwire_clamp CLAMP VSS 36.5f
 
 * Subcircuits are kept under 96 ports: ngspice 45 turns a node named like a
 * parameter (VDD) into that parameter on a longer instance line.
@@ -53,7 +74,7 @@ xclamp_buf clamp_b CLAMP VDD VSS inv_4
 * periphery
 xperiphery A0 A1 A2 A3 CEN WEN
 + A_L0 A_L1 A_L2 A_L3 A_LB0 A_LB1 A_LB2 A_LB3
-+ READ_EN WRITE_EN PRE_N LCLK WE SCK PCLK0 PCLK_READ clk_i clk_b clk_en CLAMP VDD VDDP VSS periphery
++ READ_EN WRITE_EN PRE_N LCLK WE SCK PCLK0 PCLK_READ clk_lclk clk_b clk_en CLAMP VDD VDDP VSS periphery
 
 * data path, low and high byte
 xdata_low D0 D1 D2 D3 D4 D5 D6 D7 SO0 SO1 SO2 SO3 SO4 SO5 SO6 SO7
