@@ -148,7 +148,7 @@ def row_limit(config, name):
 def model_figures(folder, corner_names):
     """Separation, agreement and bit-error rate of the model bench by corner."""
     figures = {}
-    for name in ("separation_mv", "column_separation_mv", "separation_error_pct", BER_FIGURE):
+    for name in ("separation_mv", "column_separation_mv", "separation_error_pct", "high_level_error_mv", BER_FIGURE):
         figures[name] = bench_figures(folder, "model", name, corner_names)
         if not figures[name]:
             raise DatasheetError(f"{folder}/spec/model: the model bench did not run")
@@ -171,6 +171,18 @@ def write_margins(values):
         where = corner.replace(" temp=", " at ").replace(".0", "") + (" C" if "temp=" in corner else "")
         found.append((row, process, where, samples))
     return found
+
+
+def three_sigma(values, row):
+    """Mean less and plus three sigma of a row judged on that statistic, with its corner in words."""
+    found = values.get(row, {})
+    if len(found) != 1:
+        raise DatasheetError(f"{row} at {len(found)} corners, expected one")
+    corner, bounds = next(iter(found.items()))
+    if len(bounds) != 2:
+        raise DatasheetError(f"{row}: {len(bounds)} figures, expected mean less and plus 3 sigma")
+    where = corner.split(",")[0].replace(" temp=", " at ").replace(".0", "") + (" C" if "temp=" in corner else "")
+    return min(bounds), max(bounds), where
 
 
 def characteristics(folder, config=CONFIG, model=True):
@@ -205,10 +217,32 @@ def characteristics(folder, config=CONFIG, model=True):
                      f"| {figure(max(samples))} | mV | {where} only, {len(samples)} mismatch samples "
                      f"(typ is their mean) | {row_limit(config, row)} | schematic |")
 
+    low, high, where = three_sigma(values, "write_margin_macro")
+    table.append(f"| Write margin at the macro's levels, fs (VDDP 50 mV low, drawn bitlines) | {figure(low)} "
+                 f"| {figure((low + high) / 2)} | {figure(high)} | mV | {where} only, 40 mismatch samples "
+                 f"(min and max are the mean less and plus 3 sigma) | mean less 3 sigma at least 100 mV at fs_hot, temp 0 "
+                 f"| schematic, bitlines extracted |")
+
+    sleep = source(folder, "sleep")
     add("Sleep current, clock running", bench_figures(folder, "sleep", "sleep_current_ua", corner_names),
-        "uA", row_limit(config, "sleep_current"), source(folder, "sleep"))
+        "uA", row_limit(config, "sleep_current"), sleep)
+    add("Sleep current, clock stopped low", bench_figures(folder, "sleep", "stopped_low_current_ua", corner_names),
+        "uA", row_limit(config, "sleep_current_clock_low"), sleep)
+    add("Sleep current, clock stopped high", bench_figures(folder, "sleep", "stopped_high_current_ua", corner_names),
+        "uA", row_limit(config, "sleep_current_clock_high"), sleep)
+    add("Input pin current in sleep, all pins", bench_figures(folder, "sleep", "sleep_pin_current_na", corner_names),
+        "nA", row_limit(config, "sleep_pin_current"), sleep)
+    add("VDDP in sleep, inputs high", bench_figures(folder, "sleep", "vddp_high_mv", corner_names),
+        "mV", "none", sleep)
+    wake = source(folder, "wake")
     add("Wake-up, SLEEP release to valid Q", bench_figures(folder, "wake", "wake_ns", corner_names),
-        "ns", row_limit(config, "wake_up"), source(folder, "wake"))
+        "ns", row_limit(config, "wake_up"), wake)
+    add("Peak supply current at wake", bench_figures(folder, "wake", "peak_supply_ma", corner_names),
+        "mA", "none", wake)
+    add("VDD dip at the pin during wake", bench_figures(folder, "wake", "vdd_dip_mv", corner_names),
+        "mV", row_limit(config, "wake_supply_dip"), wake)
+    add("VDDP at the CLAMP fall, share of VDD", bench_figures(folder, "wake", "vddp_release_pct", corner_names),
+        "%", row_limit(config, "wake_vddp_settled"), wake, bounded="min")
     add("Read energy, worst read of a 16-bit word", bench_figures(folder, "energy", "read_energy_pj", corner_names),
         "pJ", row_limit(config, "read_energy"), source(folder, "energy"))
 
@@ -217,13 +251,16 @@ def characteristics(folder, config=CONFIG, model=True):
         add("RBL separation, model", figures["separation_mv"], "mV", "none", "model", bounded="min")
         add("Model against extracted column, relative error", figures["separation_error_pct"], "%",
             row_limit(config, "model_agreement"), "model and extracted column")
+        add("Model against extracted column, high level", figures["high_level_error_mv"], "mV",
+            row_limit(config, "model_high_level"), "model and extracted column")
         ber = figures[BER_FIGURE]
         low, typical, high = spread(ber)
         shown = [f"1e{value:.1f}" if value is not None else "" for value in (low, typical, high)]
         table.append(f"| Bit-error rate, log10 shown as a power of ten | " + " | ".join(shown)
                      + f" | | {corner_note(ber, corner_names)} | none | model |")
     else:
-        for label in ("RBL separation, model", "Model against extracted column, relative error", "Bit-error rate"):
+        for label in ("RBL separation, model", "Model against extracted column, relative error",
+                      "Model against extracted column, high level", "Bit-error rate"):
             table.append(f"| {label} | | | | | not in this run | | model |")
     return table
 

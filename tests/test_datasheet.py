@@ -24,9 +24,12 @@ LOGS = {
                        "write_release_ns": 2.5},
     ("timing", "ss_cold"): {"hold_margin_ns": 2.2, "clk_to_rwl_ns": 5.0, "sample_delay_ns": 15.6,
                             "write_release_ns": 8.0},
-    ("sleep", "ff_hot"): {"sleep_current_ua": 1.25},
-    ("wake", "tt"): {"wake_ns": 64.0, "release": 115.0e-9, "last_q": 178.5e-9},
-    ("wake", "ss_cold"): {"wake_ns": 71.0, "release": 115.0e-9, "last_q": 186.0e-9},
+    ("sleep", "ff_hot"): {"sleep_current_ua": 1.25, "stopped_low_current_ua": 1.1, "stopped_high_current_ua": 1.15,
+                          "sleep_pin_current_na": 0.3, "vddp_high_mv": 12.0},
+    ("wake", "tt"): {"wake_ns": 64.0, "release": 115.0e-9, "last_q": 178.5e-9, "peak_supply_ma": 3.4,
+                     "vdd_dip_mv": 7.7, "vddp_release_pct": 99.99},
+    ("wake", "ss_cold"): {"wake_ns": 71.0, "release": 115.0e-9, "last_q": 186.0e-9, "peak_supply_ma": 0.73,
+                          "vdd_dip_mv": 1.0, "vddp_release_pct": 99.7},
     ("energy", "tt"): {"read_energy_pj": 1.8},
     ("energy", "ff_hot"): {"read_energy_pj": 2.3},
 }
@@ -71,8 +74,18 @@ def test_characteristics_known_answer(tmp_path):
     assert margin[5].startswith("fs_hot at 0 C only, 2 mismatch samples")
     assert margin[6] == "at least 100 mV at fs_hot, temp 0"
 
+    # Mean less and plus 3 sigma, with the mean between them
+    macro = table_row(table, "Write margin at the macro's levels")
+    assert macro[1:4] == ["130", "160", "190"]
+    assert macro[5].startswith("fs_hot at 0 C only")
+
+    # VDDP at the CLAMP fall is bounded from below
+    settled = table_row(table, "VDDP at the CLAMP fall")
+    assert settled[1:4] == ["99.7", "100", "100"]
+    assert table_row(table, "VDD dip at the pin")[1:4] == ["1", "7.7", "7.7"]
+
     # One corner only: the figure stands under its bound, nothing is made up
-    sleep = table_row(table, "Sleep current")
+    sleep = table_row(table, "Sleep current, clock running")
     assert sleep[1:4] == ["", "", "1.25"]
     assert sleep[5] == "ff_hot only"
 
@@ -120,9 +133,11 @@ def test_model_figures_fill_their_rows(tmp_path):
     logs = dict(LOGS)
     for corner, error, ber in (("tt", 4.0, -12.0), ("ff_hot", 9.0, -8.5)):
         logs[("model", corner)] = {"separation_mv": 1000.0, "column_separation_mv": 1050.0,
-                                   "separation_error_pct": error, tables.BER_FIGURE: ber}
+                                   "separation_error_pct": error, "high_level_error_mv": error / 8,
+                                   tables.BER_FIGURE: ber}
     table = tables.characteristics(make_run(tmp_path, logs), model=True)
-    assert table_row(table, "Model against extracted column")[1:4] == ["4", "4", "9"]
+    assert table_row(table, "Model against extracted column, relative")[1:4] == ["4", "4", "9"]
+    assert table_row(table, "Model against extracted column, high")[1:4] == ["0.5", "0.5", "1.12"]
     assert table_row(table, "Bit-error rate")[1:4] == ["1e-12.0", "1e-12.0", "1e-8.5"]
 
 
