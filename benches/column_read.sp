@@ -32,7 +32,7 @@ va3 a3_source 0 0
 ra3 a3_source a3 1k
 
 * timing, address latches and row drivers of the macro
-xcontrol pclk0 pclk_read clk_i clk_b vdd cen wen clamp lclk read_en write_en we pre_n sck vdd vdd 0 control
+xcontrol pclk0 pclk_read clk_i clk_b vdd cen wen clamp lclk dclk read_en write_en we pre_n sck vdd vdd 0 control
 xaddress0 a0 lclk a_l0 a_lb0 vdd 0 in_latch
 xaddress1 a1 lclk a_l1 a_lb1 vdd 0 in_latch
 xaddress2 a2 lclk a_l2 a_lb2 vdd 0 in_latch

@@ -766,7 +766,7 @@ def column_read():
     lines += [
         "",
         "* timing, address latches and row drivers of the macro",
-        "xcontrol pclk0 pclk_read clk_i clk_b vdd cen wen clamp lclk read_en write_en we pre_n sck vdd vdd 0 control",
+        "xcontrol pclk0 pclk_read clk_i clk_b vdd cen wen clamp lclk dclk read_en write_en we pre_n sck vdd vdd 0 control",
     ]
     lines += [f"xaddress{bit} a{bit} lclk a_l{bit} a_lb{bit} vdd 0 in_latch" for bit in range(4)]
     lines += [
@@ -923,7 +923,7 @@ def timing():
     lines += cell_initial_conditions(contents)
     lines += [""]
     lines += save([f"q{bit}" for bit in range(BITS)] + ["clk", "wen", "a0", "cen"]
-                  + ["xdut.lclk", "xdut.we", "xdut.sck", "xdut.pre_n", "xdut.clamp", "xdut.vddp",
+                  + ["xdut.lclk", "xdut.dclk", "xdut.we", "xdut.sck", "xdut.pre_n", "xdut.clamp", "xdut.vddp",
                      rbl_one, rbl_zero, register_clock]
                   + [f"xdut.{line}{row}" for line in ("rwl", "rwlb", "wwl") for row in range(WORDS)])
     lines += read_checks(stimulus, name="timing_read_bits")
@@ -935,6 +935,10 @@ def timing():
         lines += edge_margin(name, ("xdut.lclk", "RISE", rise(cycle) - 2, rise(cycle) + LAUNCH_NS),
                              (pin, edge, rise(cycle), rise(cycle) + 2 * LAUNCH_NS))
         holds.append(name)
+    # the data latches close on their own clock, in write cycles only
+    lines += edge_margin("hold_data", ("xdut.dclk", "RISE", rise(write) - 2, rise(write) + LAUNCH_NS),
+                         ("wen", "RISE", rise(write), rise(write) + 2 * LAUNCH_NS))
+    holds.append("hold_data")
     lines.append(f".meas tran hold_margin_ns param='{worst('min', holds)}'")
 
     lines += ["", "* write release: WWL fall to WE fall"]

@@ -19,13 +19,17 @@ xclk_in0 CLK clk_b VDD VSS inv_4
 xclk_in1 CLK clk_b VDD VSS inv_4
 xclk_buf clk_b clk_i VDD VSS inv_1
 
-* The latch clock gate takes its own inv_1 at the far end of clk_b, beside
-* the control block. Through the 64 um of clk_i to the sequencer, the input
-* latches closed 3 ns later at ss_cold and lost their hold.
+* The latch clock gate takes its own inv_1 on clk_b, so that the sequencer's
+* load on clk_i stays out of the input latches' close. Through clk_i they
+* closed 3 ns later at ss_cold and lost their hold.
 xclk_lclk clk_b clk_lclk VDD VSS inv_1
-cwire_clk CLK VSS 18.2f
-cwire_clk_b clk_b VSS 18.2f
-cwire_clk_i clk_i VSS 18.2f
+
+* Clock front wires. The clock buffer, the clock gates, the sequencer and the
+* control block share the corner between the decoder and the data path, so
+* these nets are 16 um long, at 0.15 fF/um times 1.9 as drawn.
+cwire_clk CLK VSS 4.6f
+cwire_clk_b clk_b VSS 4.6f
+cwire_clk_i clk_i VSS 4.6f
 
 * sleep and wake sequencer, kit cells
 xsequencer clk_i RST_N SLEEP hdr_n_seq clamp_seq clk_en READY VDD VSS awaro_seq
@@ -36,9 +40,9 @@ xsequencer clk_i RST_N SLEEP hdr_n_seq clamp_seq clk_en READY VDD VSS awaro_seq
 * toggle.
 xclock_gate CLK clk_en PCLK0 VDD VSS clock_gate
 xclock_gate_read CLK clk_en PCLK_READ VDD VSS clock_gate
-cwire_clk_en clk_en VSS 18.2f
-cwire_pclk PCLK0 VSS 18.2f
-cwire_pclk_read PCLK_READ VSS 18.2f
+cwire_clk_en clk_en VSS 4.6f
+cwire_pclk PCLK0 VSS 4.6f
+cwire_pclk_read PCLK_READ VSS 4.6f
 
 * header and its driver
 * HDR_N carries about 2 pF of header gate, and at ss_cold the hvt header
@@ -55,7 +59,7 @@ xhdr_buf5 hdr_b HDR_N VDD VSS inv_4
 xhdr_buf6 hdr_b HDR_N VDD VSS inv_4
 xhdr_buf7 hdr_b HDR_N VDD VSS inv_4
 xheader VDD VDDP HDR_N header
-cwire_hdr_b hdr_b VSS 18.2f
+cwire_hdr_b hdr_b VSS 4.6f
 cwire_hdr_n HDR_N VSS 18.2f
 
 * VDDP decoupling
@@ -74,15 +78,15 @@ cwire_clamp CLAMP VSS 36.5f
 * periphery
 xperiphery A0 A1 A2 A3 CEN WEN
 + A_L0 A_L1 A_L2 A_L3 A_LB0 A_LB1 A_LB2 A_LB3
-+ READ_EN WRITE_EN PRE_N LCLK WE SCK PCLK0 PCLK_READ clk_lclk clk_b clk_en CLAMP VDD VDDP VSS periphery
++ READ_EN WRITE_EN PRE_N LCLK DCLK WE SCK PCLK0 PCLK_READ clk_lclk clk_b clk_en CLAMP VDD VDDP VSS periphery
 
 * data path, low and high byte
 xdata_low D0 D1 D2 D3 D4 D5 D6 D7 SO0 SO1 SO2 SO3 SO4 SO5 SO6 SO7
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7
-+ WBLB0 WBLB1 WBLB2 WBLB3 WBLB4 WBLB5 WBLB6 WBLB7 LCLK WE SCK CLAMP VDD VDDP VSS data_path
++ WBLB0 WBLB1 WBLB2 WBLB3 WBLB4 WBLB5 WBLB6 WBLB7 DCLK WE SCK CLAMP VDD VDDP VSS data_path
 xdata_high D8 D9 D10 D11 D12 D13 D14 D15 SO8 SO9 SO10 SO11 SO12 SO13 SO14 SO15
 + Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13 WBL14 WBL15
-+ WBLB8 WBLB9 WBLB10 WBLB11 WBLB12 WBLB13 WBLB14 WBLB15 LCLK WE SCK CLAMP VDD VDDP VSS data_path
++ WBLB8 WBLB9 WBLB10 WBLB11 WBLB12 WBLB13 WBLB14 WBLB15 DCLK WE SCK CLAMP VDD VDDP VSS data_path
 
 * decoder
 xdecoder A_L0 A_L1 A_L2 A_L3 A_LB0 A_LB1 A_LB2 A_LB3 PCLK_READ PCLK0 READ_EN WRITE_EN CLAMP RWL0 RWL1 RWL2 RWL3 RWL4

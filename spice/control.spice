@@ -1,9 +1,10 @@
 * Periphery timing: access type, latch clock, write enable, sample clock and precharge
 
 * Wire loads: 64 um for a 16-cell span at 0.15 fF/um, times 1.9, since the
-* drawn column's lines came out 1.6 to 1.9 times their estimates.
+* drawn column's lines came out 1.6 to 1.9 times their estimates. Nets that
+* stay inside the control corner take 16 um.
 
-.subckt control PCLK0 PCLK_READ CLK_I CLK_B CLK_EN CEN WEN CLAMP LCLK READ_EN WRITE_EN WE PRE_N SCK VDD VDDP VSS
+.subckt control PCLK0 PCLK_READ CLK_I CLK_B CLK_EN CEN WEN CLAMP LCLK DCLK READ_EN WRITE_EN WE PRE_N SCK VDD VDDP VSS
 
 xclamp_inv CLAMP clamp_n VDDP VSS inv_1
 
@@ -12,10 +13,10 @@ xcen_latch CEN LCLK cen_l cen_lb VDDP VSS in_latch
 xwen_latch WEN LCLK wen_l wen_lb VDDP VSS in_latch
 xread_enable cen_lb wen_l clamp_n read_en_b VDDP VSS nand3
 xread_enable_buf read_en_b READ_EN VDDP VSS inv_4
-cwire_read_en READ_EN VSS 18.2f
+cwire_read_en READ_EN VSS 4.6f
 xwrite_enable cen_lb wen_lb clamp_n write_en_b VDDP VSS nand3
 xwrite_enable_buf write_en_b WRITE_EN VDDP VSS inv_4
-cwire_write_en WRITE_EN VSS 18.2f
+cwire_write_en WRITE_EN VSS 4.6f
 
 * Release row. A dummy write row is fired on every PCLK through the same gates
 * and load as a WWL. The latch clock is held high until four inverters after
@@ -63,7 +64,17 @@ cwire_dummy_wl dummy_wl VSS 18.2f
 xlclk_gate CLK_I dummy_late clamp_n lclk_b VDDP VSS oai21
 xlclk_buf0 lclk_b LCLK VDDP VSS inv_4
 xlclk_buf1 lclk_b LCLK VDDP VSS inv_4
-cwire_lclk LCLK VSS 18.2f
+cwire_lclk LCLK VSS 4.6f
+
+* Data latch clock, high only in write cycles. The data latches feed the
+* write drivers alone, so in a read they stay open, and their 16 clock pins
+* and the wire across the data path do not switch. It is LCLK with WRITE_EN
+* in place of clamp_n (WRITE_EN holds clamp_n), built the same way, so the
+* data latches close with the others.
+xdclk_gate CLK_I dummy_late WRITE_EN dclk_b VDDP VSS oai21
+xdclk_buf0 dclk_b DCLK VDDP VSS inv_4
+xdclk_buf1 dclk_b DCLK VDDP VSS inv_4
+cwire_dclk DCLK VSS 18.2f
 
 * write enable
 xwe_nand LCLK WRITE_EN we_n VDDP VSS nand2

@@ -202,7 +202,7 @@ def test_clamped_maximum_missing_node_fails(tmp_path):
 
 def test_timing_takes_the_worst_of_each_ordering():
     text = "\n".join(macro_bench.timing())
-    assert ".meas tran hold_margin_ns param='min(min(hold2, hold3), hold4)'" in text
+    assert ".meas tran hold_margin_ns param='min(min(min(hold2, hold3), hold4), hold_data)'" in text
     assert ".meas tran latch_reopen_ns param='min(min(reopen2, reopen3), reopen4)'" in text
     assert ".meas tran clk_to_rwl_ns param='max(rwl_delay3, rwl_delay4)'" in text
     for name in ("rwlb_overlap_mv", "precharge_overlap_mv", "sample_overlap_mv", "clamp_wordline_mv",
