@@ -816,3 +816,96 @@ quasi-static sweep the cell being written passes about 30 fC through its
 pass gate before it flips. Holding the bitline within 50 mV of its boosted
 level would take about 0.6 pF per bitline, far more than fits under a 4 um
 column.
+
+Input pins back-powered the periphery in sleep
+----------------------------------------------
+
+Each input latch took its pin on the diffusion of a pass gate whose n-well
+is VDDP. In sleep a pin held high forward-biased that junction and fed the
+gated domain: with CEN and WEN high VDDP sat at 0.81 V at ff_hot, and the
+sleep figure, which counted VDD only, read 0.79 uA where the macro drew
+1.35 to 1.53 uA. Every latch now has a minimum inverter in front of its pass
+gate, so the pin sees gates only, and its outputs are taken from the other
+latch nodes so that Q still equals D. The sleep testbench counts VDD and
+every input pin, parks the inputs low and then high with the clock running,
+and then stops the clock low and high, checking every cell after each
+window. On the inputs' branch (``signoff sim`` of ``sleep`` at ff_hot,
+2026-12-23, commit a929aa7) VDDP stayed within 4 mV of ground either way and
+the pins drew 12.7 nA in all.
+
+Wire estimates slowed the row path and the latch clock
+------------------------------------------------------
+
+Every periphery net longer than a cell first took 64 um at the drawn
+column's ratio (1.9 times 0.15 fF/um, 18.2 fF). With that load on clk_i the
+input latches closed 0.9 ns after the inputs changed at ss_cold, so the
+latch clock gate now takes its own inv_1 on clk_b. A read predecode line
+took 1.7 ns through one nand2, and CLK to RWL reached 6.5 ns, so each line
+has two nand2. The faster row path then let precharge overlap RWL by
+0.4 ns, so PRE_N has eight nand2 behind two nor2, and the sample edge came
+16.15 to 16.3 ns after RWL until clk_b got two inv_4 and SCK two drivers.
+Removing the port buffers with the clock tree made CLK_EN and READY one net
+in the routed block, and the SPICE writer kept only READY, so the macro never
+woke. The flow now moves each clock tree buffer's sinks onto its input net
+and keeps the port buffers.
+
+Read energy over 2 pJ on the worst address change
+--------------------------------------------------
+
+The energy testbench now alternates reads of address 0 (every bit 1, so
+every RBL is discharged) and address 15 (every bit 0), so every address bit
+and every Q toggles, and every periphery net carries its wire estimate. The
+specification's 2 pJ at tt, which the release met at 1.90 pJ with only A0
+toggling, is no longer met. Three attempts were made, each with
+``signoff sim signoff/awaro.toml energy --corner tt`` (2026-12-23):
+
+=====================================================  ======  ===========
+Change                                                 Commit  Worst read
+=====================================================  ======  ===========
+harsher bench, 64 um wires, sequencer clock tree out   a929aa7 2.48 pJ
+the same with 1.00 um pass gates merged                a541b55 2.55 pJ
+clock-front, address and control-corner nets at 16 um  a541b55 2.20 pJ
+and the data latches clocked only in writes
+single-stage clock gates                               5247ddd 2.14 pJ
+=====================================================  ======  ===========
+
+The third row ran on the working tree of a541b55 with its change, before
+that change and the next were committed together as 5247ddd. The clock buffer, the clock gates, the sequencer, the
+control block and the predecoders share the corner between the decoder and
+the data path, so their nets are 16 um long. The data latches feed only the
+write drivers, so in a read they may stay open: their clock is built like
+LCLK with WRITE_EN in place of clamp_n, and it closes them with the other
+latches (input hold 2.23 ns at ss_cold and 2.42 ns at sf_cold). A first cut
+that gated the clock with a nand2 after LCLK, and a second one with nor2
+gates after lclk_b, closed them 1.3 to 2 ns late and missed the input hold
+at ss_cold and sf_cold. With the wires shorter, single-stage clock gates
+keep CLK to RWL at 5.33 ns at ss_cold.
+
+The last run splits as follows (``scripts/energy_breakdown.py`` at tt,
+commit 5247ddd, schematic, read columns extracted):
+
+=================================================  =========  ==========
+Domain                                             Mean read  Worst read
+=================================================  =========  ==========
+VDD into the header (VDDP), of which:               1.259 pJ    1.623 pJ
+    Row decoder                                     0.249 pJ    0.317 pJ
+    Precharge and sense, 16 columns                 0.251 pJ    0.607 pJ
+    Data latches, write drivers, output registers   0.266 pJ    0.200 pJ
+    Control and address latches                     0.492 pJ    0.502 pJ
+Sequencer, kit cells                                0.043 pJ    0.042 pJ
+Always-on clock buffer                              0.039 pJ    0.042 pJ
+Periphery clock gates, two                          0.084 pJ    0.084 pJ
+Sample clock gate                                   0.037 pJ    0.039 pJ
+Q isolation and the Q loads                         0.123 pJ    0.313 pJ
+Total from VDD                                      1.584 pJ    2.143 pJ
+=================================================  =========  ==========
+
+The worst read is the read of ones. Its RBL restore alone is 16 x 23.5 fF
+at 1.1 V, 0.46 pJ, and Q rising into the specified loads about 0.28 pJ, so
+0.74 pJ is fixed by the column and the load. The control block's
+0.5 pJ is the release row (16 cells with the wide pass gates), the sample
+clock into 16 registers, PRE_N into 16 precharge devices and the latch
+clock, and each of them sets a timing row. Closing the row needs a change of
+structure, such as a read port whose RBL swing stops at the sense trip or a
+release row lighter than a word line. The row is listed in
+``signoff/pending`` with its best figure.

@@ -228,3 +228,115 @@ revised plan's mode changes and orderings by hand.
      - Only the gates that must see the clock in sleep hang on the
        always-on clock.
      - ``sleep_current``; the breakdown in the design notes
+
+Review of the release
+---------------------
+
+The release that first signed off was read again for places where a passing
+row hides how the macro behaves in a chip: the leaf netlists, the SPICE
+levels, the benches, the layout script and the model. R19 and R23 were
+confirmed by runs on a copy of that release, R20 to R22 come from the
+reviewer's own runs, and L1 moves a locked row to the right corner. A second
+reading of the fixes gave P1 to P5, which changed them before they were
+built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The write-margin row ran at sf_cold, but in this kit sf has the fast
+       NMOS and the slow PMOS, so it judged the easiest mixed corner for
+       writing (357 mV) and not the worst (146 mV at fs).
+     - serious
+     - The row runs at fs, 1.0 V, 0 C, and the stand-in own row is gone.
+       The pass gates are 1.00 um wide (see R20).
+     - ``write_margin`` at fs_hot, 0 C, 40 samples
+   * - R19
+     - Every input latch took its pin on a pass-gate diffusion whose n-well
+       is VDDP, so a pin held high in sleep back-powered the periphery (VDDP
+       at 0.81 to 0.94 V, 0.56 to 0.74 uA from the pins), and the sleep
+       figure counted VDD only.
+     - serious
+     - A minimum inverter in front of every latch's pass gate, so each pin
+       sees gates only. The sleep figure counts VDD and every pin, with the
+       inputs parked low and high and the clock running, stopped low and
+       stopped high.
+     - ``sleep`` at ff_hot: ``sleep_current``, ``sleep_pin_current``,
+       ``sleep_current_clock_low``, ``sleep_current_clock_high``; VDDP in
+       sleep printed
+   * - R20
+     - With WWL and the write drivers on a VDDP 50 mV low and the drawn
+       bitlines, the margin at fs, 1.0 V, 0 C was 55 mV for the mean less 3
+       sigma of 40 samples.
+     - serious
+     - Pass gates widened from 0.64 to 1.00 um, and the column redrawn and
+       signed off again.
+     - ``write_margin_macro`` (mean less 3 sigma, 40 samples);
+       ``signoff run signoff/read_column.toml``
+   * - R21
+     - The energy bench toggled only A0, and WE, PCLK, the address and data
+       lines carried no wire load, so the worst read was never run.
+     - serious
+     - The bench alternates addresses 0 and 15 (every address bit and every
+       Q toggles, every RBL is discharged), every periphery net carries its
+       wire estimate at 1.9 times 0.15 fF/um, the breakdown by domain is in
+       the design notes, and the charge was taken first from the clock
+       tree, the clock front and the data latches' clock.
+     - ``read_energy`` at tt, not met (listed in ``signoff/pending``);
+       ``scripts/energy_breakdown.py``
+   * - R22
+     - Every bench fed VDD from an ideal source, so the header's inrush at
+       wake could not show.
+     - serious
+     - ``wake``, ``wake_reset`` and ``wake_cancel`` take VDD through 1 Ohm
+       and 1 nH with 100 pF at the pin, and print the peak current, the dip
+       and VDDP at the CLAMP fall. No staging was needed.
+     - ``wake_supply_dip``, ``wake_vddp_settled``,
+       ``wake_reset_supply_dip``, ``wake_reset_vddp_settled`` at every
+       corner
+   * - R23
+     - The model's droop of the high level was 1.8 to 3.7 times the
+       column's, and its error in percent hid it.
+     - serious
+     - The read row's charge comes from a bitcell bench with the drawn X
+       wiring, plus the precharge release and the drawn coupling, divided
+       by the bitline alone. The equalizer's effect is printed from a column
+       read with every RWLB low.
+     - ``model_high_level`` at every corner; ``make model-sweep``
+   * - P1
+     - Read energy at every corner within 2 pJ cannot close, and the harsher
+       bench may push tt over the limit.
+     - serious
+     - The tt row stays the gate, and other corners are printed.
+     - ``read_energy`` at tt; the crossings list
+   * - P2
+     - A header staged by a delay chain misses F0 at the cold corners.
+     - serious
+     - No staging. The dip and VDDP at the CLAMP fall are the rows.
+     - as R22
+   * - P3
+     - The macro-level write margin could not be run as first written.
+     - serious
+     - A VDDP source 50 mV below VDD in a deck of two drawn columns, judged
+       on the mean less 3 sigma.
+     - ``write_margin_macro``
+   * - P4
+     - The core as first planned could not be abutted or checked.
+     - serious
+     - Per-row predecode taps, the foot redrawn first, the release and
+       replica rows kept schematic.
+     - not built yet; the drawn core is the next step, and is listed in
+       ``signoff/pending``
+   * - P5
+     - The revised model still divided the shared charge by the bitline and
+       X together.
+     - serious
+     - The read row's charge from the bitcell bench, divided by the bitline
+       alone, less the couplings.
+     - ``model_high_level``
