@@ -243,6 +243,8 @@ def plot_separation(sweep_text, records, out):
             axis.plot(supply, [point["separation_noeq_mv"] for point in points], color=colour, linestyle=":")
             axis.plot(supply, [point["column_separation_mv"] for point in points], "o", color=colour,
                       markersize=4)
+            axis.plot(supply, [point["column_separation_noeq_mv"] for point in points], "x", color=colour,
+                      markersize=4)
         axis.axhline(200, color="k", linestyle="--", linewidth=0.8)
         axis.set_title(f"{process.upper()} process")
         axis.set_xlabel("supply (V)")
@@ -250,8 +252,10 @@ def plot_separation(sweep_text, records, out):
     np.atleast_1d(axes)[0].set_ylabel("RBL separation at the sample (mV)")
     handles = [Line2D([], [], color=colours[temperature], label=f"{temperature:g} C") for temperature in temperatures]
     handles += [Line2D([], [], color="k", label="model"),
-                Line2D([], [], color="k", linestyle=":", label="model without M9"),
+                Line2D([], [], color="k", linestyle=":", label="model, every RWLB low"),
                 Line2D([], [], color="k", marker="o", linestyle="", markersize=4, label="extracted column"),
+                Line2D([], [], color="k", marker="x", linestyle="", markersize=4,
+                       label="extracted column, every RWLB low"),
                 Line2D([], [], color="k", linestyle="--", linewidth=0.8, label="specification, 200 mV")]
     np.atleast_1d(axes)[-1].legend(handles=handles, fontsize=6, loc="lower right")
     figure.suptitle("Separation, model and extracted column:\n" + "\n".join(textwrap.wrap(sweep_text, 110)), fontsize=7)
