@@ -18,7 +18,7 @@ RUN_GB := 3.5
 JOBS ?= $(shell awk -v cores=$$(nproc) -v per=$(RUN_GB) \
 	'/MemAvailable/ { jobs = int($$2 / 1048576 / per); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 
-.PHONY: all netlists sequencer layout layout-png decks sim test clean sleep-breakdown crossings \
+.PHONY: all netlists sequencer layout layout-png decks sim test clean sleep-breakdown energy-breakdown crossings \
 	datasheet-tables datasheet-plots model-sweep
 
 all: netlists sequencer layout
@@ -52,6 +52,10 @@ decks:
 # Sleep current by supply domain, at the corner of the sleep rows
 sleep-breakdown: all
 	$(PYTHON_EXE) scripts/sleep_breakdown.py --corner ff_hot
+
+# Read energy by supply domain, at the corner of the energy row
+energy-breakdown: all
+	$(PYTHON_EXE) scripts/energy_breakdown.py --corner tt
 
 # Shortest bench of each block at the crossings of the ranges, outside CI
 crossings: all

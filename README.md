@@ -159,6 +159,8 @@ make test            # Python tests, signoff run on each configuration, then sig
 make sequencer-bench # the sequencer's Icarus testbench, RTL and routed netlist
 make sequencer-flow  # the sequencer through the stock OpenROAD flow, with route and slack figures
 make model-sweep     # separation model over supply and temperature, outside CI
+make sleep-breakdown # sleep current by supply domain and input pin at ff_hot
+make energy-breakdown # read energy by supply domain at tt
 ```
 
 The datasheet (`doc/datasheet.md`) takes its timing and characteristics
@@ -178,14 +180,17 @@ says so.
 `make` netlists the leaf cells from `xschem/`, takes the sequencer from
 `rtl/` through the stock OpenROAD flow, and writes the routed block as a SPICE
 subcircuit of kit cells for the macro. The whole-macro testbenches in `benches/` are
-written by `benches/macro_bench.py` (`make decks`); `column_read`,
-`write_margin` and `cell_read` are written by hand.
+written by `benches/macro_bench.py` (`make decks`), and so is
+`column_read`. `write_margin`, `write_margin_macro`, `cell_read`,
+`sense_trip` and `column_alone` are written by hand.
 
 The separation model in `model/` is the command bench `model`. At each
-corner it simulates the bitcell, the sense stage and the precharge cell with
-40 mismatch samples, probes the RBL and X capacitance of the extracted
-column, predicts the separation, sense error and bit-error rate, and then
-reads the extracted column again to compare. `make model-sweep` runs it over
+corner it simulates the bitcell (its read currents, leakage and the charge
+that a read row takes from RBL), the sense stage and the precharge release
+with 40 mismatch samples, probes the RBL and X capacitance of the extracted
+column and reads its coupling capacitors, predicts the levels, separation,
+sense error and bit-error rate, and then reads the extracted column again,
+with the equalizer and with every RWLB held low, to compare. `make model-sweep` runs it over
 0.9 to 1.2 V and 0, 27 and 70 C at tt and ff, about ten minutes with three
 runs at a time, and writes `model/results/sweep.csv`.
 
