@@ -1,4 +1,4 @@
-* Read energy: back-to-back reads of all-ones and all-zeros words at addresses 0 and 15
+* Read energy: back-to-back reads of all-ones and all-zeros words at addresses 0 and 15, an idle cycle and the reads again with D toggling
 * Written by benches/macro_bench.py; edit the generator, not this file.
 
 .include $ROOT/spice/array_half.spice
@@ -21,49 +21,49 @@ vrst_n rst_n_source 0 PWL(0 0 14.5n 0 15.5n {vdd})
 rrst_n rst_n_source rst_n 1k
 vsleep sleep_source 0 PWL(0 0)
 rsleep sleep_source sleep 1k
-vcen cen_source 0 PWL(0 {vdd} 64.5n {vdd} 65.5n 0 364.5n 0 365.5n {vdd})
+vcen cen_source 0 PWL(0 {vdd} 64.5n {vdd} 65.5n 0 364.5n 0 365.5n {vdd} 464.5n {vdd} 465.5n 0 564.5n 0 565.5n {vdd})
 rcen cen_source cen 1k
 vwen wen_source 0 PWL(0 {vdd})
 rwen wen_source wen 1k
-va0 a0_source 0 PWL(0 0 114.5n 0 115.5n {vdd} 164.5n {vdd} 165.5n 0 214.5n 0 215.5n {vdd} 264.5n {vdd} 265.5n 0 314.5n 0 315.5n {vdd})
+va0 a0_source 0 PWL(0 0 114.5n 0 115.5n {vdd} 164.5n {vdd} 165.5n 0 214.5n 0 215.5n {vdd} 264.5n {vdd} 265.5n 0 314.5n 0 315.5n {vdd} 464.5n {vdd} 465.5n 0 514.5n 0 515.5n {vdd})
 ra0 a0_source a0 1k
-va1 a1_source 0 PWL(0 0 114.5n 0 115.5n {vdd} 164.5n {vdd} 165.5n 0 214.5n 0 215.5n {vdd} 264.5n {vdd} 265.5n 0 314.5n 0 315.5n {vdd})
+va1 a1_source 0 PWL(0 0 114.5n 0 115.5n {vdd} 164.5n {vdd} 165.5n 0 214.5n 0 215.5n {vdd} 264.5n {vdd} 265.5n 0 314.5n 0 315.5n {vdd} 464.5n {vdd} 465.5n 0 514.5n 0 515.5n {vdd})
 ra1 a1_source a1 1k
-va2 a2_source 0 PWL(0 0 114.5n 0 115.5n {vdd} 164.5n {vdd} 165.5n 0 214.5n 0 215.5n {vdd} 264.5n {vdd} 265.5n 0 314.5n 0 315.5n {vdd})
+va2 a2_source 0 PWL(0 0 114.5n 0 115.5n {vdd} 164.5n {vdd} 165.5n 0 214.5n 0 215.5n {vdd} 264.5n {vdd} 265.5n 0 314.5n 0 315.5n {vdd} 464.5n {vdd} 465.5n 0 514.5n 0 515.5n {vdd})
 ra2 a2_source a2 1k
-va3 a3_source 0 PWL(0 0 114.5n 0 115.5n {vdd} 164.5n {vdd} 165.5n 0 214.5n 0 215.5n {vdd} 264.5n {vdd} 265.5n 0 314.5n 0 315.5n {vdd})
+va3 a3_source 0 PWL(0 0 114.5n 0 115.5n {vdd} 164.5n {vdd} 165.5n 0 214.5n 0 215.5n {vdd} 264.5n {vdd} 265.5n 0 314.5n 0 315.5n {vdd} 464.5n {vdd} 465.5n 0 514.5n 0 515.5n {vdd})
 ra3 a3_source a3 1k
-vd0 d0_source 0 PWL(0 0)
+vd0 d0_source 0 PWL(0 0 464.5n 0 465.5n {vdd} 514.5n {vdd} 515.5n 0)
 rd0 d0_source d0 1k
-vd1 d1_source 0 PWL(0 0)
+vd1 d1_source 0 PWL(0 0 464.5n 0 465.5n {vdd} 514.5n {vdd} 515.5n 0)
 rd1 d1_source d1 1k
-vd2 d2_source 0 PWL(0 0)
+vd2 d2_source 0 PWL(0 0 464.5n 0 465.5n {vdd} 514.5n {vdd} 515.5n 0)
 rd2 d2_source d2 1k
-vd3 d3_source 0 PWL(0 0)
+vd3 d3_source 0 PWL(0 0 464.5n 0 465.5n {vdd} 514.5n {vdd} 515.5n 0)
 rd3 d3_source d3 1k
-vd4 d4_source 0 PWL(0 0)
+vd4 d4_source 0 PWL(0 0 464.5n 0 465.5n {vdd} 514.5n {vdd} 515.5n 0)
 rd4 d4_source d4 1k
-vd5 d5_source 0 PWL(0 0)
+vd5 d5_source 0 PWL(0 0 464.5n 0 465.5n {vdd} 514.5n {vdd} 515.5n 0)
 rd5 d5_source d5 1k
-vd6 d6_source 0 PWL(0 0)
+vd6 d6_source 0 PWL(0 0 464.5n 0 465.5n {vdd} 514.5n {vdd} 515.5n 0)
 rd6 d6_source d6 1k
-vd7 d7_source 0 PWL(0 0)
+vd7 d7_source 0 PWL(0 0 464.5n 0 465.5n {vdd} 514.5n {vdd} 515.5n 0)
 rd7 d7_source d7 1k
-vd8 d8_source 0 PWL(0 0)
+vd8 d8_source 0 PWL(0 0 464.5n 0 465.5n {vdd} 514.5n {vdd} 515.5n 0)
 rd8 d8_source d8 1k
-vd9 d9_source 0 PWL(0 0)
+vd9 d9_source 0 PWL(0 0 464.5n 0 465.5n {vdd} 514.5n {vdd} 515.5n 0)
 rd9 d9_source d9 1k
-vd10 d10_source 0 PWL(0 0)
+vd10 d10_source 0 PWL(0 0 464.5n 0 465.5n {vdd} 514.5n {vdd} 515.5n 0)
 rd10 d10_source d10 1k
-vd11 d11_source 0 PWL(0 0)
+vd11 d11_source 0 PWL(0 0 464.5n 0 465.5n {vdd} 514.5n {vdd} 515.5n 0)
 rd11 d11_source d11 1k
-vd12 d12_source 0 PWL(0 0)
+vd12 d12_source 0 PWL(0 0 464.5n 0 465.5n {vdd} 514.5n {vdd} 515.5n 0)
 rd12 d12_source d12 1k
-vd13 d13_source 0 PWL(0 0)
+vd13 d13_source 0 PWL(0 0 464.5n 0 465.5n {vdd} 514.5n {vdd} 515.5n 0)
 rd13 d13_source d13 1k
-vd14 d14_source 0 PWL(0 0)
+vd14 d14_source 0 PWL(0 0 464.5n 0 465.5n {vdd} 514.5n {vdd} 515.5n 0)
 rd14 d14_source d14 1k
-vd15 d15_source 0 PWL(0 0)
+vd15 d15_source 0 PWL(0 0 464.5n 0 465.5n {vdd} 514.5n {vdd} 515.5n 0)
 rd15 d15_source d15 1k
 
 * macro
@@ -471,9 +471,45 @@ cready ready 0 10f
 .meas tran energy_read_bits_part4 param='(r4_q0 > vdd/2 ? 1 : 0) + (r4_q1 > vdd/2 ? 1 : 0) + (r4_q2 > vdd/2 ? 1 : 0) + (r4_q3 > vdd/2 ? 1 : 0) + (r4_q4 > vdd/2 ? 1 : 0) + (r4_q5 > vdd/2 ? 1 : 0) + (r4_q6 > vdd/2 ? 1 : 0) + (r4_q7 > vdd/2 ? 1 : 0) + (r4_q8 > vdd/2 ? 1 : 0) + (r4_q9 > vdd/2 ? 1 : 0) + (r4_q10 > vdd/2 ? 1 : 0) + (r4_q11 > vdd/2 ? 1 : 0) + (r4_q12 > vdd/2 ? 1 : 0) + (r4_q13 > vdd/2 ? 1 : 0) + (r4_q14 > vdd/2 ? 1 : 0) + (r4_q15 > vdd/2 ? 1 : 0)'
 .meas tran energy_read_bits_part5 param='(r5_q0 < vdd/2 ? 1 : 0) + (r5_q1 < vdd/2 ? 1 : 0) + (r5_q2 < vdd/2 ? 1 : 0) + (r5_q3 < vdd/2 ? 1 : 0) + (r5_q4 < vdd/2 ? 1 : 0) + (r5_q5 < vdd/2 ? 1 : 0) + (r5_q6 < vdd/2 ? 1 : 0) + (r5_q7 < vdd/2 ? 1 : 0) + (r5_q8 < vdd/2 ? 1 : 0) + (r5_q9 < vdd/2 ? 1 : 0) + (r5_q10 < vdd/2 ? 1 : 0) + (r5_q11 < vdd/2 ? 1 : 0) + (r5_q12 < vdd/2 ? 1 : 0) + (r5_q13 < vdd/2 ? 1 : 0) + (r5_q14 < vdd/2 ? 1 : 0) + (r5_q15 < vdd/2 ? 1 : 0)'
 .meas tran energy_read_bits param='energy_read_bits_part0 + energy_read_bits_part1 + energy_read_bits_part2 + energy_read_bits_part3 + energy_read_bits_part4 + energy_read_bits_part5'
+* Q sampled 5 ns after the rise that follows each read
+.meas tran r6_q0 FIND v(q0) AT=565n
+.meas tran r6_q1 FIND v(q1) AT=565n
+.meas tran r6_q2 FIND v(q2) AT=565n
+.meas tran r6_q3 FIND v(q3) AT=565n
+.meas tran r6_q4 FIND v(q4) AT=565n
+.meas tran r6_q5 FIND v(q5) AT=565n
+.meas tran r6_q6 FIND v(q6) AT=565n
+.meas tran r6_q7 FIND v(q7) AT=565n
+.meas tran r6_q8 FIND v(q8) AT=565n
+.meas tran r6_q9 FIND v(q9) AT=565n
+.meas tran r6_q10 FIND v(q10) AT=565n
+.meas tran r6_q11 FIND v(q11) AT=565n
+.meas tran r6_q12 FIND v(q12) AT=565n
+.meas tran r6_q13 FIND v(q13) AT=565n
+.meas tran r6_q14 FIND v(q14) AT=565n
+.meas tran r6_q15 FIND v(q15) AT=565n
+.meas tran r7_q0 FIND v(q0) AT=615n
+.meas tran r7_q1 FIND v(q1) AT=615n
+.meas tran r7_q2 FIND v(q2) AT=615n
+.meas tran r7_q3 FIND v(q3) AT=615n
+.meas tran r7_q4 FIND v(q4) AT=615n
+.meas tran r7_q5 FIND v(q5) AT=615n
+.meas tran r7_q6 FIND v(q6) AT=615n
+.meas tran r7_q7 FIND v(q7) AT=615n
+.meas tran r7_q8 FIND v(q8) AT=615n
+.meas tran r7_q9 FIND v(q9) AT=615n
+.meas tran r7_q10 FIND v(q10) AT=615n
+.meas tran r7_q11 FIND v(q11) AT=615n
+.meas tran r7_q12 FIND v(q12) AT=615n
+.meas tran r7_q13 FIND v(q13) AT=615n
+.meas tran r7_q14 FIND v(q14) AT=615n
+.meas tran r7_q15 FIND v(q15) AT=615n
+.meas tran toggle_read_bits_part0 param='(r6_q0 > vdd/2 ? 1 : 0) + (r6_q1 > vdd/2 ? 1 : 0) + (r6_q2 > vdd/2 ? 1 : 0) + (r6_q3 > vdd/2 ? 1 : 0) + (r6_q4 > vdd/2 ? 1 : 0) + (r6_q5 > vdd/2 ? 1 : 0) + (r6_q6 > vdd/2 ? 1 : 0) + (r6_q7 > vdd/2 ? 1 : 0) + (r6_q8 > vdd/2 ? 1 : 0) + (r6_q9 > vdd/2 ? 1 : 0) + (r6_q10 > vdd/2 ? 1 : 0) + (r6_q11 > vdd/2 ? 1 : 0) + (r6_q12 > vdd/2 ? 1 : 0) + (r6_q13 > vdd/2 ? 1 : 0) + (r6_q14 > vdd/2 ? 1 : 0) + (r6_q15 > vdd/2 ? 1 : 0)'
+.meas tran toggle_read_bits_part1 param='(r7_q0 < vdd/2 ? 1 : 0) + (r7_q1 < vdd/2 ? 1 : 0) + (r7_q2 < vdd/2 ? 1 : 0) + (r7_q3 < vdd/2 ? 1 : 0) + (r7_q4 < vdd/2 ? 1 : 0) + (r7_q5 < vdd/2 ? 1 : 0) + (r7_q6 < vdd/2 ? 1 : 0) + (r7_q7 < vdd/2 ? 1 : 0) + (r7_q8 < vdd/2 ? 1 : 0) + (r7_q9 < vdd/2 ? 1 : 0) + (r7_q10 < vdd/2 ? 1 : 0) + (r7_q11 < vdd/2 ? 1 : 0) + (r7_q12 < vdd/2 ? 1 : 0) + (r7_q13 < vdd/2 ? 1 : 0) + (r7_q14 < vdd/2 ? 1 : 0) + (r7_q15 < vdd/2 ? 1 : 0)'
+.meas tran toggle_read_bits param='toggle_read_bits_part0 + toggle_read_bits_part1'
 
 * header drop: lowest VDDP over the accesses
-.meas tran vddp_lowest MIN v(xdut.vddp) FROM=110n TO=415n
+.meas tran vddp_lowest MIN v(xdut.vddp) FROM=110n TO=615n
 .meas tran header_drop_mv param='(vdd - vddp_lowest) * 1e3'
 
 * supply energy of each read cycle after the first, rise to rise
@@ -485,9 +521,17 @@ cready ready 0 10f
 .meas tran read_energy_pj param='-(min(min(min(min(charge1, charge2), charge3), charge4), charge5)) * vdd * 1e12'
 .meas tran read_energy_mean_pj param='-(charge1 + charge2 + charge3 + charge4 + charge5) / 5 * vdd * 1e12'
 
+* The first idle cycle, whose launch changes no input, and the worse of the
+* two reads with D toggling
+.meas tran idle_charge INTEG i(vdd) FROM=410n TO=460n
+.meas tran idle_energy_pj param='-idle_charge * vdd * 1e12'
+.meas tran toggle_charge0 INTEG i(vdd) FROM=510n TO=560n
+.meas tran toggle_charge1 INTEG i(vdd) FROM=560n TO=610n
+.meas tran toggle_read_energy_pj param='-(min(toggle_charge0, toggle_charge1)) * vdd * 1e12'
+
 * asleep in reset: header off, clamps on
 .ic v(xdut.hdr_n_seq)={vdd} v(xdut.hdr_b)=0 v(xdut.hdr_n)={vdd}
 .ic v(xdut.clamp_seq)={vdd} v(xdut.clamp_b)=0 v(xdut.clamp)={vdd}
 
-.tran 1n 416n uic
+.tran 1n 616n uic
 .end

@@ -144,11 +144,13 @@ def volts(level):
     return "{vdd}" if level else "0"
 
 
-def header(title):
+def header(title, supply=None):
+    """Title, the macro's levels and its VDD: the ideal source unless `supply` gives the lines."""
     lines = [f"* {title}", "* Written by benches/macro_bench.py; edit the generator, not this file.", ""]
     lines += [f".include $ROOT/spice/{level}.spice" for level in LEVELS]
-    lines += [".include $ROOT/build/spice/awaro_seq.spice", "", "vdd vdd 0 {vdd}", ""]
-    return lines
+    lines += [".include $ROOT/build/spice/awaro_seq.spice", ""]
+    lines += supply if supply is not None else ["vdd vdd 0 {vdd}"]
+    return lines + [""]
 
 
 def macro_instance():
@@ -214,11 +216,16 @@ def cell_initial_conditions(contents):
     return lines
 
 
-def read_checks(stimulus, name="correct_bits"):
-    """Measures of Q one cycle after each read, summed into a count of correct bits."""
+def read_checks(stimulus, name="correct_bits", reads=None):
+    """Measures of Q one cycle after each read, summed into a count of correct bits.
+
+    `reads` picks some of the stimulus's reads by index; every read unless given.
+    """
     lines = ["* Q sampled 5 ns after the rise that follows each read"]
     terms = []
     for index, (cycle, _address, expected) in enumerate(stimulus.reads):
+        if reads is not None and index not in reads:
+            continue
         when = rise(cycle + 1) + LAUNCH_NS
         for bit in range(BITS):
             label = f"r{index}_q{bit}"
@@ -295,14 +302,6 @@ def supply_network():
         "vdecouple vdd decouple 0",
         ".ic v(vdd)={vdd} v(supply_series)={vdd} v(decouple)={vdd}",
     ]
-
-
-def supplied_header(title):
-    """header() with the macro's VDD pin fed through the supply network."""
-    lines = header(title)
-    ideal = lines.index("vdd vdd 0 {vdd}")
-    lines[ideal:ideal + 1] = supply_network()
-    return lines
 
 
 def ramp_measures(start_node, start_edge, start_ns, pin="vdd", vddp="xdut.vddp", clamp="xdut.clamp",
@@ -559,7 +558,8 @@ def wake():
     stimulus.idle(read_cycle + 1)
     stop = rise(read_cycle + 1) + LAUNCH_NS + 1
 
-    lines = supplied_header("Wake: SLEEP released 5 ns after a rise, a read at the next rise, every cell checked")
+    lines = header("Wake: SLEEP released 5 ns after a rise, a read at the next rise, every cell checked",
+                   supply=supply_network())
     lines += stimulus.sources() + [""] + macro_instance()
     lines += cell_initial_conditions(contents)
     lines += [""]
@@ -595,7 +595,8 @@ def wake_cancel():
     stop = rise(read_cycle + 1) + LAUNCH_NS + 1
 
     release_time = rise(release) + LAUNCH_NS
-    lines = supplied_header("Cancelled sleep: SLEEP low again after CLAMP rose, a read in the second cycle")
+    lines = header("Cancelled sleep: SLEEP low again after CLAMP rose, a read in the second cycle",
+                   supply=supply_network())
     lines += stimulus.sources() + [""] + macro_instance()
     lines += cell_initial_conditions(contents)
     lines += [""]
@@ -634,7 +635,8 @@ def wake_reset():
     stimulus.idle(first + 1)
     stop = rise(first + 1) + LAUNCH_NS + 1
 
-    lines = supplied_header("Wake from reset with SLEEP low: the clamps hold until VDDP has settled")
+    lines = header("Wake from reset with SLEEP low: the clamps hold until VDDP has settled",
+                   supply=supply_network())
     lines += stimulus.sources() + [""] + macro_instance()
     lines += cell_initial_conditions(contents)
     lines += [""]
@@ -652,6 +654,7 @@ def wake_reset():
 # ones (every RBL discharged) and one zeros, so every address line and every
 # Q toggles in each read.
 ENERGY_ADDRESSES = (0, WORDS - 1)
+IDLE_CYCLES = 2
 
 
 def energy():
@@ -662,16 +665,29 @@ def energy():
     for index in range(reads):
         address = ENERGY_ADDRESSES[index % 2]
         stimulus.read(cycle + index, address, contents[address])
-    last = cycle + reads
+
+    # Two idle cycles (CEN high), then the same two reads with every D bit
+    # toggling at their launch. The data latches are open in a read, so D
+    # reaches 16 latches and the write driver inputs.
+    idle = cycle + reads
+    stimulus.idle(idle)
+    toggled = idle + IDLE_CYCLES
+    for index, address in enumerate(ENERGY_ADDRESSES):
+        stimulus.read(toggled + index, address, contents[address])
+        data = 0xFFFF if index % 2 == 0 else 0x0000
+        stimulus.set(toggled + index - 1, **{f"d{bit}": (data >> bit) & 1 for bit in range(BITS)})
+    last = toggled + len(ENERGY_ADDRESSES)
     stimulus.idle(last)
     stop = rise(last) + LAUNCH_NS + 1
 
-    lines = header("Read energy: back-to-back reads of all-ones and all-zeros words at addresses 0 and 15")
+    lines = header("Read energy: back-to-back reads of all-ones and all-zeros words at addresses 0 and 15, "
+                   "an idle cycle and the reads again with D toggling")
     lines += stimulus.sources() + [""] + macro_instance()
     lines += cell_initial_conditions(contents)
     lines += [""]
     lines += save([f"q{bit}" for bit in range(BITS)] + ["xdut.vddp"])
-    lines += read_checks(stimulus, name="energy_read_bits")
+    lines += read_checks(stimulus, name="energy_read_bits", reads=range(reads))
+    lines += read_checks(stimulus, name="toggle_read_bits", reads=range(reads, reads + len(ENERGY_ADDRESSES)))
     lines += [
         "",
         "* header drop: lowest VDDP over the accesses",
@@ -684,13 +700,23 @@ def energy():
         start, end = rise(cycle + index), rise(cycle + index + 1)
         lines.append(f".meas tran charge{index} INTEG i(vdd) FROM={start:g}n TO={end:g}n")
         names.append(f"charge{index}")
-    worst = names[0]
-    for name in names[1:]:
-        worst = f"min({worst}, {name})"
     mean = " + ".join(names)
     lines += [
-        f".meas tran read_energy_pj param='-({worst}) * vdd * 1e12'",
+        f".meas tran read_energy_pj param='-({worst('min', names)}) * vdd * 1e12'",
         f".meas tran read_energy_mean_pj param='-({mean}) / {len(names)} * vdd * 1e12'",
+        "",
+        "* The first idle cycle, whose launch changes no input, and the worse of the",
+        "* two reads with D toggling",
+        f".meas tran idle_charge INTEG i(vdd) FROM={rise(idle):g}n TO={rise(idle + 1):g}n",
+        ".meas tran idle_energy_pj param='-idle_charge * vdd * 1e12'",
+    ]
+    toggles = []
+    for index in range(len(ENERGY_ADDRESSES)):
+        start, end = rise(toggled + index), rise(toggled + index + 1)
+        lines.append(f".meas tran toggle_charge{index} INTEG i(vdd) FROM={start:g}n TO={end:g}n")
+        toggles.append(f"toggle_charge{index}")
+    lines += [
+        f".meas tran toggle_read_energy_pj param='-({worst('min', toggles)}) * vdd * 1e12'",
         "",
         *transient(stop),
         ".end",

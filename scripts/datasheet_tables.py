@@ -9,9 +9,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "model"))
 
 from crossings import entries, limit_text, log_figures, rows  # noqa: E402
 from results_table import figure, read_values  # noqa: E402
+import simulate  # noqa: E402
 
 CONFIG = "signoff/awaro.toml"
 DATASHEET = ROOT / "doc/datasheet.md"
@@ -88,11 +90,10 @@ def spread(values, typical="tt"):
 
 
 def spice_number(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-    found = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?\w*", text.strip().lower())
-    if not found:
-        raise DatasheetError(f"not a number: {text!r}")
-    return float(found.group(1)) * scale.get(found.group(2), 1.0)
+    try:
+        return simulate.spice_number(text.strip())
+    except simulate.SimulationError as error:
+        raise DatasheetError(str(error)) from error
 
 
 def clock_rises(deck):

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Read energy of the macro, split by supply domain and input pin."""
+"""Read energy of the macro, split by supply domain and by part of each block."""
 
 import argparse
 import re
@@ -13,32 +13,101 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import macro_bench  # noqa: E402
 from crossings import head_commit, log_figures  # noqa: E402
-from sleep_breakdown import CONTROL_DOMAINS, CONTROL_PATH, TOP_DOMAINS, split_supply  # noqa: E402
+from sleep_breakdown import split_supply  # noqa: E402
 
 BENCH = "energy_breakdown"
 
-# VDDP users below the header; the header's VDD current is their sum
-VDDP_DOMAINS = [
+# Parts, as (name, label, instance patterns). Each split feeds the supply pin of
+# its parts through 0 V sources inside one subcircuit. Where every instance
+# must belong to a part, a block added later cannot drop out of the sum.
+TOP_PARTS = [
+    ("array", "Array cells", ["xarray*"]),
+    ("header", "Header (every VDDP user)", ["xheader"]),
+    ("header_driver", "Header driver", ["xhdr_*"]),
+    ("clock_buffer", "Clock buffer", ["xclk_*"]),
+    ("sequencer", "Sequencer, kit cells", ["xsequencer"]),
+    ("clock_gate_write", "PCLK0 clock gate", ["xclock_gate"]),
+    ("clock_gate_read", "PCLK_READ clock gate", ["xclock_gate_read"]),
+    ("clamp_driver", "Clamp driver", ["xclamp_*"]),
+    ("q_isolation", "Q isolation and the Q loads", ["xdata_*"]),
+    ("periphery", "Periphery VDD pins", ["xperiphery"]),
+]
+
+HEADER_PARTS = [
     ("decoder", "Row decoder", ["xdecoder"]),
     ("columns", "Precharge and sense, 16 columns", ["xarray*"]),
-    ("data_path", "Data latches, write drivers, output registers", ["xdata_*"]),
+    ("data_path", "Data path", ["xdata_*"]),
     ("control_block", "Control and address latches", ["xperiphery"]),
     ("decap", "VDDP decap", ["xdecap*"]),
 ]
 
-# Table rows: the header carries every VDDP user, the rest of VDD is the
-# array and the always-on domain.
-GROUPS = [
-    ("VDD into the header (VDDP), of which:", ["header"]),
-    ("Array cells (VDD)", ["array"]),
-    ("Sequencer, kit cells", ["sequencer"]),
-    ("Always-on clock buffer", ["clock_buffer"]),
-    ("Periphery clock gates, two", ["clock_gate"]),
-    ("Sample clock gate", ["sample_gate"]),
-    ("Release row cells", ["release_cells"]),
-    ("Q isolation and the Q loads", ["q_isolation"]),
-    ("Header and clamp drivers", ["header_driver", "clamp_driver"]),
+PERIPHERY_PARTS = [
+    ("address_latches", "Address latches", ["xaddress_latch*"]),
+    ("control", "Control block", ["xcontrol"]),
 ]
+
+CONTROL_PARTS = [
+    ("access_type", "Access type latches and enables", ["xclamp_inv", "xcen_latch", "xwen_latch",
+                                                        "xread_enable*", "xwrite_enable*"]),
+    ("release_row", "Release row", ["xdummy_*"]),
+    ("latch_clock", "Latch clock (LCLK)", ["xlclk_*"]),
+    ("data_clock", "Data latch clock (DCLK)", ["xdclk_*"]),
+    ("write_enable", "Write enable (WE)", ["xwe_*"]),
+    ("read_flag", "Read flag", ["xread_clock", "xread_flag"]),
+    ("sample_replica", "Sample replica to SCK", ["xrep_low0", "xrep_low1", "xrep_select", "xrep_pre",
+                                                  "xrep_driver*"]),
+    ("replica_loads", "Sample replica's dummy loads", ["xrep_*_load*"]),
+    ("precharge_control", "Precharge control (PRE_N)", ["xpre_*"]),
+]
+
+CONTROL_VDD_PARTS = [
+    ("sample_gate", "Sample clock gate", ["xrep_gate"]),
+    ("release_cells", "Release row cells", ["xdummy_cell*"]),
+]
+
+DECODER_PARTS = [
+    ("decoder_clamp", "Decoder CLAMP inverter", ["xclamp_inv"]),
+    ("address_predecode", "Unclocked predecoders", ["xpredecode_*", "xlow[0-9]", "xhigh[0-9]"]),
+    ("read_predecode", "Read predecode (READ_EN)", ["xread_pre*"]),
+    ("read_low", "Clocked read predecoders", ["xread_low*"]),
+    ("write_predecode", "Write predecode (WRITE_EN)", ["xwrite_pre*"]),
+    ("write_low", "Clocked write predecoders", ["xwrite_low*"]),
+    ("rwl_rows", "RWL selects and drivers", ["xread_select*", "xrwl_*"]),
+    ("rwlb_rows", "RWLB gates and drivers", ["xrwlb_*"]),
+    ("wwl_rows", "WWL selects and drivers", ["xwrite_select*", "xwwl_*"]),
+]
+
+DATA_PARTS = [
+    ("data_latches", "Data latches", ["xdata_latch*"]),
+    ("write_drivers", "Write drivers", ["xwrite_driver*"]),
+    ("output_registers", "Output registers", ["xout_reg*"]),
+]
+
+# (file, subcircuit, supply, instance paths in the deck, parts, every instance assigned)
+SPLITS = [
+    ("awaro", "awaro", "VDD", ["xdut"], TOP_PARTS, True),
+    ("awaro", "awaro", "VDDP", ["xdut"], HEADER_PARTS, False),
+    ("periphery", "periphery", "VDDP", ["xdut.xperiphery"], PERIPHERY_PARTS, True),
+    ("control", "control", "VDDP", ["xdut.xperiphery.xcontrol"], CONTROL_PARTS, True),
+    ("control", "control", "VDD", ["xdut.xperiphery.xcontrol"], CONTROL_VDD_PARTS, True),
+    ("row_decoder", "row_decoder", "VDDP", ["xdut.xdecoder"], DECODER_PARTS, True),
+    ("data_path", "data_path", "VDDP", ["xdut.xdata_low", "xdut.xdata_high"], DATA_PARTS, True),
+]
+
+# Parts whose charge is split again below them, so they are left out of the ranking
+AGGREGATES = {"header", "periphery", "decoder", "data_path", "control_block", "control"}
+
+
+def parts():
+    """Every part once, as (name, label, sources)."""
+    found = []
+    for _file, _subckt, _supply, paths, split, _every in SPLITS:
+        for name, label, _patterns in split:
+            found.append((name, label, [f"v.{path}.v{name}" for path in paths]))
+    names = [name for name, _label, _sources in found]
+    if len(set(names)) != len(names):
+        raise SystemExit("two parts share a name")
+    return found
 
 
 def windows(lines):
@@ -63,37 +132,39 @@ def pins(lines):
 
 
 def deck(folder):
-    """The energy deck with a measure for each domain and each pin, per read."""
+    """The energy deck with a measure for each part and each pin, per read."""
     lines = macro_bench.energy()
     cycles = windows(lines)
     start, stop = cycles[0][0], cycles[-1][1]
     reads = len(cycles)
     lines[:2] = [
-        "* Read energy by domain",
+        "* Read energy by part",
         "* Written by scripts/energy_breakdown.py from the energy deck of benches/macro_bench.py.",
     ]
-    for level in ("awaro", "control"):
+    for level in sorted({file for file, *_rest in SPLITS}):
         old = f".include $ROOT/spice/{level}.spice"
         if old not in lines:
             raise SystemExit(f"the energy deck has no line '{old}'")
         lines[lines.index(old)] = f".include $ROOT/{folder}/{level}.spice"
     end = lines.index(".end")
 
-    sources = [(name, f"v.xdut.v{name}") for name, _label, _patterns in TOP_DOMAINS + VDDP_DOMAINS]
-    sources += [(name, f"v.{CONTROL_PATH}.v{name}") for name, _label, _patterns in CONTROL_DOMAINS]
-    added = ["", f"* energy of each domain and pin per read, mean of {reads} reads, in pJ"]
-    added.append(".save i(vdd) " + " ".join(f"i({source})" for _name, source in sources))
+    every = parts()
+    added = ["", f"* energy of each part and pin per read, mean of {reads} reads, in pJ"]
+    added.append(".save i(vdd) " + " ".join(f"i({source})" for _name, _label, sources in every
+                                            for source in sources))
     added.append(".meas tran total_charge INTEG i(vdd) " f"FROM={start:g}n TO={stop:g}n")
     added.append(f".meas tran total_pj param='-total_charge / {reads} * vdd * 1e12'")
-    for name, source in sources:
-        added.append(f".meas tran {name}_charge INTEG i({source}) FROM={start:g}n TO={stop:g}n")
+    worst = macro_bench.worst("min", [f"charge{index + 1}" for index in range(reads)])
+    for name, _label, sources in every:
+        current = " + ".join(f"i({source})" for source in sources)
+        added.append(f"b{name}_current {name}_current 0 V={current}")
+        added.append(f".meas tran {name}_charge INTEG v({name}_current) FROM={start:g}n TO={stop:g}n")
         added.append(f".meas tran {name}_pj param='{name}_charge / {reads} * vdd * 1e12'")
 
-    # each domain in the worst read, the one the bench's figure takes
-    worst = macro_bench.worst("min", [f"charge{index + 1}" for index in range(reads)])
-    for name, source in sources:
+        # the same part in the worst read, the one the bench's figure takes
         for index, (first, last) in enumerate(cycles):
-            added.append(f".meas tran {name}_charge{index + 1} INTEG i({source}) FROM={first:g}n TO={last:g}n")
+            added.append(f".meas tran {name}_charge{index + 1} INTEG v({name}_current) "
+                         f"FROM={first:g}n TO={last:g}n")
         terms = [f"({worst} == charge{index + 1} ? {name}_charge{index + 1} : 0)" for index in range(reads)]
         added.append(f".meas tran {name}_worst_pj param='({' + '.join(terms)}) * vdd * 1e12'")
     for pin in pins(lines):
@@ -103,15 +174,21 @@ def deck(folder):
     return lines[:end] + added + lines[end:]
 
 
+def split_levels():
+    """The levels of the macro with every split applied, by file name."""
+    texts = {}
+    for file, subckt, supply, _paths, split, every in SPLITS:
+        text = texts.get(file) or (ROOT / "spice" / f"{file}.spice").read_text()
+        texts[file] = split_supply(text, subckt, split, every, supply=supply)
+    return texts
+
+
 def write_case(out):
     folder = out / "deck"
     folder.mkdir(parents=True, exist_ok=True)
     relative = folder.relative_to(ROOT)
-    awaro = (ROOT / "spice/awaro.spice").read_text()
-    control = (ROOT / "spice/control.spice").read_text()
-    awaro = split_supply(awaro, "awaro", TOP_DOMAINS, True)
-    (folder / "awaro.spice").write_text(split_supply(awaro, "awaro", VDDP_DOMAINS, False, supply="VDDP"))
-    (folder / "control.spice").write_text(split_supply(control, "control", CONTROL_DOMAINS, False))
+    for file, text in split_levels().items():
+        (folder / f"{file}.spice").write_text(text)
     (folder / f"{BENCH}.sp").write_text("\n".join(deck(relative)) + "\n")
 
     # The sign-off configuration is included whole, so the run sees the same
@@ -137,8 +214,8 @@ def run(folder, corner):
 
 def figures(run_log):
     values = log_figures(run_log)
-    domains = [name for name, _label, _patterns in TOP_DOMAINS + VDDP_DOMAINS + CONTROL_DOMAINS]
-    needed = [f"{name}_pj" for name in domains] + [f"{name}_worst_pj" for name in domains]
+    names = [name for name, _label, _sources in parts()]
+    needed = [f"{name}_pj" for name in names] + [f"{name}_worst_pj" for name in names]
     needed += ["total_pj", "read_energy_pj", "energy_read_bits"]
     missing = [name for name in needed if name not in values]
     if not any(name.startswith("pin_") and name.endswith("_pj") for name in values):
@@ -148,44 +225,71 @@ def figures(run_log):
     return values
 
 
-def rows(values, suffix="pj"):
-    """(label, pJ per read) for each group, the pins, the rest and the total.
+def total(values, suffix):
+    return values["total_pj"] if suffix == "pj" else values["read_energy_pj"]
 
-    `suffix` picks the mean read ("pj") or the worst read ("worst_pj").
+
+def ranking(values, suffix="worst_pj"):
+    """(label, pJ) of every part that is not split further, largest first, then
+    what no part takes and the total.
+
+    `suffix` picks the worst read ("worst_pj") or the mean read ("pj").
     """
+    labels = {name: label for name, label, _sources in parts()}
+    leaves = [(labels[name], values[f"{name}_{suffix}"]) for name in labels if name not in AGGREGATES]
+
+    # The periphery's VDD pins outside the two named parts
+    inner = sum(values[f"{name}_{suffix}"] for name, _label, _patterns in CONTROL_VDD_PARTS)
+    leaves.append(("Other periphery VDD pins", values[f"periphery_{suffix}"] - inner))
+    leaves.sort(key=lambda row: -row[1])
+
+    assigned = sum(values[f"{name}_{suffix}"] for name, _label, _patterns in TOP_PARTS)
+    return leaves + [("Not assigned", total(values, suffix) - assigned), ("Total from VDD", total(values, suffix))]
+
+
+def domains(values, suffix="pj"):
+    """(label, pJ) of the supply domains, with the header's users below it."""
     table = []
-    for label, names in GROUPS:
-        table.append((label, sum(values[f"{name}_{suffix}"] for name in names)))
-        if names == ["header"]:
-            users = [(f"    {label}", values[f"{name}_{suffix}"]) for name, label, _patterns in VDDP_DOMAINS]
-            table += users
-    # The periphery's VDD pins are the sample clock gate and the release row
-    periphery = values[f"periphery_{suffix}"] - values[f"sample_gate_{suffix}"] - values[f"release_cells_{suffix}"]
-    table.append(("Other periphery VDD pins", periphery))
-    domains = sum(values[f"{name}_{suffix}"] for name, _label, _patterns in TOP_DOMAINS)
-    total = values["total_pj"] if suffix == "pj" else values["read_energy_pj"]
-    table.append(("Not assigned", total - domains))
-    table.append(("Total from VDD", total))
+    for name, label, _patterns in TOP_PARTS:
+        table.append((label, values[f"{name}_{suffix}"]))
+        if name == "header":
+            table += [(f"    {inner}", values[f"{part}_{suffix}"]) for part, inner, _patterns in HEADER_PARTS]
+    assigned = sum(values[f"{name}_{suffix}"] for name, _label, _patterns in TOP_PARTS)
+    table.append(("Not assigned", total(values, suffix) - assigned))
+    table.append(("Total from VDD", total(values, suffix)))
     if suffix == "pj":
-        pins = sum(value for name, value in values.items()
-                   if name.startswith("pin_") and name.endswith("_pj"))
-        table.append(("Input pins' sources", pins))
+        pins_total = sum(value for name, value in values.items() if name.startswith("pin_") and name.endswith("_pj"))
+        table.append(("Input pins' sources", pins_total))
     return table
 
 
+def largest(values, count=3):
+    """The `count` largest parts of the worst read."""
+    return [row for row in ranking(values) if row[0] not in ("Not assigned", "Total from VDD")][:count]
+
+
+def table(title, header, rows):
+    width = max(len(label) for label, *_cells in rows + [(header[0],)])
+    rule = f"{'=' * width}" + "".join(f"  {'=' * 10}" for _cell in header[1:])
+    lines = [title, "", rule, f"{header[0]:<{width}}" + "".join(f"  {cell:>10}" for cell in header[1:]), rule]
+    for label, *cells in rows:
+        lines.append(f"{label:<{width}}" + "".join(f"  {cell:>10}" for cell in cells))
+    return lines + [rule]
+
+
 def summary(values, corner, commit):
-    mean = rows(values)
-    worst = dict(rows(values, "worst_pj"))
-    width = max(len(label) for label, _energy in mean + [("Domain", 0)])
-    rule = f"{'=' * width}  {'=' * 9}  {'=' * 10}"
-    lines = [f"Read energy by domain, {BENCH} at {corner}, commit {commit} (schematic, read columns extracted)",
-             "", rule, f"{'Domain':<{width}}  {'Mean read':>9}  {'Worst read':>10}", rule]
-    for label, energy in mean:
-        other = f"{worst[label]:7.3f} pJ" if label in worst else ""
-        lines.append(f"{label:<{width}}  {energy:6.3f} pJ  {other:>10}")
-    lines.append(rule)
-    lines += ["", f"Worst read from VDD (read_energy_pj): {values['read_energy_pj']:.3f} pJ; "
-                  f"words read correctly: {values['energy_read_bits']:.0f} bits."]
+    worst = dict(domains(values, "worst_pj"))
+    rows = [(label, f"{energy:.3f} pJ", f"{worst[label]:.3f} pJ" if label in worst else "")
+            for label, energy in domains(values)]
+    where = f"{BENCH} at {corner}, commit {commit} (schematic, read columns extracted)"
+    lines = table(f"Read energy by domain, {where}", ["Domain", "Mean read", "Worst read"], rows)
+    mean = dict(ranking(values, "pj"))
+    rows = [(label, f"{energy:.3f} pJ", f"{mean[label]:.3f} pJ") for label, energy in ranking(values)]
+    lines += [""] + table(f"Parts ranked by their share of the worst read, {where}",
+                          ["Part", "Worst read", "Mean read"], rows)
+    three = ", ".join(f"{label} {energy:.3f} pJ" for label, energy in largest(values))
+    lines += ["", f"Worst read from VDD (read_energy_pj): {values['read_energy_pj']:.3f} pJ at {corner}; "
+                  f"largest parts: {three}; words read correctly: {values['energy_read_bits']:.0f} bits."]
     return "\n".join(lines) + "\n"
 
 

@@ -27,8 +27,48 @@ def test_address_pins_toggle_in_every_read():
     lines, _cycles = reads()
     for bit in range(4):
         source = next(line for line in lines if line.startswith(f"va{bit} "))
-        # six reads from address 0: five changes, two points each, plus the start
-        assert source.count("n ") == 10
+        # reads of 0, 15, 0, 15, 0, 15, two idle cycles, then 0 and 15: seven
+        # changes, two points each, plus the start
+        assert source.count("n ") == 14
+
+
+def launches(lines, pin):
+    """Times (ns) at which a pin's source starts to change."""
+    source = next(line for line in lines if line.startswith(f"v{pin} "))
+    points = source.split("PWL(")[1].rstrip(")").split()
+    return [float(points[index].rstrip("n")) for index in range(2, len(points), 4)]
+
+
+def window(lines, name):
+    line = next(line for line in lines if line.startswith(f".meas tran {name} INTEG"))
+    start, stop = (float(word.split("=")[1].rstrip("n")) for word in line.split()[-2:])
+    return start, stop
+
+
+def test_idle_window_has_no_input_change():
+    lines = macro_bench.energy()
+    start, stop = window(lines, "idle_charge")
+    assert stop - start == macro_bench.PERIOD_NS
+    for pin in ["cen", "wen", "a0", "a3", "d0", "d15"]:
+        assert not any(start < when < stop for when in launches(lines, pin)), pin
+    # CEN is high over the whole window
+    cen = launches(lines, "cen")
+    assert any(when < start for when in cen)
+
+
+def test_every_d_bit_toggles_into_the_toggled_reads():
+    lines = macro_bench.energy()
+    first, _stop = window(lines, "toggle_charge0")
+    for bit in range(macro_bench.BITS):
+        # D changes at the launch of the two reads, and nowhere else
+        assert launches(lines, f"d{bit}") == [first - 50 + 4.5, first + 4.5]
+
+
+def test_toggled_reads_have_their_own_count():
+    lines = macro_bench.energy()
+    count = next(line for line in lines if line.startswith(".meas tran toggle_read_bits param="))
+    assert "part1" in count and "part2" not in count
+    assert any(line.startswith(".meas tran toggle_read_energy_pj") and "toggle_charge1" in line for line in lines)
 
 
 def test_read_count_matches_its_row():

@@ -31,73 +31,102 @@ def test_pins_are_every_input_source():
         energy_breakdown.pins(["va0 a0_source 0 PWL(0 0)"])
 
 
-def test_deck_measures_each_domain_and_pin_per_read():
+def test_deck_measures_each_part_and_pin_per_read():
     lines = energy_breakdown.deck(Path("build/case"))
-    assert ".include $ROOT/build/case/awaro.spice" in lines
-    assert ".include $ROOT/spice/awaro.spice" not in lines
+    for level in ("awaro", "control", "periphery", "row_decoder", "data_path"):
+        assert f".include $ROOT/build/case/{level}.spice" in lines
+        assert f".include $ROOT/spice/{level}.spice" not in lines
     assert lines[-1] == ".end"
-    assert ".meas tran header_charge INTEG i(v.xdut.vheader) FROM=160n TO=410n" in lines
+    assert "bheader_current header_current 0 V=i(v.xdut.vheader)" in lines
+    assert ".meas tran header_charge INTEG v(header_current) FROM=160n TO=410n" in lines
     assert ".meas tran header_pj param='header_charge / 5 * vdd * 1e12'" in lines
     assert ".meas tran total_pj param='-total_charge / 5 * vdd * 1e12'" in lines
     assert (".meas tran pin_a0_energy INTEG par('-v(a0_source) * i(va0)') FROM=160n TO=410n") in lines
-    assert any(line.startswith(".meas tran read_energy_pj") for line in lines)
     assert lines.index(".meas tran total_pj param='-total_charge / 5 * vdd * 1e12'") < lines.index(".end")
 
 
-def test_groups_cover_every_domain_once():
-    grouped = [name for _label, names in energy_breakdown.GROUPS for name in names]
-    domains = [name for name, _label, _patterns in energy_breakdown.TOP_DOMAINS + energy_breakdown.CONTROL_DOMAINS]
-    assert sorted(grouped + ["periphery"]) == sorted(domains)
+def test_both_data_path_halves_add_up():
+    lines = energy_breakdown.deck(Path("build/case"))
+    assert ("boutput_registers_current output_registers_current 0 "
+            "V=i(v.xdut.xdata_low.voutput_registers) + i(v.xdut.xdata_high.voutput_registers)") in lines
 
 
-def test_vddp_users_are_split_below_the_header():
-    text = (ROOT / "spice/awaro.spice").read_text()
-    top = energy_breakdown.split_supply(text, "awaro", energy_breakdown.TOP_DOMAINS, True)
-    both = energy_breakdown.split_supply(top, "awaro", energy_breakdown.VDDP_DOMAINS, False, supply="VDDP")
-    lines = both.splitlines()
+def test_every_part_once_and_aggregates_are_parts():
+    names = [name for name, _label, _sources in energy_breakdown.parts()]
+    assert len(names) == len(set(names))
+    assert energy_breakdown.AGGREGATES <= set(names)
+
+
+def test_split_levels_assign_every_supply_pin():
+    texts = energy_breakdown.split_levels()
+    lines = texts["awaro"].splitlines()
     assert "xheader vdd_header VDDP HDR_N header" in lines
     assert "xdecap0 vddp_decap VSS decap" in lines
     users = [line.split()[0] for line in lines if line[:1] == "x" and " VDDP " in f"{line} "]
     assert users == ["xheader"]
+    for level in ("control", "row_decoder", "data_path", "periphery"):
+        inside = [line for line in texts[level].splitlines() if line[:1] == "x"]
+        assert not any(" VDDP " in f" {line} " for line in inside), level
+
+
+def test_an_unassigned_instance_fails(monkeypatch):
+    text = (ROOT / "spice/row_decoder.spice").read_text()
+    extra = text.replace(".ends", "xstray a b VDDP VSS inv_1\n.ends")
+    monkeypatch.setattr(energy_breakdown.Path, "read_text",
+                        lambda self, *args, **kwargs: extra if self.name == "row_decoder.spice"
+                        else Path.open(self).read())
+    with pytest.raises(SystemExit, match="xstray"):
+        energy_breakdown.split_levels()
 
 
 def known_values():
-    names = [name for name, _label, _patterns in energy_breakdown.TOP_DOMAINS + energy_breakdown.VDDP_DOMAINS
-             + energy_breakdown.CONTROL_DOMAINS]
+    names = [name for name, _label, _sources in energy_breakdown.parts()]
     values = {f"{name}_pj": 0.0 for name in names}
     values.update({f"{name}_worst_pj": 0.0 for name in names})
     values.update(header_pj=1.2, array_pj=0.1, sequencer_pj=0.2, periphery_pj=0.3, sample_gate_pj=0.1,
-                  release_cells_pj=0.05, header_driver_pj=0.01, clamp_driver_pj=0.02, decoder_pj=0.4,
-                  columns_pj=0.8, total_pj=1.83, read_energy_pj=2.5, energy_read_bits=96, pin_a0_pj=0.02,
-                  pin_clk_pj=0.03, header_worst_pj=1.7, columns_worst_pj=1.3, sequencer_worst_pj=0.2)
+                  release_cells_pj=0.05, total_pj=1.83, read_energy_pj=2.5, energy_read_bits=96,
+                  pin_a0_pj=0.02, pin_clk_pj=0.03, columns_pj=0.7, release_row_pj=0.4,
+                  header_worst_pj=1.7, columns_worst_pj=1.3, release_row_worst_pj=0.2,
+                  sequencer_worst_pj=0.25, output_registers_worst_pj=0.11)
     return values
 
 
-def test_rows_known_answer():
-    table = dict(energy_breakdown.rows(known_values()))
-    assert table["VDD into the header (VDDP), of which:"] == pytest.approx(1.2)
-    assert table["    Row decoder"] == pytest.approx(0.4)
-    assert table["Other periphery VDD pins"] == pytest.approx(0.15)
-    assert table["Header and clamp drivers"] == pytest.approx(0.03)
-    assert table["Input pins' sources"] == pytest.approx(0.05)
-    assert table["Total from VDD"] == pytest.approx(1.83)
-    assert table["Not assigned"] == pytest.approx(1.83 - 1.2 - 0.1 - 0.2 - 0.3 - 0.03)
+def test_ranking_known_answer():
+    table = energy_breakdown.ranking(known_values(), "pj")
+    labels = [label for label, _energy in table]
+    assert labels[:3] == ["Precharge and sense, 16 columns", "Release row", "Sequencer, kit cells"]
+    rows = dict(table)
+    assert rows["Other periphery VDD pins"] == pytest.approx(0.15)
+    assert rows["Total from VDD"] == pytest.approx(1.83)
+    assert rows["Not assigned"] == pytest.approx(1.83 - 1.2 - 0.1 - 0.2 - 0.3)
+    assert "Header (every VDDP user)" not in rows
 
 
-def test_worst_rows_take_the_worst_read():
-    table = dict(energy_breakdown.rows(known_values(), "worst_pj"))
-    assert table["    Precharge and sense, 16 columns"] == pytest.approx(1.3)
-    assert table["Total from VDD"] == pytest.approx(2.5)
-    assert table["Not assigned"] == pytest.approx(2.5 - 1.7 - 0.2)
-    assert "Input pins' sources" not in table
+def test_worst_ranking_takes_the_worst_read():
+    table = energy_breakdown.ranking(known_values())
+    assert [label for label, _energy in table[:4]] == [
+        "Precharge and sense, 16 columns", "Sequencer, kit cells", "Release row", "Output registers"]
+    rows = dict(table)
+    assert rows["Total from VDD"] == pytest.approx(2.5)
+    assert rows["Not assigned"] == pytest.approx(2.5 - 1.7 - 0.25)
 
 
-def test_summary_columns():
+def test_domains_known_answer():
+    rows = dict(energy_breakdown.domains(known_values()))
+    assert rows["Header (every VDDP user)"] == pytest.approx(1.2)
+    assert rows["    Precharge and sense, 16 columns"] == pytest.approx(0.7)
+    assert rows["Input pins' sources"] == pytest.approx(0.05)
+    assert "Input pins' sources" not in dict(energy_breakdown.domains(known_values(), "worst_pj"))
+
+
+def test_summary_names_the_three_largest():
     text = energy_breakdown.summary(known_values(), "tt", "abc")
     rows = {cells[0]: cells[1:] for cells in (re.split(r"\s{2,}", line.strip()) for line in text.splitlines())}
-    assert rows["VDD into the header (VDDP), of which:"] == ["1.200 pJ", "1.700 pJ"]
-    assert rows["Input pins' sources"] == ["0.050 pJ"]
-    assert "2.500 pJ" in text and "96 bits" in text
+    assert rows["Header (every VDDP user)"] == ["1.200 pJ", "1.700 pJ"]
+    assert rows["Release row"] == ["0.200 pJ", "0.400 pJ"]
+    assert ("largest parts: Precharge and sense, 16 columns 1.300 pJ, Sequencer, kit cells 0.250 pJ, "
+            "Release row 0.200 pJ") in text
+    assert "2.500 pJ at tt" in text and "96 bits" in text and "commit abc" in text
 
 
 def test_figures_missing_fail(tmp_path):
@@ -105,7 +134,7 @@ def test_figures_missing_fail(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
     assert energy_breakdown.figures(log)["header_pj"] == 1.2
-    for missing in ("total_pj", "columns_worst_pj"):
+    for missing in ("total_pj", "columns_worst_pj", "read_flag_pj"):
         log.write_text("".join(f"{name} = {value}\n" for name, value in values.items() if name != missing))
         with pytest.raises(SystemExit):
             energy_breakdown.figures(log)

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import macro_bench  # noqa: E402
+from measure_deck import run_measure_deck  # noqa: E402
 
 
 def test_clock_edges():
@@ -104,14 +105,7 @@ def test_score_counts_matching_bits():
 # Timing measures, run on PWL signals with known edges
 
 def run_measures(tmp_path, sources, lines, stop=40):
-    deck = ["* measure test", ".param vdd=1", *sources, *lines, f".tran 0.01n {stop}n", ".end"]
-    path = tmp_path / "measure.sp"
-    path.write_text("\n".join(deck) + "\n")
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=60)
-    values = {}
-    for match in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.MULTILINE):
-        values[match.group(1).lower()] = float(match.group(2))
-    return values
+    return run_measure_deck(tmp_path, [*sources, *lines], stop)
 
 
 def step(node, start, first=0, second=1):

@@ -1,7 +1,6 @@
 """Tests of the sleep deck: clock holds, parked inputs and the current measures."""
 
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import macro_bench  # noqa: E402
+from measure_deck import run_measure_deck  # noqa: E402
 from macro_bench import fall, rise  # noqa: E402
 
 
@@ -98,14 +98,7 @@ def test_stopped_case_without_every_cell_fails():
 # Measures run on sources with known currents and voltages
 
 def run_deck(tmp_path, body, stop):
-    deck = ["* measure test", ".param vdd=1", *body, f".tran 1n {stop}n", ".end"]
-    path = tmp_path / "measure.sp"
-    path.write_text("\n".join(deck) + "\n")
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=60)
-    values = {}
-    for match in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.MULTILINE):
-        values[match.group(1).lower()] = float(match.group(2))
-    return values
+    return run_measure_deck(tmp_path, body, stop, step=1)
 
 
 CURRENT_SOURCES = [

@@ -1,7 +1,5 @@
 """Tests of the wake benches' supply network and their ramp figures."""
 
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,17 +9,11 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import macro_bench  # noqa: E402
+from measure_deck import run_measure_deck  # noqa: E402
 
 
 def run_deck(tmp_path, lines, stop=40, step=0.01):
-    deck = ["* wake measure test", ".param vdd=1", *lines, f".tran {step}n {stop}n uic", ".end"]
-    path = tmp_path / "ramp.sp"
-    path.write_text("\n".join(deck) + "\n")
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=60)
-    values = {}
-    for match in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.MULTILINE):
-        values[match.group(1).lower()] = float(match.group(2))
-    return values
+    return run_measure_deck(tmp_path, lines, stop, step=step, uic=True, name="ramp")
 
 
 def pulse(name, node, start, level, width=1):
