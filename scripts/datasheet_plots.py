@@ -39,11 +39,23 @@ LARGEST_PNG = 100_000
 plt.rcParams.update({"font.size": 8, "axes.titlesize": 8, "figure.dpi": 100})
 
 
-def own_run_text(command):
-    commit = head_commit() or "unknown"
+def tree_commit():
+    """The commit that the plots' own runs simulate, taken before any plot is written.
+
+    Plots are made from a committed tree only, so that their run can be checked out again.
+    """
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
-    return f"{command}, {date.today():%Y-%m-%d}, commit {commit}{' with local changes' if dirty else ''}"
+    if dirty:
+        raise DatasheetError("the tree has uncommitted changes; commit them before making the plots")
+    commit = head_commit()
+    if not commit:
+        raise DatasheetError("no commit found")
+    return commit
+
+
+def own_run_text(command, commit):
+    return f"{command}, {date.today():%Y-%m-%d}, commit {commit}"
 
 
 def run(command, log, cwd=ROOT, environment=None):
@@ -137,7 +149,7 @@ def wake_run(work):
     return waveforms(out, deck, WAKE_NODES), log_figures(deck / "run.log"), command
 
 
-def plot_column(runs, folder, run_text, out):
+def plot_column(runs, folder, run_text, commit, out):
     """RBL of both reads, with the static trip of the sense stage that column_read printed at that corner."""
     supplies = {corner["name"]: corner["vdd"] for corner in entries(COLUMN_CONFIG, "corner")}
     figure, axes = plt.subplots(1, len(runs), figsize=(7.5, 3.8), sharey=True)
@@ -172,13 +184,13 @@ def plot_column(runs, folder, run_text, out):
     handles, labels = np.atleast_1d(axes)[0].get_legend_handles_labels()
     figure.legend(handles, labels, loc="lower center", ncol=4, fontsize=7)
     command = f"signoff sim {COLUMN_CONFIG} column_alone --corner " + " and ".join(runs)
-    figure.suptitle("Read bitline, extracted column:\n" + own_run_text(command)
+    figure.suptitle("Read bitline, extracted column:\n" + own_run_text(command, commit)
                     + f"\nsense trip from column_read in {run_text}", fontsize=7)
     figure.tight_layout(rect=(0, 0.08, 1, 1))
     save(figure, out / "rbl_read.png", layout=False)
 
 
-def plot_wake(waves, figures, command, out):
+def plot_wake(waves, figures, command, commit, out):
     labels = [("v(clk)", "CLK"), ("v(sleep)", "SLEEP"), ("v(xdut.hdr_n)", "HDR_N"), ("v(xdut.vddp)", "VDDP"),
               ("v(xdut.clamp)", "CLAMP"), ("v(ready)", "READY"), ("v(q0)", "Q[0]")]
     for name in ("release", "last_q", "wake_ns"):
@@ -200,7 +212,7 @@ def plot_wake(waves, figures, command, out):
                      ((release + last_q) / 2, 0.5), ha="center", va="center", fontsize=7)
     axes[-1].set_xlabel("time (ns)")
     figure.suptitle(f"Wake-up at {WAKE_CORNER}, schematic macro with extracted read columns:\n"
-                    + own_run_text(command), fontsize=7)
+                    + own_run_text(command, commit), fontsize=7)
     save(figure, out / "wake.png")
 
 
@@ -293,6 +305,7 @@ def main():
     start = time.monotonic()
 
     try:
+        commit = tree_commit()
         folder = run_folder(args.run)
         sweep = None if args.no_model else read_sweep(args.sweep)
         args.out.mkdir(parents=True, exist_ok=True)
@@ -307,8 +320,8 @@ def main():
             if sweep:
                 plot_separation(*sweep, args.out)
                 plot_bit_errors(*sweep, args.out)
-            plot_column(columns.result(), folder, args.run_text, args.out)
-            plot_wake(*wake.result(), args.out)
+            plot_column(columns.result(), folder, args.run_text, commit, args.out)
+            plot_wake(*wake.result(), commit, args.out)
         if args.no_model:
             print("skipped: separation against supply and temperature, bit-error rate (model plots, --no-model)")
     except (DatasheetError, OSError, ValueError, KeyError, StopIteration) as error:

@@ -244,8 +244,15 @@ def characteristics(folder, config=CONFIG, model=True):
         "mV", row_limit(config, "wake_supply_dip"), wake)
     add("VDDP at the CLAMP fall, share of VDD", bench_figures(folder, "wake", "vddp_release_pct", corner_names),
         "%", row_limit(config, "wake_vddp_settled"), wake, bounded="min")
+    energy = source(folder, "energy")
     add("Read energy, worst read of a 16-bit word", bench_figures(folder, "energy", "read_energy_pj", corner_names),
-        "pJ", row_limit(config, "read_energy"), source(folder, "energy"))
+        "pJ", row_limit(config, "read_energy"), energy)
+    add("Read energy, mean of reads of ones and zeros", bench_figures(folder, "energy", "read_energy_mean_pj",
+                                                                      corner_names), "pJ", "none", energy)
+    add("Read energy, worst read with every D bit toggling",
+        bench_figures(folder, "energy", "toggle_read_energy_pj", corner_names), "pJ", "none", energy)
+    add("Idle cycle energy, CEN high, inputs steady", bench_figures(folder, "energy", "idle_energy_pj", corner_names),
+        "pJ", "none", energy)
 
     if model:
         figures = model_figures(folder, corner_names)

@@ -30,8 +30,10 @@ LOGS = {
                      "vdd_dip_mv": 7.7, "vddp_release_pct": 99.99},
     ("wake", "ss_cold"): {"wake_ns": 71.0, "release": 115.0e-9, "last_q": 186.0e-9, "peak_supply_ma": 0.73,
                           "vdd_dip_mv": 1.0, "vddp_release_pct": 99.7},
-    ("energy", "tt"): {"read_energy_pj": 1.8},
-    ("energy", "ff_hot"): {"read_energy_pj": 2.3},
+    ("energy", "tt"): {"read_energy_pj": 1.8, "read_energy_mean_pj": 1.3, "toggle_read_energy_pj": 1.9,
+                       "idle_energy_pj": 0.2},
+    ("energy", "ff_hot"): {"read_energy_pj": 2.3, "read_energy_mean_pj": 1.7, "toggle_read_energy_pj": 2.4,
+                           "idle_energy_pj": 0.25},
 }
 
 
@@ -89,8 +91,11 @@ def test_characteristics_known_answer(tmp_path):
     assert sleep[1:4] == ["", "", "1.25"]
     assert sleep[5] == "ff_hot only"
 
-    energy = table_row(table, "Read energy")
+    energy = table_row(table, "Read energy, worst read of")
     assert energy[1:4] == ["1.8", "1.8", "2.3"]
+    assert table_row(table, "Read energy, mean")[1:4] == ["1.3", "1.3", "1.7"]
+    assert table_row(table, "Read energy, worst read with every D")[1:4] == ["1.9", "1.9", "2.4"]
+    assert table_row(table, "Idle cycle energy")[1:4] == ["0.2", "0.2", "0.25"]
     assert table_row(table, "Bit-error rate")[5] == "not in this run"
 
 
