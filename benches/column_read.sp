@@ -12,8 +12,12 @@ vclk clk_source 0 PULSE(0 {vdd} 9.5n 1n 1n 14n 50n)
 rclk clk_source clk 1k
 xclk_in clk clk_b vdd 0 inv_4
 xclk_buf clk_b clk_i vdd 0 inv_1
-xclock_gate clk vdd pclk0 vdd 0 clock_gate
+xclock_gate clk write_clock_en pclk0 vdd 0 clock_gate
 xclock_gate_read clk vdd pclk_read vdd 0 clock_gate
+
+* PCLK0 in write cycles only, as in the macro
+xwrite_clock_gate vdd write_en vdd write_clock_en_b vdd 0 nand3
+xwrite_clock_inv write_clock_en_b write_clock_en vdd 0 inv_1
 
 * a read of row 7 in every cycle
 vcen cen_source 0 0

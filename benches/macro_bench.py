@@ -214,11 +214,16 @@ def cell_initial_conditions(contents):
     return lines
 
 
-def read_checks(stimulus, name="correct_bits"):
-    """Measures of Q one cycle after each read, summed into a count of correct bits."""
+def read_checks(stimulus, name="correct_bits", reads=None):
+    """Measures of Q one cycle after each read, summed into a count of correct bits.
+
+    `reads` picks some of the stimulus' reads by index; all are taken by default.
+    """
     lines = ["* Q sampled 5 ns after the rise that follows each read"]
     terms = []
-    for index, (cycle, _address, expected) in enumerate(stimulus.reads):
+    picked = range(len(stimulus.reads)) if reads is None else reads
+    for index in picked:
+        cycle, _address, expected = stimulus.reads[index]
         when = rise(cycle + 1) + LAUNCH_NS
         for bit in range(BITS):
             label = f"r{index}_q{bit}"
@@ -753,8 +758,12 @@ def column_read():
         "rclk clk_source clk 1k",
         "xclk_in clk clk_b vdd 0 inv_4",
         "xclk_buf clk_b clk_i vdd 0 inv_1",
-        "xclock_gate clk vdd pclk0 vdd 0 clock_gate",
+        "xclock_gate clk write_clock_en pclk0 vdd 0 clock_gate",
         "xclock_gate_read clk vdd pclk_read vdd 0 clock_gate",
+        "",
+        "* PCLK0 in write cycles only, as in the macro",
+        "xwrite_clock_gate vdd write_en vdd write_clock_en_b vdd 0 nand3",
+        "xwrite_clock_inv write_clock_en_b write_clock_en vdd 0 inv_1",
         "",
         f"* a read of row {COLUMN_ROW} in every cycle",
     ]
@@ -896,67 +905,161 @@ def below(node, share):
     return f"v({node}) < {share:g} * {{vdd}}"
 
 
+# Access sequence of the timing bench: (kind, address, data). Each access is
+# named by its kind and the kind before it, so every transition between reads,
+# writes and idle cycles appears at least once. Every word read holds a 1 in
+# bit 0 and, but for the ones, a 0 in bit 1, which the overlap figures watch.
+TIMING_SEQUENCE = [
+    ("write", 3, 0xFFFF),
+    ("read", 3, None),
+    ("read", 0, None),
+    ("write", 9, 0x5555),
+    ("idle", None, None),
+    ("read", 9, None),
+    ("idle", None, None),
+    ("write", 11, 0x5555),
+    ("read", 11, None),
+]
+
+def timing_accesses(stimulus, first, contents):
+    """Issues TIMING_SEQUENCE from `first` on.
+
+    Returns (cycle, kind, address, transition, word) for each access, where
+    word is the data written or the word expected from a read.
+    """
+    words = list(contents)
+    previous = "reset"
+    accesses = []
+    for offset, (kind, address, data) in enumerate(TIMING_SEQUENCE):
+        cycle = first + offset
+        word = None
+        if kind == "write":
+            stimulus.access(cycle, address, data)
+            words[address] = word = data
+        elif kind == "read":
+            word = words[address]
+            stimulus.read(cycle, address, word)
+        else:
+            stimulus.idle(cycle)
+        accesses.append((cycle, kind, address, f"{kind}_after_{previous}", word))
+        previous = kind
+    return accesses
+
+
+def launched_pin(stimulus, cycle):
+    """A pin that changes at the launch after the rise of `cycle`, and its edge."""
+    when = rise(cycle) + LAUNCH_NS
+    for name in ("cen", "wen", "a0", "a1", "a2", "a3") + tuple(f"d{bit}" for bit in range(BITS)):
+        for time, level in stimulus.edges[name]:
+            if abs(time - when) < 1e-9:
+                return name, "RISE" if level else "FALL"
+    raise ValueError(f"no input changes after the rise of cycle {cycle}")
+
+
+def deviation(names, target):
+    """The one of `names` farthest from `target`, as nested conditionals."""
+    expression = names[0]
+    for name in names[1:]:
+        expression = f"(abs({name} - {target}) > abs({expression} - {target}) ? {name} : {expression})"
+    return expression
+
+
 def timing():
-    """Reset release, a write of ones, a read of them and a read of a checkerboard word."""
+    """Reset release and every transition between reads, writes and idle cycles."""
     contents = retention_contents()
     stimulus = Stimulus()
-    write = wake_from_reset(stimulus)
-    ones_address = 3
-    stimulus.access(write, ones_address, 0xFFFF)
-    read_ones = write + 1
-    stimulus.read(read_ones, ones_address, 0xFFFF)
-    read_zero = read_ones + 1
-    stimulus.read(read_zero, 0, contents[0])
-    stimulus.idle(read_zero + 1)
-    stop = rise(read_zero + 1) + LAUNCH_NS + 1
+    first = wake_from_reset(stimulus)
+    accesses = timing_accesses(stimulus, first, contents)
+    last = accesses[-1][0] + 1
+    stimulus.idle(last)
+    stop = rise(last) + LAUNCH_NS + 1
 
-    wordlines = [(write, f"xdut.wwl{ones_address}"), (read_ones, f"xdut.rwl{ones_address}"), (read_zero, "xdut.rwl0")]
-    # pins that change at the launch after each access, and their edge
-    launches = [(write, "wen", "RISE"), (read_ones, "a0", "FALL"), (read_zero, "cen", "RISE")]
-    # word 0 holds 0x5555: bit 0 reads a stored 1 and bit 1 a stored 0
+    # bit 0 of every word read is a stored 1 and bit 1 a stored 0, but for the ones
     rbl_one = "xdut.xarray0.xcolumn0.rbl"
     rbl_zero = "xdut.xarray0.xcolumn1.rbl"
     register_clock = "xdut.xdata_low.xout_reg0.cki"
+    reads = [(cycle, address, word) for cycle, kind, address, _name, word in accesses if kind == "read"]
 
-    lines = header("Timing: orderings, interlocks and row delay from reset release, a write and two reads")
+    lines = header("Timing: orderings, interlocks and row delay from reset release through every "
+                   "transition between reads, writes and idle cycles")
     lines += stimulus.sources() + [""] + macro_instance()
     lines += cell_initial_conditions(contents)
     lines += [""]
-    lines += save([f"q{bit}" for bit in range(BITS)] + ["clk", "wen", "a0", "cen"]
+    lines += save([f"q{bit}" for bit in range(BITS)] + ["clk", "cen", "wen", "a0", "a1", "a2", "a3"]
                   + ["xdut.lclk", "xdut.dclk", "xdut.we", "xdut.sck", "xdut.pre_n", "xdut.clamp", "xdut.vddp",
+                     "xdut.pclk0", "xdut.pclk_read", "xdut.xperiphery.xcontrol.release",
                      rbl_one, rbl_zero, register_clock]
                   + [f"xdut.{line}{row}" for line in ("rwl", "rwlb", "wwl") for row in range(WORDS)])
     lines += read_checks(stimulus, name="timing_read_bits")
 
+    # Q must keep the last word read through write and idle cycles
+    lines += ["", "* Q held through the write and idle cycles after a read"]
+    held_terms = []
+    for cycle, kind, _address, _name, _word in accesses:
+        reads_before = [word for read_cycle, _read_address, word in reads if read_cycle < cycle]
+        if kind == "read" or not reads_before:
+            continue
+        word = reads_before[-1]
+        when = rise(cycle + 1) + LAUNCH_NS
+        for bit in range(BITS):
+            label = f"held{cycle}_q{bit}"
+            lines.append(f".meas tran {label} FIND v(q{bit}) AT={when:g}n")
+            test = ">" if (word >> bit) & 1 else "<"
+            held_terms.append(f"({label} {test} vdd/2 ? 1 : 0)")
+    lines += sum_measure("held_q_bits", held_terms)
+
+    by_transition = {}
+
+    def note(figure, transition, name):
+        by_transition.setdefault((figure, transition), []).append(name)
+
     lines += ["", "* input hold: latch clock rise to the input change 5 ns after CLK rise"]
     holds = []
-    for cycle, pin, edge in launches:
+    for cycle, kind, _address, transition, _word in accesses:
+        pin, edge = launched_pin(stimulus, cycle)
         name = f"hold{cycle}"
         lines += edge_margin(name, ("xdut.lclk", "RISE", rise(cycle) - 2, rise(cycle) + LAUNCH_NS),
                              (pin, edge, rise(cycle), rise(cycle) + 2 * LAUNCH_NS))
         holds.append(name)
-    # the data latches close on their own clock, in write cycles only
-    lines += edge_margin("hold_data", ("xdut.dclk", "RISE", rise(write) - 2, rise(write) + LAUNCH_NS),
-                         ("wen", "RISE", rise(write), rise(write) + 2 * LAUNCH_NS))
-    holds.append("hold_data")
+        note("hold", transition, name)
+        if kind == "write":
+            # the data latches close on their own clock, in write cycles only
+            name = f"hold_data{cycle}"
+            lines += edge_margin(name, ("xdut.dclk", "RISE", rise(cycle) - 2, rise(cycle) + LAUNCH_NS),
+                                 (pin, edge, rise(cycle), rise(cycle) + 2 * LAUNCH_NS))
+            holds.append(name)
+            note("hold", transition, name)
     lines.append(f".meas tran hold_margin_ns param='{worst('min', holds)}'")
 
     lines += ["", "* write release: WWL fall to WE fall"]
-    lines += edge_margin("write_release_ns", (wordlines[0][1], "FALL", fall(write), rise(write + 1)),
-                         ("xdut.we", "FALL", fall(write), rise(write + 1)))
+    releases = []
+    for cycle, kind, address, transition, word in accesses:
+        if kind != "write":
+            continue
+        name = f"write_release{cycle}"
+        lines += edge_margin(name, (f"xdut.wwl{address}", "FALL", fall(cycle), rise(cycle + 1)),
+                             ("xdut.we", "FALL", fall(cycle), rise(cycle + 1)))
+        releases.append(name)
+        note("write_release", transition, name)
+    lines.append(f".meas tran write_release_ns param='{worst('min', releases)}'")
 
-    lines += ["", "* latch reopen: wordline fall to latch clock fall, every access"]
+    lines += ["", "* latch reopen: wordline fall to latch clock fall, every read and write"]
     reopens = []
-    for cycle, line in wordlines:
+    for cycle, kind, address, transition, word in accesses:
+        if kind == "idle":
+            continue
+        line = f"xdut.{'wwl' if kind == 'write' else 'rwl'}{address}"
         name = f"reopen{cycle}"
         lines += edge_margin(name, (line, "FALL", fall(cycle), rise(cycle + 1)),
                              ("xdut.lclk", "FALL", fall(cycle), rise(cycle + 1)))
         reopens.append(name)
+        note("latch_reopen", transition, name)
     lines.append(f".meas tran latch_reopen_ns param='{worst('min', reopens)}'")
 
-    lines += ["", "* CLK to RWL and RWL to the sample edge, both reads"]
+    lines += ["", "* CLK to RWL and RWL to the sample edge, every read"]
     delays, samples = [], []
-    for cycle, line in wordlines[1:]:
+    for cycle, address, _word in reads:
+        line = f"xdut.rwl{address}"
         lines += edge_margin(f"rwl_delay{cycle}", ("clk", "RISE", rise(cycle) - 2, rise(cycle) + 2),
                              (line, "RISE", rise(cycle), fall(cycle)))
         lines += edge_margin(f"sample{cycle}", (line, "RISE", rise(cycle), fall(cycle)),
@@ -964,17 +1067,38 @@ def timing():
         delays.append(f"rwl_delay{cycle}")
         samples.append(f"sample{cycle}")
     lines.append(f".meas tran clk_to_rwl_ns param='{worst('max', delays)}'")
-    lines.append(f".meas tran sample_delay_ns param='abs({samples[0]} - 15) > abs({samples[1]} - 15) "
-                 f"? {samples[0]} : {samples[1]}'")
+    lines.append(f".meas tran sample_delay_ns param='{deviation(samples, 15)}'")
 
-    read_wordlines = " || ".join(above(line, 0.1) for _cycle, line in wordlines[1:])
-    lines += ["", "* RBL disturbance of the interlocked pairs"]
-    lines += overlap_disturbance("rwlb_overlap", f"{above('xdut.rwl0', 0.1)} && {above('xdut.rwlb0', 0.1)}",
-                                 rbl_zero, rise(read_ones), rise(read_zero + 1))
-    lines += overlap_disturbance("precharge_overlap", f"({read_wordlines}) && {below('xdut.pre_n', 0.9)}",
-                                 rbl_one, rise(read_ones), rise(read_zero + 1))
-    lines += overlap_disturbance("sample_overlap", f"{below('xdut.pre_n', 0.9)} && {below(register_clock, 0.5)}",
-                                 rbl_one, fall(read_ones), rise(read_zero + 1))
+    lines += ["", "* RBL disturbance of the interlocked pairs, each read in its own cycle"]
+    for cycle, kind, address, transition, word in accesses:
+        if kind != "read":
+            continue
+        rwl, rwlb = f"xdut.rwl{address}", f"xdut.rwlb{address}"
+        if not (word >> 1) & 1:
+            name = f"rwlb_overlap{cycle}"
+            lines += overlap_disturbance(name, f"{above(rwl, 0.1)} && {above(rwlb, 0.1)}",
+                                         rbl_zero, rise(cycle), rise(cycle + 1))
+            note("rwlb_overlap", transition, f"{name}_mv")
+        name = f"precharge_overlap{cycle}"
+        lines += overlap_disturbance(name, f"{above(rwl, 0.1)} && {below('xdut.pre_n', 0.9)}",
+                                     rbl_one, rise(cycle), rise(cycle + 1))
+        note("precharge_overlap", transition, f"{name}_mv")
+        name = f"sample_overlap{cycle}"
+        lines += overlap_disturbance(name, f"{below('xdut.pre_n', 0.9)} && {below(register_clock, 0.5)}",
+                                     rbl_one, fall(cycle), rise(cycle + 1))
+        note("sample_overlap", transition, f"{name}_mv")
+
+    lines += ["", "* each figure by transition, and the worst over all"]
+    worst_overall = {"rwlb_overlap": [], "precharge_overlap": [], "sample_overlap": []}
+    for (figure, transition), names in by_transition.items():
+        function = "max" if figure.endswith("overlap") else "min"
+        unit = "mv" if figure.endswith("overlap") else "ns"
+        name = f"{figure}_{transition}_{unit}"
+        lines.append(f".meas tran {name} param='{worst(function, names)}'")
+        if figure in worst_overall:
+            worst_overall[figure].append(name)
+    for figure, names in worst_overall.items():
+        lines.append(f".meas tran {figure}_mv param='{worst('max', names)}'")
 
     # The deck starts from uic with every node at 0 V under the full supply, and
     # that first step couples up to 170 mV into the lines before any gate has
@@ -983,6 +1107,39 @@ def timing():
     lines += clamped_maximum("clamp_wordline", "xdut.clamp",
                              [f"xdut.{line}{row}" for line in ("rwl", "rwlb", "wwl") for row in range(WORDS)],
                              start_ns=2)
+    lines += ["", *transient(stop), ".end"]
+    return lines
+
+
+
+def sleep_pulse():
+    """A one-cycle SLEEP pulse after a read, with a write issued into the gated cycle, then a read."""
+    contents = retention_contents()
+    stimulus = Stimulus()
+    read_before = wake_from_reset(stimulus)
+    stimulus.read(read_before, 0, contents[0])
+
+    # SLEEP is sampled high at the fall of the read, so the next rise has no
+    # PCLK. The write issued at that rise must leave the array unchanged.
+    gated = read_before + 1
+    stimulus.set(read_before, sleep=1)
+    stimulus.access(gated, WAKE_ADDRESS, contents[WAKE_ADDRESS] ^ 0xFFFF)
+    stimulus.set(gated, sleep=0)
+    read_after = gated + 1
+    stimulus.read(read_after, WAKE_ADDRESS, contents[WAKE_ADDRESS])
+    stimulus.idle(read_after + 1)
+    stop = rise(read_after + 1) + LAUNCH_NS + 1
+
+    lines = header("Sleep pulse: SLEEP high for one cycle with a write issued into the gated cycle, then a read")
+    lines += stimulus.sources() + [""] + macro_instance()
+    lines += cell_initial_conditions(contents)
+    lines += [""]
+    lines += save([f"q{bit}" for bit in range(BITS)] + ["xdut.pclk0", "xdut.pclk_read", "xdut.pre_n", "xdut.sck"]
+                  + [cell_node(address, bit) for address in range(WORDS) for bit in range(BITS)])
+    lines += read_checks(stimulus, name="pulse_before_bits", reads=[0])
+    lines += read_checks(stimulus, name="pulse_word_bits", reads=[1])
+    lines += [""]
+    lines += cell_checks(contents, stop - 1, "pulse_cells")
     lines += ["", *transient(stop), ".end"]
     return lines
 
@@ -997,6 +1154,7 @@ BENCHES = {
     "energy": energy,
     "column_read": column_read,
     "timing": timing,
+    "sleep_pulse": sleep_pulse,
 }
 
 

@@ -1,4 +1,4 @@
-* Timing: orderings, interlocks and row delay from reset release, a write and two reads
+* Timing: orderings, interlocks and row delay from reset release through every transition between reads, writes and idle cycles
 * Written by benches/macro_bench.py; edit the generator, not this file.
 
 .include $ROOT/spice/array_half.spice
@@ -21,49 +21,49 @@ vrst_n rst_n_source 0 PWL(0 0 14.5n 0 15.5n {vdd})
 rrst_n rst_n_source rst_n 1k
 vsleep sleep_source 0 PWL(0 0)
 rsleep sleep_source sleep 1k
-vcen cen_source 0 PWL(0 {vdd} 64.5n {vdd} 65.5n 0 214.5n 0 215.5n {vdd})
+vcen cen_source 0 PWL(0 {vdd} 64.5n {vdd} 65.5n 0 264.5n 0 265.5n {vdd} 314.5n {vdd} 315.5n 0 364.5n 0 365.5n {vdd} 414.5n {vdd} 415.5n 0 514.5n 0 515.5n {vdd})
 rcen cen_source cen 1k
-vwen wen_source 0 PWL(0 {vdd} 64.5n {vdd} 65.5n 0 114.5n 0 115.5n {vdd})
+vwen wen_source 0 PWL(0 {vdd} 64.5n {vdd} 65.5n 0 114.5n 0 115.5n {vdd} 214.5n {vdd} 215.5n 0 314.5n 0 315.5n {vdd} 414.5n {vdd} 415.5n 0 464.5n 0 465.5n {vdd})
 rwen wen_source wen 1k
-va0 a0_source 0 PWL(0 0 64.5n 0 65.5n {vdd} 164.5n {vdd} 165.5n 0)
+va0 a0_source 0 PWL(0 0 64.5n 0 65.5n {vdd} 164.5n {vdd} 165.5n 0 214.5n 0 215.5n {vdd})
 ra0 a0_source a0 1k
-va1 a1_source 0 PWL(0 0 64.5n 0 65.5n {vdd} 164.5n {vdd} 165.5n 0)
+va1 a1_source 0 PWL(0 0 64.5n 0 65.5n {vdd} 164.5n {vdd} 165.5n 0 414.5n 0 415.5n {vdd})
 ra1 a1_source a1 1k
 va2 a2_source 0 PWL(0 0)
 ra2 a2_source a2 1k
-va3 a3_source 0 PWL(0 0)
+va3 a3_source 0 PWL(0 0 214.5n 0 215.5n {vdd})
 ra3 a3_source a3 1k
 vd0 d0_source 0 PWL(0 0 64.5n 0 65.5n {vdd})
 rd0 d0_source d0 1k
-vd1 d1_source 0 PWL(0 0 64.5n 0 65.5n {vdd})
+vd1 d1_source 0 PWL(0 0 64.5n 0 65.5n {vdd} 214.5n {vdd} 215.5n 0)
 rd1 d1_source d1 1k
 vd2 d2_source 0 PWL(0 0 64.5n 0 65.5n {vdd})
 rd2 d2_source d2 1k
-vd3 d3_source 0 PWL(0 0 64.5n 0 65.5n {vdd})
+vd3 d3_source 0 PWL(0 0 64.5n 0 65.5n {vdd} 214.5n {vdd} 215.5n 0)
 rd3 d3_source d3 1k
 vd4 d4_source 0 PWL(0 0 64.5n 0 65.5n {vdd})
 rd4 d4_source d4 1k
-vd5 d5_source 0 PWL(0 0 64.5n 0 65.5n {vdd})
+vd5 d5_source 0 PWL(0 0 64.5n 0 65.5n {vdd} 214.5n {vdd} 215.5n 0)
 rd5 d5_source d5 1k
 vd6 d6_source 0 PWL(0 0 64.5n 0 65.5n {vdd})
 rd6 d6_source d6 1k
-vd7 d7_source 0 PWL(0 0 64.5n 0 65.5n {vdd})
+vd7 d7_source 0 PWL(0 0 64.5n 0 65.5n {vdd} 214.5n {vdd} 215.5n 0)
 rd7 d7_source d7 1k
 vd8 d8_source 0 PWL(0 0 64.5n 0 65.5n {vdd})
 rd8 d8_source d8 1k
-vd9 d9_source 0 PWL(0 0 64.5n 0 65.5n {vdd})
+vd9 d9_source 0 PWL(0 0 64.5n 0 65.5n {vdd} 214.5n {vdd} 215.5n 0)
 rd9 d9_source d9 1k
 vd10 d10_source 0 PWL(0 0 64.5n 0 65.5n {vdd})
 rd10 d10_source d10 1k
-vd11 d11_source 0 PWL(0 0 64.5n 0 65.5n {vdd})
+vd11 d11_source 0 PWL(0 0 64.5n 0 65.5n {vdd} 214.5n {vdd} 215.5n 0)
 rd11 d11_source d11 1k
 vd12 d12_source 0 PWL(0 0 64.5n 0 65.5n {vdd})
 rd12 d12_source d12 1k
-vd13 d13_source 0 PWL(0 0 64.5n 0 65.5n {vdd})
+vd13 d13_source 0 PWL(0 0 64.5n 0 65.5n {vdd} 214.5n {vdd} 215.5n 0)
 rd13 d13_source d13 1k
 vd14 d14_source 0 PWL(0 0 64.5n 0 65.5n {vdd})
 rd14 d14_source d14 1k
-vd15 d15_source 0 PWL(0 0 64.5n 0 65.5n {vdd})
+vd15 d15_source 0 PWL(0 0 64.5n 0 65.5n {vdd} 214.5n {vdd} 215.5n 0)
 rd15 d15_source d15 1k
 
 * macro
@@ -366,7 +366,7 @@ cready ready 0 10f
 .ic v(xdut.xarray1.xcolumn6.xcell15_q)=0 v(xdut.xarray1.xcolumn6.xcell15_qb)={vdd}
 .ic v(xdut.xarray1.xcolumn7.xcell15_q)={vdd} v(xdut.xarray1.xcolumn7.xcell15_qb)=0
 
-.save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(clk) v(wen) v(a0) v(cen) v(xdut.lclk) v(xdut.dclk) v(xdut.we) v(xdut.sck) v(xdut.pre_n) v(xdut.clamp) v(xdut.vddp) v(xdut.xarray0.xcolumn0.rbl) v(xdut.xarray0.xcolumn1.rbl) v(xdut.xdata_low.xout_reg0.cki) v(xdut.rwl0) v(xdut.rwl1) v(xdut.rwl2) v(xdut.rwl3) v(xdut.rwl4) v(xdut.rwl5) v(xdut.rwl6) v(xdut.rwl7) v(xdut.rwl8) v(xdut.rwl9) v(xdut.rwl10) v(xdut.rwl11) v(xdut.rwl12) v(xdut.rwl13) v(xdut.rwl14) v(xdut.rwl15) v(xdut.rwlb0) v(xdut.rwlb1) v(xdut.rwlb2) v(xdut.rwlb3) v(xdut.rwlb4) v(xdut.rwlb5) v(xdut.rwlb6) v(xdut.rwlb7) v(xdut.rwlb8) v(xdut.rwlb9) v(xdut.rwlb10) v(xdut.rwlb11) v(xdut.rwlb12) v(xdut.rwlb13) v(xdut.rwlb14) v(xdut.rwlb15) v(xdut.wwl0) v(xdut.wwl1) v(xdut.wwl2) v(xdut.wwl3) v(xdut.wwl4) v(xdut.wwl5) v(xdut.wwl6) v(xdut.wwl7) v(xdut.wwl8) v(xdut.wwl9) v(xdut.wwl10) v(xdut.wwl11) v(xdut.wwl12) v(xdut.wwl13) v(xdut.wwl14) v(xdut.wwl15)
+.save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(clk) v(cen) v(wen) v(a0) v(a1) v(a2) v(a3) v(xdut.lclk) v(xdut.dclk) v(xdut.we) v(xdut.sck) v(xdut.pre_n) v(xdut.clamp) v(xdut.vddp) v(xdut.pclk0) v(xdut.pclk_read) v(xdut.xperiphery.xcontrol.release) v(xdut.xarray0.xcolumn0.rbl) v(xdut.xarray0.xcolumn1.rbl) v(xdut.xdata_low.xout_reg0.cki) v(xdut.rwl0) v(xdut.rwl1) v(xdut.rwl2) v(xdut.rwl3) v(xdut.rwl4) v(xdut.rwl5) v(xdut.rwl6) v(xdut.rwl7) v(xdut.rwl8) v(xdut.rwl9) v(xdut.rwl10) v(xdut.rwl11) v(xdut.rwl12) v(xdut.rwl13) v(xdut.rwl14) v(xdut.rwl15) v(xdut.rwlb0) v(xdut.rwlb1) v(xdut.rwlb2) v(xdut.rwlb3) v(xdut.rwlb4) v(xdut.rwlb5) v(xdut.rwlb6) v(xdut.rwlb7) v(xdut.rwlb8) v(xdut.rwlb9) v(xdut.rwlb10) v(xdut.rwlb11) v(xdut.rwlb12) v(xdut.rwlb13) v(xdut.rwlb14) v(xdut.rwlb15) v(xdut.wwl0) v(xdut.wwl1) v(xdut.wwl2) v(xdut.wwl3) v(xdut.wwl4) v(xdut.wwl5) v(xdut.wwl6) v(xdut.wwl7) v(xdut.wwl8) v(xdut.wwl9) v(xdut.wwl10) v(xdut.wwl11) v(xdut.wwl12) v(xdut.wwl13) v(xdut.wwl14) v(xdut.wwl15)
 * Q sampled 5 ns after the rise that follows each read
 .meas tran r0_q0 FIND v(q0) AT=215n
 .meas tran r0_q1 FIND v(q1) AT=215n
@@ -400,31 +400,167 @@ cready ready 0 10f
 .meas tran r1_q13 FIND v(q13) AT=265n
 .meas tran r1_q14 FIND v(q14) AT=265n
 .meas tran r1_q15 FIND v(q15) AT=265n
+.meas tran r2_q0 FIND v(q0) AT=415n
+.meas tran r2_q1 FIND v(q1) AT=415n
+.meas tran r2_q2 FIND v(q2) AT=415n
+.meas tran r2_q3 FIND v(q3) AT=415n
+.meas tran r2_q4 FIND v(q4) AT=415n
+.meas tran r2_q5 FIND v(q5) AT=415n
+.meas tran r2_q6 FIND v(q6) AT=415n
+.meas tran r2_q7 FIND v(q7) AT=415n
+.meas tran r2_q8 FIND v(q8) AT=415n
+.meas tran r2_q9 FIND v(q9) AT=415n
+.meas tran r2_q10 FIND v(q10) AT=415n
+.meas tran r2_q11 FIND v(q11) AT=415n
+.meas tran r2_q12 FIND v(q12) AT=415n
+.meas tran r2_q13 FIND v(q13) AT=415n
+.meas tran r2_q14 FIND v(q14) AT=415n
+.meas tran r2_q15 FIND v(q15) AT=415n
+.meas tran r3_q0 FIND v(q0) AT=565n
+.meas tran r3_q1 FIND v(q1) AT=565n
+.meas tran r3_q2 FIND v(q2) AT=565n
+.meas tran r3_q3 FIND v(q3) AT=565n
+.meas tran r3_q4 FIND v(q4) AT=565n
+.meas tran r3_q5 FIND v(q5) AT=565n
+.meas tran r3_q6 FIND v(q6) AT=565n
+.meas tran r3_q7 FIND v(q7) AT=565n
+.meas tran r3_q8 FIND v(q8) AT=565n
+.meas tran r3_q9 FIND v(q9) AT=565n
+.meas tran r3_q10 FIND v(q10) AT=565n
+.meas tran r3_q11 FIND v(q11) AT=565n
+.meas tran r3_q12 FIND v(q12) AT=565n
+.meas tran r3_q13 FIND v(q13) AT=565n
+.meas tran r3_q14 FIND v(q14) AT=565n
+.meas tran r3_q15 FIND v(q15) AT=565n
 .meas tran timing_read_bits_part0 param='(r0_q0 > vdd/2 ? 1 : 0) + (r0_q1 > vdd/2 ? 1 : 0) + (r0_q2 > vdd/2 ? 1 : 0) + (r0_q3 > vdd/2 ? 1 : 0) + (r0_q4 > vdd/2 ? 1 : 0) + (r0_q5 > vdd/2 ? 1 : 0) + (r0_q6 > vdd/2 ? 1 : 0) + (r0_q7 > vdd/2 ? 1 : 0) + (r0_q8 > vdd/2 ? 1 : 0) + (r0_q9 > vdd/2 ? 1 : 0) + (r0_q10 > vdd/2 ? 1 : 0) + (r0_q11 > vdd/2 ? 1 : 0) + (r0_q12 > vdd/2 ? 1 : 0) + (r0_q13 > vdd/2 ? 1 : 0) + (r0_q14 > vdd/2 ? 1 : 0) + (r0_q15 > vdd/2 ? 1 : 0)'
 .meas tran timing_read_bits_part1 param='(r1_q0 > vdd/2 ? 1 : 0) + (r1_q1 < vdd/2 ? 1 : 0) + (r1_q2 > vdd/2 ? 1 : 0) + (r1_q3 < vdd/2 ? 1 : 0) + (r1_q4 > vdd/2 ? 1 : 0) + (r1_q5 < vdd/2 ? 1 : 0) + (r1_q6 > vdd/2 ? 1 : 0) + (r1_q7 < vdd/2 ? 1 : 0) + (r1_q8 > vdd/2 ? 1 : 0) + (r1_q9 < vdd/2 ? 1 : 0) + (r1_q10 > vdd/2 ? 1 : 0) + (r1_q11 < vdd/2 ? 1 : 0) + (r1_q12 > vdd/2 ? 1 : 0) + (r1_q13 < vdd/2 ? 1 : 0) + (r1_q14 > vdd/2 ? 1 : 0) + (r1_q15 < vdd/2 ? 1 : 0)'
-.meas tran timing_read_bits param='timing_read_bits_part0 + timing_read_bits_part1'
+.meas tran timing_read_bits_part2 param='(r2_q0 > vdd/2 ? 1 : 0) + (r2_q1 < vdd/2 ? 1 : 0) + (r2_q2 > vdd/2 ? 1 : 0) + (r2_q3 < vdd/2 ? 1 : 0) + (r2_q4 > vdd/2 ? 1 : 0) + (r2_q5 < vdd/2 ? 1 : 0) + (r2_q6 > vdd/2 ? 1 : 0) + (r2_q7 < vdd/2 ? 1 : 0) + (r2_q8 > vdd/2 ? 1 : 0) + (r2_q9 < vdd/2 ? 1 : 0) + (r2_q10 > vdd/2 ? 1 : 0) + (r2_q11 < vdd/2 ? 1 : 0) + (r2_q12 > vdd/2 ? 1 : 0) + (r2_q13 < vdd/2 ? 1 : 0) + (r2_q14 > vdd/2 ? 1 : 0) + (r2_q15 < vdd/2 ? 1 : 0)'
+.meas tran timing_read_bits_part3 param='(r3_q0 > vdd/2 ? 1 : 0) + (r3_q1 < vdd/2 ? 1 : 0) + (r3_q2 > vdd/2 ? 1 : 0) + (r3_q3 < vdd/2 ? 1 : 0) + (r3_q4 > vdd/2 ? 1 : 0) + (r3_q5 < vdd/2 ? 1 : 0) + (r3_q6 > vdd/2 ? 1 : 0) + (r3_q7 < vdd/2 ? 1 : 0) + (r3_q8 > vdd/2 ? 1 : 0) + (r3_q9 < vdd/2 ? 1 : 0) + (r3_q10 > vdd/2 ? 1 : 0) + (r3_q11 < vdd/2 ? 1 : 0) + (r3_q12 > vdd/2 ? 1 : 0) + (r3_q13 < vdd/2 ? 1 : 0) + (r3_q14 > vdd/2 ? 1 : 0) + (r3_q15 < vdd/2 ? 1 : 0)'
+.meas tran timing_read_bits param='timing_read_bits_part0 + timing_read_bits_part1 + timing_read_bits_part2 + timing_read_bits_part3'
+
+* Q held through the write and idle cycles after a read
+.meas tran held5_q0 FIND v(q0) AT=315n
+.meas tran held5_q1 FIND v(q1) AT=315n
+.meas tran held5_q2 FIND v(q2) AT=315n
+.meas tran held5_q3 FIND v(q3) AT=315n
+.meas tran held5_q4 FIND v(q4) AT=315n
+.meas tran held5_q5 FIND v(q5) AT=315n
+.meas tran held5_q6 FIND v(q6) AT=315n
+.meas tran held5_q7 FIND v(q7) AT=315n
+.meas tran held5_q8 FIND v(q8) AT=315n
+.meas tran held5_q9 FIND v(q9) AT=315n
+.meas tran held5_q10 FIND v(q10) AT=315n
+.meas tran held5_q11 FIND v(q11) AT=315n
+.meas tran held5_q12 FIND v(q12) AT=315n
+.meas tran held5_q13 FIND v(q13) AT=315n
+.meas tran held5_q14 FIND v(q14) AT=315n
+.meas tran held5_q15 FIND v(q15) AT=315n
+.meas tran held6_q0 FIND v(q0) AT=365n
+.meas tran held6_q1 FIND v(q1) AT=365n
+.meas tran held6_q2 FIND v(q2) AT=365n
+.meas tran held6_q3 FIND v(q3) AT=365n
+.meas tran held6_q4 FIND v(q4) AT=365n
+.meas tran held6_q5 FIND v(q5) AT=365n
+.meas tran held6_q6 FIND v(q6) AT=365n
+.meas tran held6_q7 FIND v(q7) AT=365n
+.meas tran held6_q8 FIND v(q8) AT=365n
+.meas tran held6_q9 FIND v(q9) AT=365n
+.meas tran held6_q10 FIND v(q10) AT=365n
+.meas tran held6_q11 FIND v(q11) AT=365n
+.meas tran held6_q12 FIND v(q12) AT=365n
+.meas tran held6_q13 FIND v(q13) AT=365n
+.meas tran held6_q14 FIND v(q14) AT=365n
+.meas tran held6_q15 FIND v(q15) AT=365n
+.meas tran held8_q0 FIND v(q0) AT=465n
+.meas tran held8_q1 FIND v(q1) AT=465n
+.meas tran held8_q2 FIND v(q2) AT=465n
+.meas tran held8_q3 FIND v(q3) AT=465n
+.meas tran held8_q4 FIND v(q4) AT=465n
+.meas tran held8_q5 FIND v(q5) AT=465n
+.meas tran held8_q6 FIND v(q6) AT=465n
+.meas tran held8_q7 FIND v(q7) AT=465n
+.meas tran held8_q8 FIND v(q8) AT=465n
+.meas tran held8_q9 FIND v(q9) AT=465n
+.meas tran held8_q10 FIND v(q10) AT=465n
+.meas tran held8_q11 FIND v(q11) AT=465n
+.meas tran held8_q12 FIND v(q12) AT=465n
+.meas tran held8_q13 FIND v(q13) AT=465n
+.meas tran held8_q14 FIND v(q14) AT=465n
+.meas tran held8_q15 FIND v(q15) AT=465n
+.meas tran held9_q0 FIND v(q0) AT=515n
+.meas tran held9_q1 FIND v(q1) AT=515n
+.meas tran held9_q2 FIND v(q2) AT=515n
+.meas tran held9_q3 FIND v(q3) AT=515n
+.meas tran held9_q4 FIND v(q4) AT=515n
+.meas tran held9_q5 FIND v(q5) AT=515n
+.meas tran held9_q6 FIND v(q6) AT=515n
+.meas tran held9_q7 FIND v(q7) AT=515n
+.meas tran held9_q8 FIND v(q8) AT=515n
+.meas tran held9_q9 FIND v(q9) AT=515n
+.meas tran held9_q10 FIND v(q10) AT=515n
+.meas tran held9_q11 FIND v(q11) AT=515n
+.meas tran held9_q12 FIND v(q12) AT=515n
+.meas tran held9_q13 FIND v(q13) AT=515n
+.meas tran held9_q14 FIND v(q14) AT=515n
+.meas tran held9_q15 FIND v(q15) AT=515n
+.meas tran held_q_bits_part0 param='(held5_q0 > vdd/2 ? 1 : 0) + (held5_q1 < vdd/2 ? 1 : 0) + (held5_q2 > vdd/2 ? 1 : 0) + (held5_q3 < vdd/2 ? 1 : 0) + (held5_q4 > vdd/2 ? 1 : 0) + (held5_q5 < vdd/2 ? 1 : 0) + (held5_q6 > vdd/2 ? 1 : 0) + (held5_q7 < vdd/2 ? 1 : 0) + (held5_q8 > vdd/2 ? 1 : 0) + (held5_q9 < vdd/2 ? 1 : 0) + (held5_q10 > vdd/2 ? 1 : 0) + (held5_q11 < vdd/2 ? 1 : 0) + (held5_q12 > vdd/2 ? 1 : 0) + (held5_q13 < vdd/2 ? 1 : 0) + (held5_q14 > vdd/2 ? 1 : 0) + (held5_q15 < vdd/2 ? 1 : 0)'
+.meas tran held_q_bits_part1 param='(held6_q0 > vdd/2 ? 1 : 0) + (held6_q1 < vdd/2 ? 1 : 0) + (held6_q2 > vdd/2 ? 1 : 0) + (held6_q3 < vdd/2 ? 1 : 0) + (held6_q4 > vdd/2 ? 1 : 0) + (held6_q5 < vdd/2 ? 1 : 0) + (held6_q6 > vdd/2 ? 1 : 0) + (held6_q7 < vdd/2 ? 1 : 0) + (held6_q8 > vdd/2 ? 1 : 0) + (held6_q9 < vdd/2 ? 1 : 0) + (held6_q10 > vdd/2 ? 1 : 0) + (held6_q11 < vdd/2 ? 1 : 0) + (held6_q12 > vdd/2 ? 1 : 0) + (held6_q13 < vdd/2 ? 1 : 0) + (held6_q14 > vdd/2 ? 1 : 0) + (held6_q15 < vdd/2 ? 1 : 0)'
+.meas tran held_q_bits_part2 param='(held8_q0 > vdd/2 ? 1 : 0) + (held8_q1 < vdd/2 ? 1 : 0) + (held8_q2 > vdd/2 ? 1 : 0) + (held8_q3 < vdd/2 ? 1 : 0) + (held8_q4 > vdd/2 ? 1 : 0) + (held8_q5 < vdd/2 ? 1 : 0) + (held8_q6 > vdd/2 ? 1 : 0) + (held8_q7 < vdd/2 ? 1 : 0) + (held8_q8 > vdd/2 ? 1 : 0) + (held8_q9 < vdd/2 ? 1 : 0) + (held8_q10 > vdd/2 ? 1 : 0) + (held8_q11 < vdd/2 ? 1 : 0) + (held8_q12 > vdd/2 ? 1 : 0) + (held8_q13 < vdd/2 ? 1 : 0) + (held8_q14 > vdd/2 ? 1 : 0) + (held8_q15 < vdd/2 ? 1 : 0)'
+.meas tran held_q_bits_part3 param='(held9_q0 > vdd/2 ? 1 : 0) + (held9_q1 < vdd/2 ? 1 : 0) + (held9_q2 > vdd/2 ? 1 : 0) + (held9_q3 < vdd/2 ? 1 : 0) + (held9_q4 > vdd/2 ? 1 : 0) + (held9_q5 < vdd/2 ? 1 : 0) + (held9_q6 > vdd/2 ? 1 : 0) + (held9_q7 < vdd/2 ? 1 : 0) + (held9_q8 > vdd/2 ? 1 : 0) + (held9_q9 < vdd/2 ? 1 : 0) + (held9_q10 > vdd/2 ? 1 : 0) + (held9_q11 < vdd/2 ? 1 : 0) + (held9_q12 > vdd/2 ? 1 : 0) + (held9_q13 < vdd/2 ? 1 : 0) + (held9_q14 > vdd/2 ? 1 : 0) + (held9_q15 < vdd/2 ? 1 : 0)'
+.meas tran held_q_bits param='held_q_bits_part0 + held_q_bits_part1 + held_q_bits_part2 + held_q_bits_part3'
 
 * input hold: latch clock rise to the input change 5 ns after CLK rise
 .meas tran hold2_early WHEN v(xdut.lclk)='vdd/2' RISE=1 FROM=108n TO=115n
 .meas tran hold2_late WHEN v(wen)='vdd/2' RISE=1 FROM=110n TO=120n
 .meas tran hold2 param='(hold2_late - hold2_early) * 1e9'
+.meas tran hold_data2_early WHEN v(xdut.dclk)='vdd/2' RISE=1 FROM=108n TO=115n
+.meas tran hold_data2_late WHEN v(wen)='vdd/2' RISE=1 FROM=110n TO=120n
+.meas tran hold_data2 param='(hold_data2_late - hold_data2_early) * 1e9'
 .meas tran hold3_early WHEN v(xdut.lclk)='vdd/2' RISE=1 FROM=158n TO=165n
 .meas tran hold3_late WHEN v(a0)='vdd/2' FALL=1 FROM=160n TO=170n
 .meas tran hold3 param='(hold3_late - hold3_early) * 1e9'
 .meas tran hold4_early WHEN v(xdut.lclk)='vdd/2' RISE=1 FROM=208n TO=215n
-.meas tran hold4_late WHEN v(cen)='vdd/2' RISE=1 FROM=210n TO=220n
+.meas tran hold4_late WHEN v(wen)='vdd/2' FALL=1 FROM=210n TO=220n
 .meas tran hold4 param='(hold4_late - hold4_early) * 1e9'
-.meas tran hold_data_early WHEN v(xdut.dclk)='vdd/2' RISE=1 FROM=108n TO=115n
-.meas tran hold_data_late WHEN v(wen)='vdd/2' RISE=1 FROM=110n TO=120n
-.meas tran hold_data param='(hold_data_late - hold_data_early) * 1e9'
-.meas tran hold_margin_ns param='min(min(min(hold2, hold3), hold4), hold_data)'
+.meas tran hold5_early WHEN v(xdut.lclk)='vdd/2' RISE=1 FROM=258n TO=265n
+.meas tran hold5_late WHEN v(cen)='vdd/2' RISE=1 FROM=260n TO=270n
+.meas tran hold5 param='(hold5_late - hold5_early) * 1e9'
+.meas tran hold_data5_early WHEN v(xdut.dclk)='vdd/2' RISE=1 FROM=258n TO=265n
+.meas tran hold_data5_late WHEN v(cen)='vdd/2' RISE=1 FROM=260n TO=270n
+.meas tran hold_data5 param='(hold_data5_late - hold_data5_early) * 1e9'
+.meas tran hold6_early WHEN v(xdut.lclk)='vdd/2' RISE=1 FROM=308n TO=315n
+.meas tran hold6_late WHEN v(cen)='vdd/2' FALL=1 FROM=310n TO=320n
+.meas tran hold6 param='(hold6_late - hold6_early) * 1e9'
+.meas tran hold7_early WHEN v(xdut.lclk)='vdd/2' RISE=1 FROM=358n TO=365n
+.meas tran hold7_late WHEN v(cen)='vdd/2' RISE=1 FROM=360n TO=370n
+.meas tran hold7 param='(hold7_late - hold7_early) * 1e9'
+.meas tran hold8_early WHEN v(xdut.lclk)='vdd/2' RISE=1 FROM=408n TO=415n
+.meas tran hold8_late WHEN v(cen)='vdd/2' FALL=1 FROM=410n TO=420n
+.meas tran hold8 param='(hold8_late - hold8_early) * 1e9'
+.meas tran hold9_early WHEN v(xdut.lclk)='vdd/2' RISE=1 FROM=458n TO=465n
+.meas tran hold9_late WHEN v(wen)='vdd/2' RISE=1 FROM=460n TO=470n
+.meas tran hold9 param='(hold9_late - hold9_early) * 1e9'
+.meas tran hold_data9_early WHEN v(xdut.dclk)='vdd/2' RISE=1 FROM=458n TO=465n
+.meas tran hold_data9_late WHEN v(wen)='vdd/2' RISE=1 FROM=460n TO=470n
+.meas tran hold_data9 param='(hold_data9_late - hold_data9_early) * 1e9'
+.meas tran hold10_early WHEN v(xdut.lclk)='vdd/2' RISE=1 FROM=508n TO=515n
+.meas tran hold10_late WHEN v(cen)='vdd/2' RISE=1 FROM=510n TO=520n
+.meas tran hold10 param='(hold10_late - hold10_early) * 1e9'
+.meas tran hold_margin_ns param='min(min(min(min(min(min(min(min(min(min(min(hold2, hold_data2), hold3), hold4), hold5), hold_data5), hold6), hold7), hold8), hold9), hold_data9), hold10)'
 
 * write release: WWL fall to WE fall
-.meas tran write_release_ns_early WHEN v(xdut.wwl3)='vdd/2' FALL=1 FROM=125n TO=160n
-.meas tran write_release_ns_late WHEN v(xdut.we)='vdd/2' FALL=1 FROM=125n TO=160n
-.meas tran write_release_ns param='(write_release_ns_late - write_release_ns_early) * 1e9'
+.meas tran write_release2_early WHEN v(xdut.wwl3)='vdd/2' FALL=1 FROM=125n TO=160n
+.meas tran write_release2_late WHEN v(xdut.we)='vdd/2' FALL=1 FROM=125n TO=160n
+.meas tran write_release2 param='(write_release2_late - write_release2_early) * 1e9'
+.meas tran write_release5_early WHEN v(xdut.wwl9)='vdd/2' FALL=1 FROM=275n TO=310n
+.meas tran write_release5_late WHEN v(xdut.we)='vdd/2' FALL=1 FROM=275n TO=310n
+.meas tran write_release5 param='(write_release5_late - write_release5_early) * 1e9'
+.meas tran write_release9_early WHEN v(xdut.wwl11)='vdd/2' FALL=1 FROM=475n TO=510n
+.meas tran write_release9_late WHEN v(xdut.we)='vdd/2' FALL=1 FROM=475n TO=510n
+.meas tran write_release9 param='(write_release9_late - write_release9_early) * 1e9'
+.meas tran write_release_ns param='min(min(write_release2, write_release5), write_release9)'
 
-* latch reopen: wordline fall to latch clock fall, every access
+* latch reopen: wordline fall to latch clock fall, every read and write
 .meas tran reopen2_early WHEN v(xdut.wwl3)='vdd/2' FALL=1 FROM=125n TO=160n
 .meas tran reopen2_late WHEN v(xdut.lclk)='vdd/2' FALL=1 FROM=125n TO=160n
 .meas tran reopen2 param='(reopen2_late - reopen2_early) * 1e9'
@@ -434,9 +570,21 @@ cready ready 0 10f
 .meas tran reopen4_early WHEN v(xdut.rwl0)='vdd/2' FALL=1 FROM=225n TO=260n
 .meas tran reopen4_late WHEN v(xdut.lclk)='vdd/2' FALL=1 FROM=225n TO=260n
 .meas tran reopen4 param='(reopen4_late - reopen4_early) * 1e9'
-.meas tran latch_reopen_ns param='min(min(reopen2, reopen3), reopen4)'
+.meas tran reopen5_early WHEN v(xdut.wwl9)='vdd/2' FALL=1 FROM=275n TO=310n
+.meas tran reopen5_late WHEN v(xdut.lclk)='vdd/2' FALL=1 FROM=275n TO=310n
+.meas tran reopen5 param='(reopen5_late - reopen5_early) * 1e9'
+.meas tran reopen7_early WHEN v(xdut.rwl9)='vdd/2' FALL=1 FROM=375n TO=410n
+.meas tran reopen7_late WHEN v(xdut.lclk)='vdd/2' FALL=1 FROM=375n TO=410n
+.meas tran reopen7 param='(reopen7_late - reopen7_early) * 1e9'
+.meas tran reopen9_early WHEN v(xdut.wwl11)='vdd/2' FALL=1 FROM=475n TO=510n
+.meas tran reopen9_late WHEN v(xdut.lclk)='vdd/2' FALL=1 FROM=475n TO=510n
+.meas tran reopen9 param='(reopen9_late - reopen9_early) * 1e9'
+.meas tran reopen10_early WHEN v(xdut.rwl11)='vdd/2' FALL=1 FROM=525n TO=560n
+.meas tran reopen10_late WHEN v(xdut.lclk)='vdd/2' FALL=1 FROM=525n TO=560n
+.meas tran reopen10 param='(reopen10_late - reopen10_early) * 1e9'
+.meas tran latch_reopen_ns param='min(min(min(min(min(min(reopen2, reopen3), reopen4), reopen5), reopen7), reopen9), reopen10)'
 
-* CLK to RWL and RWL to the sample edge, both reads
+* CLK to RWL and RWL to the sample edge, every read
 .meas tran rwl_delay3_early WHEN v(clk)='vdd/2' RISE=1 FROM=158n TO=162n
 .meas tran rwl_delay3_late WHEN v(xdut.rwl3)='vdd/2' RISE=1 FROM=160n TO=175n
 .meas tran rwl_delay3 param='(rwl_delay3_late - rwl_delay3_early) * 1e9'
@@ -449,19 +597,86 @@ cready ready 0 10f
 .meas tran sample4_early WHEN v(xdut.rwl0)='vdd/2' RISE=1 FROM=210n TO=225n
 .meas tran sample4_late WHEN v(xdut.sck)='vdd/2' RISE=1 FROM=225n TO=260n
 .meas tran sample4 param='(sample4_late - sample4_early) * 1e9'
-.meas tran clk_to_rwl_ns param='max(rwl_delay3, rwl_delay4)'
-.meas tran sample_delay_ns param='abs(sample3 - 15) > abs(sample4 - 15) ? sample3 : sample4'
+.meas tran rwl_delay7_early WHEN v(clk)='vdd/2' RISE=1 FROM=358n TO=362n
+.meas tran rwl_delay7_late WHEN v(xdut.rwl9)='vdd/2' RISE=1 FROM=360n TO=375n
+.meas tran rwl_delay7 param='(rwl_delay7_late - rwl_delay7_early) * 1e9'
+.meas tran sample7_early WHEN v(xdut.rwl9)='vdd/2' RISE=1 FROM=360n TO=375n
+.meas tran sample7_late WHEN v(xdut.sck)='vdd/2' RISE=1 FROM=375n TO=410n
+.meas tran sample7 param='(sample7_late - sample7_early) * 1e9'
+.meas tran rwl_delay10_early WHEN v(clk)='vdd/2' RISE=1 FROM=508n TO=512n
+.meas tran rwl_delay10_late WHEN v(xdut.rwl11)='vdd/2' RISE=1 FROM=510n TO=525n
+.meas tran rwl_delay10 param='(rwl_delay10_late - rwl_delay10_early) * 1e9'
+.meas tran sample10_early WHEN v(xdut.rwl11)='vdd/2' RISE=1 FROM=510n TO=525n
+.meas tran sample10_late WHEN v(xdut.sck)='vdd/2' RISE=1 FROM=525n TO=560n
+.meas tran sample10 param='(sample10_late - sample10_early) * 1e9'
+.meas tran clk_to_rwl_ns param='max(max(max(rwl_delay3, rwl_delay4), rwl_delay7), rwl_delay10)'
+.meas tran sample_delay_ns param='(abs(sample10 - 15) > abs((abs(sample7 - 15) > abs((abs(sample4 - 15) > abs(sample3 - 15) ? sample4 : sample3) - 15) ? sample7 : (abs(sample4 - 15) > abs(sample3 - 15) ? sample4 : sample3)) - 15) ? sample10 : (abs(sample7 - 15) > abs((abs(sample4 - 15) > abs(sample3 - 15) ? sample4 : sample3) - 15) ? sample7 : (abs(sample4 - 15) > abs(sample3 - 15) ? sample4 : sample3)))'
 
-* RBL disturbance of the interlocked pairs
-brwlb_overlap rwlb_overlap 0 V=(v(xdut.rwl0) > 0.1 * {vdd} && v(xdut.rwlb0) > 0.1 * {vdd}) ? abs(ddt(v(xdut.xarray0.xcolumn1.rbl))) : 0
-.meas tran rwlb_overlap_volts INTEG v(rwlb_overlap) FROM=160n TO=260n
-.meas tran rwlb_overlap_mv param='rwlb_overlap_volts * 1e3'
-bprecharge_overlap precharge_overlap 0 V=((v(xdut.rwl3) > 0.1 * {vdd} || v(xdut.rwl0) > 0.1 * {vdd}) && v(xdut.pre_n) < 0.9 * {vdd}) ? abs(ddt(v(xdut.xarray0.xcolumn0.rbl))) : 0
-.meas tran precharge_overlap_volts INTEG v(precharge_overlap) FROM=160n TO=260n
-.meas tran precharge_overlap_mv param='precharge_overlap_volts * 1e3'
-bsample_overlap sample_overlap 0 V=(v(xdut.pre_n) < 0.9 * {vdd} && v(xdut.xdata_low.xout_reg0.cki) < 0.5 * {vdd}) ? abs(ddt(v(xdut.xarray0.xcolumn0.rbl))) : 0
-.meas tran sample_overlap_volts INTEG v(sample_overlap) FROM=175n TO=260n
-.meas tran sample_overlap_mv param='sample_overlap_volts * 1e3'
+* RBL disturbance of the interlocked pairs, each read in its own cycle
+bprecharge_overlap3 precharge_overlap3 0 V=(v(xdut.rwl3) > 0.1 * {vdd} && v(xdut.pre_n) < 0.9 * {vdd}) ? abs(ddt(v(xdut.xarray0.xcolumn0.rbl))) : 0
+.meas tran precharge_overlap3_volts INTEG v(precharge_overlap3) FROM=160n TO=210n
+.meas tran precharge_overlap3_mv param='precharge_overlap3_volts * 1e3'
+bsample_overlap3 sample_overlap3 0 V=(v(xdut.pre_n) < 0.9 * {vdd} && v(xdut.xdata_low.xout_reg0.cki) < 0.5 * {vdd}) ? abs(ddt(v(xdut.xarray0.xcolumn0.rbl))) : 0
+.meas tran sample_overlap3_volts INTEG v(sample_overlap3) FROM=175n TO=210n
+.meas tran sample_overlap3_mv param='sample_overlap3_volts * 1e3'
+brwlb_overlap4 rwlb_overlap4 0 V=(v(xdut.rwl0) > 0.1 * {vdd} && v(xdut.rwlb0) > 0.1 * {vdd}) ? abs(ddt(v(xdut.xarray0.xcolumn1.rbl))) : 0
+.meas tran rwlb_overlap4_volts INTEG v(rwlb_overlap4) FROM=210n TO=260n
+.meas tran rwlb_overlap4_mv param='rwlb_overlap4_volts * 1e3'
+bprecharge_overlap4 precharge_overlap4 0 V=(v(xdut.rwl0) > 0.1 * {vdd} && v(xdut.pre_n) < 0.9 * {vdd}) ? abs(ddt(v(xdut.xarray0.xcolumn0.rbl))) : 0
+.meas tran precharge_overlap4_volts INTEG v(precharge_overlap4) FROM=210n TO=260n
+.meas tran precharge_overlap4_mv param='precharge_overlap4_volts * 1e3'
+bsample_overlap4 sample_overlap4 0 V=(v(xdut.pre_n) < 0.9 * {vdd} && v(xdut.xdata_low.xout_reg0.cki) < 0.5 * {vdd}) ? abs(ddt(v(xdut.xarray0.xcolumn0.rbl))) : 0
+.meas tran sample_overlap4_volts INTEG v(sample_overlap4) FROM=225n TO=260n
+.meas tran sample_overlap4_mv param='sample_overlap4_volts * 1e3'
+brwlb_overlap7 rwlb_overlap7 0 V=(v(xdut.rwl9) > 0.1 * {vdd} && v(xdut.rwlb9) > 0.1 * {vdd}) ? abs(ddt(v(xdut.xarray0.xcolumn1.rbl))) : 0
+.meas tran rwlb_overlap7_volts INTEG v(rwlb_overlap7) FROM=360n TO=410n
+.meas tran rwlb_overlap7_mv param='rwlb_overlap7_volts * 1e3'
+bprecharge_overlap7 precharge_overlap7 0 V=(v(xdut.rwl9) > 0.1 * {vdd} && v(xdut.pre_n) < 0.9 * {vdd}) ? abs(ddt(v(xdut.xarray0.xcolumn0.rbl))) : 0
+.meas tran precharge_overlap7_volts INTEG v(precharge_overlap7) FROM=360n TO=410n
+.meas tran precharge_overlap7_mv param='precharge_overlap7_volts * 1e3'
+bsample_overlap7 sample_overlap7 0 V=(v(xdut.pre_n) < 0.9 * {vdd} && v(xdut.xdata_low.xout_reg0.cki) < 0.5 * {vdd}) ? abs(ddt(v(xdut.xarray0.xcolumn0.rbl))) : 0
+.meas tran sample_overlap7_volts INTEG v(sample_overlap7) FROM=375n TO=410n
+.meas tran sample_overlap7_mv param='sample_overlap7_volts * 1e3'
+brwlb_overlap10 rwlb_overlap10 0 V=(v(xdut.rwl11) > 0.1 * {vdd} && v(xdut.rwlb11) > 0.1 * {vdd}) ? abs(ddt(v(xdut.xarray0.xcolumn1.rbl))) : 0
+.meas tran rwlb_overlap10_volts INTEG v(rwlb_overlap10) FROM=510n TO=560n
+.meas tran rwlb_overlap10_mv param='rwlb_overlap10_volts * 1e3'
+bprecharge_overlap10 precharge_overlap10 0 V=(v(xdut.rwl11) > 0.1 * {vdd} && v(xdut.pre_n) < 0.9 * {vdd}) ? abs(ddt(v(xdut.xarray0.xcolumn0.rbl))) : 0
+.meas tran precharge_overlap10_volts INTEG v(precharge_overlap10) FROM=510n TO=560n
+.meas tran precharge_overlap10_mv param='precharge_overlap10_volts * 1e3'
+bsample_overlap10 sample_overlap10 0 V=(v(xdut.pre_n) < 0.9 * {vdd} && v(xdut.xdata_low.xout_reg0.cki) < 0.5 * {vdd}) ? abs(ddt(v(xdut.xarray0.xcolumn0.rbl))) : 0
+.meas tran sample_overlap10_volts INTEG v(sample_overlap10) FROM=525n TO=560n
+.meas tran sample_overlap10_mv param='sample_overlap10_volts * 1e3'
+
+* each figure by transition, and the worst over all
+.meas tran hold_write_after_reset_ns param='min(hold2, hold_data2)'
+.meas tran hold_read_after_write_ns param='min(hold3, hold10)'
+.meas tran hold_read_after_read_ns param='hold4'
+.meas tran hold_write_after_read_ns param='min(hold5, hold_data5)'
+.meas tran hold_idle_after_write_ns param='hold6'
+.meas tran hold_read_after_idle_ns param='hold7'
+.meas tran hold_idle_after_read_ns param='hold8'
+.meas tran hold_write_after_idle_ns param='min(hold9, hold_data9)'
+.meas tran write_release_write_after_reset_ns param='write_release2'
+.meas tran write_release_write_after_read_ns param='write_release5'
+.meas tran write_release_write_after_idle_ns param='write_release9'
+.meas tran latch_reopen_write_after_reset_ns param='reopen2'
+.meas tran latch_reopen_read_after_write_ns param='min(reopen3, reopen10)'
+.meas tran latch_reopen_read_after_read_ns param='reopen4'
+.meas tran latch_reopen_write_after_read_ns param='reopen5'
+.meas tran latch_reopen_read_after_idle_ns param='reopen7'
+.meas tran latch_reopen_write_after_idle_ns param='reopen9'
+.meas tran precharge_overlap_read_after_write_mv param='max(precharge_overlap3_mv, precharge_overlap10_mv)'
+.meas tran sample_overlap_read_after_write_mv param='max(sample_overlap3_mv, sample_overlap10_mv)'
+.meas tran rwlb_overlap_read_after_read_mv param='rwlb_overlap4_mv'
+.meas tran precharge_overlap_read_after_read_mv param='precharge_overlap4_mv'
+.meas tran sample_overlap_read_after_read_mv param='sample_overlap4_mv'
+.meas tran rwlb_overlap_read_after_idle_mv param='rwlb_overlap7_mv'
+.meas tran precharge_overlap_read_after_idle_mv param='precharge_overlap7_mv'
+.meas tran sample_overlap_read_after_idle_mv param='sample_overlap7_mv'
+.meas tran rwlb_overlap_read_after_write_mv param='rwlb_overlap10_mv'
+.meas tran rwlb_overlap_mv param='max(max(rwlb_overlap_read_after_read_mv, rwlb_overlap_read_after_idle_mv), rwlb_overlap_read_after_write_mv)'
+.meas tran precharge_overlap_mv param='max(max(precharge_overlap_read_after_write_mv, precharge_overlap_read_after_read_mv), precharge_overlap_read_after_idle_mv)'
+.meas tran sample_overlap_mv param='max(max(sample_overlap_read_after_write_mv, sample_overlap_read_after_read_mv), sample_overlap_read_after_idle_mv)'
 
 * highest wordline while CLAMP is high, after the start-up step
 bclamp_wordline clamp_wordline 0 V=(v(xdut.clamp) > {vdd}/2) ? max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(v(xdut.rwl0), v(xdut.rwl1)), v(xdut.rwl2)), v(xdut.rwl3)), v(xdut.rwl4)), v(xdut.rwl5)), v(xdut.rwl6)), v(xdut.rwl7)), v(xdut.rwl8)), v(xdut.rwl9)), v(xdut.rwl10)), v(xdut.rwl11)), v(xdut.rwl12)), v(xdut.rwl13)), v(xdut.rwl14)), v(xdut.rwl15)), v(xdut.rwlb0)), v(xdut.rwlb1)), v(xdut.rwlb2)), v(xdut.rwlb3)), v(xdut.rwlb4)), v(xdut.rwlb5)), v(xdut.rwlb6)), v(xdut.rwlb7)), v(xdut.rwlb8)), v(xdut.rwlb9)), v(xdut.rwlb10)), v(xdut.rwlb11)), v(xdut.rwlb12)), v(xdut.rwlb13)), v(xdut.rwlb14)), v(xdut.rwlb15)), v(xdut.wwl0)), v(xdut.wwl1)), v(xdut.wwl2)), v(xdut.wwl3)), v(xdut.wwl4)), v(xdut.wwl5)), v(xdut.wwl6)), v(xdut.wwl7)), v(xdut.wwl8)), v(xdut.wwl9)), v(xdut.wwl10)), v(xdut.wwl11)), v(xdut.wwl12)), v(xdut.wwl13)), v(xdut.wwl14)), v(xdut.wwl15)) : 0
@@ -472,5 +687,5 @@ bclamp_wordline clamp_wordline 0 V=(v(xdut.clamp) > {vdd}/2) ? max(max(max(max(m
 .ic v(xdut.hdr_n_seq)={vdd} v(xdut.hdr_b)=0 v(xdut.hdr_n)={vdd}
 .ic v(xdut.clamp_seq)={vdd} v(xdut.clamp_b)=0 v(xdut.clamp)={vdd}
 
-.tran 1n 266n uic
+.tran 1n 566n uic
 .end

@@ -38,9 +38,14 @@ xsequencer clk_i RST_N SLEEP hdr_n_seq clamp_seq clk_en READY VDD VSS awaro_seq
 * the rest of the periphery. CLK reaches them straight from the pin, two
 * stages earlier than through the buffer. In sleep only their latch clocks
 * toggle.
-xclock_gate CLK clk_en PCLK0 VDD VSS clock_gate
+xclock_gate CLK write_clock_en PCLK0 VDD VSS clock_gate
 xclock_gate_read CLK clk_en PCLK_READ VDD VSS clock_gate
 cwire_clk_en clk_en VSS 4.6f
+
+* PCLK0 runs only in write cycles. WRITE_EN comes from VDDP, so it enters a
+* gate that clamp_b forces, and nothing floats into a live gate in sleep.
+xwrite_clock_gate clk_en WRITE_EN clamp_b write_clock_en_b VDD VSS nand3
+xwrite_clock_inv write_clock_en_b write_clock_en VDD VSS inv_1
 cwire_pclk PCLK0 VSS 4.6f
 cwire_pclk_read PCLK_READ VSS 4.6f
 

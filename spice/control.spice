@@ -18,10 +18,9 @@ xwrite_enable cen_lb wen_lb clamp_n write_en_b VDDP VSS nand3
 xwrite_enable_buf write_en_b WRITE_EN VDDP VSS inv_4
 cwire_write_en WRITE_EN VSS 4.6f
 
-* Release row. A dummy write row is fired on every PCLK through the same gates
-* and load as a WWL. The latch clock is held high until four inverters after
-* this row has fallen, so the input latches reopen and the write drivers let
-* go only once the slowest wordline is down, at every corner.
+* Write release. A dummy write row is fired through the same gates and load
+* as a WWL. PCLK0 runs in write cycles only, so this row fires only in a
+* write and its fall trails every WWL fall.
 xdummy_low0 PCLK0 clamp_n dummy_low_n VDDP VSS nand2
 xdummy_low1 PCLK0 clamp_n dummy_low_n VDDP VSS nand2
 cwire_dummy_low dummy_low_n VSS 18.2f
@@ -31,7 +30,6 @@ xdummy_driver dummy_n dummy_wl VDDP VSS wl_driver
 xdummy_delay1 dummy_wl dummy_d1 VDDP VSS inv_1
 xdummy_delay2 dummy_d1 dummy_d2 VDDP VSS inv_1
 xdummy_delay3 dummy_d2 dummy_d3 VDDP VSS inv_1
-xdummy_delay4 dummy_d3 dummy_late VDDP VSS inv_1
 
 * the other three rows of a predecode line, unselected
 xdummy_low_load0 dummy_low_n VDDP dummy_low_load0 VDDP VSS nor2
@@ -58,10 +56,35 @@ xdummy_cell15 dummy_wl VSS VSS dummy_wbl dummy_wblb dummy_rbl VDD VSS bitcell
 xdummy_clamp dummy_wl CLAMP VSS wl_clamp
 cwire_dummy_wl dummy_wl VSS 18.2f
 
+* Read release. The RWL fall path is copied from the clocked read predecoder
+* on with one gate of each kind and a quarter of the row's load (four cells,
+* a quarter of the wire), so it falls ahead of RWL and the inverters behind
+* it make up the difference at every corner. It fires only when this cycle's
+* PCLK_READ rise finds READ_EN high.
+xread_copy_low PCLK_READ READ_EN read_copy_low_n VDDP VSS nand2
+cwire_read_copy_low read_copy_low_n VSS 4.6f
+xread_copy_select read_copy_low_n VSS read_copy_select VDDP VSS nor2
+xread_copy_pre read_copy_select read_copy_n VDDP VSS inv_1
+xread_copy_driver read_copy_n read_copy_wl VDDP VSS wl_driver
+xread_copy_cell0 VSS read_copy_wl VSS read_copy_wbl read_copy_wblb read_copy_rbl VDD VSS bitcell
+xread_copy_cell1 VSS read_copy_wl VSS read_copy_wbl read_copy_wblb read_copy_rbl VDD VSS bitcell
+xread_copy_cell2 VSS read_copy_wl VSS read_copy_wbl read_copy_wblb read_copy_rbl VDD VSS bitcell
+xread_copy_cell3 VSS read_copy_wl VSS read_copy_wbl read_copy_wblb read_copy_rbl VDD VSS bitcell
+xread_copy_clamp read_copy_wl CLAMP VSS wl_clamp
+cwire_read_copy_wl read_copy_wl VSS 4.6f
+xread_delay1 read_copy_wl read_d1 VDDP VSS inv_1
+xread_delay2 read_d1 read_d2 VDDP VSS inv_1
+xread_delay3 read_d2 read_d3 VDDP VSS inv_1
+
+* Release: high from the PCLK rise of a write or a read until its copy row
+* has fallen, low in a cycle with no access, since no wordline fires there
+xrelease dummy_d3 read_d3 release VDDP VSS nand2
+
 * Latch clock, low while CLAMP is high so that the latches are open at wake.
 * It closes on the always-on CLK, not on PCLK, so that it does not wait for a
-* clock gate and its load, since the inputs change 5 ns after CLK rise.
-xlclk_gate CLK_I dummy_late clamp_n lclk_b VDDP VSS oai21
+* clock gate and its load, since the inputs change 5 ns after CLK rise. It
+* reopens at the CLK fall or at the release, whichever comes later.
+xlclk_gate CLK_I release clamp_n lclk_b VDDP VSS oai21
 xlclk_buf0 lclk_b LCLK VDDP VSS inv_4
 xlclk_buf1 lclk_b LCLK VDDP VSS inv_4
 cwire_lclk LCLK VSS 4.6f
@@ -71,7 +94,7 @@ cwire_lclk LCLK VSS 4.6f
 * and the wire across the data path do not switch. It is LCLK with WRITE_EN
 * in place of clamp_n (WRITE_EN holds clamp_n), built the same way, so the
 * data latches close with the others.
-xdclk_gate CLK_I dummy_late WRITE_EN dclk_b VDDP VSS oai21
+xdclk_gate CLK_I release WRITE_EN dclk_b VDDP VSS oai21
 xdclk_buf0 dclk_b DCLK VDDP VSS inv_4
 xdclk_buf1 dclk_b DCLK VDDP VSS inv_4
 cwire_dclk DCLK VSS 18.2f
@@ -81,8 +104,8 @@ xwe_nand LCLK WRITE_EN we_n VDDP VSS nand2
 xwe_buf we_n WE VDDP VSS inv_4
 cwire_we WE VSS 18.2f
 
-* read flag, taken while PCLK is high and held until the next PCLK rise
-xread_clock PCLK0 CLAMP read_clock VDDP VSS nor2
+* read flag, taken while PCLK_READ is high and held until its next rise
+xread_clock PCLK_READ CLAMP read_clock VDDP VSS nor2
 xread_flag read_en_b read_clock read_act_b read_act VDDP VSS in_latch
 
 * Sample clock. The RWL rising path is copied gate for gate and load for load,
