@@ -13,8 +13,10 @@
 * so the first stage is an inv_4 for a sharp edge there. The second stage
 * drives the sequencer's clock pin alone and is an inv_1, because a 4x stage
 * there was most of the sleep current.
-* clk_b takes two inv_4 copies, since with one its rise across 64 um to the
-* sample clock gate took 1.1 ns at ss_cold and put the sample 16.2 ns after RWL.
+* clk_b takes two inv_4 copies because it sets two timings at once: through
+* clk_lclk it closes the input latches, so it sets the input hold, and its
+* rise starts the sample clock's replica. Its wire is the 16 um estimate
+* below, as the buffer sits in the control corner beside both gates.
 xclk_in0 CLK clk_b VDD VSS inv_4
 xclk_in1 CLK clk_b VDD VSS inv_4
 xclk_buf clk_b clk_i VDD VSS inv_1

@@ -108,11 +108,11 @@ cwire_we WE VSS 18.2f
 xread_clock PCLK_READ CLAMP read_clock VDDP VSS nor2
 xread_flag read_en_b read_clock read_act_b read_act VDDP VSS in_latch
 
-* Sample clock. The RWL rising path is copied gate for gate and load for load,
-* from a second clock gate on the inverted CLK, so the sample follows RWL by
-* the high phase. The loads copy the logic levels of their twins as well
-* (three unselected predecoders, three unselected rows), because a gate whose
-* other input is off shows less Miller charge.
+* Sample clock. The RWL rising path is copied gate for gate from a second
+* clock gate on the inverted CLK, so the sample follows RWL by the high
+* phase. The side loads are half of their twins' and copy their logic levels
+* (unselected predecoders and rows), because a gate whose other input is off
+* shows less Miller charge.
 xrep_gate CLK_B CLK_EN rep_gclk VDD VSS clock_gate
 xrep_low0 rep_gclk read_act rep_low_n VDDP VSS nand2
 xrep_low1 rep_gclk read_act rep_low_n VDDP VSS nand2
@@ -126,21 +126,16 @@ xrep_driver1 rep_n SCK VDDP VSS wl_driver
 xrep_clamp SCK CLAMP VSS wl_clamp
 cwire_sck SCK VSS 18.2f
 
-* the other three read predecoders, two nand2 each, and the two precharge nor2
+* Half of the other read predecoders and the precharge nor2, half of the
+* other three rows of a predecode line and half of its wire, and the RWLB
+* gate. The replica's gates are at the kit's minimum already, so only its
+* dummy loads are halved.
 xrep_gclk_load0 rep_gclk VSS rep_gclk_load0 VDDP VSS nand2
 xrep_gclk_load1 rep_gclk VSS rep_gclk_load1 VDDP VSS nand2
 xrep_gclk_load2 rep_gclk VSS rep_gclk_load2 VDDP VSS nand2
-xrep_gclk_load4 rep_gclk VSS rep_gclk_load4 VDDP VSS nand2
-xrep_gclk_load5 rep_gclk VSS rep_gclk_load5 VDDP VSS nand2
-xrep_gclk_load6 rep_gclk VSS rep_gclk_load6 VDDP VSS nand2
 xrep_gclk_load3 rep_gclk VSS rep_gclk_load3 VDDP VSS nor2
-xrep_gclk_load7 rep_gclk VSS rep_gclk_load7 VDDP VSS nor2
-
-* the other three rows of a predecode line, the line wire, the RWLB gate
 xrep_low_load0 rep_low_n VDDP rep_low_load0 VDDP VSS nor2
-xrep_low_load1 rep_low_n VDDP rep_low_load1 VDDP VSS nor2
-xrep_low_load2 rep_low_n VDDP rep_low_load2 VDDP VSS nor2
-cwire_rep_low rep_low_n VSS 18.2f
+cwire_rep_low rep_low_n VSS 9.1f
 xrep_gate_load rep_n VDDP VDDP rep_gate_load VDDP VSS nand3
 
 * Precharge is off from the read clock's rise until the sample edge of that
