@@ -85,8 +85,7 @@ xrelease dummy_d3 read_d3 release VDDP VSS nand2
 * clock gate and its load, since the inputs change 5 ns after CLK rise. It
 * reopens at the CLK fall or at the release, whichever comes later.
 xlclk_gate CLK_I release clamp_n lclk_b VDDP VSS oai21
-xlclk_buf0 lclk_b LCLK VDDP VSS inv_4
-xlclk_buf1 lclk_b LCLK VDDP VSS inv_4
+xlclk_buf lclk_b LCLK VDDP VSS inv_4
 cwire_lclk LCLK VSS 4.6f
 
 * Data latch clock, high only in write cycles. The data latches feed the
