@@ -33,9 +33,9 @@ GROUPS = [
     ("Array cells (VDD)", ["array"]),
     ("Sequencer, kit cells", ["sequencer"]),
     ("Always-on clock buffer", ["clock_buffer"]),
-    ("Periphery clock gates, two", ["clock_gate"]),
+    ("Periphery clock gates, two, and the write clock enable", ["clock_gate"]),
     ("Sample clock gate", ["sample_gate"]),
-    ("Release row cells", ["release_cells"]),
+    ("Release rows, cells", ["release_cells"]),
     ("Q isolation and the Q loads", ["q_isolation"]),
     ("Header and clamp drivers", ["header_driver", "clamp_driver"]),
 ]

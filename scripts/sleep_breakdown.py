@@ -26,7 +26,7 @@ TOP_DOMAINS = [
     ("header_driver", "Header driver, ten inv_4", ["xhdr_*"]),
     ("clock_buffer", "Always-on clock buffer, inv_4 and inv_1", ["xclk_*"]),
     ("sequencer", "Sequencer, kit cells", ["xsequencer"]),
-    ("clock_gate", "Periphery clock gates, two", ["xclock_gate*"]),
+    ("clock_gate", "Periphery clock gates, two, and the write clock enable", ["xclock_gate*"]),
     ("clamp_driver", "Clamp driver, inv_1 and inv_4", ["xclamp_*"]),
     ("q_isolation", "Q isolation, 16 NOR2", ["xdata_*"]),
     ("periphery", "Periphery VDD pins", ["xperiphery"]),
@@ -36,7 +36,7 @@ TOP_DOMAINS = [
 # is reported on its own row
 CONTROL_DOMAINS = [
     ("sample_gate", "Sample clock gate", ["xrep_gate"]),
-    ("release_cells", "Release row, 16 cells", ["xdummy_cell*"]),
+    ("release_cells", "Release rows, 16 write and 4 read cells", ["xdummy_cell*", "xread_copy_cell*"]),
 ]
 
 CONTROL_PATH = "xdut.xperiphery.xcontrol"

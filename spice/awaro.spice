@@ -46,8 +46,8 @@ cwire_clk_en clk_en VSS 4.6f
 
 * PCLK0 runs only in write cycles. WRITE_EN comes from VDDP, so it enters a
 * gate that clamp_b forces, and nothing floats into a live gate in sleep.
-xwrite_clock_gate clk_en WRITE_EN clamp_b write_clock_en_b VDD VSS nand3
-xwrite_clock_inv write_clock_en_b write_clock_en VDD VSS inv_1
+xclock_gate_enable clk_en WRITE_EN clamp_b write_clock_en_b VDD VSS nand3
+xclock_gate_enable_inv write_clock_en_b write_clock_en VDD VSS inv_1
 cwire_pclk PCLK0 VSS 4.6f
 cwire_pclk_read PCLK_READ VSS 4.6f
 

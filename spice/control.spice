@@ -72,13 +72,18 @@ xread_copy_cell2 VSS read_copy_wl VSS read_copy_wbl read_copy_wblb read_copy_rbl
 xread_copy_cell3 VSS read_copy_wl VSS read_copy_wbl read_copy_wblb read_copy_rbl VDD VSS bitcell
 xread_copy_clamp read_copy_wl CLAMP VSS wl_clamp
 cwire_read_copy_wl read_copy_wl VSS 4.6f
+* Five inverters, since ff_hot leaves the least margin: there the latches
+* reopened 0.53 ns after RWL fell with three, 0.66 ns with five and 0.80 ns
+* with seven, and each further pair cost 0.016 pJ a read at tt.
 xread_delay1 read_copy_wl read_d1 VDDP VSS inv_1
 xread_delay2 read_d1 read_d2 VDDP VSS inv_1
 xread_delay3 read_d2 read_d3 VDDP VSS inv_1
+xread_delay4 read_d3 read_d4 VDDP VSS inv_1
+xread_delay5 read_d4 read_d5 VDDP VSS inv_1
 
 * Release: high from the PCLK rise of a write or a read until its copy row
 * has fallen, low in a cycle with no access, since no wordline fires there
-xrelease dummy_d3 read_d3 release VDDP VSS nand2
+xrelease dummy_d3 read_d5 release VDDP VSS nand2
 
 * Latch clock, low while CLAMP is high so that the latches are open at wake.
 * It closes on the always-on CLK, not on PCLK, so that it does not wait for a
