@@ -988,6 +988,7 @@ def timing():
     lines += save([f"q{bit}" for bit in range(BITS)] + ["clk", "cen", "wen", "a0", "a1", "a2", "a3"]
                   + ["xdut.lclk", "xdut.dclk", "xdut.we", "xdut.sck", "xdut.pre_n", "xdut.clamp", "xdut.vddp",
                      "xdut.pclk0", "xdut.pclk_read", "xdut.xperiphery.xcontrol.release",
+                     "xdut.xperiphery.xcontrol.read_clock", "xdut.xperiphery.xcontrol.read_en_b",
                      rbl_one, rbl_zero, register_clock]
                   + [f"xdut.{line}{row}" for line in ("rwl", "rwlb", "wwl") for row in range(WORDS)])
     lines += read_checks(stimulus, name="timing_read_bits")
@@ -1007,6 +1008,20 @@ def timing():
             test = ">" if (word >> bit) & 1 else "<"
             held_terms.append(f"({label} {test} vdd/2 ? 1 : 0)")
     lines += sum_measure("held_q_bits", held_terms)
+
+    # An idle cycle ends at the CLK fall, so the next read's enable comes soon
+    # after PCLK_READ falls, and the read flag must have closed by then.
+    lines += ["", "* read flag closed before the read enable of the access after an idle cycle"]
+    flag_holds = []
+    for cycle, kind, _address, _name, _word in accesses:
+        following = [next_kind for next_cycle, next_kind, *_rest in accesses if next_cycle == cycle + 1]
+        if kind != "idle" or following != ["read"]:
+            continue
+        name = f"flag_hold{cycle}"
+        lines += edge_margin(name, ("xdut.xperiphery.xcontrol.read_clock", "RISE", fall(cycle) - 2, rise(cycle + 1)),
+                             ("xdut.xperiphery.xcontrol.read_en_b", "FALL", fall(cycle) - 2, rise(cycle + 1)))
+        flag_holds.append(name)
+    lines.append(f".meas tran flag_hold_ns param='{worst('min', flag_holds)}'")
 
     by_transition = {}
 
