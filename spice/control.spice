@@ -72,9 +72,9 @@ xread_copy_cell2 VSS read_copy_wl VSS read_copy_wbl read_copy_wblb read_copy_rbl
 xread_copy_cell3 VSS read_copy_wl VSS read_copy_wbl read_copy_wblb read_copy_rbl VDD VSS bitcell
 xread_copy_clamp read_copy_wl CLAMP VSS wl_clamp
 cwire_read_copy_wl read_copy_wl VSS 4.6f
-* Five inverters, since ff_hot leaves the least margin: there the latches
-* reopened 0.53 ns after RWL fell with three, 0.66 ns with five and 0.80 ns
-* with seven, and each further pair cost 0.016 pJ a read at tt.
+* Five inverters. ff_hot leaves the least margin: there the latches reopened
+* 0.53 ns after RWL fell with three, 0.66 ns with five and 0.80 ns with
+* seven, but seven cost 0.03 pJ more than five in the worst read at tt.
 xread_delay1 read_copy_wl read_d1 VDDP VSS inv_1
 xread_delay2 read_d1 read_d2 VDDP VSS inv_1
 xread_delay3 read_d2 read_d3 VDDP VSS inv_1
