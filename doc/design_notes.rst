@@ -909,3 +909,65 @@ clock, and each of them sets a timing row. Closing the row needs a change of
 structure, such as a read port whose RBL swing stops at the sense trip or a
 release row lighter than a word line. The row is listed in
 ``signoff/pending`` with its best figure.
+
+Releases by access type
+-----------------------
+
+The release row fired on every PCLK, so every read paid for a dummy write
+row of 16 wide-pass-gate cells, for PCLK0 and for the four write
+predecoders. Each access now takes its own release, and only an edge that
+this cycle's PCLK rise has set can hold the latch clock:
+
+- A write is released by the dummy write row, as before. PCLK0 runs only in
+  writes: the enable of its clock gate is CLK_EN and WRITE_EN through a nand3
+  and an inv_1 on VDD, whose third input is ``clamp_b``, so the VDDP signal
+  enters a gate that CLAMP forces.
+- A read is released by a copy of the RWL fall path on PCLK_READ: the clocked
+  predecode nand2 with READ_EN, a nor2, an inv_1 and a ``wl_driver`` with
+  four cells and a quarter of the row wire, then five inverters.
+- A cycle with no access (CEN high, or no PCLK at all) fires neither copy, and
+  the latch clock falls with CLK.
+
+A nand2 merges the two copies into one release net, which takes the place of
+the dummy row's last inverter in the latch clock and the data latch clock.
+The read flag is clocked from PCLK_READ, since PCLK0 no longer runs in reads
+and the replica would otherwise never fire.
+
+The read copy falls well ahead of RWL with its quarter load. At ff_hot,
+which leaves the least margin, the latches reopened 0.53 ns after RWL fell
+with three inverters behind the copy, 0.66 ns with five and 0.80 ns with
+seven. Seven cost 0.03 pJ more than five in the worst read, so we kept five.
+
+An idle cycle now ends at the CLK fall, so the read enable of a read that
+follows comes soon after PCLK_READ falls. If the read flag were still open
+then, SCK would fire in the idle cycle and Q would lose its word. The timing
+bench prints that hold as ``flag_hold_ns`` (0.69 ns at ff_hot, 5.6 ns at
+ss_cold), and counts the Q bits kept through every write and idle cycle
+after a read.
+
+After a one-cycle SLEEP pulse the gated cycle has no PCLK, so the flag of
+the read before it stays set and holds the precharge off until the sample
+of the next read, about 65 ns in place of 30 ns. The ``sleep_pulse`` bench
+runs that case with a write issued into the gated cycle. The write left
+every cell as it was, and the next read, of a word with zeros, returned its
+word at every corner.
+
+The levers, each with ``signoff sim signoff/awaro.toml energy --corner tt``
+on the tree of the commit named (schematic, read columns extracted):
+
+=====================================================  =======  ==========  =========
+Change                                                 Commit   Worst read  Mean read
+=====================================================  =======  ==========  =========
+releases by access type, PCLK0 in writes, read flag    2e06621  2.042 pJ    1.483 pJ
+on PCLK_READ, three inverters after the read copy
+sample replica's side loads halved                     f8f2e96  2.006 pJ    1.460 pJ
+one inv_4 on the latch clock                           698abb2  2.002 pJ    1.450 pJ
+five inverters after the read copy                     fc96a46  2.007 pJ    1.454 pJ
+=====================================================  =======  ==========  =========
+
+Halving the replica's side loads moved the sample from 15.12 to 14.85 ns
+after RWL at tt and from 15.26 to 14.60 ns at ss_cold (``timing`` at
+2e06621 and at c777933). It now lies between 14.49 ns (sf_cold) and
+14.85 ns (tt and ff_hot). With a single latch clock inverter the input hold
+is 2.19 ns at ss_cold, where two gave 2.23 ns. The worst read is still over
+the 1.9 pJ that the budget asks for.
