@@ -16,7 +16,7 @@
 * clk_b takes two inv_4 copies because it sets two timings at once: through
 * clk_lclk it closes the input latches, so it sets the input hold, and its
 * rise starts the sample clock's replica. Its wire is the 16 um estimate
-* below, as the buffer sits in the control corner beside both gates.
+* (4.6 fF) below, as the buffer sits in the control corner beside both gates.
 xclk_in0 CLK clk_b VDD VSS inv_4
 xclk_in1 CLK clk_b VDD VSS inv_4
 xclk_buf clk_b clk_i VDD VSS inv_1
@@ -36,10 +36,10 @@ cwire_clk_i clk_i VSS 4.6f
 * sleep and wake sequencer, kit cells
 xsequencer clk_i RST_N SLEEP hdr_n_seq clamp_seq clk_en READY VDD VSS awaro_seq
 
-* Periphery clock gates, one for the read rows and one for the write rows and
-* the rest of the periphery. CLK reaches them straight from the pin, two
-* stages earlier than through the buffer. In sleep only their latch clocks
-* toggle.
+* Periphery clock gates, one for the read rows, the read flag, the read
+* release and the precharge, and one for the write rows and the write
+* release. CLK reaches them straight from the pin, two stages earlier than
+* through the buffer. In sleep only their latch clocks toggle.
 xclock_gate CLK write_clock_en PCLK0 VDD VSS clock_gate
 xclock_gate_read CLK clk_en PCLK_READ VDD VSS clock_gate
 cwire_clk_en clk_en VSS 4.6f

@@ -145,9 +145,9 @@ xrep_gate_load rep_n VDDP VDDP rep_gate_load VDDP VSS nand3
 * Precharge is off from the read clock's rise until the sample edge of that
 * read, and on in every other cycle, so the registers never sample a
 * precharged RBL. The read clock turns it off two stages after its rise, ahead
-* of the four to RWL. LCLK falls only after the release row, which trails
-* every wordline fall, so precharge never comes on under a high RWL even when
-* the sample edge comes first. Eight nand2 copies drive the 16 precharge
+* of the four to RWL. In a read LCLK falls only after the read release,
+* which trails the RWL fall, so precharge never comes on under a high RWL
+* even when the sample edge comes first. Eight nand2 copies drive the 16 precharge
 * gates and the line's wire, behind two nor2 copies. With four and one, PRE_N
 * reached 90 % only 0.4 ns after RWL passed 10 % at ss_cold once the wire was
 * at the drawn ratio.
