@@ -72,30 +72,21 @@ xwrite_low3_0 PCLK_WRITE write_pre3 write_low3_n VDDP VSS nand2
 xwrite_low3_1 PCLK_WRITE write_pre3 write_low3_n VDDP VSS nand2
 cwire_write_low3 write_low3_n VSS 18.2f
 
-* unclocked predecode for the RWLB gates
+* Unclocked low predecode for the RWLB gates. The gates take the active-low
+* lines as they come, so no inverted copy of a low or high line runs along
+* the decoder, and an address change charges two lines instead of four.
 xpredecode_low0 A_LB1 A_LB0 low0_n VDDP VSS nand2
 xpredecode_low1 A_LB1 A_L0 low1_n VDDP VSS nand2
 xpredecode_low2 A_L1 A_LB0 low2_n VDDP VSS nand2
 xpredecode_low3 A_L1 A_L0 low3_n VDDP VSS nand2
-xlow0 low0_n low0 VDDP VSS inv_1
-xlow1 low1_n low1 VDDP VSS inv_1
-xlow2 low2_n low2 VDDP VSS inv_1
-xlow3 low3_n low3 VDDP VSS inv_1
-xhigh0 high0_n high0 VDDP VSS inv_1
-xhigh1 high1_n high1 VDDP VSS inv_1
-xhigh2 high2_n high2 VDDP VSS inv_1
-xhigh3 high3_n high3 VDDP VSS inv_1
-cwire_low0 low0 VSS 18.2f
-cwire_low1 low1 VSS 18.2f
-cwire_low2 low2 VSS 18.2f
-cwire_low3 low3 VSS 18.2f
-cwire_high0 high0 VSS 18.2f
-cwire_high1 high1 VSS 18.2f
-cwire_high2 high2 VSS 18.2f
-cwire_high3 high3 VSS 18.2f
+cwire_low0_n low0_n VSS 18.2f
+cwire_low1_n low1_n VSS 18.2f
+cwire_low2_n low2_n VSS 18.2f
+cwire_low3_n low3_n VSS 18.2f
 
-* RWLB is low while the row is addressed, while RWL is high (rwl_n, the driver
-* input) and while CLAMP is high. The address is taken unclocked, so RWLB of
+* RWLB is low while the row is addressed (low_n and high_n both low), while RWL
+* is high (rwl_n, the driver input) and while CLAMP is high, all in one oai211.
+* The address is taken unclocked, so RWLB of
 * the next row falls in the low phase, long before RWL rises, and rises only
 * after the input latches reopen, which trails every wordline fall. Taking
 * the clocked select instead puts RWLB and RWL the same number of stages
@@ -105,8 +96,7 @@ cwire_high3 high3 VSS 18.2f
 xread_select0 read_low0_n high0_n read_select0 VDDP VSS nor2
 xrwl_pre0 read_select0 rwl_n0 VDDP VSS inv_1
 xrwl_driver0 rwl_n0 RWL0 VDDP VSS wl_driver
-xrwlb_select0 low0 high0 rwlb_select_n0 VDDP VSS nand2
-xrwlb_gate0 rwlb_select_n0 rwl_n0 clamp_n rwlb_off0 VDDP VSS nand3
+xrwlb_gate0 low0_n high0_n rwl_n0 clamp_n rwlb_off0 VDDP VSS oai211
 xrwlb_driver0 rwlb_off0 RWLB0 VDDP VSS wl_driver
 xwrite_select0 write_low0_n high0_n write_select0 VDDP VSS nor2
 xwwl_pre0 write_select0 wwl_n0 VDDP VSS inv_1
@@ -119,8 +109,7 @@ xclamp_wwl0 WWL0 CLAMP VSS wl_clamp
 xread_select1 read_low1_n high0_n read_select1 VDDP VSS nor2
 xrwl_pre1 read_select1 rwl_n1 VDDP VSS inv_1
 xrwl_driver1 rwl_n1 RWL1 VDDP VSS wl_driver
-xrwlb_select1 low1 high0 rwlb_select_n1 VDDP VSS nand2
-xrwlb_gate1 rwlb_select_n1 rwl_n1 clamp_n rwlb_off1 VDDP VSS nand3
+xrwlb_gate1 low1_n high0_n rwl_n1 clamp_n rwlb_off1 VDDP VSS oai211
 xrwlb_driver1 rwlb_off1 RWLB1 VDDP VSS wl_driver
 xwrite_select1 write_low1_n high0_n write_select1 VDDP VSS nor2
 xwwl_pre1 write_select1 wwl_n1 VDDP VSS inv_1
@@ -133,8 +122,7 @@ xclamp_wwl1 WWL1 CLAMP VSS wl_clamp
 xread_select2 read_low2_n high0_n read_select2 VDDP VSS nor2
 xrwl_pre2 read_select2 rwl_n2 VDDP VSS inv_1
 xrwl_driver2 rwl_n2 RWL2 VDDP VSS wl_driver
-xrwlb_select2 low2 high0 rwlb_select_n2 VDDP VSS nand2
-xrwlb_gate2 rwlb_select_n2 rwl_n2 clamp_n rwlb_off2 VDDP VSS nand3
+xrwlb_gate2 low2_n high0_n rwl_n2 clamp_n rwlb_off2 VDDP VSS oai211
 xrwlb_driver2 rwlb_off2 RWLB2 VDDP VSS wl_driver
 xwrite_select2 write_low2_n high0_n write_select2 VDDP VSS nor2
 xwwl_pre2 write_select2 wwl_n2 VDDP VSS inv_1
@@ -147,8 +135,7 @@ xclamp_wwl2 WWL2 CLAMP VSS wl_clamp
 xread_select3 read_low3_n high0_n read_select3 VDDP VSS nor2
 xrwl_pre3 read_select3 rwl_n3 VDDP VSS inv_1
 xrwl_driver3 rwl_n3 RWL3 VDDP VSS wl_driver
-xrwlb_select3 low3 high0 rwlb_select_n3 VDDP VSS nand2
-xrwlb_gate3 rwlb_select_n3 rwl_n3 clamp_n rwlb_off3 VDDP VSS nand3
+xrwlb_gate3 low3_n high0_n rwl_n3 clamp_n rwlb_off3 VDDP VSS oai211
 xrwlb_driver3 rwlb_off3 RWLB3 VDDP VSS wl_driver
 xwrite_select3 write_low3_n high0_n write_select3 VDDP VSS nor2
 xwwl_pre3 write_select3 wwl_n3 VDDP VSS inv_1
@@ -161,8 +148,7 @@ xclamp_wwl3 WWL3 CLAMP VSS wl_clamp
 xread_select4 read_low0_n high1_n read_select4 VDDP VSS nor2
 xrwl_pre4 read_select4 rwl_n4 VDDP VSS inv_1
 xrwl_driver4 rwl_n4 RWL4 VDDP VSS wl_driver
-xrwlb_select4 low0 high1 rwlb_select_n4 VDDP VSS nand2
-xrwlb_gate4 rwlb_select_n4 rwl_n4 clamp_n rwlb_off4 VDDP VSS nand3
+xrwlb_gate4 low0_n high1_n rwl_n4 clamp_n rwlb_off4 VDDP VSS oai211
 xrwlb_driver4 rwlb_off4 RWLB4 VDDP VSS wl_driver
 xwrite_select4 write_low0_n high1_n write_select4 VDDP VSS nor2
 xwwl_pre4 write_select4 wwl_n4 VDDP VSS inv_1
@@ -175,8 +161,7 @@ xclamp_wwl4 WWL4 CLAMP VSS wl_clamp
 xread_select5 read_low1_n high1_n read_select5 VDDP VSS nor2
 xrwl_pre5 read_select5 rwl_n5 VDDP VSS inv_1
 xrwl_driver5 rwl_n5 RWL5 VDDP VSS wl_driver
-xrwlb_select5 low1 high1 rwlb_select_n5 VDDP VSS nand2
-xrwlb_gate5 rwlb_select_n5 rwl_n5 clamp_n rwlb_off5 VDDP VSS nand3
+xrwlb_gate5 low1_n high1_n rwl_n5 clamp_n rwlb_off5 VDDP VSS oai211
 xrwlb_driver5 rwlb_off5 RWLB5 VDDP VSS wl_driver
 xwrite_select5 write_low1_n high1_n write_select5 VDDP VSS nor2
 xwwl_pre5 write_select5 wwl_n5 VDDP VSS inv_1
@@ -189,8 +174,7 @@ xclamp_wwl5 WWL5 CLAMP VSS wl_clamp
 xread_select6 read_low2_n high1_n read_select6 VDDP VSS nor2
 xrwl_pre6 read_select6 rwl_n6 VDDP VSS inv_1
 xrwl_driver6 rwl_n6 RWL6 VDDP VSS wl_driver
-xrwlb_select6 low2 high1 rwlb_select_n6 VDDP VSS nand2
-xrwlb_gate6 rwlb_select_n6 rwl_n6 clamp_n rwlb_off6 VDDP VSS nand3
+xrwlb_gate6 low2_n high1_n rwl_n6 clamp_n rwlb_off6 VDDP VSS oai211
 xrwlb_driver6 rwlb_off6 RWLB6 VDDP VSS wl_driver
 xwrite_select6 write_low2_n high1_n write_select6 VDDP VSS nor2
 xwwl_pre6 write_select6 wwl_n6 VDDP VSS inv_1
@@ -203,8 +187,7 @@ xclamp_wwl6 WWL6 CLAMP VSS wl_clamp
 xread_select7 read_low3_n high1_n read_select7 VDDP VSS nor2
 xrwl_pre7 read_select7 rwl_n7 VDDP VSS inv_1
 xrwl_driver7 rwl_n7 RWL7 VDDP VSS wl_driver
-xrwlb_select7 low3 high1 rwlb_select_n7 VDDP VSS nand2
-xrwlb_gate7 rwlb_select_n7 rwl_n7 clamp_n rwlb_off7 VDDP VSS nand3
+xrwlb_gate7 low3_n high1_n rwl_n7 clamp_n rwlb_off7 VDDP VSS oai211
 xrwlb_driver7 rwlb_off7 RWLB7 VDDP VSS wl_driver
 xwrite_select7 write_low3_n high1_n write_select7 VDDP VSS nor2
 xwwl_pre7 write_select7 wwl_n7 VDDP VSS inv_1
@@ -217,8 +200,7 @@ xclamp_wwl7 WWL7 CLAMP VSS wl_clamp
 xread_select8 read_low0_n high2_n read_select8 VDDP VSS nor2
 xrwl_pre8 read_select8 rwl_n8 VDDP VSS inv_1
 xrwl_driver8 rwl_n8 RWL8 VDDP VSS wl_driver
-xrwlb_select8 low0 high2 rwlb_select_n8 VDDP VSS nand2
-xrwlb_gate8 rwlb_select_n8 rwl_n8 clamp_n rwlb_off8 VDDP VSS nand3
+xrwlb_gate8 low0_n high2_n rwl_n8 clamp_n rwlb_off8 VDDP VSS oai211
 xrwlb_driver8 rwlb_off8 RWLB8 VDDP VSS wl_driver
 xwrite_select8 write_low0_n high2_n write_select8 VDDP VSS nor2
 xwwl_pre8 write_select8 wwl_n8 VDDP VSS inv_1
@@ -231,8 +213,7 @@ xclamp_wwl8 WWL8 CLAMP VSS wl_clamp
 xread_select9 read_low1_n high2_n read_select9 VDDP VSS nor2
 xrwl_pre9 read_select9 rwl_n9 VDDP VSS inv_1
 xrwl_driver9 rwl_n9 RWL9 VDDP VSS wl_driver
-xrwlb_select9 low1 high2 rwlb_select_n9 VDDP VSS nand2
-xrwlb_gate9 rwlb_select_n9 rwl_n9 clamp_n rwlb_off9 VDDP VSS nand3
+xrwlb_gate9 low1_n high2_n rwl_n9 clamp_n rwlb_off9 VDDP VSS oai211
 xrwlb_driver9 rwlb_off9 RWLB9 VDDP VSS wl_driver
 xwrite_select9 write_low1_n high2_n write_select9 VDDP VSS nor2
 xwwl_pre9 write_select9 wwl_n9 VDDP VSS inv_1
@@ -245,8 +226,7 @@ xclamp_wwl9 WWL9 CLAMP VSS wl_clamp
 xread_select10 read_low2_n high2_n read_select10 VDDP VSS nor2
 xrwl_pre10 read_select10 rwl_n10 VDDP VSS inv_1
 xrwl_driver10 rwl_n10 RWL10 VDDP VSS wl_driver
-xrwlb_select10 low2 high2 rwlb_select_n10 VDDP VSS nand2
-xrwlb_gate10 rwlb_select_n10 rwl_n10 clamp_n rwlb_off10 VDDP VSS nand3
+xrwlb_gate10 low2_n high2_n rwl_n10 clamp_n rwlb_off10 VDDP VSS oai211
 xrwlb_driver10 rwlb_off10 RWLB10 VDDP VSS wl_driver
 xwrite_select10 write_low2_n high2_n write_select10 VDDP VSS nor2
 xwwl_pre10 write_select10 wwl_n10 VDDP VSS inv_1
@@ -259,8 +239,7 @@ xclamp_wwl10 WWL10 CLAMP VSS wl_clamp
 xread_select11 read_low3_n high2_n read_select11 VDDP VSS nor2
 xrwl_pre11 read_select11 rwl_n11 VDDP VSS inv_1
 xrwl_driver11 rwl_n11 RWL11 VDDP VSS wl_driver
-xrwlb_select11 low3 high2 rwlb_select_n11 VDDP VSS nand2
-xrwlb_gate11 rwlb_select_n11 rwl_n11 clamp_n rwlb_off11 VDDP VSS nand3
+xrwlb_gate11 low3_n high2_n rwl_n11 clamp_n rwlb_off11 VDDP VSS oai211
 xrwlb_driver11 rwlb_off11 RWLB11 VDDP VSS wl_driver
 xwrite_select11 write_low3_n high2_n write_select11 VDDP VSS nor2
 xwwl_pre11 write_select11 wwl_n11 VDDP VSS inv_1
@@ -273,8 +252,7 @@ xclamp_wwl11 WWL11 CLAMP VSS wl_clamp
 xread_select12 read_low0_n high3_n read_select12 VDDP VSS nor2
 xrwl_pre12 read_select12 rwl_n12 VDDP VSS inv_1
 xrwl_driver12 rwl_n12 RWL12 VDDP VSS wl_driver
-xrwlb_select12 low0 high3 rwlb_select_n12 VDDP VSS nand2
-xrwlb_gate12 rwlb_select_n12 rwl_n12 clamp_n rwlb_off12 VDDP VSS nand3
+xrwlb_gate12 low0_n high3_n rwl_n12 clamp_n rwlb_off12 VDDP VSS oai211
 xrwlb_driver12 rwlb_off12 RWLB12 VDDP VSS wl_driver
 xwrite_select12 write_low0_n high3_n write_select12 VDDP VSS nor2
 xwwl_pre12 write_select12 wwl_n12 VDDP VSS inv_1
@@ -287,8 +265,7 @@ xclamp_wwl12 WWL12 CLAMP VSS wl_clamp
 xread_select13 read_low1_n high3_n read_select13 VDDP VSS nor2
 xrwl_pre13 read_select13 rwl_n13 VDDP VSS inv_1
 xrwl_driver13 rwl_n13 RWL13 VDDP VSS wl_driver
-xrwlb_select13 low1 high3 rwlb_select_n13 VDDP VSS nand2
-xrwlb_gate13 rwlb_select_n13 rwl_n13 clamp_n rwlb_off13 VDDP VSS nand3
+xrwlb_gate13 low1_n high3_n rwl_n13 clamp_n rwlb_off13 VDDP VSS oai211
 xrwlb_driver13 rwlb_off13 RWLB13 VDDP VSS wl_driver
 xwrite_select13 write_low1_n high3_n write_select13 VDDP VSS nor2
 xwwl_pre13 write_select13 wwl_n13 VDDP VSS inv_1
@@ -301,8 +278,7 @@ xclamp_wwl13 WWL13 CLAMP VSS wl_clamp
 xread_select14 read_low2_n high3_n read_select14 VDDP VSS nor2
 xrwl_pre14 read_select14 rwl_n14 VDDP VSS inv_1
 xrwl_driver14 rwl_n14 RWL14 VDDP VSS wl_driver
-xrwlb_select14 low2 high3 rwlb_select_n14 VDDP VSS nand2
-xrwlb_gate14 rwlb_select_n14 rwl_n14 clamp_n rwlb_off14 VDDP VSS nand3
+xrwlb_gate14 low2_n high3_n rwl_n14 clamp_n rwlb_off14 VDDP VSS oai211
 xrwlb_driver14 rwlb_off14 RWLB14 VDDP VSS wl_driver
 xwrite_select14 write_low2_n high3_n write_select14 VDDP VSS nor2
 xwwl_pre14 write_select14 wwl_n14 VDDP VSS inv_1
@@ -315,8 +291,7 @@ xclamp_wwl14 WWL14 CLAMP VSS wl_clamp
 xread_select15 read_low3_n high3_n read_select15 VDDP VSS nor2
 xrwl_pre15 read_select15 rwl_n15 VDDP VSS inv_1
 xrwl_driver15 rwl_n15 RWL15 VDDP VSS wl_driver
-xrwlb_select15 low3 high3 rwlb_select_n15 VDDP VSS nand2
-xrwlb_gate15 rwlb_select_n15 rwl_n15 clamp_n rwlb_off15 VDDP VSS nand3
+xrwlb_gate15 low3_n high3_n rwl_n15 clamp_n rwlb_off15 VDDP VSS oai211
 xrwlb_driver15 rwlb_off15 RWLB15 VDDP VSS wl_driver
 xwrite_select15 write_low3_n high3_n write_select15 VDDP VSS nor2
 xwwl_pre15 write_select15 wwl_n15 VDDP VSS inv_1
