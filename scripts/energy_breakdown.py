@@ -26,7 +26,7 @@ TOP_PARTS = [
     ("header_driver", "Header driver", ["xhdr_*"]),
     ("clock_buffer", "Clock buffer", ["xclk_*"]),
     ("sequencer", "Sequencer, kit cells", ["xsequencer"]),
-    ("clock_gate_write", "PCLK0 clock gate", ["xclock_gate"]),
+    ("clock_gate_write", "PCLK0 clock gate and its enable", ["xclock_gate", "xclock_gate_enable*"]),
     ("clock_gate_read", "PCLK_READ clock gate", ["xclock_gate_read"]),
     ("clamp_driver", "Clamp driver", ["xclamp_*"]),
     ("q_isolation", "Q isolation and the Q loads", ["xdata_*"]),
@@ -49,7 +49,8 @@ PERIPHERY_PARTS = [
 CONTROL_PARTS = [
     ("access_type", "Access type latches and enables", ["xclamp_inv", "xcen_latch", "xwen_latch",
                                                         "xread_enable*", "xwrite_enable*"]),
-    ("release_row", "Release row", ["xdummy_*"]),
+    ("release_row", "Write release row", ["xdummy_*"]),
+    ("read_release", "Read release row", ["xread_copy_*", "xread_delay*", "xrelease"]),
     ("latch_clock", "Latch clock (LCLK)", ["xlclk_*"]),
     ("data_clock", "Data latch clock (DCLK)", ["xdclk_*"]),
     ("write_enable", "Write enable (WE)", ["xwe_*"]),
@@ -62,12 +63,13 @@ CONTROL_PARTS = [
 
 CONTROL_VDD_PARTS = [
     ("sample_gate", "Sample clock gate", ["xrep_gate"]),
-    ("release_cells", "Release row cells", ["xdummy_cell*"]),
+    ("release_cells", "Write release row cells", ["xdummy_cell*"]),
+    ("read_release_cells", "Read release row cells", ["xread_copy_cell*"]),
 ]
 
 DECODER_PARTS = [
     ("decoder_clamp", "Decoder CLAMP inverter", ["xclamp_inv"]),
-    ("address_predecode", "Unclocked predecoders", ["xpredecode_*", "xlow[0-9]", "xhigh[0-9]"]),
+    ("address_predecode", "Unclocked predecoders", ["xpredecode_*"]),
     ("read_predecode", "Read predecode (READ_EN)", ["xread_pre*"]),
     ("read_low", "Clocked read predecoders", ["xread_low*"]),
     ("write_predecode", "Write predecode (WRITE_EN)", ["xwrite_pre*"]),

@@ -13,8 +13,10 @@
 * so the first stage is an inv_4 for a sharp edge there. The second stage
 * drives the sequencer's clock pin alone and is an inv_1, because a 4x stage
 * there was most of the sleep current.
-* clk_b takes two inv_4 copies, since with one its rise across 64 um to the
-* sample clock gate took 1.1 ns at ss_cold and put the sample 16.2 ns after RWL.
+* clk_b takes two inv_4 copies because it sets two timings at once: through
+* clk_lclk it closes the input latches, so it sets the input hold, and its
+* rise starts the sample clock's replica. Its wire is the 16 um estimate
+* (4.6 fF) below, as the buffer sits in the control corner beside both gates.
 xclk_in0 CLK clk_b VDD VSS inv_4
 xclk_in1 CLK clk_b VDD VSS inv_4
 xclk_buf clk_b clk_i VDD VSS inv_1
@@ -34,13 +36,18 @@ cwire_clk_i clk_i VSS 4.6f
 * sleep and wake sequencer, kit cells
 xsequencer clk_i RST_N SLEEP hdr_n_seq clamp_seq clk_en READY VDD VSS awaro_seq
 
-* Periphery clock gates, one for the read rows and one for the write rows and
-* the rest of the periphery. CLK reaches them straight from the pin, two
-* stages earlier than through the buffer. In sleep only their latch clocks
-* toggle.
-xclock_gate CLK clk_en PCLK0 VDD VSS clock_gate
+* Periphery clock gates, one for the read rows, the read flag, the read
+* release and the precharge, and one for the write rows and the write
+* release. CLK reaches them straight from the pin, two stages earlier than
+* through the buffer. In sleep only their latch clocks toggle.
+xclock_gate CLK write_clock_en PCLK0 VDD VSS clock_gate
 xclock_gate_read CLK clk_en PCLK_READ VDD VSS clock_gate
 cwire_clk_en clk_en VSS 4.6f
+
+* PCLK0 runs only in write cycles. WRITE_EN comes from VDDP, so it enters a
+* gate that clamp_b forces, and nothing floats into a live gate in sleep.
+xclock_gate_enable clk_en WRITE_EN clamp_b write_clock_en_b VDD VSS nand3
+xclock_gate_enable_inv write_clock_en_b write_clock_en VDD VSS inv_1
 cwire_pclk PCLK0 VSS 4.6f
 cwire_pclk_read PCLK_READ VSS 4.6f
 

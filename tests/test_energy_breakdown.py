@@ -94,7 +94,7 @@ def known_values():
 def test_ranking_known_answer():
     table = energy_breakdown.ranking(known_values(), "pj")
     labels = [label for label, _energy in table]
-    assert labels[:3] == ["Precharge and sense, 16 columns", "Release row", "Sequencer, kit cells"]
+    assert labels[:3] == ["Precharge and sense, 16 columns", "Write release row", "Sequencer, kit cells"]
     rows = dict(table)
     assert rows["Other periphery VDD pins"] == pytest.approx(0.15)
     assert rows["Total from VDD"] == pytest.approx(1.83)
@@ -105,7 +105,7 @@ def test_ranking_known_answer():
 def test_worst_ranking_takes_the_worst_read():
     table = energy_breakdown.ranking(known_values())
     assert [label for label, _energy in table[:4]] == [
-        "Precharge and sense, 16 columns", "Sequencer, kit cells", "Release row", "Output registers"]
+        "Precharge and sense, 16 columns", "Sequencer, kit cells", "Write release row", "Output registers"]
     rows = dict(table)
     assert rows["Total from VDD"] == pytest.approx(2.5)
     assert rows["Not assigned"] == pytest.approx(2.5 - 1.7 - 0.25)
@@ -123,9 +123,9 @@ def test_summary_names_the_three_largest():
     text = energy_breakdown.summary(known_values(), "tt", "abc")
     rows = {cells[0]: cells[1:] for cells in (re.split(r"\s{2,}", line.strip()) for line in text.splitlines())}
     assert rows["Header (every VDDP user)"] == ["1.200 pJ", "1.700 pJ"]
-    assert rows["Release row"] == ["0.200 pJ", "0.400 pJ"]
+    assert rows["Write release row"] == ["0.200 pJ", "0.400 pJ"]
     assert ("largest parts: Precharge and sense, 16 columns 1.300 pJ, Sequencer, kit cells 0.250 pJ, "
-            "Release row 0.200 pJ") in text
+            "Write release row 0.200 pJ") in text
     assert "2.500 pJ at tt" in text and "96 bits" in text and "commit abc" in text
 
 

@@ -196,9 +196,14 @@ def test_clamped_maximum_missing_node_fails(tmp_path):
 
 def test_timing_takes_the_worst_of_each_ordering():
     text = "\n".join(macro_bench.timing())
-    assert ".meas tran hold_margin_ns param='min(min(min(hold2, hold3), hold4), hold_data)'" in text
-    assert ".meas tran latch_reopen_ns param='min(min(reopen2, reopen3), reopen4)'" in text
-    assert ".meas tran clk_to_rwl_ns param='max(rwl_delay3, rwl_delay4)'" in text
+    # every access of the bench, the write data latches with their own clock, and both
+    # release kinds in every transition
+    assert (".meas tran hold_margin_ns param='min(min(min(min(min(min(min(min(min(min(min(hold2, hold_data2), "
+            "hold3), hold4), hold5), hold_data5), hold6), hold7), hold8), hold9), hold_data9), hold10)'") in text
+    assert (".meas tran latch_reopen_ns param='min(min(min(min(min(min(reopen2, reopen3), reopen4), reopen5), "
+            "reopen7), reopen9), reopen10)'") in text
+    assert ".meas tran write_release_ns param='min(min(write_release2, write_release5), write_release9)'" in text
+    assert ".meas tran clk_to_rwl_ns param='max(max(max(rwl_delay3, rwl_delay4), rwl_delay7), rwl_delay10)'" in text
     for name in ("rwlb_overlap_mv", "precharge_overlap_mv", "sample_overlap_mv", "clamp_wordline_mv",
                  "write_release_ns", "sample_delay_ns"):
         assert f".meas tran {name} " in text
