@@ -969,5 +969,11 @@ Halving the replica's side loads moved the sample from 15.12 to 14.85 ns
 after RWL at tt and from 15.26 to 14.60 ns at ss_cold (``timing`` at
 2e06621 and at c777933). It now lies between 14.49 ns (sf_cold) and
 14.85 ns (tt and ff_hot). With a single latch clock inverter the input hold
-is 2.19 ns at ss_cold, where two gave 2.23 ns. The worst read is still over
-the 1.9 pJ that the budget asks for.
+is 2.19 ns at ss_cold, where two gave 2.23 ns.
+
+The breakdown (``scripts/energy_breakdown.py`` at tt, commit ecbaea6, whose
+netlist is that of fc96a46) puts the control block and address latches at
+0.410 pJ of the worst read, where they took 0.502 pJ, the two periphery clock
+gates with the write clock enable at 0.050 pJ (0.084 pJ) and the sample clock
+gate at 0.030 pJ (0.039 pJ). The worst read is still over the 1.9 pJ that the
+budget asks for, and over the specification's 2 pJ by 0.007 pJ.
