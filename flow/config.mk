@@ -42,8 +42,8 @@ export PLACE_DENSITY = 0.40
 # The resizer's default port buffer is a clkdlybuf4s15, a delay cell that
 # would slow SLEEP to HDR_N for no gain, so the ports get buf_2 as in the
 # Yosys netlist. They stay, because CLK_EN and READY are one net in the
-# logic, and without buffers the SPICE netlist keeps only one of the two
-# ports on it. None of them switches in a read.
+# logic, and without buffers the two ports would share a net, which
+# write_spice.tcl refuses. None of them switches in a read.
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 
 # No clock tree, taken out after CTS

@@ -1,13 +1,31 @@
 # Routed sequencer as a SPICE subcircuit of kit cells, for the macro decks
-read_db $::env(SEQ_ODB)
-set spice_file $::env(SEQ_SPICE)
-set cdl_file "$spice_file.cdl"
-write_cdl -masters $::env(SEQ_CELLS) $cdl_file
-
 proc fail {message} {
   puts stderr "write_spice: $message"
   exit 1
 }
+
+read_db $::env(SEQ_ODB)
+set spice_file $::env(SEQ_SPICE)
+set cdl_file "$spice_file.cdl"
+
+# Ports on one net
+# write_cdl names a net after one of its ports and drops the others, so a
+# port that shares a net with another would be left floating in the deck.
+set port_nets [dict create]
+foreach bterm [[ord::get_db_block] getBTerms] {
+  set net [$bterm getNet]
+  if {$net eq "NULL" || $net eq ""} {
+    fail "port [$bterm getName] is not connected"
+  }
+  dict lappend port_nets [$net getName] [$bterm getName]
+}
+dict for {net names} $port_nets {
+  if {[llength $names] > 1} {
+    fail "ports [join [lsort $names] {, }] share net $net, give each its own driver"
+  }
+}
+
+write_cdl -masters $::env(SEQ_CELLS) $cdl_file
 
 set input [open $cdl_file r]
 set lines [split [read $input] "\n"]

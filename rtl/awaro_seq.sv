@@ -1,9 +1,10 @@
 // Sleep and wake sequencer of the Awaro macro. It steps the periphery down
 // from AWAKE through DRAIN and CLAMPED to ASLEEP while SLEEP is held, and back
 // up to AWAKE at the first CLK fall that samples SLEEP low. Every state change
-// is made at CLK fall, and a kit clock gate stops the state flops in sleep so
-// that only the gate's own latch sees the clock. RST_N forces RESET_ASLEEP at
-// once, which keeps the header off until the first fall.
+// is made at CLK fall. A kit clock gate passes that fall to the state flops
+// only when the state can change, so in ASLEEP, and in AWAKE with SLEEP low,
+// only the gate's own latch sees the clock. RST_N forces RESET_ASLEEP at once,
+// which keeps the header off until the first fall.
 
 module awaro_seq (
   input  logic CLK,
@@ -29,14 +30,21 @@ module awaro_seq (
   logic awake_d, clamp_d, asleep_d;
 
   // Clock gate
-  // The gate stays open in RESET_ASLEEP once RST_N is released, because the
-  // first fall after reset must still be clocked to reach ASLEEP (SLEEP high)
-  // or CLAMPED (SLEEP low). While RST_N is low the flops are held anyway, so
-  // the gate is closed then. From ASLEEP on only the gate latch sees the clock.
+  // The gate's latch is open while CLK is high, so it takes SLEEP 5 ns after
+  // the rise and holds it over the fall, exactly as the flops sample it. The
+  // gate closes where the next state equals the present one: ASLEEP with
+  // SLEEP high, and AWAKE with SLEEP low, which saves the flops' clock in
+  // every access. It stays open in RESET_ASLEEP once RST_N is released,
+  // because the first fall after reset must still be clocked to reach ASLEEP
+  // (SLEEP high) or CLAMPED (SLEEP low). While RST_N is low the flops are
+  // held anyway, so the gate is closed then.
   logic clk_n, gate_en, gated_clk;
+  logic stay_asleep, stay_awake;
 
-  assign clk_n   = ~CLK;
-  assign gate_en = ~(asleep_q & SLEEP & (~hold_q | ~RST_N));
+  assign clk_n       = ~CLK;
+  assign stay_asleep = asleep_q & SLEEP & (~hold_q | ~RST_N);
+  assign stay_awake  = awake_q & ~SLEEP;
+  assign gate_en     = ~(stay_asleep | stay_awake);
 
   sky130_fd_sc_hd__dlclkp_1 state_clock_gate (
     .CLK (clk_n),

@@ -243,6 +243,58 @@ module awaro_seq_tb;
       cycle(count % 2 == 1);
     cycles(2, 1'b0);
 
+    // One-cycle SLEEP pulses. In AWAKE with SLEEP low the state clock is
+    // gated off, so each pulse starts from a closed gate: after a long awake
+    // stretch, on the first awake cycle after a wake, and back to back.
+    phase = "one-cycle SLEEP pulse";
+    cycles(6, 1'b0);
+    cycle(1'b1);
+    expect_state("STOPPING");
+    cycle(1'b0);
+    expect_state("AWAKE");
+    cycles(6, 1'b0);
+    phase = "one-cycle SLEEP pulse on the first awake cycle";
+    cycles(4, 1'b1);
+    expect_state("ASLEEP");
+    cycle(1'b0);
+    expect_state("AWAKE");
+    cycle(1'b1);
+    expect_state("STOPPING");
+    cycle(1'b0);
+    expect_state("AWAKE");
+    phase = "one-cycle SLEEP pulses back to back";
+    cycle(1'b1);
+    cycle(1'b0);
+    cycle(1'b1);
+    cycle(1'b0);
+    cycles(2, 1'b0);
+    expect_state("AWAKE");
+    phase = "two-cycle SLEEP pulse";
+    cycles(2, 1'b1);
+    expect_state("CLAMPING");
+    cycle(1'b0);
+    expect_state("AWAKE");
+    cycles(3, 1'b0);
+    phase = "one-cycle SLEEP low pulse in sleep";
+    cycles(4, 1'b1);
+    expect_state("ASLEEP");
+    cycle(1'b0);
+    expect_state("AWAKE");
+    cycle(1'b1);
+    cycles(3, 1'b1);
+    expect_state("ASLEEP");
+    phase = "one-cycle SLEEP pulse after reset";
+    cycle(1'b0, 0);
+    cycle(1'b0, 1);
+    expect_state("CLAMPING");
+    cycle(1'b0);
+    expect_state("AWAKE");
+    cycle(1'b1);
+    expect_state("STOPPING");
+    cycle(1'b0);
+    expect_state("AWAKE");
+    cycles(2, 1'b0);
+
     // RST_N asserted in every state, in the low phase and with the inputs
     for (int timing = 0; timing < 2; timing++) begin
       reset_in_state(0, "AWAKE", timing == 0);
