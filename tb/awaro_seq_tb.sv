@@ -73,6 +73,16 @@ module awaro_seq_tb;
     end
   endtask
 
+  // State clock pulses
+  // The flops must see no clock at a fall that finds AWAKE with SLEEP low.
+  // The routed netlist keeps the net name gated_clk, so the same probe
+  // serves the RTL and the netlist.
+  int state_clock_pulses = 0;
+  int idle_clock_pulses = 0;
+
+  always @(posedge dut.gated_clk)
+    state_clock_pulses++;
+
   // One CLK period from its rise. SLEEP and RST_N change 5 ns after the rise
   // (reset_next below 0 leaves RST_N alone). A reset_at between 17 and 47
   // sets RST_N to reset_late that many ns after the rise, in the low phase,
@@ -87,14 +97,23 @@ module awaro_seq_tb;
 
   task automatic cycle(input logic sleep_next, input int reset_next = -1,
                        input int reset_at = 0, input logic reset_late = 1'b0);
+    bit idle;
+    int pulses;
     CLK = 1'b1;
     #1 check("after rise");
     #4 SLEEP = sleep_next;
     if (reset_next >= 0)
       set_reset(reset_next[0]);
     #1 check("after inputs");
-    #9 CLK = 1'b0;
+    #9 idle = checking && RST_N && !SLEEP && reference.state.name() == "AWAKE";
+    pulses = state_clock_pulses;
+    CLK = 1'b0;
     #1 check("after fall");
+    if (idle && state_clock_pulses != pulses) begin
+      idle_clock_pulses++;
+      if (idle_clock_pulses <= REPORT_LIMIT)
+        $display("FAIL %0t %s: state flops clocked in AWAKE with SLEEP low", $time, phase);
+    end
     if (reset_at > 0) begin
       #(reset_at - 16) set_reset(reset_late);
       #1 check("after reset edge");
@@ -356,7 +375,8 @@ module awaro_seq_tb;
     // Results
     $display("checks = %0d", checks);
     $display("bench_errors = %0d", bench_errors);
-    $display("failures = %0d", failures + bench_errors);
+    $display("idle_clock_pulses = %0d", idle_clock_pulses);
+    $display("failures = %0d", failures + bench_errors + idle_clock_pulses);
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish;
   end
