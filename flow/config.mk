@@ -40,11 +40,14 @@ export PLACE_DENSITY = 0.40
 
 # Port buffers
 # The resizer's default port buffer is a clkdlybuf4s15, a delay cell that
-# would slow SLEEP to HDR_N for no gain, so the ports get buf_2 as in the
+# would slow SLEEP to HDR_N for no gain, so the outputs get buf_2 as in the
 # Yosys netlist. They stay, because CLK_EN and READY are one net in the
 # logic, and without buffers the two ports would share a net, which
 # write_spice.tcl refuses. None of them switches in a read.
-export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
+# The inputs get no buffer. SLEEP reaches the clock gate's latch through
+# two gates, and at ss, 1.0 V, 0 C its buf_2 took 2.7 ns of the 10 ns from
+# the SLEEP edge to the fall.
+export BUFFER_PORTS_ARGS = -outputs -buffer_cell sky130_fd_sc_hd__buf_2
 
 # No clock tree, taken out after CTS
 export POST_CTS_TCL = $(SEQ_FLOW_DIR)/remove_clock_tree.tcl
