@@ -31,13 +31,13 @@ module awaro_seq (
 
   // Clock gate
   // The gate's latch is open while CLK is high, so it takes SLEEP 5 ns after
-  // the rise and holds it over the fall, exactly as the flops sample it. The
-  // gate closes where the next state equals the present one: ASLEEP with
-  // SLEEP high, and AWAKE with SLEEP low, which saves the flops' clock in
-  // every access. It stays open in RESET_ASLEEP once RST_N is released,
-  // because the first fall after reset must still be clocked to reach ASLEEP
-  // (SLEEP high) or CLAMPED (SLEEP low). While RST_N is low the flops are
-  // held anyway, so the gate is closed then.
+  // the rise and holds it over the fall, as the flops sample it. The gate
+  // closes where the next state equals the present one (ASLEEP with SLEEP
+  // high, AWAKE with SLEEP low), so the flops see no clock in an access.
+  // It stays open in RESET_ASLEEP once RST_N is released, because the first
+  // fall after reset must still be clocked to reach ASLEEP (SLEEP high) or
+  // CLAMPED (SLEEP low). While RST_N is low the flops are held anyway, so
+  // the gate is closed then.
   logic clk_n, gate_en, gated_clk;
   logic stay_asleep, stay_awake;
 
