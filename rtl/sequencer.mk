@@ -7,7 +7,7 @@ SEQ_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 SEQ_ROUTED := $(BUILD)/flow/results/sky130hd/awaro_seq/base
 SEQ_PORTS := CLK RST_N SLEEP HDR_N CLAMP CLK_EN READY VDD VSS
 
-.PHONY: sequencer sequencer-bench sequencer-flow
+.PHONY: sequencer sequencer-bench sequencer-flow sequencer-margin
 
 sequencer: $(BUILD)/spice/awaro_seq.spice
 
@@ -33,3 +33,8 @@ sequencer-bench: $(SEQ_ROUTED)/6_final.odb
 # Route and timing figures of the routed block
 sequencer-flow: $(SEQ_ROUTED)/6_final.odb
 	$(PYTHON_EXE) scripts/sequencer_flow.py --report-only
+
+# Latest SLEEP edge that still steps at its own fall, transistors of the
+# routed netlist alone at the slow and hot corners, outside CI
+sequencer-margin: $(BUILD)/spice/awaro_seq.spice
+	$(PYTHON_EXE) scripts/sequencer_margin.py
