@@ -82,7 +82,9 @@ def deck(corner, netlist, case, offset):
         "cclk_en clk_en 0 20f",
         "cclamp clamp 0 5f",
         "cready ready 0 10f",
-        ".tran 0.02n 240n",
+        # A SLEEP edge near the fall can leave a flop slow to resolve, and
+        # without a step limit ngspice then stopped on a too small timestep.
+        ".tran 0.02n 240n 0 0.05n",
         ".control",
         "set num_threads=1",
         "run",
@@ -101,8 +103,8 @@ def steps_at_fall(corner, netlist, case, offset, work):
     path.write_text(deck(corner, netlist, case, offset))
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
-                                timeout=600, env=environment)
+        result = subprocess.run(["ngspice", "-b", path.name], capture_output=True, text=True,
+                                timeout=600, env=environment, cwd=work)
     except (OSError, subprocess.TimeoutExpired) as error:
         raise MarginError(f"ngspice could not run {path}: {error}")
     log = work / f"{name}.log"
