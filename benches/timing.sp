@@ -366,7 +366,7 @@ cready ready 0 10f
 .ic v(xdut.xarray1.xcolumn6.xcell15_q)=0 v(xdut.xarray1.xcolumn6.xcell15_qb)={vdd}
 .ic v(xdut.xarray1.xcolumn7.xcell15_q)={vdd} v(xdut.xarray1.xcolumn7.xcell15_qb)=0
 
-.save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(clk) v(wen) v(a0) v(cen) v(xdut.lclk) v(xdut.dclk) v(xdut.we) v(xdut.sck) v(xdut.pre_n) v(xdut.clamp) v(xdut.vddp) v(xdut.xarray0.xcolumn0.rbl) v(xdut.xarray0.xcolumn1.rbl) v(xdut.xdata_low.xout_reg0.cki) v(xdut.rwl0) v(xdut.rwl1) v(xdut.rwl2) v(xdut.rwl3) v(xdut.rwl4) v(xdut.rwl5) v(xdut.rwl6) v(xdut.rwl7) v(xdut.rwl8) v(xdut.rwl9) v(xdut.rwl10) v(xdut.rwl11) v(xdut.rwl12) v(xdut.rwl13) v(xdut.rwl14) v(xdut.rwl15) v(xdut.rwlb0) v(xdut.rwlb1) v(xdut.rwlb2) v(xdut.rwlb3) v(xdut.rwlb4) v(xdut.rwlb5) v(xdut.rwlb6) v(xdut.rwlb7) v(xdut.rwlb8) v(xdut.rwlb9) v(xdut.rwlb10) v(xdut.rwlb11) v(xdut.rwlb12) v(xdut.rwlb13) v(xdut.rwlb14) v(xdut.rwlb15) v(xdut.wwl0) v(xdut.wwl1) v(xdut.wwl2) v(xdut.wwl3) v(xdut.wwl4) v(xdut.wwl5) v(xdut.wwl6) v(xdut.wwl7) v(xdut.wwl8) v(xdut.wwl9) v(xdut.wwl10) v(xdut.wwl11) v(xdut.wwl12) v(xdut.wwl13) v(xdut.wwl14) v(xdut.wwl15)
+.save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(clk) v(wen) v(a0) v(cen) v(xdut.lclk) v(xdut.dclk) v(xdut.we) v(xdut.sck) v(xdut.pre_n) v(xdut.clamp) v(xdut.vddp) v(xdut.xarray0.xcolumn0.rbl) v(xdut.xarray0.xcolumn1.rbl) v(xdut.sck) v(xdut.rwl0) v(xdut.rwl1) v(xdut.rwl2) v(xdut.rwl3) v(xdut.rwl4) v(xdut.rwl5) v(xdut.rwl6) v(xdut.rwl7) v(xdut.rwl8) v(xdut.rwl9) v(xdut.rwl10) v(xdut.rwl11) v(xdut.rwl12) v(xdut.rwl13) v(xdut.rwl14) v(xdut.rwl15) v(xdut.rwlb0) v(xdut.rwlb1) v(xdut.rwlb2) v(xdut.rwlb3) v(xdut.rwlb4) v(xdut.rwlb5) v(xdut.rwlb6) v(xdut.rwlb7) v(xdut.rwlb8) v(xdut.rwlb9) v(xdut.rwlb10) v(xdut.rwlb11) v(xdut.rwlb12) v(xdut.rwlb13) v(xdut.rwlb14) v(xdut.rwlb15) v(xdut.wwl0) v(xdut.wwl1) v(xdut.wwl2) v(xdut.wwl3) v(xdut.wwl4) v(xdut.wwl5) v(xdut.wwl6) v(xdut.wwl7) v(xdut.wwl8) v(xdut.wwl9) v(xdut.wwl10) v(xdut.wwl11) v(xdut.wwl12) v(xdut.wwl13) v(xdut.wwl14) v(xdut.wwl15)
 * Q sampled 5 ns after the rise that follows each read
 .meas tran r0_q0 FIND v(q0) AT=215n
 .meas tran r0_q1 FIND v(q1) AT=215n
@@ -459,7 +459,7 @@ brwlb_overlap rwlb_overlap 0 V=(v(xdut.rwl0) > 0.1 * {vdd} && v(xdut.rwlb0) > 0.
 bprecharge_overlap precharge_overlap 0 V=((v(xdut.rwl3) > 0.1 * {vdd} || v(xdut.rwl0) > 0.1 * {vdd}) && v(xdut.pre_n) < 0.9 * {vdd}) ? abs(ddt(v(xdut.xarray0.xcolumn0.rbl))) : 0
 .meas tran precharge_overlap_volts INTEG v(precharge_overlap) FROM=160n TO=260n
 .meas tran precharge_overlap_mv param='precharge_overlap_volts * 1e3'
-bsample_overlap sample_overlap 0 V=(v(xdut.pre_n) < 0.9 * {vdd} && v(xdut.xdata_low.xout_reg0.cki) < 0.5 * {vdd}) ? abs(ddt(v(xdut.xarray0.xcolumn0.rbl))) : 0
+bsample_overlap sample_overlap 0 V=(v(xdut.pre_n) < 0.9 * {vdd} && v(xdut.sck) < 0.5 * {vdd}) ? abs(ddt(v(xdut.xarray0.xcolumn0.rbl))) : 0
 .meas tran sample_overlap_volts INTEG v(sample_overlap) FROM=175n TO=260n
 .meas tran sample_overlap_mv param='sample_overlap_volts * 1e3'
 
