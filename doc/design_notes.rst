@@ -967,3 +967,9 @@ The sample edge moved later by at most 0.2 ns. ``column_sample_delay`` is
 now 15.16 ns at tt, 15.48 ns at ss_cold, 14.99 ns at ff_hot, 15.29 ns at
 sf_cold and 15.28 ns at fs_hot, against 15.1, 15.3, 15.0, 15.1 and 15.2 ns in
 the sign-off run of 68ad34e.
+
+The power-up state moved as well. A lone register with CK held low and
+VDDP ramped in 1 ns or 10 ns came up with Q low at tt, ff_hot and fs_hot and
+high at sf_cold, where the old one came up high and low at sf_cold. The
+datasheet therefore names no power-up state. ``wake_up`` gave 64.7 ns at tt
+and 67.5 ns at sf_cold after the change.
