@@ -966,7 +966,10 @@ Figure                   13b9a20   this change
 The sample edge moved later by at most 0.2 ns. ``column_sample_delay`` is
 now 15.16 ns at tt, 15.48 ns at ss_cold, 14.99 ns at ff_hot, 15.29 ns at
 sf_cold and 15.28 ns at fs_hot, against 15.1, 15.3, 15.0, 15.1 and 15.2 ns in
-the sign-off run of 68ad34e.
+the sign-off run of 68ad34e. ``read_access`` rose from 3.43 to 3.58 ns at
+ss_cold and from 0.99 to 1.07 ns at tt. We put that down to the load on SO,
+which now drives the master's two input gates (0.84 and 0.42 um) instead of
+the transmission gate's junctions, but did not simulate it apart.
 
 The power-up state moved as well. A lone register with CK held low and
 VDDP ramped in 1 ns or 10 ns came up with Q low at tt, ff_hot and fs_hot and
