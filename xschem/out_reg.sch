@@ -10,7 +10,7 @@ T {CKB is CK inverted once for eight registers and lags CK. Clocked inverters} -
 T {stay correct through the lag: while both phases are low only pull-ups are on,} -260 920 0 0 0.2 0.2 {layer=4}
 T {and while both are high only pull-downs, so nothing passes two stages.} -260 940 0 0 0.2 0.2 {layer=4}
 T {The pull-up keepers are ratioed and the pull-down keepers clocked, because} -260 960 0 0 0.2 0.2 {layer=4}
-T {a stack of two PMOS at 1.0 V could not overpower a plain keeper NMOS.} -260 980 0 0 0.2 0.2 {layer=4}
+T {a stack of two PMOS at 1.1 V could not overpower a plain keeper NMOS.} -260 980 0 0 0.2 0.2 {layer=4}
 T {master in, SO pull-up, 2x for the stack} 174 28 0 0 0.2 0.2 {layer=4}
 T {master in, SO pull-down, min} 174 188 0 0 0.2 0.2 {layer=4}
 T {master in, open while CK low, min} 614 28 0 0 0.2 0.2 {layer=4}
