@@ -97,7 +97,7 @@ cwire_rwl15 rwl15 0 9.6f
 cwire_rwlb15 rwlb15 0 9.6f
 cwire_wwl15 wwl15 0 9.6f
 
-* 16 columns with their idle write drivers
+* 16 columns with their idle write drivers and output registers
 xcolumn0 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
@@ -178,30 +178,22 @@ xwrite_driver12 0 we wbl12 wblb12 vdd 0 write_driver
 xwrite_driver13 0 we wbl13 wblb13 vdd 0 write_driver
 xwrite_driver14 0 we wbl14 wblb14 vdd 0 write_driver
 xwrite_driver15 0 we wbl15 wblb15 vdd 0 write_driver
-
-* output registers, each half with its second sample phase as in the data path
-xsck_b0_0 sck sck_b0 vdd 0 inv_1
-xsck_b0_1 sck sck_b0 vdd 0 inv_1
-cwire_sck_b0 sck_b0 0 9.1f
-xout_reg0 so0 sck sck_b0 q0 qb0 vdd 0 out_reg
-xout_reg1 so1 sck sck_b0 q1 qb1 vdd 0 out_reg
-xout_reg2 so2 sck sck_b0 q2 qb2 vdd 0 out_reg
-xout_reg3 so3 sck sck_b0 q3 qb3 vdd 0 out_reg
-xout_reg4 so4 sck sck_b0 q4 qb4 vdd 0 out_reg
-xout_reg5 so5 sck sck_b0 q5 qb5 vdd 0 out_reg
-xout_reg6 so6 sck sck_b0 q6 qb6 vdd 0 out_reg
-xout_reg7 so7 sck sck_b0 q7 qb7 vdd 0 out_reg
-xsck_b1_0 sck sck_b1 vdd 0 inv_1
-xsck_b1_1 sck sck_b1 vdd 0 inv_1
-cwire_sck_b1 sck_b1 0 9.1f
-xout_reg8 so8 sck sck_b1 q8 qb8 vdd 0 out_reg
-xout_reg9 so9 sck sck_b1 q9 qb9 vdd 0 out_reg
-xout_reg10 so10 sck sck_b1 q10 qb10 vdd 0 out_reg
-xout_reg11 so11 sck sck_b1 q11 qb11 vdd 0 out_reg
-xout_reg12 so12 sck sck_b1 q12 qb12 vdd 0 out_reg
-xout_reg13 so13 sck sck_b1 q13 qb13 vdd 0 out_reg
-xout_reg14 so14 sck sck_b1 q14 qb14 vdd 0 out_reg
-xout_reg15 so15 sck sck_b1 q15 qb15 vdd 0 out_reg
+xout_reg0 so0 sck q0 qb0 vdd 0 out_reg
+xout_reg1 so1 sck q1 qb1 vdd 0 out_reg
+xout_reg2 so2 sck q2 qb2 vdd 0 out_reg
+xout_reg3 so3 sck q3 qb3 vdd 0 out_reg
+xout_reg4 so4 sck q4 qb4 vdd 0 out_reg
+xout_reg5 so5 sck q5 qb5 vdd 0 out_reg
+xout_reg6 so6 sck q6 qb6 vdd 0 out_reg
+xout_reg7 so7 sck q7 qb7 vdd 0 out_reg
+xout_reg8 so8 sck q8 qb8 vdd 0 out_reg
+xout_reg9 so9 sck q9 qb9 vdd 0 out_reg
+xout_reg10 so10 sck q10 qb10 vdd 0 out_reg
+xout_reg11 so11 sck q11 qb11 vdd 0 out_reg
+xout_reg12 so12 sck q12 qb12 vdd 0 out_reg
+xout_reg13 so13 sck q13 qb13 vdd 0 out_reg
+xout_reg14 so14 sck q14 qb14 vdd 0 out_reg
+xout_reg15 so15 sck q15 qb15 vdd 0 out_reg
 
 * sense trip point: one more sense stage with its input tied to its output
 xtrip trip trip vdd 0 sense

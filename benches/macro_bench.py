@@ -812,7 +812,7 @@ def column_read():
         lines.append(f"cwire_rwl{row} rwl{row} 0 9.6f")
         lines.append(f"cwire_rwlb{row} rwlb{row} 0 9.6f")
         lines.append(f"cwire_wwl{row} wwl{row} 0 9.6f")
-    lines += ["", "* 16 columns with their idle write drivers"]
+    lines += ["", "* 16 columns with their idle write drivers and output registers"]
     for column in columns:
         lines += [
             f"xcolumn{column} {bus('rwl')}",
@@ -821,15 +821,7 @@ def column_read():
             f"+ wbl{column} wblb{column} pre_n so{column} vdd vdd 0 read_column",
         ]
     lines += [f"xwrite_driver{column} 0 we wbl{column} wblb{column} vdd 0 write_driver" for column in columns]
-    lines += ["", "* output registers, each half with its second sample phase as in the data path"]
-    for half in range(2):
-        lines += [
-            f"xsck_b{half}_0 sck sck_b{half} vdd 0 inv_1",
-            f"xsck_b{half}_1 sck sck_b{half} vdd 0 inv_1",
-            f"cwire_sck_b{half} sck_b{half} 0 9.1f",
-        ]
-        lines += [f"xout_reg{column} so{column} sck sck_b{half} q{column} qb{column} vdd 0 out_reg"
-                  for column in columns if column // 8 == half]
+    lines += [f"xout_reg{column} so{column} sck q{column} qb{column} vdd 0 out_reg" for column in columns]
     lines += [
         "",
         "* sense trip point: one more sense stage with its input tied to its output",
@@ -1006,9 +998,7 @@ def timing():
     # bit 0 of every word read is a stored 1 and bit 1 a stored 0, but for the ones
     rbl_one = "xdut.xarray0.xcolumn0.rbl"
     rbl_zero = "xdut.xarray0.xcolumn1.rbl"
-    # The registers stop taking a falling SO at the SCK rise, since their
-    # master's pull-up is clocked by SCK itself, and precharge can only lower SO.
-    register_clock = "xdut.sck"
+    register_clock = "xdut.xdata_low.xout_reg0.cki"
     reads = [(cycle, address, word) for cycle, kind, address, _name, word in accesses if kind == "read"]
 
     lines = header("Timing: orderings, interlocks and row delay from reset release through every "

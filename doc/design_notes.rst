@@ -977,70 +977,3 @@ netlist is that of fc96a46) puts the control block and address latches at
 gates with the write clock enable at 0.050 pJ (0.084 pJ) and the sample clock
 gate at 0.030 pJ (0.039 pJ). The worst read is still over the 1.9 pJ that the
 budget asks for, and over the specification's 2 pJ by 0.007 pJ.
-
-Output registers clocked their own inverters in every read
------------------------------------------------------------
-
-Each of the 16 output registers made CKB and CKI from SCK with two inverters
-of its own and switched four transmission gates on them, so every read
-charged about 5 fF in each register besides its clock pin. The register is
-now a master-slave pair of clocked inverters (C2MOS), and the second phase
-``sck_b`` is made once in each data path half by two inv_1 copies with its
-9.1 fF wire (32 um). The second phase lags SCK, which clocked inverters
-tolerate: while both phases are low only pull-ups conduct and while both are
-high only pull-downs, so data never passes both latches. A read of 1 gets
-its Q at the fall of ``sck_b``, and the master stops taking a falling SO at
-the SCK rise, so the timing bench now takes the sample overlap on SCK.
-
-The first cut kept plain weak inverters as keepers. At tt a stack of two
-PMOS (0.84 and 0.42 um) could not pull MB up against a 0.42/1.0 um keeper
-NMOS, and MB stayed at 0.2 V with 7 uA through each register. The pull-down
-keepers are now clocked (open only while their latch holds), and the
-pull-up keepers stay ratioed with L = 0.5 um, since the NMOS stacks win
-easily against them. With a single inv_1 for ``sck_b`` the phase lagged SCK
-by 2 ns at ss_cold and a rising Q came 4.8 ns after SCK against 2.7 ns
-before, so the phase takes two inv_1 copies and the slave's pull-up is 1.26
-and 0.84 um wide.
-
-``scripts/register_clock.py`` puts the 16 registers on SCK's two wl_driver,
-its wire and the precharge hold gate, with a sense stage on SO and q_iso
-with 10 fF on QB, and compares the register of an older revision with the
-tree's. Energies are for one read of the 16 registers, their clock, the
-second phase and q_iso, from all supplies (schematic, 13b9a20 against the
-change):
-
-=========  ========  ==========  ========  ========  ==========  ====================
-Corner     Register  Clock only  Q falls   Q rises   CK pin      CK to Q, rise / fall
-=========  ========  ==========  ========  ========  ==========  ====================
-tt         before    0.169 pJ    0.298 pJ  0.670 pJ  0.97 fF     0.73 / 0.73 ns
-tt         after     0.130 pJ    0.271 pJ  0.640 pJ  1.16 fF     1.12 / 0.66 ns
-ss_cold    before    0.133 pJ    0.287 pJ  0.490 pJ  0.87 fF     2.73 / 2.79 ns
-ss_cold    after     0.103 pJ    0.221 pJ  0.492 pJ  1.07 fF     3.95 / 2.45 ns
-=========  ========  ==========  ========  ========  ==========  ====================
-
-The CKB pin adds 1.30 fF at tt on ``sck_b``, and each half puts two inv_1
-inputs on SCK. The saving is smaller than the 8 fF a register that was
-estimated, because the second phase and its wire take back part of it. The
-whole macro (``signoff sim signoff/awaro.toml energy --corner tt``,
-schematic, read columns extracted) gives:
-
-=======================  ========  ===========
-Figure                   13b9a20   this change
-=======================  ========  ===========
-``read_energy_pj``       2.144 pJ  2.127 pJ
-``read_energy_mean_pj``  1.590 pJ  1.559 pJ
-=======================  ========  ===========
-
-The sample edge moved later by at most 0.2 ns. ``column_sample_delay`` is
-now 15.16 ns at tt, 15.48 ns at ss_cold, 14.99 ns at ff_hot, 15.29 ns at
-sf_cold and 15.28 ns at fs_hot, against 15.1, 15.3, 15.0, 15.1 and 15.2 ns in
-the sign-off run of 68ad34e. ``read_access`` rose from 3.43 to 3.58 ns at
-ss_cold and from 0.99 to 1.07 ns at tt. We put that down to the load on SO,
-which now drives the master's two input gates (0.84 and 0.42 um) instead of
-the transmission gate's junctions, but did not simulate it apart.
-
-The power-up state moved as well. A lone register with CK held low and
-VDDP ramped in 1 ns or 10 ns came up with Q low at tt, ff_hot and fs_hot and
-high at sf_cold, where the old one came up high and low at sf_cold. The
-datasheet therefore names no power-up state. ``wake_up`` gave 64.7 ns at tt
-and 67.5 ns at sf_cold after the change.

@@ -83,7 +83,6 @@ DATA_PARTS = [
     ("data_latches", "Data latches", ["xdata_latch*"]),
     ("write_drivers", "Write drivers", ["xwrite_driver*"]),
     ("output_registers", "Output registers", ["xout_reg*"]),
-    ("sample_phase", "Second sample phase (sck_b)", ["xsck_b*"]),
 ]
 
 # (file, subcircuit, supply, instance paths in the deck, parts, every instance assigned)

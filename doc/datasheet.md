@@ -115,10 +115,9 @@ that the header turns back on as soon as SLEEP falls:
 | First access accepted | the next rise | |
 
 A read taken at the rise before F0 still returns its word on Q. After a
-wake, Q shows the output registers' power-up state from the fall that
-releases CLAMP until the first read. That state is not defined (it differs
-between corners), so the first read's word is valid only after its own CLK
-fall.
+wake, Q shows the output registers' power-up state (ones) from the fall that
+releases CLAMP until the first read, so the first read's word is valid only
+after its own CLK fall.
 
 If SLEEP falls again before the header turned off, the sleep is cancelled
 and CLAMP falls and READY rises at the first fall that samples SLEEP low.
