@@ -147,22 +147,14 @@ xrep_gate_load rep_n VDDP VDDP rep_gate_load VDDP VSS nand3
 * precharged RBL. The read clock turns it off two stages after its rise, ahead
 * of the four to RWL. In a read LCLK falls only after the read release,
 * which trails the RWL fall, so precharge never comes on under a high RWL
-* even when the sample edge comes first. Eight nand2 copies drive the 16 precharge
-* gates and the line's wire, behind two nor2 copies. With four and one, PRE_N
-* reached 90 % only 0.4 ns after RWL passed 10 % at ss_cold once the wire was
-* at the drawn ratio.
+* even when the sample edge comes first. One nor3 takes all three terms and
+* two inv_4 copies drive the 16 precharge gates and the line's wire, as
+* strong a pull-up as the eight nand2 copies that did it before, with less
+* than half their input and output charge.
 xpre_hold read_act_b SCK pre_hold VDDP VSS nor2
-xpre_release pre_hold pre_release VDDP VSS inv_1
-xpre_idle0 PCLK_READ LCLK pre_idle VDDP VSS nor2
-xpre_idle1 PCLK_READ LCLK pre_idle VDDP VSS nor2
-xpre_gate0 pre_idle pre_release PRE_N VDDP VSS nand2
-xpre_gate1 pre_idle pre_release PRE_N VDDP VSS nand2
-xpre_gate2 pre_idle pre_release PRE_N VDDP VSS nand2
-xpre_gate3 pre_idle pre_release PRE_N VDDP VSS nand2
-xpre_gate4 pre_idle pre_release PRE_N VDDP VSS nand2
-xpre_gate5 pre_idle pre_release PRE_N VDDP VSS nand2
-xpre_gate6 pre_idle pre_release PRE_N VDDP VSS nand2
-xpre_gate7 pre_idle pre_release PRE_N VDDP VSS nand2
+xpre_gate PCLK_READ LCLK pre_hold pre_on VDDP VSS nor3
+xpre_driver0 pre_on PRE_N VDDP VSS inv_4
+xpre_driver1 pre_on PRE_N VDDP VSS inv_4
 cwire_pre_n PRE_N VSS 18.2f
 
 .ends control
