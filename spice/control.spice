@@ -65,7 +65,7 @@ xread_copy_low PCLK_READ READ_EN read_copy_low_n VDDP VSS nand2
 cwire_read_copy_low read_copy_low_n VSS 4.6f
 xread_copy_select read_copy_low_n VSS read_copy_select VDDP VSS nor2
 xread_copy_pre read_copy_select read_copy_n VDDP VSS inv_1
-xread_copy_driver read_copy_n read_copy_wl VDDP VSS wl_driver
+xread_copy_driver read_copy_n read_copy_wl VDDP VSS inv_1
 xread_copy_cell0 VSS read_copy_wl VSS read_copy_wbl read_copy_wblb read_copy_rbl VDD VSS bitcell
 xread_copy_cell1 VSS read_copy_wl VSS read_copy_wbl read_copy_wblb read_copy_rbl VDD VSS bitcell
 xread_copy_cell2 VSS read_copy_wl VSS read_copy_wbl read_copy_wblb read_copy_rbl VDD VSS bitcell
