@@ -58,8 +58,9 @@ cwire_dummy_wl dummy_wl VSS 18.2f
 
 * Read release. The RWL fall path is copied from the clocked read predecoder
 * on with one gate of each kind and a quarter of the row's load (four cells,
-* a quarter of the wire), so it falls ahead of RWL and the inverters behind
-* it make up the difference at every corner. It fires only when this cycle's
+* a quarter of the wire), driven by an inv_1 in place of the wl_driver, so
+* the copy scales with the row. It falls ahead of RWL and the inverters
+* behind it make up the difference at every corner. It fires only when this cycle's
 * PCLK_READ rise finds READ_EN high.
 xread_copy_low PCLK_READ READ_EN read_copy_low_n VDDP VSS nand2
 cwire_read_copy_low read_copy_low_n VSS 4.6f
