@@ -114,6 +114,14 @@ that the header turns back on as soon as SLEEP falls:
 | CLAMP falls and READY rises | the first fall that samples SLEEP low | |
 | First access accepted | the next rise | |
 
+VDDP must be back before CLAMP falls, and the two paths race. At ff_hot
+the header turns on and VDDP settles within 10 ns of the SLEEP fall, well
+ahead of the fall that releases CLAMP. At ss_cold and sf_cold the sequencer
+is slow enough that HDR_N falls only after that CLK fall, and VDDP is
+settled when CLAMP falls because the CLK-to-CLAMP path is just as slow
+there, with about 10 ns to spare. The `wake_vddp_settled` and
+`wake_reset_vddp_settled` rows check VDDP at the CLAMP fall at every corner.
+
 A read taken at the rise before F0 still returns its word on Q. After a
 wake, Q shows the output registers' power-up state (ones) from the fall that
 releases CLAMP until the first read, so the first read's word is valid only
