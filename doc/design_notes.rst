@@ -952,6 +952,17 @@ runs that case with a write issued into the gated cycle. The write left
 every cell as it was, and the next read, of a word with zeros, returned its
 word at every corner.
 
+Which release ends a cycle depends only on that cycle's own PCLK rise, so
+no order of accesses can pick a stale one. What carries from one cycle to
+the next is the input latches, the read flag, the enable latches of the
+clock gates, SCK and the registers, and each previous release is over by
+7.5 ns after the CLK fall at the slowest corner. The timing bench runs read
+after read, read after write, write after read and read and write after an
+idle cycle. ``pattern`` and ``address`` run long strings of writes and of
+reads at every address with distinct words, ``sleep`` and ``sleep_pulse``
+cover the cycles with no PCLK, and ``timing_read_flag_hold`` and
+``timing_q_held`` guard the one race that an idle cycle opens.
+
 The levers, each with ``signoff sim signoff/awaro.toml energy --corner tt``
 on the tree of the commit named (schematic, read columns extracted):
 
@@ -975,5 +986,200 @@ The breakdown (``scripts/energy_breakdown.py`` at tt, commit ecbaea6, whose
 netlist is that of fc96a46) puts the control block and address latches at
 0.410 pJ of the worst read, where they took 0.502 pJ, the two periphery clock
 gates with the write clock enable at 0.050 pJ (0.084 pJ) and the sample clock
-gate at 0.030 pJ (0.039 pJ). The worst read is still over the 1.9 pJ that the
-budget asks for, and over the specification's 2 pJ by 0.007 pJ.
+gate at 0.030 pJ (0.039 pJ). At that commit the worst read was still over the
+1.9 pJ that the budget asks for, and over the specification's 2 pJ by
+0.007 pJ. The levers that closed it follow.
+
+Read energy by part
+-------------------
+
+The domain table above left 1.4 pJ of the worst read in four lumps, so
+``scripts/energy_breakdown.py`` now feeds the supply pins of every part of
+every block through its own 0 V source in a copy of the levels (control,
+periphery, row decoder, data path and top), and a part that matches no
+instance, or an instance with a supply pin that no part takes, stops the
+script. A part is charged with what its own devices draw, which is the
+charge of the nets that it drives. On the netlist that the read-energy row
+first missed with (commit 13b9a20, 2.142 pJ at tt, schematic with the read
+columns extracted), the parts above 0.05 pJ of the worst read ranked as
+follows:
+
+=================================  ==========
+Part                               Worst read
+=================================  ==========
+Precharge and sense, 16 columns    0.607 pJ
+Q isolation and the Q loads        0.313 pJ
+Output registers                   0.200 pJ
+Unclocked predecoders              0.141 pJ
+Precharge control (PRE_N)          0.125 pJ
+Release row                        0.123 pJ
+Sample replica to SCK              0.104 pJ
+Address latches                    0.085 pJ
+RWL selects and drivers            0.052 pJ
+Latch clock (LCLK)                 0.052 pJ
+RWLB gates and drivers             0.051 pJ
+=================================  ==========
+
+Below them came the PCLK0 clock gate (0.043 pJ), the sequencer (0.042 pJ),
+the clock buffer and the PCLK_READ clock gate (0.041 pJ each), the sample
+clock gate (0.038 pJ) and the read predecoders (0.037 and 0.036 pJ). The
+write predecoders took nothing themselves, since their outputs never move
+in a read, and their input charge shows in the PCLK0 clock gate. The
+columns and the Q loads are fixed by the RBL restore (16 x 23.5 fF at
+1.1 V, 0.46 pJ) and by the specified load, so the levers were taken from
+the output registers down. Each was measured with
+``signoff sim signoff/awaro.toml energy --corner tt`` on the tree of the
+commit named (schematic, read columns extracted):
+
+==========================================================  =======  ==========  =========
+Lever                                                       Commit   Worst read  Mean read
+==========================================================  =======  ==========  =========
+none (the first ranking)                                    13b9a20  2.144 pJ    1.590 pJ
+releases by access type and the control levers (above)      fc96a46  2.007 pJ    1.454 pJ
+RWLB gate on the active-low predecode lines                 03778e3  1.953 pJ    1.421 pJ
+sequencer flops clocked only when a step can happen         460dacc  1.918 pJ    1.383 pJ
++ output registers as clocked inverters                     61e38c9  1.934 pJ    1.367 pJ
+PRE_N from one nor3 and two inv_4 (registers as at 13b9a20) e302ed5  1.885 pJ    1.353 pJ
+read release copy driven by an inv_1                        4997ece  1.873 pJ    1.333 pJ
+==========================================================  =======  ==========  =========
+
+The sequencer row is the merge of the control levers, the decoder lever and
+the sequencer's clock gate. The same gate on the tree of 13b9a20 alone gave
+2.109 pJ (0.034 pJ less). The 61e38c9 and e302ed5 rows come from the
+breakdown script, which runs the bench's own deck and prints its figures.
+
+The RWLB gate took the unclocked low and high predecodes through an inverter
+each and a nand2 in every row, so a change of address charged four wired
+lines (high_n, high, low and low_n). An oai211 in each row now takes low_n
+and high_n as they come, with the RWL interlock and CLAMP, so two wired
+lines move and eight inverters and 16 nand2 are gone. RWLB still falls in
+the low phase and rises only after the latches reopen. ``timing`` at
+ss_cold, ff_hot and sf_cold on that tree gave 0 mV on every overlap figure.
+
+PRE_N was driven by eight nand2 behind two nor2, and the inputs of those
+eight gates moved twice in every read. One nor3 of PCLK_READ, LCLK and the
+read hold now drives two inv_4, which pull PRE_N up through the same 6.7 um
+of PMOS in the same two stages. The nor3's three series PMOS only set the
+precharge's return after the sample, which is not timed. ``timing`` at
+ss_cold and ff_hot gave 0 mV on the precharge and sample overlaps, and CLK
+to RWL at ss_cold fell from 5.56 to 5.47 ns with the lighter PCLK_READ.
+
+The read release copy had a full wordline driver on a quarter of the row's
+load. An inv_1 in its place scales the copy with the row and saved
+0.012 pJ. With three inverters behind it in place of five the latches
+reopened only 0.506 ns after RWL fell at ff_hot, so five stay (0.667 ns).
+
+Three levers were tried and withdrawn, because the worst read did not fall:
+
+- The output registers as master-slave clocked inverters, with the second
+  phase made once in each data path half (two inv_1 and 9.1 fF of wire). On
+  the tree of 13b9a20 the worst read fell by 0.016 pJ, but in the merged
+  macro it rose from 1.918 to 1.934 pJ while the mean fell by 0.021 pJ. The
+  shared phase took 0.057 pJ, nearly all that the registers' own clock
+  inverters had cost. The merge is reverted (3b0833b), so the register is
+  again the transmission-gate register with its power-up state of ones.
+- The same register with SCK itself as its second clock phase, which drops
+  one of its two clock inverters: 1.867 pJ, 0.006 pJ less, and ``timing``
+  at ss_cold stopped on a time step too small at its first point. Not taken.
+- The isolation NOR at inv_1 strength: 1.874 pJ, no saving.
+
+The final ranking, on the netlist of 4997ece (``scripts/energy_breakdown.py``
+at tt, schematic, read columns extracted):
+
+===================================  ==========  ==========
+Domain                                Mean read  Worst read
+===================================  ==========  ==========
+Header (every VDDP user)               1.091 pJ    1.433 pJ
+    Row decoder                        0.217 pJ    0.262 pJ
+    Precharge and sense, 16 columns    0.246 pJ    0.596 pJ
+    Data path                          0.265 pJ    0.206 pJ
+    Control and address latches        0.357 pJ    0.368 pJ
+    VDDP decap                         0.005 pJ    0.001 pJ
+Clock buffer                           0.039 pJ    0.042 pJ
+Sequencer, kit cells                   0.008 pJ    0.008 pJ
+PCLK0 clock gate and its enable        0.002 pJ    0.002 pJ
+PCLK_READ clock gate                   0.044 pJ    0.047 pJ
+Q isolation and the Q loads            0.117 pJ    0.312 pJ
+Periphery VDD pins                     0.028 pJ    0.030 pJ
+Total from VDD                         1.330 pJ    1.873 pJ
+===================================  ==========  ==========
+
+===============================  ==========  ==========
+Part                             Worst read   Mean read
+===============================  ==========  ==========
+Precharge and sense, 16 columns    0.596 pJ    0.246 pJ
+Q isolation and the Q loads        0.312 pJ    0.117 pJ
+Output registers                   0.206 pJ    0.265 pJ
+Unclocked predecoders              0.098 pJ    0.074 pJ
+Sample replica to SCK              0.090 pJ    0.090 pJ
+Precharge control (PRE_N)          0.088 pJ    0.088 pJ
+Address latches                    0.085 pJ    0.071 pJ
+Read release row                   0.053 pJ    0.053 pJ
+RWL selects and drivers            0.052 pJ    0.048 pJ
+PCLK_READ clock gate               0.047 pJ    0.044 pJ
+RWLB gates and drivers             0.043 pJ    0.036 pJ
+Clock buffer                       0.042 pJ    0.039 pJ
+Latch clock (LCLK)                 0.038 pJ    0.038 pJ
+===============================  ==========  ==========
+
+The array cells, header and clamp drivers and the write-only parts take
+under 0.001 pJ each. The rest lies between 0.001 and 0.035 pJ.
+
+The same breakdown at the other corners (same commit) gives the worst read
+and its three largest parts:
+
+=======  ==========  ================  ===========  ================
+Corner   Worst read  Columns           Q and loads  Output registers
+=======  ==========  ================  ===========  ================
+tt       1.873 pJ    0.596 pJ          0.312 pJ     0.206 pJ
+ss_cold  1.537 pJ    0.496 pJ          0.244 pJ     0.169 pJ
+ff_hot   2.413 pJ    0.712 pJ          0.386 pJ     0.281 pJ
+fs_hot   1.656 pJ    0.516 pJ          0.270 pJ     0.204 pJ
+sf_cold  1.446 pJ    0.465 pJ          0.237 pJ     0.133 pJ
+=======  ==========  ================  ===========  ================
+
+At ss_cold and 1.2 V the worst read is 2.25 pJ (``signoff sim ... energy
+--corner ss_cold --at vdd=1.2``, commit 4997ece), which stays on the list of
+crossings. What is left above the RBL restore and the Q loads is spread
+over parts of 0.1 pJ or less, each set by a timing row (the sample, the
+precharge ahead of RWL, the input hold) or by the address lines that the
+bench toggles in every read.
+
+Idle cycles and reads with D toggling
+-------------------------------------
+
+The data latches stay open in a read and every clocked part ran in a cycle
+with CEN high, so neither condition showed in any figure. The energy bench
+now runs two idle cycles after its six reads and the same two reads again
+with every D bit toggling at their launch. It prints ``idle_energy_pj``, the
+first idle cycle, in which no input changes, and ``toggle_read_energy_pj``,
+the worse of the two toggled reads. Its rows check the words of both sets of
+reads. At tt (schematic, read columns extracted) the idle cycle fell from
+0.613 pJ at 13b9a20, where the release row and PCLK0 fired in it, to
+0.365 pJ at 4997ece, and the toggled read from 2.214 to 1.962 pJ. A D bus
+that toggles in every read adds about 0.09 pJ, which the datasheet states.
+
+Sequencer clocked only when a step can happen
+---------------------------------------------
+
+The four state flops were clocked in every awake cycle. Their clock gate now
+opens only while SLEEP is high or the state is not AWAKE, and stays shut in
+sleep as before. The Icarus bench counts pulses of the gated clock at every
+fall that finds AWAKE with SLEEP low, on the RTL and on the routed netlist
+(7126 such pulses on the old block, none now), and runs one-cycle SLEEP
+pulses after a long awake stretch, on the first cycle after a wake, back to
+back and after reset.
+
+SLEEP then had to reach the gate's latch before the fall, through the input
+port buffer and two gates, and the latest SLEEP edge that still stepped at
+its own fall came 2.8 ns after the specified 5 ns at ss_cold, where it had
+come 6.3 ns after (``make sequencer-margin``, the routed block alone in
+ngspice). The flow now buffers only the outputs, which brings the margin to
+6.1 to 6.6 ns at the slow corners and the slow setup slack from 1.59 to
+2.28 ns. The outputs keep their buffers, so CLK_EN and READY stay separate
+nets.
+
+``flow/write_spice.tcl`` kept one of two ports that shared a net and left
+the other unconnected without a word. It now stops with a message before
+writing the netlist, and ``tests/test_write_spice.py`` runs it on a small
+block with two ports on one net and on the routed sequencer.

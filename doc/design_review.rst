@@ -340,3 +340,101 @@ built.
      - The read row's charge from the bitcell bench, divided by the bitline
        alone, less the couplings.
      - ``model_high_level``
+
+Review of the read energy
+-------------------------
+
+The read-energy row was missed at 2.14 pJ after three attempts that resized
+gates and shortened wires. The review asked what a read switches that a
+read does not need (R24 to R27), and a reading of that plan against the
+netlists hunted for ways in which each energy change breaks another row
+(E1 to E6). The plan was fixed before the work started.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - The worst read took 2.14 pJ at tt. The release row (a dummy write row
+       of 16 cells with 1.00 um pass gates) and PCLK0 with the write
+       predecoders fired in every read, the sample replica copied the read
+       row's loads in full, and every output register clocked its own
+       inverters.
+     - serious
+     - Each access type takes its own release, PCLK0 runs only in writes,
+       the read flag and a quarter-scaled read release copy run on
+       PCLK_READ, the replica's side loads are halved, the sequencer's flops
+       are clocked only when a step can happen, and from the ranking the
+       RWLB gate takes the active-low predecode lines and PRE_N is driven by
+       one nor3 and two inv_4. The lighter register clock was built and
+       withdrawn, since it raised the worst read in the merged macro.
+     - ``read_energy`` (locked), 1.873 pJ at tt; the ranking in the design
+       notes; every timing row at every corner
+   * - R25
+     - An idle cycle and a read with D toggling were never run, so neither
+       charge showed in any figure.
+     - minor
+     - The energy bench prints both, and the datasheet gives them with
+       their conditions.
+     - ``energy`` (``idle_energy_pj``, ``toggle_read_energy_pj``);
+       ``energy_toggle_reads``
+   * - R26
+     - The plan said VDDP settles within 10 ns of SLEEP falling, which holds
+       only at ff_hot.
+     - minor
+     - The plan and the datasheet state the race at the cold corners.
+     - ``wake_vddp_settled``, ``wake_reset_vddp_settled``
+   * - R27
+     - Two datasheet plots named a commit "with local changes".
+     - minor
+     - The plot script refuses a tree with uncommitted changes and takes the
+       commit once, before any plot is written.
+     - reading the datasheet
+   * - E1
+     - The sample line's rise is no release for reads: its order against
+       the RWL fall had already inverted at sf_cold.
+     - serious
+     - Reads are released by the copy of the RWL fall path with five
+       inverters behind it. PRE_N waits for LCLK, which waits for that
+       release.
+     - ``timing_latch_reopen`` and its rows for each transition, least
+       margin at ff_hot; ``timing_precharge_overlap``
+   * - E2
+     - Gated by the write enable, PCLK0 would have left the read flag low in
+       reads, so SCK would never fire.
+     - serious
+     - The read flag is clocked from PCLK_READ; PCLK0's enable is CLK_EN and
+       WRITE_EN through a nand3 that CLAMP forces.
+     - the timing bench's transitions, ``timing_q_held``,
+       ``timing_read_flag_hold``
+   * - E3
+     - A self-timed RWL cannot stop the RBL near a third of the supply.
+     - serious
+     - The RBL swing is not a lever.
+     - none needed
+   * - E4
+     - Halving the replica moves the sample.
+     - minor
+     - Side loads halved, sample checked at every corner before the read
+       release was sized; clk_b keeps its two inverters; one LCLK inverter,
+       since the input hold keeps over 2 ns at ss_cold.
+     - ``timing_sample_delay``, ``pattern_sample_delay``,
+       ``column_sample_delay``, ``timing_input_hold``
+   * - E5
+     - A one-cycle SLEEP pulse leaves a cycle with no PCLK and a stale read
+       flag.
+     - minor
+     - A release fires only from this cycle's PCLK rise; a bench runs the
+       pulse with a write issued into the gated cycle, then a read.
+     - ``sleep_pulse`` rows at every corner
+   * - E6
+     - The plan's breakdown left out the sense stages and SO and the
+       isolation NORs.
+     - minor
+     - The breakdown names every part above 0.05 pJ.
+     - ``make energy-breakdown``; the design notes

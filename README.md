@@ -175,7 +175,8 @@ make sequencer-bench # the sequencer's Icarus testbench, RTL and routed netlist
 make sequencer-flow  # the sequencer through the stock OpenROAD flow, with route and slack figures
 make model-sweep     # separation model over supply and temperature, outside CI
 make sleep-breakdown # sleep current by supply domain and input pin at ff_hot
-make energy-breakdown # read energy by supply domain at tt
+make energy-breakdown # read energy by supply domain and by part of every block at tt
+make sequencer-margin # latest SLEEP edge that still steps at its own fall, routed sequencer alone
 ```
 
 The datasheet (`doc/datasheet.md`) takes its timing and characteristics
@@ -234,6 +235,6 @@ took 35 minutes with five runs at a time at commit 68ad34e.
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `layout/` | Magic script of the read column and the script of its picture |
 | `model/` | separation model of the read column, its command bench and its sweep; `results/sweep.csv` from `make model-sweep` |
-| `scripts/` | sleep current by domain, corner crossings, results table, datasheet tables and plots, sequencer bench and flow |
+| `scripts/` | sleep current by domain, read energy by part, corner crossings, results table, datasheet tables and plots, sequencer bench, flow and SLEEP margin |
 | `tests/` | Python tests and the planted circuit, layout and logic faults |
 | `doc/` | datasheet and its plots, design review, design notes and the picture of the column |
