@@ -1126,17 +1126,21 @@ The array cells, header and clamp drivers and the write-only parts take
 under 0.001 pJ each. The rest lies between 0.001 and 0.035 pJ.
 
 The same breakdown at the other corners (same commit) gives the worst read
-and its three largest parts:
+and its three largest parts. The last column is the energy bench itself in
+the sign-off run at 107116c, whose netlist is that of 4997ece. The
+breakdown's copy of the deck carries 40 more sources and measures, and at
+ff_hot and sf_cold its worst read differs from the bench's by 2.5 % and
+1.3 %, which is the size of the time-step noise in these figures:
 
-=======  ==========  ================  ===========  ================
-Corner   Worst read  Columns           Q and loads  Output registers
-=======  ==========  ================  ===========  ================
-tt       1.873 pJ    0.596 pJ          0.312 pJ     0.206 pJ
-ss_cold  1.537 pJ    0.496 pJ          0.244 pJ     0.169 pJ
-ff_hot   2.413 pJ    0.712 pJ          0.386 pJ     0.281 pJ
-fs_hot   1.656 pJ    0.516 pJ          0.270 pJ     0.204 pJ
-sf_cold  1.446 pJ    0.465 pJ          0.237 pJ     0.133 pJ
-=======  ==========  ================  ===========  ================
+=======  ==========  ========  ===========  ================  ==========
+Corner   Worst read  Columns   Q and loads  Output registers  Bench
+=======  ==========  ========  ===========  ================  ==========
+tt       1.873 pJ    0.596 pJ  0.312 pJ     0.206 pJ          1.873 pJ
+ss_cold  1.537 pJ    0.496 pJ  0.244 pJ     0.169 pJ          1.537 pJ
+ff_hot   2.413 pJ    0.712 pJ  0.386 pJ     0.281 pJ          2.475 pJ
+fs_hot   1.656 pJ    0.516 pJ  0.270 pJ     0.204 pJ          1.656 pJ
+sf_cold  1.446 pJ    0.465 pJ  0.237 pJ     0.133 pJ          1.465 pJ
+=======  ==========  ========  ===========  ================  ==========
 
 At ss_cold and 1.2 V the worst read is 2.25 pJ (``signoff sim ... energy
 --corner ss_cold --at vdd=1.2``, commit 4997ece), which stays on the list of

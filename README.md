@@ -31,123 +31,136 @@ isolation) brings the macro back within a stated wake-up time.
 ## Results
 
 The macro reads and writes correctly at all five corners of the
-specification and at 0.9 V, wakes from sleep within 76 ns through a stated
-board supply, and draws 1.18 uA asleep, counting every input pin. The read
-column is drawn in Magic, passes DRC and LVS, and every bench that holds it
-simulates its extraction. The separation model's high level lies within
-0.8 mV of the extracted column's at every corner. The sequencer passes its
-Icarus testbench on the RTL and on the routed netlist, and the stock OpenROAD
-flow routes it with no violation and positive slack at both Liberty corners.
-One row is not met: the read energy on the worst address change is 2.14 pJ
-at tt against the specification's 2 pJ, and it is listed in
-`signoff/pending`. The datasheet is `doc/datasheet.md`.
+specification and at 0.9 V, wakes from sleep within 75 ns through a stated
+board supply, draws 1.19 uA asleep, counting every input pin, and takes
+1.87 pJ for the worst read at tt. Every row of the specification is met.
+The read column is drawn in Magic, passes DRC and LVS, and every bench that
+holds it simulates its extraction. The separation model's high level lies
+within 0.8 mV of the extracted column's at every corner. The sequencer
+passes its Icarus testbench on the RTL and on the routed netlist, and the
+stock OpenROAD flow routes it with no violation and positive slack at both
+Liberty corners. The datasheet is `doc/datasheet.md`.
 
 The table gives every row at every corner where it runs, from one sign-off
-run of the whole configuration, which ended SIGNOFF OPEN with
-`read_energy` as its only open item (`signoff run signoff/awaro.toml`,
-2026-12-23, commit 68ad34e, 35 minutes with five runs at a time). It was
-made by `scripts/results_table.py` from that run's `values.csv`. Rows with a
-sample statistic give the statistic. `write_margin` gives the least of its
-40 samples, and `write_margin_macro` the mean less 3 sigma. In the Netlist
-column, signoff says `schematic` when any cell of the bench has no layout,
-and `configured` for the sequencer's bench and flow, which run no
-transistors. In every bench that holds the read column (`column_read`,
-`model`, `write_margin_macro` and all whole-macro benches) the column is its
-Magic extraction, and the other cells are the xschem schematics and the
-hand-written SPICE levels with estimated wire loads. The model's rows compare
-the model, fitted to schematic cell runs, with the extracted column.
+run of the whole configuration, which ended SIGNOFF PASS
+(`signoff run -j 5 signoff/awaro.toml`, 2026-12-24, commit 107116c, 41
+minutes). It was made by `scripts/results_table.py` from that run's
+`values.csv`. Rows with a sample statistic give the statistic.
+`write_margin` gives the least of its 40 samples, and `write_margin_macro`
+the mean less 3 sigma. In the Netlist column, signoff says `schematic` when
+any cell of the bench has no layout, and `configured` for the sequencer's
+bench and flow, which run no transistors. In every bench that holds the
+read column (`column_read`, `model`, `write_margin_macro` and all
+whole-macro benches) the column is its Magic extraction, and the other
+cells are the xschem schematics and the hand-written SPICE levels with
+estimated wire loads. The model's rows compare the model, fitted to
+schematic cell runs, with the extracted column.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | fs_hot | sf_cold | Netlist |
 |---|---|---|---|---|---|---|---|---|
 | `pattern_typical` | at least 512 | bits | 512 |  |  |  |  | schematic |
 | `pattern_corners` | at least 512 | bits | 512 | 512 | 512 | 512 | 512 | schematic |
-| `read_access` | at most 12 | ns |  | 3.43 |  |  |  | schematic |
-| `read_separation` | at least 200 | mV |  |  | 1229 |  |  | schematic |
+| `read_access` | at most 12 | ns |  | 3.5 |  |  |  | schematic |
+| `read_separation` | at least 200 | mV |  |  | 1227 |  |  | schematic |
 | `write_margin` | at least 100 | mV | fs_hot temp=0: 207 |  |  |  |  | schematic |
-| `sleep_current` | at most 2 | uA |  |  | 1.18 |  |  | schematic |
+| `sleep_current` | at most 2 | uA |  |  | 1.19 |  |  | schematic |
 | `sleep_retention` | at least 256 | bits |  |  | 256 |  |  | schematic |
-| `wake_up` | at most 100 | ns | 63.6 | 70.3 | 61.9 | 65.5 | 75.4 | schematic |
-| `read_energy` | at most 2 | pJ | 2.14 |  |  |  |  | schematic |
+| `wake_up` | at most 100 | ns | 63.4 | 69.6 | 61.8 | 65.1 | 74.9 | schematic |
+| `read_energy` | at most 2 | pJ | 1.87 |  |  |  |  | schematic |
 | `model_agreement` | at most 15 | % | 0.0493 | 0.0419 | 0.0357 | 0.0268 | 0.0773 | schematic |
 | `sequencer_bench` | at most 0 |  | 0 |  |  |  |  | configured |
 | `sequencer_reset` | at most 0 |  | 0 |  |  |  |  | configured |
 | `sequencer_route` | at most 0 |  | 0 |  |  |  |  | configured |
-| `sequencer_setup_slow` | at least 0 | ns | 1.65 |  |  |  |  | configured |
-| `sequencer_hold_slow` | at least 0 | ns | 2.34 |  |  |  |  | configured |
-| `sequencer_setup_fast` | at least 0 | ns | 4.48 |  |  |  |  | configured |
-| `sequencer_hold_fast` | at least 0 | ns | 0.117 |  |  |  |  | configured |
-| `read_access_stretch` | at most 8 (stretch) | ns |  | 3.43 |  |  |  | schematic |
+| `sequencer_setup_slow` | at least 0 | ns | 2.28 |  |  |  |  | configured |
+| `sequencer_hold_slow` | at least 0 | ns | 2.48 |  |  |  |  | configured |
+| `sequencer_setup_fast` | at least 0 | ns | 4.53 |  |  |  |  | configured |
+| `sequencer_hold_fast` | at least 0 | ns | 0.135 |  |  |  |  | configured |
+| `read_access_stretch` | at most 8 (stretch) | ns |  | 3.5 |  |  |  | schematic |
 | `pattern_low_supply` | at least 512 (stretch) | bits | tt vdd=0.9: 512 |  |  |  |  | schematic |
 | `read_current_spread` | sigma/mean of 40 samples (stretch) |  | 0.0464 |  |  |  |  | schematic |
 | `address_map` | at least 256 | bits | 256 |  |  |  |  | schematic |
 | `column_register` | at least 16 | bits | 16 | 16 | 16 | 16 | 16 | schematic |
-| `timing_sample_delay` | at least 14, at most 16 | ns | 15.1 | 15.5 | 15 | 15.2 | 15.2 | schematic |
-| `pattern_sample_delay` | at least 14, at most 16 | ns | 15.1 | 15.5 | 15 | 15.2 | 15.2 | schematic |
-| `column_sample_delay` | at least 14, at most 16 | ns | 15.1 | 15.3 | 15 | 15.2 | 15.1 | schematic |
-| `timing_clk_to_rwl` | at most 6 | ns | 1.91 | 5.33 | 1.09 | 2.94 | 4.67 | schematic |
-| `timing_input_hold` | at least 1 | ns | 3.81 | 2.23 | 4.25 | 3.39 | 2.45 | schematic |
-| `timing_write_release` | at least 0.5 | ns | 2.59 | 8.07 | 1.31 | 3.41 | 9.1 | schematic |
-| `timing_latch_reopen` | at least 0.5 | ns | 1.7 | 5.33 | 0.813 | 2.14 | 5.54 | schematic |
+| `timing_sample_delay` | at least 14, at most 16 | ns | 14.9 | 14.7 | 14.9 | 14.8 | 14.5 | schematic |
+| `pattern_sample_delay` | at least 14, at most 16 | ns | 14.9 | 14.7 | 14.9 | 14.8 | 14.6 | schematic |
+| `column_sample_delay` | at least 14, at most 16 | ns | 14.9 | 14.6 | 14.8 | 14.8 | 14.5 | schematic |
+| `timing_clk_to_rwl` | at most 6 | ns | 1.96 | 5.47 | 1.11 | 2.96 | 4.8 | schematic |
+| `timing_input_hold` | at least 1 | ns | 3.79 | 2.2 | 4.24 | 3.39 | 2.4 | schematic |
+| `timing_write_release` | at least 0.5 | ns | 2.42 | 6.97 | 1.25 | 3.13 | 7.41 | schematic |
+| `timing_latch_reopen` | at least 0.5 | ns | 1.23 | 4.33 | 0.667 | 1.97 | 3.42 | schematic |
+| `timing_latch_reopen_write_after_reset` | at least 0.5 | ns | 1.44 | 4.54 | 0.742 | 1.97 | 5.4 | schematic |
+| `timing_latch_reopen_read_after_write` | at least 0.5 | ns | 1.23 | 4.33 | 0.685 | 2.24 | 3.47 | schematic |
+| `timing_latch_reopen_read_after_read` | at least 0.5 | ns | 1.28 | 4.35 | 0.667 | 2.13 | 3.42 | schematic |
+| `timing_latch_reopen_write_after_read` | at least 0.5 | ns | 1.44 | 4.59 | 0.742 | 1.97 | 5.27 | schematic |
+| `timing_latch_reopen_read_after_idle` | at least 0.5 | ns | 1.34 | 4.34 | 0.683 | 2.25 | 3.48 | schematic |
+| `timing_latch_reopen_write_after_idle` | at least 0.5 | ns | 1.44 | 4.58 | 0.743 | 1.97 | 5.28 | schematic |
+| `timing_write_release_write_after_reset` | at least 0.5 | ns | 2.42 | 6.97 | 1.25 | 3.13 | 7.53 | schematic |
+| `timing_write_release_write_after_read` | at least 0.5 | ns | 2.42 | 7.02 | 1.25 | 3.13 | 7.41 | schematic |
+| `timing_write_release_write_after_idle` | at least 0.5 | ns | 2.42 | 7.01 | 1.25 | 3.13 | 7.41 | schematic |
+| `sleep_pulse_cells` | at least 256 | bits | 256 | 256 | 256 | 256 | 256 | schematic |
+| `sleep_pulse_read` | at least 16 | bits | 16 | 16 | 16 | 16 | 16 | schematic |
+| `timing_read_flag_hold` | at least 0.5 | ns | 1.42 | 5.53 | 0.679 | 1.91 | 6.5 | schematic |
+| `timing_q_held` | at least 64 | bits | 64 | 64 | 64 | 64 | 64 | schematic |
 | `timing_rwlb_overlap` | at most 20 | mV | 0 | 0 | 0 | 0 | 0 | schematic |
 | `timing_precharge_overlap` | at most 20 | mV | 0 | 0 | 0 | 0 | 0 | schematic |
 | `timing_sample_overlap` | at most 20 | mV | 0 | 0 | 0 | 0 | 0 | schematic |
-| `timing_clamped_wordlines` | at most 100 | mV | 21.2 | 12 | 25 | 29.1 | 8.02 | schematic |
+| `timing_clamped_wordlines` | at most 100 | mV | 20.4 | 15 | 24.6 | 29.2 | 8.35 | schematic |
 | `sleep_request_read` | at least 16 | bits |  |  | 16 |  |  | schematic |
 | `sleep_entry` | at least 256 | bits |  |  | 256 |  |  | schematic |
-| `sleep_settled` | at most 20 | mV |  |  | 2.51 |  |  | schematic |
-| `sleep_pin_current` | at most 20 | nA |  |  | 5.96 |  |  | schematic |
-| `sleep_current_clock_low` | at most 2 | uA |  |  | 0.17 |  |  | schematic |
-| `sleep_current_clock_high` | at most 2 | uA |  |  | 0.202 |  |  | schematic |
+| `sleep_settled` | at most 20 | mV |  |  | 1.95 |  |  | schematic |
+| `sleep_pin_current` | at most 20 | nA |  |  | 8.87 |  |  | schematic |
+| `sleep_current_clock_low` | at most 2 | uA |  |  | 0.174 |  |  | schematic |
+| `sleep_current_clock_high` | at most 2 | uA |  |  | 0.206 |  |  | schematic |
 | `wake_cells` | at least 256 | bits | 256 | 256 | 256 | 256 | 256 | schematic |
 | `wake_reset_cells` | at least 256 | bits | 256 | 256 | 256 | 256 | 256 | schematic |
 | `wake_reset_read` | at least 16 | bits | 16 | 16 | 16 | 16 | 16 | schematic |
-| `wake_cancel` | at most 100 | ns | 63.5 |  |  |  |  | schematic |
-| `wake_supply_dip` | at most 50 | mV | 9.26 | 0.958 | 17.1 | 6.42 | 1.32 | schematic |
-| `wake_vddp_settled` | at least 95 | % | 100 | 99 | 100 | 100 | 99.9 | schematic |
-| `wake_reset_supply_dip` | at most 50 | mV | 10.3 | 0.769 | 16.3 | 7.05 | 1.03 | schematic |
+| `wake_cancel` | at most 100 | ns | 63.4 |  |  |  |  | schematic |
+| `wake_supply_dip` | at most 50 | mV | 9.91 | 1.21 | 17.1 | 6.67 | 1.34 | schematic |
+| `wake_vddp_settled` | at least 95 | % | 100 | 99.9 | 100 | 100 | 99.3 | schematic |
+| `wake_reset_supply_dip` | at most 50 | mV | 9.7 | 0.871 | 16.5 | 6.95 | 1.26 | schematic |
 | `wake_reset_vddp_settled` | at least 95 | % | 100 | 100 | 100 | 100 | 100 | schematic |
 | `energy_reads` | at least 96 | bits | 96 |  |  |  |  | schematic |
+| `energy_toggle_reads` | at least 32 | bits | 32 |  |  |  |  | schematic |
 | `model_separation` | at least 200 | mV |  |  | 1163 |  |  | schematic |
 | `write_margin_macro` | at least 100, 3sigma of 40 samples | mV | fs_hot temp=0: 137 |  |  |  |  | schematic |
 | `rbl_leakage_spread` | sigma/mean of 40 samples (stretch) |  | 0.231 |  | 0.499 |  |  | schematic |
 | `sense_trip_spread` | sigma of 40 samples (stretch) | mV | 16.5 |  |  |  |  | schematic |
-| `header_drop_pattern` | at most 50 | mV | 15.3 | 21.4 | 32.1 | 11.8 | 18.6 | schematic |
-| `header_drop_energy` | at most 50 | mV | 7.32 | 9.8 | 16.8 | 6.08 | 10.5 | schematic |
+| `header_drop_pattern` | at most 50 | mV | 16.3 | 19 | 33.9 | 12.3 | 14.4 | schematic |
+| `header_drop_energy` | at most 50 | mV | 6.97 | 9.28 | 16.1 | 5.97 | 7.8 | schematic |
 | `model_high_level` | at most 5 | mV | 0.531 | 0.413 | 0.411 | 0.26 | 0.756 | schematic |
 
-Against the previous release, these figures moved and why:
+Against the previous release (commit 68ad34e), these figures moved and why:
 
-- `write_margin` now runs at fs, 1.0 V, 0 C, the worst corner for writing
-  in the kit's models, and gives 207 mV (146 mV before) because the pass
-  gates are 1.00 um wide. The macro-level margin (`write_margin_macro`, with
-  WWL and the write drivers on a VDDP 50 mV low and the drawn bitlines) is
-  137 mV for the mean less 3 sigma.
-- `sleep_current` counts every input pin as well as VDD, and rose from
-  0.79 to 1.18 uA with the wire estimates and the larger clock drivers. The
-  split by domain (`make sleep-breakdown`) was not run on this netlist. With
-  the input inverters in front of every latch, VDDP stays within 4 mV of
-  ground in sleep and the pins draw 6 nA.
-- `read_energy` rose from 1.90 to 2.14 pJ because the testbench now reads
-  across the worst address change and every periphery net carries its wire
-  estimate. `timing_clk_to_rwl` rose from 4.90 to 5.33 ns at ss_cold for the
-  same wires.
-- `model_agreement` fell from 2.7 to 4.7 % to under 0.08 %, because the
-  model now takes the read row's charge, the precharge release and the drawn
-  coupling from block runs.
-- The wake benches take VDD through 1 Ohm and 1 nH with 100 pF at the pin.
-  The header's inrush peaks at 6.99 mA from the source and dips VDD by
-  17.1 mV at ff_hot.
+- `read_energy` fell from 2.14 to 1.87 pJ. Each access type now takes its
+  own release (the dummy write row in writes, a quarter-scaled copy of the
+  read row in reads, the CLK fall in idle cycles), PCLK0 runs only in
+  writes, the sequencer's flops are clocked only when a step can happen,
+  the RWLB gates take the active-low predecode lines and PRE_N is driven by
+  one nor3 and two inv_4. The design notes rank every part of the read and
+  give the saving of each change. The mean read is 1.33 pJ, an idle cycle
+  0.36 pJ and a read with every D bit toggling 1.96 pJ at tt.
+- The sample edge comes 14.5 to 14.9 ns after RWL (15.0 to 15.5 ns before),
+  because the sample replica's side loads are halved. The latch reopen at
+  ff_hot is 0.667 ns, from the read release copy.
+- `timing_clk_to_rwl` at ss_cold rose from 5.33 to 5.47 ns with the read
+  flag and the read release copy on PCLK_READ.
+- `sequencer_setup_slow` rose from 1.65 to 2.28 ns, since the flow no
+  longer buffers the sequencer's inputs.
+- New own rows: the latch reopen and write release of every transition
+  between reads, writes and idle cycles, the read flag's hold, Q held
+  through writes and idle cycles, a one-cycle SLEEP pulse with a write
+  issued into it (`sleep_pulse_cells`, `sleep_pulse_read`) and the reads
+  with D toggling (`energy_toggle_reads`).
 
-The read column alone (`signoff run signoff/read_column.toml`, 2026-12-23,
-commit 68ad34e) ended SIGNOFF PASS with no DRC errors, an LVS match and its
-extraction (260.5 um²), after it was redrawn for the wider pass gates. The
-planted layout slip (the RBL via at the foot of the column left out) was
-caught by LVS. The main configuration's three planted faults were caught
-too: M9's gate on RWL by `read_separation`, M8's gate on QB in the
-bitcell's schematic by the model's own row `model_separation`, and HDR_N
-without its SLEEP term by the sequencer's testbench.
+The read column alone (`signoff run signoff/read_column.toml`, 2026-12-24,
+commit 107116c) ended SIGNOFF PASS with no DRC errors, an LVS match and its
+extraction (260.5 um²). The planted layout slip (the RBL via at the foot of
+the column left out) was caught by LVS. The main configuration's three
+planted faults were caught too: M9's gate on RWL by `read_separation`, M8's
+gate on QB in the bitcell's schematic by the model's own row
+`model_separation`, and HDR_N without its SLEEP term by the sequencer's
+testbench.
 
-The tt run of `pattern` (3.3 us of the whole macro) took 786 s on one
+The tt run of `pattern` (3.3 us of the whole macro) took 897 s on one
 thread in that run, by ngspice's own count.
 
 ## Ports
@@ -222,7 +235,7 @@ pytest, numpy and scipy (and matplotlib for the datasheet's plots).
 `.ci/run` installs what it needs and runs `make test`, with six
 simulations at a time, which is what 23 GB of memory allows at about 3.2 GB
 a run. Most of its time is the sign-off run of `signoff/awaro.toml`, which
-took 35 minutes with five runs at a time at commit 68ad34e.
+took 41 minutes with five runs at a time at commit 107116c.
 
 | Folder | Contents |
 |---|---|
