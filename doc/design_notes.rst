@@ -431,6 +431,19 @@ drew 909.3 nA, 135 nA less. Gating that clock would need a gate in front of
 the copy, which shifts the sample edge and would have to be matched in the
 RWL path. The sleep row is met with half its limit to spare, so we left it.
 
+On the netlist of the read-energy work (``make sleep-breakdown`` at ff_hot,
+commit 4aae62a, whose netlist is that of 4997ece, inputs low) the total is
+1190.2 nA. The clock buffer takes 781.3 nA (its two inv_4 on ``clk_b``
+stay, since they set the input hold and the sample), the sequencer
+117.3 nA, the periphery clock gates with the write clock enable 120.7 nA,
+the sample clock gate 62.2 nA, the Q isolation 60.6 nA, the header driver
+29.6 nA, the array 4.3 nA and the pins 8.8 nA. With the sample clock gate's
+CLK pin on VSS the total is 41.8 nA less. Against the run at f08dd12 the
+array fell from 233.7 nA and the clock buffer rose from 336.0 nA, with
+several netlist changes in between (the wire estimates, the input
+inverters, the routed sequencer without its clock tree). Which change moved
+which figure was not run.
+
 Corner crossings
 ----------------
 
