@@ -226,13 +226,19 @@ def read_checks(stimulus, name="correct_bits", reads=None):
     for index, (cycle, _address, expected) in enumerate(stimulus.reads):
         if reads is not None and index not in reads:
             continue
-        when = rise(cycle + 1) + LAUNCH_NS
-        for bit in range(BITS):
-            label = f"r{index}_q{bit}"
-            lines.append(f".meas tran {label} FIND v(q{bit}) AT={when:g}n")
-            test = ">" if (expected >> bit) & 1 else "<"
-            terms.append(f"({label} {test} vdd/2 ? 1 : 0)")
+        lines += q_word_measures(f"r{index}", expected, rise(cycle + 1) + LAUNCH_NS, terms)
     lines += sum_measure(name, terms)
+    return lines
+
+
+def q_word_measures(prefix, word, when, terms):
+    """Measures of every Q bit at `when`; appends to `terms` a 0/1 term for each bit that matches `word`."""
+    lines = []
+    for bit in range(BITS):
+        label = f"{prefix}_q{bit}"
+        lines.append(f".meas tran {label} FIND v(q{bit}) AT={when:g}n")
+        test = ">" if (word >> bit) & 1 else "<"
+        terms.append(f"({label} {test} vdd/2 ? 1 : 0)")
     return lines
 
 
@@ -1021,13 +1027,7 @@ def timing():
         reads_before = [word for read_cycle, _read_address, word in reads if read_cycle < cycle]
         if kind == "read" or not reads_before:
             continue
-        word = reads_before[-1]
-        when = rise(cycle + 1) + LAUNCH_NS
-        for bit in range(BITS):
-            label = f"held{cycle}_q{bit}"
-            lines.append(f".meas tran {label} FIND v(q{bit}) AT={when:g}n")
-            test = ">" if (word >> bit) & 1 else "<"
-            held_terms.append(f"({label} {test} vdd/2 ? 1 : 0)")
+        lines += q_word_measures(f"held{cycle}", reads_before[-1], rise(cycle + 1) + LAUNCH_NS, held_terms)
     lines += sum_measure("held_q_bits", held_terms)
 
     # An idle cycle ends at the CLK fall, so the next read's enable comes soon
