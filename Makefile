@@ -34,12 +34,16 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 
 include rtl/sequencer.mk
 
-# Read column layout
-layout: $(BUILD)/layout/read_column.gds
+# Layout: the read column, the two slices, and the core that abuts them
+LAYOUTS := read_column row_slice io_slice core
+layout: $(LAYOUTS:%=$(BUILD)/layout/%.gds)
 
-$(BUILD)/layout/read_column.gds: layout/read_column.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@
+
+# The core script loads the three leaves' cells from build/layout
+$(BUILD)/layout/core.gds: $(BUILD)/layout/read_column.gds $(BUILD)/layout/row_slice.gds $(BUILD)/layout/io_slice.gds
 
 # Picture of the column for the documents, not made in CI
 layout-png: $(BUILD)/layout/read_column.gds
