@@ -1,12 +1,13 @@
 * Address map: a distinct word in every address, written up and read down
 * Written by benches/macro_bench.py; edit the generator, not this file.
 
-.include $ROOT/spice/array_half.spice
+.include $ROOT/spice/row_slice.spice
+.include $ROOT/spice/io_slice.spice
+.include $ROOT/spice/core.spice
 .include $ROOT/spice/clock_gate.spice
-.include $ROOT/spice/row_decoder.spice
+.include $ROOT/spice/predecoder.spice
 .include $ROOT/spice/control.spice
 .include $ROOT/spice/periphery.spice
-.include $ROOT/spice/data_path.spice
 .include $ROOT/spice/awaro.spice
 .include $ROOT/build/spice/awaro_seq.spice
 

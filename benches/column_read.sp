@@ -2,7 +2,8 @@
 * Written by benches/macro_bench.py; edit the generator, not this file.
 
 .include $ROOT/spice/clock_gate.spice
-.include $ROOT/spice/row_decoder.spice
+.include $ROOT/spice/predecoder.spice
+.include $ROOT/spice/row_slice.spice
 .include $ROOT/spice/control.spice
 
 vdd vdd 0 {vdd}
@@ -41,11 +42,40 @@ xaddress0 a0 lclk a_l0 a_lb0 vdd 0 in_latch
 xaddress1 a1 lclk a_l1 a_lb1 vdd 0 in_latch
 xaddress2 a2 lclk a_l2 a_lb2 vdd 0 in_latch
 xaddress3 a3 lclk a_l3 a_lb3 vdd 0 in_latch
-xdecoder a_l0 a_l1 a_l2 a_l3 a_lb0 a_lb1 a_lb2 a_lb3 pclk_read pclk0 read_en write_en clamp
-+ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15
-+ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+ vdd 0 row_decoder
+xpredecoder a_l0 a_l1 a_l2 a_l3 a_lb0 a_lb1 a_lb2 a_lb3 pclk_read pclk0 read_en write_en clamp
++ read_low0_n read_low1_n read_low2_n read_low3_n write_low0_n write_low1_n write_low2_n write_low3_n low0_n low1_n low2_n low3_n high0_n high1_n high2_n high3_n clamp_n vdd 0 predecoder
+xrow0 rwl0 rwlb0 wwl0 read_low0_n write_low0_n low0_n high0_n
++ read_low0_n read_low1_n read_low2_n read_low3_n write_low0_n write_low1_n write_low2_n write_low3_n low0_n low1_n low2_n low3_n high0_n high1_n high2_n high3_n clamp_n clamp vdd 0 row_slice
+xrow1 rwl1 rwlb1 wwl1 read_low1_n write_low1_n low1_n high0_n
++ read_low0_n read_low1_n read_low2_n read_low3_n write_low0_n write_low1_n write_low2_n write_low3_n low0_n low1_n low2_n low3_n high0_n high1_n high2_n high3_n clamp_n clamp vdd 0 row_slice
+xrow2 rwl2 rwlb2 wwl2 read_low2_n write_low2_n low2_n high0_n
++ read_low0_n read_low1_n read_low2_n read_low3_n write_low0_n write_low1_n write_low2_n write_low3_n low0_n low1_n low2_n low3_n high0_n high1_n high2_n high3_n clamp_n clamp vdd 0 row_slice
+xrow3 rwl3 rwlb3 wwl3 read_low3_n write_low3_n low3_n high0_n
++ read_low0_n read_low1_n read_low2_n read_low3_n write_low0_n write_low1_n write_low2_n write_low3_n low0_n low1_n low2_n low3_n high0_n high1_n high2_n high3_n clamp_n clamp vdd 0 row_slice
+xrow4 rwl4 rwlb4 wwl4 read_low0_n write_low0_n low0_n high1_n
++ read_low0_n read_low1_n read_low2_n read_low3_n write_low0_n write_low1_n write_low2_n write_low3_n low0_n low1_n low2_n low3_n high0_n high1_n high2_n high3_n clamp_n clamp vdd 0 row_slice
+xrow5 rwl5 rwlb5 wwl5 read_low1_n write_low1_n low1_n high1_n
++ read_low0_n read_low1_n read_low2_n read_low3_n write_low0_n write_low1_n write_low2_n write_low3_n low0_n low1_n low2_n low3_n high0_n high1_n high2_n high3_n clamp_n clamp vdd 0 row_slice
+xrow6 rwl6 rwlb6 wwl6 read_low2_n write_low2_n low2_n high1_n
++ read_low0_n read_low1_n read_low2_n read_low3_n write_low0_n write_low1_n write_low2_n write_low3_n low0_n low1_n low2_n low3_n high0_n high1_n high2_n high3_n clamp_n clamp vdd 0 row_slice
+xrow7 rwl7 rwlb7 wwl7 read_low3_n write_low3_n low3_n high1_n
++ read_low0_n read_low1_n read_low2_n read_low3_n write_low0_n write_low1_n write_low2_n write_low3_n low0_n low1_n low2_n low3_n high0_n high1_n high2_n high3_n clamp_n clamp vdd 0 row_slice
+xrow8 rwl8 rwlb8 wwl8 read_low0_n write_low0_n low0_n high2_n
++ read_low0_n read_low1_n read_low2_n read_low3_n write_low0_n write_low1_n write_low2_n write_low3_n low0_n low1_n low2_n low3_n high0_n high1_n high2_n high3_n clamp_n clamp vdd 0 row_slice
+xrow9 rwl9 rwlb9 wwl9 read_low1_n write_low1_n low1_n high2_n
++ read_low0_n read_low1_n read_low2_n read_low3_n write_low0_n write_low1_n write_low2_n write_low3_n low0_n low1_n low2_n low3_n high0_n high1_n high2_n high3_n clamp_n clamp vdd 0 row_slice
+xrow10 rwl10 rwlb10 wwl10 read_low2_n write_low2_n low2_n high2_n
++ read_low0_n read_low1_n read_low2_n read_low3_n write_low0_n write_low1_n write_low2_n write_low3_n low0_n low1_n low2_n low3_n high0_n high1_n high2_n high3_n clamp_n clamp vdd 0 row_slice
+xrow11 rwl11 rwlb11 wwl11 read_low3_n write_low3_n low3_n high2_n
++ read_low0_n read_low1_n read_low2_n read_low3_n write_low0_n write_low1_n write_low2_n write_low3_n low0_n low1_n low2_n low3_n high0_n high1_n high2_n high3_n clamp_n clamp vdd 0 row_slice
+xrow12 rwl12 rwlb12 wwl12 read_low0_n write_low0_n low0_n high3_n
++ read_low0_n read_low1_n read_low2_n read_low3_n write_low0_n write_low1_n write_low2_n write_low3_n low0_n low1_n low2_n low3_n high0_n high1_n high2_n high3_n clamp_n clamp vdd 0 row_slice
+xrow13 rwl13 rwlb13 wwl13 read_low1_n write_low1_n low1_n high3_n
++ read_low0_n read_low1_n read_low2_n read_low3_n write_low0_n write_low1_n write_low2_n write_low3_n low0_n low1_n low2_n low3_n high0_n high1_n high2_n high3_n clamp_n clamp vdd 0 row_slice
+xrow14 rwl14 rwlb14 wwl14 read_low2_n write_low2_n low2_n high3_n
++ read_low0_n read_low1_n read_low2_n read_low3_n write_low0_n write_low1_n write_low2_n write_low3_n low0_n low1_n low2_n low3_n high0_n high1_n high2_n high3_n clamp_n clamp vdd 0 row_slice
+xrow15 rwl15 rwlb15 wwl15 read_low3_n write_low3_n low3_n high3_n
++ read_low0_n read_low1_n read_low2_n read_low3_n write_low0_n write_low1_n write_low2_n write_low3_n low0_n low1_n low2_n low3_n high0_n high1_n high2_n high3_n clamp_n clamp vdd 0 row_slice
 
 * row wires, 64 um at 0.15 fF/um
 cwire_rwl0 rwl0 0 9.6f

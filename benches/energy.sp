@@ -1,12 +1,13 @@
 * Read energy: back-to-back reads of all-ones and all-zeros words at addresses 0 and 15, an idle cycle and the reads again with D toggling
 * Written by benches/macro_bench.py; edit the generator, not this file.
 
-.include $ROOT/spice/array_half.spice
+.include $ROOT/spice/row_slice.spice
+.include $ROOT/spice/io_slice.spice
+.include $ROOT/spice/core.spice
 .include $ROOT/spice/clock_gate.spice
-.include $ROOT/spice/row_decoder.spice
+.include $ROOT/spice/predecoder.spice
 .include $ROOT/spice/control.spice
 .include $ROOT/spice/periphery.spice
-.include $ROOT/spice/data_path.spice
 .include $ROOT/spice/awaro.spice
 .include $ROOT/build/spice/awaro_seq.spice
 
@@ -109,262 +110,262 @@ cq15 q15 0 10f
 xqload15 q15 0 0 vload vload qload15 sky130_fd_sc_hd__inv_2
 cready ready 0 10f
 
-.ic v(xdut.xarray0.xcolumn0.xcell0_q)={vdd} v(xdut.xarray0.xcolumn0.xcell0_qb)=0
-.ic v(xdut.xarray0.xcolumn1.xcell0_q)={vdd} v(xdut.xarray0.xcolumn1.xcell0_qb)=0
-.ic v(xdut.xarray0.xcolumn2.xcell0_q)={vdd} v(xdut.xarray0.xcolumn2.xcell0_qb)=0
-.ic v(xdut.xarray0.xcolumn3.xcell0_q)={vdd} v(xdut.xarray0.xcolumn3.xcell0_qb)=0
-.ic v(xdut.xarray0.xcolumn4.xcell0_q)={vdd} v(xdut.xarray0.xcolumn4.xcell0_qb)=0
-.ic v(xdut.xarray0.xcolumn5.xcell0_q)={vdd} v(xdut.xarray0.xcolumn5.xcell0_qb)=0
-.ic v(xdut.xarray0.xcolumn6.xcell0_q)={vdd} v(xdut.xarray0.xcolumn6.xcell0_qb)=0
-.ic v(xdut.xarray0.xcolumn7.xcell0_q)={vdd} v(xdut.xarray0.xcolumn7.xcell0_qb)=0
-.ic v(xdut.xarray1.xcolumn0.xcell0_q)={vdd} v(xdut.xarray1.xcolumn0.xcell0_qb)=0
-.ic v(xdut.xarray1.xcolumn1.xcell0_q)={vdd} v(xdut.xarray1.xcolumn1.xcell0_qb)=0
-.ic v(xdut.xarray1.xcolumn2.xcell0_q)={vdd} v(xdut.xarray1.xcolumn2.xcell0_qb)=0
-.ic v(xdut.xarray1.xcolumn3.xcell0_q)={vdd} v(xdut.xarray1.xcolumn3.xcell0_qb)=0
-.ic v(xdut.xarray1.xcolumn4.xcell0_q)={vdd} v(xdut.xarray1.xcolumn4.xcell0_qb)=0
-.ic v(xdut.xarray1.xcolumn5.xcell0_q)={vdd} v(xdut.xarray1.xcolumn5.xcell0_qb)=0
-.ic v(xdut.xarray1.xcolumn6.xcell0_q)={vdd} v(xdut.xarray1.xcolumn6.xcell0_qb)=0
-.ic v(xdut.xarray1.xcolumn7.xcell0_q)={vdd} v(xdut.xarray1.xcolumn7.xcell0_qb)=0
-.ic v(xdut.xarray0.xcolumn0.xcell1_q)=0 v(xdut.xarray0.xcolumn0.xcell1_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn1.xcell1_q)=0 v(xdut.xarray0.xcolumn1.xcell1_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn2.xcell1_q)=0 v(xdut.xarray0.xcolumn2.xcell1_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn3.xcell1_q)=0 v(xdut.xarray0.xcolumn3.xcell1_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn4.xcell1_q)=0 v(xdut.xarray0.xcolumn4.xcell1_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn5.xcell1_q)=0 v(xdut.xarray0.xcolumn5.xcell1_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn6.xcell1_q)=0 v(xdut.xarray0.xcolumn6.xcell1_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn7.xcell1_q)=0 v(xdut.xarray0.xcolumn7.xcell1_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn0.xcell1_q)=0 v(xdut.xarray1.xcolumn0.xcell1_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn1.xcell1_q)=0 v(xdut.xarray1.xcolumn1.xcell1_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn2.xcell1_q)=0 v(xdut.xarray1.xcolumn2.xcell1_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn3.xcell1_q)=0 v(xdut.xarray1.xcolumn3.xcell1_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn4.xcell1_q)=0 v(xdut.xarray1.xcolumn4.xcell1_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn5.xcell1_q)=0 v(xdut.xarray1.xcolumn5.xcell1_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn6.xcell1_q)=0 v(xdut.xarray1.xcolumn6.xcell1_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn7.xcell1_q)=0 v(xdut.xarray1.xcolumn7.xcell1_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn0.xcell2_q)={vdd} v(xdut.xarray0.xcolumn0.xcell2_qb)=0
-.ic v(xdut.xarray0.xcolumn1.xcell2_q)={vdd} v(xdut.xarray0.xcolumn1.xcell2_qb)=0
-.ic v(xdut.xarray0.xcolumn2.xcell2_q)={vdd} v(xdut.xarray0.xcolumn2.xcell2_qb)=0
-.ic v(xdut.xarray0.xcolumn3.xcell2_q)={vdd} v(xdut.xarray0.xcolumn3.xcell2_qb)=0
-.ic v(xdut.xarray0.xcolumn4.xcell2_q)={vdd} v(xdut.xarray0.xcolumn4.xcell2_qb)=0
-.ic v(xdut.xarray0.xcolumn5.xcell2_q)={vdd} v(xdut.xarray0.xcolumn5.xcell2_qb)=0
-.ic v(xdut.xarray0.xcolumn6.xcell2_q)={vdd} v(xdut.xarray0.xcolumn6.xcell2_qb)=0
-.ic v(xdut.xarray0.xcolumn7.xcell2_q)={vdd} v(xdut.xarray0.xcolumn7.xcell2_qb)=0
-.ic v(xdut.xarray1.xcolumn0.xcell2_q)={vdd} v(xdut.xarray1.xcolumn0.xcell2_qb)=0
-.ic v(xdut.xarray1.xcolumn1.xcell2_q)={vdd} v(xdut.xarray1.xcolumn1.xcell2_qb)=0
-.ic v(xdut.xarray1.xcolumn2.xcell2_q)={vdd} v(xdut.xarray1.xcolumn2.xcell2_qb)=0
-.ic v(xdut.xarray1.xcolumn3.xcell2_q)={vdd} v(xdut.xarray1.xcolumn3.xcell2_qb)=0
-.ic v(xdut.xarray1.xcolumn4.xcell2_q)={vdd} v(xdut.xarray1.xcolumn4.xcell2_qb)=0
-.ic v(xdut.xarray1.xcolumn5.xcell2_q)={vdd} v(xdut.xarray1.xcolumn5.xcell2_qb)=0
-.ic v(xdut.xarray1.xcolumn6.xcell2_q)={vdd} v(xdut.xarray1.xcolumn6.xcell2_qb)=0
-.ic v(xdut.xarray1.xcolumn7.xcell2_q)={vdd} v(xdut.xarray1.xcolumn7.xcell2_qb)=0
-.ic v(xdut.xarray0.xcolumn0.xcell3_q)=0 v(xdut.xarray0.xcolumn0.xcell3_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn1.xcell3_q)=0 v(xdut.xarray0.xcolumn1.xcell3_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn2.xcell3_q)=0 v(xdut.xarray0.xcolumn2.xcell3_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn3.xcell3_q)=0 v(xdut.xarray0.xcolumn3.xcell3_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn4.xcell3_q)=0 v(xdut.xarray0.xcolumn4.xcell3_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn5.xcell3_q)=0 v(xdut.xarray0.xcolumn5.xcell3_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn6.xcell3_q)=0 v(xdut.xarray0.xcolumn6.xcell3_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn7.xcell3_q)=0 v(xdut.xarray0.xcolumn7.xcell3_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn0.xcell3_q)=0 v(xdut.xarray1.xcolumn0.xcell3_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn1.xcell3_q)=0 v(xdut.xarray1.xcolumn1.xcell3_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn2.xcell3_q)=0 v(xdut.xarray1.xcolumn2.xcell3_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn3.xcell3_q)=0 v(xdut.xarray1.xcolumn3.xcell3_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn4.xcell3_q)=0 v(xdut.xarray1.xcolumn4.xcell3_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn5.xcell3_q)=0 v(xdut.xarray1.xcolumn5.xcell3_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn6.xcell3_q)=0 v(xdut.xarray1.xcolumn6.xcell3_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn7.xcell3_q)=0 v(xdut.xarray1.xcolumn7.xcell3_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn0.xcell4_q)={vdd} v(xdut.xarray0.xcolumn0.xcell4_qb)=0
-.ic v(xdut.xarray0.xcolumn1.xcell4_q)={vdd} v(xdut.xarray0.xcolumn1.xcell4_qb)=0
-.ic v(xdut.xarray0.xcolumn2.xcell4_q)={vdd} v(xdut.xarray0.xcolumn2.xcell4_qb)=0
-.ic v(xdut.xarray0.xcolumn3.xcell4_q)={vdd} v(xdut.xarray0.xcolumn3.xcell4_qb)=0
-.ic v(xdut.xarray0.xcolumn4.xcell4_q)={vdd} v(xdut.xarray0.xcolumn4.xcell4_qb)=0
-.ic v(xdut.xarray0.xcolumn5.xcell4_q)={vdd} v(xdut.xarray0.xcolumn5.xcell4_qb)=0
-.ic v(xdut.xarray0.xcolumn6.xcell4_q)={vdd} v(xdut.xarray0.xcolumn6.xcell4_qb)=0
-.ic v(xdut.xarray0.xcolumn7.xcell4_q)={vdd} v(xdut.xarray0.xcolumn7.xcell4_qb)=0
-.ic v(xdut.xarray1.xcolumn0.xcell4_q)={vdd} v(xdut.xarray1.xcolumn0.xcell4_qb)=0
-.ic v(xdut.xarray1.xcolumn1.xcell4_q)={vdd} v(xdut.xarray1.xcolumn1.xcell4_qb)=0
-.ic v(xdut.xarray1.xcolumn2.xcell4_q)={vdd} v(xdut.xarray1.xcolumn2.xcell4_qb)=0
-.ic v(xdut.xarray1.xcolumn3.xcell4_q)={vdd} v(xdut.xarray1.xcolumn3.xcell4_qb)=0
-.ic v(xdut.xarray1.xcolumn4.xcell4_q)={vdd} v(xdut.xarray1.xcolumn4.xcell4_qb)=0
-.ic v(xdut.xarray1.xcolumn5.xcell4_q)={vdd} v(xdut.xarray1.xcolumn5.xcell4_qb)=0
-.ic v(xdut.xarray1.xcolumn6.xcell4_q)={vdd} v(xdut.xarray1.xcolumn6.xcell4_qb)=0
-.ic v(xdut.xarray1.xcolumn7.xcell4_q)={vdd} v(xdut.xarray1.xcolumn7.xcell4_qb)=0
-.ic v(xdut.xarray0.xcolumn0.xcell5_q)=0 v(xdut.xarray0.xcolumn0.xcell5_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn1.xcell5_q)=0 v(xdut.xarray0.xcolumn1.xcell5_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn2.xcell5_q)=0 v(xdut.xarray0.xcolumn2.xcell5_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn3.xcell5_q)=0 v(xdut.xarray0.xcolumn3.xcell5_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn4.xcell5_q)=0 v(xdut.xarray0.xcolumn4.xcell5_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn5.xcell5_q)=0 v(xdut.xarray0.xcolumn5.xcell5_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn6.xcell5_q)=0 v(xdut.xarray0.xcolumn6.xcell5_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn7.xcell5_q)=0 v(xdut.xarray0.xcolumn7.xcell5_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn0.xcell5_q)=0 v(xdut.xarray1.xcolumn0.xcell5_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn1.xcell5_q)=0 v(xdut.xarray1.xcolumn1.xcell5_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn2.xcell5_q)=0 v(xdut.xarray1.xcolumn2.xcell5_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn3.xcell5_q)=0 v(xdut.xarray1.xcolumn3.xcell5_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn4.xcell5_q)=0 v(xdut.xarray1.xcolumn4.xcell5_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn5.xcell5_q)=0 v(xdut.xarray1.xcolumn5.xcell5_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn6.xcell5_q)=0 v(xdut.xarray1.xcolumn6.xcell5_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn7.xcell5_q)=0 v(xdut.xarray1.xcolumn7.xcell5_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn0.xcell6_q)={vdd} v(xdut.xarray0.xcolumn0.xcell6_qb)=0
-.ic v(xdut.xarray0.xcolumn1.xcell6_q)={vdd} v(xdut.xarray0.xcolumn1.xcell6_qb)=0
-.ic v(xdut.xarray0.xcolumn2.xcell6_q)={vdd} v(xdut.xarray0.xcolumn2.xcell6_qb)=0
-.ic v(xdut.xarray0.xcolumn3.xcell6_q)={vdd} v(xdut.xarray0.xcolumn3.xcell6_qb)=0
-.ic v(xdut.xarray0.xcolumn4.xcell6_q)={vdd} v(xdut.xarray0.xcolumn4.xcell6_qb)=0
-.ic v(xdut.xarray0.xcolumn5.xcell6_q)={vdd} v(xdut.xarray0.xcolumn5.xcell6_qb)=0
-.ic v(xdut.xarray0.xcolumn6.xcell6_q)={vdd} v(xdut.xarray0.xcolumn6.xcell6_qb)=0
-.ic v(xdut.xarray0.xcolumn7.xcell6_q)={vdd} v(xdut.xarray0.xcolumn7.xcell6_qb)=0
-.ic v(xdut.xarray1.xcolumn0.xcell6_q)={vdd} v(xdut.xarray1.xcolumn0.xcell6_qb)=0
-.ic v(xdut.xarray1.xcolumn1.xcell6_q)={vdd} v(xdut.xarray1.xcolumn1.xcell6_qb)=0
-.ic v(xdut.xarray1.xcolumn2.xcell6_q)={vdd} v(xdut.xarray1.xcolumn2.xcell6_qb)=0
-.ic v(xdut.xarray1.xcolumn3.xcell6_q)={vdd} v(xdut.xarray1.xcolumn3.xcell6_qb)=0
-.ic v(xdut.xarray1.xcolumn4.xcell6_q)={vdd} v(xdut.xarray1.xcolumn4.xcell6_qb)=0
-.ic v(xdut.xarray1.xcolumn5.xcell6_q)={vdd} v(xdut.xarray1.xcolumn5.xcell6_qb)=0
-.ic v(xdut.xarray1.xcolumn6.xcell6_q)={vdd} v(xdut.xarray1.xcolumn6.xcell6_qb)=0
-.ic v(xdut.xarray1.xcolumn7.xcell6_q)={vdd} v(xdut.xarray1.xcolumn7.xcell6_qb)=0
-.ic v(xdut.xarray0.xcolumn0.xcell7_q)=0 v(xdut.xarray0.xcolumn0.xcell7_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn1.xcell7_q)=0 v(xdut.xarray0.xcolumn1.xcell7_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn2.xcell7_q)=0 v(xdut.xarray0.xcolumn2.xcell7_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn3.xcell7_q)=0 v(xdut.xarray0.xcolumn3.xcell7_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn4.xcell7_q)=0 v(xdut.xarray0.xcolumn4.xcell7_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn5.xcell7_q)=0 v(xdut.xarray0.xcolumn5.xcell7_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn6.xcell7_q)=0 v(xdut.xarray0.xcolumn6.xcell7_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn7.xcell7_q)=0 v(xdut.xarray0.xcolumn7.xcell7_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn0.xcell7_q)=0 v(xdut.xarray1.xcolumn0.xcell7_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn1.xcell7_q)=0 v(xdut.xarray1.xcolumn1.xcell7_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn2.xcell7_q)=0 v(xdut.xarray1.xcolumn2.xcell7_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn3.xcell7_q)=0 v(xdut.xarray1.xcolumn3.xcell7_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn4.xcell7_q)=0 v(xdut.xarray1.xcolumn4.xcell7_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn5.xcell7_q)=0 v(xdut.xarray1.xcolumn5.xcell7_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn6.xcell7_q)=0 v(xdut.xarray1.xcolumn6.xcell7_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn7.xcell7_q)=0 v(xdut.xarray1.xcolumn7.xcell7_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn0.xcell8_q)={vdd} v(xdut.xarray0.xcolumn0.xcell8_qb)=0
-.ic v(xdut.xarray0.xcolumn1.xcell8_q)={vdd} v(xdut.xarray0.xcolumn1.xcell8_qb)=0
-.ic v(xdut.xarray0.xcolumn2.xcell8_q)={vdd} v(xdut.xarray0.xcolumn2.xcell8_qb)=0
-.ic v(xdut.xarray0.xcolumn3.xcell8_q)={vdd} v(xdut.xarray0.xcolumn3.xcell8_qb)=0
-.ic v(xdut.xarray0.xcolumn4.xcell8_q)={vdd} v(xdut.xarray0.xcolumn4.xcell8_qb)=0
-.ic v(xdut.xarray0.xcolumn5.xcell8_q)={vdd} v(xdut.xarray0.xcolumn5.xcell8_qb)=0
-.ic v(xdut.xarray0.xcolumn6.xcell8_q)={vdd} v(xdut.xarray0.xcolumn6.xcell8_qb)=0
-.ic v(xdut.xarray0.xcolumn7.xcell8_q)={vdd} v(xdut.xarray0.xcolumn7.xcell8_qb)=0
-.ic v(xdut.xarray1.xcolumn0.xcell8_q)={vdd} v(xdut.xarray1.xcolumn0.xcell8_qb)=0
-.ic v(xdut.xarray1.xcolumn1.xcell8_q)={vdd} v(xdut.xarray1.xcolumn1.xcell8_qb)=0
-.ic v(xdut.xarray1.xcolumn2.xcell8_q)={vdd} v(xdut.xarray1.xcolumn2.xcell8_qb)=0
-.ic v(xdut.xarray1.xcolumn3.xcell8_q)={vdd} v(xdut.xarray1.xcolumn3.xcell8_qb)=0
-.ic v(xdut.xarray1.xcolumn4.xcell8_q)={vdd} v(xdut.xarray1.xcolumn4.xcell8_qb)=0
-.ic v(xdut.xarray1.xcolumn5.xcell8_q)={vdd} v(xdut.xarray1.xcolumn5.xcell8_qb)=0
-.ic v(xdut.xarray1.xcolumn6.xcell8_q)={vdd} v(xdut.xarray1.xcolumn6.xcell8_qb)=0
-.ic v(xdut.xarray1.xcolumn7.xcell8_q)={vdd} v(xdut.xarray1.xcolumn7.xcell8_qb)=0
-.ic v(xdut.xarray0.xcolumn0.xcell9_q)=0 v(xdut.xarray0.xcolumn0.xcell9_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn1.xcell9_q)=0 v(xdut.xarray0.xcolumn1.xcell9_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn2.xcell9_q)=0 v(xdut.xarray0.xcolumn2.xcell9_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn3.xcell9_q)=0 v(xdut.xarray0.xcolumn3.xcell9_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn4.xcell9_q)=0 v(xdut.xarray0.xcolumn4.xcell9_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn5.xcell9_q)=0 v(xdut.xarray0.xcolumn5.xcell9_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn6.xcell9_q)=0 v(xdut.xarray0.xcolumn6.xcell9_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn7.xcell9_q)=0 v(xdut.xarray0.xcolumn7.xcell9_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn0.xcell9_q)=0 v(xdut.xarray1.xcolumn0.xcell9_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn1.xcell9_q)=0 v(xdut.xarray1.xcolumn1.xcell9_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn2.xcell9_q)=0 v(xdut.xarray1.xcolumn2.xcell9_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn3.xcell9_q)=0 v(xdut.xarray1.xcolumn3.xcell9_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn4.xcell9_q)=0 v(xdut.xarray1.xcolumn4.xcell9_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn5.xcell9_q)=0 v(xdut.xarray1.xcolumn5.xcell9_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn6.xcell9_q)=0 v(xdut.xarray1.xcolumn6.xcell9_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn7.xcell9_q)=0 v(xdut.xarray1.xcolumn7.xcell9_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn0.xcell10_q)={vdd} v(xdut.xarray0.xcolumn0.xcell10_qb)=0
-.ic v(xdut.xarray0.xcolumn1.xcell10_q)={vdd} v(xdut.xarray0.xcolumn1.xcell10_qb)=0
-.ic v(xdut.xarray0.xcolumn2.xcell10_q)={vdd} v(xdut.xarray0.xcolumn2.xcell10_qb)=0
-.ic v(xdut.xarray0.xcolumn3.xcell10_q)={vdd} v(xdut.xarray0.xcolumn3.xcell10_qb)=0
-.ic v(xdut.xarray0.xcolumn4.xcell10_q)={vdd} v(xdut.xarray0.xcolumn4.xcell10_qb)=0
-.ic v(xdut.xarray0.xcolumn5.xcell10_q)={vdd} v(xdut.xarray0.xcolumn5.xcell10_qb)=0
-.ic v(xdut.xarray0.xcolumn6.xcell10_q)={vdd} v(xdut.xarray0.xcolumn6.xcell10_qb)=0
-.ic v(xdut.xarray0.xcolumn7.xcell10_q)={vdd} v(xdut.xarray0.xcolumn7.xcell10_qb)=0
-.ic v(xdut.xarray1.xcolumn0.xcell10_q)={vdd} v(xdut.xarray1.xcolumn0.xcell10_qb)=0
-.ic v(xdut.xarray1.xcolumn1.xcell10_q)={vdd} v(xdut.xarray1.xcolumn1.xcell10_qb)=0
-.ic v(xdut.xarray1.xcolumn2.xcell10_q)={vdd} v(xdut.xarray1.xcolumn2.xcell10_qb)=0
-.ic v(xdut.xarray1.xcolumn3.xcell10_q)={vdd} v(xdut.xarray1.xcolumn3.xcell10_qb)=0
-.ic v(xdut.xarray1.xcolumn4.xcell10_q)={vdd} v(xdut.xarray1.xcolumn4.xcell10_qb)=0
-.ic v(xdut.xarray1.xcolumn5.xcell10_q)={vdd} v(xdut.xarray1.xcolumn5.xcell10_qb)=0
-.ic v(xdut.xarray1.xcolumn6.xcell10_q)={vdd} v(xdut.xarray1.xcolumn6.xcell10_qb)=0
-.ic v(xdut.xarray1.xcolumn7.xcell10_q)={vdd} v(xdut.xarray1.xcolumn7.xcell10_qb)=0
-.ic v(xdut.xarray0.xcolumn0.xcell11_q)=0 v(xdut.xarray0.xcolumn0.xcell11_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn1.xcell11_q)=0 v(xdut.xarray0.xcolumn1.xcell11_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn2.xcell11_q)=0 v(xdut.xarray0.xcolumn2.xcell11_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn3.xcell11_q)=0 v(xdut.xarray0.xcolumn3.xcell11_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn4.xcell11_q)=0 v(xdut.xarray0.xcolumn4.xcell11_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn5.xcell11_q)=0 v(xdut.xarray0.xcolumn5.xcell11_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn6.xcell11_q)=0 v(xdut.xarray0.xcolumn6.xcell11_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn7.xcell11_q)=0 v(xdut.xarray0.xcolumn7.xcell11_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn0.xcell11_q)=0 v(xdut.xarray1.xcolumn0.xcell11_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn1.xcell11_q)=0 v(xdut.xarray1.xcolumn1.xcell11_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn2.xcell11_q)=0 v(xdut.xarray1.xcolumn2.xcell11_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn3.xcell11_q)=0 v(xdut.xarray1.xcolumn3.xcell11_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn4.xcell11_q)=0 v(xdut.xarray1.xcolumn4.xcell11_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn5.xcell11_q)=0 v(xdut.xarray1.xcolumn5.xcell11_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn6.xcell11_q)=0 v(xdut.xarray1.xcolumn6.xcell11_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn7.xcell11_q)=0 v(xdut.xarray1.xcolumn7.xcell11_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn0.xcell12_q)={vdd} v(xdut.xarray0.xcolumn0.xcell12_qb)=0
-.ic v(xdut.xarray0.xcolumn1.xcell12_q)={vdd} v(xdut.xarray0.xcolumn1.xcell12_qb)=0
-.ic v(xdut.xarray0.xcolumn2.xcell12_q)={vdd} v(xdut.xarray0.xcolumn2.xcell12_qb)=0
-.ic v(xdut.xarray0.xcolumn3.xcell12_q)={vdd} v(xdut.xarray0.xcolumn3.xcell12_qb)=0
-.ic v(xdut.xarray0.xcolumn4.xcell12_q)={vdd} v(xdut.xarray0.xcolumn4.xcell12_qb)=0
-.ic v(xdut.xarray0.xcolumn5.xcell12_q)={vdd} v(xdut.xarray0.xcolumn5.xcell12_qb)=0
-.ic v(xdut.xarray0.xcolumn6.xcell12_q)={vdd} v(xdut.xarray0.xcolumn6.xcell12_qb)=0
-.ic v(xdut.xarray0.xcolumn7.xcell12_q)={vdd} v(xdut.xarray0.xcolumn7.xcell12_qb)=0
-.ic v(xdut.xarray1.xcolumn0.xcell12_q)={vdd} v(xdut.xarray1.xcolumn0.xcell12_qb)=0
-.ic v(xdut.xarray1.xcolumn1.xcell12_q)={vdd} v(xdut.xarray1.xcolumn1.xcell12_qb)=0
-.ic v(xdut.xarray1.xcolumn2.xcell12_q)={vdd} v(xdut.xarray1.xcolumn2.xcell12_qb)=0
-.ic v(xdut.xarray1.xcolumn3.xcell12_q)={vdd} v(xdut.xarray1.xcolumn3.xcell12_qb)=0
-.ic v(xdut.xarray1.xcolumn4.xcell12_q)={vdd} v(xdut.xarray1.xcolumn4.xcell12_qb)=0
-.ic v(xdut.xarray1.xcolumn5.xcell12_q)={vdd} v(xdut.xarray1.xcolumn5.xcell12_qb)=0
-.ic v(xdut.xarray1.xcolumn6.xcell12_q)={vdd} v(xdut.xarray1.xcolumn6.xcell12_qb)=0
-.ic v(xdut.xarray1.xcolumn7.xcell12_q)={vdd} v(xdut.xarray1.xcolumn7.xcell12_qb)=0
-.ic v(xdut.xarray0.xcolumn0.xcell13_q)=0 v(xdut.xarray0.xcolumn0.xcell13_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn1.xcell13_q)=0 v(xdut.xarray0.xcolumn1.xcell13_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn2.xcell13_q)=0 v(xdut.xarray0.xcolumn2.xcell13_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn3.xcell13_q)=0 v(xdut.xarray0.xcolumn3.xcell13_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn4.xcell13_q)=0 v(xdut.xarray0.xcolumn4.xcell13_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn5.xcell13_q)=0 v(xdut.xarray0.xcolumn5.xcell13_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn6.xcell13_q)=0 v(xdut.xarray0.xcolumn6.xcell13_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn7.xcell13_q)=0 v(xdut.xarray0.xcolumn7.xcell13_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn0.xcell13_q)=0 v(xdut.xarray1.xcolumn0.xcell13_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn1.xcell13_q)=0 v(xdut.xarray1.xcolumn1.xcell13_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn2.xcell13_q)=0 v(xdut.xarray1.xcolumn2.xcell13_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn3.xcell13_q)=0 v(xdut.xarray1.xcolumn3.xcell13_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn4.xcell13_q)=0 v(xdut.xarray1.xcolumn4.xcell13_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn5.xcell13_q)=0 v(xdut.xarray1.xcolumn5.xcell13_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn6.xcell13_q)=0 v(xdut.xarray1.xcolumn6.xcell13_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn7.xcell13_q)=0 v(xdut.xarray1.xcolumn7.xcell13_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn0.xcell14_q)={vdd} v(xdut.xarray0.xcolumn0.xcell14_qb)=0
-.ic v(xdut.xarray0.xcolumn1.xcell14_q)={vdd} v(xdut.xarray0.xcolumn1.xcell14_qb)=0
-.ic v(xdut.xarray0.xcolumn2.xcell14_q)={vdd} v(xdut.xarray0.xcolumn2.xcell14_qb)=0
-.ic v(xdut.xarray0.xcolumn3.xcell14_q)={vdd} v(xdut.xarray0.xcolumn3.xcell14_qb)=0
-.ic v(xdut.xarray0.xcolumn4.xcell14_q)={vdd} v(xdut.xarray0.xcolumn4.xcell14_qb)=0
-.ic v(xdut.xarray0.xcolumn5.xcell14_q)={vdd} v(xdut.xarray0.xcolumn5.xcell14_qb)=0
-.ic v(xdut.xarray0.xcolumn6.xcell14_q)={vdd} v(xdut.xarray0.xcolumn6.xcell14_qb)=0
-.ic v(xdut.xarray0.xcolumn7.xcell14_q)={vdd} v(xdut.xarray0.xcolumn7.xcell14_qb)=0
-.ic v(xdut.xarray1.xcolumn0.xcell14_q)={vdd} v(xdut.xarray1.xcolumn0.xcell14_qb)=0
-.ic v(xdut.xarray1.xcolumn1.xcell14_q)={vdd} v(xdut.xarray1.xcolumn1.xcell14_qb)=0
-.ic v(xdut.xarray1.xcolumn2.xcell14_q)={vdd} v(xdut.xarray1.xcolumn2.xcell14_qb)=0
-.ic v(xdut.xarray1.xcolumn3.xcell14_q)={vdd} v(xdut.xarray1.xcolumn3.xcell14_qb)=0
-.ic v(xdut.xarray1.xcolumn4.xcell14_q)={vdd} v(xdut.xarray1.xcolumn4.xcell14_qb)=0
-.ic v(xdut.xarray1.xcolumn5.xcell14_q)={vdd} v(xdut.xarray1.xcolumn5.xcell14_qb)=0
-.ic v(xdut.xarray1.xcolumn6.xcell14_q)={vdd} v(xdut.xarray1.xcolumn6.xcell14_qb)=0
-.ic v(xdut.xarray1.xcolumn7.xcell14_q)={vdd} v(xdut.xarray1.xcolumn7.xcell14_qb)=0
-.ic v(xdut.xarray0.xcolumn0.xcell15_q)=0 v(xdut.xarray0.xcolumn0.xcell15_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn1.xcell15_q)=0 v(xdut.xarray0.xcolumn1.xcell15_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn2.xcell15_q)=0 v(xdut.xarray0.xcolumn2.xcell15_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn3.xcell15_q)=0 v(xdut.xarray0.xcolumn3.xcell15_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn4.xcell15_q)=0 v(xdut.xarray0.xcolumn4.xcell15_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn5.xcell15_q)=0 v(xdut.xarray0.xcolumn5.xcell15_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn6.xcell15_q)=0 v(xdut.xarray0.xcolumn6.xcell15_qb)={vdd}
-.ic v(xdut.xarray0.xcolumn7.xcell15_q)=0 v(xdut.xarray0.xcolumn7.xcell15_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn0.xcell15_q)=0 v(xdut.xarray1.xcolumn0.xcell15_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn1.xcell15_q)=0 v(xdut.xarray1.xcolumn1.xcell15_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn2.xcell15_q)=0 v(xdut.xarray1.xcolumn2.xcell15_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn3.xcell15_q)=0 v(xdut.xarray1.xcolumn3.xcell15_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn4.xcell15_q)=0 v(xdut.xarray1.xcolumn4.xcell15_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn5.xcell15_q)=0 v(xdut.xarray1.xcolumn5.xcell15_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn6.xcell15_q)=0 v(xdut.xarray1.xcolumn6.xcell15_qb)={vdd}
-.ic v(xdut.xarray1.xcolumn7.xcell15_q)=0 v(xdut.xarray1.xcolumn7.xcell15_qb)={vdd}
+.ic v(xdut.xcore.xcolumn0.xcell0_q)={vdd} v(xdut.xcore.xcolumn0.xcell0_qb)=0
+.ic v(xdut.xcore.xcolumn1.xcell0_q)={vdd} v(xdut.xcore.xcolumn1.xcell0_qb)=0
+.ic v(xdut.xcore.xcolumn2.xcell0_q)={vdd} v(xdut.xcore.xcolumn2.xcell0_qb)=0
+.ic v(xdut.xcore.xcolumn3.xcell0_q)={vdd} v(xdut.xcore.xcolumn3.xcell0_qb)=0
+.ic v(xdut.xcore.xcolumn4.xcell0_q)={vdd} v(xdut.xcore.xcolumn4.xcell0_qb)=0
+.ic v(xdut.xcore.xcolumn5.xcell0_q)={vdd} v(xdut.xcore.xcolumn5.xcell0_qb)=0
+.ic v(xdut.xcore.xcolumn6.xcell0_q)={vdd} v(xdut.xcore.xcolumn6.xcell0_qb)=0
+.ic v(xdut.xcore.xcolumn7.xcell0_q)={vdd} v(xdut.xcore.xcolumn7.xcell0_qb)=0
+.ic v(xdut.xcore.xcolumn8.xcell0_q)={vdd} v(xdut.xcore.xcolumn8.xcell0_qb)=0
+.ic v(xdut.xcore.xcolumn9.xcell0_q)={vdd} v(xdut.xcore.xcolumn9.xcell0_qb)=0
+.ic v(xdut.xcore.xcolumn10.xcell0_q)={vdd} v(xdut.xcore.xcolumn10.xcell0_qb)=0
+.ic v(xdut.xcore.xcolumn11.xcell0_q)={vdd} v(xdut.xcore.xcolumn11.xcell0_qb)=0
+.ic v(xdut.xcore.xcolumn12.xcell0_q)={vdd} v(xdut.xcore.xcolumn12.xcell0_qb)=0
+.ic v(xdut.xcore.xcolumn13.xcell0_q)={vdd} v(xdut.xcore.xcolumn13.xcell0_qb)=0
+.ic v(xdut.xcore.xcolumn14.xcell0_q)={vdd} v(xdut.xcore.xcolumn14.xcell0_qb)=0
+.ic v(xdut.xcore.xcolumn15.xcell0_q)={vdd} v(xdut.xcore.xcolumn15.xcell0_qb)=0
+.ic v(xdut.xcore.xcolumn0.xcell1_q)=0 v(xdut.xcore.xcolumn0.xcell1_qb)={vdd}
+.ic v(xdut.xcore.xcolumn1.xcell1_q)=0 v(xdut.xcore.xcolumn1.xcell1_qb)={vdd}
+.ic v(xdut.xcore.xcolumn2.xcell1_q)=0 v(xdut.xcore.xcolumn2.xcell1_qb)={vdd}
+.ic v(xdut.xcore.xcolumn3.xcell1_q)=0 v(xdut.xcore.xcolumn3.xcell1_qb)={vdd}
+.ic v(xdut.xcore.xcolumn4.xcell1_q)=0 v(xdut.xcore.xcolumn4.xcell1_qb)={vdd}
+.ic v(xdut.xcore.xcolumn5.xcell1_q)=0 v(xdut.xcore.xcolumn5.xcell1_qb)={vdd}
+.ic v(xdut.xcore.xcolumn6.xcell1_q)=0 v(xdut.xcore.xcolumn6.xcell1_qb)={vdd}
+.ic v(xdut.xcore.xcolumn7.xcell1_q)=0 v(xdut.xcore.xcolumn7.xcell1_qb)={vdd}
+.ic v(xdut.xcore.xcolumn8.xcell1_q)=0 v(xdut.xcore.xcolumn8.xcell1_qb)={vdd}
+.ic v(xdut.xcore.xcolumn9.xcell1_q)=0 v(xdut.xcore.xcolumn9.xcell1_qb)={vdd}
+.ic v(xdut.xcore.xcolumn10.xcell1_q)=0 v(xdut.xcore.xcolumn10.xcell1_qb)={vdd}
+.ic v(xdut.xcore.xcolumn11.xcell1_q)=0 v(xdut.xcore.xcolumn11.xcell1_qb)={vdd}
+.ic v(xdut.xcore.xcolumn12.xcell1_q)=0 v(xdut.xcore.xcolumn12.xcell1_qb)={vdd}
+.ic v(xdut.xcore.xcolumn13.xcell1_q)=0 v(xdut.xcore.xcolumn13.xcell1_qb)={vdd}
+.ic v(xdut.xcore.xcolumn14.xcell1_q)=0 v(xdut.xcore.xcolumn14.xcell1_qb)={vdd}
+.ic v(xdut.xcore.xcolumn15.xcell1_q)=0 v(xdut.xcore.xcolumn15.xcell1_qb)={vdd}
+.ic v(xdut.xcore.xcolumn0.xcell2_q)={vdd} v(xdut.xcore.xcolumn0.xcell2_qb)=0
+.ic v(xdut.xcore.xcolumn1.xcell2_q)={vdd} v(xdut.xcore.xcolumn1.xcell2_qb)=0
+.ic v(xdut.xcore.xcolumn2.xcell2_q)={vdd} v(xdut.xcore.xcolumn2.xcell2_qb)=0
+.ic v(xdut.xcore.xcolumn3.xcell2_q)={vdd} v(xdut.xcore.xcolumn3.xcell2_qb)=0
+.ic v(xdut.xcore.xcolumn4.xcell2_q)={vdd} v(xdut.xcore.xcolumn4.xcell2_qb)=0
+.ic v(xdut.xcore.xcolumn5.xcell2_q)={vdd} v(xdut.xcore.xcolumn5.xcell2_qb)=0
+.ic v(xdut.xcore.xcolumn6.xcell2_q)={vdd} v(xdut.xcore.xcolumn6.xcell2_qb)=0
+.ic v(xdut.xcore.xcolumn7.xcell2_q)={vdd} v(xdut.xcore.xcolumn7.xcell2_qb)=0
+.ic v(xdut.xcore.xcolumn8.xcell2_q)={vdd} v(xdut.xcore.xcolumn8.xcell2_qb)=0
+.ic v(xdut.xcore.xcolumn9.xcell2_q)={vdd} v(xdut.xcore.xcolumn9.xcell2_qb)=0
+.ic v(xdut.xcore.xcolumn10.xcell2_q)={vdd} v(xdut.xcore.xcolumn10.xcell2_qb)=0
+.ic v(xdut.xcore.xcolumn11.xcell2_q)={vdd} v(xdut.xcore.xcolumn11.xcell2_qb)=0
+.ic v(xdut.xcore.xcolumn12.xcell2_q)={vdd} v(xdut.xcore.xcolumn12.xcell2_qb)=0
+.ic v(xdut.xcore.xcolumn13.xcell2_q)={vdd} v(xdut.xcore.xcolumn13.xcell2_qb)=0
+.ic v(xdut.xcore.xcolumn14.xcell2_q)={vdd} v(xdut.xcore.xcolumn14.xcell2_qb)=0
+.ic v(xdut.xcore.xcolumn15.xcell2_q)={vdd} v(xdut.xcore.xcolumn15.xcell2_qb)=0
+.ic v(xdut.xcore.xcolumn0.xcell3_q)=0 v(xdut.xcore.xcolumn0.xcell3_qb)={vdd}
+.ic v(xdut.xcore.xcolumn1.xcell3_q)=0 v(xdut.xcore.xcolumn1.xcell3_qb)={vdd}
+.ic v(xdut.xcore.xcolumn2.xcell3_q)=0 v(xdut.xcore.xcolumn2.xcell3_qb)={vdd}
+.ic v(xdut.xcore.xcolumn3.xcell3_q)=0 v(xdut.xcore.xcolumn3.xcell3_qb)={vdd}
+.ic v(xdut.xcore.xcolumn4.xcell3_q)=0 v(xdut.xcore.xcolumn4.xcell3_qb)={vdd}
+.ic v(xdut.xcore.xcolumn5.xcell3_q)=0 v(xdut.xcore.xcolumn5.xcell3_qb)={vdd}
+.ic v(xdut.xcore.xcolumn6.xcell3_q)=0 v(xdut.xcore.xcolumn6.xcell3_qb)={vdd}
+.ic v(xdut.xcore.xcolumn7.xcell3_q)=0 v(xdut.xcore.xcolumn7.xcell3_qb)={vdd}
+.ic v(xdut.xcore.xcolumn8.xcell3_q)=0 v(xdut.xcore.xcolumn8.xcell3_qb)={vdd}
+.ic v(xdut.xcore.xcolumn9.xcell3_q)=0 v(xdut.xcore.xcolumn9.xcell3_qb)={vdd}
+.ic v(xdut.xcore.xcolumn10.xcell3_q)=0 v(xdut.xcore.xcolumn10.xcell3_qb)={vdd}
+.ic v(xdut.xcore.xcolumn11.xcell3_q)=0 v(xdut.xcore.xcolumn11.xcell3_qb)={vdd}
+.ic v(xdut.xcore.xcolumn12.xcell3_q)=0 v(xdut.xcore.xcolumn12.xcell3_qb)={vdd}
+.ic v(xdut.xcore.xcolumn13.xcell3_q)=0 v(xdut.xcore.xcolumn13.xcell3_qb)={vdd}
+.ic v(xdut.xcore.xcolumn14.xcell3_q)=0 v(xdut.xcore.xcolumn14.xcell3_qb)={vdd}
+.ic v(xdut.xcore.xcolumn15.xcell3_q)=0 v(xdut.xcore.xcolumn15.xcell3_qb)={vdd}
+.ic v(xdut.xcore.xcolumn0.xcell4_q)={vdd} v(xdut.xcore.xcolumn0.xcell4_qb)=0
+.ic v(xdut.xcore.xcolumn1.xcell4_q)={vdd} v(xdut.xcore.xcolumn1.xcell4_qb)=0
+.ic v(xdut.xcore.xcolumn2.xcell4_q)={vdd} v(xdut.xcore.xcolumn2.xcell4_qb)=0
+.ic v(xdut.xcore.xcolumn3.xcell4_q)={vdd} v(xdut.xcore.xcolumn3.xcell4_qb)=0
+.ic v(xdut.xcore.xcolumn4.xcell4_q)={vdd} v(xdut.xcore.xcolumn4.xcell4_qb)=0
+.ic v(xdut.xcore.xcolumn5.xcell4_q)={vdd} v(xdut.xcore.xcolumn5.xcell4_qb)=0
+.ic v(xdut.xcore.xcolumn6.xcell4_q)={vdd} v(xdut.xcore.xcolumn6.xcell4_qb)=0
+.ic v(xdut.xcore.xcolumn7.xcell4_q)={vdd} v(xdut.xcore.xcolumn7.xcell4_qb)=0
+.ic v(xdut.xcore.xcolumn8.xcell4_q)={vdd} v(xdut.xcore.xcolumn8.xcell4_qb)=0
+.ic v(xdut.xcore.xcolumn9.xcell4_q)={vdd} v(xdut.xcore.xcolumn9.xcell4_qb)=0
+.ic v(xdut.xcore.xcolumn10.xcell4_q)={vdd} v(xdut.xcore.xcolumn10.xcell4_qb)=0
+.ic v(xdut.xcore.xcolumn11.xcell4_q)={vdd} v(xdut.xcore.xcolumn11.xcell4_qb)=0
+.ic v(xdut.xcore.xcolumn12.xcell4_q)={vdd} v(xdut.xcore.xcolumn12.xcell4_qb)=0
+.ic v(xdut.xcore.xcolumn13.xcell4_q)={vdd} v(xdut.xcore.xcolumn13.xcell4_qb)=0
+.ic v(xdut.xcore.xcolumn14.xcell4_q)={vdd} v(xdut.xcore.xcolumn14.xcell4_qb)=0
+.ic v(xdut.xcore.xcolumn15.xcell4_q)={vdd} v(xdut.xcore.xcolumn15.xcell4_qb)=0
+.ic v(xdut.xcore.xcolumn0.xcell5_q)=0 v(xdut.xcore.xcolumn0.xcell5_qb)={vdd}
+.ic v(xdut.xcore.xcolumn1.xcell5_q)=0 v(xdut.xcore.xcolumn1.xcell5_qb)={vdd}
+.ic v(xdut.xcore.xcolumn2.xcell5_q)=0 v(xdut.xcore.xcolumn2.xcell5_qb)={vdd}
+.ic v(xdut.xcore.xcolumn3.xcell5_q)=0 v(xdut.xcore.xcolumn3.xcell5_qb)={vdd}
+.ic v(xdut.xcore.xcolumn4.xcell5_q)=0 v(xdut.xcore.xcolumn4.xcell5_qb)={vdd}
+.ic v(xdut.xcore.xcolumn5.xcell5_q)=0 v(xdut.xcore.xcolumn5.xcell5_qb)={vdd}
+.ic v(xdut.xcore.xcolumn6.xcell5_q)=0 v(xdut.xcore.xcolumn6.xcell5_qb)={vdd}
+.ic v(xdut.xcore.xcolumn7.xcell5_q)=0 v(xdut.xcore.xcolumn7.xcell5_qb)={vdd}
+.ic v(xdut.xcore.xcolumn8.xcell5_q)=0 v(xdut.xcore.xcolumn8.xcell5_qb)={vdd}
+.ic v(xdut.xcore.xcolumn9.xcell5_q)=0 v(xdut.xcore.xcolumn9.xcell5_qb)={vdd}
+.ic v(xdut.xcore.xcolumn10.xcell5_q)=0 v(xdut.xcore.xcolumn10.xcell5_qb)={vdd}
+.ic v(xdut.xcore.xcolumn11.xcell5_q)=0 v(xdut.xcore.xcolumn11.xcell5_qb)={vdd}
+.ic v(xdut.xcore.xcolumn12.xcell5_q)=0 v(xdut.xcore.xcolumn12.xcell5_qb)={vdd}
+.ic v(xdut.xcore.xcolumn13.xcell5_q)=0 v(xdut.xcore.xcolumn13.xcell5_qb)={vdd}
+.ic v(xdut.xcore.xcolumn14.xcell5_q)=0 v(xdut.xcore.xcolumn14.xcell5_qb)={vdd}
+.ic v(xdut.xcore.xcolumn15.xcell5_q)=0 v(xdut.xcore.xcolumn15.xcell5_qb)={vdd}
+.ic v(xdut.xcore.xcolumn0.xcell6_q)={vdd} v(xdut.xcore.xcolumn0.xcell6_qb)=0
+.ic v(xdut.xcore.xcolumn1.xcell6_q)={vdd} v(xdut.xcore.xcolumn1.xcell6_qb)=0
+.ic v(xdut.xcore.xcolumn2.xcell6_q)={vdd} v(xdut.xcore.xcolumn2.xcell6_qb)=0
+.ic v(xdut.xcore.xcolumn3.xcell6_q)={vdd} v(xdut.xcore.xcolumn3.xcell6_qb)=0
+.ic v(xdut.xcore.xcolumn4.xcell6_q)={vdd} v(xdut.xcore.xcolumn4.xcell6_qb)=0
+.ic v(xdut.xcore.xcolumn5.xcell6_q)={vdd} v(xdut.xcore.xcolumn5.xcell6_qb)=0
+.ic v(xdut.xcore.xcolumn6.xcell6_q)={vdd} v(xdut.xcore.xcolumn6.xcell6_qb)=0
+.ic v(xdut.xcore.xcolumn7.xcell6_q)={vdd} v(xdut.xcore.xcolumn7.xcell6_qb)=0
+.ic v(xdut.xcore.xcolumn8.xcell6_q)={vdd} v(xdut.xcore.xcolumn8.xcell6_qb)=0
+.ic v(xdut.xcore.xcolumn9.xcell6_q)={vdd} v(xdut.xcore.xcolumn9.xcell6_qb)=0
+.ic v(xdut.xcore.xcolumn10.xcell6_q)={vdd} v(xdut.xcore.xcolumn10.xcell6_qb)=0
+.ic v(xdut.xcore.xcolumn11.xcell6_q)={vdd} v(xdut.xcore.xcolumn11.xcell6_qb)=0
+.ic v(xdut.xcore.xcolumn12.xcell6_q)={vdd} v(xdut.xcore.xcolumn12.xcell6_qb)=0
+.ic v(xdut.xcore.xcolumn13.xcell6_q)={vdd} v(xdut.xcore.xcolumn13.xcell6_qb)=0
+.ic v(xdut.xcore.xcolumn14.xcell6_q)={vdd} v(xdut.xcore.xcolumn14.xcell6_qb)=0
+.ic v(xdut.xcore.xcolumn15.xcell6_q)={vdd} v(xdut.xcore.xcolumn15.xcell6_qb)=0
+.ic v(xdut.xcore.xcolumn0.xcell7_q)=0 v(xdut.xcore.xcolumn0.xcell7_qb)={vdd}
+.ic v(xdut.xcore.xcolumn1.xcell7_q)=0 v(xdut.xcore.xcolumn1.xcell7_qb)={vdd}
+.ic v(xdut.xcore.xcolumn2.xcell7_q)=0 v(xdut.xcore.xcolumn2.xcell7_qb)={vdd}
+.ic v(xdut.xcore.xcolumn3.xcell7_q)=0 v(xdut.xcore.xcolumn3.xcell7_qb)={vdd}
+.ic v(xdut.xcore.xcolumn4.xcell7_q)=0 v(xdut.xcore.xcolumn4.xcell7_qb)={vdd}
+.ic v(xdut.xcore.xcolumn5.xcell7_q)=0 v(xdut.xcore.xcolumn5.xcell7_qb)={vdd}
+.ic v(xdut.xcore.xcolumn6.xcell7_q)=0 v(xdut.xcore.xcolumn6.xcell7_qb)={vdd}
+.ic v(xdut.xcore.xcolumn7.xcell7_q)=0 v(xdut.xcore.xcolumn7.xcell7_qb)={vdd}
+.ic v(xdut.xcore.xcolumn8.xcell7_q)=0 v(xdut.xcore.xcolumn8.xcell7_qb)={vdd}
+.ic v(xdut.xcore.xcolumn9.xcell7_q)=0 v(xdut.xcore.xcolumn9.xcell7_qb)={vdd}
+.ic v(xdut.xcore.xcolumn10.xcell7_q)=0 v(xdut.xcore.xcolumn10.xcell7_qb)={vdd}
+.ic v(xdut.xcore.xcolumn11.xcell7_q)=0 v(xdut.xcore.xcolumn11.xcell7_qb)={vdd}
+.ic v(xdut.xcore.xcolumn12.xcell7_q)=0 v(xdut.xcore.xcolumn12.xcell7_qb)={vdd}
+.ic v(xdut.xcore.xcolumn13.xcell7_q)=0 v(xdut.xcore.xcolumn13.xcell7_qb)={vdd}
+.ic v(xdut.xcore.xcolumn14.xcell7_q)=0 v(xdut.xcore.xcolumn14.xcell7_qb)={vdd}
+.ic v(xdut.xcore.xcolumn15.xcell7_q)=0 v(xdut.xcore.xcolumn15.xcell7_qb)={vdd}
+.ic v(xdut.xcore.xcolumn0.xcell8_q)={vdd} v(xdut.xcore.xcolumn0.xcell8_qb)=0
+.ic v(xdut.xcore.xcolumn1.xcell8_q)={vdd} v(xdut.xcore.xcolumn1.xcell8_qb)=0
+.ic v(xdut.xcore.xcolumn2.xcell8_q)={vdd} v(xdut.xcore.xcolumn2.xcell8_qb)=0
+.ic v(xdut.xcore.xcolumn3.xcell8_q)={vdd} v(xdut.xcore.xcolumn3.xcell8_qb)=0
+.ic v(xdut.xcore.xcolumn4.xcell8_q)={vdd} v(xdut.xcore.xcolumn4.xcell8_qb)=0
+.ic v(xdut.xcore.xcolumn5.xcell8_q)={vdd} v(xdut.xcore.xcolumn5.xcell8_qb)=0
+.ic v(xdut.xcore.xcolumn6.xcell8_q)={vdd} v(xdut.xcore.xcolumn6.xcell8_qb)=0
+.ic v(xdut.xcore.xcolumn7.xcell8_q)={vdd} v(xdut.xcore.xcolumn7.xcell8_qb)=0
+.ic v(xdut.xcore.xcolumn8.xcell8_q)={vdd} v(xdut.xcore.xcolumn8.xcell8_qb)=0
+.ic v(xdut.xcore.xcolumn9.xcell8_q)={vdd} v(xdut.xcore.xcolumn9.xcell8_qb)=0
+.ic v(xdut.xcore.xcolumn10.xcell8_q)={vdd} v(xdut.xcore.xcolumn10.xcell8_qb)=0
+.ic v(xdut.xcore.xcolumn11.xcell8_q)={vdd} v(xdut.xcore.xcolumn11.xcell8_qb)=0
+.ic v(xdut.xcore.xcolumn12.xcell8_q)={vdd} v(xdut.xcore.xcolumn12.xcell8_qb)=0
+.ic v(xdut.xcore.xcolumn13.xcell8_q)={vdd} v(xdut.xcore.xcolumn13.xcell8_qb)=0
+.ic v(xdut.xcore.xcolumn14.xcell8_q)={vdd} v(xdut.xcore.xcolumn14.xcell8_qb)=0
+.ic v(xdut.xcore.xcolumn15.xcell8_q)={vdd} v(xdut.xcore.xcolumn15.xcell8_qb)=0
+.ic v(xdut.xcore.xcolumn0.xcell9_q)=0 v(xdut.xcore.xcolumn0.xcell9_qb)={vdd}
+.ic v(xdut.xcore.xcolumn1.xcell9_q)=0 v(xdut.xcore.xcolumn1.xcell9_qb)={vdd}
+.ic v(xdut.xcore.xcolumn2.xcell9_q)=0 v(xdut.xcore.xcolumn2.xcell9_qb)={vdd}
+.ic v(xdut.xcore.xcolumn3.xcell9_q)=0 v(xdut.xcore.xcolumn3.xcell9_qb)={vdd}
+.ic v(xdut.xcore.xcolumn4.xcell9_q)=0 v(xdut.xcore.xcolumn4.xcell9_qb)={vdd}
+.ic v(xdut.xcore.xcolumn5.xcell9_q)=0 v(xdut.xcore.xcolumn5.xcell9_qb)={vdd}
+.ic v(xdut.xcore.xcolumn6.xcell9_q)=0 v(xdut.xcore.xcolumn6.xcell9_qb)={vdd}
+.ic v(xdut.xcore.xcolumn7.xcell9_q)=0 v(xdut.xcore.xcolumn7.xcell9_qb)={vdd}
+.ic v(xdut.xcore.xcolumn8.xcell9_q)=0 v(xdut.xcore.xcolumn8.xcell9_qb)={vdd}
+.ic v(xdut.xcore.xcolumn9.xcell9_q)=0 v(xdut.xcore.xcolumn9.xcell9_qb)={vdd}
+.ic v(xdut.xcore.xcolumn10.xcell9_q)=0 v(xdut.xcore.xcolumn10.xcell9_qb)={vdd}
+.ic v(xdut.xcore.xcolumn11.xcell9_q)=0 v(xdut.xcore.xcolumn11.xcell9_qb)={vdd}
+.ic v(xdut.xcore.xcolumn12.xcell9_q)=0 v(xdut.xcore.xcolumn12.xcell9_qb)={vdd}
+.ic v(xdut.xcore.xcolumn13.xcell9_q)=0 v(xdut.xcore.xcolumn13.xcell9_qb)={vdd}
+.ic v(xdut.xcore.xcolumn14.xcell9_q)=0 v(xdut.xcore.xcolumn14.xcell9_qb)={vdd}
+.ic v(xdut.xcore.xcolumn15.xcell9_q)=0 v(xdut.xcore.xcolumn15.xcell9_qb)={vdd}
+.ic v(xdut.xcore.xcolumn0.xcell10_q)={vdd} v(xdut.xcore.xcolumn0.xcell10_qb)=0
+.ic v(xdut.xcore.xcolumn1.xcell10_q)={vdd} v(xdut.xcore.xcolumn1.xcell10_qb)=0
+.ic v(xdut.xcore.xcolumn2.xcell10_q)={vdd} v(xdut.xcore.xcolumn2.xcell10_qb)=0
+.ic v(xdut.xcore.xcolumn3.xcell10_q)={vdd} v(xdut.xcore.xcolumn3.xcell10_qb)=0
+.ic v(xdut.xcore.xcolumn4.xcell10_q)={vdd} v(xdut.xcore.xcolumn4.xcell10_qb)=0
+.ic v(xdut.xcore.xcolumn5.xcell10_q)={vdd} v(xdut.xcore.xcolumn5.xcell10_qb)=0
+.ic v(xdut.xcore.xcolumn6.xcell10_q)={vdd} v(xdut.xcore.xcolumn6.xcell10_qb)=0
+.ic v(xdut.xcore.xcolumn7.xcell10_q)={vdd} v(xdut.xcore.xcolumn7.xcell10_qb)=0
+.ic v(xdut.xcore.xcolumn8.xcell10_q)={vdd} v(xdut.xcore.xcolumn8.xcell10_qb)=0
+.ic v(xdut.xcore.xcolumn9.xcell10_q)={vdd} v(xdut.xcore.xcolumn9.xcell10_qb)=0
+.ic v(xdut.xcore.xcolumn10.xcell10_q)={vdd} v(xdut.xcore.xcolumn10.xcell10_qb)=0
+.ic v(xdut.xcore.xcolumn11.xcell10_q)={vdd} v(xdut.xcore.xcolumn11.xcell10_qb)=0
+.ic v(xdut.xcore.xcolumn12.xcell10_q)={vdd} v(xdut.xcore.xcolumn12.xcell10_qb)=0
+.ic v(xdut.xcore.xcolumn13.xcell10_q)={vdd} v(xdut.xcore.xcolumn13.xcell10_qb)=0
+.ic v(xdut.xcore.xcolumn14.xcell10_q)={vdd} v(xdut.xcore.xcolumn14.xcell10_qb)=0
+.ic v(xdut.xcore.xcolumn15.xcell10_q)={vdd} v(xdut.xcore.xcolumn15.xcell10_qb)=0
+.ic v(xdut.xcore.xcolumn0.xcell11_q)=0 v(xdut.xcore.xcolumn0.xcell11_qb)={vdd}
+.ic v(xdut.xcore.xcolumn1.xcell11_q)=0 v(xdut.xcore.xcolumn1.xcell11_qb)={vdd}
+.ic v(xdut.xcore.xcolumn2.xcell11_q)=0 v(xdut.xcore.xcolumn2.xcell11_qb)={vdd}
+.ic v(xdut.xcore.xcolumn3.xcell11_q)=0 v(xdut.xcore.xcolumn3.xcell11_qb)={vdd}
+.ic v(xdut.xcore.xcolumn4.xcell11_q)=0 v(xdut.xcore.xcolumn4.xcell11_qb)={vdd}
+.ic v(xdut.xcore.xcolumn5.xcell11_q)=0 v(xdut.xcore.xcolumn5.xcell11_qb)={vdd}
+.ic v(xdut.xcore.xcolumn6.xcell11_q)=0 v(xdut.xcore.xcolumn6.xcell11_qb)={vdd}
+.ic v(xdut.xcore.xcolumn7.xcell11_q)=0 v(xdut.xcore.xcolumn7.xcell11_qb)={vdd}
+.ic v(xdut.xcore.xcolumn8.xcell11_q)=0 v(xdut.xcore.xcolumn8.xcell11_qb)={vdd}
+.ic v(xdut.xcore.xcolumn9.xcell11_q)=0 v(xdut.xcore.xcolumn9.xcell11_qb)={vdd}
+.ic v(xdut.xcore.xcolumn10.xcell11_q)=0 v(xdut.xcore.xcolumn10.xcell11_qb)={vdd}
+.ic v(xdut.xcore.xcolumn11.xcell11_q)=0 v(xdut.xcore.xcolumn11.xcell11_qb)={vdd}
+.ic v(xdut.xcore.xcolumn12.xcell11_q)=0 v(xdut.xcore.xcolumn12.xcell11_qb)={vdd}
+.ic v(xdut.xcore.xcolumn13.xcell11_q)=0 v(xdut.xcore.xcolumn13.xcell11_qb)={vdd}
+.ic v(xdut.xcore.xcolumn14.xcell11_q)=0 v(xdut.xcore.xcolumn14.xcell11_qb)={vdd}
+.ic v(xdut.xcore.xcolumn15.xcell11_q)=0 v(xdut.xcore.xcolumn15.xcell11_qb)={vdd}
+.ic v(xdut.xcore.xcolumn0.xcell12_q)={vdd} v(xdut.xcore.xcolumn0.xcell12_qb)=0
+.ic v(xdut.xcore.xcolumn1.xcell12_q)={vdd} v(xdut.xcore.xcolumn1.xcell12_qb)=0
+.ic v(xdut.xcore.xcolumn2.xcell12_q)={vdd} v(xdut.xcore.xcolumn2.xcell12_qb)=0
+.ic v(xdut.xcore.xcolumn3.xcell12_q)={vdd} v(xdut.xcore.xcolumn3.xcell12_qb)=0
+.ic v(xdut.xcore.xcolumn4.xcell12_q)={vdd} v(xdut.xcore.xcolumn4.xcell12_qb)=0
+.ic v(xdut.xcore.xcolumn5.xcell12_q)={vdd} v(xdut.xcore.xcolumn5.xcell12_qb)=0
+.ic v(xdut.xcore.xcolumn6.xcell12_q)={vdd} v(xdut.xcore.xcolumn6.xcell12_qb)=0
+.ic v(xdut.xcore.xcolumn7.xcell12_q)={vdd} v(xdut.xcore.xcolumn7.xcell12_qb)=0
+.ic v(xdut.xcore.xcolumn8.xcell12_q)={vdd} v(xdut.xcore.xcolumn8.xcell12_qb)=0
+.ic v(xdut.xcore.xcolumn9.xcell12_q)={vdd} v(xdut.xcore.xcolumn9.xcell12_qb)=0
+.ic v(xdut.xcore.xcolumn10.xcell12_q)={vdd} v(xdut.xcore.xcolumn10.xcell12_qb)=0
+.ic v(xdut.xcore.xcolumn11.xcell12_q)={vdd} v(xdut.xcore.xcolumn11.xcell12_qb)=0
+.ic v(xdut.xcore.xcolumn12.xcell12_q)={vdd} v(xdut.xcore.xcolumn12.xcell12_qb)=0
+.ic v(xdut.xcore.xcolumn13.xcell12_q)={vdd} v(xdut.xcore.xcolumn13.xcell12_qb)=0
+.ic v(xdut.xcore.xcolumn14.xcell12_q)={vdd} v(xdut.xcore.xcolumn14.xcell12_qb)=0
+.ic v(xdut.xcore.xcolumn15.xcell12_q)={vdd} v(xdut.xcore.xcolumn15.xcell12_qb)=0
+.ic v(xdut.xcore.xcolumn0.xcell13_q)=0 v(xdut.xcore.xcolumn0.xcell13_qb)={vdd}
+.ic v(xdut.xcore.xcolumn1.xcell13_q)=0 v(xdut.xcore.xcolumn1.xcell13_qb)={vdd}
+.ic v(xdut.xcore.xcolumn2.xcell13_q)=0 v(xdut.xcore.xcolumn2.xcell13_qb)={vdd}
+.ic v(xdut.xcore.xcolumn3.xcell13_q)=0 v(xdut.xcore.xcolumn3.xcell13_qb)={vdd}
+.ic v(xdut.xcore.xcolumn4.xcell13_q)=0 v(xdut.xcore.xcolumn4.xcell13_qb)={vdd}
+.ic v(xdut.xcore.xcolumn5.xcell13_q)=0 v(xdut.xcore.xcolumn5.xcell13_qb)={vdd}
+.ic v(xdut.xcore.xcolumn6.xcell13_q)=0 v(xdut.xcore.xcolumn6.xcell13_qb)={vdd}
+.ic v(xdut.xcore.xcolumn7.xcell13_q)=0 v(xdut.xcore.xcolumn7.xcell13_qb)={vdd}
+.ic v(xdut.xcore.xcolumn8.xcell13_q)=0 v(xdut.xcore.xcolumn8.xcell13_qb)={vdd}
+.ic v(xdut.xcore.xcolumn9.xcell13_q)=0 v(xdut.xcore.xcolumn9.xcell13_qb)={vdd}
+.ic v(xdut.xcore.xcolumn10.xcell13_q)=0 v(xdut.xcore.xcolumn10.xcell13_qb)={vdd}
+.ic v(xdut.xcore.xcolumn11.xcell13_q)=0 v(xdut.xcore.xcolumn11.xcell13_qb)={vdd}
+.ic v(xdut.xcore.xcolumn12.xcell13_q)=0 v(xdut.xcore.xcolumn12.xcell13_qb)={vdd}
+.ic v(xdut.xcore.xcolumn13.xcell13_q)=0 v(xdut.xcore.xcolumn13.xcell13_qb)={vdd}
+.ic v(xdut.xcore.xcolumn14.xcell13_q)=0 v(xdut.xcore.xcolumn14.xcell13_qb)={vdd}
+.ic v(xdut.xcore.xcolumn15.xcell13_q)=0 v(xdut.xcore.xcolumn15.xcell13_qb)={vdd}
+.ic v(xdut.xcore.xcolumn0.xcell14_q)={vdd} v(xdut.xcore.xcolumn0.xcell14_qb)=0
+.ic v(xdut.xcore.xcolumn1.xcell14_q)={vdd} v(xdut.xcore.xcolumn1.xcell14_qb)=0
+.ic v(xdut.xcore.xcolumn2.xcell14_q)={vdd} v(xdut.xcore.xcolumn2.xcell14_qb)=0
+.ic v(xdut.xcore.xcolumn3.xcell14_q)={vdd} v(xdut.xcore.xcolumn3.xcell14_qb)=0
+.ic v(xdut.xcore.xcolumn4.xcell14_q)={vdd} v(xdut.xcore.xcolumn4.xcell14_qb)=0
+.ic v(xdut.xcore.xcolumn5.xcell14_q)={vdd} v(xdut.xcore.xcolumn5.xcell14_qb)=0
+.ic v(xdut.xcore.xcolumn6.xcell14_q)={vdd} v(xdut.xcore.xcolumn6.xcell14_qb)=0
+.ic v(xdut.xcore.xcolumn7.xcell14_q)={vdd} v(xdut.xcore.xcolumn7.xcell14_qb)=0
+.ic v(xdut.xcore.xcolumn8.xcell14_q)={vdd} v(xdut.xcore.xcolumn8.xcell14_qb)=0
+.ic v(xdut.xcore.xcolumn9.xcell14_q)={vdd} v(xdut.xcore.xcolumn9.xcell14_qb)=0
+.ic v(xdut.xcore.xcolumn10.xcell14_q)={vdd} v(xdut.xcore.xcolumn10.xcell14_qb)=0
+.ic v(xdut.xcore.xcolumn11.xcell14_q)={vdd} v(xdut.xcore.xcolumn11.xcell14_qb)=0
+.ic v(xdut.xcore.xcolumn12.xcell14_q)={vdd} v(xdut.xcore.xcolumn12.xcell14_qb)=0
+.ic v(xdut.xcore.xcolumn13.xcell14_q)={vdd} v(xdut.xcore.xcolumn13.xcell14_qb)=0
+.ic v(xdut.xcore.xcolumn14.xcell14_q)={vdd} v(xdut.xcore.xcolumn14.xcell14_qb)=0
+.ic v(xdut.xcore.xcolumn15.xcell14_q)={vdd} v(xdut.xcore.xcolumn15.xcell14_qb)=0
+.ic v(xdut.xcore.xcolumn0.xcell15_q)=0 v(xdut.xcore.xcolumn0.xcell15_qb)={vdd}
+.ic v(xdut.xcore.xcolumn1.xcell15_q)=0 v(xdut.xcore.xcolumn1.xcell15_qb)={vdd}
+.ic v(xdut.xcore.xcolumn2.xcell15_q)=0 v(xdut.xcore.xcolumn2.xcell15_qb)={vdd}
+.ic v(xdut.xcore.xcolumn3.xcell15_q)=0 v(xdut.xcore.xcolumn3.xcell15_qb)={vdd}
+.ic v(xdut.xcore.xcolumn4.xcell15_q)=0 v(xdut.xcore.xcolumn4.xcell15_qb)={vdd}
+.ic v(xdut.xcore.xcolumn5.xcell15_q)=0 v(xdut.xcore.xcolumn5.xcell15_qb)={vdd}
+.ic v(xdut.xcore.xcolumn6.xcell15_q)=0 v(xdut.xcore.xcolumn6.xcell15_qb)={vdd}
+.ic v(xdut.xcore.xcolumn7.xcell15_q)=0 v(xdut.xcore.xcolumn7.xcell15_qb)={vdd}
+.ic v(xdut.xcore.xcolumn8.xcell15_q)=0 v(xdut.xcore.xcolumn8.xcell15_qb)={vdd}
+.ic v(xdut.xcore.xcolumn9.xcell15_q)=0 v(xdut.xcore.xcolumn9.xcell15_qb)={vdd}
+.ic v(xdut.xcore.xcolumn10.xcell15_q)=0 v(xdut.xcore.xcolumn10.xcell15_qb)={vdd}
+.ic v(xdut.xcore.xcolumn11.xcell15_q)=0 v(xdut.xcore.xcolumn11.xcell15_qb)={vdd}
+.ic v(xdut.xcore.xcolumn12.xcell15_q)=0 v(xdut.xcore.xcolumn12.xcell15_qb)={vdd}
+.ic v(xdut.xcore.xcolumn13.xcell15_q)=0 v(xdut.xcore.xcolumn13.xcell15_qb)={vdd}
+.ic v(xdut.xcore.xcolumn14.xcell15_q)=0 v(xdut.xcore.xcolumn14.xcell15_qb)={vdd}
+.ic v(xdut.xcore.xcolumn15.xcell15_q)=0 v(xdut.xcore.xcolumn15.xcell15_qb)={vdd}
 
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.vddp)
 * Q sampled 5 ns after the rise that follows each read

@@ -18,8 +18,7 @@ WORDS = 16
 BITS = 16
 
 LEVELS = [
-    "array_half", "clock_gate", "row_decoder", "control", "periphery", "data_path",
-    "awaro",
+    "row_slice", "io_slice", "core", "clock_gate", "predecoder", "control", "periphery", "awaro",
 ]
 
 
@@ -200,9 +199,9 @@ def cell_node(address, bit):
     signoff simulates the column from its extraction, where the bitcells are
     flattened and a cell's Q is the net xcellN_q (QB is xcellN_qb). It renames
     probes only in a cell that the deck holds itself, and the macro reaches
-    its columns through the array halves, so these decks use the flat names.
+    its columns through the core, so these decks use the flat names.
     """
-    return f"xdut.xarray{bit // 8}.xcolumn{bit % 8}.xcell{address}_q"
+    return f"xdut.xcore.xcolumn{bit}.xcell{address}_q"
 
 
 def cell_initial_conditions(contents):
@@ -381,7 +380,7 @@ def pattern():
     lines = header("Pattern: checkerboard and its inverse through all 16 words")
     lines += stimulus.sources() + [""] + macro_instance()
     nodes = [f"q{bit}" for bit in range(BITS)]
-    nodes += ["xdut.rwl0", "xdut.sck", "xdut.vddp"]
+    nodes += ["xdut.xcore.rwl0", "xdut.sck", "xdut.vddp"]
     lines += save(nodes)
     lines += read_checks(stimulus)
     lines += [
@@ -392,7 +391,7 @@ def pattern():
         "",
         "* Sample clock against the first read's wordline (RWL0, address 0)",
         "* Both edges must fall in the read cycle, or the measures fail and void the run.",
-        f".meas tran rwl_rise WHEN v(xdut.rwl0)='vdd/2' RISE=1 FROM={rise(first_read) - 5:g}n TO={fall(first_read):g}n",
+        f".meas tran rwl_rise WHEN v(xdut.xcore.rwl0)='vdd/2' RISE=1 FROM={rise(first_read) - 5:g}n TO={fall(first_read):g}n",
         f".meas tran sample_rise WHEN v(xdut.sck)='vdd/2' RISE=1 FROM={rise(first_read):g}n TO={rise(first_read + 1):g}n",
         ".meas tran sample_delay_ns param='(sample_rise - rwl_rise) * 1e9'",
         "",
@@ -469,7 +468,7 @@ def sleep_current_measures(case, start, stop, pins):
 def drift_measures(case, start, stop):
     """Largest move of VDDP and the bitlines over one window, and VDDP at its end."""
     lines = []
-    for name, node in (("vddp", "xdut.vddp"), ("wbl", "xdut.wbl0"), ("rbl", "xdut.xarray0.xcolumn0.rbl")):
+    for name, node in (("vddp", "xdut.vddp"), ("wbl", "xdut.xcore.wbl0"), ("rbl", "xdut.xcore.xcolumn0.rbl")):
         lines.append(f".meas tran {name}_start_{case} FIND v({node}) AT={start:g}n")
         lines.append(f".meas tran {name}_stop_{case} FIND v({node}) AT={stop:g}n")
     lines += [
@@ -515,7 +514,7 @@ def sleep():
     lines += stimulus.sources(stop) + [""] + macro_instance()
     lines += cell_initial_conditions(contents)
     lines += [""]
-    lines += save([f"q{bit}" for bit in range(BITS)] + ["xdut.vddp", "xdut.wbl0", "xdut.xarray0.xcolumn0.rbl"]
+    lines += save([f"q{bit}" for bit in range(BITS)] + ["xdut.vddp", "xdut.xcore.wbl0", "xdut.xcore.xcolumn0.rbl"]
                   + [cell_node(address, bit) for address in range(WORDS) for bit in range(BITS)])
     lines.append(".save i(vdd) " + " ".join(f"i(v{pin})" for pin in pins))
 
@@ -774,7 +773,8 @@ def column_read():
         "* Written by benches/macro_bench.py; edit the generator, not this file.",
         "",
         ".include $ROOT/spice/clock_gate.spice",
-        ".include $ROOT/spice/row_decoder.spice",
+        ".include $ROOT/spice/predecoder.spice",
+        ".include $ROOT/spice/row_slice.spice",
         ".include $ROOT/spice/control.spice",
         "",
         "vdd vdd 0 {vdd}",
@@ -805,15 +805,19 @@ def column_read():
         "xcontrol pclk0 pclk_read clk_i clk_b vdd cen wen clamp lclk dclk read_en write_en we pre_n sck vdd vdd 0 control",
     ]
     lines += [f"xaddress{bit} a{bit} lclk a_l{bit} a_lb{bit} vdd 0 in_latch" for bit in range(4)]
+    predecode = " ".join([f"read_low{line}_n" for line in range(4)] + [f"write_low{line}_n" for line in range(4)]
+                         + [f"low{line}_n" for line in range(4)] + [f"high{line}_n" for line in range(4)])
     lines += [
-        "xdecoder a_l0 a_l1 a_l2 a_l3 a_lb0 a_lb1 a_lb2 a_lb3 pclk_read pclk0 read_en write_en clamp",
-        f"+ {bus('rwl')}",
-        f"+ {bus('rwlb')}",
-        f"+ {bus('wwl')}",
-        "+ vdd 0 row_decoder",
-        "",
-        "* row wires, 64 um at 0.15 fF/um",
+        "xpredecoder a_l0 a_l1 a_l2 a_l3 a_lb0 a_lb1 a_lb2 a_lb3 pclk_read pclk0 read_en write_en clamp",
+        f"+ {predecode} clamp_n vdd 0 predecoder",
     ]
+    for row in rows:
+        low, high = row % 4, row // 4
+        lines += [
+            f"xrow{row} rwl{row} rwlb{row} wwl{row} read_low{low}_n write_low{low}_n low{low}_n high{high}_n",
+            f"+ {predecode} clamp_n clamp vdd 0 row_slice",
+        ]
+    lines += ["", "* row wires, 64 um at 0.15 fF/um"]
     for row in rows:
         lines.append(f"cwire_rwl{row} rwl{row} 0 9.6f")
         lines.append(f"cwire_rwlb{row} rwlb{row} 0 9.6f")
@@ -924,6 +928,21 @@ def clamped_maximum(name, clamp, lines_high, start_ns=0):
     ]
 
 
+def sequencer_output_measures(fall_ns, next_rise_ns, clock="clk", enable="xdut.clk_en", ready="ready"):
+    """CLK fall to CLK_EN and READY at half supply, and CLK_EN at 90 % before the next rise (ns)."""
+    start, stop = fall_ns - 2, next_rise_ns + 2
+    return [
+        edge_time("sequencer_clk_fall", clock, "FALL", start, fall_ns + 2),
+        edge_time("clk_en_half", enable, "RISE", start, stop),
+        f".meas tran clk_en_settled WHEN v({enable})='0.9 * vdd' RISE=1 FROM={start:g}n TO={stop:g}n",
+        edge_time("ready_half", ready, "RISE", start, stop),
+        edge_time("sequencer_next_rise", clock, "RISE", next_rise_ns - 2, stop),
+        ".meas tran clk_fall_to_clk_en_ns param='(clk_en_half - sequencer_clk_fall) * 1e9'",
+        ".meas tran clk_fall_to_ready_ns param='(ready_half - sequencer_clk_fall) * 1e9'",
+        ".meas tran clk_en_settle_ns param='(sequencer_next_rise - clk_en_settled) * 1e9'",
+    ]
+
+
 def above(node, share):
     return f"v({node}) > {share:g} * {{vdd}}"
 
@@ -1002,9 +1021,9 @@ def timing():
     stop = rise(last) + LAUNCH_NS + 1
 
     # bit 0 of every word read is a stored 1 and bit 1 a stored 0, but for the ones
-    rbl_one = "xdut.xarray0.xcolumn0.rbl"
-    rbl_zero = "xdut.xarray0.xcolumn1.rbl"
-    register_clock = "xdut.xdata_low.xout_reg0.cki"
+    rbl_one = "xdut.xcore.xcolumn0.rbl"
+    rbl_zero = "xdut.xcore.xcolumn1.rbl"
+    register_clock = "xdut.xcore.xio0.xout_reg.cki"
     reads = [(cycle, address, word) for cycle, kind, address, _name, word in accesses if kind == "read"]
 
     lines = header("Timing: orderings, interlocks and row delay from reset release through every "
@@ -1013,11 +1032,12 @@ def timing():
     lines += cell_initial_conditions(contents)
     lines += [""]
     lines += save([f"q{bit}" for bit in range(BITS)] + ["clk", "cen", "wen", "a0", "a1", "a2", "a3"]
+                  + ["ready", "xdut.clk_en"]
                   + ["xdut.lclk", "xdut.dclk", "xdut.we", "xdut.sck", "xdut.pre_n", "xdut.clamp", "xdut.vddp",
                      "xdut.pclk0", "xdut.pclk_read", "xdut.xperiphery.xcontrol.release",
                      "xdut.xperiphery.xcontrol.read_clock", "xdut.xperiphery.xcontrol.read_en_b",
                      rbl_one, rbl_zero, register_clock]
-                  + [f"xdut.{line}{row}" for line in ("rwl", "rwlb", "wwl") for row in range(WORDS)])
+                  + [f"xdut.xcore.{line}{row}" for line in ("rwl", "rwlb", "wwl") for row in range(WORDS)])
     lines += read_checks(stimulus, name="timing_read_bits")
 
     # Q must keep the last word read through write and idle cycles
@@ -1043,6 +1063,11 @@ def timing():
                              ("xdut.xperiphery.xcontrol.read_en_b", "FALL", fall(cycle) - 2, rise(cycle + 1)))
         flag_holds.append(name)
     lines.append(f".meas tran flag_hold_ns param='{worst('min', flag_holds)}'")
+
+    # The sequencer's kit cells run near threshold at 1.0 V and 0 C, so CLK_EN
+    # and READY come late in the low phase after the fall that ends the reset.
+    lines += ["", "* sequencer outputs after the CLK fall that raises them, against the next rise"]
+    lines += sequencer_output_measures(fall(first - 1), rise(first))
 
     by_transition = {}
 
@@ -1073,7 +1098,7 @@ def timing():
         if kind != "write":
             continue
         name = f"write_release{cycle}"
-        lines += edge_margin(name, (f"xdut.wwl{address}", "FALL", fall(cycle), rise(cycle + 1)),
+        lines += edge_margin(name, (f"xdut.xcore.wwl{address}", "FALL", fall(cycle), rise(cycle + 1)),
                              ("xdut.we", "FALL", fall(cycle), rise(cycle + 1)))
         releases.append(name)
         note("write_release", transition, name)
@@ -1084,7 +1109,7 @@ def timing():
     for cycle, kind, address, transition, word in accesses:
         if kind == "idle":
             continue
-        line = f"xdut.{'wwl' if kind == 'write' else 'rwl'}{address}"
+        line = f"xdut.xcore.{'wwl' if kind == 'write' else 'rwl'}{address}"
         name = f"reopen{cycle}"
         lines += edge_margin(name, (line, "FALL", fall(cycle), rise(cycle + 1)),
                              ("xdut.lclk", "FALL", fall(cycle), rise(cycle + 1)))
@@ -1095,7 +1120,7 @@ def timing():
     lines += ["", "* CLK to RWL and RWL to the sample edge, every read"]
     delays, samples = [], []
     for cycle, address, _word in reads:
-        line = f"xdut.rwl{address}"
+        line = f"xdut.xcore.rwl{address}"
         lines += edge_margin(f"rwl_delay{cycle}", ("clk", "RISE", rise(cycle) - 2, rise(cycle) + 2),
                              (line, "RISE", rise(cycle), fall(cycle)))
         lines += edge_margin(f"sample{cycle}", (line, "RISE", rise(cycle), fall(cycle)),
@@ -1109,7 +1134,7 @@ def timing():
     for cycle, kind, address, transition, word in accesses:
         if kind != "read":
             continue
-        rwl, rwlb = f"xdut.rwl{address}", f"xdut.rwlb{address}"
+        rwl, rwlb = f"xdut.xcore.rwl{address}", f"xdut.xcore.rwlb{address}"
         if not (word >> 1) & 1:
             name = f"rwlb_overlap{cycle}"
             lines += overlap_disturbance(name, f"{above(rwl, 0.1)} && {above(rwlb, 0.1)}",
@@ -1141,7 +1166,7 @@ def timing():
     # settled, so the maximum is taken from 2 ns on.
     lines += ["", "* highest wordline while CLAMP is high, after the start-up step"]
     lines += clamped_maximum("clamp_wordline", "xdut.clamp",
-                             [f"xdut.{line}{row}" for line in ("rwl", "rwlb", "wwl") for row in range(WORDS)],
+                             [f"xdut.xcore.{line}{row}" for line in ("rwl", "rwlb", "wwl") for row in range(WORDS)],
                              start_ns=2)
     lines += ["", *transient(stop), ".end"]
     return lines

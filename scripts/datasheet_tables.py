@@ -300,6 +300,8 @@ def timing(folder, config=CONFIG):
         source(folder, "wake"))
     add("WWL fall to the write drivers' release", bench_figures(folder, "timing", "write_release_ns", corner_names),
         source(folder, "timing"))
+    add("CLK fall to READY at half supply", bench_figures(folder, "timing", "clk_fall_to_ready_ns", corner_names),
+        source(folder, "timing"))
     add("SLEEP release to valid Q of the first read (wake-up)",
         bench_figures(folder, "wake", "wake_ns", corner_names), source(folder, "wake"))
     return table

@@ -21,7 +21,7 @@ BENCH = "energy_breakdown"
 # its parts through 0 V sources inside one subcircuit. Where every instance
 # must belong to a part, a block added later cannot drop out of the sum.
 TOP_PARTS = [
-    ("array", "Array cells", ["xarray*"]),
+    ("core_vdd", "Core on VDD", ["xcore"]),
     ("header", "Header (every VDDP user)", ["xheader"]),
     ("header_driver", "Header driver", ["xhdr_*"]),
     ("clock_buffer", "Clock buffer", ["xclk_*"]),
@@ -29,14 +29,17 @@ TOP_PARTS = [
     ("clock_gate_write", "PCLK0 clock gate and its enable", ["xclock_gate", "xclock_gate_enable*"]),
     ("clock_gate_read", "PCLK_READ clock gate", ["xclock_gate_read"]),
     ("clamp_driver", "Clamp driver", ["xclamp_*"]),
-    ("q_isolation", "Q isolation and the Q loads", ["xdata_*"]),
     ("periphery", "Periphery VDD pins", ["xperiphery"]),
 ]
 
+CORE_VDD_PARTS = [
+    ("array", "Array cells", ["xcolumn*"]),
+    ("q_isolation", "Q isolation and the Q loads", ["xio*"]),
+]
+
 HEADER_PARTS = [
-    ("decoder", "Row decoder", ["xdecoder"]),
-    ("columns", "Precharge and sense, 16 columns", ["xarray*"]),
-    ("data_path", "Data path", ["xdata_*"]),
+    ("predecoder", "Predecoders", ["xpredecoder"]),
+    ("core", "Core", ["xcore"]),
     ("control_block", "Control and address latches", ["xperiphery"]),
     ("decap", "VDDP decap", ["xdecap*"]),
 ]
@@ -67,23 +70,35 @@ CONTROL_VDD_PARTS = [
     ("read_release_cells", "Read release row cells", ["xread_copy_cell*"]),
 ]
 
-DECODER_PARTS = [
+PREDECODER_PARTS = [
     ("decoder_clamp", "Decoder CLAMP inverter", ["xclamp_inv"]),
     ("address_predecode", "Unclocked predecoders", ["xpredecode_*"]),
     ("read_predecode", "Read predecode (READ_EN)", ["xread_pre*"]),
     ("read_low", "Clocked read predecoders", ["xread_low*"]),
     ("write_predecode", "Write predecode (WRITE_EN)", ["xwrite_pre*"]),
     ("write_low", "Clocked write predecoders", ["xwrite_low*"]),
-    ("rwl_rows", "RWL selects and drivers", ["xread_select*", "xrwl_*"]),
-    ("rwlb_rows", "RWLB gates and drivers", ["xrwlb_*"]),
-    ("wwl_rows", "WWL selects and drivers", ["xwrite_select*", "xwwl_*"]),
 ]
 
-DATA_PARTS = [
-    ("data_latches", "Data latches", ["xdata_latch*"]),
-    ("write_drivers", "Write drivers", ["xwrite_driver*"]),
-    ("output_registers", "Output registers", ["xout_reg*"]),
+CORE_PARTS = [
+    ("rows", "Row slices", ["xrow*"]),
+    ("columns", "Precharge and sense, 16 columns", ["xcolumn*"]),
+    ("io", "Column I/O slices", ["xio*"]),
 ]
+
+ROW_PARTS = [
+    ("rwl_rows", "RWL selects and drivers", ["xread_select", "xrwl_*"]),
+    ("rwlb_rows", "RWLB gates and drivers", ["xrwlb_*"]),
+    ("wwl_rows", "WWL selects and drivers", ["xwrite_select", "xwwl_*"]),
+]
+
+IO_PARTS = [
+    ("data_latches", "Data latches", ["xdata_latch"]),
+    ("write_drivers", "Write drivers", ["xwrite_driver"]),
+    ("output_registers", "Output registers", ["xout_reg"]),
+]
+
+ROWS = [f"xdut.xcore.xrow{row}" for row in range(macro_bench.WORDS)]
+SLICES = [f"xdut.xcore.xio{bit}" for bit in range(macro_bench.BITS)]
 
 # (file, subcircuit, supply, instance paths in the deck, parts, every instance assigned)
 SPLITS = [
@@ -92,12 +107,15 @@ SPLITS = [
     ("periphery", "periphery", "VDDP", ["xdut.xperiphery"], PERIPHERY_PARTS, True),
     ("control", "control", "VDDP", ["xdut.xperiphery.xcontrol"], CONTROL_PARTS, True),
     ("control", "control", "VDD", ["xdut.xperiphery.xcontrol"], CONTROL_VDD_PARTS, True),
-    ("row_decoder", "row_decoder", "VDDP", ["xdut.xdecoder"], DECODER_PARTS, True),
-    ("data_path", "data_path", "VDDP", ["xdut.xdata_low", "xdut.xdata_high"], DATA_PARTS, True),
+    ("predecoder", "predecoder", "VDDP", ["xdut.xpredecoder"], PREDECODER_PARTS, True),
+    ("core", "core", "VDD", ["xdut.xcore"], CORE_VDD_PARTS, True),
+    ("core", "core", "VDDP", ["xdut.xcore"], CORE_PARTS, True),
+    ("row_slice", "row_slice", "VDDP", ROWS, ROW_PARTS, True),
+    ("io_slice", "io_slice", "VDDP", SLICES, IO_PARTS, True),
 ]
 
 # Parts whose charge is split again below them, so they are left out of the ranking
-AGGREGATES = {"header", "periphery", "decoder", "data_path", "control_block", "control"}
+AGGREGATES = {"header", "periphery", "core_vdd", "predecoder", "core", "rows", "io", "control_block", "control"}
 
 
 def parts():
@@ -254,8 +272,8 @@ def domains(values, suffix="pj"):
     table = []
     for name, label, _patterns in TOP_PARTS:
         table.append((label, values[f"{name}_{suffix}"]))
-        if name == "header":
-            table += [(f"    {inner}", values[f"{part}_{suffix}"]) for part, inner, _patterns in HEADER_PARTS]
+        inner_parts = {"header": HEADER_PARTS, "core_vdd": CORE_VDD_PARTS}.get(name, [])
+        table += [(f"    {inner}", values[f"{part}_{suffix}"]) for part, inner, _patterns in inner_parts]
     assigned = sum(values[f"{name}_{suffix}"] for name, _label, _patterns in TOP_PARTS)
     table.append(("Not assigned", total(values, suffix) - assigned))
     table.append(("Total from VDD", total(values, suffix)))

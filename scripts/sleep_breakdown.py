@@ -21,16 +21,23 @@ BENCH = "sleep_breakdown"
 # Every top-level instance with a VDD pin must fall in one of these, so that a
 # block added later cannot drop out of the sum unnoticed.
 TOP_DOMAINS = [
-    ("array", "Array, 256 cells", ["xarray*"]),
+    ("core", "Core on VDD", ["xcore"]),
     ("header", "Header, off", ["xheader"]),
     ("header_driver", "Header driver, ten inv_4", ["xhdr_*"]),
     ("clock_buffer", "Always-on clock buffer, inv_4 and inv_1", ["xclk_*"]),
     ("sequencer", "Sequencer, kit cells", ["xsequencer"]),
     ("clock_gate", "Periphery clock gates, two, and the write clock enable", ["xclock_gate*"]),
     ("clamp_driver", "Clamp driver, inv_1 and inv_4", ["xclamp_*"]),
-    ("q_isolation", "Q isolation, 16 NOR2", ["xdata_*"]),
     ("periphery", "Periphery VDD pins", ["xperiphery"]),
 ]
+
+# VDD users inside the core, which the summary lists in place of its row
+CORE_DOMAINS = [
+    ("array", "Array, 256 cells", ["xcolumn*"]),
+    ("q_isolation", "Q isolation, 16 NOR2", ["xio*"]),
+]
+
+CORE_PATH = "xdut.xcore"
 
 # VDD users inside the control block; the rest of the periphery's VDD current
 # is reported on its own row
@@ -113,7 +120,7 @@ def deck(folder):
         "* Sleep current by domain",
         "* Written by scripts/sleep_breakdown.py from the sleep deck of benches/macro_bench.py.",
     ]
-    for level in ("awaro", "control"):
+    for level in ("awaro", "core", "control"):
         old = f".include $ROOT/spice/{level}.spice"
         if old not in lines:
             raise SystemExit(f"the sleep deck has no line '{old}'")
@@ -128,6 +135,7 @@ def deck(folder):
     lines = lines[:index + 1]
 
     sources = [(name, f"v.xdut.v{name}") for name, _label, _patterns in TOP_DOMAINS]
+    sources += [(name, f"v.{CORE_PATH}.v{name}") for name, _label, _patterns in CORE_DOMAINS]
     sources += [(name, f"v.{CONTROL_PATH}.v{name}") for name, _label, _patterns in CONTROL_DOMAINS]
     lines += ["", "* current of each domain over the same windows, in nA"]
     lines.append(".save i(vdd) " + " ".join(f"i({source})" for _name, source in sources))
@@ -152,10 +160,12 @@ def write_case(out, case, clocked):
     relative = folder.relative_to(ROOT)
 
     awaro = (ROOT / "spice/awaro.spice").read_text()
+    core = (ROOT / "spice/core.spice").read_text()
     control = (ROOT / "spice/control.spice").read_text()
     if not clocked:
         control = sample_gate_unclocked(control)
     (folder / "awaro.spice").write_text(split_supply(awaro, "awaro", TOP_DOMAINS, True))
+    (folder / "core.spice").write_text(split_supply(core, "core", CORE_DOMAINS, True))
     (folder / "control.spice").write_text(split_supply(control, "control", CONTROL_DOMAINS, False))
     (folder / f"{BENCH}.sp").write_text("\n".join(deck(relative)) + "\n")
 
@@ -181,7 +191,7 @@ def run(folder, corner):
 
 def figures(run_log):
     values = log_figures(run_log)
-    names = [name for name, _label, _patterns in TOP_DOMAINS + CONTROL_DOMAINS]
+    names = [name for name, _label, _patterns in TOP_DOMAINS + CORE_DOMAINS + CONTROL_DOMAINS]
     needed = []
     for case in CASES:
         needed += [f"{name}_{case}_na" for name in names]
@@ -196,13 +206,23 @@ def summary(values, unclocked, corner, commit):
     """Table of the domains with one column for each parking of the inputs."""
     def column(case):
         total = values[f"current_{case}_ua"] * 1e3
-        rows = [values[f"{name}_{case}_na"] for name, _label, _patterns in TOP_DOMAINS if name != "periphery"]
+        rows = []
+        for name, _label, _patterns in TOP_DOMAINS:
+            if name == "core":
+                rows += [values[f"{inner}_{case}_na"] for inner, _label, _patterns in CORE_DOMAINS]
+            elif name != "periphery":
+                rows.append(values[f"{name}_{case}_na"])
         inner = [values[f"{name}_{case}_na"] for name, _label, _patterns in CONTROL_DOMAINS]
         rows += inner + [values[f"periphery_{case}_na"] - sum(inner)]
         rows += [values[f"pins_{case}_na"], values[f"unassigned_{case}_na"], total]
         return rows, total
 
-    labels = [label for name, label, _patterns in TOP_DOMAINS if name != "periphery"]
+    labels = []
+    for name, label, _patterns in TOP_DOMAINS:
+        if name == "core":
+            labels += [inner for _name, inner, _patterns in CORE_DOMAINS]
+        elif name != "periphery":
+            labels.append(label)
     labels += [label for _name, label, _patterns in CONTROL_DOMAINS]
     labels += ["Other periphery VDD pins", "Input pins, by magnitude", "Not assigned",
                "Total (sleep current)"]

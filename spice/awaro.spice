@@ -87,30 +87,16 @@ xperiphery A0 A1 A2 A3 CEN WEN
 + A_L0 A_L1 A_L2 A_L3 A_LB0 A_LB1 A_LB2 A_LB3
 + READ_EN WRITE_EN PRE_N LCLK DCLK WE SCK PCLK0 PCLK_READ clk_lclk clk_b clk_en CLAMP VDD VDDP VSS periphery
 
-* data path, low and high byte
-xdata_low D0 D1 D2 D3 D4 D5 D6 D7 SO0 SO1 SO2 SO3 SO4 SO5 SO6 SO7
-+ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7
-+ WBLB0 WBLB1 WBLB2 WBLB3 WBLB4 WBLB5 WBLB6 WBLB7 DCLK WE SCK CLAMP VDD VDDP VSS data_path
-xdata_high D8 D9 D10 D11 D12 D13 D14 D15 SO8 SO9 SO10 SO11 SO12 SO13 SO14 SO15
-+ Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13 WBL14 WBL15
-+ WBLB8 WBLB9 WBLB10 WBLB11 WBLB12 WBLB13 WBLB14 WBLB15 DCLK WE SCK CLAMP VDD VDDP VSS data_path
+* row bus
+xpredecoder A_L0 A_L1 A_L2 A_L3 A_LB0 A_LB1 A_LB2 A_LB3 PCLK_READ PCLK0 READ_EN WRITE_EN CLAMP
++ read_low0_n read_low1_n read_low2_n read_low3_n write_low0_n write_low1_n write_low2_n write_low3_n
++ low0_n low1_n low2_n low3_n high0_n high1_n high2_n high3_n clamp_n VDDP VSS predecoder
 
-* decoder
-xdecoder A_L0 A_L1 A_L2 A_L3 A_LB0 A_LB1 A_LB2 A_LB3 PCLK_READ PCLK0 READ_EN WRITE_EN CLAMP RWL0 RWL1 RWL2 RWL3 RWL4
-+ RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 RWLB0 RWLB1 RWLB2 RWLB3 RWLB4
-+ RWLB5 RWLB6 RWLB7 RWLB8 RWLB9 RWLB10 RWLB11 RWLB12 RWLB13 RWLB14 RWLB15 WWL0 WWL1 WWL2 WWL3 WWL4
-+ WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 VDDP VSS row_decoder
-
-* array, low and high byte
-xarray0 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ RWLB0 RWLB1 RWLB2 RWLB3 RWLB4 RWLB5 RWLB6 RWLB7 RWLB8 RWLB9 RWLB10 RWLB11 RWLB12 RWLB13 RWLB14 RWLB15
-+ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
-+ WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBLB0 WBLB1 WBLB2 WBLB3 WBLB4 WBLB5 WBLB6 WBLB7
-+ SO0 SO1 SO2 SO3 SO4 SO5 SO6 SO7 PRE_N VDD VDDP VSS array_half
-xarray1 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ RWLB0 RWLB1 RWLB2 RWLB3 RWLB4 RWLB5 RWLB6 RWLB7 RWLB8 RWLB9 RWLB10 RWLB11 RWLB12 RWLB13 RWLB14 RWLB15
-+ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
-+ WBL8 WBL9 WBL10 WBL11 WBL12 WBL13 WBL14 WBL15 WBLB8 WBLB9 WBLB10 WBLB11 WBLB12 WBLB13 WBLB14 WBLB15
-+ SO8 SO9 SO10 SO11 SO12 SO13 SO14 SO15 PRE_N VDD VDDP VSS array_half
+* array, row slices and column I/O
+xcore read_low0_n read_low1_n read_low2_n read_low3_n write_low0_n write_low1_n write_low2_n write_low3_n
++ low0_n low1_n low2_n low3_n high0_n high1_n high2_n high3_n clamp_n CLAMP PRE_N DCLK WE SCK
++ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
++ VDD VDDP VSS core
 
 .ends awaro

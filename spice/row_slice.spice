@@ -14,7 +14,10 @@ xrwl_driver rwl_n RWL VDDP VSS wl_driver
 
 * RWLB is low while the row is addressed, while RWL is high (rwl_n) and while
 * CLAMP is high. The address is taken unclocked, so RWLB of the next row falls
-* in the low phase, long before RWL rises.
+* in the low phase, long before RWL rises, and rises only after the input
+* latches reopen. With the clocked select instead, RWLB and RWL sit the same
+* number of stages behind one edge, and a stored 0 loses RBL charge through
+* M7 and M9.
 xrwlb_gate low_n high_n rwl_n clamp_n rwlb_off VDDP VSS oai211
 xrwlb_driver rwlb_off RWLB VDDP VSS wl_driver
 

@@ -21,9 +21,9 @@ LOGS = {
     ("column_read", "ss_cold"): {"access_ns": 3.5, "separation_mv": 990.0},
     ("column_read", "ff_hot"): {"access_ns": 0.45, "separation_mv": 1200.0},
     ("timing", "tt"): {"hold_margin_ns": 3.8, "clk_to_rwl_ns": 1.9, "sample_delay_ns": 15.1,
-                       "write_release_ns": 2.5},
+                       "write_release_ns": 2.5, "clk_fall_to_ready_ns": 3.0},
     ("timing", "ss_cold"): {"hold_margin_ns": 2.2, "clk_to_rwl_ns": 5.0, "sample_delay_ns": 15.6,
-                            "write_release_ns": 8.0},
+                            "write_release_ns": 8.0, "clk_fall_to_ready_ns": 21.2},
     ("sleep", "ff_hot"): {"sleep_current_ua": 1.25, "stopped_low_current_ua": 1.1, "stopped_high_current_ua": 1.15,
                           "sleep_pin_current_na": 0.3, "vddp_high_mv": 12.0},
     ("wake", "tt"): {"wake_ns": 64.0, "release": 115.0e-9, "last_q": 178.5e-9, "peak_supply_ma": 3.4,
@@ -108,6 +108,7 @@ def test_timing_known_answer(tmp_path):
     # The read follows the rise at 110 ns by one period: 178.5 - 160 ns
     assert table_row(table, "CLK rise to valid Q")[1:4] == ["18.5", "18.5", "26"]
     assert table_row(table, "CLK rise to RWL")[1:4] == ["1.9", "1.9", "5"]
+    assert table_row(table, "CLK fall to READY")[1:4] == ["3", "3", "21.2"]
 
 
 def test_clock_rises_from_pulse(tmp_path):

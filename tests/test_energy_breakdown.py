@@ -33,7 +33,7 @@ def test_pins_are_every_input_source():
 
 def test_deck_measures_each_part_and_pin_per_read():
     lines = energy_breakdown.deck(Path("build/case"))
-    for level in ("awaro", "control", "periphery", "row_decoder", "data_path"):
+    for level in ("awaro", "control", "periphery", "predecoder", "core", "row_slice", "io_slice"):
         assert f".include $ROOT/build/case/{level}.spice" in lines
         assert f".include $ROOT/spice/{level}.spice" not in lines
     assert lines[-1] == ".end"
@@ -45,10 +45,12 @@ def test_deck_measures_each_part_and_pin_per_read():
     assert lines.index(".meas tran total_pj param='-total_charge / 5 * vdd * 1e12'") < lines.index(".end")
 
 
-def test_both_data_path_halves_add_up():
+def test_every_slice_adds_up():
     lines = energy_breakdown.deck(Path("build/case"))
-    assert ("boutput_registers_current output_registers_current 0 "
-            "V=i(v.xdut.xdata_low.voutput_registers) + i(v.xdut.xdata_high.voutput_registers)") in lines
+    registers = " + ".join(f"i(v.xdut.xcore.xio{bit}.voutput_registers)" for bit in range(16))
+    assert f"boutput_registers_current output_registers_current 0 V={registers}" in lines
+    rows = " + ".join(f"i(v.xdut.xcore.xrow{row}.vrwlb_rows)" for row in range(16))
+    assert f"brwlb_rows_current rwlb_rows_current 0 V={rows}" in lines
 
 
 def test_every_part_once_and_aggregates_are_parts():
@@ -64,16 +66,16 @@ def test_split_levels_assign_every_supply_pin():
     assert "xdecap0 vddp_decap VSS decap" in lines
     users = [line.split()[0] for line in lines if line[:1] == "x" and " VDDP " in f"{line} "]
     assert users == ["xheader"]
-    for level in ("control", "row_decoder", "data_path", "periphery"):
+    for level in ("control", "predecoder", "core", "row_slice", "io_slice", "periphery"):
         inside = [line for line in texts[level].splitlines() if line[:1] == "x"]
         assert not any(" VDDP " in f" {line} " for line in inside), level
 
 
 def test_an_unassigned_instance_fails(monkeypatch):
-    text = (ROOT / "spice/row_decoder.spice").read_text()
+    text = (ROOT / "spice/row_slice.spice").read_text()
     extra = text.replace(".ends", "xstray a b VDDP VSS inv_1\n.ends")
     monkeypatch.setattr(energy_breakdown.Path, "read_text",
-                        lambda self, *args, **kwargs: extra if self.name == "row_decoder.spice"
+                        lambda self, *args, **kwargs: extra if self.name == "row_slice.spice"
                         else Path.open(self).read())
     with pytest.raises(SystemExit, match="xstray"):
         energy_breakdown.split_levels()
@@ -83,9 +85,9 @@ def known_values():
     names = [name for name, _label, _sources in energy_breakdown.parts()]
     values = {f"{name}_pj": 0.0 for name in names}
     values.update({f"{name}_worst_pj": 0.0 for name in names})
-    values.update(header_pj=1.2, array_pj=0.1, sequencer_pj=0.2, periphery_pj=0.3, sample_gate_pj=0.1,
+    values.update(header_pj=1.2, core_vdd_pj=0.1, array_pj=0.08, sequencer_pj=0.2, periphery_pj=0.3, sample_gate_pj=0.1,
                   release_cells_pj=0.05, total_pj=1.83, read_energy_pj=2.5, energy_read_bits=96,
-                  pin_a0_pj=0.02, pin_clk_pj=0.03, columns_pj=0.7, release_row_pj=0.4,
+                  pin_a0_pj=0.02, pin_clk_pj=0.03, core_pj=0.9, columns_pj=0.7, release_row_pj=0.4,
                   header_worst_pj=1.7, columns_worst_pj=1.3, release_row_worst_pj=0.2,
                   sequencer_worst_pj=0.25, output_registers_worst_pj=0.11)
     return values
@@ -114,7 +116,8 @@ def test_worst_ranking_takes_the_worst_read():
 def test_domains_known_answer():
     rows = dict(energy_breakdown.domains(known_values()))
     assert rows["Header (every VDDP user)"] == pytest.approx(1.2)
-    assert rows["    Precharge and sense, 16 columns"] == pytest.approx(0.7)
+    assert rows["    Core"] == pytest.approx(0.9)
+    assert rows["    Array cells"] == pytest.approx(0.08)
     assert rows["Input pins' sources"] == pytest.approx(0.05)
     assert "Input pins' sources" not in dict(energy_breakdown.domains(known_values(), "worst_pj"))
 

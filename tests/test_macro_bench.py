@@ -119,6 +119,35 @@ def test_edge_margin_known_value(tmp_path):
     assert values["margin"] == pytest.approx(2.3, abs=0.01)
 
 
+SEQUENCER_SOURCES = [
+    "vclk clk 0 PWL(0 1 19.5n 1 20.5n 0 59.5n 0 60.5n 1)",
+    "venable enable 0 PWL(0 0 25n 0 35n 1)",
+    "vready ready 0 PWL(0 0 28n 0 30n 1)",
+]
+
+
+def test_sequencer_outputs_known_values(tmp_path):
+    lines = macro_bench.sequencer_output_measures(20, 60, enable="enable")
+    values = run_measures(tmp_path, SEQUENCER_SOURCES, lines, stop=70)
+    assert values["clk_fall_to_clk_en_ns"] == pytest.approx(10, abs=0.02)
+    assert values["clk_fall_to_ready_ns"] == pytest.approx(9, abs=0.02)
+    assert values["clk_en_settle_ns"] == pytest.approx(26, abs=0.02)
+
+
+def test_sequencer_outputs_late_enable_goes_below_the_ready_delay(tmp_path):
+    sources = [SEQUENCER_SOURCES[0], "venable enable 0 PWL(0 0 50n 0 60n 1)", SEQUENCER_SOURCES[2]]
+    values = run_measures(tmp_path, sources, macro_bench.sequencer_output_measures(20, 60, enable="enable"), stop=70)
+    assert values["clk_en_settle_ns"] == pytest.approx(1, abs=0.02)
+    assert values["clk_fall_to_clk_en_ns"] > values["clk_fall_to_ready_ns"]
+
+
+def test_sequencer_outputs_without_ready_fail(tmp_path):
+    lines = macro_bench.sequencer_output_measures(20, 60, enable="enable", ready="nowhere")
+    values = run_measures(tmp_path, SEQUENCER_SOURCES[:2], lines, stop=70)
+    assert "clk_fall_to_ready_ns" not in values
+    assert values["clk_en_settle_ns"] == pytest.approx(26, abs=0.02)
+
+
 def test_edge_margin_swapped_edges_go_negative(tmp_path):
     lines = macro_bench.edge_margin("margin", ("a", "RISE", 5, 30), ("b", "FALL", 5, 30))
     values = run_measures(tmp_path, [step("a", 12.3), step("b", 10, 1, 0)], lines)

@@ -57,10 +57,12 @@ def test_sample_gate_unclocked():
 
 def test_macro_netlists_keep_no_instance_on_vdd():
     awaro = (ROOT / "spice/awaro.spice").read_text()
+    core = (ROOT / "spice/core.spice").read_text()
     control = (ROOT / "spice/control.spice").read_text()
     top = sleep_breakdown.split_supply(awaro, "awaro", sleep_breakdown.TOP_DOMAINS, True)
+    array = sleep_breakdown.split_supply(core, "core", sleep_breakdown.CORE_DOMAINS, True)
     inner = sleep_breakdown.split_supply(control, "control", sleep_breakdown.CONTROL_DOMAINS, False)
-    for text in (top, inner):
+    for text in (top, array, inner):
         instances = [line.split() for line in text.splitlines() if line[:1] in "xX"]
         assert instances
         assert not [words[0] for words in instances if "VDD" in words[1:]]
@@ -70,10 +72,11 @@ def test_deck_stops_at_the_end_of_the_running_windows():
     lines = sleep_breakdown.deck(Path("build/case"))
     assert ".include $ROOT/build/case/awaro.spice" in lines
     assert ".include $ROOT/build/case/control.spice" in lines
+    assert ".include $ROOT/build/case/core.spice" in lines
     assert ".include $ROOT/spice/awaro.spice" not in lines
     assert lines[-2:] == [".tran 1n 1811n", ".end"]
-    assert ".meas tran array_charge_low INTEG i(v.xdut.varray) FROM=210n TO=1210n" in lines
-    assert ".meas tran array_charge_high INTEG i(v.xdut.varray) FROM=1310n TO=1810n" in lines
+    assert ".meas tran array_charge_low INTEG i(v.xdut.xcore.varray) FROM=210n TO=1210n" in lines
+    assert ".meas tran array_charge_high INTEG i(v.xdut.xcore.varray) FROM=1310n TO=1810n" in lines
     assert (".meas tran sample_gate_charge_high INTEG i(v.xdut.xperiphery.xcontrol.vsample_gate) "
             "FROM=1310n TO=1810n") in lines
     assert ".meas tran array_low_na param='array_charge_low / 1e-06 * 1e9'" in lines
@@ -90,7 +93,8 @@ def test_window_of_a_missing_case_fails():
 
 
 def log_text(skip=None):
-    names = [name for name, _label, _patterns in sleep_breakdown.TOP_DOMAINS + sleep_breakdown.CONTROL_DOMAINS]
+    names = [name for name, _label, _patterns in sleep_breakdown.TOP_DOMAINS + sleep_breakdown.CORE_DOMAINS
+             + sleep_breakdown.CONTROL_DOMAINS]
     text = ""
     for case in sleep_breakdown.CASES:
         text += "".join(f"{name}_{case}_na = {index + 1}.5e+01\n" for index, name in enumerate(names))
@@ -104,7 +108,7 @@ def test_figures_read_and_missing(tmp_path):
     log = tmp_path / "run.log"
     log.write_text(log_text())
     values = sleep_breakdown.figures(log)
-    assert values["array_low_na"] == 15.0
+    assert values["core_low_na"] == 15.0
     assert values["current_high_ua"] == pytest.approx(1.02805)
 
     for skip in ("array_high_na", "pins_low_na"):
@@ -116,7 +120,8 @@ def test_figures_read_and_missing(tmp_path):
 def summary_values():
     values = {}
     for case, scale in (("low", 1.0), ("high", 2.0)):
-        values.update({f"{name}_{case}_na": 0.0 for name, _label, _patterns in sleep_breakdown.TOP_DOMAINS})
+        values.update({f"{name}_{case}_na": 0.0 for name, _label, _patterns in sleep_breakdown.TOP_DOMAINS
+                       + sleep_breakdown.CORE_DOMAINS})
         values.update({f"array_{case}_na": 300.0 * scale, f"periphery_{case}_na": 150.0 * scale,
                        f"sample_gate_{case}_na": 100.0 * scale, f"release_cells_{case}_na": 20.0 * scale,
                        f"pins_{case}_na": 30.0 * scale, f"unassigned_{case}_na": 0.0,
