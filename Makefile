@@ -45,9 +45,10 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 # The core script loads the three leaves' cells from build/layout
 $(BUILD)/layout/core.gds: $(BUILD)/layout/read_column.gds $(BUILD)/layout/row_slice.gds $(BUILD)/layout/io_slice.gds
 
-# Picture of the column for the documents, not made in CI
-layout-png: $(BUILD)/layout/read_column.gds
-	$(PYTHON_EXE) layout/plot_column.py $< doc/read_column.png
+# Pictures of the column and the core for the documents, not made in CI
+layout-png: $(BUILD)/layout/read_column.gds $(BUILD)/layout/core.gds
+	$(PYTHON_EXE) layout/plot_layout.py $(BUILD)/layout/read_column.gds doc/read_column.png --cell read_column --turn
+	$(PYTHON_EXE) layout/plot_layout.py $(BUILD)/layout/core.gds doc/core.png --cell core --size 1000x1000
 
 # Whole-macro decks, written by their generator and committed
 decks:

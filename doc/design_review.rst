@@ -438,3 +438,101 @@ netlists hunted for ways in which each energy change breaks another row
      - minor
      - The breakdown names every part above 0.05 pJ.
      - ``make energy-breakdown``; the design notes
+
+Review of the energy release and of the core plan
+-------------------------------------------------
+
+The release that met the read-energy row was read again with the control
+lines saved as waveforms (W1 to W3). The plan to draw the core was then
+read against the netlists, looking for faults between the parts once the
+drawn core replaces the schematic and its wire estimates (D1 to D8). D2, D3,
+D4, D7 and D8 belong to the switch of the whole-macro benches to the
+extracted leaves and stay open until that switch is made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - At 1.0 V and 0 C the sequencer's kit cells run near threshold, and
+       CLK_EN and READY cross half supply about 21 ns after CLK falls
+       (sf_cold and ss_cold), against 1.5 ns at ff_hot. Nothing guarded
+       CLK_EN's arrival at the clock gates, and the datasheet gave no READY
+       output time.
+     - serious
+     - The timing bench measures CLK fall to CLK_EN and to READY after the
+       fall that ends the reset, at every corner. CLK_EN must be at 90 % of
+       the supply 5 ns before the next rise, and READY at half supply within
+       30 ns of the fall. The datasheet's timing table gives READY's delay.
+     - ``timing_clk_en_settle``, ``timing_ready_delay``
+   * - W2
+     - An idle cycle still runs PCLK_READ, closes the input latches and
+       lifts PRE_N for 15 ns, 0.365 pJ at tt.
+     - minor
+     - No change. The idle figure is printed, not gated, and a read clock
+       gated by the latched chip enable would be the lever.
+     - ``energy`` prints ``idle_energy_pj``
+   * - W3
+     - A cycle refused while READY is low, with CEN and WEN low, still
+       raises WE and DCLK, so the write drivers swing their pairs for
+       nothing.
+     - minor
+     - No change. PCLK0 is gated, so no WWL fires and nothing is written.
+     - ``sleep_pulse_cells``
+   * - D1
+     - The row slices touch the array only through the metal 3 word lines,
+       so with no router the core's VDDP, VSS and CLAMP fall apart into
+       pieces and the row slices' taps have no rail.
+     - serious
+     - The row bus carries VDDP and VSS beside CLAMP and clamp_n. A corner
+       block joins them to the foot straps and the I/O slices' lines.
+     - LVS of ``core`` in ``signoff/core.toml``
+   * - D2
+     - ``column_read`` wires the deleted row decoder, and a listed core would
+       hide the column's layout from the rows about ``read_column``.
+     - serious
+     - Simulation is hierarchical with the column, the row slice and the I/O
+       slice as listed leaves. ``column_read`` now uses the predecoder and 16
+       row slices, and is rebuilt on the extracted slices with the switch.
+     - open until the switch
+   * - D3
+     - The drawn core adds nets that never had an estimate, at 0.05 to
+       0.1 pJ against 0.127 pJ of read-energy headroom.
+     - serious
+     - The worst read is measured on the extracted leaves before the switch,
+       and the breakdown still ranks by part.
+     - open until the switch
+   * - D4
+     - The self-timed copies track lines, not gates, so the extraction moves
+       the real RWL fall more than its copies.
+     - serious
+     - Each copy stage gets its twin's extracted node capacitance.
+     - open until the switch
+   * - D5
+     - The column's planted fault patches the foot, which the redraw moves.
+     - serious
+     - The patch is remade on the redrawn foot and fails LVS again.
+     - ``rbl_via_missing`` in ``signoff/read_column.toml``
+   * - D6
+     - ``core_alone`` from ideal sources would rest on a kinder drive than
+       every other bench.
+     - minor
+     - Every source of the core's own rows drives through 1 kOhm with 1 ns
+       edges.
+     - ``row_slice``, ``io_slice`` and ``core_alone`` benches
+   * - D7
+     - Deleting the estimates also deletes each line's run from the control
+       corner to the core's edge.
+     - minor
+     - That run keeps its 4.6 fF estimate until the macro is drawn.
+     - open until the switch
+   * - D8
+     - SCK among the copies' extracted loads would be counted twice.
+     - minor
+     - SCK's estimate goes, since its wire is in the I/O slices' extraction.
+     - open until the switch
