@@ -201,18 +201,22 @@ for {set row 0} {$row < 16} {incr row} {
     identify cell$row
 }
 
-# Foot of the column: MNS in the substrate, MPRE and MPS in their own VDDP well
-rect nwell 0 -4.97 $width -1.72
-rect psd 0.45 -1.255 0.86 -0.965
-rect nsd 2.6 -4.79 3.3 -4.5
+# Foot of the column: MNS in the substrate, MPRE and MPS in a VDDP well that
+# runs to the lower edge, where the I/O slice takes over the six metal 2 tracks
+set foot -5.0
+set track(VDDP) $track(VSS2)
+set track(SO) $track(RBL)
+rect nwell 0 $foot $width -1.72
+rect psd 0.55 -1.255 0.96 -0.965
+rect nsd 2.6 -4.465 3.3 -4.175
 
 rect ndiff 2.355 -1.32 3.295 -0.90
 rect pdiff 1.9 -3.58 2.45 -2.74
 rect pdiff 2.45 -3.58 3.22 -1.9
 
 # PRE_N gate, with its contact off to the left to clear the VDDP wire
-rect poly 2.22 -3.88 2.37 -2.61
-rect poly 1.96 -4.15 2.37 -3.88
+rect poly 2.22 -3.77 2.37 -2.61
+rect poly 1.96 -4.04 2.37 -3.77
 # RBL gate, 0.30 um long over MNS
 rect poly 2.75 -3.71 2.90 -1.45
 rect poly 2.675 -1.45 2.975 -0.585
@@ -221,12 +225,12 @@ rect poly 2.66 -0.585 2.99 -0.315
 # Local interconnect
 rect li 1.96 -3.60 2.13 -0.365
 rect li 1.96 -0.535 2.99 -0.365
-rect li 2.49 -4.73 2.66 -1.88
-rect li 2.49 -4.73 3.115 -4.56
+rect li 2.49 -4.405 2.66 -1.88
+rect li 2.49 -4.405 3.115 -4.235
 rect li 2.99 -3.60 3.235 -0.945
 rect li 2.415 -1.275 2.585 -0.945
-rect li 1.96 -4.10 2.29 -3.93
-rect li 0.49 -1.195 0.82 -1.025
+rect li 1.96 -3.99 2.29 -3.82
+rect li 0.59 -1.195 0.92 -1.025
 
 rect pdc 1.96 -3.52 2.13 -2.80
 rect pdc 2.49 -3.52 2.66 -1.96
@@ -234,26 +238,34 @@ rect pdc 2.99 -3.52 3.16 -1.96
 cut ndc 2.5 -1.11
 cut ndc 3.15 -1.11
 cut pc 2.825 -0.45
-cut pc 2.125 -4.015
-cut psc 0.655 -1.11
-cut nsc 2.95 -4.645
+cut pc 2.125 -3.905
+cut psc 0.755 -1.11
+cut nsc 2.95 -4.32
 
 # Supply and control straps span the column, so neighbours join them
 rect m1 0 -1.26 $width -0.96
-rect m1 0 -4.145 $width -3.885
-rect m1 0 -4.80 $width -4.49
+rect m1 0 -4.035 $width -3.775
+rect m1 0 -4.465 $width -4.175
 rect m1 2.68 -0.58 3.38 -0.32
-rect m1 2.95 -3.15 3.30 -2.85
-foreach {x y} {2.825 -0.45 2.125 -4.015 2.95 -4.645 2.5 -1.11 0.655 -1.11 3.11 -3.0} {
+rect m1 2.95 -3.15 3.40 -2.85
+foreach {x y} {2.825 -0.45 2.125 -3.905 2.95 -4.32 2.5 -1.11 0.755 -1.11 3.11 -3.0} {
     cut mcon $x $y
 }
 
-rect m2 [expr {$track(VSS) - 0.13}] -1.27 [expr {$track(VSS) + 0.13}] 0
+# Metal 2 down to the lower edge. VSS2 and RBL stop in the foot, and VDDP
+# and SO carry on below them on the same x.
+foreach net {WBL VSS WBLB VDD} {
+    rect m2 [expr {$track($net) - 0.13}] $foot [expr {$track($net) + 0.13}] 0
+}
 rect m2 [expr {$track(VSS2) - 0.13}] -1.27 [expr {$track(VSS2) + 0.13}] 0
 rect m2 [expr {$track(RBL) - 0.13}] -0.61 [expr {$track(RBL) + 0.13}] 0
+rect m2 [expr {$track(VDDP) - 0.13}] $foot [expr {$track(VDDP) + 0.13}] -4.16
+rect m2 [expr {$track(SO) - 0.13}] $foot [expr {$track(SO) + 0.13}] -2.84
 cut via1 $track(VSS) -1.11
 cut via1 $track(VSS2) -1.11
 cut via1 $track(RBL) -0.45
+cut via1 $track(VDDP) -4.32
+cut via1 $track(SO) -3.0
 
 # Ports
 for {set row 0} {$row < 16} {incr row} {
@@ -263,12 +275,10 @@ for {set row 0} {$row < 16} {incr row} {
         pin $net$row m3 0.05 [expr {$y - 0.1}] 0.25 [expr {$y + 0.1}]
     }
 }
-foreach net {WBL WBLB VDD VSS} {
-    pin $net m2 [expr {$track($net) - 0.1}] 0.05 [expr {$track($net) + 0.1}] 0.25
+foreach net {WBL WBLB VDD VSS VDDP SO} {
+    pin $net m2 [expr {$track($net) - 0.1}] [expr {$foot + 0.05}] [expr {$track($net) + 0.1}] [expr {$foot + 0.25}]
 }
-pin PRE_N m1 0.05 -4.10 0.25 -3.93
-pin VDDP m1 0.05 -4.73 0.25 -4.56
-pin SO m1 3.0 -3.1 3.25 -2.9
+pin PRE_N m1 0.05 -3.99 0.25 -3.82
 
 set order {}
 for {set row 0} {$row < 16} {incr row} { lappend order RWL$row }
