@@ -207,6 +207,8 @@ set foot -5.0
 set track(VDDP) $track(VSS2)
 set track(SO) $track(RBL)
 rect nwell 0 $foot $width -1.72
+# Magic grows each tap's implant by 0.125 um, and the 0.40 keep-out at the
+# foot's edges counts that implant, so the taps sit further in than they look
 rect psd 0.55 -1.255 0.96 -0.965
 rect nsd 2.6 -4.465 3.3 -4.175
 
