@@ -189,7 +189,7 @@ v1 1.70 -10.68
 v2 1.70 -10.68
 line -10.68
 rail $vss_1
-ptap 0.67 $vss_1
+ptap 0.80 $vss_1
 v1 $track(VSS) $vss_1
 
 # Data latch, output stage: TG2, QB and Q inverters (N strip on top)
