@@ -105,14 +105,20 @@ rwwl15 low wwl_low15 1k
 .ic v(xcolumn.xcell14.q)=0 v(xcolumn.xcell14.qb)={vdd}
 .ic v(xcolumn.xcell15.q)={vdd} v(xcolumn.xcell15.qb)=0
 
+* The register starts with Q at 0, so the first read must raise it
+.ic v(xslice.q_reg)=0 v(xslice.xout_reg.s)={vdd}
+
 .save v(q) v(so) v(wbl) v(wblb)
 
-* Q while CLAMP holds it, and after each read's sample
+* Q while CLAMP holds it, then just before and after each read's sample.
+* A read counts only if Q changes to the written value.
 .meas tran q_clamped MAX v(q) FROM=3n TO=24n
 .meas tran clamp_q_mv param='q_clamped * 1e3'
+.meas tran q_before1 FIND v(q) AT=126n
 .meas tran q_read1 FIND v(q) AT=150n
+.meas tran q_before0 FIND v(q) AT=226n
 .meas tran q_read0 FIND v(q) AT=250n
-.meas tran correct_bits param='(q_read1 > vdd/2 ? 1 : 0) + (q_read0 < vdd/2 ? 1 : 0)'
+.meas tran correct_bits param='(q_before1 < vdd/2 ? 1 : 0) * (q_read1 > vdd/2 ? 1 : 0) + (q_before0 > vdd/2 ? 1 : 0) * (q_read0 < vdd/2 ? 1 : 0)'
 
 .tran 0.1n 260n
 .end
