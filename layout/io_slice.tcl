@@ -101,6 +101,9 @@ set track(VDDP) 2.73
 set track(SO) 3.22
 set top -5.0
 
+# Diffusion keeps 0.525 um from the side edges, because Magic grows the
+# implants 0.125 um past it and they must stay 0.4 um inside.
+
 # Write driver
 # The n-well runs up to the top edge, where it continues the foot's VDDP well.
 set vddp_top -5.67
@@ -551,8 +554,6 @@ foreach net {D Q WBL WBLB SO DCLK WE SCK CLAMP VDD VDDP VSS} {
     port $net make $index
     incr index
 }
-set height [expr {$top - $bottom}]
-puts [format "io_slice: %.2f um wide, %.2f um tall, %.1f um2" $width $height [expr {$width * $height}]]
 
 # Write out
 file mkdir $output
@@ -561,4 +562,7 @@ cd $output
 save io_slice
 gds write io_slice
 cd $here
+
+set height [expr {$top - $bottom}]
+puts [format "io_slice: %.2f um wide, %.2f um tall, %.1f um2" $width $height [expr {$width * $height}]]
 quit -noprompt
