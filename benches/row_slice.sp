@@ -73,14 +73,15 @@ xcolumn15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rw
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + wbl15 wblb15 pre_n so15 vdd vdd 0 read_column
 
-* Read on row 0, then a write
-vhigh_sel high_source 0 PWL(0 {vdd} 5n {vdd} 6n 0 36n 0 37n {vdd})
+* Read on row 0, then a write. Each level is held 10 ns, so every edge
+* settles at ss_cold before the next one.
+vhigh_sel high_source 0 PWL(0 {vdd} 5n {vdd} 6n 0 66n 0 67n {vdd})
 rhigh_sel high_source high0_n 1k
-vlow_sel low_source 0 PWL(0 {vdd} 10n {vdd} 11n 0 24n 0 25n {vdd})
+vlow_sel low_source 0 PWL(0 {vdd} 12n {vdd} 13n 0 44n 0 45n {vdd})
 rlow_sel low_source low0_n 1k
-vread_sel read_source 0 PWL(0 {vdd} 15n {vdd} 16n 0 20n 0 21n {vdd})
+vread_sel read_source 0 PWL(0 {vdd} 20n {vdd} 21n 0 30n 0 31n {vdd})
 rread_sel read_source read_low0_n 1k
-vwrite_sel write_source 0 PWL(0 {vdd} 28n {vdd} 29n 0 32n 0 33n {vdd})
+vwrite_sel write_source 0 PWL(0 {vdd} 50n {vdd} 51n 0 60n 0 61n {vdd})
 rwrite_sel write_source write_low0_n 1k
 
 * Awake: clamp_n high, CLAMP low
@@ -222,12 +223,12 @@ rwblb15 low wblb15 1k
 .meas tran wordline_ns param='max(max(max(rwl_rise_ns, rwl_fall_ns), max(wwl_rise_ns, wwl_fall_ns)), rwlb_fall_ns)'
 
 * Idle levels: RWL before the read, RWLB before its select, WWL through the read
-.meas tran rwl_idle_max MAX v(rwl0) FROM=2n TO=15n
-.meas tran rwlb_idle_min MIN v(rwlb0) FROM=2n TO=10n
-.meas tran wwl_idle_max MAX v(wwl0) FROM=2n TO=28n
+.meas tran rwl_idle_max MAX v(rwl0) FROM=2n TO=20n
+.meas tran rwlb_idle_min MIN v(rwlb0) FROM=2n TO=12n
+.meas tran wwl_idle_max MAX v(wwl0) FROM=2n TO=50n
 .meas tran rwl_idle_max_mv param='rwl_idle_max * 1e3'
 .meas tran rwlb_idle_min_mv param='rwlb_idle_min * 1e3'
 .meas tran wwl_idle_max_mv param='wwl_idle_max * 1e3'
 
-.tran 0.02n 40n
+.tran 0.02n 70n
 .end

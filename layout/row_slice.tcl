@@ -110,13 +110,12 @@ set bus_names {read_low0_n read_low1_n read_low2_n read_low3_n write_low0_n writ
     low0_n low1_n low2_n low3_n high0_n high1_n high2_n high3_n clamp_n CLAMP VDDP VSS}
 set index 0
 foreach net $bus_names {
-    set bus($net) [expr {0.20 + 0.48 * $index}]
+    set bus($net) [expr {0.20 + 0.42 * $index}]
     incr index
 }
-set bus_right [expr {$bus(VSS) + 0.13}]
 
-# Placement, left to right
-set tap_left [expr {$bus_right + 0.50}]
+# Placement, left to right. The left taps sit under the supply lines.
+set tap_left [expr {($bus(VDDP) + $bus(VSS)) / 2}]
 set nor_read [expr {$tap_left + 0.73}]
 set inv_read [expr {$nor_read + 2.05}]
 set nor_write [expr {$inv_read + 1.35}]
@@ -147,7 +146,7 @@ foreach net $bus_names {
 }
 
 # Supply rails, tied to their bus lines
-rect m1 [expr {$bus(VSS) - 0.17}] 0.20 [expr {$width - 0.20}] 0.60
+rect m1 [expr {$bus(VDDP) - 0.17}] 0.20 [expr {$width - 0.20}] 0.60
 rect m1 [expr {$bus(VDDP) - 0.17}] 3.16 [expr {$width - 0.20}] 3.56
 cut via1 $bus(VSS) 0.40
 cut via1 $bus(VDDP) 3.36
