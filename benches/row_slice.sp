@@ -222,6 +222,18 @@ rwblb15 low wblb15 1k
 .meas tran wwl_fall_ns param='wwl_fall * 1e9'
 .meas tran wordline_ns param='max(max(max(rwl_rise_ns, rwl_fall_ns), max(wwl_rise_ns, wwl_fall_ns)), rwlb_fall_ns)'
 
+* Edges that reach 90 % of their swing before the bench's next edge, 10 ns
+* after the select input
+.meas tran rwlb_fall_full TRIG v(low0_n) VAL='vdd/2' FALL=1 TARG v(rwlb0) VAL='0.1*vdd' FALL=1
+.meas tran rwl_rise_full TRIG v(read_low0_n) VAL='vdd/2' FALL=1 TARG v(rwl0) VAL='0.9*vdd' RISE=1
+.meas tran rwl_fall_full TRIG v(read_low0_n) VAL='vdd/2' RISE=1 TARG v(rwl0) VAL='0.1*vdd' FALL=1
+.meas tran rwlb_rise_full TRIG v(low0_n) VAL='vdd/2' RISE=1 TARG v(rwlb0) VAL='0.9*vdd' RISE=1
+.meas tran wwl_rise_full TRIG v(write_low0_n) VAL='vdd/2' FALL=1 TARG v(wwl0) VAL='0.9*vdd' RISE=1
+.meas tran wwl_fall_full TRIG v(write_low0_n) VAL='vdd/2' RISE=1 TARG v(wwl0) VAL='0.1*vdd' FALL=1
+.meas tran settled_edges param='(rwlb_fall_full < 10n ? 1 : 0) + (rwl_rise_full < 10n ? 1 : 0)
++ + (rwl_fall_full < 10n ? 1 : 0) + (rwlb_rise_full < 10n ? 1 : 0) + (wwl_rise_full < 10n ? 1 : 0)
++ + (wwl_fall_full < 10n ? 1 : 0)'
+
 * Idle levels: RWL before the read, RWLB before its select, WWL through the read
 .meas tran rwl_idle_max MAX v(rwl0) FROM=2n TO=20n
 .meas tran rwlb_idle_min MIN v(rwlb0) FROM=2n TO=12n
@@ -229,6 +241,7 @@ rwblb15 low wblb15 1k
 .meas tran rwl_idle_max_mv param='rwl_idle_max * 1e3'
 .meas tran rwlb_idle_min_mv param='rwlb_idle_min * 1e3'
 .meas tran wwl_idle_max_mv param='wwl_idle_max * 1e3'
+.meas tran idle_mv param='max(max(rwl_idle_max, vdd - rwlb_idle_min), wwl_idle_max) * 1e3'
 
 .tran 0.02n 70n
 .end
