@@ -1200,3 +1200,82 @@ nets.
 the other unconnected without a word. It now stops with a message before
 writing the netlist, and ``tests/test_write_spice.py`` runs it on a small
 block with two ports on one net and on the routed sequencer.
+
+The column's foot against the I/O slice
+---------------------------------------
+
+The foot was redrawn so that six metal 2 tracks leave its lower edge at
+fixed x and the I/O slice below takes them with no wiring. Three faults came
+up on the way. The new VDDP and SO tracks ended flush with the top of their
+via1, which breaks the metal 2 end enclosure (met2.5), so they now run 0.03 um
+past it. Moving the PRE_N strap up to make room left its poly contact 0.225 um
+from the precharge device's P diffusion, against 0.235 um (licon.9 with
+psdm.5a). The contact moved to y = -3.905 and the VDDP strap was thinned to
+0.29 um to keep the strap spacing.
+
+The third was not a DRC fault. Magic grows a tap's implant by 0.125 um when
+it writes the GDS, so the first cut put N+ implant at y = -4.72 and P+ implant
+at x = 0.325, inside the 0.40 um band that the foot and the I/O slice keep
+clear at their shared edges. The script now places taps by their grown
+implant, and the planted via fault was remade on the new foot (it still
+splits RBL from the precharge and sense wiring, and LVS finds 105 nets
+against 104).
+
+Drawing the row slice
+---------------------
+
+Five DRC faults were met in the row slice: the oai211's A and B input pads
+0.09 um from the li that joins its two middle contacts (li.3), the poly
+contact of its C input 0.195 um from the PMOS diffusion (licon.9 with
+psdm.5a), n-taps too narrow to enclose their contact (licon.7, diff/tap.10),
+a 0.07 um notch between the clamp gates' contact pad and their poly bar
+(poly.2), and the clamps' implant 0.28 um from the array's edge. Each moved a
+pad or widened a shape; the last widened the slice by 0.13 um. LVS matched
+from the first run, with the 16 predecode lines as ports that carry no device
+inside the slice.
+
+The bench's first cut held each select level for 4 ns, and at ss_cold WWL
+had not finished rising when it was told to fall, so the WWL fall figure was
+wrong. Each level is now held for 10 ns.
+
+The drawn row slice is slower than its schematic at ss_cold
+-----------------------------------------------------------
+
+With 16 extracted columns as its load, the drawn slice raises RWL 3.47 ns
+after its select input at ss_cold, where its schematic takes 2.73 ns, and
+WWL 4.12 ns against 3.52 ns (``row_slice`` bench, ``signoff sim`` at
+ss_cold on the slice's extraction and on its schematic). About 3 fF of wire on
+rwl_n and wwl_n and the drawn drains add about 0.25 ns to each NOR2 stage and
+0.4 ns to each inv_1 stage. In the macro, CLK to RWL is 5.47 ns at ss_cold
+against 6 ns, so once the slices are extracted in the whole-macro benches the
+same 0.74 ns would put that row near 6.2 ns. The fix belongs with that switch,
+where the predecode lines lose their estimates as well: a stronger
+pre-driver ahead of the word-line drivers, with the copy stages in the
+control block sized to match.
+
+The first row we wrote for the slice alone held its slowest edge to 3 ns,
+a share of the CLK to RWL budget that was guessed, not measured, and the
+slice's own schematic misses it at ss_cold. The slice's rows now check what
+the slice alone must do, every word-line edge at 90 % of its swing within
+10 ns of its select input and every idle line within 100 mV of its rail,
+and the bench prints each delay. CLK to RWL stays judged where its limit is,
+in the macro.
+
+Drawing the I/O slice
+---------------------
+
+The 48 devices of one column's I/O fit a 4.00 um wide, 30.8 um tall slice in
+seven bands. LVS matched from the first run. The DRC faults were spacing and
+enclosure ones: li pads of gate contacts 0.12 um from supply contact pads
+(li.3), fixed with one horizontal li strip; a 0.075 um notch between two
+supply li lines, filled; a gate end 0.015 um from a wide diffusion (poly.4);
+poly contacts 0.19 um from P diffusion where 0.235 um is needed (licon.9
+with psdm.5a); the DCLK via pad 0.13 um from the VDD track (met2.2), so the
+VDD track steps from x = 2.24 to 2.33 below the top band; and vias and taps
+short of their enclosures. A via on the WBL track and the first substrate
+tap came inside the 0.40 um side keep-out and were moved.
+
+The bench's first cut passed the read of a 1 without reading it, because the
+output register powered up with Q high at ss_cold. The register now starts
+at 0 by ``.ic``, and a read counts only when Q changes to the written value
+at its sample. With WE or SCK tied low the bench reads 0 bits.
