@@ -2,21 +2,7 @@
 
 set output build/layout
 
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# Contacts and vias are drawn at their Magic sizes, centred on a point
-proc cut {layer x y} {
-    set half [dict get {ndc 0.085 pdc 0.085 nsc 0.085 psc 0.085 pc 0.085 mcon 0.085 via1 0.13 via2 0.14} $layer]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-}
+source [file join [file dirname [info script]] shapes.tcl]
 
 set pitch 4.0
 set row_height 3.76
