@@ -909,10 +909,17 @@ def overlap_disturbance(name, condition, rbl, start, stop):
     """RBL movement in mV while `condition` holds, summed over a window.
 
     Every change of RBL during the overlap counts, whichever its direction, so
-    the figure is an upper bound on the charge that the overlap costs.
+    the figure is an upper bound on the charge that the overlap costs. The
+    slope is the current of a 1 pF capacitor on a copy of RBL, which the
+    integrator steps with the circuit. A B-source's ddt() gave a single
+    9.6e10 V/s spike at the start of an overlap at sf_cold, where RBL moved
+    by 2 mV, and the sum came out at 45 V.
     """
     return [
-        f"b{name} {name} 0 V=({condition}) ? abs(ddt(v({rbl}))) : 0",
+        f"b{name}_copy {name}_copy 0 V=v({rbl})",
+        f"c{name}_slope {name}_copy {name}_slope 1p",
+        f"v{name}_slope {name}_slope 0 0",
+        f"b{name} {name} 0 V=({condition}) ? abs(i(v{name}_slope)) * 1e12 : 0",
         f".meas tran {name}_volts INTEG v({name}) FROM={start:g}n TO={stop:g}n",
         f".meas tran {name}_mv param='{name}_volts * 1e3'",
     ]

@@ -1279,3 +1279,55 @@ The bench's first cut passed the read of a 1 without reading it, because the
 output register powered up with Q high at ss_cold. The register now starts
 at 0 by ``.ic``, and a read counts only when Q changes to the written value
 at its sample. With WE or SCK tied low the bench reads 0 bits.
+
+CLK_EN and READY late in the low phase at 1.0 V and 0 C
+-------------------------------------------------------
+
+At 1.0 V and 0 C the sequencer's kit cells run close to threshold, and
+after the CLK fall that ends the reset CLK_EN and READY took about 21 ns to
+cross half supply at sf_cold and ss_cold, against 1.5 ns at ff_hot. Nothing
+guarded CLK_EN's arrival at the clock gates before the next rise. The timing
+bench now measures both after that fall. CLK_EN reaches 90 % of the supply
+10.4 ns before the next rise at sf_cold and 12.2 ns at ss_cold (row
+``timing_clk_en_settle``, at least 5 ns), and READY follows the fall by 21.3
+ns at sf_cold and 21.1 ns at ss_cold (row ``timing_ready_delay``, at most
+30 ns, which leaves 5 ns of setup for a system that samples READY at the
+next rise). Both rows hold at every corner, so the path was left as it is
+(``signoff run signoff/awaro.toml``, commit 4ab377a).
+
+The core as one level of the macro
+----------------------------------
+
+The array halves, the data paths and the row half of the row decoder gave
+way to ``core`` (16 columns, 16 row slices, 16 I/O slices) and
+``predecoder``, with the same devices and the same wire estimates. The
+timing bench's word lines, bitlines and register clock are now probed
+inside ``xcore``, and the energy and sleep breakdowns split the core's
+supplies by slice. A whole sign-off run on the new levels (commit 4ab377a,
+columns still on the old foot) kept every figure within 1 % of the run at
+107116c, except three supply figures: ``header_drop_energy`` at ss_cold
+(9.28 to 9.51 mV) and ``wake_reset_supply_dip`` at ff_hot (16.5 to 16.1 mV)
+and fs_hot (6.95 to 6.85 mV). These are peaks of a droop, and with the same
+devices in a new order ngspice's time steps fall differently on them. We did
+not trace them further.
+
+A slope spike in the overlap figures
+------------------------------------
+
+The first sign-off run with the redrawn foot (commit f0eac64) gave
+``timing_precharge_overlap`` at sf_cold as 45.8 V, and 0 mV at the other four
+corners. The deck was rerun by hand with the overlap's nodes saved. At the
+start of each read PRE_N was at 0.87 of the supply when RWL crossed 0.1 of
+it, so the two overlap for a few hundred picoseconds, and over that time RBL
+moved by about 2 mV. At the one time step inside the overlap, the B-source's
+ddt() of RBL read 9.6e10 V/s, and the integral of that single point gave the
+45 V. The measure now takes RBL's slope as the current of a 1 pF capacitor
+on a B-source copy of RBL, which the simulator's integrator steps with the
+rest of the circuit, and the figure at sf_cold is 0.03 mV (``signoff sim`` of ``timing`` at every
+corner, the other four at 0 mV). A first attempt
+with Gear's method in the timing deck still gave 37.6 V, because the spike
+came from ddt(), not from trapezoidal ringing.
+
+The overlap itself is real and new. PRE_N now reaches 0.9 of the supply
+just after RWL leaves 0.1 of it at sf_cold, where the old foot had it
+before. It costs RBL 0.03 mV against the 20 mV row.

@@ -33,13 +33,19 @@ isolation) brings the macro back within a stated wake-up time.
 The macro reads and writes correctly at all five corners of the
 specification and at 0.9 V, wakes from sleep within 75 ns through a stated
 board supply, draws 1.19 uA asleep, counting every input pin, and takes
-1.87 pJ for the worst read at tt. Every row of the specification is met.
-The read column is drawn in Magic, passes DRC and LVS, and every bench that
-holds it simulates its extraction. The separation model's high level lies
-within 0.8 mV of the extracted column's at every corner. The sequencer
-passes its Icarus testbench on the RTL and on the routed netlist, and the
-stock OpenROAD flow routes it with no violation and positive slack at both
-Liberty corners. The datasheet is `doc/datasheet.md`.
+1.91 pJ for the worst read at tt. Every row of the specification is met.
+The core is drawn in Magic: 16 read columns, a row slice beside each row and
+a column I/O slice under each column, abutted with no router, 92.86 um by
+95.96 um, which is 8910.8 um² or 34.8 um² a bit (printed by
+`layout/core.tcl`). The column, both slices and the whole core pass DRC and
+LVS, and the core writes and reads back two words on its own extraction.
+In the whole-macro benches the read columns are their extraction, while the
+row slices and I/O slices are still their schematics with wire estimates.
+The separation model's high level lies within 0.8 mV of the extracted
+column's at every corner. The sequencer passes its Icarus testbench on the
+RTL and on the routed netlist, and the stock OpenROAD flow routes it with no
+violation and positive slack at both Liberty corners. The datasheet is
+`doc/datasheet.md`.
 
 The table gives every row at every corner where it runs, from one sign-off
 run of the whole configuration, which ended SIGNOFF PASS
@@ -128,40 +134,44 @@ schematic cell runs, with the extracted column.
 | `header_drop_energy` | at most 50 | mV | 6.97 | 9.28 | 16.1 | 5.97 | 7.8 | schematic |
 | `model_high_level` | at most 5 | mV | 0.531 | 0.413 | 0.411 | 0.26 | 0.756 | schematic |
 
-Against the previous release (commit 68ad34e), these figures moved and why:
+Against the previous release (commit 107116c), these figures moved and why:
 
-- `read_energy` fell from 2.14 to 1.87 pJ. Each access type now takes its
-  own release (the dummy write row in writes, a quarter-scaled copy of the
-  read row in reads, the CLK fall in idle cycles), PCLK0 runs only in
-  writes, the sequencer's flops are clocked only when a step can happen,
-  the RWLB gates take the active-low predecode lines and PRE_N is driven by
-  one nor3 and two inv_4. The design notes rank every part of the read and
-  give the saving of each change. The mean read is 1.33 pJ, an idle cycle
-  0.36 pJ and a read with every D bit toggling 1.96 pJ at tt.
-- The sample edge comes 14.5 to 14.9 ns after RWL (15.0 to 15.5 ns before),
-  because the sample replica's side loads are halved. The latch reopen at
-  ff_hot is 0.667 ns, from the read release copy.
-- `timing_clk_to_rwl` at ss_cold rose from 5.33 to 5.47 ns with the read
-  flag and the read release copy on PCLK_READ.
-- `sequencer_setup_slow` rose from 1.65 to 2.28 ns, since the flow no
-  longer buffers the sequencer's inputs.
-- New own rows: the latch reopen and write release of every transition
-  between reads, writes and idle cycles, the read flag's hold, Q held
-  through writes and idle cycles, a one-cycle SLEEP pulse with a write
-  issued into it (`sleep_pulse_cells`, `sleep_pulse_read`) and the reads
-  with D toggling (`energy_toggle_reads`).
+- The array halves, data paths and row decoder gave way to the core and the
+  predecoder, with the same devices and wire estimates. On the old foot this
+  kept every figure within 1 % but three supply peaks (`header_drop_energy`
+  at ss_cold 9.28 to 9.51 mV, `wake_reset_supply_dip` at ff_hot 16.5 to 16.1
+  mV and at fs_hot 6.95 to 6.85 mV), which ngspice's time steps meet
+  differently with the devices in another order.
+- The column's foot was redrawn for the I/O slices. WBL and WBLB now run
+  through the foot to its lower edge, and the column's extracted wiring grew
+  from 124.1 to 126.9 fF. `read_energy` rose from 1.87 to 1.91 pJ and
+  `read_access` at ss_cold from 3.50 to 3.54 ns. The model's high-level
+  error fell from 0.41 to 0.34 mV at ff_hot and from 0.26 to 0.22 mV at
+  fs_hot, `timing_clamped_wordlines` fell by 2 to 3 % and the wake and
+  header droops moved by up to 4 %.
+- `timing_precharge_overlap` at sf_cold came out at 45.8 V on the new foot,
+  from a slope spike of the B-source's ddt() at the start of the read. The
+  overlap figures now take RBL's slope from a capacitor on a copy of RBL
+  (design notes, "A slope spike in the overlap figures").
+- New own rows: `timing_clk_en_settle` (CLK_EN at 90 % of the supply at the
+  clock gates before the next rise, least 10.3 ns at sf_cold) and
+  `timing_ready_delay` (CLK fall to READY, most 21.3 ns at sf_cold).
 
 The read column alone (`signoff run signoff/read_column.toml`, 2026-12-24,
-commit 107116c) ended SIGNOFF PASS with no DRC errors, an LVS match and its
-extraction (260.5 um²). The planted layout slip (the RBL via at the foot of
-the column left out) was caught by LVS. The main configuration's three
-planted faults were caught too: M9's gate on RWL by `read_separation`, M8's
-gate on QB in the bitcell's schematic by the model's own row
-`model_separation`, and HDR_N without its SLEEP term by the sequencer's
-testbench.
-
-The tt run of `pattern` (3.3 us of the whole macro) took 897 s on one
-thread in that run, by ngspice's own count.
+commit f0eac64) ended SIGNOFF PASS with no DRC errors, an LVS match and its
+extraction (260.6 um², 126.9 fF of wiring). Its planted layout slip (the RBL
+via at the foot left out) was caught by LVS. The core
+(`signoff run signoff/core.toml`, same day and commit) ended SIGNOFF PASS:
+DRC, LVS and extraction of the column, the row slice (108.5 um², 41.3 fF),
+the I/O slice (123.2 um², 49.9 fF) and the core (8910.8 um², 3536 fF, 3680
+devices), every word-line edge of the row slice settled within 10 ns at tt,
+ss_cold and ff_hot, both values written and read through the I/O slice, and
+32 of 32 bits through the core at each of the three corners. The core's
+planted slip (one row's tap via left out) was caught by LVS. The main
+configuration's three planted faults were caught too: M9's gate on RWL by
+`read_separation`, M8's gate on QB in the bitcell's schematic by the model's
+own row `model_separation`, and HDR_N without its SLEEP term by the
+sequencer's testbench.
 
 ## Ports
 
@@ -208,10 +218,12 @@ says so.
 
 `make` netlists the leaf cells from `xschem/`, takes the sequencer from
 `rtl/` through the stock OpenROAD flow, and writes the routed block as a SPICE
-subcircuit of kit cells for the macro. The whole-macro testbenches in `benches/` are
+subcircuit of kit cells for the macro, and draws the read column, the row
+slice, the I/O slice and the core in Magic. The whole-macro testbenches in `benches/` are
 written by `benches/macro_bench.py` (`make decks`), and so is
 `column_read`. `write_margin`, `write_margin_macro`, `cell_read`,
-`sense_trip` and `column_alone` are written by hand.
+`sense_trip`, `column_alone`, `row_slice`, `io_slice` and `core_alone` are
+written by hand.
 
 The separation model in `model/` is the command bench `model`. At each
 corner it simulates the bitcell (its read currents, leakage and the charge
@@ -224,12 +236,12 @@ with the equalizer and with every RWLB held low, to compare. `make model-sweep` 
 runs at a time, and writes `model/results/sweep.csv`.
 
 The project needs `signoff`, the sign-off command of this machine, which runs
-every bench at every corner of `signoff/awaro.toml` and `signoff/read_column.toml`
-and judges the rows of the specification. Only a run whose last line says
+every bench at every corner of `signoff/awaro.toml`, `signoff/read_column.toml`
+and `signoff/core.toml` and judges the rows of the specification. Only a run whose last line says
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed
 in `signoff/pending`. The other tools are ngspice 45, xschem, Yosys, Magic
-(the column layout, `make layout`), Netgen, KLayout's Python module (the
-picture of the column, `make layout-png`), Icarus Verilog and the
+(the column, the slices and the core, `make layout`), Netgen, KLayout's Python module (the
+pictures of the column and the core, `make layout-png`), Icarus Verilog and the
 OpenROAD flow scripts under `$FLOW_HOME` (the sequencer) and Python 3 with
 pytest, numpy and scipy (and matplotlib for the datasheet's plots).
 `.ci/run` installs what it needs and runs `make test`, with six
@@ -240,13 +252,13 @@ took 41 minutes with five runs at a time at commit 107116c.
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells (bitcell, precharge, sense, registers, latches, gates, header, clamp) |
-| `spice/` | read column, array half, row decoder, control, periphery, data path, top |
+| `spice/` | read column, row slice, I/O slice, core, predecoder, control, periphery, top |
 | `rtl/` | sleep and wake sequencer and its make rules |
 | `tb/` | testbench of the sequencer and its reference model |
 | `flow/` | OpenROAD flow configuration, constraints, timing and SPICE scripts of the sequencer |
 | `benches/` | ngspice testbenches |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `layout/` | Magic script of the read column and the script of its picture |
+| `layout/` | Magic scripts of the read column, the two slices and the core, and the script of their pictures |
 | `model/` | separation model of the read column, its command bench and its sweep; `results/sweep.csv` from `make model-sweep` |
 | `scripts/` | sleep current by domain, read energy by part, corner crossings, results table, datasheet tables and plots, sequencer bench, flow and SLEEP margin |
 | `tests/` | Python tests and the planted circuit, layout and logic faults |

@@ -256,7 +256,18 @@ predicting a count of failures.
 
 ## Layout
 
-The read column (16 cells, precharge and sense stage) is drawn in Magic and
-is the block that 16 columns will abut into the array:
+The core is drawn in Magic: 16 read columns (16 cells, precharge and sense
+stage each), a row slice beside each row (select gates, word-line drivers and
+clamps) and a column I/O slice under each column (data latch, write driver,
+output register and isolation NOR), abutted with no router. It is 92.86 um by
+95.96 um, 8910.8 um² or 34.8 um² a bit, as printed by its layout script
+(`layout/core.tcl`). The predecoders, control, clock front, header, decap
+and the sequencer are not drawn yet. In the whole-macro figures above, only
+the read columns are extracted; the row slices and I/O slices are simulated
+as their schematics.
+
+![Core layout](core.png)
+
+The read column alone, on its side with its foot on the left:
 
 ![Read column layout](read_column.png)
