@@ -1,8 +1,6 @@
 * Address map: a distinct word in every address, written up and read down
 * Written by benches/macro_bench.py; edit the generator, not this file.
 
-.include $ROOT/spice/row_slice.spice
-.include $ROOT/spice/io_slice.spice
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/clock_gate.spice
 .include $ROOT/spice/predecoder.spice

@@ -3,7 +3,6 @@
 
 .include $ROOT/spice/clock_gate.spice
 .include $ROOT/spice/predecoder.spice
-.include $ROOT/spice/row_slice.spice
 .include $ROOT/spice/control.spice
 
 vdd vdd 0 {vdd}

@@ -1,8 +1,6 @@
 * Read energy: back-to-back reads of all-ones and all-zeros words at addresses 0 and 15, an idle cycle and the reads again with D toggling
 * Written by benches/macro_bench.py; edit the generator, not this file.
 
-.include $ROOT/spice/row_slice.spice
-.include $ROOT/spice/io_slice.spice
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/clock_gate.spice
 .include $ROOT/spice/predecoder.spice

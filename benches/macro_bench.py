@@ -18,7 +18,7 @@ WORDS = 16
 BITS = 16
 
 LEVELS = [
-    "row_slice", "io_slice", "core", "clock_gate", "predecoder", "control", "periphery", "awaro",
+    "core", "clock_gate", "predecoder", "control", "periphery", "awaro",
 ]
 
 
@@ -774,7 +774,6 @@ def column_read():
         "",
         ".include $ROOT/spice/clock_gate.spice",
         ".include $ROOT/spice/predecoder.spice",
-        ".include $ROOT/spice/row_slice.spice",
         ".include $ROOT/spice/control.spice",
         "",
         "vdd vdd 0 {vdd}",
@@ -1030,7 +1029,9 @@ def timing():
     # bit 0 of every word read is a stored 1 and bit 1 a stored 0, but for the ones
     rbl_one = "xdut.xcore.xcolumn0.rbl"
     rbl_zero = "xdut.xcore.xcolumn1.rbl"
-    register_clock = "xdut.xcore.xio0.xout_reg.cki"
+    # The I/O slice is its flat extraction, where the register's inner clock
+    # x1/cki is the net x1_cki
+    register_clock = "xdut.xcore.xio0.xout_reg_cki"
     reads = [(cycle, address, word) for cycle, kind, address, _name, word in accesses if kind == "read"]
 
     lines = header("Timing: orderings, interlocks and row delay from reset release through every "

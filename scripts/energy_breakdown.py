@@ -85,21 +85,6 @@ CORE_PARTS = [
     ("io", "Column I/O slices", ["xio*"]),
 ]
 
-ROW_PARTS = [
-    ("rwl_rows", "RWL selects and drivers", ["xread_select", "xrwl_*"]),
-    ("rwlb_rows", "RWLB gates and drivers", ["xrwlb_*"]),
-    ("wwl_rows", "WWL selects and drivers", ["xwrite_select", "xwwl_*"]),
-]
-
-IO_PARTS = [
-    ("data_latches", "Data latches", ["xdata_latch"]),
-    ("write_drivers", "Write drivers", ["xwrite_driver"]),
-    ("output_registers", "Output registers", ["xout_reg"]),
-]
-
-ROWS = [f"xdut.xcore.xrow{row}" for row in range(macro_bench.WORDS)]
-SLICES = [f"xdut.xcore.xio{bit}" for bit in range(macro_bench.BITS)]
-
 # (file, subcircuit, supply, instance paths in the deck, parts, every instance assigned)
 SPLITS = [
     ("awaro", "awaro", "VDD", ["xdut"], TOP_PARTS, True),
@@ -110,12 +95,12 @@ SPLITS = [
     ("predecoder", "predecoder", "VDDP", ["xdut.xpredecoder"], PREDECODER_PARTS, True),
     ("core", "core", "VDD", ["xdut.xcore"], CORE_VDD_PARTS, True),
     ("core", "core", "VDDP", ["xdut.xcore"], CORE_PARTS, True),
-    ("row_slice", "row_slice", "VDDP", ROWS, ROW_PARTS, True),
-    ("io_slice", "io_slice", "VDDP", SLICES, IO_PARTS, True),
 ]
 
+NETLIST = "columns, row slices and I/O slices extracted, the rest schematic"
+
 # Parts whose charge is split again below them, so they are left out of the ranking
-AGGREGATES = {"header", "periphery", "core_vdd", "predecoder", "core", "rows", "io", "control_block", "control"}
+AGGREGATES = {"header", "periphery", "core_vdd", "predecoder", "core", "control_block", "control"}
 
 
 def parts():
@@ -301,7 +286,7 @@ def summary(values, corner, commit):
     worst = dict(domains(values, "worst_pj"))
     rows = [(label, f"{energy:.3f} pJ", f"{worst[label]:.3f} pJ" if label in worst else "")
             for label, energy in domains(values)]
-    where = f"{BENCH} at {corner}, commit {commit} (schematic, read columns extracted)"
+    where = f"{BENCH} at {corner}, commit {commit} ({NETLIST})"
     lines = table(f"Read energy by domain, {where}", ["Domain", "Mean read", "Worst read"], rows)
     mean = dict(ranking(values, "pj"))
     rows = [(label, f"{energy:.3f} pJ", f"{mean[label]:.3f} pJ") for label, energy in ranking(values)]

@@ -2,7 +2,8 @@
 
 * Wire loads: 64 um for a 16-cell span at 0.15 fF/um, times 1.9, since the
 * drawn column's lines came out 1.6 to 1.9 times their estimates. CLAMP
-* crosses the decoder and the data path, so it takes two spans.
+* crosses the row slices and the I/O slices, which are drawn and come with
+* their extraction, so it keeps only its 16 um run to the core's edge.
 
 .subckt awaro CLK RST_N SLEEP CEN WEN A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
@@ -77,7 +78,7 @@ xdecap0 VDDP VSS decap
 * clamp driver
 xclamp_inv clamp_seq clamp_b VDD VSS inv_1
 xclamp_buf clamp_b CLAMP VDD VSS inv_4
-cwire_clamp CLAMP VSS 36.5f
+cwire_clamp CLAMP VSS 4.6f
 
 * Subcircuits are kept under 96 ports: ngspice 45 turns a node named like a
 * parameter (VDD) into that parameter on a longer instance line.

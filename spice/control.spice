@@ -2,7 +2,9 @@
 
 * Wire loads: 64 um for a 16-cell span at 0.15 fF/um, times 1.9, since the
 * drawn column's lines came out 1.6 to 1.9 times their estimates. Nets that
-* stay inside the control corner take 16 um.
+* stay inside the control corner take 16 um. PRE_N, DCLK and WE cross the
+* drawn core, where their wire comes with the columns' and the I/O slices'
+* extraction, so each keeps only its 16 um run from here to the core's edge.
 
 .subckt control PCLK0 PCLK_READ CLK_I CLK_B CLK_EN CEN WEN CLAMP LCLK DCLK READ_EN WRITE_EN WE PRE_N SCK VDD VDDP VSS
 
@@ -102,12 +104,12 @@ cwire_lclk LCLK VSS 4.6f
 xdclk_gate CLK_I release WRITE_EN dclk_b VDDP VSS oai21
 xdclk_buf0 dclk_b DCLK VDDP VSS inv_4
 xdclk_buf1 dclk_b DCLK VDDP VSS inv_4
-cwire_dclk DCLK VSS 18.2f
+cwire_dclk DCLK VSS 4.6f
 
 * write enable
 xwe_nand LCLK WRITE_EN we_n VDDP VSS nand2
 xwe_buf we_n WE VDDP VSS inv_4
-cwire_we WE VSS 18.2f
+cwire_we WE VSS 4.6f
 
 * read flag, taken while PCLK_READ is high and held until its next rise
 xread_clock PCLK_READ CLAMP read_clock VDDP VSS nor2
@@ -129,7 +131,8 @@ xrep_pre rep_select rep_n VDDP VSS inv_1
 xrep_driver0 rep_n SCK VDDP VSS wl_driver
 xrep_driver1 rep_n SCK VDDP VSS wl_driver
 xrep_clamp SCK CLAMP VSS wl_clamp
-cwire_sck SCK VSS 18.2f
+* SCK's wire is in the I/O slices' extraction, since the replica's drivers
+* stand at the core's edge.
 
 * Half of the other read predecoders and the precharge nor2, half of the
 * other three rows of a predecode line and half of its wire, and the RWLB
@@ -156,6 +159,6 @@ xpre_hold read_act_b SCK pre_hold VDDP VSS nor2
 xpre_gate PCLK_READ LCLK pre_hold pre_on VDDP VSS nor3
 xpre_driver0 pre_on PRE_N VDDP VSS inv_4
 xpre_driver1 pre_on PRE_N VDDP VSS inv_4
-cwire_pre_n PRE_N VSS 18.2f
+cwire_pre_n PRE_N VSS 4.6f
 
 .ends control

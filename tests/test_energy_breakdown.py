@@ -33,7 +33,7 @@ def test_pins_are_every_input_source():
 
 def test_deck_measures_each_part_and_pin_per_read():
     lines = energy_breakdown.deck(Path("build/case"))
-    for level in ("awaro", "control", "periphery", "predecoder", "core", "row_slice", "io_slice"):
+    for level in ("awaro", "control", "periphery", "predecoder", "core"):
         assert f".include $ROOT/build/case/{level}.spice" in lines
         assert f".include $ROOT/spice/{level}.spice" not in lines
     assert lines[-1] == ".end"
@@ -45,12 +45,12 @@ def test_deck_measures_each_part_and_pin_per_read():
     assert lines.index(".meas tran total_pj param='-total_charge / 5 * vdd * 1e12'") < lines.index(".end")
 
 
-def test_every_slice_adds_up():
+def test_drawn_leaves_are_not_split():
     lines = energy_breakdown.deck(Path("build/case"))
-    registers = " + ".join(f"i(v.xdut.xcore.xio{bit}.voutput_registers)" for bit in range(16))
-    assert f"boutput_registers_current output_registers_current 0 V={registers}" in lines
-    rows = " + ".join(f"i(v.xdut.xcore.xrow{row}.vrwlb_rows)" for row in range(16))
-    assert f"brwlb_rows_current rwlb_rows_current 0 V={rows}" in lines
+    assert "brows_current rows_current 0 V=i(v.xdut.xcore.vrows)" in lines
+    assert "bio_current io_current 0 V=i(v.xdut.xcore.vio)" in lines
+    for level in ("row_slice", "io_slice", "read_column"):
+        assert not any(level in line for line in lines if line.startswith(".include")), level
 
 
 def test_every_part_once_and_aggregates_are_parts():
@@ -66,16 +66,16 @@ def test_split_levels_assign_every_supply_pin():
     assert "xdecap0 vddp_decap VSS decap" in lines
     users = [line.split()[0] for line in lines if line[:1] == "x" and " VDDP " in f"{line} "]
     assert users == ["xheader"]
-    for level in ("control", "predecoder", "core", "row_slice", "io_slice", "periphery"):
+    for level in ("control", "predecoder", "core", "periphery"):
         inside = [line for line in texts[level].splitlines() if line[:1] == "x"]
         assert not any(" VDDP " in f" {line} " for line in inside), level
 
 
 def test_an_unassigned_instance_fails(monkeypatch):
-    text = (ROOT / "spice/row_slice.spice").read_text()
+    text = (ROOT / "spice/core.spice").read_text()
     extra = text.replace(".ends", "xstray a b VDDP VSS inv_1\n.ends")
     monkeypatch.setattr(energy_breakdown.Path, "read_text",
-                        lambda self, *args, **kwargs: extra if self.name == "row_slice.spice"
+                        lambda self, *args, **kwargs: extra if self.name == "core.spice"
                         else Path.open(self).read())
     with pytest.raises(SystemExit, match="xstray"):
         energy_breakdown.split_levels()
@@ -89,7 +89,7 @@ def known_values():
                   release_cells_pj=0.05, total_pj=1.83, read_energy_pj=2.5, energy_read_bits=96,
                   pin_a0_pj=0.02, pin_clk_pj=0.03, core_pj=0.9, columns_pj=0.7, release_row_pj=0.4,
                   header_worst_pj=1.7, columns_worst_pj=1.3, release_row_worst_pj=0.2,
-                  sequencer_worst_pj=0.25, output_registers_worst_pj=0.11)
+                  sequencer_worst_pj=0.25, io_worst_pj=0.11)
     return values
 
 
@@ -107,7 +107,7 @@ def test_ranking_known_answer():
 def test_worst_ranking_takes_the_worst_read():
     table = energy_breakdown.ranking(known_values())
     assert [label for label, _energy in table[:4]] == [
-        "Precharge and sense, 16 columns", "Sequencer, kit cells", "Write release row", "Output registers"]
+        "Precharge and sense, 16 columns", "Sequencer, kit cells", "Write release row", "Column I/O slices"]
     rows = dict(table)
     assert rows["Total from VDD"] == pytest.approx(2.5)
     assert rows["Not assigned"] == pytest.approx(2.5 - 1.7 - 0.25)
