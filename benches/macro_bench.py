@@ -660,6 +660,7 @@ def wake_reset():
 # Q toggles in each read.
 ENERGY_ADDRESSES = (0, WORDS - 1)
 IDLE_CYCLES = 2
+WRITES = 2
 
 
 def energy():
@@ -681,12 +682,23 @@ def energy():
         stimulus.read(toggled + index, address, contents[address])
         data = 0xFFFF if index % 2 == 0 else 0x0000
         stimulus.set(toggled + index - 1, **{f"d{bit}": (data >> bit) & 1 for bit in range(BITS)})
-    last = toggled + len(ENERGY_ADDRESSES)
+
+    # Writes on the worst data change. Addresses 0 and 15 hold complementary
+    # words, so the second write flips every bit of its word, every address
+    # bit and every D pin. The first sets D up and follows a read, so it is
+    # not measured.
+    writes = toggled + len(ENERGY_ADDRESSES)
+    written = list(contents)
+    for index in range(WRITES):
+        address = ENERGY_ADDRESSES[index % 2]
+        written[address] ^= 0xFFFF
+        stimulus.access(writes + index, address, written[address])
+    last = writes + WRITES
     stimulus.idle(last)
     stop = rise(last) + LAUNCH_NS + 1
 
     lines = header("Read energy: back-to-back reads of all-ones and all-zeros words at addresses 0 and 15, "
-                   "an idle cycle and the reads again with D toggling")
+                   "an idle cycle, the reads again with D toggling, then writes that flip every bit")
     lines += stimulus.sources() + [""] + macro_instance()
     lines += cell_initial_conditions(contents)
     lines += [""]
@@ -722,6 +734,14 @@ def energy():
         toggles.append(f"toggle_charge{index}")
     lines += [
         f".meas tran toggle_read_energy_pj param='-({worst('min', toggles)}) * vdd * 1e12'",
+        "",
+        "* the second write",
+        f".meas tran write_charge INTEG i(vdd) FROM={rise(writes + 1):g}n TO={rise(writes + 2):g}n",
+        ".meas tran write_energy_pj param='-write_charge * vdd * 1e12'",
+        "",
+    ]
+    lines += cell_checks(written, stop - 1, "written_cells")
+    lines += [
         "",
         *transient(stop),
         ".end",

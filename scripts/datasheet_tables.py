@@ -68,18 +68,26 @@ def bench_figures(folder, bench, name, corner_names):
     return found
 
 
+LEAVES = {"read_column": "column", "row_slice": "row slices", "io_slice": "I/O slices"}
+
+
 def extracted(folder, bench):
-    """True when the bench simulated the read column's extraction."""
+    """The drawn leaves whose extraction the bench simulated, in the order of LEAVES."""
     cells = sorted((folder / "spec" / bench).glob("*/cells.spice"))
     if not cells:
         raise DatasheetError(f"{folder}/spec/{bench}: no cells.spice")
-    return "read_column, extracted" in cells[0].read_text(errors="replace")[:2000]
+    text = cells[0].read_text(errors="replace")
+    return [leaf for leaf in LEAVES if f"* {leaf}, extracted by Magic" in text]
 
 
 def source(folder, bench, column_bench=False):
+    leaves = [LEAVES[leaf] for leaf in extracted(folder, bench)]
+    if not leaves:
+        return "schematic"
+    names = leaves[0] if len(leaves) == 1 else ", ".join(leaves[:-1]) + " and " + leaves[-1]
     if column_bench:
-        return "extracted column" if extracted(folder, bench) else "schematic"
-    return "schematic, read columns extracted" if extracted(folder, bench) else "schematic"
+        return f"extracted {names}"
+    return f"{names} extracted, the rest schematic"
 
 
 def spread(values, typical="tt"):
@@ -253,6 +261,8 @@ def characteristics(folder, config=CONFIG, model=True):
         bench_figures(folder, "energy", "toggle_read_energy_pj", corner_names), "pJ", "none", energy)
     add("Idle cycle energy, CEN high, inputs steady", bench_figures(folder, "energy", "idle_energy_pj", corner_names),
         "pJ", "none", energy)
+    add("Write energy, every bit of the word, every address bit and every D pin flipping",
+        bench_figures(folder, "energy", "write_energy_pj", corner_names), "pJ", "none", energy)
 
     if model:
         figures = model_figures(folder, corner_names)

@@ -200,7 +200,7 @@ def write_case(out):
     # corners, models and extracted column as the energy bench does.
     (folder / "awaro.toml").write_text(
         'include = "signoff/awaro.toml"\n\n'
-        f'[[bench]]\nname = "{BENCH}"\ndeck = "{relative}/{BENCH}.sp"\nminutes = 10\n'
+        f'[[bench]]\nname = "{BENCH}"\ndeck = "{relative}/{BENCH}.sp"\nminutes = 30\n'
     )
     return folder
 

@@ -31,9 +31,9 @@ LOGS = {
     ("wake", "ss_cold"): {"wake_ns": 71.0, "release": 115.0e-9, "last_q": 186.0e-9, "peak_supply_ma": 0.73,
                           "vdd_dip_mv": 1.0, "vddp_release_pct": 99.7},
     ("energy", "tt"): {"read_energy_pj": 1.8, "read_energy_mean_pj": 1.3, "toggle_read_energy_pj": 1.9,
-                       "idle_energy_pj": 0.2},
+                       "idle_energy_pj": 0.2, "write_energy_pj": 2.6},
     ("energy", "ff_hot"): {"read_energy_pj": 2.3, "read_energy_mean_pj": 1.7, "toggle_read_energy_pj": 2.4,
-                           "idle_energy_pj": 0.25},
+                           "idle_energy_pj": 0.25, "write_energy_pj": 3.1},
 }
 
 
@@ -51,7 +51,8 @@ def make_run(folder, logs=LOGS, values=VALUES):
             (directory / "command.log").write_text(text)
         else:
             (directory / "run.log").write_text(text)
-        (directory / "cells.spice").write_text(f"* The cells of bench {bench}\n* read_column, extracted by Magic\n")
+        leaves = "".join(f"* {leaf}, extracted by Magic\n" for leaf in ("row_slice", "read_column", "io_slice"))
+        (directory / "cells.spice").write_text(f"* The cells of bench {bench}\n{leaves}")
         if bench == "wake":
             (directory / "run.sp").write_text(WAKE_DECK)
     return folder
@@ -68,7 +69,8 @@ def test_characteristics_known_answer(tmp_path):
 
     assert table_row(table, "Read access")[1:5] == ["0.45", "1", "3.5", "ns"]
     assert "min at ff_hot, max at ss_cold" in table_row(table, "Read access")[5]
-    assert table_row(table, "Read access")[7] == "extracted column"
+    assert table_row(table, "Read access")[7] == "extracted column, row slices and I/O slices"
+    assert table_row(table, "Idle cycle energy")[7] == "column, row slices and I/O slices extracted, the rest schematic"
 
     # Two samples: least, mean, greatest
     margin = table_row(table, "Wordline write margin, fs")
@@ -96,6 +98,7 @@ def test_characteristics_known_answer(tmp_path):
     assert table_row(table, "Read energy, mean")[1:4] == ["1.3", "1.3", "1.7"]
     assert table_row(table, "Read energy, worst read with every D")[1:4] == ["1.9", "1.9", "2.4"]
     assert table_row(table, "Idle cycle energy")[1:4] == ["0.2", "0.2", "0.25"]
+    assert table_row(table, "Write energy, every bit")[1:4] == ["2.6", "2.6", "3.1"]
     assert table_row(table, "Bit-error rate")[5] == "not in this run"
 
 

@@ -27,9 +27,9 @@ def test_address_pins_toggle_in_every_read():
     lines, _cycles = reads()
     for bit in range(4):
         source = next(line for line in lines if line.startswith(f"va{bit} "))
-        # reads of 0, 15, 0, 15, 0, 15, two idle cycles, then 0 and 15: seven
-        # changes, two points each, plus the start
-        assert source.count("n ") == 14
+        # reads of 0, 15, 0, 15, 0, 15, two idle cycles, 0 and 15, then
+        # writes of 0 and 15: nine changes, two points each, plus the start
+        assert source.count("n ") == 18
 
 
 def launches(lines, pin):
@@ -59,9 +59,25 @@ def test_idle_window_has_no_input_change():
 def test_every_d_bit_toggles_into_the_toggled_reads():
     lines = macro_bench.energy()
     first, _stop = window(lines, "toggle_charge0")
+    write, _stop = window(lines, "write_charge")
     for bit in range(macro_bench.BITS):
-        # D changes at the launch of the two reads, and nowhere else
-        assert launches(lines, f"d{bit}") == [first - 50 + 4.5, first + 4.5]
+        # D changes at the launch of the two reads and of the measured write
+        assert launches(lines, f"d{bit}") == [first - 50 + 4.5, first + 4.5, write - 50 + 4.5]
+
+
+def test_measured_write_flips_every_cell_of_its_word():
+    lines = macro_bench.energy()
+    start, stop = window(lines, "write_charge")
+    assert stop - start == macro_bench.PERIOD_NS
+    for bit in range(4):
+        assert launches(lines, f"a{bit}")[-1] == start - 50 + 4.5
+    # address 15 held 0x0000 and is written 0xFFFF; address 0 was written 0x0000 before
+    checks = [line for line in lines if line.startswith(".meas tran written_cells_15_")]
+    assert len(checks) == macro_bench.BITS
+    terms = next(line for line in lines if line.startswith(".meas tran written_cells_part15 "))
+    assert terms.count("> vdd/2") == macro_bench.BITS
+    terms = next(line for line in lines if line.startswith(".meas tran written_cells_part0 "))
+    assert terms.count("< vdd/2") == macro_bench.BITS
 
 
 def test_toggled_reads_have_their_own_count():
