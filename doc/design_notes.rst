@@ -1331,3 +1331,63 @@ came from ddt(), not from trapezoidal ringing.
 The overlap itself is real and new. PRE_N now reaches 0.9 of the supply
 just after RWL leaves 0.1 of it at sf_cold, where the old foot had it
 before. It costs RBL 0.03 mV against the 20 mV row.
+
+First figures on the extracted slices
+-------------------------------------
+
+The first step of the switch listed the row slice and the I/O slice with
+their layouts and took out the wire estimates of the lines they draw (the
+predecode lines along the rows, clamp_n, CLAMP, PRE_N, DCLK and WE across
+the core, each keeping its 4.6 fF run to the core's edge, and SCK's estimate
+whole). Nothing else changed. Each figure below is from ``signoff sim`` of
+one bench at one corner, on commit 37e466a (slices as schematics with the
+estimates) and on commit 26ab640 (slices extracted).
+
+=====================================  ===========  =========  ==========  ===========
+Figure                                 Corner       Schematic  Extracted   Run time
+=====================================  ===========  =========  ==========  ===========
+Worst read (``read_energy_pj``)        tt           1.906 pJ   2.401 pJ    214 s, 227 s
+CLK to RWL                             ss_cold      5.47 ns    6.60 ns     201 s, 216 s
+Sample delay                           ss_cold      14.69 ns   13.63 ns
+Sample delay                           sf_cold      14.54 ns   13.87 ns    217 s, 228 s
+Latch reopen                           ff_hot       0.636 ns   0.531 ns    187 s, 222 s
+Write release                          ff_hot       1.25 ns    1.10 ns
+Write release                          sf_cold      7.40 ns    5.48 ns
+Write release                          ss_cold      6.97 ns    5.27 ns
+Pattern, bits read and held            tt           512        512         1902 s
+Pattern sample delay                   tt                      14.58 ns
+=====================================  ===========  =========  ==========  ===========
+
+Three rows missed: the worst read, CLK to RWL at ss_cold and the sample
+delay at both cold corners. The timing and energy runs took 5 to 17 % longer
+on the extraction. The pattern run covers 1.1 V and 0.9 V at tt one after the
+other, on a machine shared with other runs, and its run on the schematic
+was stopped before it ended, so it has no time to compare.
+
+The read energy grew by 0.495 pJ. With the I/O slice put back to its
+schematic and the other leaves still extracted, the worst read is 1.939 pJ,
+and with the row slice put back it is 2.282 pJ (the same bench on a copy of
+the configuration with one leaf's layout left out). So the I/O slices carry
+0.46 pJ of it and the row slices 0.12 pJ, and the estimates that went gave
+back about 0.09 pJ. We then saved every inner net of one I/O slice and one
+row slice in the energy deck and counted, for each net, its extracted
+capacitance times the rise of its voltage in a read. The register's two
+clock phases, ckb (4.64 fF) and cki (4.23 fF), switch in every read and take
+13 fJ a slice, 0.21 pJ for the 16 slices. Its data nets (q_reg, the master
+and slave nodes and q_reg_b, 8.4 fF together) take 7.7 fJ a slice when every
+Q toggles, and SO, SCK and Q another 5.6 fJ. In the row slice the select
+NOR2's output, rwl_n and rwlb_off take under 4 fJ a read, and most of the
+row slices' share is the predecode lines, which came out at about 35 fF
+each against their 18.2 fF estimate (16 bus segments of 0.95 fF and four tap
+stubs of 2.3 to 3.8 fF).
+
+CLK to RWL and the sample delay moved together. RWL comes 1.13 ns later at
+ss_cold (the drawn row slice's NOR2 and pre-driver, 0.74 ns, and the longer
+predecode lines), and the sample replica, whose copy stages still carry the
+old estimates, did not follow. The write release lost 2 ns at the slow
+corners for the same reason on WWL. The read energy breakdown of the
+previous commit ran in 5 minutes; on the extraction it stopped after 15
+minutes with a time step too small at a bitcell of the read release copy, so
+the split by part above comes from the two one-leaf runs and the net count,
+not from the breakdown. Starting those cells set did not help, and with
+Gear's method the run had not finished after 30 minutes.
