@@ -55,6 +55,9 @@ proc m1v {x y1 y2} {
 proc m2v {x y1 y2} {
     rect m2 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
 }
+proc m3v {x y1 y2} {
+    rect m3 [expr {$x - 0.17}] [expr {$y1 - 0.17}] [expr {$x + 0.17}] [expr {$y2 + 0.17}]
+}
 
 # Supply rails and the control lines span the slice, so neighbours join them
 set width 4.0
@@ -325,13 +328,15 @@ foreach x {0.99 2.19} {
 m1h 0.845 2.335 -20.22
 v1 1.035 -20.22
 m1h 0.845 2.335 -20.77
-v1 1.435 -20.77
+v1 1.445 -20.77
+v2 1.445 -20.77
 
 # Q of the slave back to the SF inverter
 gpad 2.87 -20.77
 mc 2.87 -20.77
 m1h 2.725 3.35 -20.77
 v1 3.22 -20.77
+v2 3.22 -20.77
 
 # S and M between the register bands, under the VDDP rail
 set vddp_4 -22.34
@@ -379,7 +384,8 @@ foreach x {0.99 2.74} {
 m1h 0.845 2.885 -24.33
 v1 1.035 -24.33
 m1h 0.845 2.885 -24.88
-v1 1.435 -24.88
+v1 1.445 -24.88
+v2 1.445 -24.88
 
 # MB back to the MF inverter
 rect poly 1.485 -26.165 1.755 -25.835
@@ -437,8 +443,10 @@ v1 1.035 -28.57
 m2v 1.035 -28.57 -20.22
 mc 1.635 -28.02
 m1h 1.305 1.78 -28.02
-v1 1.435 -28.02
-m2v 1.435 -28.02 -20.77
+v1 1.445 -28.02
+v2 1.445 -28.02
+# CKI climbs on metal 3, so the two phases do not run side by side on metal 2
+m3v 1.445 -28.02 -20.77
 
 # Q to the QB inverter and to the SF inverter
 gpad 2.495 -28.57
@@ -446,7 +454,8 @@ mc 2.495 -28.57
 mc 3.14 -28.57
 m1h 2.35 3.35 -28.57
 v1 3.22 -28.57
-m2v 3.22 -28.57 -20.77
+v2 3.22 -28.57
+m3v 3.22 -28.57 -20.77
 
 # SCK, with the pad moved left of the VDDP li
 set sck -29.72
@@ -513,14 +522,20 @@ mc 3.35 $vdd_rail
 rect nwell 0 -35.42 $width -32.81
 
 # Long vertical wires on metal 2
-m2v $track(VSS) $vss_5 -7.0
+# VSS steps left between its register rails, away from CKB
+rect m2 0.17 [expr {$vss_5 - 0.13}] 0.765 [expr {$vss_5 + 0.13}]
+rect m2 0.17 $vss_5 0.43 $vss_3
+rect m2 0.17 [expr {$vss_3 - 0.13}] 0.765 [expr {$vss_3 + 0.13}]
+m2v $track(VSS) $vss_3 -7.0
 rect m2 0.62 -7.0 0.88 -5.90
 m2v $track(VSS) -5.90 $top
 m2v $track(VDDP) $vddp_6 $top
 rect m2 2.11 -5.60 2.37 $top
 m2v 2.33 $vdd_rail -5.60
 v1 2.33 $vdd_rail
-m2v 1.85 $bottom -18.44
+# D is 10 nm narrower in the register, so the CKI via stack fits beside it
+m2v 1.85 $bottom -31.0
+rect m2 1.73 -31.0 1.98 -18.44
 m2v 2.75 $bottom -31.915
 
 # Ports, in the order of the io_slice subcircuit
