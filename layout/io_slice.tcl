@@ -523,9 +523,9 @@ rect nwell 0 -35.42 $width -32.81
 
 # Long vertical wires on metal 2
 # VSS steps left between its register rails, away from CKB
-rect m2 0.17 [expr {$vss_5 - 0.13}] 0.765 [expr {$vss_5 + 0.13}]
+rect m2 0.17 [expr {$vss_5 - 0.16}] 0.765 [expr {$vss_5 + 0.16}]
 rect m2 0.17 $vss_5 0.43 $vss_3
-rect m2 0.17 [expr {$vss_3 - 0.13}] 0.765 [expr {$vss_3 + 0.13}]
+rect m2 0.17 [expr {$vss_3 - 0.16}] 0.765 [expr {$vss_3 + 0.16}]
 m2v $track(VSS) $vss_3 -7.0
 rect m2 0.62 -7.0 0.88 -5.90
 m2v $track(VSS) -5.90 $top
