@@ -1331,3 +1331,79 @@ came from ddt(), not from trapezoidal ringing.
 The overlap itself is real and new. PRE_N now reaches 0.9 of the supply
 just after RWL leaves 0.1 of it at sf_cold, where the old foot had it
 before. It costs RBL 0.03 mV against the 20 mV row.
+
+Read energy on the extracted I/O slice
+--------------------------------------
+
+With the drawn leaves' extraction in every whole-macro bench the worst read
+is 2.401 pJ at tt (``signoff sim signoff/awaro.toml energy --corner tt``,
+commit 26ab640), against 1.906 pJ with schematic slices. With only the I/O
+slice back as its schematic the same bench gives 1.939 pJ, so the slice's
+extracted wiring costs 0.46 pJ a worst read. Every read clocks all 16 output
+registers, and in the worst read every Q toggles, so the register's nets
+lead. We counted each net's extracted capacitance times its rise per read
+(mean of the five reads, one slice):
+
+=================  ==========  ================
+Net                C (fF)      Energy (fJ/read)
+=================  ==========  ================
+CKB (register)     4.64        6.65
+CKI (register)     4.23        6.34
+q_reg              2.90        2.19
+S                  1.73        1.49
+q_reg_b            1.23        1.35
+M                  1.55        1.04
+MB                 1.03        1.02
+=================  ==========  ================
+
+That is about 26 fJ a slice, 0.42 pJ for 16, and the two clock phases alone
+are 0.21 pJ. Their largest parts were the coupling of CKB to CKI (1.54 fF),
+whose 8 um metal 2 runs lay side by side 0.14 um apart and switch in
+opposite directions, and of CKB to the VSS track beside it (1.44 fF). The
+clock inverters are already at the minimum width (0.42 um), so the lever is
+the wiring.
+
+The attempts, each extracted with ``signoff extract signoff/core.toml
+io_slice`` and the energy measured with ``signoff sim signoff/awaro.toml
+energy --corner tt`` (extracted leaves):
+
+==========================================================  =========  =========  ==========
+Change                                                      CKB, CKI   Slice (fF) Worst read
+==========================================================  =========  =========  ==========
+none (commit 26ab640)                                       4.64, 4.23 49.9       2.401 pJ
+CKI and q_reg on metal 3 from the clock band up             4.55, 3.93 49.9       not run
++ VSS track stepped left to x = 0.30 in the register        4.28, 3.91 49.6       2.339 pJ
++ CKI's metal 3 widened to 0.50 um, away from CKB           4.30, 4.08 49.8       not run
+==========================================================  =========  =========  ==========
+
+The third row is commit bc2cbd1. The last was dropped, since the wider wire
+over the metal 1 phase straps added more than it took from CKB. On metal 3
+CKB to CKI fell only to 1.01 fF, so most of that coupling is in the bands
+themselves, where the two phases run 0.26 um apart on metal 1 and meet at
+the gate pads. The change saves 0.06 pJ of the 0.46 pJ.
+
+Closing the rest needs the register redrawn, not rewired. The clock
+inverters sit two bands below the master input band, because SCK arrives
+on its line at y = -29.72, so each phase crosses two bands (about 8 um) to
+reach all four transmission gates, and q_reg and S cross them as well. A
+register in two bands, with the clock inverters and all four transmission
+gates in the two bands nearest SCK and the phases on metal 1 across a
+single rail, would halve the phase wiring. The slave's Q, SF and QB
+inverters would then share a band with q_reg on li. This was not done
+here.
+
+The CKI via stack needs 0.56 um of metal 2 between CKB and D, 5 nm more
+than the tracks left, so D is 0.25 um wide through the register (x = 1.73
+to 1.98). The first cut of the VSS step drew its metal 2 jogs 0.26 um tall
+under via pads 0.32 um tall, which left 0.03 um notches that both Magic and
+KLayout flagged as metal 2 spacing (met2.2) in the slice and at every
+column of the core. The jogs are now as tall as the pads (commit 8b72153),
+which leaves the extraction unchanged. LVS matched throughout, and
+``signoff run signoff/core.toml`` ends SIGNOFF PASS at commit 8b72153.
+
+With the change, the ``timing`` bench at ff_hot and ss_cold (``signoff sim
+signoff/awaro.toml timing --corner ff_hot,ss_cold``, commit bc2cbd1,
+extracted leaves) holds every row except two at ss_cold that belong to the
+row path: ``timing_sample_delay`` at 13.63 ns (14 to 16 ns) and
+``timing_clk_to_rwl`` at 6.60 ns (at most 6 ns). ``timing_q_held`` keeps
+all 64 bits at ff_hot.
