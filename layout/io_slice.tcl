@@ -49,6 +49,11 @@ proc lih {x1 x2 y} {
 proc m1h {x1 x2 y} {
     rect m1 $x1 [expr {$y - 0.145}] $x2 [expr {$y + 0.145}]
 }
+# Clock phase strap at the metal 1 minimum width, so the two phases of a band
+# sit 0.41 um apart between their pads rather than 0.26 um
+proc m1thin {x1 x2 y} {
+    rect m1 $x1 [expr {$y - 0.07}] $x2 [expr {$y + 0.07}]
+}
 proc m1v {x y1 y2} {
     rect m1 [expr {$x - 0.145}] $y1 [expr {$x + 0.145}] $y2
 }
@@ -57,6 +62,18 @@ proc m2v {x y1 y2} {
 }
 proc m3v {x y1 y2} {
     rect m3 [expr {$x - 0.17}] [expr {$y1 - 0.17}] [expr {$x + 0.17}] [expr {$y2 + 0.17}]
+}
+proc m4v {x y1 y2} {
+    rect m4 [expr {$x - 0.17}] [expr {$y1 - 0.17}] [expr {$x + 0.17}] [expr {$y2 + 0.17}]
+}
+proc m4h {x1 x2 y} {
+    rect m4 [expr {$x1 - 0.17}] [expr {$y - 0.17}] [expr {$x2 + 0.17}] [expr {$y + 0.17}]
+}
+
+# Via3 on a via2, with a metal 3 pad tall enough for the metal 3 minimum area
+proc v3 {x y} {
+    rect m3 [expr {$x - 0.19}] [expr {$y - 0.32}] [expr {$x + 0.19}] [expr {$y + 0.32}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
 # Supply rails and the control lines span the slice, so neighbours join them
@@ -313,10 +330,20 @@ dcon pdc 3.16 -21.445
 mc 3.16 -21.445
 
 # SO from the column's sense output
+# SO toggles in every read that changes Q, so it leaves its track just under
+# the top edge and comes down on metal 4, clear of the VDDP and VSS tracks. It
+# drops beside TG1, which keeps its metal 1 short.
+set so_drop -5.45
 mc 0.65 $so_wire
-m1h 0.505 3.35 $so_wire
-v1 $track(SO) $so_wire
-m2v $track(SO) $so_wire $top
+m1h 0.505 1.25 $so_wire
+v1 1.10 $so_wire
+v2 1.10 $so_wire
+v3 1.10 $so_wire
+m4h 1.10 $track(SO) $so_wire
+m4v $track(SO) $so_wire $so_drop
+v2 $track(SO) $so_drop
+v3 $track(SO) $so_drop
+m2v $track(SO) $so_drop $top
 
 # Clock phases: CKB on the N gates, CKI on the P gates
 foreach x {0.99 2.19} {
@@ -325,9 +352,9 @@ foreach x {0.99 2.19} {
     gpad $x -20.77
     mc $x -20.77
 }
-m1h 0.845 2.335 -20.22
+m1thin 0.845 2.335 -20.22
 v1 1.035 -20.22
-m1h 0.845 2.335 -20.77
+m1thin 0.845 2.335 -20.77
 v1 1.445 -20.77
 v2 1.445 -20.77
 
@@ -381,9 +408,9 @@ foreach x {0.99 2.74} {
     gpad $x -24.88
     mc $x -24.88
 }
-m1h 0.845 2.885 -24.33
+m1thin 0.845 2.885 -24.33
 v1 1.035 -24.33
-m1h 0.845 2.885 -24.88
+m1thin 0.845 2.885 -24.88
 v1 1.445 -24.88
 v2 1.445 -24.88
 
@@ -445,8 +472,9 @@ mc 1.635 -28.02
 m1h 1.305 1.78 -28.02
 v1 1.445 -28.02
 v2 1.445 -28.02
-# CKI climbs on metal 3, so the two phases do not run side by side on metal 2
-m3v 1.445 -28.02 -20.77
+# CKI climbs on metal 4, which keeps it further from CKB than metal 3 did
+foreach y {-28.02 -24.88 -20.77} { v3 1.445 $y }
+m4v 1.445 -28.02 -20.77
 
 # Q to the QB inverter and to the SF inverter
 gpad 2.495 -28.57
@@ -455,7 +483,8 @@ mc 3.14 -28.57
 m1h 2.35 3.35 -28.57
 v1 3.22 -28.57
 v2 3.22 -28.57
-m3v 3.22 -28.57 -20.77
+foreach y {-28.57 -20.77} { v3 3.22 $y }
+m4v 3.22 -28.57 -20.77
 
 # SCK, with the pad moved left of the VDDP li
 set sck -29.72
