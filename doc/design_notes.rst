@@ -1374,13 +1374,16 @@ none (commit 26ab640)                                       4.64, 4.23 49.9     
 CKI and q_reg on metal 3 from the clock band up             4.55, 3.93 49.9       not run
 + VSS track stepped left to x = 0.30 in the register        4.28, 3.91 49.6       2.339 pJ
 + CKI's metal 3 widened to 0.50 um, away from CKB           4.30, 4.08 49.8       not run
+SO, CKI and q_reg on metal 4, from commit 8b72153           4.14, 3.77 48.7       2.316 pJ
++ SO dropping beside TG1, phase straps 0.14 um wide         4.07, 3.71 48.4       2.308 pJ
 ==========================================================  =========  =========  ==========
 
-The third row is commit bc2cbd1. The last was dropped, since the wider wire
-over the metal 1 phase straps added more than it took from CKB. On metal 3
-CKB to CKI fell only to 1.01 fF, so most of that coupling is in the bands
-themselves, where the two phases run 0.26 um apart on metal 1 and meet at
-the gate pads. The change saves 0.06 pJ of the 0.46 pJ.
+The third row is commit bc2cbd1 and the last is commit 087b616, both
+described below. The fourth was dropped, since the wider wire over the
+metal 1 phase straps added more than it took from CKB. On metal 3 CKB to CKI
+fell only to 1.01 fF, so most of that coupling is in the bands themselves,
+where the two phases run 0.26 um apart on metal 1 and meet at the gate pads.
+The change saves 0.06 pJ of the 0.46 pJ.
 
 Closing the rest needs the register redrawn, not rewired. The clock
 inverters sit two bands below the master input band, because SCK arrives
@@ -1407,3 +1410,82 @@ extracted leaves) holds every row except two at ss_cold that belong to the
 row path: ``timing_sample_delay`` at 13.63 ns (14 to 16 ns) and
 ``timing_clk_to_rwl`` at 6.60 ns (at most 6 ns). ``timing_q_held`` keeps
 all 64 bits at ff_hot.
+
+The next pass set out to redraw the register in the two bands nearest SCK,
+with the clock inverters and all four transmission gates there and the
+slave's inverters together. It does not fit the 4.00 um pitch. A band has
+2.95 um for diffusion between the 0.525 um side margins. A transmission gate
+needs an li strap joining its P and N drains on each side and both gate pads
+between them, so its gate sits 0.34 um from each contact, and a pair of
+gates chained on a shared node (SO, M, MF or MB, S, SF) is 1.61 um wide. The
+two clock inverters chained on VSS are 1.11 um, so a band with them and one
+pair of gates needs 1.61 + 0.27 + 1.11 = 2.99 um, and both pairs of gates in
+one band need 3.49 um. The only split that fits puts one clock inverter
+beside each pair, and then MB, MF, Q, SF and QB (3.74 um with their gaps)
+no longer fit the third band. Every arrangement we found that does fit sends
+S, SF or q_reg_b across two bands, which gives back about what the shorter
+phases would save. The register therefore keeps its three bands and its
+devices, and only its wiring changed:
+
+========  ====================================  ====================================
+Net       Before (commit 8b72153)               Now
+========  ====================================  ====================================
+SO        metal 2 at x = 3.22 from the top      metal 2 to y = -5.45, metal 4 down
+          edge to y = -19.52, then 2.85 um of   to -19.52 and across to x = 1.10,
+          metal 1 to TG1                        then 0.75 um of metal 1 to TG1
+CKI       metal 3, x = 1.445                    metal 4, x = 1.445
+q_reg     metal 3, x = 3.22                     metal 4, x = 3.22
+phase     metal 1, 0.29 um wide, 0.26 um        metal 1, 0.14 um wide between the
+straps    apart                                 pads, 0.41 um apart
+========  ====================================  ====================================
+
+Metal 4 is used nowhere else in the core. Each net's capacitance below is the
+sum of every extracted capacitor on it, coupling included, from ``signoff
+extract signoff/core.toml io_slice``:
+
+=================  ===========  ===========
+Net                Before (fF)  Now (fF)
+=================  ===========  ===========
+CKB (register)     4.28         4.07
+CKI (register)     3.91         3.71
+q_reg              2.77         2.66
+S                  1.74         1.73
+M                  1.58         1.58
+MB                 1.05         1.05
+q_reg_b            1.23         1.23
+SO                 4.30         2.62
+SCK                1.22         1.23
+Q                  1.41         1.41
+slice, all wiring  49.6         48.4
+=================  ===========  ===========
+
+SO gains most, since its run no longer lies 0.23 um from the VDDP track
+(1.63 fF of coupling, now 0.35 fF). Before the phase straps were narrowed we
+also tried moving CKB, and each time the two phases together grew from the
+7.91 fF they had with CKB on metal 2. On metal 4 at x = 0.72 they came to
+8.32 fF with CKI's metal 4 moved to x = 2.10 and 7.98 fF with CKI back on
+metal 3, because metal 4 is thick and couples across more than a micrometre.
+On metal 3 at x = 0.72 they came to 8.12 fF, since CKB then lies nearer the
+VSS track. CKB stays on metal 2 at x = 1.035. Narrowing the metal 4 runs to
+the 0.30 um minimum saved 0.04 fF and left a width fault where they met the
+via pads, so they stay 0.34 um wide.
+
+The worst read is now 2.308 pJ at tt (``signoff sim signoff/awaro.toml
+energy --corner tt``, commit 087b616, extracted leaves), 0.031 pJ less than
+at commit 8b72153. The first three changes alone, before SO moved its drop
+and the straps were narrowed, gave 2.316 pJ (same command, on that state of
+the working tree, which was not committed by itself). The switched nets of
+the register and SO lost 2.2 fF a slice of about 23.5 fF, and the energy
+fell by a similar share of the 0.4 pJ that the slice's wiring costs. The
+2 pJ limit would need about four fifths of that wiring gone. Nothing we
+tried at this pitch comes near that, so the rest has to come from elsewhere
+in the read path. ``signoff run -j 2 signoff/core.toml`` ends SIGNOFF PASS
+at commit 087b616, with the I/O slice at 48.4 fF of wiring and the core at
+3503.5 fF. The ``timing`` bench at ff_hot (``signoff sim signoff/awaro.toml
+timing --corner ff_hot``, same commit) meets every row, with
+``timing_q_held`` at all 64 bits and the shortest latch reopening at
+0.531 ns against the 0.5 ns limit.
+
+The first cut of the via3 stacks drew 0.38 um square metal 3 pads, under
+the 0.24 um² metal 3 minimum area (met3.6) wherever no metal 3 run joined
+them. The pads are now 0.64 um tall.
