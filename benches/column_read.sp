@@ -76,57 +76,7 @@ xrow14 rwl14 rwlb14 wwl14 read_low2_n write_low2_n low2_n high3_n
 xrow15 rwl15 rwlb15 wwl15 read_low3_n write_low3_n low3_n high3_n
 + read_low0_n read_low1_n read_low2_n read_low3_n write_low0_n write_low1_n write_low2_n write_low3_n low0_n low1_n low2_n low3_n high0_n high1_n high2_n high3_n clamp_n clamp vdd 0 row_slice
 
-* row wires, 64 um at 0.15 fF/um
-cwire_rwl0 rwl0 0 9.6f
-cwire_rwlb0 rwlb0 0 9.6f
-cwire_wwl0 wwl0 0 9.6f
-cwire_rwl1 rwl1 0 9.6f
-cwire_rwlb1 rwlb1 0 9.6f
-cwire_wwl1 wwl1 0 9.6f
-cwire_rwl2 rwl2 0 9.6f
-cwire_rwlb2 rwlb2 0 9.6f
-cwire_wwl2 wwl2 0 9.6f
-cwire_rwl3 rwl3 0 9.6f
-cwire_rwlb3 rwlb3 0 9.6f
-cwire_wwl3 wwl3 0 9.6f
-cwire_rwl4 rwl4 0 9.6f
-cwire_rwlb4 rwlb4 0 9.6f
-cwire_wwl4 wwl4 0 9.6f
-cwire_rwl5 rwl5 0 9.6f
-cwire_rwlb5 rwlb5 0 9.6f
-cwire_wwl5 wwl5 0 9.6f
-cwire_rwl6 rwl6 0 9.6f
-cwire_rwlb6 rwlb6 0 9.6f
-cwire_wwl6 wwl6 0 9.6f
-cwire_rwl7 rwl7 0 9.6f
-cwire_rwlb7 rwlb7 0 9.6f
-cwire_wwl7 wwl7 0 9.6f
-cwire_rwl8 rwl8 0 9.6f
-cwire_rwlb8 rwlb8 0 9.6f
-cwire_wwl8 wwl8 0 9.6f
-cwire_rwl9 rwl9 0 9.6f
-cwire_rwlb9 rwlb9 0 9.6f
-cwire_wwl9 wwl9 0 9.6f
-cwire_rwl10 rwl10 0 9.6f
-cwire_rwlb10 rwlb10 0 9.6f
-cwire_wwl10 wwl10 0 9.6f
-cwire_rwl11 rwl11 0 9.6f
-cwire_rwlb11 rwlb11 0 9.6f
-cwire_wwl11 wwl11 0 9.6f
-cwire_rwl12 rwl12 0 9.6f
-cwire_rwlb12 rwlb12 0 9.6f
-cwire_wwl12 wwl12 0 9.6f
-cwire_rwl13 rwl13 0 9.6f
-cwire_rwlb13 rwlb13 0 9.6f
-cwire_wwl13 wwl13 0 9.6f
-cwire_rwl14 rwl14 0 9.6f
-cwire_rwlb14 rwlb14 0 9.6f
-cwire_wwl14 wwl14 0 9.6f
-cwire_rwl15 rwl15 0 9.6f
-cwire_rwlb15 rwlb15 0 9.6f
-cwire_wwl15 wwl15 0 9.6f
-
-* 16 columns with their idle write drivers and output registers
+* 16 columns
 xcolumn0 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
@@ -191,300 +141,338 @@ xcolumn15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rw
 + rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + wbl15 wblb15 pre_n so15 vdd vdd 0 read_column
-xwrite_driver0 0 we wbl0 wblb0 vdd 0 write_driver
-xwrite_driver1 0 we wbl1 wblb1 vdd 0 write_driver
-xwrite_driver2 0 we wbl2 wblb2 vdd 0 write_driver
-xwrite_driver3 0 we wbl3 wblb3 vdd 0 write_driver
-xwrite_driver4 0 we wbl4 wblb4 vdd 0 write_driver
-xwrite_driver5 0 we wbl5 wblb5 vdd 0 write_driver
-xwrite_driver6 0 we wbl6 wblb6 vdd 0 write_driver
-xwrite_driver7 0 we wbl7 wblb7 vdd 0 write_driver
-xwrite_driver8 0 we wbl8 wblb8 vdd 0 write_driver
-xwrite_driver9 0 we wbl9 wblb9 vdd 0 write_driver
-xwrite_driver10 0 we wbl10 wblb10 vdd 0 write_driver
-xwrite_driver11 0 we wbl11 wblb11 vdd 0 write_driver
-xwrite_driver12 0 we wbl12 wblb12 vdd 0 write_driver
-xwrite_driver13 0 we wbl13 wblb13 vdd 0 write_driver
-xwrite_driver14 0 we wbl14 wblb14 vdd 0 write_driver
-xwrite_driver15 0 we wbl15 wblb15 vdd 0 write_driver
-xout_reg0 so0 sck q0 qb0 vdd 0 out_reg
-xout_reg1 so1 sck q1 qb1 vdd 0 out_reg
-xout_reg2 so2 sck q2 qb2 vdd 0 out_reg
-xout_reg3 so3 sck q3 qb3 vdd 0 out_reg
-xout_reg4 so4 sck q4 qb4 vdd 0 out_reg
-xout_reg5 so5 sck q5 qb5 vdd 0 out_reg
-xout_reg6 so6 sck q6 qb6 vdd 0 out_reg
-xout_reg7 so7 sck q7 qb7 vdd 0 out_reg
-xout_reg8 so8 sck q8 qb8 vdd 0 out_reg
-xout_reg9 so9 sck q9 qb9 vdd 0 out_reg
-xout_reg10 so10 sck q10 qb10 vdd 0 out_reg
-xout_reg11 so11 sck q11 qb11 vdd 0 out_reg
-xout_reg12 so12 sck q12 qb12 vdd 0 out_reg
-xout_reg13 so13 sck q13 qb13 vdd 0 out_reg
-xout_reg14 so14 sck q14 qb14 vdd 0 out_reg
-xout_reg15 so15 sck q15 qb15 vdd 0 out_reg
+
+* I/O slices, every D held low through 1 kOhm
+rd0 0 d0 1k
+xio0 d0 q0 wbl0 wblb0 so0 dclk we sck clamp vdd vdd 0 io_slice
+rd1 0 d1 1k
+xio1 d1 q1 wbl1 wblb1 so1 dclk we sck clamp vdd vdd 0 io_slice
+rd2 0 d2 1k
+xio2 d2 q2 wbl2 wblb2 so2 dclk we sck clamp vdd vdd 0 io_slice
+rd3 0 d3 1k
+xio3 d3 q3 wbl3 wblb3 so3 dclk we sck clamp vdd vdd 0 io_slice
+rd4 0 d4 1k
+xio4 d4 q4 wbl4 wblb4 so4 dclk we sck clamp vdd vdd 0 io_slice
+rd5 0 d5 1k
+xio5 d5 q5 wbl5 wblb5 so5 dclk we sck clamp vdd vdd 0 io_slice
+rd6 0 d6 1k
+xio6 d6 q6 wbl6 wblb6 so6 dclk we sck clamp vdd vdd 0 io_slice
+rd7 0 d7 1k
+xio7 d7 q7 wbl7 wblb7 so7 dclk we sck clamp vdd vdd 0 io_slice
+rd8 0 d8 1k
+xio8 d8 q8 wbl8 wblb8 so8 dclk we sck clamp vdd vdd 0 io_slice
+rd9 0 d9 1k
+xio9 d9 q9 wbl9 wblb9 so9 dclk we sck clamp vdd vdd 0 io_slice
+rd10 0 d10 1k
+xio10 d10 q10 wbl10 wblb10 so10 dclk we sck clamp vdd vdd 0 io_slice
+rd11 0 d11 1k
+xio11 d11 q11 wbl11 wblb11 so11 dclk we sck clamp vdd vdd 0 io_slice
+rd12 0 d12 1k
+xio12 d12 q12 wbl12 wblb12 so12 dclk we sck clamp vdd vdd 0 io_slice
+rd13 0 d13 1k
+xio13 d13 q13 wbl13 wblb13 so13 dclk we sck clamp vdd vdd 0 io_slice
+rd14 0 d14 1k
+xio14 d14 q14 wbl14 wblb14 so14 dclk we sck clamp vdd vdd 0 io_slice
+rd15 0 d15 1k
+xio15 d15 q15 wbl15 wblb15 so15 dclk we sck clamp vdd vdd 0 io_slice
+
+* Output loads: 10 fF and a kit inverter on every Q. The inverters have
+* their own supply, so the macro's energy leaves out their crowbar current.
+vload vload 0 {vdd}
+cq0 q0 0 10f
+xqload0 q0 0 0 vload vload qload0 sky130_fd_sc_hd__inv_2
+cq1 q1 0 10f
+xqload1 q1 0 0 vload vload qload1 sky130_fd_sc_hd__inv_2
+cq2 q2 0 10f
+xqload2 q2 0 0 vload vload qload2 sky130_fd_sc_hd__inv_2
+cq3 q3 0 10f
+xqload3 q3 0 0 vload vload qload3 sky130_fd_sc_hd__inv_2
+cq4 q4 0 10f
+xqload4 q4 0 0 vload vload qload4 sky130_fd_sc_hd__inv_2
+cq5 q5 0 10f
+xqload5 q5 0 0 vload vload qload5 sky130_fd_sc_hd__inv_2
+cq6 q6 0 10f
+xqload6 q6 0 0 vload vload qload6 sky130_fd_sc_hd__inv_2
+cq7 q7 0 10f
+xqload7 q7 0 0 vload vload qload7 sky130_fd_sc_hd__inv_2
+cq8 q8 0 10f
+xqload8 q8 0 0 vload vload qload8 sky130_fd_sc_hd__inv_2
+cq9 q9 0 10f
+xqload9 q9 0 0 vload vload qload9 sky130_fd_sc_hd__inv_2
+cq10 q10 0 10f
+xqload10 q10 0 0 vload vload qload10 sky130_fd_sc_hd__inv_2
+cq11 q11 0 10f
+xqload11 q11 0 0 vload vload qload11 sky130_fd_sc_hd__inv_2
+cq12 q12 0 10f
+xqload12 q12 0 0 vload vload qload12 sky130_fd_sc_hd__inv_2
+cq13 q13 0 10f
+xqload13 q13 0 0 vload vload qload13 sky130_fd_sc_hd__inv_2
+cq14 q14 0 10f
+xqload14 q14 0 0 vload vload qload14 sky130_fd_sc_hd__inv_2
+cq15 q15 0 10f
+xqload15 q15 0 0 vload vload qload15 sky130_fd_sc_hd__inv_2
 
 * sense trip point: one more sense stage with its input tied to its output
 xtrip trip trip vdd 0 sense
 
 * Column contents. Columns 0 to 3 read a stored 0 and 4 to 7 a stored 1, with
 * neighbours all 0, all 1, checkerboard and inverse checkerboard; 8 to 15 repeat them.
-.ic v(xcolumn0.xcell0.q)=0 v(xcolumn0.xcell0.qb)={vdd}
-.ic v(xcolumn0.xcell1.q)=0 v(xcolumn0.xcell1.qb)={vdd}
-.ic v(xcolumn0.xcell2.q)=0 v(xcolumn0.xcell2.qb)={vdd}
-.ic v(xcolumn0.xcell3.q)=0 v(xcolumn0.xcell3.qb)={vdd}
-.ic v(xcolumn0.xcell4.q)=0 v(xcolumn0.xcell4.qb)={vdd}
-.ic v(xcolumn0.xcell5.q)=0 v(xcolumn0.xcell5.qb)={vdd}
-.ic v(xcolumn0.xcell6.q)=0 v(xcolumn0.xcell6.qb)={vdd}
-.ic v(xcolumn0.xcell7.q)=0 v(xcolumn0.xcell7.qb)={vdd}
-.ic v(xcolumn0.xcell8.q)=0 v(xcolumn0.xcell8.qb)={vdd}
-.ic v(xcolumn0.xcell9.q)=0 v(xcolumn0.xcell9.qb)={vdd}
-.ic v(xcolumn0.xcell10.q)=0 v(xcolumn0.xcell10.qb)={vdd}
-.ic v(xcolumn0.xcell11.q)=0 v(xcolumn0.xcell11.qb)={vdd}
-.ic v(xcolumn0.xcell12.q)=0 v(xcolumn0.xcell12.qb)={vdd}
-.ic v(xcolumn0.xcell13.q)=0 v(xcolumn0.xcell13.qb)={vdd}
-.ic v(xcolumn0.xcell14.q)=0 v(xcolumn0.xcell14.qb)={vdd}
-.ic v(xcolumn0.xcell15.q)=0 v(xcolumn0.xcell15.qb)={vdd}
-.ic v(xcolumn1.xcell0.q)={vdd} v(xcolumn1.xcell0.qb)=0
-.ic v(xcolumn1.xcell1.q)={vdd} v(xcolumn1.xcell1.qb)=0
-.ic v(xcolumn1.xcell2.q)={vdd} v(xcolumn1.xcell2.qb)=0
-.ic v(xcolumn1.xcell3.q)={vdd} v(xcolumn1.xcell3.qb)=0
-.ic v(xcolumn1.xcell4.q)={vdd} v(xcolumn1.xcell4.qb)=0
-.ic v(xcolumn1.xcell5.q)={vdd} v(xcolumn1.xcell5.qb)=0
-.ic v(xcolumn1.xcell6.q)={vdd} v(xcolumn1.xcell6.qb)=0
-.ic v(xcolumn1.xcell7.q)=0 v(xcolumn1.xcell7.qb)={vdd}
-.ic v(xcolumn1.xcell8.q)={vdd} v(xcolumn1.xcell8.qb)=0
-.ic v(xcolumn1.xcell9.q)={vdd} v(xcolumn1.xcell9.qb)=0
-.ic v(xcolumn1.xcell10.q)={vdd} v(xcolumn1.xcell10.qb)=0
-.ic v(xcolumn1.xcell11.q)={vdd} v(xcolumn1.xcell11.qb)=0
-.ic v(xcolumn1.xcell12.q)={vdd} v(xcolumn1.xcell12.qb)=0
-.ic v(xcolumn1.xcell13.q)={vdd} v(xcolumn1.xcell13.qb)=0
-.ic v(xcolumn1.xcell14.q)={vdd} v(xcolumn1.xcell14.qb)=0
-.ic v(xcolumn1.xcell15.q)={vdd} v(xcolumn1.xcell15.qb)=0
-.ic v(xcolumn2.xcell0.q)=0 v(xcolumn2.xcell0.qb)={vdd}
-.ic v(xcolumn2.xcell1.q)={vdd} v(xcolumn2.xcell1.qb)=0
-.ic v(xcolumn2.xcell2.q)=0 v(xcolumn2.xcell2.qb)={vdd}
-.ic v(xcolumn2.xcell3.q)={vdd} v(xcolumn2.xcell3.qb)=0
-.ic v(xcolumn2.xcell4.q)=0 v(xcolumn2.xcell4.qb)={vdd}
-.ic v(xcolumn2.xcell5.q)={vdd} v(xcolumn2.xcell5.qb)=0
-.ic v(xcolumn2.xcell6.q)=0 v(xcolumn2.xcell6.qb)={vdd}
-.ic v(xcolumn2.xcell7.q)=0 v(xcolumn2.xcell7.qb)={vdd}
-.ic v(xcolumn2.xcell8.q)=0 v(xcolumn2.xcell8.qb)={vdd}
-.ic v(xcolumn2.xcell9.q)={vdd} v(xcolumn2.xcell9.qb)=0
-.ic v(xcolumn2.xcell10.q)=0 v(xcolumn2.xcell10.qb)={vdd}
-.ic v(xcolumn2.xcell11.q)={vdd} v(xcolumn2.xcell11.qb)=0
-.ic v(xcolumn2.xcell12.q)=0 v(xcolumn2.xcell12.qb)={vdd}
-.ic v(xcolumn2.xcell13.q)={vdd} v(xcolumn2.xcell13.qb)=0
-.ic v(xcolumn2.xcell14.q)=0 v(xcolumn2.xcell14.qb)={vdd}
-.ic v(xcolumn2.xcell15.q)={vdd} v(xcolumn2.xcell15.qb)=0
-.ic v(xcolumn3.xcell0.q)={vdd} v(xcolumn3.xcell0.qb)=0
-.ic v(xcolumn3.xcell1.q)=0 v(xcolumn3.xcell1.qb)={vdd}
-.ic v(xcolumn3.xcell2.q)={vdd} v(xcolumn3.xcell2.qb)=0
-.ic v(xcolumn3.xcell3.q)=0 v(xcolumn3.xcell3.qb)={vdd}
-.ic v(xcolumn3.xcell4.q)={vdd} v(xcolumn3.xcell4.qb)=0
-.ic v(xcolumn3.xcell5.q)=0 v(xcolumn3.xcell5.qb)={vdd}
-.ic v(xcolumn3.xcell6.q)={vdd} v(xcolumn3.xcell6.qb)=0
-.ic v(xcolumn3.xcell7.q)=0 v(xcolumn3.xcell7.qb)={vdd}
-.ic v(xcolumn3.xcell8.q)={vdd} v(xcolumn3.xcell8.qb)=0
-.ic v(xcolumn3.xcell9.q)=0 v(xcolumn3.xcell9.qb)={vdd}
-.ic v(xcolumn3.xcell10.q)={vdd} v(xcolumn3.xcell10.qb)=0
-.ic v(xcolumn3.xcell11.q)=0 v(xcolumn3.xcell11.qb)={vdd}
-.ic v(xcolumn3.xcell12.q)={vdd} v(xcolumn3.xcell12.qb)=0
-.ic v(xcolumn3.xcell13.q)=0 v(xcolumn3.xcell13.qb)={vdd}
-.ic v(xcolumn3.xcell14.q)={vdd} v(xcolumn3.xcell14.qb)=0
-.ic v(xcolumn3.xcell15.q)=0 v(xcolumn3.xcell15.qb)={vdd}
-.ic v(xcolumn4.xcell0.q)=0 v(xcolumn4.xcell0.qb)={vdd}
-.ic v(xcolumn4.xcell1.q)=0 v(xcolumn4.xcell1.qb)={vdd}
-.ic v(xcolumn4.xcell2.q)=0 v(xcolumn4.xcell2.qb)={vdd}
-.ic v(xcolumn4.xcell3.q)=0 v(xcolumn4.xcell3.qb)={vdd}
-.ic v(xcolumn4.xcell4.q)=0 v(xcolumn4.xcell4.qb)={vdd}
-.ic v(xcolumn4.xcell5.q)=0 v(xcolumn4.xcell5.qb)={vdd}
-.ic v(xcolumn4.xcell6.q)=0 v(xcolumn4.xcell6.qb)={vdd}
-.ic v(xcolumn4.xcell7.q)={vdd} v(xcolumn4.xcell7.qb)=0
-.ic v(xcolumn4.xcell8.q)=0 v(xcolumn4.xcell8.qb)={vdd}
-.ic v(xcolumn4.xcell9.q)=0 v(xcolumn4.xcell9.qb)={vdd}
-.ic v(xcolumn4.xcell10.q)=0 v(xcolumn4.xcell10.qb)={vdd}
-.ic v(xcolumn4.xcell11.q)=0 v(xcolumn4.xcell11.qb)={vdd}
-.ic v(xcolumn4.xcell12.q)=0 v(xcolumn4.xcell12.qb)={vdd}
-.ic v(xcolumn4.xcell13.q)=0 v(xcolumn4.xcell13.qb)={vdd}
-.ic v(xcolumn4.xcell14.q)=0 v(xcolumn4.xcell14.qb)={vdd}
-.ic v(xcolumn4.xcell15.q)=0 v(xcolumn4.xcell15.qb)={vdd}
-.ic v(xcolumn5.xcell0.q)={vdd} v(xcolumn5.xcell0.qb)=0
-.ic v(xcolumn5.xcell1.q)={vdd} v(xcolumn5.xcell1.qb)=0
-.ic v(xcolumn5.xcell2.q)={vdd} v(xcolumn5.xcell2.qb)=0
-.ic v(xcolumn5.xcell3.q)={vdd} v(xcolumn5.xcell3.qb)=0
-.ic v(xcolumn5.xcell4.q)={vdd} v(xcolumn5.xcell4.qb)=0
-.ic v(xcolumn5.xcell5.q)={vdd} v(xcolumn5.xcell5.qb)=0
-.ic v(xcolumn5.xcell6.q)={vdd} v(xcolumn5.xcell6.qb)=0
-.ic v(xcolumn5.xcell7.q)={vdd} v(xcolumn5.xcell7.qb)=0
-.ic v(xcolumn5.xcell8.q)={vdd} v(xcolumn5.xcell8.qb)=0
-.ic v(xcolumn5.xcell9.q)={vdd} v(xcolumn5.xcell9.qb)=0
-.ic v(xcolumn5.xcell10.q)={vdd} v(xcolumn5.xcell10.qb)=0
-.ic v(xcolumn5.xcell11.q)={vdd} v(xcolumn5.xcell11.qb)=0
-.ic v(xcolumn5.xcell12.q)={vdd} v(xcolumn5.xcell12.qb)=0
-.ic v(xcolumn5.xcell13.q)={vdd} v(xcolumn5.xcell13.qb)=0
-.ic v(xcolumn5.xcell14.q)={vdd} v(xcolumn5.xcell14.qb)=0
-.ic v(xcolumn5.xcell15.q)={vdd} v(xcolumn5.xcell15.qb)=0
-.ic v(xcolumn6.xcell0.q)=0 v(xcolumn6.xcell0.qb)={vdd}
-.ic v(xcolumn6.xcell1.q)={vdd} v(xcolumn6.xcell1.qb)=0
-.ic v(xcolumn6.xcell2.q)=0 v(xcolumn6.xcell2.qb)={vdd}
-.ic v(xcolumn6.xcell3.q)={vdd} v(xcolumn6.xcell3.qb)=0
-.ic v(xcolumn6.xcell4.q)=0 v(xcolumn6.xcell4.qb)={vdd}
-.ic v(xcolumn6.xcell5.q)={vdd} v(xcolumn6.xcell5.qb)=0
-.ic v(xcolumn6.xcell6.q)=0 v(xcolumn6.xcell6.qb)={vdd}
-.ic v(xcolumn6.xcell7.q)={vdd} v(xcolumn6.xcell7.qb)=0
-.ic v(xcolumn6.xcell8.q)=0 v(xcolumn6.xcell8.qb)={vdd}
-.ic v(xcolumn6.xcell9.q)={vdd} v(xcolumn6.xcell9.qb)=0
-.ic v(xcolumn6.xcell10.q)=0 v(xcolumn6.xcell10.qb)={vdd}
-.ic v(xcolumn6.xcell11.q)={vdd} v(xcolumn6.xcell11.qb)=0
-.ic v(xcolumn6.xcell12.q)=0 v(xcolumn6.xcell12.qb)={vdd}
-.ic v(xcolumn6.xcell13.q)={vdd} v(xcolumn6.xcell13.qb)=0
-.ic v(xcolumn6.xcell14.q)=0 v(xcolumn6.xcell14.qb)={vdd}
-.ic v(xcolumn6.xcell15.q)={vdd} v(xcolumn6.xcell15.qb)=0
-.ic v(xcolumn7.xcell0.q)={vdd} v(xcolumn7.xcell0.qb)=0
-.ic v(xcolumn7.xcell1.q)=0 v(xcolumn7.xcell1.qb)={vdd}
-.ic v(xcolumn7.xcell2.q)={vdd} v(xcolumn7.xcell2.qb)=0
-.ic v(xcolumn7.xcell3.q)=0 v(xcolumn7.xcell3.qb)={vdd}
-.ic v(xcolumn7.xcell4.q)={vdd} v(xcolumn7.xcell4.qb)=0
-.ic v(xcolumn7.xcell5.q)=0 v(xcolumn7.xcell5.qb)={vdd}
-.ic v(xcolumn7.xcell6.q)={vdd} v(xcolumn7.xcell6.qb)=0
-.ic v(xcolumn7.xcell7.q)={vdd} v(xcolumn7.xcell7.qb)=0
-.ic v(xcolumn7.xcell8.q)={vdd} v(xcolumn7.xcell8.qb)=0
-.ic v(xcolumn7.xcell9.q)=0 v(xcolumn7.xcell9.qb)={vdd}
-.ic v(xcolumn7.xcell10.q)={vdd} v(xcolumn7.xcell10.qb)=0
-.ic v(xcolumn7.xcell11.q)=0 v(xcolumn7.xcell11.qb)={vdd}
-.ic v(xcolumn7.xcell12.q)={vdd} v(xcolumn7.xcell12.qb)=0
-.ic v(xcolumn7.xcell13.q)=0 v(xcolumn7.xcell13.qb)={vdd}
-.ic v(xcolumn7.xcell14.q)={vdd} v(xcolumn7.xcell14.qb)=0
-.ic v(xcolumn7.xcell15.q)=0 v(xcolumn7.xcell15.qb)={vdd}
-.ic v(xcolumn8.xcell0.q)=0 v(xcolumn8.xcell0.qb)={vdd}
-.ic v(xcolumn8.xcell1.q)=0 v(xcolumn8.xcell1.qb)={vdd}
-.ic v(xcolumn8.xcell2.q)=0 v(xcolumn8.xcell2.qb)={vdd}
-.ic v(xcolumn8.xcell3.q)=0 v(xcolumn8.xcell3.qb)={vdd}
-.ic v(xcolumn8.xcell4.q)=0 v(xcolumn8.xcell4.qb)={vdd}
-.ic v(xcolumn8.xcell5.q)=0 v(xcolumn8.xcell5.qb)={vdd}
-.ic v(xcolumn8.xcell6.q)=0 v(xcolumn8.xcell6.qb)={vdd}
-.ic v(xcolumn8.xcell7.q)=0 v(xcolumn8.xcell7.qb)={vdd}
-.ic v(xcolumn8.xcell8.q)=0 v(xcolumn8.xcell8.qb)={vdd}
-.ic v(xcolumn8.xcell9.q)=0 v(xcolumn8.xcell9.qb)={vdd}
-.ic v(xcolumn8.xcell10.q)=0 v(xcolumn8.xcell10.qb)={vdd}
-.ic v(xcolumn8.xcell11.q)=0 v(xcolumn8.xcell11.qb)={vdd}
-.ic v(xcolumn8.xcell12.q)=0 v(xcolumn8.xcell12.qb)={vdd}
-.ic v(xcolumn8.xcell13.q)=0 v(xcolumn8.xcell13.qb)={vdd}
-.ic v(xcolumn8.xcell14.q)=0 v(xcolumn8.xcell14.qb)={vdd}
-.ic v(xcolumn8.xcell15.q)=0 v(xcolumn8.xcell15.qb)={vdd}
-.ic v(xcolumn9.xcell0.q)={vdd} v(xcolumn9.xcell0.qb)=0
-.ic v(xcolumn9.xcell1.q)={vdd} v(xcolumn9.xcell1.qb)=0
-.ic v(xcolumn9.xcell2.q)={vdd} v(xcolumn9.xcell2.qb)=0
-.ic v(xcolumn9.xcell3.q)={vdd} v(xcolumn9.xcell3.qb)=0
-.ic v(xcolumn9.xcell4.q)={vdd} v(xcolumn9.xcell4.qb)=0
-.ic v(xcolumn9.xcell5.q)={vdd} v(xcolumn9.xcell5.qb)=0
-.ic v(xcolumn9.xcell6.q)={vdd} v(xcolumn9.xcell6.qb)=0
-.ic v(xcolumn9.xcell7.q)=0 v(xcolumn9.xcell7.qb)={vdd}
-.ic v(xcolumn9.xcell8.q)={vdd} v(xcolumn9.xcell8.qb)=0
-.ic v(xcolumn9.xcell9.q)={vdd} v(xcolumn9.xcell9.qb)=0
-.ic v(xcolumn9.xcell10.q)={vdd} v(xcolumn9.xcell10.qb)=0
-.ic v(xcolumn9.xcell11.q)={vdd} v(xcolumn9.xcell11.qb)=0
-.ic v(xcolumn9.xcell12.q)={vdd} v(xcolumn9.xcell12.qb)=0
-.ic v(xcolumn9.xcell13.q)={vdd} v(xcolumn9.xcell13.qb)=0
-.ic v(xcolumn9.xcell14.q)={vdd} v(xcolumn9.xcell14.qb)=0
-.ic v(xcolumn9.xcell15.q)={vdd} v(xcolumn9.xcell15.qb)=0
-.ic v(xcolumn10.xcell0.q)=0 v(xcolumn10.xcell0.qb)={vdd}
-.ic v(xcolumn10.xcell1.q)={vdd} v(xcolumn10.xcell1.qb)=0
-.ic v(xcolumn10.xcell2.q)=0 v(xcolumn10.xcell2.qb)={vdd}
-.ic v(xcolumn10.xcell3.q)={vdd} v(xcolumn10.xcell3.qb)=0
-.ic v(xcolumn10.xcell4.q)=0 v(xcolumn10.xcell4.qb)={vdd}
-.ic v(xcolumn10.xcell5.q)={vdd} v(xcolumn10.xcell5.qb)=0
-.ic v(xcolumn10.xcell6.q)=0 v(xcolumn10.xcell6.qb)={vdd}
-.ic v(xcolumn10.xcell7.q)=0 v(xcolumn10.xcell7.qb)={vdd}
-.ic v(xcolumn10.xcell8.q)=0 v(xcolumn10.xcell8.qb)={vdd}
-.ic v(xcolumn10.xcell9.q)={vdd} v(xcolumn10.xcell9.qb)=0
-.ic v(xcolumn10.xcell10.q)=0 v(xcolumn10.xcell10.qb)={vdd}
-.ic v(xcolumn10.xcell11.q)={vdd} v(xcolumn10.xcell11.qb)=0
-.ic v(xcolumn10.xcell12.q)=0 v(xcolumn10.xcell12.qb)={vdd}
-.ic v(xcolumn10.xcell13.q)={vdd} v(xcolumn10.xcell13.qb)=0
-.ic v(xcolumn10.xcell14.q)=0 v(xcolumn10.xcell14.qb)={vdd}
-.ic v(xcolumn10.xcell15.q)={vdd} v(xcolumn10.xcell15.qb)=0
-.ic v(xcolumn11.xcell0.q)={vdd} v(xcolumn11.xcell0.qb)=0
-.ic v(xcolumn11.xcell1.q)=0 v(xcolumn11.xcell1.qb)={vdd}
-.ic v(xcolumn11.xcell2.q)={vdd} v(xcolumn11.xcell2.qb)=0
-.ic v(xcolumn11.xcell3.q)=0 v(xcolumn11.xcell3.qb)={vdd}
-.ic v(xcolumn11.xcell4.q)={vdd} v(xcolumn11.xcell4.qb)=0
-.ic v(xcolumn11.xcell5.q)=0 v(xcolumn11.xcell5.qb)={vdd}
-.ic v(xcolumn11.xcell6.q)={vdd} v(xcolumn11.xcell6.qb)=0
-.ic v(xcolumn11.xcell7.q)=0 v(xcolumn11.xcell7.qb)={vdd}
-.ic v(xcolumn11.xcell8.q)={vdd} v(xcolumn11.xcell8.qb)=0
-.ic v(xcolumn11.xcell9.q)=0 v(xcolumn11.xcell9.qb)={vdd}
-.ic v(xcolumn11.xcell10.q)={vdd} v(xcolumn11.xcell10.qb)=0
-.ic v(xcolumn11.xcell11.q)=0 v(xcolumn11.xcell11.qb)={vdd}
-.ic v(xcolumn11.xcell12.q)={vdd} v(xcolumn11.xcell12.qb)=0
-.ic v(xcolumn11.xcell13.q)=0 v(xcolumn11.xcell13.qb)={vdd}
-.ic v(xcolumn11.xcell14.q)={vdd} v(xcolumn11.xcell14.qb)=0
-.ic v(xcolumn11.xcell15.q)=0 v(xcolumn11.xcell15.qb)={vdd}
-.ic v(xcolumn12.xcell0.q)=0 v(xcolumn12.xcell0.qb)={vdd}
-.ic v(xcolumn12.xcell1.q)=0 v(xcolumn12.xcell1.qb)={vdd}
-.ic v(xcolumn12.xcell2.q)=0 v(xcolumn12.xcell2.qb)={vdd}
-.ic v(xcolumn12.xcell3.q)=0 v(xcolumn12.xcell3.qb)={vdd}
-.ic v(xcolumn12.xcell4.q)=0 v(xcolumn12.xcell4.qb)={vdd}
-.ic v(xcolumn12.xcell5.q)=0 v(xcolumn12.xcell5.qb)={vdd}
-.ic v(xcolumn12.xcell6.q)=0 v(xcolumn12.xcell6.qb)={vdd}
-.ic v(xcolumn12.xcell7.q)={vdd} v(xcolumn12.xcell7.qb)=0
-.ic v(xcolumn12.xcell8.q)=0 v(xcolumn12.xcell8.qb)={vdd}
-.ic v(xcolumn12.xcell9.q)=0 v(xcolumn12.xcell9.qb)={vdd}
-.ic v(xcolumn12.xcell10.q)=0 v(xcolumn12.xcell10.qb)={vdd}
-.ic v(xcolumn12.xcell11.q)=0 v(xcolumn12.xcell11.qb)={vdd}
-.ic v(xcolumn12.xcell12.q)=0 v(xcolumn12.xcell12.qb)={vdd}
-.ic v(xcolumn12.xcell13.q)=0 v(xcolumn12.xcell13.qb)={vdd}
-.ic v(xcolumn12.xcell14.q)=0 v(xcolumn12.xcell14.qb)={vdd}
-.ic v(xcolumn12.xcell15.q)=0 v(xcolumn12.xcell15.qb)={vdd}
-.ic v(xcolumn13.xcell0.q)={vdd} v(xcolumn13.xcell0.qb)=0
-.ic v(xcolumn13.xcell1.q)={vdd} v(xcolumn13.xcell1.qb)=0
-.ic v(xcolumn13.xcell2.q)={vdd} v(xcolumn13.xcell2.qb)=0
-.ic v(xcolumn13.xcell3.q)={vdd} v(xcolumn13.xcell3.qb)=0
-.ic v(xcolumn13.xcell4.q)={vdd} v(xcolumn13.xcell4.qb)=0
-.ic v(xcolumn13.xcell5.q)={vdd} v(xcolumn13.xcell5.qb)=0
-.ic v(xcolumn13.xcell6.q)={vdd} v(xcolumn13.xcell6.qb)=0
-.ic v(xcolumn13.xcell7.q)={vdd} v(xcolumn13.xcell7.qb)=0
-.ic v(xcolumn13.xcell8.q)={vdd} v(xcolumn13.xcell8.qb)=0
-.ic v(xcolumn13.xcell9.q)={vdd} v(xcolumn13.xcell9.qb)=0
-.ic v(xcolumn13.xcell10.q)={vdd} v(xcolumn13.xcell10.qb)=0
-.ic v(xcolumn13.xcell11.q)={vdd} v(xcolumn13.xcell11.qb)=0
-.ic v(xcolumn13.xcell12.q)={vdd} v(xcolumn13.xcell12.qb)=0
-.ic v(xcolumn13.xcell13.q)={vdd} v(xcolumn13.xcell13.qb)=0
-.ic v(xcolumn13.xcell14.q)={vdd} v(xcolumn13.xcell14.qb)=0
-.ic v(xcolumn13.xcell15.q)={vdd} v(xcolumn13.xcell15.qb)=0
-.ic v(xcolumn14.xcell0.q)=0 v(xcolumn14.xcell0.qb)={vdd}
-.ic v(xcolumn14.xcell1.q)={vdd} v(xcolumn14.xcell1.qb)=0
-.ic v(xcolumn14.xcell2.q)=0 v(xcolumn14.xcell2.qb)={vdd}
-.ic v(xcolumn14.xcell3.q)={vdd} v(xcolumn14.xcell3.qb)=0
-.ic v(xcolumn14.xcell4.q)=0 v(xcolumn14.xcell4.qb)={vdd}
-.ic v(xcolumn14.xcell5.q)={vdd} v(xcolumn14.xcell5.qb)=0
-.ic v(xcolumn14.xcell6.q)=0 v(xcolumn14.xcell6.qb)={vdd}
-.ic v(xcolumn14.xcell7.q)={vdd} v(xcolumn14.xcell7.qb)=0
-.ic v(xcolumn14.xcell8.q)=0 v(xcolumn14.xcell8.qb)={vdd}
-.ic v(xcolumn14.xcell9.q)={vdd} v(xcolumn14.xcell9.qb)=0
-.ic v(xcolumn14.xcell10.q)=0 v(xcolumn14.xcell10.qb)={vdd}
-.ic v(xcolumn14.xcell11.q)={vdd} v(xcolumn14.xcell11.qb)=0
-.ic v(xcolumn14.xcell12.q)=0 v(xcolumn14.xcell12.qb)={vdd}
-.ic v(xcolumn14.xcell13.q)={vdd} v(xcolumn14.xcell13.qb)=0
-.ic v(xcolumn14.xcell14.q)=0 v(xcolumn14.xcell14.qb)={vdd}
-.ic v(xcolumn14.xcell15.q)={vdd} v(xcolumn14.xcell15.qb)=0
-.ic v(xcolumn15.xcell0.q)={vdd} v(xcolumn15.xcell0.qb)=0
-.ic v(xcolumn15.xcell1.q)=0 v(xcolumn15.xcell1.qb)={vdd}
-.ic v(xcolumn15.xcell2.q)={vdd} v(xcolumn15.xcell2.qb)=0
-.ic v(xcolumn15.xcell3.q)=0 v(xcolumn15.xcell3.qb)={vdd}
-.ic v(xcolumn15.xcell4.q)={vdd} v(xcolumn15.xcell4.qb)=0
-.ic v(xcolumn15.xcell5.q)=0 v(xcolumn15.xcell5.qb)={vdd}
-.ic v(xcolumn15.xcell6.q)={vdd} v(xcolumn15.xcell6.qb)=0
-.ic v(xcolumn15.xcell7.q)={vdd} v(xcolumn15.xcell7.qb)=0
-.ic v(xcolumn15.xcell8.q)={vdd} v(xcolumn15.xcell8.qb)=0
-.ic v(xcolumn15.xcell9.q)=0 v(xcolumn15.xcell9.qb)={vdd}
-.ic v(xcolumn15.xcell10.q)={vdd} v(xcolumn15.xcell10.qb)=0
-.ic v(xcolumn15.xcell11.q)=0 v(xcolumn15.xcell11.qb)={vdd}
-.ic v(xcolumn15.xcell12.q)={vdd} v(xcolumn15.xcell12.qb)=0
-.ic v(xcolumn15.xcell13.q)=0 v(xcolumn15.xcell13.qb)={vdd}
-.ic v(xcolumn15.xcell14.q)={vdd} v(xcolumn15.xcell14.qb)=0
-.ic v(xcolumn15.xcell15.q)=0 v(xcolumn15.xcell15.qb)={vdd}
+.ic v(xcolumn0.xcell0_q)=0 v(xcolumn0.xcell0_qb)={vdd}
+.ic v(xcolumn0.xcell1_q)=0 v(xcolumn0.xcell1_qb)={vdd}
+.ic v(xcolumn0.xcell2_q)=0 v(xcolumn0.xcell2_qb)={vdd}
+.ic v(xcolumn0.xcell3_q)=0 v(xcolumn0.xcell3_qb)={vdd}
+.ic v(xcolumn0.xcell4_q)=0 v(xcolumn0.xcell4_qb)={vdd}
+.ic v(xcolumn0.xcell5_q)=0 v(xcolumn0.xcell5_qb)={vdd}
+.ic v(xcolumn0.xcell6_q)=0 v(xcolumn0.xcell6_qb)={vdd}
+.ic v(xcolumn0.xcell7_q)=0 v(xcolumn0.xcell7_qb)={vdd}
+.ic v(xcolumn0.xcell8_q)=0 v(xcolumn0.xcell8_qb)={vdd}
+.ic v(xcolumn0.xcell9_q)=0 v(xcolumn0.xcell9_qb)={vdd}
+.ic v(xcolumn0.xcell10_q)=0 v(xcolumn0.xcell10_qb)={vdd}
+.ic v(xcolumn0.xcell11_q)=0 v(xcolumn0.xcell11_qb)={vdd}
+.ic v(xcolumn0.xcell12_q)=0 v(xcolumn0.xcell12_qb)={vdd}
+.ic v(xcolumn0.xcell13_q)=0 v(xcolumn0.xcell13_qb)={vdd}
+.ic v(xcolumn0.xcell14_q)=0 v(xcolumn0.xcell14_qb)={vdd}
+.ic v(xcolumn0.xcell15_q)=0 v(xcolumn0.xcell15_qb)={vdd}
+.ic v(xcolumn1.xcell0_q)={vdd} v(xcolumn1.xcell0_qb)=0
+.ic v(xcolumn1.xcell1_q)={vdd} v(xcolumn1.xcell1_qb)=0
+.ic v(xcolumn1.xcell2_q)={vdd} v(xcolumn1.xcell2_qb)=0
+.ic v(xcolumn1.xcell3_q)={vdd} v(xcolumn1.xcell3_qb)=0
+.ic v(xcolumn1.xcell4_q)={vdd} v(xcolumn1.xcell4_qb)=0
+.ic v(xcolumn1.xcell5_q)={vdd} v(xcolumn1.xcell5_qb)=0
+.ic v(xcolumn1.xcell6_q)={vdd} v(xcolumn1.xcell6_qb)=0
+.ic v(xcolumn1.xcell7_q)=0 v(xcolumn1.xcell7_qb)={vdd}
+.ic v(xcolumn1.xcell8_q)={vdd} v(xcolumn1.xcell8_qb)=0
+.ic v(xcolumn1.xcell9_q)={vdd} v(xcolumn1.xcell9_qb)=0
+.ic v(xcolumn1.xcell10_q)={vdd} v(xcolumn1.xcell10_qb)=0
+.ic v(xcolumn1.xcell11_q)={vdd} v(xcolumn1.xcell11_qb)=0
+.ic v(xcolumn1.xcell12_q)={vdd} v(xcolumn1.xcell12_qb)=0
+.ic v(xcolumn1.xcell13_q)={vdd} v(xcolumn1.xcell13_qb)=0
+.ic v(xcolumn1.xcell14_q)={vdd} v(xcolumn1.xcell14_qb)=0
+.ic v(xcolumn1.xcell15_q)={vdd} v(xcolumn1.xcell15_qb)=0
+.ic v(xcolumn2.xcell0_q)=0 v(xcolumn2.xcell0_qb)={vdd}
+.ic v(xcolumn2.xcell1_q)={vdd} v(xcolumn2.xcell1_qb)=0
+.ic v(xcolumn2.xcell2_q)=0 v(xcolumn2.xcell2_qb)={vdd}
+.ic v(xcolumn2.xcell3_q)={vdd} v(xcolumn2.xcell3_qb)=0
+.ic v(xcolumn2.xcell4_q)=0 v(xcolumn2.xcell4_qb)={vdd}
+.ic v(xcolumn2.xcell5_q)={vdd} v(xcolumn2.xcell5_qb)=0
+.ic v(xcolumn2.xcell6_q)=0 v(xcolumn2.xcell6_qb)={vdd}
+.ic v(xcolumn2.xcell7_q)=0 v(xcolumn2.xcell7_qb)={vdd}
+.ic v(xcolumn2.xcell8_q)=0 v(xcolumn2.xcell8_qb)={vdd}
+.ic v(xcolumn2.xcell9_q)={vdd} v(xcolumn2.xcell9_qb)=0
+.ic v(xcolumn2.xcell10_q)=0 v(xcolumn2.xcell10_qb)={vdd}
+.ic v(xcolumn2.xcell11_q)={vdd} v(xcolumn2.xcell11_qb)=0
+.ic v(xcolumn2.xcell12_q)=0 v(xcolumn2.xcell12_qb)={vdd}
+.ic v(xcolumn2.xcell13_q)={vdd} v(xcolumn2.xcell13_qb)=0
+.ic v(xcolumn2.xcell14_q)=0 v(xcolumn2.xcell14_qb)={vdd}
+.ic v(xcolumn2.xcell15_q)={vdd} v(xcolumn2.xcell15_qb)=0
+.ic v(xcolumn3.xcell0_q)={vdd} v(xcolumn3.xcell0_qb)=0
+.ic v(xcolumn3.xcell1_q)=0 v(xcolumn3.xcell1_qb)={vdd}
+.ic v(xcolumn3.xcell2_q)={vdd} v(xcolumn3.xcell2_qb)=0
+.ic v(xcolumn3.xcell3_q)=0 v(xcolumn3.xcell3_qb)={vdd}
+.ic v(xcolumn3.xcell4_q)={vdd} v(xcolumn3.xcell4_qb)=0
+.ic v(xcolumn3.xcell5_q)=0 v(xcolumn3.xcell5_qb)={vdd}
+.ic v(xcolumn3.xcell6_q)={vdd} v(xcolumn3.xcell6_qb)=0
+.ic v(xcolumn3.xcell7_q)=0 v(xcolumn3.xcell7_qb)={vdd}
+.ic v(xcolumn3.xcell8_q)={vdd} v(xcolumn3.xcell8_qb)=0
+.ic v(xcolumn3.xcell9_q)=0 v(xcolumn3.xcell9_qb)={vdd}
+.ic v(xcolumn3.xcell10_q)={vdd} v(xcolumn3.xcell10_qb)=0
+.ic v(xcolumn3.xcell11_q)=0 v(xcolumn3.xcell11_qb)={vdd}
+.ic v(xcolumn3.xcell12_q)={vdd} v(xcolumn3.xcell12_qb)=0
+.ic v(xcolumn3.xcell13_q)=0 v(xcolumn3.xcell13_qb)={vdd}
+.ic v(xcolumn3.xcell14_q)={vdd} v(xcolumn3.xcell14_qb)=0
+.ic v(xcolumn3.xcell15_q)=0 v(xcolumn3.xcell15_qb)={vdd}
+.ic v(xcolumn4.xcell0_q)=0 v(xcolumn4.xcell0_qb)={vdd}
+.ic v(xcolumn4.xcell1_q)=0 v(xcolumn4.xcell1_qb)={vdd}
+.ic v(xcolumn4.xcell2_q)=0 v(xcolumn4.xcell2_qb)={vdd}
+.ic v(xcolumn4.xcell3_q)=0 v(xcolumn4.xcell3_qb)={vdd}
+.ic v(xcolumn4.xcell4_q)=0 v(xcolumn4.xcell4_qb)={vdd}
+.ic v(xcolumn4.xcell5_q)=0 v(xcolumn4.xcell5_qb)={vdd}
+.ic v(xcolumn4.xcell6_q)=0 v(xcolumn4.xcell6_qb)={vdd}
+.ic v(xcolumn4.xcell7_q)={vdd} v(xcolumn4.xcell7_qb)=0
+.ic v(xcolumn4.xcell8_q)=0 v(xcolumn4.xcell8_qb)={vdd}
+.ic v(xcolumn4.xcell9_q)=0 v(xcolumn4.xcell9_qb)={vdd}
+.ic v(xcolumn4.xcell10_q)=0 v(xcolumn4.xcell10_qb)={vdd}
+.ic v(xcolumn4.xcell11_q)=0 v(xcolumn4.xcell11_qb)={vdd}
+.ic v(xcolumn4.xcell12_q)=0 v(xcolumn4.xcell12_qb)={vdd}
+.ic v(xcolumn4.xcell13_q)=0 v(xcolumn4.xcell13_qb)={vdd}
+.ic v(xcolumn4.xcell14_q)=0 v(xcolumn4.xcell14_qb)={vdd}
+.ic v(xcolumn4.xcell15_q)=0 v(xcolumn4.xcell15_qb)={vdd}
+.ic v(xcolumn5.xcell0_q)={vdd} v(xcolumn5.xcell0_qb)=0
+.ic v(xcolumn5.xcell1_q)={vdd} v(xcolumn5.xcell1_qb)=0
+.ic v(xcolumn5.xcell2_q)={vdd} v(xcolumn5.xcell2_qb)=0
+.ic v(xcolumn5.xcell3_q)={vdd} v(xcolumn5.xcell3_qb)=0
+.ic v(xcolumn5.xcell4_q)={vdd} v(xcolumn5.xcell4_qb)=0
+.ic v(xcolumn5.xcell5_q)={vdd} v(xcolumn5.xcell5_qb)=0
+.ic v(xcolumn5.xcell6_q)={vdd} v(xcolumn5.xcell6_qb)=0
+.ic v(xcolumn5.xcell7_q)={vdd} v(xcolumn5.xcell7_qb)=0
+.ic v(xcolumn5.xcell8_q)={vdd} v(xcolumn5.xcell8_qb)=0
+.ic v(xcolumn5.xcell9_q)={vdd} v(xcolumn5.xcell9_qb)=0
+.ic v(xcolumn5.xcell10_q)={vdd} v(xcolumn5.xcell10_qb)=0
+.ic v(xcolumn5.xcell11_q)={vdd} v(xcolumn5.xcell11_qb)=0
+.ic v(xcolumn5.xcell12_q)={vdd} v(xcolumn5.xcell12_qb)=0
+.ic v(xcolumn5.xcell13_q)={vdd} v(xcolumn5.xcell13_qb)=0
+.ic v(xcolumn5.xcell14_q)={vdd} v(xcolumn5.xcell14_qb)=0
+.ic v(xcolumn5.xcell15_q)={vdd} v(xcolumn5.xcell15_qb)=0
+.ic v(xcolumn6.xcell0_q)=0 v(xcolumn6.xcell0_qb)={vdd}
+.ic v(xcolumn6.xcell1_q)={vdd} v(xcolumn6.xcell1_qb)=0
+.ic v(xcolumn6.xcell2_q)=0 v(xcolumn6.xcell2_qb)={vdd}
+.ic v(xcolumn6.xcell3_q)={vdd} v(xcolumn6.xcell3_qb)=0
+.ic v(xcolumn6.xcell4_q)=0 v(xcolumn6.xcell4_qb)={vdd}
+.ic v(xcolumn6.xcell5_q)={vdd} v(xcolumn6.xcell5_qb)=0
+.ic v(xcolumn6.xcell6_q)=0 v(xcolumn6.xcell6_qb)={vdd}
+.ic v(xcolumn6.xcell7_q)={vdd} v(xcolumn6.xcell7_qb)=0
+.ic v(xcolumn6.xcell8_q)=0 v(xcolumn6.xcell8_qb)={vdd}
+.ic v(xcolumn6.xcell9_q)={vdd} v(xcolumn6.xcell9_qb)=0
+.ic v(xcolumn6.xcell10_q)=0 v(xcolumn6.xcell10_qb)={vdd}
+.ic v(xcolumn6.xcell11_q)={vdd} v(xcolumn6.xcell11_qb)=0
+.ic v(xcolumn6.xcell12_q)=0 v(xcolumn6.xcell12_qb)={vdd}
+.ic v(xcolumn6.xcell13_q)={vdd} v(xcolumn6.xcell13_qb)=0
+.ic v(xcolumn6.xcell14_q)=0 v(xcolumn6.xcell14_qb)={vdd}
+.ic v(xcolumn6.xcell15_q)={vdd} v(xcolumn6.xcell15_qb)=0
+.ic v(xcolumn7.xcell0_q)={vdd} v(xcolumn7.xcell0_qb)=0
+.ic v(xcolumn7.xcell1_q)=0 v(xcolumn7.xcell1_qb)={vdd}
+.ic v(xcolumn7.xcell2_q)={vdd} v(xcolumn7.xcell2_qb)=0
+.ic v(xcolumn7.xcell3_q)=0 v(xcolumn7.xcell3_qb)={vdd}
+.ic v(xcolumn7.xcell4_q)={vdd} v(xcolumn7.xcell4_qb)=0
+.ic v(xcolumn7.xcell5_q)=0 v(xcolumn7.xcell5_qb)={vdd}
+.ic v(xcolumn7.xcell6_q)={vdd} v(xcolumn7.xcell6_qb)=0
+.ic v(xcolumn7.xcell7_q)={vdd} v(xcolumn7.xcell7_qb)=0
+.ic v(xcolumn7.xcell8_q)={vdd} v(xcolumn7.xcell8_qb)=0
+.ic v(xcolumn7.xcell9_q)=0 v(xcolumn7.xcell9_qb)={vdd}
+.ic v(xcolumn7.xcell10_q)={vdd} v(xcolumn7.xcell10_qb)=0
+.ic v(xcolumn7.xcell11_q)=0 v(xcolumn7.xcell11_qb)={vdd}
+.ic v(xcolumn7.xcell12_q)={vdd} v(xcolumn7.xcell12_qb)=0
+.ic v(xcolumn7.xcell13_q)=0 v(xcolumn7.xcell13_qb)={vdd}
+.ic v(xcolumn7.xcell14_q)={vdd} v(xcolumn7.xcell14_qb)=0
+.ic v(xcolumn7.xcell15_q)=0 v(xcolumn7.xcell15_qb)={vdd}
+.ic v(xcolumn8.xcell0_q)=0 v(xcolumn8.xcell0_qb)={vdd}
+.ic v(xcolumn8.xcell1_q)=0 v(xcolumn8.xcell1_qb)={vdd}
+.ic v(xcolumn8.xcell2_q)=0 v(xcolumn8.xcell2_qb)={vdd}
+.ic v(xcolumn8.xcell3_q)=0 v(xcolumn8.xcell3_qb)={vdd}
+.ic v(xcolumn8.xcell4_q)=0 v(xcolumn8.xcell4_qb)={vdd}
+.ic v(xcolumn8.xcell5_q)=0 v(xcolumn8.xcell5_qb)={vdd}
+.ic v(xcolumn8.xcell6_q)=0 v(xcolumn8.xcell6_qb)={vdd}
+.ic v(xcolumn8.xcell7_q)=0 v(xcolumn8.xcell7_qb)={vdd}
+.ic v(xcolumn8.xcell8_q)=0 v(xcolumn8.xcell8_qb)={vdd}
+.ic v(xcolumn8.xcell9_q)=0 v(xcolumn8.xcell9_qb)={vdd}
+.ic v(xcolumn8.xcell10_q)=0 v(xcolumn8.xcell10_qb)={vdd}
+.ic v(xcolumn8.xcell11_q)=0 v(xcolumn8.xcell11_qb)={vdd}
+.ic v(xcolumn8.xcell12_q)=0 v(xcolumn8.xcell12_qb)={vdd}
+.ic v(xcolumn8.xcell13_q)=0 v(xcolumn8.xcell13_qb)={vdd}
+.ic v(xcolumn8.xcell14_q)=0 v(xcolumn8.xcell14_qb)={vdd}
+.ic v(xcolumn8.xcell15_q)=0 v(xcolumn8.xcell15_qb)={vdd}
+.ic v(xcolumn9.xcell0_q)={vdd} v(xcolumn9.xcell0_qb)=0
+.ic v(xcolumn9.xcell1_q)={vdd} v(xcolumn9.xcell1_qb)=0
+.ic v(xcolumn9.xcell2_q)={vdd} v(xcolumn9.xcell2_qb)=0
+.ic v(xcolumn9.xcell3_q)={vdd} v(xcolumn9.xcell3_qb)=0
+.ic v(xcolumn9.xcell4_q)={vdd} v(xcolumn9.xcell4_qb)=0
+.ic v(xcolumn9.xcell5_q)={vdd} v(xcolumn9.xcell5_qb)=0
+.ic v(xcolumn9.xcell6_q)={vdd} v(xcolumn9.xcell6_qb)=0
+.ic v(xcolumn9.xcell7_q)=0 v(xcolumn9.xcell7_qb)={vdd}
+.ic v(xcolumn9.xcell8_q)={vdd} v(xcolumn9.xcell8_qb)=0
+.ic v(xcolumn9.xcell9_q)={vdd} v(xcolumn9.xcell9_qb)=0
+.ic v(xcolumn9.xcell10_q)={vdd} v(xcolumn9.xcell10_qb)=0
+.ic v(xcolumn9.xcell11_q)={vdd} v(xcolumn9.xcell11_qb)=0
+.ic v(xcolumn9.xcell12_q)={vdd} v(xcolumn9.xcell12_qb)=0
+.ic v(xcolumn9.xcell13_q)={vdd} v(xcolumn9.xcell13_qb)=0
+.ic v(xcolumn9.xcell14_q)={vdd} v(xcolumn9.xcell14_qb)=0
+.ic v(xcolumn9.xcell15_q)={vdd} v(xcolumn9.xcell15_qb)=0
+.ic v(xcolumn10.xcell0_q)=0 v(xcolumn10.xcell0_qb)={vdd}
+.ic v(xcolumn10.xcell1_q)={vdd} v(xcolumn10.xcell1_qb)=0
+.ic v(xcolumn10.xcell2_q)=0 v(xcolumn10.xcell2_qb)={vdd}
+.ic v(xcolumn10.xcell3_q)={vdd} v(xcolumn10.xcell3_qb)=0
+.ic v(xcolumn10.xcell4_q)=0 v(xcolumn10.xcell4_qb)={vdd}
+.ic v(xcolumn10.xcell5_q)={vdd} v(xcolumn10.xcell5_qb)=0
+.ic v(xcolumn10.xcell6_q)=0 v(xcolumn10.xcell6_qb)={vdd}
+.ic v(xcolumn10.xcell7_q)=0 v(xcolumn10.xcell7_qb)={vdd}
+.ic v(xcolumn10.xcell8_q)=0 v(xcolumn10.xcell8_qb)={vdd}
+.ic v(xcolumn10.xcell9_q)={vdd} v(xcolumn10.xcell9_qb)=0
+.ic v(xcolumn10.xcell10_q)=0 v(xcolumn10.xcell10_qb)={vdd}
+.ic v(xcolumn10.xcell11_q)={vdd} v(xcolumn10.xcell11_qb)=0
+.ic v(xcolumn10.xcell12_q)=0 v(xcolumn10.xcell12_qb)={vdd}
+.ic v(xcolumn10.xcell13_q)={vdd} v(xcolumn10.xcell13_qb)=0
+.ic v(xcolumn10.xcell14_q)=0 v(xcolumn10.xcell14_qb)={vdd}
+.ic v(xcolumn10.xcell15_q)={vdd} v(xcolumn10.xcell15_qb)=0
+.ic v(xcolumn11.xcell0_q)={vdd} v(xcolumn11.xcell0_qb)=0
+.ic v(xcolumn11.xcell1_q)=0 v(xcolumn11.xcell1_qb)={vdd}
+.ic v(xcolumn11.xcell2_q)={vdd} v(xcolumn11.xcell2_qb)=0
+.ic v(xcolumn11.xcell3_q)=0 v(xcolumn11.xcell3_qb)={vdd}
+.ic v(xcolumn11.xcell4_q)={vdd} v(xcolumn11.xcell4_qb)=0
+.ic v(xcolumn11.xcell5_q)=0 v(xcolumn11.xcell5_qb)={vdd}
+.ic v(xcolumn11.xcell6_q)={vdd} v(xcolumn11.xcell6_qb)=0
+.ic v(xcolumn11.xcell7_q)=0 v(xcolumn11.xcell7_qb)={vdd}
+.ic v(xcolumn11.xcell8_q)={vdd} v(xcolumn11.xcell8_qb)=0
+.ic v(xcolumn11.xcell9_q)=0 v(xcolumn11.xcell9_qb)={vdd}
+.ic v(xcolumn11.xcell10_q)={vdd} v(xcolumn11.xcell10_qb)=0
+.ic v(xcolumn11.xcell11_q)=0 v(xcolumn11.xcell11_qb)={vdd}
+.ic v(xcolumn11.xcell12_q)={vdd} v(xcolumn11.xcell12_qb)=0
+.ic v(xcolumn11.xcell13_q)=0 v(xcolumn11.xcell13_qb)={vdd}
+.ic v(xcolumn11.xcell14_q)={vdd} v(xcolumn11.xcell14_qb)=0
+.ic v(xcolumn11.xcell15_q)=0 v(xcolumn11.xcell15_qb)={vdd}
+.ic v(xcolumn12.xcell0_q)=0 v(xcolumn12.xcell0_qb)={vdd}
+.ic v(xcolumn12.xcell1_q)=0 v(xcolumn12.xcell1_qb)={vdd}
+.ic v(xcolumn12.xcell2_q)=0 v(xcolumn12.xcell2_qb)={vdd}
+.ic v(xcolumn12.xcell3_q)=0 v(xcolumn12.xcell3_qb)={vdd}
+.ic v(xcolumn12.xcell4_q)=0 v(xcolumn12.xcell4_qb)={vdd}
+.ic v(xcolumn12.xcell5_q)=0 v(xcolumn12.xcell5_qb)={vdd}
+.ic v(xcolumn12.xcell6_q)=0 v(xcolumn12.xcell6_qb)={vdd}
+.ic v(xcolumn12.xcell7_q)={vdd} v(xcolumn12.xcell7_qb)=0
+.ic v(xcolumn12.xcell8_q)=0 v(xcolumn12.xcell8_qb)={vdd}
+.ic v(xcolumn12.xcell9_q)=0 v(xcolumn12.xcell9_qb)={vdd}
+.ic v(xcolumn12.xcell10_q)=0 v(xcolumn12.xcell10_qb)={vdd}
+.ic v(xcolumn12.xcell11_q)=0 v(xcolumn12.xcell11_qb)={vdd}
+.ic v(xcolumn12.xcell12_q)=0 v(xcolumn12.xcell12_qb)={vdd}
+.ic v(xcolumn12.xcell13_q)=0 v(xcolumn12.xcell13_qb)={vdd}
+.ic v(xcolumn12.xcell14_q)=0 v(xcolumn12.xcell14_qb)={vdd}
+.ic v(xcolumn12.xcell15_q)=0 v(xcolumn12.xcell15_qb)={vdd}
+.ic v(xcolumn13.xcell0_q)={vdd} v(xcolumn13.xcell0_qb)=0
+.ic v(xcolumn13.xcell1_q)={vdd} v(xcolumn13.xcell1_qb)=0
+.ic v(xcolumn13.xcell2_q)={vdd} v(xcolumn13.xcell2_qb)=0
+.ic v(xcolumn13.xcell3_q)={vdd} v(xcolumn13.xcell3_qb)=0
+.ic v(xcolumn13.xcell4_q)={vdd} v(xcolumn13.xcell4_qb)=0
+.ic v(xcolumn13.xcell5_q)={vdd} v(xcolumn13.xcell5_qb)=0
+.ic v(xcolumn13.xcell6_q)={vdd} v(xcolumn13.xcell6_qb)=0
+.ic v(xcolumn13.xcell7_q)={vdd} v(xcolumn13.xcell7_qb)=0
+.ic v(xcolumn13.xcell8_q)={vdd} v(xcolumn13.xcell8_qb)=0
+.ic v(xcolumn13.xcell9_q)={vdd} v(xcolumn13.xcell9_qb)=0
+.ic v(xcolumn13.xcell10_q)={vdd} v(xcolumn13.xcell10_qb)=0
+.ic v(xcolumn13.xcell11_q)={vdd} v(xcolumn13.xcell11_qb)=0
+.ic v(xcolumn13.xcell12_q)={vdd} v(xcolumn13.xcell12_qb)=0
+.ic v(xcolumn13.xcell13_q)={vdd} v(xcolumn13.xcell13_qb)=0
+.ic v(xcolumn13.xcell14_q)={vdd} v(xcolumn13.xcell14_qb)=0
+.ic v(xcolumn13.xcell15_q)={vdd} v(xcolumn13.xcell15_qb)=0
+.ic v(xcolumn14.xcell0_q)=0 v(xcolumn14.xcell0_qb)={vdd}
+.ic v(xcolumn14.xcell1_q)={vdd} v(xcolumn14.xcell1_qb)=0
+.ic v(xcolumn14.xcell2_q)=0 v(xcolumn14.xcell2_qb)={vdd}
+.ic v(xcolumn14.xcell3_q)={vdd} v(xcolumn14.xcell3_qb)=0
+.ic v(xcolumn14.xcell4_q)=0 v(xcolumn14.xcell4_qb)={vdd}
+.ic v(xcolumn14.xcell5_q)={vdd} v(xcolumn14.xcell5_qb)=0
+.ic v(xcolumn14.xcell6_q)=0 v(xcolumn14.xcell6_qb)={vdd}
+.ic v(xcolumn14.xcell7_q)={vdd} v(xcolumn14.xcell7_qb)=0
+.ic v(xcolumn14.xcell8_q)=0 v(xcolumn14.xcell8_qb)={vdd}
+.ic v(xcolumn14.xcell9_q)={vdd} v(xcolumn14.xcell9_qb)=0
+.ic v(xcolumn14.xcell10_q)=0 v(xcolumn14.xcell10_qb)={vdd}
+.ic v(xcolumn14.xcell11_q)={vdd} v(xcolumn14.xcell11_qb)=0
+.ic v(xcolumn14.xcell12_q)=0 v(xcolumn14.xcell12_qb)={vdd}
+.ic v(xcolumn14.xcell13_q)={vdd} v(xcolumn14.xcell13_qb)=0
+.ic v(xcolumn14.xcell14_q)=0 v(xcolumn14.xcell14_qb)={vdd}
+.ic v(xcolumn14.xcell15_q)={vdd} v(xcolumn14.xcell15_qb)=0
+.ic v(xcolumn15.xcell0_q)={vdd} v(xcolumn15.xcell0_qb)=0
+.ic v(xcolumn15.xcell1_q)=0 v(xcolumn15.xcell1_qb)={vdd}
+.ic v(xcolumn15.xcell2_q)={vdd} v(xcolumn15.xcell2_qb)=0
+.ic v(xcolumn15.xcell3_q)=0 v(xcolumn15.xcell3_qb)={vdd}
+.ic v(xcolumn15.xcell4_q)={vdd} v(xcolumn15.xcell4_qb)=0
+.ic v(xcolumn15.xcell5_q)=0 v(xcolumn15.xcell5_qb)={vdd}
+.ic v(xcolumn15.xcell6_q)={vdd} v(xcolumn15.xcell6_qb)=0
+.ic v(xcolumn15.xcell7_q)={vdd} v(xcolumn15.xcell7_qb)=0
+.ic v(xcolumn15.xcell8_q)={vdd} v(xcolumn15.xcell8_qb)=0
+.ic v(xcolumn15.xcell9_q)=0 v(xcolumn15.xcell9_qb)={vdd}
+.ic v(xcolumn15.xcell10_q)={vdd} v(xcolumn15.xcell10_qb)=0
+.ic v(xcolumn15.xcell11_q)=0 v(xcolumn15.xcell11_qb)={vdd}
+.ic v(xcolumn15.xcell12_q)={vdd} v(xcolumn15.xcell12_qb)=0
+.ic v(xcolumn15.xcell13_q)=0 v(xcolumn15.xcell13_qb)={vdd}
+.ic v(xcolumn15.xcell14_q)={vdd} v(xcolumn15.xcell14_qb)=0
+.ic v(xcolumn15.xcell15_q)=0 v(xcolumn15.xcell15_qb)={vdd}
 
 .save v(rwl7) v(sck) v(trip) v(pre_n)
 + v(so0) v(q0) v(xcolumn0.rbl) v(so1) v(q1) v(xcolumn1.rbl) v(so2) v(q2) v(xcolumn2.rbl) v(so3) v(q3) v(xcolumn3.rbl) v(so4) v(q4) v(xcolumn4.rbl) v(so5) v(q5) v(xcolumn5.rbl) v(so6) v(q6) v(xcolumn6.rbl) v(so7) v(q7) v(xcolumn7.rbl) v(so8) v(q8) v(xcolumn8.rbl) v(so9) v(q9) v(xcolumn9.rbl) v(so10) v(q10) v(xcolumn10.rbl) v(so11) v(q11) v(xcolumn11.rbl) v(so12) v(q12) v(xcolumn12.rbl) v(so13) v(q13) v(xcolumn13.rbl) v(so14) v(q14) v(xcolumn14.rbl) v(so15) v(q15) v(xcolumn15.rbl)

@@ -162,6 +162,12 @@ def macro_instance():
         f"+ {q}",
         "+ ready vdd 0 awaro",
         "",
+    ]
+    return lines + output_loads() + ["cready ready 0 10f", ""]
+
+
+def output_loads():
+    lines = [
         "* Output loads: 10 fF and a kit inverter on every Q. The inverters have",
         "* their own supply, so the macro's energy leaves out their crowbar current.",
         "vload vload 0 {vdd}",
@@ -169,7 +175,6 @@ def macro_instance():
     for bit in range(BITS):
         lines.append(f"cq{bit} q{bit} 0 10f")
         lines.append(f"xqload{bit} q{bit} 0 0 vload vload qload{bit} sky130_fd_sc_hd__inv_2")
-    lines += ["cready ready 0 10f", ""]
     return lines
 
 
@@ -816,12 +821,7 @@ def column_read():
             f"xrow{row} rwl{row} rwlb{row} wwl{row} read_low{low}_n write_low{low}_n low{low}_n high{high}_n",
             f"+ {predecode} clamp_n clamp vdd 0 row_slice",
         ]
-    lines += ["", "* row wires, 64 um at 0.15 fF/um"]
-    for row in rows:
-        lines.append(f"cwire_rwl{row} rwl{row} 0 9.6f")
-        lines.append(f"cwire_rwlb{row} rwlb{row} 0 9.6f")
-        lines.append(f"cwire_wwl{row} wwl{row} 0 9.6f")
-    lines += ["", "* 16 columns with their idle write drivers and output registers"]
+    lines += ["", "* 16 columns"]
     for column in columns:
         lines += [
             f"xcolumn{column} {bus('rwl')}",
@@ -829,8 +829,13 @@ def column_read():
             f"+ {bus('wwl')}",
             f"+ wbl{column} wblb{column} pre_n so{column} vdd vdd 0 read_column",
         ]
-    lines += [f"xwrite_driver{column} 0 we wbl{column} wblb{column} vdd 0 write_driver" for column in columns]
-    lines += [f"xout_reg{column} so{column} sck q{column} qb{column} vdd 0 out_reg" for column in columns]
+    lines += ["", "* I/O slices, every D held low through 1 kOhm"]
+    for column in columns:
+        lines += [
+            f"rd{column} 0 d{column} 1k",
+            f"xio{column} d{column} q{column} wbl{column} wblb{column} so{column} dclk we sck clamp vdd vdd 0 io_slice",
+        ]
+    lines += [""] + output_loads()
     lines += [
         "",
         "* sense trip point: one more sense stage with its input tied to its output",
@@ -841,8 +846,8 @@ def column_read():
     ]
     for column in columns:
         for row, stored in enumerate(column_contents(column)):
-            node = f"xcolumn{column}.xcell{row}"
-            lines.append(f".ic v({node}.q)={volts(stored)} v({node}.qb)={volts(1 - stored)}")
+            node = f"xcolumn{column}.xcell{row}_q"
+            lines.append(f".ic v({node})={volts(stored)} v({node}b)={volts(1 - stored)}")
 
     highs = [column for column in columns if column_case(column)[0] == 0]
     lows = [column for column in columns if column_case(column)[0] == 1]

@@ -245,4 +245,15 @@ def test_column_read_takes_the_worst_levels():
     assert high.startswith("min(") and low.startswith("max(")
     assert set(re.findall(r"rbl(\d+)", high)) == {"0", "1", "2", "3", "8", "9", "10", "11"}
     assert set(re.findall(r"rbl(\d+)", low)) == {"4", "5", "6", "7", "12", "13", "14", "15"}
-    assert text.count(" out_reg") == 16 and text.count(" read_column") == 16
+    assert text.count(" read_column") == 16
+
+
+def test_column_read_runs_on_the_drawn_slices():
+    lines = macro_bench.column_read()
+    slices = [line.split() for line in lines if line.endswith(" io_slice")]
+    assert [words[0] for words in slices] == [f"xio{column}" for column in range(16)]
+    assert all(words[6:10] == ["dclk", "we", "sck", "clamp"] for words in slices)
+    assert sum(line.endswith(" row_slice") for line in lines) == 16
+    assert not [line for line in lines if re.match(r"c\S*\s+(rwl|rwlb|wwl)\d+\s", line)]
+    assert not [line for line in lines if re.search(r" (write_driver|out_reg)$", line)]
+    assert sum(line.endswith(" sky130_fd_sc_hd__inv_2") for line in lines) == 16
