@@ -1,18 +1,28 @@
-* Write margin with the macro's own levels: VDDP supply, drawn bitlines, both directions
+* Write margin with the macro's own levels: VDDP supply, drawn bitlines and I/O slices, both directions
 
 vdd vdd 0 {vdd}
-* The header may drop VDDP by up to 50 mV, so the row drivers and write
-* drivers run 50 mV below the array supply.
+* The header may drop VDDP by up to 50 mV, so the row drivers and the I/O
+* slices' latches and write drivers run 50 mV below the array supply.
 vddp vddp 0 {vdd - 0.05}
 
-* Write drivers: column 0 writes 0, column 1 writes 1
-vwe we_source 0 PWL(0 0 1n {vdd - 0.05})
-rwe we_source we 1k
-vd1 d1_source 0 PWL(0 0 1n {vdd - 0.05})
+* Data pins at VDD: column 0 writes 0, column 1 writes 1. In the macro the
+* data is launched 45 ns ahead of the write's CLK rise, so here it is at its
+* level from the start and has passed the open latches before DCLK rises.
+vd1 d1_source 0 {vdd}
 rd0 0 d0 1k
 rd1 d1_source d1 1k
-xdriver0 d0 we wbl0 wblb0 vddp 0 write_driver
-xdriver1 d1 we wbl1 wblb1 vddp 0 write_driver
+
+* DCLK closes the data latches, then WE turns the write drivers on, in the
+* order the control gives them at a write's CLK rise. Both stay high through
+* the sweep, so the drivers hold the latched data.
+vdclk dclk_source 0 PWL(0 0 2.5n 0 3.5n {vdd - 0.05})
+rdclk dclk_source dclk 1k
+vwe we_source 0 PWL(0 0 3n 0 4n {vdd - 0.05})
+rwe we_source we 1k
+
+* I/O slices with the sample clock and CLAMP low
+xio0 d0 q0 wbl0 wblb0 so_column0 dclk we low low vdd vddp 0 io_slice
+xio1 d1 q1 wbl1 wblb1 so_column1 dclk we low low vdd vddp 0 io_slice
 
 * Two drawn columns, so the bitlines carry their extracted load
 xcolumn0 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
@@ -81,46 +91,46 @@ rrwlb14 vddp rwlb14 1k
 rrwlb15 vddp rwlb15 1k
 
 * Row 15 starts against the data written to it, and the other rows already hold that data
-.ic v(xcolumn0.xcell0.q)=0 v(xcolumn0.xcell0.qb)={vdd}
-.ic v(xcolumn0.xcell1.q)=0 v(xcolumn0.xcell1.qb)={vdd}
-.ic v(xcolumn0.xcell2.q)=0 v(xcolumn0.xcell2.qb)={vdd}
-.ic v(xcolumn0.xcell3.q)=0 v(xcolumn0.xcell3.qb)={vdd}
-.ic v(xcolumn0.xcell4.q)=0 v(xcolumn0.xcell4.qb)={vdd}
-.ic v(xcolumn0.xcell5.q)=0 v(xcolumn0.xcell5.qb)={vdd}
-.ic v(xcolumn0.xcell6.q)=0 v(xcolumn0.xcell6.qb)={vdd}
-.ic v(xcolumn0.xcell7.q)=0 v(xcolumn0.xcell7.qb)={vdd}
-.ic v(xcolumn0.xcell8.q)=0 v(xcolumn0.xcell8.qb)={vdd}
-.ic v(xcolumn0.xcell9.q)=0 v(xcolumn0.xcell9.qb)={vdd}
-.ic v(xcolumn0.xcell10.q)=0 v(xcolumn0.xcell10.qb)={vdd}
-.ic v(xcolumn0.xcell11.q)=0 v(xcolumn0.xcell11.qb)={vdd}
-.ic v(xcolumn0.xcell12.q)=0 v(xcolumn0.xcell12.qb)={vdd}
-.ic v(xcolumn0.xcell13.q)=0 v(xcolumn0.xcell13.qb)={vdd}
-.ic v(xcolumn0.xcell14.q)=0 v(xcolumn0.xcell14.qb)={vdd}
-.ic v(xcolumn0.xcell15.q)={vdd} v(xcolumn0.xcell15.qb)=0
-.ic v(xcolumn1.xcell0.q)={vdd} v(xcolumn1.xcell0.qb)=0
-.ic v(xcolumn1.xcell1.q)={vdd} v(xcolumn1.xcell1.qb)=0
-.ic v(xcolumn1.xcell2.q)={vdd} v(xcolumn1.xcell2.qb)=0
-.ic v(xcolumn1.xcell3.q)={vdd} v(xcolumn1.xcell3.qb)=0
-.ic v(xcolumn1.xcell4.q)={vdd} v(xcolumn1.xcell4.qb)=0
-.ic v(xcolumn1.xcell5.q)={vdd} v(xcolumn1.xcell5.qb)=0
-.ic v(xcolumn1.xcell6.q)={vdd} v(xcolumn1.xcell6.qb)=0
-.ic v(xcolumn1.xcell7.q)={vdd} v(xcolumn1.xcell7.qb)=0
-.ic v(xcolumn1.xcell8.q)={vdd} v(xcolumn1.xcell8.qb)=0
-.ic v(xcolumn1.xcell9.q)={vdd} v(xcolumn1.xcell9.qb)=0
-.ic v(xcolumn1.xcell10.q)={vdd} v(xcolumn1.xcell10.qb)=0
-.ic v(xcolumn1.xcell11.q)={vdd} v(xcolumn1.xcell11.qb)=0
-.ic v(xcolumn1.xcell12.q)={vdd} v(xcolumn1.xcell12.qb)=0
-.ic v(xcolumn1.xcell13.q)={vdd} v(xcolumn1.xcell13.qb)=0
-.ic v(xcolumn1.xcell14.q)={vdd} v(xcolumn1.xcell14.qb)=0
-.ic v(xcolumn1.xcell15.q)=0 v(xcolumn1.xcell15.qb)={vdd}
+.ic v(xcolumn0.xcell0_q)=0 v(xcolumn0.xcell0_qb)={vdd}
+.ic v(xcolumn0.xcell1_q)=0 v(xcolumn0.xcell1_qb)={vdd}
+.ic v(xcolumn0.xcell2_q)=0 v(xcolumn0.xcell2_qb)={vdd}
+.ic v(xcolumn0.xcell3_q)=0 v(xcolumn0.xcell3_qb)={vdd}
+.ic v(xcolumn0.xcell4_q)=0 v(xcolumn0.xcell4_qb)={vdd}
+.ic v(xcolumn0.xcell5_q)=0 v(xcolumn0.xcell5_qb)={vdd}
+.ic v(xcolumn0.xcell6_q)=0 v(xcolumn0.xcell6_qb)={vdd}
+.ic v(xcolumn0.xcell7_q)=0 v(xcolumn0.xcell7_qb)={vdd}
+.ic v(xcolumn0.xcell8_q)=0 v(xcolumn0.xcell8_qb)={vdd}
+.ic v(xcolumn0.xcell9_q)=0 v(xcolumn0.xcell9_qb)={vdd}
+.ic v(xcolumn0.xcell10_q)=0 v(xcolumn0.xcell10_qb)={vdd}
+.ic v(xcolumn0.xcell11_q)=0 v(xcolumn0.xcell11_qb)={vdd}
+.ic v(xcolumn0.xcell12_q)=0 v(xcolumn0.xcell12_qb)={vdd}
+.ic v(xcolumn0.xcell13_q)=0 v(xcolumn0.xcell13_qb)={vdd}
+.ic v(xcolumn0.xcell14_q)=0 v(xcolumn0.xcell14_qb)={vdd}
+.ic v(xcolumn0.xcell15_q)={vdd} v(xcolumn0.xcell15_qb)=0
+.ic v(xcolumn1.xcell0_q)={vdd} v(xcolumn1.xcell0_qb)=0
+.ic v(xcolumn1.xcell1_q)={vdd} v(xcolumn1.xcell1_qb)=0
+.ic v(xcolumn1.xcell2_q)={vdd} v(xcolumn1.xcell2_qb)=0
+.ic v(xcolumn1.xcell3_q)={vdd} v(xcolumn1.xcell3_qb)=0
+.ic v(xcolumn1.xcell4_q)={vdd} v(xcolumn1.xcell4_qb)=0
+.ic v(xcolumn1.xcell5_q)={vdd} v(xcolumn1.xcell5_qb)=0
+.ic v(xcolumn1.xcell6_q)={vdd} v(xcolumn1.xcell6_qb)=0
+.ic v(xcolumn1.xcell7_q)={vdd} v(xcolumn1.xcell7_qb)=0
+.ic v(xcolumn1.xcell8_q)={vdd} v(xcolumn1.xcell8_qb)=0
+.ic v(xcolumn1.xcell9_q)={vdd} v(xcolumn1.xcell9_qb)=0
+.ic v(xcolumn1.xcell10_q)={vdd} v(xcolumn1.xcell10_qb)=0
+.ic v(xcolumn1.xcell11_q)={vdd} v(xcolumn1.xcell11_qb)=0
+.ic v(xcolumn1.xcell12_q)={vdd} v(xcolumn1.xcell12_qb)=0
+.ic v(xcolumn1.xcell13_q)={vdd} v(xcolumn1.xcell13_qb)=0
+.ic v(xcolumn1.xcell14_q)={vdd} v(xcolumn1.xcell14_qb)=0
+.ic v(xcolumn1.xcell15_q)=0 v(xcolumn1.xcell15_qb)={vdd}
 
-.save v(wwl15) v(xcolumn0.xcell15.q) v(xcolumn0.xcell15.qb)
-+ v(xcolumn1.xcell15.q) v(xcolumn1.xcell15.qb)
+.save v(wwl15) v(xcolumn0.xcell15_q) v(xcolumn0.xcell15_qb)
++ v(xcolumn1.xcell15_q) v(xcolumn1.xcell15_qb)
 .tran 0.1n 410n
 
 * A cell that never flips leaves its measure failed and voids the run
-.meas tran flip0_v FIND v(wwl15) WHEN v(xcolumn0.xcell15.q)=v(xcolumn0.xcell15.qb) CROSS=1
-.meas tran flip1_v FIND v(wwl15) WHEN v(xcolumn1.xcell15.q)=v(xcolumn1.xcell15.qb) CROSS=1
+.meas tran flip0_v FIND v(wwl15) WHEN v(xcolumn0.xcell15_q)=v(xcolumn0.xcell15_qb) CROSS=1
+.meas tran flip1_v FIND v(wwl15) WHEN v(xcolumn1.xcell15_q)=v(xcolumn1.xcell15_qb) CROSS=1
 * margins against the wordline's full level, VDDP
 .meas tran margin0_mv param='(vdd - 0.05 - flip0_v) * 1e3'
 .meas tran margin1_mv param='(vdd - 0.05 - flip1_v) * 1e3'
