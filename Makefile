@@ -18,8 +18,8 @@ RUN_GB := 3.5
 JOBS ?= $(shell awk -v cores=$$(nproc) -v per=$(RUN_GB) \
 	'/MemAvailable/ { jobs = int($$2 / 1048576 / per); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 
-.PHONY: all netlists sequencer layout layout-png decks sim test clean sleep-breakdown energy-breakdown crossings \
-	datasheet-tables datasheet-plots model-sweep
+.PHONY: all netlists sequencer layout layout-png decks copy-loads sim test clean sleep-breakdown energy-breakdown \
+	crossings datasheet-tables datasheet-plots model-sweep
 
 all: netlists sequencer layout
 
@@ -53,6 +53,11 @@ layout-png: $(BUILD)/layout/read_column.gds $(BUILD)/layout/core.gds
 # Whole-macro decks, written by their generator and committed
 decks:
 	python3 benches/macro_bench.py
+
+# Wiring of the self-timed copies in control, from the drawn leaves' extraction, committed
+copy-loads: $(BUILD)/layout/row_slice.gds $(BUILD)/layout/read_column.gds
+	signoff extract signoff/core.toml row_slice read_column
+	$(PYTHON_EXE) scripts/copy_loads.py
 
 # Sleep current by supply domain, at the corner of the sleep rows
 sleep-breakdown: all

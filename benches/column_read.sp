@@ -3,6 +3,7 @@
 
 .include $ROOT/spice/clock_gate.spice
 .include $ROOT/spice/predecoder.spice
+.include $ROOT/spice/copy_loads.spice
 .include $ROOT/spice/control.spice
 
 vdd vdd 0 {vdd}

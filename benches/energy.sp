@@ -4,6 +4,7 @@
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/clock_gate.spice
 .include $ROOT/spice/predecoder.spice
+.include $ROOT/spice/copy_loads.spice
 .include $ROOT/spice/control.spice
 .include $ROOT/spice/periphery.spice
 .include $ROOT/spice/awaro.spice

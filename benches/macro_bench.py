@@ -18,7 +18,7 @@ WORDS = 16
 BITS = 16
 
 LEVELS = [
-    "core", "clock_gate", "predecoder", "control", "periphery", "awaro",
+    "core", "clock_gate", "predecoder", "copy_loads", "control", "periphery", "awaro",
 ]
 
 
@@ -774,6 +774,7 @@ def column_read():
         "",
         ".include $ROOT/spice/clock_gate.spice",
         ".include $ROOT/spice/predecoder.spice",
+        ".include $ROOT/spice/copy_loads.spice",
         ".include $ROOT/spice/control.spice",
         "",
         "vdd vdd 0 {vdd}",

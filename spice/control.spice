@@ -5,6 +5,8 @@
 * stay inside the control corner take 16 um. PRE_N, DCLK and WE cross the
 * drawn core, where their wire comes with the columns' and the I/O slices'
 * extraction, so each keeps only its 16 um run from here to the core's edge.
+* The self-timed copies below carry their twins' extracted wiring at each
+* copy's scale, node by node, from spice/copy_loads.spice (ccopy_*).
 
 .subckt control PCLK0 PCLK_READ CLK_I CLK_B CLK_EN CEN WEN CLAMP LCLK DCLK READ_EN WRITE_EN WE PRE_N SCK VDD VDDP VSS
 
@@ -25,9 +27,11 @@ cwire_write_en WRITE_EN VSS 4.6f
 * write and its fall trails every WWL fall.
 xdummy_low0 PCLK0 clamp_n dummy_low_n VDDP VSS nand2
 xdummy_low1 PCLK0 clamp_n dummy_low_n VDDP VSS nand2
-cwire_dummy_low dummy_low_n VSS 18.2f
+ccopy_dummy_low dummy_low_n VSS {copy_dummy_low}
 xdummy_select dummy_low_n VSS dummy_select VDDP VSS nor2
+ccopy_dummy_select dummy_select VSS {copy_dummy_select}
 xdummy_pre dummy_select dummy_n VDDP VSS inv_1
+ccopy_dummy_pre dummy_n VSS {copy_dummy_pre}
 xdummy_driver dummy_n dummy_wl VDDP VSS wl_driver
 xdummy_delay1 dummy_wl dummy_d1 VDDP VSS inv_1
 xdummy_delay2 dummy_d1 dummy_d2 VDDP VSS inv_1
@@ -38,7 +42,7 @@ xdummy_low_load0 dummy_low_n VDDP dummy_low_load0 VDDP VSS nor2
 xdummy_low_load1 dummy_low_n VDDP dummy_low_load1 VDDP VSS nor2
 xdummy_low_load2 dummy_low_n VDDP dummy_low_load2 VDDP VSS nor2
 
-* WWL load: 16 cells, the clamp and 64 um of wire
+* WWL load: 16 cells, the clamp and the drawn word line's wiring
 xdummy_cell0 dummy_wl VSS VSS dummy_wbl dummy_wblb dummy_rbl VDD VSS bitcell
 xdummy_cell1 dummy_wl VSS VSS dummy_wbl dummy_wblb dummy_rbl VDD VSS bitcell
 xdummy_cell2 dummy_wl VSS VSS dummy_wbl dummy_wblb dummy_rbl VDD VSS bitcell
@@ -56,25 +60,27 @@ xdummy_cell13 dummy_wl VSS VSS dummy_wbl dummy_wblb dummy_rbl VDD VSS bitcell
 xdummy_cell14 dummy_wl VSS VSS dummy_wbl dummy_wblb dummy_rbl VDD VSS bitcell
 xdummy_cell15 dummy_wl VSS VSS dummy_wbl dummy_wblb dummy_rbl VDD VSS bitcell
 xdummy_clamp dummy_wl CLAMP VSS wl_clamp
-cwire_dummy_wl dummy_wl VSS 18.2f
+ccopy_dummy_wl dummy_wl VSS {copy_dummy_wl}
 
 * Read release. The RWL fall path is copied from the clocked read predecoder
 * on with one gate of each kind and a quarter of the row's load (four cells,
-* a quarter of the wire), driven by an inv_1 in place of the wl_driver, so
+* a quarter of the wiring), driven by an inv_1 in place of the wl_driver, so
 * the copy scales with the row. It falls ahead of RWL and the inverters
 * behind it make up the difference at every corner. It fires only when this cycle's
 * PCLK_READ rise finds READ_EN high.
 xread_copy_low PCLK_READ READ_EN read_copy_low_n VDDP VSS nand2
-cwire_read_copy_low read_copy_low_n VSS 4.6f
+ccopy_read_low read_copy_low_n VSS {copy_read_low}
 xread_copy_select read_copy_low_n VSS read_copy_select VDDP VSS nor2
+ccopy_read_select read_copy_select VSS {copy_read_select}
 xread_copy_pre read_copy_select read_copy_n VDDP VSS inv_1
+ccopy_read_pre read_copy_n VSS {copy_read_pre}
 xread_copy_driver read_copy_n read_copy_wl VDDP VSS inv_1
 xread_copy_cell0 VSS read_copy_wl VSS read_copy_wbl read_copy_wblb read_copy_rbl VDD VSS bitcell
 xread_copy_cell1 VSS read_copy_wl VSS read_copy_wbl read_copy_wblb read_copy_rbl VDD VSS bitcell
 xread_copy_cell2 VSS read_copy_wl VSS read_copy_wbl read_copy_wblb read_copy_rbl VDD VSS bitcell
 xread_copy_cell3 VSS read_copy_wl VSS read_copy_wbl read_copy_wblb read_copy_rbl VDD VSS bitcell
 xread_copy_clamp read_copy_wl CLAMP VSS wl_clamp
-cwire_read_copy_wl read_copy_wl VSS 4.6f
+ccopy_read_wl read_copy_wl VSS {copy_read_wl}
 * Five inverters. ff_hot leaves the least margin: there the latches reopened
 * 0.53 ns after RWL fell with three, 0.66 ns with five and 0.80 ns with
 * seven, but seven cost 0.03 pJ more than five in the worst read at tt.
@@ -124,7 +130,9 @@ xrep_gate CLK_B CLK_EN rep_gclk VDD VSS clock_gate
 xrep_low0 rep_gclk read_act rep_low_n VDDP VSS nand2
 xrep_low1 rep_gclk read_act rep_low_n VDDP VSS nand2
 xrep_select rep_low_n VSS rep_select VDDP VSS nor2
+ccopy_rep_select rep_select VSS {copy_rep_select}
 xrep_pre rep_select rep_n VDDP VSS inv_1
+ccopy_rep_pre rep_n VSS {copy_rep_pre}
 * Two drivers where RWL has one: SCK carries the 16 register clocks and its
 * 64 um wire at the drawn ratio, while RWL's wire is in the extracted column,
 * and with one driver the sample came 16.3 ns after RWL at ss_cold.
@@ -135,7 +143,7 @@ xrep_clamp SCK CLAMP VSS wl_clamp
 * stand at the core's edge.
 
 * Half of the other read predecoders and the precharge nor2, half of the
-* other three rows of a predecode line and half of its wire, and the RWLB
+* other three rows of a predecode line and half of its wiring, and the RWLB
 * gate. The replica's gates are at the kit's minimum already, so only its
 * dummy loads are halved.
 xrep_gclk_load0 rep_gclk VSS rep_gclk_load0 VDDP VSS nand2
@@ -143,7 +151,7 @@ xrep_gclk_load1 rep_gclk VSS rep_gclk_load1 VDDP VSS nand2
 xrep_gclk_load2 rep_gclk VSS rep_gclk_load2 VDDP VSS nand2
 xrep_gclk_load3 rep_gclk VSS rep_gclk_load3 VDDP VSS nor2
 xrep_low_load0 rep_low_n VDDP rep_low_load0 VDDP VSS nor2
-cwire_rep_low rep_low_n VSS 9.1f
+ccopy_rep_low rep_low_n VSS {copy_rep_low}
 xrep_gate_load rep_n VDDP VDDP rep_gate_load VDDP VSS nand3
 
 * Precharge is off from the read clock's rise until the sample edge of that
