@@ -8,7 +8,7 @@ set pitch 4.0
 set row_height 3.76
 set columns 16
 set rows 16
-set left -28.86
+set left -29.56
 set top [expr {$rows * $row_height}]
 set bottom -35.80
 

@@ -100,7 +100,7 @@ foreach net $bus_names {
 set tap_left [expr {($bus(VDDP) + $bus(VSS)) / 2}]
 set nor_read [expr {$tap_left + 0.73}]
 set inv_read [expr {$nor_read + 2.05}]
-set nor_write [expr {$inv_read + 1.35}]
+set nor_write [expr {$inv_read + 2.05}]
 set inv_write [expr {$nor_write + 2.05}]
 set left_well_right [expr {$inv_write + 0.70 + 0.34}]
 # RWLB gate, turned so that its gates run across the row
@@ -187,12 +187,16 @@ proc nor2 {x a_track b_track} {
     m1_contact $c2 $T2
 }
 
-proc inv {x output_track} {
+# The read pre-driver has a second NMOS finger beside the first, joined to it
+# by a poly bar between the strips, so rwl_n falls fast enough for the word
+# line's rise at ss_cold. Its PMOS stays one finger.
+proc inv {x output_track {fingers 1}} {
     global n_bottom p_top T2
     set c0 $x
     set g1 [expr {$x + 0.35}]
     set c2 [expr {$x + 0.70}]
-    rect ndiff [expr {$c0 - 0.125}] $n_bottom [expr {$c2 + 0.125}] 0.95
+    set n_right [expr {$x + 0.70 * $fingers}]
+    rect ndiff [expr {$c0 - 0.125}] $n_bottom [expr {$n_right + 0.125}] 0.95
     rect pdiff [expr {$c0 - 0.125}] 2.39 [expr {$c2 + 0.125}] $p_top
     gate $g1
     poly_contact $g1 $T2
@@ -205,10 +209,17 @@ proc inv {x output_track} {
     to_vddp $c0 2.37
     li_column $c2 0.575 3.25
     m1_contact $c2 $output_track
+    if {$fingers == 2} {
+        set g3 [expr {$x + 1.05}]
+        gate $g3 0.40 [expr {$T2 + 0.075}]
+        rect poly $g1 [expr {$T2 - 0.075}] $g3 [expr {$T2 + 0.075}]
+        diff_contact ndc $n_right 0.655 0.825
+        to_vss $n_right
+    }
 }
 
 nor2 $nor_read $T1 $T4
-inv $inv_read $T1
+inv $inv_read $T1 2
 nor2 $nor_write $T5 $T4
 inv $inv_write $T1
 rect m1 [expr {$nor_read - 0.17}] [expr {$T2 - 0.13}] [expr {$inv_read + 0.52}] [expr {$T2 + 0.13}]

@@ -72,7 +72,7 @@ xread_copy_low PCLK_READ READ_EN read_copy_low_n VDDP VSS nand2
 ccopy_read_low read_copy_low_n VSS {copy_read_low}
 xread_copy_select read_copy_low_n VSS read_copy_select VDDP VSS nor2
 ccopy_read_select read_copy_select VSS {copy_read_select}
-xread_copy_pre read_copy_select read_copy_n VDDP VSS inv_1
+xread_copy_pre read_copy_select read_copy_n VDDP VSS wl_predriver
 ccopy_read_pre read_copy_n VSS {copy_read_pre}
 xread_copy_driver read_copy_n read_copy_wl VDDP VSS inv_1
 xread_copy_cell0 VSS read_copy_wl VSS read_copy_wbl read_copy_wblb read_copy_rbl VDD VSS bitcell
@@ -131,7 +131,7 @@ xrep_low0 rep_gclk read_act rep_low_n VDDP VSS nand2
 xrep_low1 rep_gclk read_act rep_low_n VDDP VSS nand2
 xrep_select rep_low_n VSS rep_select VDDP VSS nor2
 ccopy_rep_select rep_select VSS {copy_rep_select}
-xrep_pre rep_select rep_n VDDP VSS inv_1
+xrep_pre rep_select rep_n VDDP VSS wl_predriver
 ccopy_rep_pre rep_n VSS {copy_rep_pre}
 * Two drivers where RWL has one: SCK carries the 16 register clocks and its
 * 64 um wire at the drawn ratio, while RWL's wire is in the extracted column,

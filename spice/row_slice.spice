@@ -7,9 +7,11 @@
 + read_low0_n read_low1_n read_low2_n read_low3_n write_low0_n write_low1_n write_low2_n write_low3_n
 + low0_n low1_n low2_n low3_n high0_n high1_n high2_n high3_n clamp_n CLAMP VDDP VSS
 
-* read word line
+* Read word line. The pre-driver's NMOS is 0.84 (two fingers): rwl_n carries
+* the word-line driver, the RWLB gate and about 3 fF of drawn wire, and with
+* the inv_1's 0.42 the word line rose 0.25 ns later at ss_cold.
 xread_select read_low_n high_n read_select VDDP VSS nor2
-xrwl_pre read_select rwl_n VDDP VSS inv_1
+xrwl_pre read_select rwl_n VDDP VSS wl_predriver
 xrwl_driver rwl_n RWL VDDP VSS wl_driver
 
 * RWLB is low while the row is addressed, while RWL is high (rwl_n) and while
