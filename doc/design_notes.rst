@@ -1331,3 +1331,123 @@ came from ddt(), not from trapezoidal ringing.
 The overlap itself is real and new. PRE_N now reaches 0.9 of the supply
 just after RWL leaves 0.1 of it at sf_cold, where the old foot had it
 before. It costs RBL 0.03 mV against the 20 mV row.
+
+The self-timed copies tracked lines, not gates
+----------------------------------------------
+
+Once the row slices and I/O slices ran as their extraction in every
+whole-macro bench (commit 26ab640), the copies in ``control`` (the read
+release copy, the dummy write row and the sample replica) still carried the
+wire estimates of the schematic days and no capacitance on their inner nodes.
+Their twins in the core got later, the copies did not, and ``timing`` on that
+commit gave a sample delay of 13.63 ns at ss_cold and 13.87 ns at sf_cold
+against the 14 ns floor, and a latch reopen of 0.531 ns at ff_hot.
+
+Each copy node now carries its twin's extracted wiring at the copy's scale.
+``make copy-loads`` extracts the row slice and the read column, and
+``scripts/copy_loads.py`` sums every capacitor on each net, coupling
+included, and writes ``spice/copy_loads.spice``, which the decks include
+ahead of ``control``. The file lists each value with its sum. A predecode line
+is its 16 segments in the row slices, plus the stubs of the four rows that tap
+it and its 4.6 fF run to the core's edge. The coupling between a stub and the
+line it taps is taken out, since the tap makes it internal. A word line is the
+slice's part plus 16 columns' parts. Where lines or rows differ, the heaviest
+is taken, so a release copy trails every twin.
+
+The scale is the copy's share of its twin's gate load on that node, so a copy
+stage and its twin keep one delay ratio whatever the wiring. For example, the
+read release copy's predecode line feeds one select NOR2 where the real line
+feeds four, so it takes a quarter of the line's 27.8 fF. Its select output
+drives the same pre-driver as its twin's and takes the full 1.6 fF. The dummy
+write row is a whole row, and the sample replica has half of its line's other
+rows, so its line takes half. SCK is the replica's own line and is already in
+the I/O slices' extraction, so it carries no copy load.
+
+With the copy loads alone (commit 4b8922a, ``signoff sim`` of ``timing``,
+extracted leaves), the sample delay at ss_cold rose to 14.62 ns and the latch
+reopen at ff_hot to 0.594 ns. CLK to RWL stayed at 6.53 ns at ss_cold.
+
+CLK to RWL over 6 ns on the extracted row slices
+------------------------------------------------
+
+On the extracted leaves, CLK to RWL at ss_cold came to 6.60 ns against 6 ns
+(commit 26ab640, where the schematic slices gave 5.47 ns). We split the path
+by stage in trial decks, which were the timing deck with extra saves and
+measures and were not committed. With the new pre-driver in place, the
+stages took these times at ss_cold (read of row 3 after a write):
+
+=====================================  ==========
+Stage                                  ss_cold
+=====================================  ==========
+CLK to PCLK_READ (clock gate)          1.45 ns
+PCLK_READ to read_low3_n (predecoder)  1.29 ns
+read_low3_n to read_select (NOR2)      1.39 ns
+read_select to rwl_n (pre-driver)      1.05 ns
+rwl_n to RWL (driver)                  1.08 ns
+=====================================  ==========
+
+The pre-driver was an inv_1, whose 0.42 um NMOS pulls down rwl_n with the
+word-line driver, the RWLB gate's input and 3.4 fF of drawn wire on it. It is
+now ``wl_predriver``, an inverter with 0.84 um of NMOS, drawn as two fingers
+of 0.42 um, and a 0.84 um PMOS. The slice alone then raised RWL 3.22 ns after
+its select input at ss_cold instead of 3.47 ns (``row_slice`` bench), and
+CLK to RWL fell to 6.26 ns. The read release copy and the sample replica take
+the same pre-driver. The write pre-driver stays an inv_1. The redrawn slice
+passed DRC and LVS at its first run. It is 0.70 um wider than before
+(29.56 um), and the core is 93.56 um wide.
+
+The rest had to come from the clock gate and the predecoders. These trials
+were run on top of the pre-driver (``timing``, extracted leaves, trial trees):
+
+=====================================  ===============  ==========================================
+Change                                 CLK to RWL       Other figures
+                                       at ss_cold
+=====================================  ===============  ==========================================
+none                                   6.26 ns
+third NAND2 on each read line          6.20 ns          5.82 ns at sf_cold, where none gave 5.64 ns
+second inv_4 in the clock gate         6.07 ns
+both of the above                      5.83 ns          read flag hold 0.51 ns at ff_hot
+NAND2 and inv_4 doubled in the gate    5.73 ns          read flag hold 0.79 ns at ff_hot
+that and a third NAND2 on each line    5.55 ns          latch reopen 0.70 ns at ff_hot, 0.540 ns without
+=====================================  ===============  ==========================================
+
+A third NAND2 on each read line adds four gate loads to PCLK_READ, so alone
+it gains little, and at sf_cold it loses. A second inv_4 alone makes the
+gate's single NAND2 raise twice the gate charge at the CLK fall, so
+PCLK_READ falls later and the read flag closes later. We took the clock gate
+with both its NAND2 and its inv_4 doubled. The clock gate is one subcircuit
+for PCLK0, PCLK_READ and the replica's clock, so the replica still copies the
+read path gate for gate. The third NAND2 on each line would give 0.18 ns more
+at ss_cold and 0.16 ns more latch reopen at ff_hot, but it costs 0.063 pJ in
+the worst read at tt, and read energy is already over its row.
+
+The worst read at tt (``energy`` bench, extracted leaves) moved as follows:
+
+===========================================  =======  ==========
+Step                                         Commit   Worst read
+===========================================  =======  ==========
+slices extracted, old copy estimates         26ab640  2.401 pJ
+copy loads                                   4b8922a  2.401 pJ
+wl_predriver (trial tree)                             2.416 pJ
+clock gates doubled                          071c2a4  2.442 pJ
+third NAND2 on each read line (not taken)             2.505 pJ
+===========================================  =======  ==========
+
+Every timing row now holds at every corner (``signoff sim
+signoff/awaro.toml timing --corner C -j 1``, one corner a run, commit
+071c2a4, extracted leaves). Each cell gives the figure at 26ab640, then at
+071c2a4:
+
+=========================  ===============  ===============  ===============  ===============  ===============
+Row                        tt               ss_cold          ff_hot           fs_hot           sf_cold
+=========================  ===============  ===============  ===============  ===============  ===============
+``timing_clk_to_rwl``      2.29, 2.04 ns    6.60, 5.73 ns    1.30, 1.12 ns    3.53, 3.13 ns    5.59, 5.06 ns
+``timing_sample_delay``    14.52, 14.87 ns  13.63, 14.50 ns  14.68, 14.85 ns  14.25, 14.42 ns  13.87, 15.06 ns
+``timing_latch_reopen``    0.94, 1.21 ns    2.75, 3.33 ns    0.53, 0.54 ns    1.10, 1.93 ns    2.51, 3.08 ns
+``timing_write_release``   2.01, 2.39 ns    5.27, 6.77 ns    1.10, 1.34 ns    2.51, 3.23 ns    5.48, 7.09 ns
+``timing_input_hold``      3.68, 3.68 ns    1.78, 1.75 ns    4.18, 4.17 ns    3.26, 3.25 ns    1.92, 1.92 ns
+``timing_read_flag_hold``  1.42, 1.48 ns    5.53, 5.55 ns    0.68, 0.79 ns    1.92, 2.15 ns    6.50, 6.66 ns
+=========================  ===============  ===============  ===============  ===============  ===============
+
+The latch reopen at ff_hot, 0.54 ns against 0.5 ns, is now the thinnest
+timing margin. The overlap rows stay at 0 mV.

@@ -35,12 +35,13 @@ specification and at 0.9 V, wakes from sleep within 75 ns through a stated
 board supply, draws 1.19 uA asleep, counting every input pin, and takes
 1.91 pJ for the worst read at tt. Every row of the specification is met.
 The core is drawn in Magic: 16 read columns, a row slice beside each row and
-a column I/O slice under each column, abutted with no router, 92.86 um by
-95.96 um, which is 8910.8 um² or 34.8 um² a bit (printed by
+a column I/O slice under each column, abutted with no router, 93.56 um by
+95.96 um, which is 8978.0 um² or 35.1 um² a bit (printed by
 `layout/core.tcl`). The column, both slices and the whole core pass DRC and
 LVS, and the core writes and reads back two words on its own extraction.
-In the whole-macro benches the read columns are their extraction, while the
-row slices and I/O slices are still their schematics with wire estimates.
+In the whole-macro benches the read columns, row slices and I/O slices are
+their extraction, and the self-timed copies in the control block carry their
+twins' extracted wiring.
 The separation model's high level lies within 0.8 mV of the extracted
 column's at every corner. The sequencer passes its Icarus testbench on the
 RTL and on the routed netlist, and the stock OpenROAD flow routes it with no
@@ -161,13 +162,14 @@ The read column alone (`signoff run signoff/read_column.toml`, 2026-12-24,
 commit f0eac64) ended SIGNOFF PASS with no DRC errors, an LVS match and its
 extraction (260.6 um², 126.9 fF of wiring). Its planted layout slip (the RBL
 via at the foot left out) was caught by LVS. The core
-(`signoff run signoff/core.toml`, same day and commit) ended SIGNOFF PASS:
-DRC, LVS and extraction of the column, the row slice (108.5 um², 41.3 fF),
-the I/O slice (123.2 um², 49.9 fF) and the core (8910.8 um², 3536 fF, 3680
-devices), every word-line edge of the row slice settled within 10 ns at tt,
-ss_cold and ff_hot, both values written and read through the I/O slice, and
-32 of 32 bits through the core at each of the three corners. The core's
-planted slip (one row's tap via left out) was caught by LVS. The main
+(`signoff run signoff/core.toml`, 2026-12-24, commit 071c2a4, with the row
+slice's stronger read pre-driver) ended SIGNOFF PASS: DRC, LVS and
+extraction of the column, the row slice (111.1 um², 42.1 fF), the I/O slice
+(123.2 um², 49.9 fF) and the core (8978.0 um², 3550 fF, 3696 devices), every
+word-line edge of the row slice settled within 10 ns at tt, ss_cold and
+ff_hot, both values written and read through the I/O slice, and 32 of 32 bits
+through the core at each of the three corners. The core's planted slip (one
+row's tap via left out) was caught by LVS. The main
 configuration's three planted faults were caught too: M9's gate on RWL by
 `read_separation`, M8's gate on QB in the bitcell's schematic by the model's
 own row `model_separation`, and HDR_N without its SLEEP term by the
@@ -200,6 +202,7 @@ make model-sweep     # separation model over supply and temperature, outside CI
 make sleep-breakdown # sleep current by supply domain and input pin at ff_hot
 make energy-breakdown # read energy by supply domain and by part of every block at tt
 make sequencer-margin # latest SLEEP edge that still steps at its own fall, routed sequencer alone
+make copy-loads      # wiring of the self-timed copies from the leaves' extraction, spice/copy_loads.spice
 ```
 
 The datasheet (`doc/datasheet.md`) takes its timing and characteristics
@@ -260,6 +263,6 @@ took 41 minutes with five runs at a time at commit 107116c.
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `layout/` | Magic scripts of the read column, the two slices and the core, and the script of their pictures |
 | `model/` | separation model of the read column, its command bench and its sweep; `results/sweep.csv` from `make model-sweep` |
-| `scripts/` | sleep current by domain, read energy by part, corner crossings, results table, datasheet tables and plots, sequencer bench, flow and SLEEP margin |
+| `scripts/` | sleep current by domain, read energy by part, corner crossings, results table, datasheet tables and plots, sequencer bench, flow and SLEEP margin, copy loads |
 | `tests/` | Python tests and the planted circuit, layout and logic faults |
 | `doc/` | datasheet and its plots, design review, design notes and the picture of the column |

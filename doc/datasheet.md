@@ -259,8 +259,8 @@ predicting a count of failures.
 The core is drawn in Magic: 16 read columns (16 cells, precharge and sense
 stage each), a row slice beside each row (select gates, word-line drivers and
 clamps) and a column I/O slice under each column (data latch, write driver,
-output register and isolation NOR), abutted with no router. It is 92.86 um by
-95.96 um, 8910.8 um² or 34.8 um² a bit, as printed by its layout script
+output register and isolation NOR), abutted with no router. It is 93.56 um by
+95.96 um, 8978.0 um² or 35.1 um² a bit, as printed by its layout script
 (`layout/core.tcl`). The predecoders, control, clock front, header, decap
 and the sequencer are not drawn yet. In the whole-macro figures above, only
 the read columns are extracted; the row slices and I/O slices are simulated
