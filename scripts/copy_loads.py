@@ -5,8 +5,6 @@ import argparse
 import re
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-
 ROWS = 16
 COLUMNS = 16
 LINES = 4
@@ -16,15 +14,12 @@ TAPS = ROWS // LINES
 # drawn yet, as in spice/predecoder.spice
 RUN_FF = 4.6
 
-# Each copy node and its twin in the core: a predecode line of a group, a net
-# of the row slice, or a word line (the slice's part and 16 columns' parts).
-# The scale is the copy's share of its twin's gate load on that node, so a
-# copy stage and its twin keep one delay ratio as the wiring changes. The read
-# release copy carries a quarter of a row (one of four rows on its line, an
-# inv_1 in place of the word-line driver and the RWLB gate, four cells), and
-# its select output drives the same inv_1 as its twin. The dummy write row is
-# a whole row. The sample replica has half of its line's other rows and the
-# same gates as its twin behind the line.
+# Copy nodes and their twins: a predecode line of a group, a net of the row
+# slice, or a word line. The scale is the copy's share of its twin's gate load
+# on the node, so a copy stage keeps one delay ratio to its twin whatever the
+# wiring. The read release copy is a quarter of a row, but its select output
+# drives the same pre-driver as its twin's. The dummy write row is a whole row,
+# and the sample replica carries half of its line's other rows.
 COPIES = [
     ("read release copy", [
         ("copy_read_low", "read_copy_low_n", ("line", "read_low"), 0.25),
