@@ -1,7 +1,6 @@
 """Tests of the copy loads taken from the leaves' extraction."""
 
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -132,9 +131,6 @@ def test_decks_include_the_loads_ahead_of_control():
             lines.index(".include $ROOT/spice/control.spice"), deck.name
 
 
-@pytest.mark.skipif(shutil.which("signoff") is None
-                    or not all((ROOT / f"build/layout/{cell}.gds").exists() for cell in ("row_slice", "read_column")),
-                    reason="needs signoff and the leaves' layout (make layout)")
 def test_committed_include_follows_the_extraction(tmp_path):
     subprocess.run(["signoff", "extract", "signoff/core.toml", "row_slice", "read_column", "--to", str(tmp_path)],
                    cwd=ROOT, check=True, capture_output=True)
