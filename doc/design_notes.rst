@@ -1419,7 +1419,10 @@ with both its NAND2 and its inv_4 doubled. The clock gate is one subcircuit
 for PCLK0, PCLK_READ and the replica's clock, so the replica still copies the
 read path gate for gate. The third NAND2 on each line would give 0.18 ns more
 at ss_cold and 0.16 ns more latch reopen at ff_hot, but it costs 0.063 pJ in
-the worst read at tt, and read energy is already over its row.
+the worst read at tt, and read energy is already over its row. The clock
+gates sit on the always-on VDD, so their second NAND2 and inv_4 leak in
+sleep too. The sleep current at ff_hot rose from 1.197 to 1.301 uA against
+2 uA (``sleep`` bench at 26ab640 and 071c2a4, extracted leaves).
 
 The worst read at tt (``energy`` bench, extracted leaves) moved as follows:
 
@@ -1450,4 +1453,11 @@ Row                        tt               ss_cold          ff_hot           fs
 =========================  ===============  ===============  ===============  ===============  ===============
 
 The latch reopen at ff_hot, 0.54 ns against 0.5 ns, is now the thinnest
-timing margin. The overlap rows stay at 0 mV.
+timing margin. The overlap rows stay at 0 mV. Each run took 3 to 4 minutes.
+
+``pattern`` at 071c2a4 (``signoff sim``, extracted leaves, about 30 minutes a
+corner) read 512 of 512 bits at tt, ss_cold and sf_cold, with sample delays
+of 14.94, 14.69 and 15.07 ns, and 512 bits at tt and 0.9 V. Asked for ss_cold
+and sf_cold, it also ran them at 0.9 V, below the supply range, where RWL0
+did not rise in the first read and 256 bits came back. ``column_read`` at
+sf_cold gave a sample delay of 14.46 ns.
