@@ -447,7 +447,9 @@ lines saved as waveforms (W1 to W3). The plan to draw the core was then
 read against the netlists, looking for faults between the parts once the
 drawn core replaces the schematic and its wire estimates (D1 to D8). D2, D3,
 D4, D7 and D8 belong to the switch of the whole-macro benches to the
-extracted leaves and stay open until that switch is made.
+extracted leaves, and are covered by the runs on it. D3 found a real
+shortfall: the worst read is over its row on the extracted core and stays
+in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -497,22 +499,32 @@ extracted leaves and stay open until that switch is made.
        hide the column's layout from the rows about ``read_column``.
      - serious
      - Simulation is hierarchical with the column, the row slice and the I/O
-       slice as listed leaves. ``column_read`` now uses the predecoder and 16
-       row slices, and is rebuilt on the extracted slices with the switch.
-     - open until the switch
+       slice as listed leaves. ``column_read`` uses the predecoder, 16
+       extracted row slices and 16 extracted I/O slices, and its word lines
+       carry no estimate.
+     - ``read_access``, ``read_separation`` and ``column_sample_delay`` in
+       ``signoff/awaro.toml``
    * - D3
      - The drawn core adds nets that never had an estimate, at 0.05 to
        0.1 pJ against 0.127 pJ of read-energy headroom.
      - serious
-     - The worst read is measured on the extracted leaves before the switch,
-       and the breakdown still ranks by part.
-     - open until the switch
+     - The worst read is measured on the extracted leaves before the switch
+       (2.401 pJ against 1.906 pJ), and split by leaf and by net. The I/O
+       slices carry 0.46 pJ of the growth. Two rewirings of the slice and a
+       study of a two-band register followed.
+     - ``read_energy`` (unmet, in ``signoff/pending``); design notes, "First
+       figures on the extracted slices" and "Read energy on the extracted
+       I/O slice"
    * - D4
      - The self-timed copies track lines, not gates, so the extraction moves
        the real RWL fall more than its copies.
      - serious
-     - Each copy stage gets its twin's extracted node capacitance.
-     - open until the switch
+     - Each copy stage gets its twin's extracted node capacitance at the
+       copy's scale, written by ``make copy-loads``. The row path also got a
+       stronger read pre-driver and clock gate, since CLK to RWL came to
+       6.60 ns at ss_cold.
+     - ``timing_sample_delay``, ``timing_latch_reopen`` and
+       ``timing_clk_to_rwl``; ``tests/test_copy_loads.py``
    * - D5
      - The column's planted fault patches the foot, which the redraw moves.
      - serious
@@ -530,9 +542,10 @@ extracted leaves and stay open until that switch is made.
        corner to the core's edge.
      - minor
      - That run keeps its 4.6 fF estimate until the macro is drawn.
-     - open until the switch
+     - the 4.6 fF runs in ``spice/predecoder.spice``, ``spice/control.spice``
+       and ``spice/copy_loads.spice``
    * - D8
      - SCK among the copies' extracted loads would be counted twice.
      - minor
      - SCK's estimate goes, since its wire is in the I/O slices' extraction.
-     - open until the switch
+     - ``spice/control.spice``; ``timing_sample_delay``
