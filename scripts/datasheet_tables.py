@@ -230,7 +230,7 @@ def characteristics(folder, config=CONFIG, model=True):
     table.append(f"| Write margin at the macro's levels, fs (VDDP 50 mV low, drawn bitlines) | {figure(low)} "
                  f"| {figure((low + high) / 2)} | {figure(high)} | mV | {where} only, 40 mismatch samples "
                  f"(min and max are the mean less and plus 3 sigma) | mean less 3 sigma at least 100 mV at fs_hot, temp 0 "
-                 f"| schematic, bitlines extracted |")
+                 f"| {source(folder, 'write_margin_macro', column_bench=True)} |")
 
     sleep = source(folder, "sleep")
     add("Sleep current, clock running", bench_figures(folder, "sleep", "sleep_current_ua", corner_names),

@@ -55,6 +55,11 @@ def make_run(folder, logs=LOGS, values=VALUES):
         (directory / "cells.spice").write_text(f"* The cells of bench {bench}\n{leaves}")
         if bench == "wake":
             (directory / "run.sp").write_text(WAKE_DECK)
+    # The write margin's samples come from values.csv; its folder gives the netlist
+    directory = folder / "spec" / "write_margin_macro" / "fs_hot_temp_0"
+    directory.mkdir(parents=True)
+    leaves = "".join(f"* {leaf}, extracted by Magic\n" for leaf in ("read_column", "io_slice"))
+    (directory / "cells.spice").write_text(f"* The cells of bench write_margin_macro\n{leaves}")
     return folder
 
 
@@ -82,6 +87,7 @@ def test_characteristics_known_answer(tmp_path):
     macro = table_row(table, "Write margin at the macro's levels")
     assert macro[1:4] == ["130", "160", "190"]
     assert macro[5].startswith("fs_hot at 0 C only")
+    assert macro[7] == "extracted column and I/O slices"
 
     # VDDP at the CLAMP fall is bounded from below
     settled = table_row(table, "VDDP at the CLAMP fall")

@@ -31,50 +31,55 @@ isolation) brings the macro back within a stated wake-up time.
 ## Results
 
 The macro reads and writes correctly at all five corners of the
-specification and at 0.9 V, wakes from sleep within 75 ns through a stated
-board supply, draws 1.19 uA asleep, counting every input pin, and takes
-1.91 pJ for the worst read at tt. Every row of the specification is met.
-The core is drawn in Magic: 16 read columns, a row slice beside each row and
-a column I/O slice under each column, abutted with no router, 93.56 um by
-95.96 um, which is 8978.0 um² or 35.1 um² a bit (printed by
-`layout/core.tcl`). The column, both slices and the whole core pass DRC and
-LVS, and the core writes and reads back two words on its own extraction.
-In the whole-macro benches the read columns, row slices and I/O slices are
-their extraction, and the self-timed copies in the control block carry their
-twins' extracted wiring.
-The separation model's high level lies within 0.8 mV of the extracted
-column's at every corner. The sequencer passes its Icarus testbench on the
-RTL and on the routed netlist, and the stock OpenROAD flow routes it with no
-violation and positive slack at both Liberty corners. The datasheet is
-`doc/datasheet.md`.
+specification and at 0.9 V, wakes from sleep within 80 ns through a stated
+board supply and draws 1.30 uA asleep, counting every input pin. The core is
+drawn in Magic: 16 read columns, a row slice beside each row and a column
+I/O slice under each column, abutted with no router, 93.56 um by 95.96 um,
+which is 8978.0 um² or 35.1 um² a bit (printed by `layout/core.tcl`). The
+column, both slices and the whole core pass DRC and LVS, and the core writes
+and reads back two words on its own extraction. In every whole-macro bench
+the read columns, row slices and I/O slices are their extraction, and the
+self-timed copies in the control block carry their twins' extracted wiring.
+On that netlist every row of the specification is met but one: the worst
+read takes 2.35 pJ at tt against 2 pJ. The drawn I/O slices' wiring, mostly
+the output registers' clock phases, costs about 0.4 pJ of it. The row stays
+in `signoff/pending` after three recorded attempts (design notes, "Read
+energy on the extracted I/O slice"). The separation model's high level lies
+within 0.8 mV of the extracted column's at every corner. The sequencer
+passes its Icarus testbench on the RTL and on the routed netlist, and the
+stock OpenROAD flow routes it with no violation and positive slack at both
+Liberty corners. The datasheet is `doc/datasheet.md`.
 
 The table gives every row at every corner where it runs, from one sign-off
-run of the whole configuration, which ended SIGNOFF PASS
-(`signoff run -j 5 signoff/awaro.toml`, 2026-12-24, commit 107116c, 41
-minutes). It was made by `scripts/results_table.py` from that run's
+run of the whole configuration, which ended SIGNOFF OPEN with `read_energy`
+as its only open item (`make test` on a clean clone, which runs `signoff run
+signoff/awaro.toml`, 2026-12-24, commit 23ace1d, 50 minutes for this
+configuration). It was made by `scripts/results_table.py` from that run's
 `values.csv`. Rows with a sample statistic give the statistic.
 `write_margin` gives the least of its 40 samples, and `write_margin_macro`
 the mean less 3 sigma. In the Netlist column, signoff says `schematic` when
 any cell of the bench has no layout, and `configured` for the sequencer's
-bench and flow, which run no transistors. In every bench that holds the
-read column (`column_read`, `model`, `write_margin_macro` and all
-whole-macro benches) the column is its Magic extraction, and the other
-cells are the xschem schematics and the hand-written SPICE levels with
-estimated wire loads. The model's rows compare the model, fitted to
-schematic cell runs, with the extracted column.
+bench and flow, which run no transistors. In every whole-macro bench and in
+`column_read` the columns, row slices and I/O slices are their Magic
+extraction, `write_margin_macro` drives two extracted columns through two
+extracted I/O slices, and `model` reads the extracted column. The other
+cells are the xschem schematics and the hand-written SPICE levels, with
+estimated wire loads only for the lines that are not drawn yet. The model's
+rows compare the model, fitted to schematic cell runs, with the extracted
+column.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | fs_hot | sf_cold | Netlist |
 |---|---|---|---|---|---|---|---|---|
 | `pattern_typical` | at least 512 | bits | 512 |  |  |  |  | schematic |
 | `pattern_corners` | at least 512 | bits | 512 | 512 | 512 | 512 | 512 | schematic |
-| `read_access` | at most 12 | ns |  | 3.5 |  |  |  | schematic |
+| `read_access` | at most 12 | ns |  | 3.33 |  |  |  | schematic |
 | `read_separation` | at least 200 | mV |  |  | 1227 |  |  | schematic |
 | `write_margin` | at least 100 | mV | fs_hot temp=0: 207 |  |  |  |  | schematic |
-| `sleep_current` | at most 2 | uA |  |  | 1.19 |  |  | schematic |
+| `sleep_current` | at most 2 | uA |  |  | 1.3 |  |  | schematic |
 | `sleep_retention` | at least 256 | bits |  |  | 256 |  |  | schematic |
-| `wake_up` | at most 100 | ns | 63.4 | 69.6 | 61.8 | 65.1 | 74.9 | schematic |
-| `read_energy` | at most 2 | pJ | 1.87 |  |  |  |  | schematic |
-| `model_agreement` | at most 15 | % | 0.0493 | 0.0419 | 0.0357 | 0.0268 | 0.0773 | schematic |
+| `wake_up` | at most 100 | ns | 64 | 75.2 | 62 | 65.7 | 79.4 | schematic |
+| `read_energy` | at most 2 | pJ | 2.35 |  |  |  |  | schematic |
+| `model_agreement` | at most 15 | % | 0.0466 | 0.0411 | 0.0296 | 0.0223 | 0.0766 | schematic |
 | `sequencer_bench` | at most 0 |  | 0 |  |  |  |  | configured |
 | `sequencer_reset` | at most 0 |  | 0 |  |  |  |  | configured |
 | `sequencer_route` | at most 0 |  | 0 |  |  |  |  | configured |
@@ -82,93 +87,114 @@ schematic cell runs, with the extracted column.
 | `sequencer_hold_slow` | at least 0 | ns | 2.48 |  |  |  |  | configured |
 | `sequencer_setup_fast` | at least 0 | ns | 4.53 |  |  |  |  | configured |
 | `sequencer_hold_fast` | at least 0 | ns | 0.135 |  |  |  |  | configured |
-| `read_access_stretch` | at most 8 (stretch) | ns |  | 3.5 |  |  |  | schematic |
+| `read_access_stretch` | at most 8 (stretch) | ns |  | 3.33 |  |  |  | schematic |
 | `pattern_low_supply` | at least 512 (stretch) | bits | tt vdd=0.9: 512 |  |  |  |  | schematic |
 | `read_current_spread` | sigma/mean of 40 samples (stretch) |  | 0.0464 |  |  |  |  | schematic |
 | `address_map` | at least 256 | bits | 256 |  |  |  |  | schematic |
 | `column_register` | at least 16 | bits | 16 | 16 | 16 | 16 | 16 | schematic |
-| `timing_sample_delay` | at least 14, at most 16 | ns | 14.9 | 14.7 | 14.9 | 14.8 | 14.5 | schematic |
-| `pattern_sample_delay` | at least 14, at most 16 | ns | 14.9 | 14.7 | 14.9 | 14.8 | 14.6 | schematic |
-| `column_sample_delay` | at least 14, at most 16 | ns | 14.9 | 14.6 | 14.8 | 14.8 | 14.5 | schematic |
-| `timing_clk_to_rwl` | at most 6 | ns | 1.96 | 5.47 | 1.11 | 2.96 | 4.8 | schematic |
-| `timing_input_hold` | at least 1 | ns | 3.79 | 2.2 | 4.24 | 3.39 | 2.4 | schematic |
-| `timing_write_release` | at least 0.5 | ns | 2.42 | 6.97 | 1.25 | 3.13 | 7.41 | schematic |
-| `timing_latch_reopen` | at least 0.5 | ns | 1.23 | 4.33 | 0.667 | 1.97 | 3.42 | schematic |
-| `timing_latch_reopen_write_after_reset` | at least 0.5 | ns | 1.44 | 4.54 | 0.742 | 1.97 | 5.4 | schematic |
-| `timing_latch_reopen_read_after_write` | at least 0.5 | ns | 1.23 | 4.33 | 0.685 | 2.24 | 3.47 | schematic |
-| `timing_latch_reopen_read_after_read` | at least 0.5 | ns | 1.28 | 4.35 | 0.667 | 2.13 | 3.42 | schematic |
-| `timing_latch_reopen_write_after_read` | at least 0.5 | ns | 1.44 | 4.59 | 0.742 | 1.97 | 5.27 | schematic |
-| `timing_latch_reopen_read_after_idle` | at least 0.5 | ns | 1.34 | 4.34 | 0.683 | 2.25 | 3.48 | schematic |
-| `timing_latch_reopen_write_after_idle` | at least 0.5 | ns | 1.44 | 4.58 | 0.743 | 1.97 | 5.28 | schematic |
-| `timing_write_release_write_after_reset` | at least 0.5 | ns | 2.42 | 6.97 | 1.25 | 3.13 | 7.53 | schematic |
-| `timing_write_release_write_after_read` | at least 0.5 | ns | 2.42 | 7.02 | 1.25 | 3.13 | 7.41 | schematic |
-| `timing_write_release_write_after_idle` | at least 0.5 | ns | 2.42 | 7.01 | 1.25 | 3.13 | 7.41 | schematic |
+| `timing_sample_delay` | at least 14, at most 16 | ns | 14.9 | 14.5 | 14.8 | 14.4 | 15 | schematic |
+| `pattern_sample_delay` | at least 14, at most 16 | ns | 14.9 | 14.7 | 14.9 | 14.5 | 15.1 | schematic |
+| `column_sample_delay` | at least 14, at most 16 | ns | 14.9 | 14.6 | 14.9 | 14.5 | 15.1 | schematic |
+| `timing_clk_to_rwl` | at most 6 | ns | 2.04 | 5.73 | 1.12 | 3.13 | 5.06 | schematic |
+| `timing_input_hold` | at least 1 | ns | 3.67 | 1.74 | 4.17 | 3.24 | 1.89 | schematic |
+| `timing_write_release` | at least 0.5 | ns | 2.39 | 6.78 | 1.34 | 3.23 | 7.09 | schematic |
+| `timing_latch_reopen` | at least 0.5 | ns | 1.2 | 3.32 | 0.541 | 1.94 | 3.08 | schematic |
+| `timing_latch_reopen_write_after_reset` | at least 0.5 | ns | 1.49 | 4.34 | 0.799 | 1.94 | 4.95 | schematic |
+| `timing_latch_reopen_read_after_write` | at least 0.5 | ns | 1.2 | 3.32 | 0.541 | 1.94 | 3.08 | schematic |
+| `timing_latch_reopen_read_after_read` | at least 0.5 | ns | 1.25 | 4.12 | 0.589 | 2.03 | 3.37 | schematic |
+| `timing_latch_reopen_write_after_read` | at least 0.5 | ns | 1.49 | 4.46 | 0.798 | 1.95 | 5.02 | schematic |
+| `timing_latch_reopen_read_after_idle` | at least 0.5 | ns | 1.2 | 3.4 | 0.541 | 1.95 | 3.47 | schematic |
+| `timing_latch_reopen_write_after_idle` | at least 0.5 | ns | 1.49 | 4.44 | 0.799 | 1.94 | 4.92 | schematic |
+| `timing_write_release_write_after_reset` | at least 0.5 | ns | 2.39 | 6.78 | 1.34 | 3.24 | 7.12 | schematic |
+| `timing_write_release_write_after_read` | at least 0.5 | ns | 2.39 | 6.96 | 1.34 | 3.24 | 7.18 | schematic |
+| `timing_write_release_write_after_idle` | at least 0.5 | ns | 2.39 | 6.92 | 1.34 | 3.23 | 7.09 | schematic |
 | `sleep_pulse_cells` | at least 256 | bits | 256 | 256 | 256 | 256 | 256 | schematic |
 | `sleep_pulse_read` | at least 16 | bits | 16 | 16 | 16 | 16 | 16 | schematic |
-| `timing_read_flag_hold` | at least 0.5 | ns | 1.42 | 5.53 | 0.679 | 1.91 | 6.5 | schematic |
+| `timing_read_flag_hold` | at least 0.5 | ns | 1.48 | 5.55 | 0.791 | 2.15 | 6.66 | schematic |
 | `timing_q_held` | at least 64 | bits | 64 | 64 | 64 | 64 | 64 | schematic |
+| `timing_clk_en_settle` | at least 5 | ns | 31 | 12.1 | 33.3 | 29.5 | 10.5 | schematic |
+| `timing_ready_delay` | at most 30 | ns | 3.5 | 21.2 | 1.55 | 4.76 | 21.3 | schematic |
 | `timing_rwlb_overlap` | at most 20 | mV | 0 | 0 | 0 | 0 | 0 | schematic |
 | `timing_precharge_overlap` | at most 20 | mV | 0 | 0 | 0 | 0 | 0 | schematic |
 | `timing_sample_overlap` | at most 20 | mV | 0 | 0 | 0 | 0 | 0 | schematic |
-| `timing_clamped_wordlines` | at most 100 | mV | 20.4 | 15 | 24.6 | 29.2 | 8.35 | schematic |
+| `timing_clamped_wordlines` | at most 100 | mV | 15.2 | 17.1 | 26.4 | 38.8 | 6.49 | schematic |
 | `sleep_request_read` | at least 16 | bits |  |  | 16 |  |  | schematic |
 | `sleep_entry` | at least 256 | bits |  |  | 256 |  |  | schematic |
-| `sleep_settled` | at most 20 | mV |  |  | 1.95 |  |  | schematic |
-| `sleep_pin_current` | at most 20 | nA |  |  | 8.87 |  |  | schematic |
-| `sleep_current_clock_low` | at most 2 | uA |  |  | 0.174 |  |  | schematic |
-| `sleep_current_clock_high` | at most 2 | uA |  |  | 0.206 |  |  | schematic |
+| `sleep_settled` | at most 20 | mV |  |  | 2.68 |  |  | schematic |
+| `sleep_pin_current` | at most 20 | nA |  |  | 7.35 |  |  | schematic |
+| `sleep_current_clock_low` | at most 2 | uA |  |  | 0.22 |  |  | schematic |
+| `sleep_current_clock_high` | at most 2 | uA |  |  | 0.249 |  |  | schematic |
 | `wake_cells` | at least 256 | bits | 256 | 256 | 256 | 256 | 256 | schematic |
 | `wake_reset_cells` | at least 256 | bits | 256 | 256 | 256 | 256 | 256 | schematic |
 | `wake_reset_read` | at least 16 | bits | 16 | 16 | 16 | 16 | 16 | schematic |
-| `wake_cancel` | at most 100 | ns | 63.4 |  |  |  |  | schematic |
-| `wake_supply_dip` | at most 50 | mV | 9.91 | 1.21 | 17.1 | 6.67 | 1.34 | schematic |
-| `wake_vddp_settled` | at least 95 | % | 100 | 99.9 | 100 | 100 | 99.3 | schematic |
-| `wake_reset_supply_dip` | at most 50 | mV | 9.7 | 0.871 | 16.5 | 6.95 | 1.26 | schematic |
-| `wake_reset_vddp_settled` | at least 95 | % | 100 | 100 | 100 | 100 | 100 | schematic |
+| `wake_cancel` | at most 100 | ns | 64 |  |  |  |  | schematic |
+| `wake_supply_dip` | at most 50 | mV | 9.76 | 1.21 | 18.6 | 7.26 | 1.37 | schematic |
+| `wake_vddp_settled` | at least 95 | % | 100 | 99.8 | 99.9 | 100 | 99 | schematic |
+| `wake_reset_supply_dip` | at most 50 | mV | 10.6 | 0.829 | 17.7 | 8.09 | 1.39 | schematic |
+| `wake_reset_vddp_settled` | at least 95 | % | 100 | 99.9 | 99.9 | 100 | 99.9 | schematic |
 | `energy_reads` | at least 96 | bits | 96 |  |  |  |  | schematic |
 | `energy_toggle_reads` | at least 32 | bits | 32 |  |  |  |  | schematic |
 | `model_separation` | at least 200 | mV |  |  | 1163 |  |  | schematic |
-| `write_margin_macro` | at least 100, 3sigma of 40 samples | mV | fs_hot temp=0: 137 |  |  |  |  | schematic |
+| `write_margin_macro` | at least 100, 3sigma of 40 samples | mV | fs_hot temp=0: 139 |  |  |  |  | configured |
 | `rbl_leakage_spread` | sigma/mean of 40 samples (stretch) |  | 0.231 |  | 0.499 |  |  | schematic |
 | `sense_trip_spread` | sigma of 40 samples (stretch) | mV | 16.5 |  |  |  |  | schematic |
-| `header_drop_pattern` | at most 50 | mV | 16.3 | 19 | 33.9 | 12.3 | 14.4 | schematic |
-| `header_drop_energy` | at most 50 | mV | 6.97 | 9.28 | 16.1 | 5.97 | 7.8 | schematic |
-| `model_high_level` | at most 5 | mV | 0.531 | 0.413 | 0.411 | 0.26 | 0.756 | schematic |
+| `header_drop_pattern` | at most 50 | mV | 13.3 | 19.9 | 33.5 | 10.1 | 18.2 | schematic |
+| `header_drop_energy` | at most 50 | mV | 13.8 | 16.8 | 33.8 | 9.06 | 16.6 | schematic |
+| `model_high_level` | at most 5 | mV | 0.502 | 0.405 | 0.34 | 0.216 | 0.749 | schematic |
 
-Against the previous release (commit 107116c), these figures moved and why:
+Against the previous release (commit 107116c), these figures moved by more
+than 1 %, and why:
 
-- The array halves, data paths and row decoder gave way to the core and the
-  predecoder, with the same devices and wire estimates. On the old foot this
-  kept every figure within 1 % but three supply peaks (`header_drop_energy`
-  at ss_cold 9.28 to 9.51 mV, `wake_reset_supply_dip` at ff_hot 16.5 to 16.1
-  mV and at fs_hot 6.95 to 6.85 mV), which ngspice's time steps meet
-  differently with the devices in another order.
-- The column's foot was redrawn for the I/O slices. WBL and WBLB now run
-  through the foot to its lower edge, and the column's extracted wiring grew
-  from 124.1 to 126.9 fF. `read_energy` rose from 1.87 to 1.91 pJ and
-  `read_access` at ss_cold from 3.50 to 3.54 ns. The model's high-level
-  error fell from 0.41 to 0.34 mV at ff_hot and from 0.26 to 0.22 mV at
-  fs_hot, `timing_clamped_wordlines` fell by 2 to 3 % and the wake and
-  header droops moved by up to 4 %.
-- `timing_precharge_overlap` at sf_cold came out at 45.8 V on the new foot,
-  from a slope spike of the B-source's ddt() at the start of the read. The
-  overlap figures now take RBL's slope from a capacitor on a copy of RBL
-  (design notes, "A slope spike in the overlap figures").
+- The column's foot was redrawn for the I/O slices, and the column's
+  extracted wiring grew from 124.1 to 126.9 fF. This moved the model's
+  high-level error at ff_hot and fs_hot by 17 % (0.41 to 0.34 mV and 0.26 to
+  0.22 mV) and `model_agreement` with it.
+- The row slices and I/O slices now run as their extraction, and the drawn
+  lines lost their estimates. `read_energy` rose from 1.87 to 2.35 pJ: the
+  I/O slices added 0.46 pJ and the row slices 0.12 pJ, the estimates that
+  went gave back about 0.09 pJ, the doubled clock gates added 0.04 pJ and
+  the I/O slice's rewiring took back 0.09 pJ (design notes, "First figures
+  on the extracted slices").
+- RWL came 1.13 ns later at ss_cold on the extracted row slices. The read
+  pre-driver got a second NMOS finger (`wl_predriver`) and the clock gates
+  two NAND2 and two inv_4, which brought `timing_clk_to_rwl` back to 5.73 ns
+  at ss_cold, 4 to 6 % over its old figure at every corner. The copies in
+  the control block now carry their twins' extracted wiring, which set the
+  sample delays (within 4 % of before), the latch reopen (0.667 to 0.541 ns
+  at ff_hot, 4.33 to 3.32 ns at ss_cold) and the write release (up to 7 %).
+  `timing_input_hold` fell by 21 % at ss_cold and sf_cold (2.2 to 1.74 ns)
+  with the switch itself, before the row path changed. DCLK now carries
+  49 fF of drawn wire across the I/O slices against its old 18.2 fF
+  estimate, and the data latches close on it. `timing_read_flag_hold` rose by
+  17 % at ff_hot with the doubled clock gates.
+- The clock gates are always on, so the sleep currents rose by 9 to 26 %
+  (1.19 to 1.30 uA with the clock running). The wake-up, which ends at Q of
+  the first read, lost 4.5 to 5.6 ns at the cold corners (79.4 ns at
+  sf_cold, against 100 ns), and the supply dips at wake and the header
+  droops moved by up to 26 %, which these peaks do with every change of
+  load. We did not split these moves further. `read_access` fell from 3.50
+  to 3.33 ns at ss_cold on the rebuilt `column_read`, whose word lines lost
+  their 9.6 fF estimates.
+- `header_drop_energy` doubled (13.8 mV at tt, 33.8 mV at ff_hot, against
+  50 mV), because the energy bench now ends with two writes, whose 16
+  bitline pairs draw more from the header than a read.
+- The idle word lines' peaks in `timing_clamped_wordlines` moved by up to
+  33 % (38.8 mV at fs_hot, against 100 mV) with the drawn drivers and clamps.
 - New own rows: `timing_clk_en_settle` (CLK_EN at 90 % of the supply at the
-  clock gates before the next rise, least 10.3 ns at sf_cold) and
+  clock gates before the next rise, least 10.5 ns at sf_cold) and
   `timing_ready_delay` (CLK fall to READY, most 21.3 ns at sf_cold).
 
-The read column alone (`signoff run signoff/read_column.toml`, 2026-12-24,
-commit f0eac64) ended SIGNOFF PASS with no DRC errors, an LVS match and its
-extraction (260.6 um², 126.9 fF of wiring). Its planted layout slip (the RBL
-via at the foot left out) was caught by LVS. The core
-(`signoff run signoff/core.toml`, 2026-12-24, commit 071c2a4, with the row
-slice's stronger read pre-driver) ended SIGNOFF PASS: DRC, LVS and
-extraction of the column, the row slice (111.1 um², 42.1 fF), the I/O slice
-(123.2 um², 49.9 fF) and the core (8978.0 um², 3550 fF, 3696 devices), every
-word-line edge of the row slice settled within 10 ns at tt, ss_cold and
-ff_hot, both values written and read through the I/O slice, and 32 of 32 bits
-through the core at each of the three corners. The core's planted slip (one
+The read column alone and the core were signed off in the same clean-clone
+run (commit 23ace1d). The read column (`signoff/read_column.toml`) ended
+SIGNOFF PASS with no DRC errors, an LVS match and its extraction (260.6 um²,
+126.9 fF of wiring). Its planted layout slip (the RBL via at the foot left
+out) was caught by LVS. The core (`signoff/core.toml`) ended SIGNOFF PASS:
+DRC, LVS and extraction of the column, the row slice (111.1 um², 42.1 fF),
+the I/O slice (123.2 um², 48.4 fF) and the core (8978.0 um², 3517.8 fF,
+3696 devices), every word-line edge of the row slice settled within 10 ns at
+tt, ss_cold and ff_hot, both values written and read through the I/O slice,
+and 32 of 32 bits through the core at each of the three corners. The core's
+planted slip (one
 row's tap via left out) was caught by LVS. The main
 configuration's three planted faults were caught too: M9's gate on RWL by
 `read_separation`, M8's gate on QB in the bitcell's schematic by the model's
@@ -200,7 +226,7 @@ make sequencer-bench # the sequencer's Icarus testbench, RTL and routed netlist
 make sequencer-flow  # the sequencer through the stock OpenROAD flow, with route and slack figures
 make model-sweep     # separation model over supply and temperature, outside CI
 make sleep-breakdown # sleep current by supply domain and input pin at ff_hot
-make energy-breakdown # read energy by supply domain and by part of every block at tt
+make energy-breakdown # read energy by supply domain and by part at tt; stops on the extracted slices, see signoff/pending
 make sequencer-margin # latest SLEEP edge that still steps at its own fall, routed sequencer alone
 make copy-loads      # wiring of the self-timed copies from the leaves' extraction, spice/copy_loads.spice
 ```
@@ -247,10 +273,13 @@ in `signoff/pending`. The other tools are ngspice 45, xschem, Yosys, Magic
 pictures of the column and the core, `make layout-png`), Icarus Verilog and the
 OpenROAD flow scripts under `$FLOW_HOME` (the sequencer) and Python 3 with
 pytest, numpy and scipy (and matplotlib for the datasheet's plots).
-`.ci/run` installs what it needs and runs `make test`, with six
-simulations at a time, which is what 23 GB of memory allows at about 3.2 GB
-a run. Most of its time is the sign-off run of `signoff/awaro.toml`, which
-took 41 minutes with five runs at a time at commit 107116c.
+`.ci/run` installs what it needs and runs `make test`, with as many
+simulations at a time as the free memory allows at 3.5 GB a run (at most six
+on a 23 GB machine). On a clean clone with an empty HOME it took 55 minutes
+at commit 23ace1d, most of it the sign-off run of `signoff/awaro.toml`
+(50 minutes, against 41 minutes at commit 107116c before the slices were
+extracted). Its longest runs are `pattern`, about 18 minutes a corner, and
+`address`, about 9 minutes.
 
 | Folder | Contents |
 |---|---|
@@ -265,4 +294,4 @@ took 41 minutes with five runs at a time at commit 107116c.
 | `model/` | separation model of the read column, its command bench and its sweep; `results/sweep.csv` from `make model-sweep` |
 | `scripts/` | sleep current by domain, read energy by part, corner crossings, results table, datasheet tables and plots, sequencer bench, flow and SLEEP margin, copy loads |
 | `tests/` | Python tests and the planted circuit, layout and logic faults |
-| `doc/` | datasheet and its plots, design review, design notes and the picture of the column |
+| `doc/` | datasheet and its plots, design review, design notes and the pictures of the column and the core |
