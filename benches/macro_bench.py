@@ -867,8 +867,8 @@ def column_read():
     ]
     for column in columns:
         for row, stored in enumerate(column_contents(column)):
-            node = f"xcolumn{column}.xcell{row}_q"
-            lines.append(f".ic v({node})={volts(stored)} v({node}b)={volts(1 - stored)}")
+            cell = f"xcolumn{column}.xcell{row}"
+            lines.append(f".ic v({cell}_q)={volts(stored)} v({cell}_qb)={volts(1 - stored)}")
 
     highs = [column for column in columns if column_case(column)[0] == 0]
     lows = [column for column in columns if column_case(column)[0] == 1]

@@ -134,8 +134,8 @@ ccopy_rep_select rep_select VSS {copy_rep_select}
 xrep_pre rep_select rep_n VDDP VSS wl_predriver
 ccopy_rep_pre rep_n VSS {copy_rep_pre}
 * Two drivers where RWL has one: SCK carries the 16 register clocks and its
-* 64 um wire at the drawn ratio, while RWL's wire is in the extracted column,
-* and with one driver the sample came 16.3 ns after RWL at ss_cold.
+* wire across the I/O slices, and with one driver the sample came 16.3 ns
+* after RWL at ss_cold (before the slices were extracted).
 xrep_driver0 rep_n SCK VDDP VSS wl_driver
 xrep_driver1 rep_n SCK VDDP VSS wl_driver
 xrep_clamp SCK CLAMP VSS wl_clamp
