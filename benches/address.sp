@@ -8,7 +8,6 @@
 .include $ROOT/spice/control.spice
 .include $ROOT/spice/periphery.spice
 .include $ROOT/spice/awaro.spice
-.include $ROOT/build/spice/awaro_seq.spice
 
 vdd vdd 0 {vdd}
 

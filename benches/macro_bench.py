@@ -146,8 +146,8 @@ def volts(level):
 def header(title, supply=None):
     """Title, the macro's levels and its VDD: the ideal source unless `supply` gives the lines."""
     lines = [f"* {title}", "* Written by benches/macro_bench.py; edit the generator, not this file.", ""]
-    lines += [f".include $ROOT/spice/{level}.spice" for level in LEVELS]
-    lines += [".include $ROOT/build/spice/awaro_seq.spice", ""]
+    # The drawn leaves and the routed sequencer come from signoff, as their extraction
+    lines += [f".include $ROOT/spice/{level}.spice" for level in LEVELS] + [""]
     lines += supply if supply is not None else ["vdd vdd 0 {vdd}"]
     return lines + [""]
 
@@ -573,12 +573,14 @@ def wake():
     lines += stimulus.sources() + [""] + macro_instance()
     lines += cell_initial_conditions(contents)
     lines += [""]
-    lines += save([f"q{bit}" for bit in range(BITS)] + ["sleep", "score"]
+    lines += save([f"q{bit}" for bit in range(BITS)] + ["sleep", "score", "clk", "ready", "xdut.clk_en"]
                   + [cell_node(address, bit) for address in range(WORDS) for bit in range(BITS)])
     lines += supply_saves("sleep")
     lines += read_checks(stimulus, name="wake_word_bits")
     lines += cell_checks(contents, stop - 1, "wake_cells")
     lines += [""] + ramp_measures("sleep", "FALL", rise(release) + LAUNCH_NS)
+    lines += ["", "* CLK_EN and READY after the fall that samples SLEEP low, against the next rise"]
+    lines += sequencer_output_measures(fall(release), rise(read_cycle))
     lines += [
         "",
         *wake_read_measures(contents[WAKE_ADDRESS], release),
@@ -961,14 +963,18 @@ def clamped_maximum(name, clamp, lines_high, start_ns=0):
 
 
 def sequencer_output_measures(fall_ns, next_rise_ns, clock="clk", enable="xdut.clk_en", ready="ready"):
-    """CLK fall to CLK_EN and READY at half supply, and CLK_EN at 90 % before the next rise (ns)."""
-    start, stop = fall_ns - 2, next_rise_ns + 2
+    """CLK fall to CLK_EN and READY at half supply, and CLK_EN at 90 % before the next rise (ns).
+
+    The edges are looked for up to a period past the next rise, so a late
+    edge gives a negative settle figure rather than a void run.
+    """
+    start, stop = fall_ns - 2, next_rise_ns + PERIOD_NS
     return [
         edge_time("sequencer_clk_fall", clock, "FALL", start, fall_ns + 2),
         edge_time("clk_en_half", enable, "RISE", start, stop),
         f".meas tran clk_en_settled WHEN v({enable})='0.9 * vdd' RISE=1 FROM={start:g}n TO={stop:g}n",
         edge_time("ready_half", ready, "RISE", start, stop),
-        edge_time("sequencer_next_rise", clock, "RISE", next_rise_ns - 2, stop),
+        edge_time("sequencer_next_rise", clock, "RISE", next_rise_ns - 2, next_rise_ns + 2),
         ".meas tran clk_fall_to_clk_en_ns param='(clk_en_half - sequencer_clk_fall) * 1e9'",
         ".meas tran clk_fall_to_ready_ns param='(ready_half - sequencer_clk_fall) * 1e9'",
         ".meas tran clk_en_settle_ns param='(sequencer_next_rise - clk_en_settled) * 1e9'",

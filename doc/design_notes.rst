@@ -1679,3 +1679,60 @@ of 14.94, 14.69 and 15.07 ns, and 512 bits at tt and 0.9 V. Asked for ss_cold
 and sf_cold, it also ran them at 0.9 V, below the supply range, where RWL0
 did not rise in the first read and 256 bits came back. ``column_read`` at
 sf_cold gave a sample delay of 14.46 ns.
+
+Wake-up lost at ss_cold and sf_cold with the sequencer's parasitics
+--------------------------------------------------------------------
+
+The sequencer's SPICE was written from the kit's plain cell netlists, which
+carry no junction areas, so the routed block ran with no junction
+capacitance and no wiring, within its cells or between them. Every
+whole-macro bench now takes the routed sequencer as the Magic extraction of
+the flow's GDS (``awaro_seq`` is a listed cell with its layout in
+``signoff/awaro.toml``). The flow streams each port's stub on the pin
+datatype alone, so ``flow/pin_layers.py`` copies those shapes to their
+drawing layers first, or Magic leaves five ports as nets of their own. The
+extraction holds 224 devices and 330 fF of capacitance.
+
+On that view the wake-up fails at both cold corners. The wake bench
+(``signoff sim signoff/awaro.toml wake --corner C``, 2026-12-25, tree at
+commit 3a19bbb with this view) now also times CLK_EN and READY after the
+fall that samples SLEEP low, against the next rise (own rows
+``wake_clk_en_settle``, at least 5 ns, and ``wake_ready_delay``, at most
+30 ns):
+
+=======  ===============  ===============  ===============  ==============
+Corner   CLK fall to      CLK fall to      CLK_EN at 90 %   ``wake_ns``
+         CLK_EN           READY            before the rise
+=======  ===============  ===============  ===============  ==============
+tt       5.61 ns          5.67 ns          29.1 ns          64.0 ns
+ss_cold  45.7 ns          46.3 ns          -13.5 ns         not measured
+ff_hot   2.40 ns          2.43 ns          32.4 ns          62.0 ns
+fs_hot   7.31 ns          7.33 ns          27.4 ns          65.7 ns
+sf_cold  44.6 ns          45.5 ns          -13.6 ns         not measured
+=======  ===============  ===============  ===============  ==============
+
+At ss_cold and sf_cold CLK_EN comes 10 ns after the next rise, so the read
+issued with the release is not taken and ``wake_up`` has no valid word to
+time. The same late CLK_EN breaks every bench that depends on the first
+cycle after a state step. ``timing`` at sf_cold loses the first access
+after reset (CLK_EN 44.8 ns and READY 45.6 ns after the fall, the run void),
+``wake_reset`` reads 8 of 16 bits at ss_cold and sf_cold, and
+``sleep_pulse`` lets the write into the gated cycle through (240 of 256
+cells kept at both corners, and 8 and 0 bits of the read after it).
+
+A stand-alone deck of the always-on domain with the extracted sequencer at
+sf_cold splits the 45 ns: the sequencer's clock inverter 4.3 ns after the
+CLK pin, the clock gate's output 13.0 ns, the CLK_EN flop's output 37.1 ns
+and the port buffer 45.0 ns. Every stage pulls up through a high-threshold
+PMOS near its threshold, a few nanoseconds a stage even when it drives a
+few femtofarads. The flop alone takes 24 ns from its clock to Q, so no
+choice of kit cells brings CLK_EN within the 35 ns low phase with margin.
+The same deck at ss_cold also shows that SLEEP reaches the clock gate's
+latch with no margin: the latch's input settled 15.7 ns after the SLEEP
+edge, 1.5 ns before the latch closed, and the state did not step at that
+fall.
+
+The sleep rows still hold on this view. At ff_hot the sleep current with
+the clock running is 1.460 uA, against 1.30 uA with the plain netlists, and
+0.221 and 0.245 uA with the clock stopped low and high (``signoff sim
+signoff/awaro.toml sleep --corner ff_hot``, same tree).

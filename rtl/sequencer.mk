@@ -1,5 +1,6 @@
 # Sleep and wake sequencer: RTL through the stock OpenROAD flow to a SPICE
-# subcircuit of sky130_fd_sc_hd cells
+# subcircuit of sky130_fd_sc_hd cells and the routed layout that the macro
+# decks simulate as its extraction
 
 export FLOW_HOME ?= /opt/orfs/flow
 
@@ -9,7 +10,7 @@ SEQ_PORTS := CLK RST_N SLEEP HDR_N CLAMP CLK_EN READY VDD VSS
 
 .PHONY: sequencer sequencer-bench sequencer-flow sequencer-margin
 
-sequencer: $(BUILD)/spice/awaro_seq.spice
+sequencer: $(BUILD)/spice/awaro_seq.spice $(BUILD)/layout/awaro_seq.gds
 
 # Routed block
 # The lock keeps two benches that both find the block out of date from
@@ -25,6 +26,10 @@ $(BUILD)/spice/awaro_seq.spice: $(SEQ_ROUTED)/6_final.odb flow/write_spice.tcl
 		openroad -no_init -no_splash -exit flow/write_spice.tcl > $(BUILD)/spice/awaro_seq.log 2>&1 \
 		|| { cat $(BUILD)/spice/awaro_seq.log; rm -f $@; exit 1; }
 	@test -s $@
+
+$(BUILD)/layout/awaro_seq.gds: $(SEQ_ROUTED)/6_final.odb flow/pin_layers.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) flow/pin_layers.py $(SEQ_ROUTED)/6_final.gds $@
 
 # Icarus testbench on the RTL and on the routed netlist
 sequencer-bench: $(SEQ_ROUTED)/6_final.odb
