@@ -384,8 +384,9 @@ cready ready 0 10f
 .meas tran correct_bits_part15 param='(r15_q0 < vdd/2 ? 1 : 0) + (r15_q1 < vdd/2 ? 1 : 0) + (r15_q2 < vdd/2 ? 1 : 0) + (r15_q3 < vdd/2 ? 1 : 0) + (r15_q4 > vdd/2 ? 1 : 0) + (r15_q5 > vdd/2 ? 1 : 0) + (r15_q6 > vdd/2 ? 1 : 0) + (r15_q7 > vdd/2 ? 1 : 0) + (r15_q8 < vdd/2 ? 1 : 0) + (r15_q9 < vdd/2 ? 1 : 0) + (r15_q10 < vdd/2 ? 1 : 0) + (r15_q11 < vdd/2 ? 1 : 0) + (r15_q12 > vdd/2 ? 1 : 0) + (r15_q13 > vdd/2 ? 1 : 0) + (r15_q14 > vdd/2 ? 1 : 0) + (r15_q15 > vdd/2 ? 1 : 0)'
 .meas tran correct_bits param='correct_bits_part0 + correct_bits_part1 + correct_bits_part2 + correct_bits_part3 + correct_bits_part4 + correct_bits_part5 + correct_bits_part6 + correct_bits_part7 + correct_bits_part8 + correct_bits_part9 + correct_bits_part10 + correct_bits_part11 + correct_bits_part12 + correct_bits_part13 + correct_bits_part14 + correct_bits_part15'
 
-* asleep in reset: header off, clamps on
-.ic v(xdut.hdr_n_seq)={vdd} v(xdut.hdr_b)=0 v(xdut.hdr_n)={vdd}
+* asleep in reset: access disabled, header off, clamps on
+.ic v(xdut.awake_b)={vdd} v(xdut.released_b)={vdd} v(xdut.accepted_b)={vdd} v(xdut.idle)={vdd}
+.ic v(xdut.hdr_n_seq)={vdd} v(xdut.hdr_on)=0 v(xdut.hdr_off)={vdd} v(xdut.hdr_b)=0 v(xdut.hdr_n)={vdd}
 .ic v(xdut.clamp_seq)={vdd} v(xdut.clamp_b)=0 v(xdut.clamp)={vdd}
 
 .tran 1n 1716n uic

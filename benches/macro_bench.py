@@ -183,13 +183,14 @@ def powered_start():
 
     The operating point of the whole macro takes minutes of gmin stepping, so
     most testbenches skip it. Every node starts at 0 V except these and the
-    cells set by .ic, so the header and the clamps are held as the reset
-    state of the sequencer has them and VDDP starts fully discharged, which
-    is the slowest wake.
+    cells set by .ic, so the access enable, the header and the clamps are
+    held as reset has them and VDDP starts fully discharged, which is the
+    slowest wake.
     """
     return [
-        "* asleep in reset: header off, clamps on",
-        ".ic v(xdut.hdr_n_seq)={vdd} v(xdut.hdr_b)=0 v(xdut.hdr_n)={vdd}",
+        "* asleep in reset: access disabled, header off, clamps on",
+        ".ic v(xdut.awake_b)={vdd} v(xdut.released_b)={vdd} v(xdut.accepted_b)={vdd} v(xdut.idle)={vdd}",
+        ".ic v(xdut.hdr_n_seq)={vdd} v(xdut.hdr_on)=0 v(xdut.hdr_off)={vdd} v(xdut.hdr_b)=0 v(xdut.hdr_n)={vdd}",
         ".ic v(xdut.clamp_seq)={vdd} v(xdut.clamp_b)=0 v(xdut.clamp)={vdd}",
     ]
 
@@ -509,7 +510,9 @@ def sleep():
     stimulus.read(read_cycle, WAKE_ADDRESS, contents[WAKE_ADDRESS])
     stimulus.set(read_cycle, sleep=1)
     stimulus.idle(read_cycle + 1)
-    asleep = read_cycle + 3
+    # CLAMP rises after the second rise after the request's fall and the
+    # header turns off after the fourth, so the cells are read a cycle later
+    asleep = read_cycle + 5
     end = asleep + 20
     stop = rise(end) + 1
 
@@ -519,9 +522,22 @@ def sleep():
     lines += stimulus.sources(stop) + [""] + macro_instance()
     lines += cell_initial_conditions(contents)
     lines += [""]
-    lines += save([f"q{bit}" for bit in range(BITS)] + ["xdut.vddp", "xdut.xcore.wbl0", "xdut.xcore.xcolumn0.rbl"]
+    lines += save([f"q{bit}" for bit in range(BITS)] + ["xdut.vddp", "xdut.xcore.wbl0", "xdut.xcore.xcolumn0.rbl",
+                                                      "clk", "xdut.clamp", "xdut.hdr_n"]
                   + [cell_node(address, bit) for address in range(WORDS) for bit in range(BITS)])
     lines.append(".save i(vdd) " + " ".join(f"i(v{pin})" for pin in pins))
+
+    # Sleep entry: CLAMP and the header after the fall that samples SLEEP high
+    request_fall = fall(read_cycle)
+    lines += [
+        "",
+        "* sleep entry, from the fall that samples SLEEP high",
+        edge_time("entry_fall", "clk", "FALL", request_fall - 2, request_fall + 2),
+        edge_time("entry_clamp", "xdut.clamp", "RISE", request_fall, rise(end)),
+        edge_time("entry_header_off", "xdut.hdr_n", "RISE", request_fall, rise(end)),
+        ".meas tran entry_clamp_ns param='(entry_clamp - entry_fall) * 1e9'",
+        ".meas tran entry_header_off_ns param='(entry_header_off - entry_fall) * 1e9'",
+    ]
 
     for case, _first, _last, label in SLEEP_CASES:
         start, finish = windows[case]
@@ -594,12 +610,17 @@ def wake():
 
 
 def wake_cancel():
-    """SLEEP sampled high, then low again before the header turns off."""
+    """SLEEP sampled high, then low again once CLAMP has risen, before the header turns off.
+
+    CLAMP rises after the second rise that follows the fall that samples
+    SLEEP high, and the header turns off after the fourth, so SLEEP falls
+    5 ns after the third.
+    """
     contents = retention_contents()
     stimulus = Stimulus()
     awake = wake_from_reset(stimulus)
     stimulus.set(awake, sleep=1)
-    release = awake + 2
+    release = awake + 3
     stimulus.set(release, sleep=0)
     read_cycle = release + 1
     stimulus.read(read_cycle, WAKE_ADDRESS, contents[WAKE_ADDRESS])
@@ -1104,9 +1125,7 @@ def timing():
         flag_holds.append(name)
     lines.append(f".meas tran flag_hold_ns param='{worst('min', flag_holds)}'")
 
-    # The sequencer's kit cells run near threshold at 1.0 V and 0 C, so CLK_EN
-    # and READY come late in the low phase after the fall that ends the reset.
-    lines += ["", "* sequencer outputs after the CLK fall that raises them, against the next rise"]
+    lines += ["", "* CLK_EN and READY after the CLK fall that raises them, against the next rise"]
     lines += sequencer_output_measures(fall(first - 1), rise(first))
 
     by_transition = {}
@@ -1213,8 +1232,16 @@ def timing():
 
 
 
+# Word read in the one awake cycle between two sleeps
+PULSE_WAKE_ADDRESS = 10
+
+
 def sleep_pulse():
-    """A one-cycle SLEEP pulse after a read, with a write issued into the gated cycle, then a read."""
+    """SLEEP pulses of one cycle: high while awake, and low while asleep.
+
+    A write is issued into the cycle that the high pulse gates, and reads
+    come after it and in the one awake cycle of the low pulse.
+    """
     contents = retention_contents()
     stimulus = Stimulus()
     read_before = wake_from_reset(stimulus)
@@ -1228,10 +1255,21 @@ def sleep_pulse():
     stimulus.set(gated, sleep=0)
     read_after = gated + 1
     stimulus.read(read_after, WAKE_ADDRESS, contents[WAKE_ADDRESS])
-    stimulus.idle(read_after + 1)
-    stop = rise(read_after + 1) + LAUNCH_NS + 1
 
-    lines = header("Sleep pulse: SLEEP high for one cycle with a write issued into the gated cycle, then a read")
+    # Asleep from the read on, then awake for the one rise of a read, with
+    # SLEEP high again as that read runs. The sequencer is still leaving
+    # ASLEEP when SLEEP rises, and the header and the clamps must hold for
+    # the read.
+    stimulus.set(read_after, sleep=1)
+    wake = read_after + 4
+    stimulus.set(wake, sleep=0)
+    stimulus.read(wake + 1, PULSE_WAKE_ADDRESS, contents[PULSE_WAKE_ADDRESS])
+    stimulus.set(wake + 1, sleep=1)
+    stimulus.idle(wake + 2)
+    stop = rise(wake + 2) + LAUNCH_NS + 1
+
+    lines = header("Sleep pulses: SLEEP high for one cycle with a write issued into the gated cycle, then a read; "
+                   "SLEEP low for one cycle in sleep, with a read")
     lines += stimulus.sources() + [""] + macro_instance()
     lines += cell_initial_conditions(contents)
     lines += [""]
@@ -1239,6 +1277,7 @@ def sleep_pulse():
                   + [cell_node(address, bit) for address in range(WORDS) for bit in range(BITS)])
     lines += read_checks(stimulus, name="pulse_before_bits", reads=[0])
     lines += read_checks(stimulus, name="pulse_word_bits", reads=[1])
+    lines += read_checks(stimulus, name="pulse_wake_bits", reads=[2])
     lines += [""]
     lines += cell_checks(contents, stop - 1, "pulse_cells")
     lines += ["", *transient(stop), ".end"]

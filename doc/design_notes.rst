@@ -483,8 +483,10 @@ the case is listed in ``signoff/pending`` rather than mended.
 The stock flow moved the sequencer's clock fall to 25 ns
 --------------------------------------------------------
 
-The sequencer's state flops capture at CLK fall, 15 ns after the rise, and
-``flow/constraint.sdc`` gives the clock that waveform. The first timing
+The sequencer's state flops then captured at CLK fall, 15 ns after the
+rise, and ``flow/constraint.sdc`` gave the clock that waveform (the flops
+now capture at the rise, "Access enable and sequencer rebuilt for the cold
+corners"). The first timing
 report of the routed block captured every state flop at 25 ns. The stock
 global route step writes a reference SDC by redefining the clock with its
 period alone, and every later step, ``6_final.sdc`` included, kept the
@@ -693,9 +695,11 @@ rose 22 ns after the second fall, as it should. ``signoff sim`` at sf_cold
 75.8 ns.
 
 The kit's cells are slow at this corner for the same reason. Their pull-ups
-are high-threshold PMOS, so a state step of the sequencer takes about 15 to
-25 ns at sf, 1.0 V, 0 C, against the 35 ns low phase. That is the least
-margin of the always-on logic in the macro.
+are high-threshold PMOS, and with their junctions and wiring extracted a
+state step of the old sequencer took about 45 ns at sf, 1.0 V, 0 C, from
+the CLK fall to its ports, against the 35 ns low phase ("Wake-up lost at
+ss_cold and sf_cold with the sequencer's parasitics"). The 15 to 25 ns
+first estimated here came from the plain cell netlists.
 
 Read energy of the routed sequencer
 -----------------------------------
@@ -1191,7 +1195,7 @@ SLEEP then had to reach the gate's latch before the fall, through the input
 port buffer and two gates, and the latest SLEEP edge that still stepped at
 its own fall came 2.8 ns after the specified 5 ns at ss_cold, where it had
 come 6.3 ns after (``make sequencer-margin``, the routed block alone in
-ngspice). The flow now buffers only the outputs, which brings the margin to
+ngspice, a target that went with the block's rebuild for the cold corners). The flow now buffers only the outputs, which brings the margin to
 6.1 to 6.6 ns at the slow corners and the slow setup slack from 1.59 to
 2.28 ns. The outputs keep their buffers, so CLK_EN and READY stay separate
 nets.
@@ -1285,7 +1289,8 @@ CLK_EN and READY late in the low phase at 1.0 V and 0 C
 
 At 1.0 V and 0 C the sequencer's kit cells run close to threshold, and
 after the CLK fall that ends the reset CLK_EN and READY took about 21 ns to
-cross half supply at sf_cold and ss_cold, against 1.5 ns at ff_hot. Nothing
+cross half supply at sf_cold and ss_cold, against 1.5 ns at ff_hot, on the
+plain cell netlists of the time. Nothing
 guarded CLK_EN's arrival at the clock gates before the next rise. The timing
 bench now measures both after that fall. CLK_EN reaches 90 % of the supply
 10.4 ns before the next rise at sf_cold and 12.2 ns at ss_cold (row
@@ -1725,14 +1730,88 @@ sf_cold splits the 45 ns: the sequencer's clock inverter 4.3 ns after the
 CLK pin, the clock gate's output 13.0 ns, the CLK_EN flop's output 37.1 ns
 and the port buffer 45.0 ns. Every stage pulls up through a high-threshold
 PMOS near its threshold, a few nanoseconds a stage even when it drives a
-few femtofarads. The flop alone takes 24 ns from its clock to Q, so no
-choice of kit cells brings CLK_EN within the 35 ns low phase with margin.
-The same deck at ss_cold also shows that SLEEP reaches the clock gate's
-latch with no margin: the latch's input settled 15.7 ns after the SLEEP
-edge, 1.5 ns before the latch closed, and the state did not step at that
-fall.
+few femtofarads. The flop alone takes 24 ns from its clock to Q. The same
+deck at ss_cold also shows that SLEEP reaches the clock gate's latch with no
+margin: the latch's input settled 15.7 ns after the SLEEP edge, 1.5 ns
+before the latch closed, and the state did not step at that fall.
 
 The sleep rows still hold on this view. At ff_hot the sleep current with
 the clock running is 1.460 uA, against 1.30 uA with the plain netlists, and
 0.221 and 0.245 uA with the clock stopped low and high (``signoff sim
 signoff/awaro.toml sleep --corner ff_hot``, same tree).
+
+Access enable and sequencer rebuilt for the cold corners
+--------------------------------------------------------
+
+The cause of the lost wake-up is the kit cells themselves at 1.0 V and
+0 C: on their extraction a flop takes 24 ns from its clock to Q, and a
+state step of the old sequencer, clocked at the CLK fall, took 45 ns to
+reach CLK_EN against the 35 ns low phase. Four attempts led to the block
+as it is now, each run with ``signoff sim signoff/awaro.toml BENCH
+--corner C`` on the working tree of 2026-12-25 above commit 6942484:
+
+1. The old state machine with larger kit cells on the path from the clock
+   to CLK_EN. CLK_EN came 29.0 ns after the fall at sf_cold, 6 ns before
+   the next rise, and at ss_cold SLEEP still reached the clock gate's latch
+   after it closed, so the state did not step at that fall. Not kept.
+2. CLK_EN and READY registered beside the sequencer in the macro's own
+   standard-threshold cells (the leaf ``aon_reg``, a master-slave
+   transmission-gate flop with an asynchronous reset), with the state
+   machine still stepping at the fall behind a delay line for SLEEP. That
+   took CLK_EN off the kit cells' path, but the sleep current at ff_hot
+   rose to 2.196 uA, over the 2 uA, 0.676 uA of it in the delay line, and
+   in ``wake_cancel`` at ss_cold and sf_cold CLAMP never rose. That row had
+   run at tt alone. The same case on the tree of commit 6942484 fails in
+   the same way at both cold corners (CLAMP at 9 uV and 42 uV when SLEEP
+   falls), so on its extraction the block as released had not raised
+   CLAMP three cycles after the request either.
+3. A deck of the extracted kit flops (``dfrtp``, ``dfstp``, ``dfxtp``,
+   ``dfrbp``, ``dfbbp``, ``dfsbp`` and ``dfrtn``, seven captures each)
+   found the reason. Clocked high for 35 ns, as a flop that takes the CLK
+   fall through an inverter is, ``dfrtp``, ``dfrbp``, ``dfxtp`` and
+   ``dfbbp`` let a D edge that came 20 ns into the high phase through to Q
+   at ss_cold and sf_cold, 3 of 7 captures wrong. With 25 ns high they held
+   at ss_cold but not at sf_cold, and with 15 ns high they held at both.
+   ``dfstp`` and ``dfsbp`` lost 4 of 7 even with 15 ns high. With the plain
+   cell netlists, and at tt on the extraction, every flop held in every
+   case. Whether the cells or their extraction cause this was not settled
+   here. So every kit flop in the macro is now a ``dfbbp`` clocked at the
+   CLK rise, whose high phase is 15 ns, and the
+   sequencer became four sample flops that take the registered access
+   enable at each rise. The one-times clock gate's output took 13 ns to
+   rise at sf_cold, so the gate is four times.
+4. The first cut of that sequencer shifted a sample into every flop on a
+   wake as well, so the energy bench's first three reads after reset each
+   carried 0.14 pJ of sample steps and ``read_energy`` read 2.570 pJ at
+   tt. Setting every flop in the step that finds the macro awake (an OR in
+   front of each flop) brought it to 2.417 pJ, but at sf_cold the OR added
+   to the 24 ns of the flop before it made the second flop miss its step,
+   so CLAMP rose a cycle late and ``wake_cancel`` found it low when SLEEP
+   fell. The flops now take one another directly and a wake sets them all
+   at once through their asynchronous set, with no clock. The gate's
+   enable is one AOI, so AWAKE falling opens it through a single stage.
+
+The macro around the sequencer holds the timing that the kit cells cannot.
+AWAKE, CLK_EN and READY come from ``aon_reg`` flops at the fall, and an
+``aon_reg`` at the rise records that an access was accepted. The header's
+gate and the clamps' gate take SLEEP and that record, so the header turns
+on as SLEEP falls, and the clamps and the header follow the sequencer only
+while no access is enabled or running. The sequencer's timing at the cold
+corners then sets only how soon after a request the clamps go on and the
+header turns off: after the second and the fourth rise, where the plan had
+them at the first and the second fall.
+
+The sleep current with the clock running is where this costs most. At
+ff_hot it is 1.973 uA, 27 nA under the 2 uA, against 1.460 uA for the
+released block on the same view, and 0.308 and 0.331 uA with the clock
+stopped low and high (``signoff sim signoff/awaro.toml sleep --corner
+ff_hot`` on this tree). The access enable's register is clocked at every
+fall, and the four-times clock gate's latch sees every clock edge; the rise was
+not split between them and the rest of the clock load here.
+
+The routed block's nets were named by Yosys as ``_0_``, ``_1_`` and so
+on. The sign-off command's extraction strips a net name's outer
+underscores, so ``_0_`` became node 0, ngspice's ground, and an early run of
+the sleep bench drew 62 uA through it. ``flow/write_spice.tcl`` now names
+them ``net_0_`` and so on; the naming itself stays on the pending list as a
+tool item.

@@ -549,3 +549,27 @@ in the pending list.
      - minor
      - SCK's estimate goes, since its wire is in the I/O slices' extraction.
      - ``spice/control.spice``; ``timing_sample_delay``
+
+Review of the extracted sequencer
+---------------------------------
+
+The routed sequencer was simulated as its extraction in every whole-macro
+bench, and the wake-up failed at the cold corners (S1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Extracted sequencer, ss_cold and sf_cold: CLK_EN 45 ns after the
+       waking fall; next access lost.
+     - serious
+     - Access enable in own standard-threshold flops; sequencer samples it
+       at CLK rise.
+     - ``wake_up``, ``wake_clk_en_settle``, ``wake_cancel``
+

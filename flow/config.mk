@@ -39,11 +39,8 @@ export CORE_AREA = 5.52 5.44 54.74 54.4
 export PLACE_DENSITY = 0.40
 
 # Port buffers
-# The resizer's default port buffer is a clkdlybuf4s15, a delay cell that
-# would slow SLEEP to HDR_N for no gain, so the outputs get buf_2 as in the
-# Yosys netlist. They stay, because CLK_EN and READY are one net in the
-# logic, and without buffers the two ports would share a net, which
-# write_spice.tcl refuses. None of them switches in a read.
+# The resizer's default port buffer is a clkdlybuf4s15, a delay cell, so
+# the outputs get buf_2 as in the Yosys netlist. Neither switches in a read.
 # The inputs get no buffer. SLEEP reaches the clock gate's latch through
 # two gates, and at ss, 1.0 V, 0 C its buf_2 took 2.7 ns of the 10 ns from
 # the SLEEP edge to the fall.

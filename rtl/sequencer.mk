@@ -6,9 +6,9 @@ export FLOW_HOME ?= /opt/orfs/flow
 
 SEQ_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 SEQ_ROUTED := $(BUILD)/flow/results/sky130hd/awaro_seq/base
-SEQ_PORTS := CLK RST_N SLEEP HDR_N CLAMP CLK_EN READY VDD VSS
+SEQ_PORTS := CLK RST_N AWAKE HDR_N CLAMP VDD VSS
 
-.PHONY: sequencer sequencer-bench sequencer-flow sequencer-margin
+.PHONY: sequencer sequencer-bench sequencer-flow
 
 sequencer: $(BUILD)/spice/awaro_seq.spice $(BUILD)/layout/awaro_seq.gds
 
@@ -39,7 +39,3 @@ sequencer-bench: $(SEQ_ROUTED)/6_final.odb
 sequencer-flow: $(SEQ_ROUTED)/6_final.odb
 	$(PYTHON_EXE) scripts/sequencer_flow.py --report-only
 
-# Latest SLEEP edge that still steps at its own fall, transistors of the
-# routed netlist alone at the slow and hot corners, outside CI
-sequencer-margin: $(BUILD)/spice/awaro_seq.spice
-	$(PYTHON_EXE) scripts/sequencer_margin.py

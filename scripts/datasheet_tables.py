@@ -68,7 +68,7 @@ def bench_figures(folder, bench, name, corner_names):
     return found
 
 
-LEAVES = {"read_column": "column", "row_slice": "row slices", "io_slice": "I/O slices"}
+LEAVES = {"read_column": "column", "row_slice": "row slices", "io_slice": "I/O slices", "awaro_seq": "sequencer"}
 
 
 def extracted(folder, bench):

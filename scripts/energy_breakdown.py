@@ -23,12 +23,13 @@ BENCH = "energy_breakdown"
 TOP_PARTS = [
     ("core_vdd", "Core on VDD", ["xcore"]),
     ("header", "Header (every VDDP user)", ["xheader"]),
-    ("header_driver", "Header driver", ["xhdr_*"]),
+    ("header_driver", "Header gate and driver", ["xhdr_*"]),
     ("clock_buffer", "Clock buffer", ["xclk_*"]),
     ("sequencer", "Sequencer, kit cells", ["xsequencer"]),
+    ("access_enable", "Access enable registers and drivers", ["xenable_*"]),
     ("clock_gate_write", "PCLK0 clock gate and its enable", ["xclock_gate", "xclock_gate_enable*"]),
     ("clock_gate_read", "PCLK_READ clock gate", ["xclock_gate_read"]),
-    ("clamp_driver", "Clamp driver", ["xclamp_*"]),
+    ("clamp_driver", "Clamp gate and driver", ["xclamp_*"]),
     ("periphery", "Periphery VDD pins", ["xperiphery"]),
 ]
 

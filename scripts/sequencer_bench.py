@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCH_FILES = [ROOT / "tb" / "awaro_seq_tb.sv", ROOT / "tb" / "awaro_seq_ref.sv"]
+BENCH_FILES = [ROOT / "tb" / "awaro_seq_tb.sv", ROOT / "tb" / "awaro_seq_ref.sv", ROOT / "tb" / "awaro_always_on.sv"]
 FIGURES = ("checks", "failures", "unknown_outputs")
 FAIL_LINES_SHOWN = 5
 

@@ -23,11 +23,12 @@ BENCH = "sleep_breakdown"
 TOP_DOMAINS = [
     ("core", "Core on VDD", ["xcore"]),
     ("header", "Header, off", ["xheader"]),
-    ("header_driver", "Header driver, ten inv_4", ["xhdr_*"]),
+    ("header_driver", "Header gate and driver, oai211, inv_1 and ten inv_4", ["xhdr_*"]),
     ("clock_buffer", "Always-on clock buffer, inv_4 and inv_1", ["xclk_*"]),
     ("sequencer", "Sequencer, kit cells", ["xsequencer"]),
+    ("access_enable", "Access enable, three registers and their gates", ["xenable_*"]),
     ("clock_gate", "Periphery clock gates, two, and the write clock enable", ["xclock_gate*"]),
-    ("clamp_driver", "Clamp driver, inv_1 and inv_4", ["xclamp_*"]),
+    ("clamp_driver", "Clamp gate and driver, nand2 and inv_4", ["xclamp_*"]),
     ("periphery", "Periphery VDD pins", ["xperiphery"]),
 ]
 

@@ -34,8 +34,28 @@ cwire_clk CLK VSS 4.6f
 cwire_clk_b clk_b VSS 4.6f
 cwire_clk_i clk_i VSS 4.6f
 
-* sleep and wake sequencer, kit cells
-xsequencer clk_i RST_N SLEEP hdr_n_seq clamp_seq clk_en READY VDD VSS awaro_seq
+* sleep and wake sequencer, kit cells, stepping on the access enable
+xsequencer clk_i RST_N awake hdr_n_seq clamp_seq VDD VSS awaro_seq
+
+* Access enable. At 1.0 V and 0 C the old sequencer's kit cells took 45 ns
+* from the CLK fall to a new state, longer than the 35 ns low phase, so the
+* enable of the next access is registered here at the fall from SLEEP, in
+* standard-threshold devices. The sequencer takes awake at each rise.
+* released is set at the first fall after reset and then no longer clocked,
+* so awake can rise at the second fall at the earliest and the clamps hold
+* for a cycle after the header turns on. accepted is the enable as the
+* access at this rise took it, so idle (neither enabled nor an access
+* running) rises only at the rise after awake falls, once the last access
+* is over. The three registers reset with RST_N, whatever the clock does.
+xenable_release_clock CLK released release_clock VDD VSS nor2
+xenable_released VDD release_clock RST_N released released_b VDD VSS aon_reg
+xenable_next SLEEP released_b awake_next VDD VSS nor2
+xenable_awake awake_next clk_b RST_N awake awake_b VDD VSS aon_reg
+xenable_clk_en awake_b clk_en VDD VSS inv_4
+xenable_ready awake_b READY VDD VSS inv_4
+xenable_idle awake accepted idle VDD VSS nor2
+xenable_accept_clock clk_b idle accept_clock VDD VSS nor2
+xenable_accepted awake accept_clock RST_N accepted accepted_b VDD VSS aon_reg
 
 * Periphery clock gates, one for the read rows, the read flag, the read
 * release and the precharge, and one for the write rows and the write
@@ -53,11 +73,17 @@ cwire_pclk PCLK0 VSS 4.6f
 cwire_pclk_read PCLK_READ VSS 4.6f
 
 * header and its driver
-* HDR_N carries about 2 pF of header gate, and at ss_cold the hvt header
-* turns on only near the bottom of its fall. Eight inv_4 copies behind two
-* keep that tail short, so VDDP is back within 10 ns of SLEEP falling.
-xhdr_inv0 hdr_n_seq hdr_b VDD VSS inv_4
-xhdr_inv1 hdr_n_seq hdr_b VDD VSS inv_4
+* The header may turn off only while idle, that is neither awake nor taking
+* an access, and it turns on as soon as SLEEP falls, whatever the
+* sequencer's slower HDR_N does. Until the first fall after reset (released
+* low) it stays off. HDR_N carries about 2 pF of header gate, and
+* at ss_cold the hvt header turns on only near the bottom of its fall.
+* Eight inv_4 copies behind two keep that tail short, so VDDP is back
+* within 10 ns of SLEEP falling.
+xhdr_gate SLEEP released_b hdr_n_seq idle hdr_on VDD VSS oai211
+xhdr_pre hdr_on hdr_off VDD VSS inv_1
+xhdr_inv0 hdr_off hdr_b VDD VSS inv_4
+xhdr_inv1 hdr_off hdr_b VDD VSS inv_4
 xhdr_buf0 hdr_b HDR_N VDD VSS inv_4
 xhdr_buf1 hdr_b HDR_N VDD VSS inv_4
 xhdr_buf2 hdr_b HDR_N VDD VSS inv_4
@@ -76,7 +102,9 @@ cwire_hdr_n HDR_N VSS 18.2f
 xdecap0 VDDP VSS decap
 
 * clamp driver
-xclamp_inv clamp_seq clamp_b VDD VSS inv_1
+* CLAMP rises as the sequencer steps, but only while idle, and falls with
+* awake, as the next access is enabled.
+xclamp_gate clamp_seq idle clamp_b VDD VSS nand2
 xclamp_buf clamp_b CLAMP VDD VSS inv_4
 cwire_clamp CLAMP VSS 4.6f
 
@@ -86,7 +114,7 @@ cwire_clamp CLAMP VSS 4.6f
 * periphery
 xperiphery A0 A1 A2 A3 CEN WEN
 + A_L0 A_L1 A_L2 A_L3 A_LB0 A_LB1 A_LB2 A_LB3
-+ READ_EN WRITE_EN PRE_N LCLK DCLK WE SCK PCLK0 PCLK_READ clk_lclk clk_b clk_en CLAMP VDD VDDP VSS periphery
++ READ_EN WRITE_EN PRE_N LCLK DCLK WE SCK PCLK0 PCLK_READ clk_lclk clk_b accepted CLAMP VDD VDDP VSS periphery
 
 * row bus
 xpredecoder A_L0 A_L1 A_L2 A_L3 A_LB0 A_LB1 A_LB2 A_LB3 PCLK_READ PCLK0 READ_EN WRITE_EN CLAMP

@@ -8,7 +8,7 @@
 * The self-timed copies below carry their twins' extracted wiring at each
 * copy's scale, node by node, from spice/copy_loads.spice (ccopy_*).
 
-.subckt control PCLK0 PCLK_READ CLK_I CLK_B CLK_EN CEN WEN CLAMP LCLK DCLK READ_EN WRITE_EN WE PRE_N SCK VDD VDDP VSS
+.subckt control PCLK0 PCLK_READ CLK_I CLK_B ACCEPTED CEN WEN CLAMP LCLK DCLK READ_EN WRITE_EN WE PRE_N SCK VDD VDDP VSS
 
 xclamp_inv CLAMP clamp_n VDDP VSS inv_1
 
@@ -125,8 +125,10 @@ xread_flag read_en_b read_clock read_act_b read_act VDDP VSS in_latch
 * clock gate on the inverted CLK, so the sample follows RWL by the high
 * phase. The side loads are half of their twins' and copy their logic levels
 * (unselected predecoders and rows), because a gate whose other input is off
-* shows less Miller charge.
-xrep_gate CLK_B CLK_EN rep_gclk VDD VSS clock_gate
+* shows less Miller charge. The gate's latch closes at the CLK fall, so its
+* enable is ACCEPTED, the access enable registered at this cycle's rise,
+* which holds through the fall that samples a sleep request.
+xrep_gate CLK_B ACCEPTED rep_gclk VDD VSS clock_gate
 xrep_low0 rep_gclk read_act rep_low_n VDDP VSS nand2
 xrep_low1 rep_gclk read_act rep_low_n VDDP VSS nand2
 xrep_select rep_low_n VSS rep_select VDDP VSS nor2

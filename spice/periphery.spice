@@ -2,9 +2,9 @@
 
 .subckt periphery A0 A1 A2 A3 CEN WEN
 + A_L0 A_L1 A_L2 A_L3 A_LB0 A_LB1 A_LB2 A_LB3
-+ READ_EN WRITE_EN PRE_N LCLK DCLK WE SCK PCLK0 PCLK_READ CLK_I CLK_B CLK_EN CLAMP VDD VDDP VSS
++ READ_EN WRITE_EN PRE_N LCLK DCLK WE SCK PCLK0 PCLK_READ CLK_I CLK_B ACCEPTED CLAMP VDD VDDP VSS
 
-xcontrol PCLK0 PCLK_READ CLK_I CLK_B CLK_EN CEN WEN CLAMP LCLK DCLK READ_EN WRITE_EN WE PRE_N SCK VDD VDDP VSS control
+xcontrol PCLK0 PCLK_READ CLK_I CLK_B ACCEPTED CEN WEN CLAMP LCLK DCLK READ_EN WRITE_EN WE PRE_N SCK VDD VDDP VSS control
 
 * address latches
 xaddress_latch0 A0 LCLK A_L0 A_LB0 VDDP VSS in_latch

@@ -1,4 +1,4 @@
-// Reference model of the sequencer's state table, for the testbench only.
+// Reference model of the sleep and wake state table, for the testbench only.
 // Every step is taken at CLK fall from the sampled SLEEP, RST_N low puts the
 // model asleep at once, and in ASLEEP the header follows SLEEP without a clock.
 
@@ -12,8 +12,10 @@ module awaro_seq_ref (
   output logic READY
 );
 
-  // RESET is asleep, except that its header stays off until the first fall
-  typedef enum logic [2:0] {RESET, AWAKE, STOPPING, CLAMPING, ASLEEP} state_t;
+  // RESET is asleep, except that its header stays off until the first fall.
+  // RESET_CLAMPED, which a fall with SLEEP low leaves RESET for, holds the
+  // clamps as CLAMPING does, while the header follows SLEEP as in ASLEEP.
+  typedef enum logic [2:0] {RESET, AWAKE, STOPPING, CLAMPING, ASLEEP, RESET_CLAMPED} state_t;
   state_t state;
 
   // Steps at CLK fall
@@ -22,11 +24,12 @@ module awaro_seq_ref (
       state <= RESET;
     else
       case (state)
-        RESET:    if (SLEEP) state <= ASLEEP;   else state <= CLAMPING;
+        RESET:    if (SLEEP) state <= ASLEEP;   else state <= RESET_CLAMPED;
         AWAKE:    if (SLEEP) state <= STOPPING; else state <= AWAKE;
         STOPPING: if (SLEEP) state <= CLAMPING; else state <= AWAKE;
         CLAMPING: if (SLEEP) state <= ASLEEP;   else state <= AWAKE;
         ASLEEP:   if (SLEEP) state <= ASLEEP;   else state <= AWAKE;
+        RESET_CLAMPED: if (SLEEP) state <= ASLEEP; else state <= AWAKE;
         default:  state <= RESET;
       endcase
   end
@@ -35,11 +38,12 @@ module awaro_seq_ref (
   always_comb begin
     READY  = state == AWAKE;
     CLK_EN = state == AWAKE;
-    CLAMP  = state == RESET || state == CLAMPING || state == ASLEEP;
+    CLAMP  = state == RESET || state == CLAMPING || state == ASLEEP || state == RESET_CLAMPED;
     case (state)
-      RESET:   HDR_N = 1'b1;
-      ASLEEP:  HDR_N = SLEEP;
-      default: HDR_N = 1'b0;
+      RESET:         HDR_N = 1'b1;
+      ASLEEP:        HDR_N = SLEEP;
+      RESET_CLAMPED: HDR_N = SLEEP;
+      default:       HDR_N = 1'b0;
     endcase
   end
 

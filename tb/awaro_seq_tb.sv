@@ -1,7 +1,15 @@
-// Self-checking testbench of the sleep and wake sequencer. The design and the
-// reference model see the same CLK, RST_N and SLEEP, and every output of both
-// is compared after each clock edge, after each input change and just ahead
-// of each rise.
+// Self-checking testbench of the sleep and wake sequencer. The design, with
+// the macro's always-on gates and registers around it, and the reference
+// state table see the same CLK, RST_N and SLEEP, and every output is compared
+// after each clock edge, after each input change and just ahead of each rise.
+// The sequencer steps at the rise after the reference's fall, so its CLAMP
+// rises as the reference's taken at each rise does. A wake sets its flops at
+// once, so its CLAMP falls with the reference's. The macro's clamps go on
+// only once the reference's state has held over a rise, and its header only
+// once the reference has been asleep over two. The
+// sequencer's own HDR_N stays high after a reset until the macro is awake,
+// where the macro's gate turns the header on from SLEEP, so it is judged
+// through the macro's HDR_N.
 
 `timescale 1ns / 100ps
 
@@ -14,17 +22,29 @@ module awaro_seq_tb;
   logic RST_N = 1'b1;
   logic SLEEP = 1'b1;
 
+  wire awake, seq_hdr_n, seq_clamp;
   wire HDR_N, CLAMP, CLK_EN, READY;
   wire ref_hdr_n, ref_clamp, ref_clk_en, ref_ready;
 
   awaro_seq dut (
-    .CLK   (CLK),
-    .RST_N (RST_N),
-    .SLEEP (SLEEP),
-    .HDR_N (HDR_N),
-    .CLAMP (CLAMP),
-    .CLK_EN(CLK_EN),
-    .READY (READY)
+    .CLK  (CLK),
+    .RST_N(RST_N),
+    .AWAKE(awake),
+    .HDR_N(seq_hdr_n),
+    .CLAMP(seq_clamp)
+  );
+
+  awaro_always_on always_on (
+    .CLK      (CLK),
+    .RST_N    (RST_N),
+    .SLEEP    (SLEEP),
+    .HDR_N_SEQ(seq_hdr_n),
+    .CLAMP_SEQ(seq_clamp),
+    .HDR_N    (HDR_N),
+    .CLAMP    (CLAMP),
+    .CLK_EN   (CLK_EN),
+    .READY    (READY),
+    .AWAKE    (awake)
   );
 
   awaro_seq_ref reference (
@@ -45,8 +65,26 @@ module awaro_seq_tb;
   bit checking = 1'b0;
   string phase = "start";
 
+  // The reference's clamping state taken at each rise, and its asleep state
+  // taken at the last two rises, set at once by RST_N as the sequencer's
+  // flops are
+  logic ref_clamp_taken, ref_asleep_taken, ref_asleep_before;
+
+  always @(posedge CLK or negedge RST_N)
+    if (!RST_N) begin
+      ref_clamp_taken   <= 1'b1;
+      ref_asleep_taken  <= 1'b1;
+      ref_asleep_before <= 1'b1;
+    end else begin
+      ref_clamp_taken   <= ref_clamp;
+      ref_asleep_taken  <= reference.state.name() == "ASLEEP" || reference.state.name() == "RESET"
+                           || reference.state.name() == "RESET_CLAMPED";
+      ref_asleep_before <= ref_asleep_taken;
+    end
+
   function automatic string output_name(int index);
     case (index)
+      4: return "sequencer CLAMP";
       3: return "HDR_N";
       2: return "CLAMP";
       1: return "CLK_EN";
@@ -55,12 +93,13 @@ module awaro_seq_tb;
   endfunction
 
   task automatic check(input string point);
-    logic [3:0] got, want;
+    logic [4:0] got, want;
     if (!checking) return;
-    got  = {HDR_N, CLAMP, CLK_EN, READY};
-    want = {ref_hdr_n, ref_clamp, ref_clk_en, ref_ready};
+    got  = {seq_clamp, HDR_N, CLAMP, CLK_EN, READY};
+    want = {ref_clamp & ref_clamp_taken, ref_hdr_n & ref_asleep_taken & ref_asleep_before, ref_clamp & ref_clamp_taken,
+            ref_clk_en, ref_ready};
     checks++;
-    for (int index = 0; index < 4; index++) begin
+    for (int index = 0; index < 5; index++) begin
       if (got[index] === 1'bx || got[index] === 1'bz)
         unknown_outputs++;
       if (got[index] !== want[index]) begin
@@ -73,12 +112,14 @@ module awaro_seq_tb;
     end
   endtask
 
-  // State clock pulses
-  // The flops must see no clock at a fall that finds AWAKE with SLEEP low.
-  // The routed netlist keeps the net name gated_clk, so the same probe
-  // serves the RTL and the netlist.
+  // Sample clock pulses
+  // The flops must see no clock at a rise that finds AWAKE high for the
+  // fifth time in a row, since no sample changes then. The routed netlist
+  // keeps the net name gated_clk, so the same probe serves the RTL and the
+  // netlist.
   int state_clock_pulses = 0;
   int idle_clock_pulses = 0;
+  logic [4:0] awake_rises = 5'b00000;
 
   always @(posedge dut.gated_clk)
     state_clock_pulses++;
@@ -99,21 +140,22 @@ module awaro_seq_tb;
                        input int reset_at = 0, input logic reset_late = 1'b0);
     bit idle;
     int pulses;
+    awake_rises = {awake_rises[3:0], RST_N && awake};
+    idle = checking && awake_rises == 5'b11111;
+    pulses = state_clock_pulses;
     CLK = 1'b1;
     #1 check("after rise");
+    if (idle && state_clock_pulses != pulses) begin
+      idle_clock_pulses++;
+      if (idle_clock_pulses <= REPORT_LIMIT)
+        $display("FAIL %0t %s: sample flops clocked with AWAKE high five rises in a row", $time, phase);
+    end
     #4 SLEEP = sleep_next;
     if (reset_next >= 0)
       set_reset(reset_next[0]);
     #1 check("after inputs");
-    #9 idle = checking && RST_N && !SLEEP && reference.state.name() == "AWAKE";
-    pulses = state_clock_pulses;
-    CLK = 1'b0;
+    #9 CLK = 1'b0;
     #1 check("after fall");
-    if (idle && state_clock_pulses != pulses) begin
-      idle_clock_pulses++;
-      if (idle_clock_pulses <= REPORT_LIMIT)
-        $display("FAIL %0t %s: state flops clocked in AWAKE with SLEEP low", $time, phase);
-    end
     if (reset_at > 0) begin
       #(reset_at - 16) set_reset(reset_late);
       #1 check("after reset edge");
@@ -209,10 +251,21 @@ module awaro_seq_tb;
     cycle(1'b0, -1, 40, 1'b0);
     cycle(1'b0);
     cycle(1'b0, 1);
-    expect_state("CLAMPING");
+    expect_state("RESET_CLAMPED");
     cycle(1'b0);
     expect_state("AWAKE");
     cycles(2, 1'b0);
+
+    // Reset with SLEEP low, then SLEEP high before the macro is awake
+    phase = "reset with SLEEP low, then high";
+    cycle(1'b0, 0);
+    cycle(1'b0, 1);
+    expect_state("RESET_CLAMPED");
+    cycle(1'b1);
+    expect_state("ASLEEP");
+    cycles(2, 1'b1);
+    cycles(3, 1'b0);
+    expect_state("AWAKE");
 
     // Reset released in the low phase with SLEEP high, SLEEP falling before
     // the first fall
@@ -221,7 +274,7 @@ module awaro_seq_tb;
     cycle(1'b1, -1, 30, 1'b1);
     expect_state("RESET");
     cycle(1'b0);
-    expect_state("CLAMPING");
+    expect_state("RESET_CLAMPED");
     cycles(3, 1'b0);
     expect_state("AWAKE");
 
@@ -305,7 +358,7 @@ module awaro_seq_tb;
     phase = "one-cycle SLEEP pulse after reset";
     cycle(1'b0, 0);
     cycle(1'b0, 1);
-    expect_state("CLAMPING");
+    expect_state("RESET_CLAMPED");
     cycle(1'b0);
     expect_state("AWAKE");
     cycle(1'b1);
@@ -327,10 +380,10 @@ module awaro_seq_tb;
     cycles(3, 1'b0);
     cycles(3, 1'b1);
     cycle(1'b0, 1);
-    expect_state("CLAMPING");
-    phase = "reset in CLAMPING after reset";
+    expect_state("RESET_CLAMPED");
+    phase = "reset in RESET_CLAMPED";
     cycle(1'b0, 0);
-    expect_reset_state("CLAMPING");
+    expect_reset_state("RESET_CLAMPED");
     cycle(1'b0, 1);
     cycles(2, 1'b0);
     expect_state("AWAKE");
@@ -364,9 +417,10 @@ module awaro_seq_tb;
     for (int index = 0; index < 8; index++)
       if (visits[index] > 0)
         states_visited++;
-    $display("random run: %0d cycles, %0d resets, cycles by state %0d %0d %0d %0d %0d",
-             random_cycles, random_resets, visits[0], visits[1], visits[2], visits[3], visits[4]);
-    if (states_visited != 5 || random_resets < 10) begin
+    $display("random run: %0d cycles, %0d resets, cycles by state %0d %0d %0d %0d %0d %0d",
+             random_cycles, random_resets, visits[0], visits[1], visits[2], visits[3], visits[4],
+             visits[5]);
+    if (states_visited != 6 || random_resets < 10) begin
       bench_errors++;
       $display("BENCH ERROR: random run reached %0d states with %0d resets",
                states_visited, random_resets);

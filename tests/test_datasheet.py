@@ -51,7 +51,9 @@ def make_run(folder, logs=LOGS, values=VALUES):
             (directory / "command.log").write_text(text)
         else:
             (directory / "run.log").write_text(text)
-        leaves = "".join(f"* {leaf}, extracted by Magic\n" for leaf in ("row_slice", "read_column", "io_slice"))
+        # The whole-macro decks hold the sequencer too, column_read does not
+        drawn = ("row_slice", "read_column", "io_slice") + (() if bench == "column_read" else ("awaro_seq",))
+        leaves = "".join(f"* {leaf}, extracted by Magic\n" for leaf in drawn)
         (directory / "cells.spice").write_text(f"* The cells of bench {bench}\n{leaves}")
         if bench == "wake":
             (directory / "run.sp").write_text(WAKE_DECK)
@@ -75,7 +77,8 @@ def test_characteristics_known_answer(tmp_path):
     assert table_row(table, "Read access")[1:5] == ["0.45", "1", "3.5", "ns"]
     assert "min at ff_hot, max at ss_cold" in table_row(table, "Read access")[5]
     assert table_row(table, "Read access")[7] == "extracted column, row slices and I/O slices"
-    assert table_row(table, "Idle cycle energy")[7] == "column, row slices and I/O slices extracted, the rest schematic"
+    assert table_row(table, "Idle cycle energy")[7] == ("column, row slices, I/O slices and sequencer extracted, "
+                                                         "the rest schematic")
 
     # Two samples: least, mean, greatest
     margin = table_row(table, "Wordline write margin, fs")

@@ -9,7 +9,6 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import sequencer_bench  # noqa: E402
 import sequencer_flow  # noqa: E402
-import sequencer_margin  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "sequencer"
 
@@ -121,22 +120,3 @@ def test_bench_without_checks_fails():
 def test_bench_on_missing_design_fails(tmp_path):
     with pytest.raises(sequencer_bench.BenchError, match="not found"):
         sequencer_bench.run_bench(tmp_path / "absent.v", tmp_path, "absent")
-
-
-# Margin decks
-
-def test_margin_deck_corner_models():
-    corner = sequencer_margin.corners()["ss_cold"]
-    text = sequencer_margin.deck(corner, Path("seq.spice"), "entry", 5.0)
-    assert "parameters_fet_ss.spice" in text
-    assert "rescap/res_high__cap_high.spice" in text
-    assert ".temp 0" in text
-
-
-def test_margin_deck_sleep_edge():
-    corner = sequencer_margin.corners()["tt"]
-    entry = sequencer_margin.deck(corner, Path("seq.spice"), "entry", 5.0)
-    assert "PWL(0 0 164.5n 0 165.5n 1.1)" in entry
-    wake = sequencer_margin.deck(corner, Path("seq.spice"), "wake", 7.5)
-    assert "PWL(0 1.1 167.0n 1.1 168.0n 0)" in wake
-    assert "rescap/res_typical__cap_typical.spice" in wake

@@ -49,7 +49,7 @@ def test_split_supply_fails_on_a_domain_without_an_instance():
 
 
 def test_sample_gate_unclocked():
-    line = "xrep_gate CLK_B CLK_EN rep_gclk VDD VSS clock_gate\n"
+    line = "xrep_gate CLK_B ACCEPTED rep_gclk VDD VSS clock_gate\n"
     assert sleep_breakdown.sample_gate_unclocked(line).split()[1] == "VSS"
     with pytest.raises(SystemExit):
         sleep_breakdown.sample_gate_unclocked(line.replace("CLK_B", "CLK_I"))

@@ -178,7 +178,7 @@ def test_only_the_macro_pin_goes_through_the_network(bench):
 
 @pytest.mark.parametrize("bench, start, edge_name", [
     (macro_bench.wake, macro_bench.rise(2) + macro_bench.LAUNCH_NS, "sleep"),
-    (macro_bench.wake_cancel, macro_bench.rise(4) + macro_bench.LAUNCH_NS, "sleep"),
+    (macro_bench.wake_cancel, macro_bench.rise(5) + macro_bench.LAUNCH_NS, "sleep"),
     (macro_bench.wake_reset, macro_bench.rise(1) + macro_bench.LAUNCH_NS, "rst_n"),
 ])
 def test_window_opens_at_the_release(bench, start, edge_name):

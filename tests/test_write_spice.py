@@ -62,7 +62,7 @@ def test_shared_port_net_fails(tmp_path):
     result = write_spice(case_database(tmp_path, "ports_shared.def"), spice)
     # openroad passes the script's stderr to its stdout
     assert result.returncode != 0
-    assert "ports CLK_EN, READY share net CLK_EN" in result.stdout + result.stderr
+    assert "ports CLAMP, HDR_N share net HDR_N" in result.stdout + result.stderr
     assert not spice.exists()
 
 
@@ -80,3 +80,15 @@ def test_routed_block_passes(tmp_path):
     result = write_spice(ROUTED, spice)
     assert result.returncode == 0, result.stdout + result.stderr
     check_subcircuit(spice)
+
+
+def test_yosys_net_names_renamed(tmp_path):
+    # Nets named as Yosys names its own (_0_, _12_) come out as net_0_ and
+    # net_12_, so that no extraction of the block can read one as ground
+    spice = tmp_path / "names.spice"
+    result = write_spice(case_database(tmp_path, "yosys_net_names.def"), spice)
+    assert result.returncode == 0, result.stdout + result.stderr
+    check_subcircuit(spice)
+    words = spice.read_text().split()
+    assert "net_0_" in words and "net_12_" in words
+    assert not [word for word in words if re.fullmatch(r"_\d+_", word)]

@@ -227,7 +227,6 @@ make sequencer-flow  # the sequencer through the stock OpenROAD flow, with route
 make model-sweep     # separation model over supply and temperature, outside CI
 make sleep-breakdown # sleep current by supply domain and input pin at ff_hot
 make energy-breakdown # read energy by supply domain and by part at tt; stops on the extracted slices, see signoff/pending
-make sequencer-margin # latest SLEEP edge that still steps at its own fall, routed sequencer alone
 make copy-loads      # wiring of the self-timed copies from the leaves' extraction, spice/copy_loads.spice
 ```
 
@@ -246,8 +245,9 @@ Both need `model/results/sweep.csv` and the model bench in the run, or
 says so.
 
 `make` netlists the leaf cells from `xschem/`, takes the sequencer from
-`rtl/` through the stock OpenROAD flow, and writes the routed block as a SPICE
-subcircuit of kit cells for the macro, and draws the read column, the row
+`rtl/` through the stock OpenROAD flow, writes the routed block as a SPICE
+subcircuit of kit cells and streams its GDS, whose Magic extraction the
+whole-macro testbenches simulate, and draws the read column, the row
 slice, the I/O slice and the core in Magic. The whole-macro testbenches in `benches/` are
 written by `benches/macro_bench.py` (`make decks`), and so is
 `column_read`. `write_margin`, `write_margin_macro`, `cell_read`,
@@ -286,12 +286,12 @@ extracted). Its longest runs are `pattern`, about 18 minutes a corner, and
 | `xschem/` | leaf cells (bitcell, precharge, sense, registers, latches, gates, header, clamp) |
 | `spice/` | read column, row slice, I/O slice, core, predecoder, control, periphery, top |
 | `rtl/` | sleep and wake sequencer and its make rules |
-| `tb/` | testbench of the sequencer and its reference model |
-| `flow/` | OpenROAD flow configuration, constraints, timing and SPICE scripts of the sequencer |
+| `tb/` | testbench of the sequencer, its reference model and a model of the always-on gates around it |
+| `flow/` | OpenROAD flow configuration, constraints, timing, pin-layer and SPICE scripts of the sequencer |
 | `benches/` | ngspice testbenches |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `layout/` | Magic scripts of the read column, the two slices and the core, and the script of their pictures |
 | `model/` | separation model of the read column, its command bench and its sweep; `results/sweep.csv` from `make model-sweep` |
-| `scripts/` | sleep current by domain, read energy by part, corner crossings, results table, datasheet tables and plots, sequencer bench, flow and SLEEP margin, copy loads |
+| `scripts/` | sleep current by domain, read energy by part, corner crossings, results table, datasheet tables and plots, sequencer bench and flow, copy loads |
 | `tests/` | Python tests and the planted circuit, layout and logic faults |
 | `doc/` | datasheet and its plots, design review, design notes and the pictures of the column and the core |

@@ -83,10 +83,11 @@ on the read column's Magic extraction (16 cells, precharge and sense stage).
 "Schematic" means the xschem leaf cells and the hand-written SPICE levels
 above them, with estimated wire loads for the lines not drawn yet. In every
 whole-macro testbench the 16 read columns, the 16 row slices and the 16 I/O
-slices are their Magic extraction, wired by the core's netlist, while the
-predecoders, control, clock front, header, decap and sequencer are
-schematic. The tables note this as "column, row slices and I/O slices
-extracted, the rest schematic". The self-timed copies in the control block
+slices are their Magic extraction, wired by the core's netlist, and the
+sequencer is the Magic extraction of its routed block from the OpenROAD
+flow, while the predecoders, control, clock front, access enable, header,
+decap and clamp drivers are schematic. The tables note this as "column, row
+slices, I/O slices and sequencer extracted, the rest schematic". The self-timed copies in the control block
 carry their twins' extracted wiring. "Model" means the Python model of
 separation, sense error and bit-error rate.
 
@@ -106,25 +107,37 @@ unchanged and fires no wordline.
 
 The macro sleeps while SLEEP is held high. The header turns the periphery
 supply (VDDP) off, clamps hold every wordline low and Q is forced low, while
-the cells keep their data on VDD. The sequencer steps at CLK fall, except
-that the header turns back on as soon as SLEEP falls:
+the cells keep their data on VDD. At every CLK fall the macro registers
+SLEEP into its access enable, which drives READY and the enable of the
+clock gates, in standard-threshold devices beside the sequencer. The
+sequencer, kit cells routed as one block, holds its four flops set while
+that enable is high. Once it falls, each CLK rise shifts a sample of "not
+awake" one flop on, and the sequencer raises CLAMP after the second such
+rise and HDR_N after the fourth. The clamps and the header follow the
+sequencer only while no access is enabled or running, and the header turns
+back on as soon as SLEEP falls:
 
 | Step | When | At 20 MHz |
 |---|---|---|
 | READY falls, so the next rise takes no access | the fall F0 that samples SLEEP high | |
-| CLAMP rises | F1, one cycle later | 50 ns after F0 |
-| Header off (HDR_N rises) | F2, two cycles later | 100 ns after F0 |
+| CLAMP rises | after the second rise after F0 | 85 ns after F0, plus the sequencer's delay |
+| Header off (HDR_N rises) | after the fourth rise after F0 | 185 ns after F0, plus the sequencer's delay |
 | Header on (HDR_N falls) | as soon as SLEEP falls | |
 | CLAMP falls and READY rises | the first fall that samples SLEEP low | |
 | First access accepted | the next rise | |
 
-VDDP must be back before CLAMP falls, and the two paths race. At ff_hot
-the header turns on and VDDP settles within 10 ns of the SLEEP fall, well
-ahead of the fall that releases CLAMP. At ss_cold and sf_cold the sequencer
-is slow enough that HDR_N falls only after that CLK fall, and VDDP is
-settled when CLAMP falls because the CLK-to-CLAMP path is just as slow
-there, with about 10 ns to spare. The `wake_vddp_settled` and
-`wake_reset_vddp_settled` rows check VDDP at the CLAMP fall at every corner.
+A SLEEP pulse that one fall samples high takes away the access at the next
+rise and leaves the clamps and the header as they were. The sequencer steps
+only while CLK runs, so a clock stopped before the fourth rise leaves the
+header on. The sequencer's flops are tested with CLK high for the 15 ns
+high phase; stopped high within the four cycles of an entry, their clock
+stays high, which no bench covers.
+
+VDDP must be back before CLAMP falls. An always-on gate takes SLEEP
+itself, so the header turns on as SLEEP falls, without waiting for the CLK
+fall that releases CLAMP. The `wake_vddp_settled` and
+`wake_reset_vddp_settled` rows check VDDP at the CLAMP fall at every corner,
+and the Characteristics table below gives its least share of VDD.
 
 A read taken at the rise before F0 still returns its word on Q. After a
 wake, Q shows the output registers' power-up state (ones) from the fall that
@@ -135,9 +148,8 @@ If SLEEP falls again before the header turned off, the sleep is cancelled
 and CLAMP falls and READY rises at the first fall that samples SLEEP low.
 After reset the macro is asleep. With SLEEP low at the release of RST_N,
 the header turns on at the first fall and READY rises at the next. The
-steps come from the sequencer's logic, and the `sleep`, `wake`,
-`wake_cancel` and `wake_reset` testbenches take the whole macro through them
-and check its data.
+`sleep`, `wake`, `wake_cancel`, `wake_reset` and `sleep_pulse` testbenches
+take the whole macro through these steps and check its data.
 
 ## Timing
 
@@ -271,9 +283,12 @@ stage each), a row slice beside each row (select gates, word-line drivers and
 clamps) and a column I/O slice under each column (data latch, write driver,
 output register and isolation NOR), abutted with no router. It is 93.56 um by
 95.96 um, 8978.0 um² or 35.1 um² a bit, as printed by its layout script
-(`layout/core.tcl`). The predecoders, control, clock front, header, decap
-and the sequencer are not drawn yet. The whole-macro figures above
-simulate the columns, row slices and I/O slices as their extraction.
+(`layout/core.tcl`). The sequencer is routed as its own block by the
+stock OpenROAD flow with sky130_fd_sc_hd, but not placed beside the core.
+The predecoders, control, clock front, access enable, header, decap and
+clamp drivers are not drawn yet. The whole-macro figures above simulate the
+columns, row slices, I/O slices and the routed sequencer as their
+extraction.
 
 ![Core layout](core.png)
 
