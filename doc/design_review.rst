@@ -554,7 +554,9 @@ Review of the extracted sequencer
 ---------------------------------
 
 The routed sequencer was simulated as its extraction in every whole-macro
-bench, and the wake-up failed at the cold corners (S1).
+bench, and the wake-up failed at the cold corners (S1). Its logic and the
+always-on gates around it were then read for a power-up with RST_N held
+high (S2).
 
 .. list-table::
    :header-rows: 1
@@ -572,4 +574,10 @@ bench, and the wake-up failed at the cold corners (S1).
      - Access enable in own standard-threshold flops; sequencer samples it
        at CLK rise.
      - ``wake_up``, ``wake_clk_en_settle``, ``wake_cancel``
-
+   * - S2
+     - RST_N high while VDD rises: flops start in any state, some with the
+       header off and the clamps released.
+     - minor
+     - Port tables and Operation: RST_N low until VDD is within 1.0 to
+       1.2 V.
+     - no bench; documents only

@@ -207,7 +207,7 @@ sequencer's testbench.
 |---|---|---|---|
 | VDD, VSS | supply | | 1.0 to 1.2 V; array and always-on logic |
 | CLK | input | always-on | 20 MHz, 15 ns high phase, which is the read and write window |
-| RST_N | input | always-on | asynchronous reset, active low; the macro resets asleep |
+| RST_N | input | always-on | asynchronous reset, active low; the macro resets asleep; hold it low while VDD rises and until VDD is within 1.0 to 1.2 V, since the sequencer's flops and the access enable's registers power up in any state and some states turn the header off with the clamps released |
 | SLEEP | input | always-on | sleep request, sampled at CLK fall |
 | READY | output | always-on | high when an access at the next CLK rise will be accepted; changes at CLK fall |
 | CEN, WEN | input | periphery | chip enable and write enable, active low |

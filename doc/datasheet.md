@@ -40,7 +40,7 @@ macro and the logic that drives it share one supply.
 | VDD | supply | | 1.0 to 1.2 V | array, always-on logic and, through the header, the periphery |
 | VSS | supply | | 0 V | ground |
 | CLK | input | always-on | 0 to VDD | 20 MHz clock, 15 ns high phase, which is the read and write window |
-| RST_N | input | always-on | 0 to VDD | asynchronous reset, active low; the macro resets asleep |
+| RST_N | input | always-on | 0 to VDD | asynchronous reset, active low; the macro resets asleep; hold it low while VDD rises and until VDD is within 1.0 to 1.2 V, since the sequencer's flops and the access enable's registers power up in any state and some states turn the header off with the clamps released |
 | SLEEP | input | always-on | 0 to VDD | sleep request, sampled at CLK fall |
 | READY | output | always-on | 0 to VDD | high when an access at the next CLK rise will be accepted; changes at CLK fall |
 | CEN, WEN | input | periphery | 0 to VDD | chip enable and write enable, active low |
@@ -146,9 +146,14 @@ after its own CLK fall.
 
 If SLEEP falls again before the header turned off, the sleep is cancelled
 and CLAMP falls and READY rises at the first fall that samples SLEEP low.
-After reset the macro is asleep. With SLEEP low at the release of RST_N,
-the header turns on at the first fall and READY rises at the next. The
-`sleep`, `wake`, `wake_cancel`, `wake_reset` and `sleep_pulse` testbenches
+After reset the macro is asleep. RST_N must be held low while VDD rises
+and until VDD is within 1.0 to 1.2 V. Without that reset the sequencer's
+flops and the access enable's registers power up in any state, and in some
+of them the header is off while the clamps are released, so Q is not forced
+low and the periphery's floating outputs reach always-on gates until the
+second CLK rise after the first fall. With SLEEP low at the release of
+RST_N, the header turns on at the first fall and READY rises at the next.
+The `sleep`, `wake`, `wake_cancel`, `wake_reset` and `sleep_pulse` testbenches
 take the whole macro through these steps and check its data.
 
 ## Timing
