@@ -211,7 +211,8 @@ def plot_wake(waves, figures, command, commit, out):
     axes[0].annotate(f"wake_ns = {figures['wake_ns']:.1f} ns, SLEEP release to the last Q edge",
                      ((release + last_q) / 2, 0.5), ha="center", va="center", fontsize=7)
     axes[-1].set_xlabel("time (ns)")
-    figure.suptitle(f"Wake-up at {WAKE_CORNER}, schematic macro with extracted read columns:\n"
+    figure.suptitle(f"Wake-up at {WAKE_CORNER}, column, row slices, I/O slices and sequencer extracted, "
+                    "the rest schematic:\n"
                     + own_run_text(command, commit), fontsize=7)
     save(figure, out / "wake.png")
 
