@@ -1801,13 +1801,21 @@ corners then sets only how soon after a request the clamps go on and the
 header turns off: after the second and the fourth rise, where the plan had
 them at the first and the second fall.
 
+In the clean-clone run of ``make test`` at commit 37fc231 CLK_EN
+settles 24.8 ns before the next rise at worst (``timing_clk_en_settle`` at
+ss_cold and sf_cold, 24.9 ns in the wake bench), READY follows the fall by
+9.67 ns at worst, the read issued with the release is taken at every
+corner, and the wake-up is 79.8 ns at sf_cold. At ff_hot CLAMP rose
+88.1 ns and HDR_N 188.3 ns after the fall that sampled SLEEP high, that is
+3.1 and 3.3 ns after the second and the fourth rise.
+
 The sleep current with the clock running is where this costs most. At
 ff_hot it is 1.973 uA, 27 nA under the 2 uA, against 1.460 uA for the
 released block on the same view, and 0.308 and 0.331 uA with the clock
-stopped low and high (``signoff sim signoff/awaro.toml sleep --corner
-ff_hot`` on this tree). The access enable's register is clocked at every
-fall, and the four-times clock gate's latch sees every clock edge; the rise was
-not split between them and the rest of the clock load here.
+stopped low and high (same run). The access enable's register is
+clocked at every fall, and the four-times clock gate's latch sees every
+clock edge; the rise was not split between them and the rest of the clock
+load here.
 
 The routed block's nets were named by Yosys as ``_0_``, ``_1_`` and so
 on. The sign-off command's extraction strips a net name's outer

@@ -32,16 +32,17 @@ isolation) brings the macro back within a stated wake-up time.
 
 The macro reads and writes correctly at all five corners of the
 specification and at 0.9 V, wakes from sleep within 80 ns through a stated
-board supply and draws 1.30 uA asleep, counting every input pin. The core is
-drawn in Magic: 16 read columns, a row slice beside each row and a column
-I/O slice under each column, abutted with no router, 93.56 um by 95.96 um,
+board supply and draws 1.97 uA asleep at ff_hot with the clock running,
+counting every input pin, against 2 uA. The core is drawn in Magic: 16 read
+columns, a row slice beside each row and a column I/O slice under each column, abutted with no router, 93.56 um by 95.96 um,
 which is 8978.0 um² or 35.1 um² a bit (printed by `layout/core.tcl`). The
 column, both slices and the whole core pass DRC and LVS, and the core writes
 and reads back two words on its own extraction. In every whole-macro bench
-the read columns, row slices and I/O slices are their extraction, and the
-self-timed copies in the control block carry their twins' extracted wiring.
-On that netlist every row of the specification is met but one: the worst
-read takes 2.35 pJ at tt against 2 pJ. The drawn I/O slices' wiring, mostly
+the read columns, row slices and I/O slices are their extraction, the
+sequencer is the extraction of its routed block, and the self-timed copies
+in the control block carry their twins' extracted wiring. On that netlist
+every row of the specification is met but one: the worst read takes
+2.41 pJ at tt against 2 pJ. The drawn I/O slices' wiring, mostly
 the output registers' clock phases, costs about 0.4 pJ of it. The row stays
 in `signoff/pending` after three recorded attempts (design notes, "Read
 energy on the extracted I/O slice"). The separation model's high level lies
@@ -53,7 +54,7 @@ Liberty corners. The datasheet is `doc/datasheet.md`.
 The table gives every row at every corner where it runs, from one sign-off
 run of the whole configuration, which ended SIGNOFF OPEN with `read_energy`
 as its only open item (`make test` on a clean clone, which runs `signoff run
-signoff/awaro.toml`, 2026-12-24, commit 23ace1d, 50 minutes for this
+signoff/awaro.toml`, 2026-12-25, commit 37fc231, 43 minutes for this
 configuration). It was made by `scripts/results_table.py` from that run's
 `values.csv`. Rows with a sample statistic give the statistic.
 `write_margin` gives the least of its 40 samples, and `write_margin_macro`
@@ -61,7 +62,7 @@ the mean less 3 sigma. In the Netlist column, signoff says `schematic` when
 any cell of the bench has no layout, and `configured` for the sequencer's
 bench and flow, which run no transistors. In every whole-macro bench and in
 `column_read` the columns, row slices and I/O slices are their Magic
-extraction, `write_margin_macro` drives two extracted columns through two
+extraction, in every whole-macro bench the routed sequencer is too, `write_margin_macro` drives two extracted columns through two
 extracted I/O slices, and `model` reads the extracted column. The other
 cells are the xschem schematics and the hand-written SPICE levels, with
 estimated wire loads only for the lines that are not drawn yet. The model's
@@ -75,62 +76,65 @@ column.
 | `read_access` | at most 12 | ns |  | 3.33 |  |  |  | schematic |
 | `read_separation` | at least 200 | mV |  |  | 1227 |  |  | schematic |
 | `write_margin` | at least 100 | mV | fs_hot temp=0: 207 |  |  |  |  | schematic |
-| `sleep_current` | at most 2 | uA |  |  | 1.3 |  |  | schematic |
+| `sleep_current` | at most 2 | uA |  |  | 1.97 |  |  | schematic |
 | `sleep_retention` | at least 256 | bits |  |  | 256 |  |  | schematic |
-| `wake_up` | at most 100 | ns | 64 | 75.2 | 62 | 65.7 | 79.4 | schematic |
-| `read_energy` | at most 2 | pJ | 2.35 |  |  |  |  | schematic |
+| `wake_up` | at most 100 | ns | 64.1 | 75.2 | 62.1 | 65.8 | 79.8 | schematic |
+| `read_energy` | at most 2 | pJ | 2.41 |  |  |  |  | schematic |
 | `model_agreement` | at most 15 | % | 0.0466 | 0.0411 | 0.0296 | 0.0223 | 0.0766 | schematic |
 | `sequencer_bench` | at most 0 |  | 0 |  |  |  |  | configured |
 | `sequencer_reset` | at most 0 |  | 0 |  |  |  |  | configured |
 | `sequencer_route` | at most 0 |  | 0 |  |  |  |  | configured |
-| `sequencer_setup_slow` | at least 0 | ns | 2.28 |  |  |  |  | configured |
-| `sequencer_hold_slow` | at least 0 | ns | 2.48 |  |  |  |  | configured |
-| `sequencer_setup_fast` | at least 0 | ns | 4.53 |  |  |  |  | configured |
-| `sequencer_hold_fast` | at least 0 | ns | 0.135 |  |  |  |  | configured |
+| `sequencer_setup_slow` | at least 0 | ns | 27.3 |  |  |  |  | configured |
+| `sequencer_hold_slow` | at least 0 | ns | 3.08 |  |  |  |  | configured |
+| `sequencer_setup_fast` | at least 0 | ns | 28.7 |  |  |  |  | configured |
+| `sequencer_hold_fast` | at least 0 | ns | 0.106 |  |  |  |  | configured |
 | `read_access_stretch` | at most 8 (stretch) | ns |  | 3.33 |  |  |  | schematic |
 | `pattern_low_supply` | at least 512 (stretch) | bits | tt vdd=0.9: 512 |  |  |  |  | schematic |
 | `read_current_spread` | sigma/mean of 40 samples (stretch) |  | 0.0464 |  |  |  |  | schematic |
 | `address_map` | at least 256 | bits | 256 |  |  |  |  | schematic |
 | `column_register` | at least 16 | bits | 16 | 16 | 16 | 16 | 16 | schematic |
-| `timing_sample_delay` | at least 14, at most 16 | ns | 14.9 | 14.5 | 14.8 | 14.4 | 15 | schematic |
-| `pattern_sample_delay` | at least 14, at most 16 | ns | 14.9 | 14.7 | 14.9 | 14.5 | 15.1 | schematic |
+| `timing_sample_delay` | at least 14, at most 16 | ns | 14.8 | 14.6 | 14.9 | 14.5 | 15.2 | schematic |
+| `pattern_sample_delay` | at least 14, at most 16 | ns | 14.9 | 14.7 | 14.9 | 14.6 | 15.3 | schematic |
 | `column_sample_delay` | at least 14, at most 16 | ns | 14.9 | 14.6 | 14.9 | 14.5 | 15.1 | schematic |
-| `timing_clk_to_rwl` | at most 6 | ns | 2.04 | 5.73 | 1.12 | 3.13 | 5.06 | schematic |
-| `timing_input_hold` | at least 1 | ns | 3.67 | 1.74 | 4.17 | 3.24 | 1.89 | schematic |
-| `timing_write_release` | at least 0.5 | ns | 2.39 | 6.78 | 1.34 | 3.23 | 7.09 | schematic |
-| `timing_latch_reopen` | at least 0.5 | ns | 1.2 | 3.32 | 0.541 | 1.94 | 3.08 | schematic |
-| `timing_latch_reopen_write_after_reset` | at least 0.5 | ns | 1.49 | 4.34 | 0.799 | 1.94 | 4.95 | schematic |
-| `timing_latch_reopen_read_after_write` | at least 0.5 | ns | 1.2 | 3.32 | 0.541 | 1.94 | 3.08 | schematic |
-| `timing_latch_reopen_read_after_read` | at least 0.5 | ns | 1.25 | 4.12 | 0.589 | 2.03 | 3.37 | schematic |
-| `timing_latch_reopen_write_after_read` | at least 0.5 | ns | 1.49 | 4.46 | 0.798 | 1.95 | 5.02 | schematic |
-| `timing_latch_reopen_read_after_idle` | at least 0.5 | ns | 1.2 | 3.4 | 0.541 | 1.95 | 3.47 | schematic |
-| `timing_latch_reopen_write_after_idle` | at least 0.5 | ns | 1.49 | 4.44 | 0.799 | 1.94 | 4.92 | schematic |
-| `timing_write_release_write_after_reset` | at least 0.5 | ns | 2.39 | 6.78 | 1.34 | 3.24 | 7.12 | schematic |
-| `timing_write_release_write_after_read` | at least 0.5 | ns | 2.39 | 6.96 | 1.34 | 3.24 | 7.18 | schematic |
-| `timing_write_release_write_after_idle` | at least 0.5 | ns | 2.39 | 6.92 | 1.34 | 3.23 | 7.09 | schematic |
+| `timing_clk_to_rwl` | at most 6 | ns | 2.1 | 5.73 | 1.11 | 3.12 | 5.09 | schematic |
+| `timing_input_hold` | at least 1 | ns | 3.66 | 1.71 | 4.16 | 3.22 | 1.89 | schematic |
+| `timing_write_release` | at least 0.5 | ns | 2.36 | 6.79 | 1.34 | 3.23 | 7.04 | schematic |
+| `timing_latch_reopen` | at least 0.5 | ns | 1.24 | 3.35 | 0.54 | 1.94 | 3.12 | schematic |
+| `timing_latch_reopen_write_after_reset` | at least 0.5 | ns | 1.51 | 4.35 | 0.798 | 1.94 | 4.71 | schematic |
+| `timing_latch_reopen_read_after_write` | at least 0.5 | ns | 1.25 | 3.35 | 0.54 | 2.03 | 3.12 | schematic |
+| `timing_latch_reopen_read_after_read` | at least 0.5 | ns | 1.24 | 4.04 | 0.593 | 2 | 3.29 | schematic |
+| `timing_latch_reopen_write_after_read` | at least 0.5 | ns | 1.51 | 4.49 | 0.798 | 1.94 | 4.85 | schematic |
+| `timing_latch_reopen_read_after_idle` | at least 0.5 | ns | 1.26 | 3.56 | 0.542 | 2.03 | 3.12 | schematic |
+| `timing_latch_reopen_write_after_idle` | at least 0.5 | ns | 1.51 | 4.46 | 0.799 | 1.94 | 4.78 | schematic |
+| `timing_write_release_write_after_reset` | at least 0.5 | ns | 2.36 | 6.79 | 1.34 | 3.24 | 7.13 | schematic |
+| `timing_write_release_write_after_read` | at least 0.5 | ns | 2.36 | 6.99 | 1.34 | 3.24 | 7.04 | schematic |
+| `timing_write_release_write_after_idle` | at least 0.5 | ns | 2.36 | 6.95 | 1.34 | 3.23 | 7.19 | schematic |
 | `sleep_pulse_cells` | at least 256 | bits | 256 | 256 | 256 | 256 | 256 | schematic |
 | `sleep_pulse_read` | at least 16 | bits | 16 | 16 | 16 | 16 | 16 | schematic |
-| `timing_read_flag_hold` | at least 0.5 | ns | 1.48 | 5.55 | 0.791 | 2.15 | 6.66 | schematic |
+| `sleep_pulse_wake_read` | at least 16 | bits | 16 | 16 | 16 | 16 | 16 | schematic |
+| `timing_read_flag_hold` | at least 0.5 | ns | 1.55 | 5.61 | 0.91 | 2.16 | 6.79 | schematic |
 | `timing_q_held` | at least 64 | bits | 64 | 64 | 64 | 64 | 64 | schematic |
-| `timing_clk_en_settle` | at least 5 | ns | 31 | 12.1 | 33.3 | 29.5 | 10.5 | schematic |
-| `timing_ready_delay` | at most 30 | ns | 3.5 | 21.2 | 1.55 | 4.76 | 21.3 | schematic |
+| `timing_clk_en_settle` | at least 5 | ns | 31.8 | 24.8 | 33.4 | 30.9 | 24.8 | schematic |
+| `timing_ready_delay` | at most 30 | ns | 2.77 | 9.55 | 1.42 | 3.67 | 9.61 | schematic |
+| `wake_clk_en_settle` | at least 5 | ns | 31.9 | 24.9 | 33.4 | 31.2 | 25.1 | schematic |
+| `wake_ready_delay` | at most 30 | ns | 2.85 | 9.67 | 1.39 | 3.63 | 9.52 | schematic |
 | `timing_rwlb_overlap` | at most 20 | mV | 0 | 0 | 0 | 0 | 0 | schematic |
 | `timing_precharge_overlap` | at most 20 | mV | 0 | 0 | 0 | 0 | 0 | schematic |
 | `timing_sample_overlap` | at most 20 | mV | 0 | 0 | 0 | 0 | 0 | schematic |
-| `timing_clamped_wordlines` | at most 100 | mV | 15.2 | 17.1 | 26.4 | 38.8 | 6.49 | schematic |
+| `timing_clamped_wordlines` | at most 100 | mV | 18.5 | 15.6 | 22.2 | 29.2 | 7.57 | schematic |
 | `sleep_request_read` | at least 16 | bits |  |  | 16 |  |  | schematic |
 | `sleep_entry` | at least 256 | bits |  |  | 256 |  |  | schematic |
 | `sleep_settled` | at most 20 | mV |  |  | 2.68 |  |  | schematic |
-| `sleep_pin_current` | at most 20 | nA |  |  | 7.35 |  |  | schematic |
-| `sleep_current_clock_low` | at most 2 | uA |  |  | 0.22 |  |  | schematic |
-| `sleep_current_clock_high` | at most 2 | uA |  |  | 0.249 |  |  | schematic |
+| `sleep_pin_current` | at most 20 | nA |  |  | 5.3 |  |  | schematic |
+| `sleep_current_clock_low` | at most 2 | uA |  |  | 0.308 |  |  | schematic |
+| `sleep_current_clock_high` | at most 2 | uA |  |  | 0.331 |  |  | schematic |
 | `wake_cells` | at least 256 | bits | 256 | 256 | 256 | 256 | 256 | schematic |
 | `wake_reset_cells` | at least 256 | bits | 256 | 256 | 256 | 256 | 256 | schematic |
 | `wake_reset_read` | at least 16 | bits | 16 | 16 | 16 | 16 | 16 | schematic |
-| `wake_cancel` | at most 100 | ns | 64 |  |  |  |  | schematic |
-| `wake_supply_dip` | at most 50 | mV | 9.76 | 1.21 | 18.6 | 7.26 | 1.37 | schematic |
-| `wake_vddp_settled` | at least 95 | % | 100 | 99.8 | 99.9 | 100 | 99 | schematic |
-| `wake_reset_supply_dip` | at most 50 | mV | 10.6 | 0.829 | 17.7 | 8.09 | 1.39 | schematic |
+| `wake_cancel` | at most 100 | ns | 64.1 | 72.3 | 62.1 | 65.8 | 80.4 | schematic |
+| `wake_supply_dip` | at most 50 | mV | 10.4 | 1.02 | 18.6 | 7.86 | 1.3 | schematic |
+| `wake_vddp_settled` | at least 95 | % | 100 | 99.7 | 99.9 | 100 | 99.7 | schematic |
+| `wake_reset_supply_dip` | at most 50 | mV | 11 | 0.94 | 18.3 | 8.06 | 1.23 | schematic |
 | `wake_reset_vddp_settled` | at least 95 | % | 100 | 99.9 | 99.9 | 100 | 99.9 | schematic |
 | `energy_reads` | at least 96 | bits | 96 |  |  |  |  | schematic |
 | `energy_toggle_reads` | at least 32 | bits | 32 |  |  |  |  | schematic |
@@ -138,54 +142,61 @@ column.
 | `write_margin_macro` | at least 100, 3sigma of 40 samples | mV | fs_hot temp=0: 139 |  |  |  |  | configured |
 | `rbl_leakage_spread` | sigma/mean of 40 samples (stretch) |  | 0.231 |  | 0.499 |  |  | schematic |
 | `sense_trip_spread` | sigma of 40 samples (stretch) | mV | 16.5 |  |  |  |  | schematic |
-| `header_drop_pattern` | at most 50 | mV | 13.3 | 19.9 | 33.5 | 10.1 | 18.2 | schematic |
-| `header_drop_energy` | at most 50 | mV | 13.8 | 16.8 | 33.8 | 9.06 | 16.6 | schematic |
+| `header_drop_pattern` | at most 50 | mV | 13.5 | 14.7 | 34 | 10.1 | 14.8 | schematic |
+| `header_drop_energy` | at most 50 | mV | 13.5 | 16.8 | 33.9 | 9.07 | 15.3 | schematic |
 | `model_high_level` | at most 5 | mV | 0.502 | 0.405 | 0.34 | 0.216 | 0.749 | schematic |
 
-Against the previous release (commit 107116c), these figures moved by more
+Against the previous release (commit 23ace1d), these figures moved by more
 than 1 %, and why:
 
-- The column's foot was redrawn for the I/O slices, and the column's
-  extracted wiring grew from 124.1 to 126.9 fF. This moved the model's
-  high-level error at ff_hot and fs_hot by 17 % (0.41 to 0.34 mV and 0.26 to
-  0.22 mV) and `model_agreement` with it.
-- The row slices and I/O slices now run as their extraction, and the drawn
-  lines lost their estimates. `read_energy` rose from 1.87 to 2.35 pJ: the
-  I/O slices added 0.46 pJ and the row slices 0.12 pJ, the estimates that
-  went gave back about 0.09 pJ, the doubled clock gates added 0.04 pJ and
-  the I/O slice's rewiring took back 0.09 pJ (design notes, "First figures
-  on the extracted slices").
-- RWL came 1.13 ns later at ss_cold on the extracted row slices. The read
-  pre-driver got a second NMOS finger (`wl_predriver`) and the clock gates
-  two NAND2 and two inv_4, which brought `timing_clk_to_rwl` back to 5.73 ns
-  at ss_cold, 4 to 6 % over its old figure at every corner. The copies in
-  the control block now carry their twins' extracted wiring, which set the
-  sample delays (within 4 % of before), the latch reopen (0.667 to 0.541 ns
-  at ff_hot, 4.33 to 3.32 ns at ss_cold) and the write release (up to 7 %).
-  `timing_input_hold` fell by 21 % at ss_cold and sf_cold (2.2 to 1.74 ns)
-  with the switch itself, before the row path changed. DCLK now carries
-  49 fF of drawn wire across the I/O slices against its old 18.2 fF
-  estimate, and the data latches close on it. `timing_read_flag_hold` rose by
-  17 % at ff_hot with the doubled clock gates.
-- The clock gates are always on, so the sleep currents rose by 9 to 26 %
-  (1.19 to 1.30 uA with the clock running). The wake-up, which ends at Q of
-  the first read, lost 4.5 to 5.6 ns at the cold corners (79.4 ns at
-  sf_cold, against 100 ns), and the supply dips at wake and the header
-  droops moved by up to 26 %, which these peaks do with every change of
-  load. We did not split these moves further. `read_access` fell from 3.50
-  to 3.33 ns at ss_cold on the rebuilt `column_read`, whose word lines lost
-  their 9.6 fF estimates.
-- `header_drop_energy` doubled (13.8 mV at tt, 33.8 mV at ff_hot, against
-  50 mV), because the energy bench now ends with two writes, whose 16
-  bitline pairs draw more from the header than a read.
-- The idle word lines' peaks in `timing_clamped_wordlines` moved by up to
-  33 % (38.8 mV at fs_hot, against 100 mV) with the drawn drivers and clamps.
-- New own rows: `timing_clk_en_settle` (CLK_EN at 90 % of the supply at the
-  clock gates before the next rise, least 10.5 ns at sf_cold) and
-  `timing_ready_delay` (CLK fall to READY, most 21.3 ns at sf_cold).
+- The routed sequencer now runs as its Magic extraction in every
+  whole-macro bench. On that view its kit cells, clocked at the CLK fall,
+  lost the first access after a wake at ss_cold and sf_cold, so the access
+  enable is now registered at the fall in the macro's own flops beside the
+  sequencer, and the sequencer samples it at the rise (design notes,
+  "Access enable and sequencer rebuilt for the cold corners"). CLK fall to
+  READY (`timing_ready_delay`) fell from 21.3 to 9.61 ns at sf_cold and
+  from 3.5 to 2.77 ns at tt, and `timing_clk_en_settle` rose from 10.5 to
+  24.8 ns at sf_cold. The wake-up moved by under 1 % (79.8 ns at sf_cold).
+  The sequencer's flops capture at the rise of the 50 ns cycle, so its
+  setup slack is 27.3 and 28.7 ns at the slow and fast Liberty corners,
+  against 2.28 and 4.53 ns, and its hold slack moved by 21 to 24 %.
+- The sleep current with the clock running rose from 1.30 to 1.97 uA,
+  against 2 uA, and with the clock stopped low and high from 0.22 and
+  0.249 to 0.308 and 0.331 uA. The sequencer's extraction alone took it to
+  1.460 uA on the released logic (design notes, "Wake-up lost at ss_cold
+  and sf_cold with the sequencer's parasitics"); the rest came with the
+  access enable's registers and the four-times clock gate, and was not
+  split further. The input pins' current in sleep fell from 7.35 to
+  5.3 nA. SLEEP now enters the macro's own gates in place of the
+  sequencer's kit cells; this move was not split further either.
+- `read_energy` rose from 2.35 to 2.41 pJ at tt, and the idle cycle from
+  0.505 to 0.537 pJ, with the sequencer's extraction and the access
+  enable's registers, which are clocked in every cycle. The rise was not
+  split by part, since `make energy-breakdown` does not run on the
+  extracted core (`signoff/pending`).
+- CLAMP is now driven by an inv_4 behind the clamps' own gate, and the
+  idle word lines' peaks in `timing_clamped_wordlines` moved by up to 25 %
+  (29.2 mV at fs_hot, against 100 mV). The supply dips at wake moved by up
+  to 16 %, and the header droops by up to 26 % (`header_drop_pattern`) and
+  8 % (`header_drop_energy`) at the cold corners, which these peaks do with
+  every change of load. We did not split these moves.
+- The replica's clock gate now takes the accepted-access register as its
+  enable. The read flag's hold (`timing_read_flag_hold`) rose by 15 % at
+  ff_hot (0.791 to 0.91 ns), the latch reopen rows moved by up to 10 %
+  (3.47 to 3.12 ns after an idle cycle at sf_cold), and the write release,
+  the input hold, CLK to RWL and the sample delays by under 3 %. We did not
+  split these moves.
+- New own rows: `wake_clk_en_settle` and `wake_ready_delay` (CLK_EN's
+  settle before the next rise and READY after the fall that wakes the
+  macro; least 24.9 ns and most 9.67 ns, at ss_cold) and
+  `sleep_pulse_wake_read` (a read in a one-cycle wake). `wake_cancel` now
+  runs at every corner, 80.4 ns at worst, at sf_cold. At ss_cold and
+  sf_cold the previous logic, simulated with the sequencer's extraction,
+  had not raised CLAMP three cycles after the request.
 
 The read column alone and the core were signed off in the same clean-clone
-run (commit 23ace1d). The read column (`signoff/read_column.toml`) ended
+run (commit 37fc231). The read column (`signoff/read_column.toml`) ended
 SIGNOFF PASS with no DRC errors, an LVS match and its extraction (260.6 um²,
 126.9 fF of wiring). Its planted layout slip (the RBL via at the foot left
 out) was caught by LVS. The core (`signoff/core.toml`) ended SIGNOFF PASS:
@@ -198,8 +209,8 @@ planted slip (one
 row's tap via left out) was caught by LVS. The main
 configuration's three planted faults were caught too: M9's gate on RWL by
 `read_separation`, M8's gate on QB in the bitcell's schematic by the model's
-own row `model_separation`, and HDR_N without its SLEEP term by the
-sequencer's testbench.
+own row `model_separation`, and HDR_N taken from the second sample flop, as
+CLAMP is, by the sequencer's testbench.
 
 ## Ports
 
@@ -275,11 +286,13 @@ OpenROAD flow scripts under `$FLOW_HOME` (the sequencer) and Python 3 with
 pytest, numpy and scipy (and matplotlib for the datasheet's plots).
 `.ci/run` installs what it needs and runs `make test`, with as many
 simulations at a time as the free memory allows at 3.5 GB a run (at most six
-on a 23 GB machine). On a clean clone with an empty HOME it took 55 minutes
-at commit 23ace1d, most of it the sign-off run of `signoff/awaro.toml`
-(50 minutes, against 41 minutes at commit 107116c before the slices were
-extracted). Its longest runs are `pattern`, about 18 minutes a corner, and
-`address`, about 9 minutes.
+on a 23 GB machine). On a clean clone with an empty HOME it took 48 minutes
+at commit 37fc231, most of it the sign-off run of `signoff/awaro.toml`
+(43 minutes, against 50 minutes at commit 23ace1d). Its longest runs are
+`pattern`, about 16 minutes a corner, `sleep`, about 14 minutes, and
+`address`, about 9 minutes. In a run at commit 907b4bc, where more of them
+started together, `pattern` took 26 minutes and `sleep`, `energy` and
+`column_read` ran past their time-outs, which were then raised.
 
 | Folder | Contents |
 |---|---|
