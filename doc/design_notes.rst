@@ -172,11 +172,13 @@ ss_cold, tt and ff_hot and 366 mV at fs_hot. The trip was left where it is.
 Clock gate of the sequencer open for one fall after reset
 ---------------------------------------------------------
 
-While RST_N is low the state flops are held and the sequencer's own clock
-gate is closed. Once RST_N rises, the first CLK fall must still reach the
-flops so that the macro can leave RESET_ASLEEP, so the gate stays open in
-that state. This costs one clocked fall after each reset and nothing in a
-long sleep.
+While RST_N was low the state flops were held and the sequencer's own
+clock gate was closed. Once RST_N rose, the first CLK fall still had to
+reach the flops so that the macro could leave RESET_ASLEEP, so the gate
+stayed open in that state. This cost one clocked fall after each reset and
+nothing in a long sleep. The sequencer rebuilt for the cold corners resets
+its sample flops to the state that ends an entry, so its gate stays closed
+after a reset.
 
 Read ports out of reach of a substrate tap
 ------------------------------------------
@@ -1183,22 +1185,23 @@ that toggles in every read adds about 0.09 pJ, which the datasheet states.
 Sequencer clocked only when a step can happen
 ---------------------------------------------
 
-The four state flops were clocked in every awake cycle. Their clock gate now
-opens only while SLEEP is high or the state is not AWAKE, and stays shut in
-sleep as before. The Icarus bench counts pulses of the gated clock at every
-fall that finds AWAKE with SLEEP low, on the RTL and on the routed netlist
-(7126 such pulses on the old block, none now), and runs one-cycle SLEEP
-pulses after a long awake stretch, on the first cycle after a wake, back to
-back and after reset.
+The four state flops were clocked in every awake cycle. Their clock gate
+then opened only while SLEEP was high or the state was not AWAKE, and stayed
+shut in sleep as before. The Icarus bench counts pulses of the gated clock
+in every cycle that should see none, on the RTL and on the routed netlist
+(7126 such pulses on the block before that change, none after), and runs
+one-cycle SLEEP pulses after a long awake stretch, on the first cycle after
+a wake, back to back and after reset.
 
 SLEEP then had to reach the gate's latch before the fall, through the input
 port buffer and two gates, and the latest SLEEP edge that still stepped at
 its own fall came 2.8 ns after the specified 5 ns at ss_cold, where it had
 come 6.3 ns after (``make sequencer-margin``, the routed block alone in
-ngspice, a target that went with the block's rebuild for the cold corners). The flow now buffers only the outputs, which brings the margin to
-6.1 to 6.6 ns at the slow corners and the slow setup slack from 1.59 to
-2.28 ns. The outputs keep their buffers, so CLK_EN and READY stay separate
-nets.
+ngspice, a target that went with the block's rebuild for the cold corners).
+The flow then buffered only the outputs, which brought the margin to 6.1
+to 6.6 ns at the slow corners and the slow setup slack from 1.59 to
+2.28 ns. The outputs kept their buffers, so CLK_EN and READY stayed
+separate nets until they left the block in that rebuild.
 
 ``flow/write_spice.tcl`` kept one of two ports that shared a net and left
 the other unconnected without a word. It now stops with a message before
