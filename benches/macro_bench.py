@@ -1257,9 +1257,10 @@ def sleep_pulse():
     stimulus.read(read_after, WAKE_ADDRESS, contents[WAKE_ADDRESS])
 
     # Asleep from the read on, then awake for the one rise of a read, with
-    # SLEEP high again as that read runs. The sequencer is still leaving
-    # ASLEEP when SLEEP rises, and the header and the clamps must hold for
-    # the read.
+    # SLEEP high again as that read runs. SLEEP falls 5 ns after the rise
+    # after which the entry turns the header off, so close to that turn-off
+    # (3.3 ns after the rise at ff_hot), and the header and the clamps must
+    # come back for the read and hold through it.
     stimulus.set(read_after, sleep=1)
     wake = read_after + 4
     stimulus.set(wake, sleep=0)
