@@ -12,10 +12,9 @@ module awaro_seq_ref (
   output logic READY
 );
 
-  // RESET is asleep, except that its header stays off until the first fall.
-  // RESET_CLAMPED, which a fall with SLEEP low leaves RESET for, holds the
-  // clamps as CLAMPING does, while the header follows SLEEP as in ASLEEP.
-  typedef enum logic [2:0] {RESET, AWAKE, STOPPING, CLAMPING, ASLEEP, RESET_CLAMPED} state_t;
+  // RESET is asleep, except that its header stays off until the first fall,
+  // which leaves it for ASLEEP whatever SLEEP is
+  typedef enum logic [2:0] {RESET, AWAKE, STOPPING, CLAMPING, ASLEEP} state_t;
   state_t state;
 
   // Steps at CLK fall
@@ -24,12 +23,11 @@ module awaro_seq_ref (
       state <= RESET;
     else
       case (state)
-        RESET:    if (SLEEP) state <= ASLEEP;   else state <= RESET_CLAMPED;
+        RESET:    state <= ASLEEP;
         AWAKE:    if (SLEEP) state <= STOPPING; else state <= AWAKE;
         STOPPING: if (SLEEP) state <= CLAMPING; else state <= AWAKE;
         CLAMPING: if (SLEEP) state <= ASLEEP;   else state <= AWAKE;
         ASLEEP:   if (SLEEP) state <= ASLEEP;   else state <= AWAKE;
-        RESET_CLAMPED: if (SLEEP) state <= ASLEEP; else state <= AWAKE;
         default:  state <= RESET;
       endcase
   end
@@ -38,12 +36,11 @@ module awaro_seq_ref (
   always_comb begin
     READY  = state == AWAKE;
     CLK_EN = state == AWAKE;
-    CLAMP  = state == RESET || state == CLAMPING || state == ASLEEP || state == RESET_CLAMPED;
+    CLAMP  = state == RESET || state == CLAMPING || state == ASLEEP;
     case (state)
-      RESET:         HDR_N = 1'b1;
-      ASLEEP:        HDR_N = SLEEP;
-      RESET_CLAMPED: HDR_N = SLEEP;
-      default:       HDR_N = 1'b0;
+      RESET:   HDR_N = 1'b1;
+      ASLEEP:  HDR_N = SLEEP;
+      default: HDR_N = 1'b0;
     endcase
   end
 

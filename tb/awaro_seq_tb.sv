@@ -77,8 +77,7 @@ module awaro_seq_tb;
       ref_asleep_before <= 1'b1;
     end else begin
       ref_clamp_taken   <= ref_clamp;
-      ref_asleep_taken  <= reference.state.name() == "ASLEEP" || reference.state.name() == "RESET"
-                           || reference.state.name() == "RESET_CLAMPED";
+      ref_asleep_taken  <= reference.state.name() == "ASLEEP" || reference.state.name() == "RESET";
       ref_asleep_before <= ref_asleep_taken;
     end
 
@@ -251,7 +250,7 @@ module awaro_seq_tb;
     cycle(1'b0, -1, 40, 1'b0);
     cycle(1'b0);
     cycle(1'b0, 1);
-    expect_state("RESET_CLAMPED");
+    expect_state("ASLEEP");
     cycle(1'b0);
     expect_state("AWAKE");
     cycles(2, 1'b0);
@@ -260,7 +259,7 @@ module awaro_seq_tb;
     phase = "reset with SLEEP low, then high";
     cycle(1'b0, 0);
     cycle(1'b0, 1);
-    expect_state("RESET_CLAMPED");
+    expect_state("ASLEEP");
     cycle(1'b1);
     expect_state("ASLEEP");
     cycles(2, 1'b1);
@@ -274,7 +273,7 @@ module awaro_seq_tb;
     cycle(1'b1, -1, 30, 1'b1);
     expect_state("RESET");
     cycle(1'b0);
-    expect_state("RESET_CLAMPED");
+    expect_state("ASLEEP");
     cycles(3, 1'b0);
     expect_state("AWAKE");
 
@@ -358,7 +357,7 @@ module awaro_seq_tb;
     phase = "one-cycle SLEEP pulse after reset";
     cycle(1'b0, 0);
     cycle(1'b0, 1);
-    expect_state("RESET_CLAMPED");
+    expect_state("ASLEEP");
     cycle(1'b0);
     expect_state("AWAKE");
     cycle(1'b1);
@@ -380,10 +379,10 @@ module awaro_seq_tb;
     cycles(3, 1'b0);
     cycles(3, 1'b1);
     cycle(1'b0, 1);
-    expect_state("RESET_CLAMPED");
-    phase = "reset in RESET_CLAMPED";
+    expect_state("ASLEEP");
+    phase = "reset in ASLEEP, reached from reset";
     cycle(1'b0, 0);
-    expect_reset_state("RESET_CLAMPED");
+    expect_reset_state("ASLEEP");
     cycle(1'b0, 1);
     cycles(2, 1'b0);
     expect_state("AWAKE");
@@ -417,10 +416,9 @@ module awaro_seq_tb;
     for (int index = 0; index < 8; index++)
       if (visits[index] > 0)
         states_visited++;
-    $display("random run: %0d cycles, %0d resets, cycles by state %0d %0d %0d %0d %0d %0d",
-             random_cycles, random_resets, visits[0], visits[1], visits[2], visits[3], visits[4],
-             visits[5]);
-    if (states_visited != 6 || random_resets < 10) begin
+    $display("random run: %0d cycles, %0d resets, cycles by state %0d %0d %0d %0d %0d",
+             random_cycles, random_resets, visits[0], visits[1], visits[2], visits[3], visits[4]);
+    if (states_visited != reference.state.num() || random_resets < 10) begin
       bench_errors++;
       $display("BENCH ERROR: random run reached %0d states with %0d resets",
                states_visited, random_resets);
